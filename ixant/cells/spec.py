@@ -1,0 +1,33 @@
+"""What a library cell is beyond its layout: pins in CDL order, function, class."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+from ..geom import Cell
+
+POWER = [("VGND", "inout", "ground"), ("VNB", "inout", "ground"),
+         ("VPB", "inout", "power"), ("VPWR", "inout", "power")]
+
+
+@dataclass
+class CellSpec:
+    name: str
+    build: Callable[[], Cell]
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
+    function: dict[str, str] = field(default_factory=dict)   # output -> boolean expr (Verilog syntax)
+    lef_class: str = "CORE"
+    cdl: str = ""                 # family CDL file under cdl/
+    kit_cell: str = ""            # nearest sky130_fd_sc_hd cell, for reports
+    description: str = ""
+
+    @property
+    def pins(self) -> list[tuple[str, str, str]]:
+        """(name, direction, use) in CDL order: inputs, power, outputs."""
+        return ([(p, "input", "signal") for p in self.inputs] + POWER +
+                [(p, "output", "signal") for p in self.outputs])
+
+    @property
+    def is_logic(self) -> bool:
+        return self.lef_class == "CORE" and bool(self.outputs) and bool(self.inputs)
