@@ -92,13 +92,19 @@ def strip(cell: Cell, kind: str, x0: int, ws: list[int], nets: list[str | None],
             x += rule("poly.2")
             s.region_x.append(None)
         else:
-            pad = end if i == 0 else gap
-            cx = x + pad + LICON // 2
+            # a region between gates of unequal width needs poly.7 of full-height
+            # diffusion beyond the wider gate after stepping poly.4 off the narrower one
+            step = 0
+            if 0 < i < len(ws) and ws[i - 1] != ws[i]:
+                step = max(0, rule("poly.4") + rule("poly.7") - (LICON + 2 * gap))
+            lpad = (end if i == 0 else gap) + (step if i > 0 and ws[i - 1] < ws[min(i, len(ws) - 1)] else 0)
+            rpad = (end if i == len(nets) - 1 else gap) + (step if i < len(ws) and ws[i] < ws[i - 1] else 0)
+            cx = x + lpad + LICON // 2
             cx = contact_x.get(i, cx)
-            if cx - LICON // 2 - (end if i == 0 else gap) < x:
+            if cx - LICON // 2 - lpad < x:
                 raise GeometryError(f"forced contact of region {i} breaks licon.11/licon.5c")
             s.region_x.append(cx)
-            x = cx + LICON // 2 + (end if i == len(nets) - 1 else gap)
+            x = cx + LICON // 2 + rpad
         if i < len(ws):
             l = L[i]
             s.gate_x.append(x + l // 2)
@@ -112,9 +118,18 @@ def strip(cell: Cell, kind: str, x0: int, ws: list[int], nets: list[str | None],
     xs.append(s.x1)
     for i in range(len(nets)):
         nb = [ws[j] for j in (i - 1, i) if 0 <= j < len(ws)]
-        y0, y1 = s.yspan(max(nb))
+        xa, xb = xs[2 * i], xs[2 * i + 1]
+        y0, y1 = s.yspan(min(nb))
+        cell.add(Rect(dl, xa, y0, xb, y1))
+        if max(nb) > min(nb):
+            # the taller part keeps poly.4 from the narrower neighbouring gate
+            if i > 0 and ws[i - 1] < max(nb):
+                xa += rule("poly.4")
+            if i < len(ws) and ws[i] < max(nb):
+                xb -= rule("poly.4")
+            y0, y1 = s.yspan(max(nb))
+            cell.add(Rect(dl, xa, y0, xb, y1))
         s.region_y.append((y0, y1))
-        cell.add(Rect(dl, xs[2 * i], y0, xs[2 * i + 1], y1))
     for i, gx in enumerate(s.gate_x):
         y0, y1 = s.yspan(ws[i])
         s.gate_y.append((y0, y1))

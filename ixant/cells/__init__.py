@@ -1,0 +1,5 @@
+"""The library: every cell's spec, in a fixed order."""
+from . import buf, decap, fill, inv, tap, tie
+
+SPECS = inv.SPECS + buf.SPECS + tie.SPECS + tap.SPECS + fill.SPECS + decap.SPECS
+BY_NAME = {s.name: s for s in SPECS}

@@ -1,8 +1,9 @@
 """Static inverters: ixant12__inv_1 (one finger) and ixant12__inv_2 (two fingers,
-drains outside, shared source in the middle)."""
+drains outside, shared source in the middle).  The stage drawers are reused by
+the buffers."""
 from __future__ import annotations
 
-from ..geom import Cell, um
+from ..geom import Cell, Rect, um
 from .. import draw as D
 from .. import template as T
 from .spec import CellSpec
@@ -11,68 +12,89 @@ WN, WP = um(0.65), um(1.0)      # one finger: NMOS / PMOS widths
 Y_A = T.pin_y(5)                # input poly contact / pin track (1.87 um)
 Y_NSTRAP = um(1.19)             # li1 strap joining n drains (middle band, below the pins)
 Y_PSTRAP = um(2.38)             # li1 strap joining p drains (above the pins)
-STRAP = D.LICON                 # strap height = li.1
+H = D.LICON // 2
+HALF_L = um(0.075)
+
+
+def gate_column(c: Cell, n: D.Strip, p: D.Strip, k: int = 0) -> None:
+    """Join gate k of the n and p strips with poly through the middle band."""
+    g = n.gate_x[k]
+    D.poly(c, g - HALF_L, n.gate_y[k][1], g + HALF_L, p.gate_y[k][0])
+
+
+def stage_1x(c: Cell, dx: int, a: str, y: str, wn: int = WN, wp: int = WP):
+    """One-finger inverter occupying sites dx..dx+3: gate on pin column 1,
+    output bar on pin column 2.  Returns (input li pad, output li rects)."""
+    x0 = dx + um(0.33)
+    n = D.strip(c, "n", x0, [wn], ["VGND", y])
+    p = D.strip(c, "p", x0, [wp], ["VPWR", y])
+    gate_column(c, n, p)
+    pad = D.poly_contact(c, n.gate_x[0], Y_A)
+    D.to_rail(c, n.region_li[0], "n")
+    D.to_rail(c, p.region_li[0], "p")
+    yx = dx + T.pin_x(2)
+    dn, dp = n.region_li[1], p.region_li[1]
+    sn = D.li(c, dn.x0, dn.y0, yx + H, dn.y1)
+    sp = D.li(c, dp.x0, dp.y0, yx + H, dp.y1)
+    bar = D.li(c, yx - H, sn.y0, yx + H, sp.y1)
+    return pad, [bar, sn, sp]
+
+
+def stage_2x(c: Cell, dx: int, a: str, y: str, wn: int = WN, wp: int = WP):
+    """Two-finger inverter occupying sites dx..dx+4: input pad on pin column 1,
+    output bar on pin column 3.  Returns (input li pad, output li rects)."""
+    x0 = dx + um(0.26)
+    n = D.strip(c, "n", x0, [wn, wn], [y, "VGND", y])
+    p = D.strip(c, "p", x0, [wp, wp], [y, "VPWR", y])
+    for k in (0, 1):
+        gate_column(c, n, p, k)
+    D.poly(c, n.gate_x[0] - HALF_L, Y_A - D.POLY_PAD_H // 2, n.gate_x[1] + HALF_L, Y_A + D.POLY_PAD_H // 2)
+    pad = D.poly_contact(c, dx + T.pin_x(1), Y_A)
+    D.to_rail(c, n.region_li[1], "n")
+    D.to_rail(c, p.region_li[1], "p")
+    yx = dx + T.pin_x(3)
+    sn = D.li(c, n.region_li[0].x0, Y_NSTRAP, yx + H, Y_NSTRAP + D.LICON)
+    sp = D.li(c, p.region_li[0].x0, Y_PSTRAP, yx + H, Y_PSTRAP + D.LICON)
+    cols = []
+    for k in (0, 2):
+        r = n.region_li[k]
+        cols.append(D.li(c, r.x0, r.y0, r.x1, Y_NSTRAP + D.LICON))
+        r = p.region_li[k]
+        cols.append(D.li(c, r.x0, Y_PSTRAP, r.x1, r.y1))
+    bar = D.li(c, yx - H, Y_NSTRAP, yx + H, Y_PSTRAP + D.LICON)
+    return pad, [bar, sn, sp] + cols
+
+
+def centred(bar: Rect) -> Rect:
+    """The largest sub-rectangle of a vertical li1 bar centred on a pin-grid track."""
+    cy = (bar.y0 + bar.y1) // 2
+    j = round((cy - T.PIN_Y0) / T.PIN_PY)
+    ty = T.pin_y(j)
+    hh = min(ty - bar.y0, bar.y1 - ty)
+    return Rect("li1", bar.x0, ty - hh, bar.x1, ty + hh)
+
+
+def output_pin(c: Cell, name: str, rects: list[Rect]) -> None:
+    c.add_pin(name, centred(rects[0]))
+    c.add_port_shapes(name, rects)
 
 
 def inv_1() -> Cell:
     c = Cell("ixant12__inv_1", 3 * T.SITE_W, T.ROW_H)
     D.frame(c)
-    x0 = um(0.33)                                   # puts the gate on pin column 1
-    n = D.strip(c, "n", x0, [WN], ["VGND", "Y"])
-    p = D.strip(c, "p", x0, [WP], ["VPWR", "Y"])
-    g = n.gate_x[0]
-    D.poly(c, g - um(0.075), n.gate_y[0][1], g + um(0.075), p.gate_y[0][0])
-    a = D.poly_contact(c, g, Y_A)
-    D.to_rail(c, n.region_li[0], "n")
-    D.to_rail(c, p.region_li[0], "p")
-    yx = T.pin_x(2)
-    dn, dp = n.region_li[1], p.region_li[1]
-    sn = D.li(c, dn.x0, dn.y0, yx + D.LICON // 2, dn.y1)
-    sp = D.li(c, dp.x0, dp.y0, yx + D.LICON // 2, dp.y1)
-    D.pin_bar(c, "A", 1, 5, 1.0, extra=[a])
-    bar = D.li(c, yx - D.LICON // 2, sn.y0, yx + D.LICON // 2, sp.y1)
-    c.add_pin("Y", _centred(bar))
-    c.add_port_shapes("Y", [sn, sp, bar])
+    pad, out = stage_1x(c, 0, "A", "Y")
+    D.pin_bar(c, "A", 1, 5, 1.0, extra=[pad])
+    output_pin(c, "Y", out)
     return c
 
 
 def inv_2() -> Cell:
     c = Cell("ixant12__inv_2", 4 * T.SITE_W, T.ROW_H)
     D.frame(c)
-    x0 = um(0.26)
-    n = D.strip(c, "n", x0, [WN, WN], ["Y", "VGND", "Y"])
-    p = D.strip(c, "p", x0, [WP, WP], ["Y", "VPWR", "Y"])
-    for g in n.gate_x:
-        D.poly(c, g - um(0.075), n.gate_y[0][1], g + um(0.075), p.gate_y[0][0])
-    D.poly(c, n.gate_x[0] - um(0.075), Y_A - D.POLY_PAD_H // 2, n.gate_x[1] + um(0.075), Y_A + D.POLY_PAD_H // 2)
-    a = D.poly_contact(c, T.pin_x(1), Y_A)
-    D.to_rail(c, n.region_li[1], "n")
-    D.to_rail(c, p.region_li[1], "p")
-    yx = T.pin_x(3)
-    h = D.LICON // 2
-    sn = D.li(c, n.region_li[0].x0, Y_NSTRAP, yx + h, Y_NSTRAP + STRAP)
-    sp = D.li(c, p.region_li[0].x0, Y_PSTRAP, yx + h, Y_PSTRAP + STRAP)
-    cols = []
-    for k in (0, 2):
-        r = n.region_li[k]
-        cols.append(D.li(c, r.x0, r.y0, r.x1, Y_NSTRAP + STRAP))
-        r = p.region_li[k]
-        cols.append(D.li(c, r.x0, Y_PSTRAP, r.x1, r.y1))
-    D.pin_bar(c, "A", 1, 5, 1.0, extra=[a])
-    bar = D.li(c, yx - h, Y_NSTRAP, yx + h, Y_PSTRAP + STRAP)
-    c.add_pin("Y", _centred(bar))
-    c.add_port_shapes("Y", [sn, sp] + cols)
+    pad, out = stage_2x(c, 0, "A", "Y")
+    D.pin_bar(c, "A", 1, 5, 1.0, extra=[pad])
+    output_pin(c, "Y", out)
     return c
-
-
-def _centred(bar):
-    """The largest sub-rectangle of a vertical li1 bar centred on a pin-grid track."""
-    from ..geom import Rect
-    cy = (bar.y0 + bar.y1) // 2
-    j = round((cy - T.PIN_Y0) / T.PIN_PY)
-    ty = T.pin_y(j)
-    hh = min(ty - bar.y0, bar.y1 - ty)
-    return Rect("li1", bar.x0, ty - hh, bar.x1, ty + hh)
 
 
 SPECS = [

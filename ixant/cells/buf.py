@@ -1,0 +1,65 @@
+"""Buffers.  ixant12__buf_1: two inverters sharing the VGND/VPWR source region
+(n1 crosses over the A gate on li1 straps above and below the A pin).
+ixant12__buf_2: a 1x stage abutted to a 2x stage, n1 on one li1 strap."""
+from __future__ import annotations
+
+from ..geom import Cell, um
+from .. import draw as D
+from .. import template as T
+from .inv import H, HALF_L, Y_A, Y_NSTRAP, Y_PSTRAP, output_pin, stage_1x, stage_2x
+from .spec import CellSpec
+
+WN1, WP1 = um(0.42), um(0.64)     # buf_1 first stage
+WN2, WP2 = um(0.65), um(1.0)      # buf_1 output stage
+
+
+def buf_1() -> Cell:
+    c = Cell("ixant12__buf_1", 4 * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    x0 = um(0.33)                                   # A gate on pin column 1
+    n = D.strip(c, "n", x0, [WN1, WN2], ["n1", "VGND", "X"])
+    p = D.strip(c, "p", x0, [WP1, WP2], ["n1", "VPWR", "X"])
+    for k in (0, 1):
+        g = n.gate_x[k]
+        D.poly(c, g - HALF_L, n.gate_y[k][1], g + HALF_L, p.gate_y[k][0])
+    a = D.poly_contact(c, n.gate_x[0], Y_A)
+    D.to_rail(c, n.region_li[1], "n")
+    D.to_rail(c, p.region_li[1], "p")
+    # n1: both drains -> straps -> vertical li on the second gate's contact column
+    g1 = n.gate_x[1]
+    D.poly_contact(c, g1, Y_NSTRAP + H)        # below the A pad: poly.2 clear of it
+    dn, dp = n.region_li[0], p.region_li[0]
+    D.li(c, dn.x0, dn.y0, dn.x1, Y_NSTRAP + D.LICON)
+    D.li(c, dn.x0, Y_NSTRAP, g1 + H, Y_NSTRAP + D.LICON)
+    D.li(c, dp.x0, Y_PSTRAP, dp.x1, dp.y1)
+    D.li(c, dp.x0, Y_PSTRAP, g1 + H, Y_PSTRAP + D.LICON)
+    D.li(c, g1 - H, Y_NSTRAP, g1 + H, Y_PSTRAP + D.LICON)
+    # X: drains -> straps -> output bar on pin column 3
+    xx = T.pin_x(3)
+    xn, xp = n.region_li[2], p.region_li[2]
+    sn = D.li(c, xn.x0, xn.y0, xx + H, xn.y1)
+    sp = D.li(c, xp.x0, xp.y0, xx + H, xp.y1)
+    bar = D.li(c, xx - H, sn.y0, xx + H, sp.y1)
+    D.pin_bar(c, "A", 1, 5, 1.0, extra=[a])
+    output_pin(c, "X", [bar, sn, sp])
+    return c
+
+
+def buf_2() -> Cell:
+    c = Cell("ixant12__buf_2", 7 * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    pad1, n1 = stage_1x(c, 0, "A", "n1")
+    pad2, out = stage_2x(c, 3 * T.SITE_W, "n1", "X")
+    # n1: first stage's output bar -> second stage's input pad, on the pin track
+    D.li(c, n1[0].x0, Y_A - H, pad2.x1, Y_A + H)
+    D.pin_bar(c, "A", 1, 5, 1.0, extra=[pad1])
+    output_pin(c, "X", out)
+    return c
+
+
+SPECS = [
+    CellSpec("ixant12__buf_1", buf_1, ["A"], ["X"], {"X": "A"}, cdl="buf.cdl",
+             kit_cell="sky130_fd_sc_hd__buf_1", description="buffer, 1x"),
+    CellSpec("ixant12__buf_2", buf_2, ["A"], ["X"], {"X": "A"}, cdl="buf.cdl",
+             kit_cell="sky130_fd_sc_hd__buf_2", description="buffer, 2x"),
+]
