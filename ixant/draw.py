@@ -36,7 +36,8 @@ def frame(cell: Cell, *, implants: bool = True, well: bool = True) -> None:
         cell.add_pin("VPB", Rect("nwell", 0, T.Y_NWELL, w, h), label_at=(w // 2, (T.Y_NWELL + h) // 2))
     cell.add_pin("VNB", Rect("pwell_pin", 0, 0, w, T.Y_NWELL), label_at=(w // 2, T.Y_NWELL // 2))
     if implants:
-        cell.add(Rect("nsdm", 0, 0, w, T.Y_IMPLANT), Rect("psdm", 0, T.Y_IMPLANT, w, h))
+        e = T.IMPLANT_Y_EXT
+        cell.add(Rect("nsdm", 0, -e, w, T.Y_IMPLANT), Rect("psdm", 0, T.Y_IMPLANT, w, h + e))
 
 
 # --------------------------------------------------------------------------- devices

@@ -30,6 +30,11 @@ PIN_Y0, PIN_PY = um(0.17), TRACK          # pin grid, y (= met1 horizontal track
 Y_NWELL = um(2.21)                        # nwell bottom edge = nsdm/psdm edge
 Y_IMPLANT = Y_NWELL
 NWELL_X_EXT = um(0.19)                    # nwell overhang past the left/right cell edges
+# Logic cells' nsdm/psdm run half an implant spacing past the row edge into the
+# mirrored neighbour row (same type there), so implants of cells in adjacent rows
+# always overlap instead of touching at a corner.  The tap cell keeps its
+# swapped implants this far *inside* its edges: 2 x 0.19 = nsd.2/psd spacing.
+IMPLANT_Y_EXT = rule("nsd.2") // 2        # 0.19 um
 
 # Diffusion keep-in bands.
 # Diffusion keeps half the diff spacing (difftap.3) from a left/right cell edge,

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 from ..geom import Cell, um
 from .. import draw as D
+from ..tech import rule
 from .. import template as T
 from .inv import H, HALF_L, Y_A, Y_NSTRAP, Y_PSTRAP, output_pin, stage_1x, stage_2x
 from .spec import CellSpec
@@ -17,8 +18,10 @@ def buf_1() -> Cell:
     c = Cell("ixant12__buf_1", 4 * T.SITE_W, T.ROW_H)
     D.frame(c)
     x0 = um(0.33)                                   # A gate on pin column 1
-    n = D.strip(c, "n", x0, [WN1, WN2], ["n1", "VGND", "X"])
-    p = D.strip(c, "p", x0, [WP1, WP2], ["n1", "VPWR", "X"])
+    # X contacts pushed right, clear of the n1 contact pad beside the second gate
+    cx = {2: um(1.44)}
+    n = D.strip(c, "n", x0, [WN1, WN2], ["n1", "VGND", "X"], contact_x=cx)
+    p = D.strip(c, "p", x0, [WP1, WP2], ["n1", "VPWR", "X"], contact_x=cx)
     for k in (0, 1):
         g = n.gate_x[k]
         D.poly(c, g - HALF_L, n.gate_y[k][1], g + HALF_L, p.gate_y[k][0])
@@ -27,13 +30,16 @@ def buf_1() -> Cell:
     D.to_rail(c, p.region_li[1], "p")
     # n1: both drains -> straps -> vertical li on the second gate's contact column
     g1 = n.gate_x[1]
-    D.poly_contact(c, g1, Y_NSTRAP + H)        # below the A pad: poly.2 clear of it
+    # n1 contact low enough that its npc keeps npc.2 from the A contact's npc
+    npc = D.LICON + 2 * rule("licon.15")
+    g1c = g1 - um(0.045)             # pad shifted left on the gate, away from X
+    D.poly_contact(c, g1c, Y_A - npc - rule("npc.2"))
     dn, dp = n.region_li[0], p.region_li[0]
     D.li(c, dn.x0, dn.y0, dn.x1, Y_NSTRAP + D.LICON)
-    D.li(c, dn.x0, Y_NSTRAP, g1 + H, Y_NSTRAP + D.LICON)
+    D.li(c, dn.x0, Y_NSTRAP, g1c + H, Y_NSTRAP + D.LICON)
     D.li(c, dp.x0, Y_PSTRAP, dp.x1, dp.y1)
-    D.li(c, dp.x0, Y_PSTRAP, g1 + H, Y_PSTRAP + D.LICON)
-    D.li(c, g1 - H, Y_NSTRAP, g1 + H, Y_PSTRAP + D.LICON)
+    D.li(c, dp.x0, Y_PSTRAP, g1c + H, Y_PSTRAP + D.LICON)
+    D.li(c, g1c - H, Y_NSTRAP, g1c + H, Y_PSTRAP + D.LICON)
     # X: drains -> straps -> output bar on pin column 3
     xx = T.pin_x(3)
     xn, xp = n.region_li[2], p.region_li[2]

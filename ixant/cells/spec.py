@@ -21,6 +21,7 @@ class CellSpec:
     cdl: str = ""                 # family CDL file under cdl/
     kit_cell: str = ""            # nearest sky130_fd_sc_hd cell, for reports
     description: str = ""
+    delays: dict = field(default_factory=dict)     # (in, out) -> (rise, fall) ns, for specify
 
     @property
     def pins(self) -> list[tuple[str, str, str]]:

@@ -24,12 +24,13 @@ def tap_1() -> Cell:
     cx, h = T.pin_x(0), D.LICON // 2
     L = _tap_length()
     e = rule("psd.5a")
-    # p-tap above VGND
-    pt = Rect("tap", cx - h, T.ND_BOT, cx + h, T.ND_BOT + L)
-    # n-tap below VPWR, nwell enclosure difftap.10 from the cell top
-    nt = Rect("tap", cx - h, T.ROW_H - rule("difftap.10") - L, cx + h, T.ROW_H - rule("difftap.10"))
+    # implants start IMPLANT_Y_EXT inside the row edge (mirrored taps then sit
+    # psd/nsd spacing apart); each tap sits psd.5a/nsd.5a inside its implant
+    y_lo, y_hi = T.IMPLANT_Y_EXT, T.ROW_H - T.IMPLANT_Y_EXT
+    pt = Rect("tap", cx - h, y_lo + e, cx + h, y_lo + e + L)
+    nt = Rect("tap", cx - h, y_hi - e - L, cx + h, y_hi - e)
     c.add(pt, nt)
-    c.add(Rect("psdm", 0, 0, c.width, pt.y1 + e), Rect("nsdm", 0, nt.y0 - e, c.width, c.height))
+    c.add(Rect("psdm", 0, y_lo, c.width, pt.y1 + e), Rect("nsdm", 0, nt.y0 - e, c.width, y_hi))
     for t, kind in ((pt, "n"), (nt, "p")):
         ly = (t.y0 + t.y1) // 2
         c.add(Rect("licon1", cx - h, ly - h, cx + h, ly + h))

@@ -29,25 +29,37 @@ if {{[lindex $bb 2] - [lindex $bb 0] < 10}} {{ puts "IXANT-EMPTY-CELL"; quit -no
 
 def drc(source: Path, cell: str, workdir: Path, style: str = "drc(full)") -> dict[str, list]:
     """Run Magic DRC on `cell`; return {rule text: [boxes (DBU)]}.  Zero errors = {}."""
-    script = _load(source, cell) + f"""drc style {style}
+    return drc_many(source, [cell], workdir, style)[cell]
+
+
+def drc_many(source: Path, cells: list[str], workdir: Path, style: str = "drc(full)") -> dict[str, dict]:
+    """Magic DRC on several top cells of one GDS in a single Magic run."""
+    source = Path(source).resolve()
+    script = f"gds readonly true\ngds read {{{source}}}\ndrc style {style}\n"
+    for cell in cells:
+        script += f"""load {cell}
+select top cell
+set bb [box values]
+if {{[lindex $bb 2] - [lindex $bb 0] < 10}} {{ puts "IXANT-EMPTY-CELL {cell}" }}
 drc check
 drc catchup
 foreach {{msg boxes}} [drc listall why] {{
-  foreach b $boxes {{ puts "IXANT-DRC\\t$msg\\t$b" }}
+  foreach b $boxes {{ puts "IXANT-DRC\t{cell}\t$msg\t$b" }}
 }}
-puts "IXANT-DRC-DONE"
-quit -noprompt
+puts "IXANT-DRC-DONE {cell}"
 """
+    script += "quit -noprompt\n"
     out = _magic(script, workdir)
-    if "IXANT-EMPTY-CELL" in out:
-        raise ToolError(f"Magic loaded an empty cell {cell} from {source}")
-    if "IXANT-DRC-DONE" not in out:
-        raise ToolError(f"Magic DRC did not finish for {cell}:\n{out[-2000:]}")
-    res: dict[str, list] = {}
+    res: dict[str, dict] = {c: {} for c in cells}
+    for cell in cells:
+        if f"IXANT-EMPTY-CELL {cell}" in out:
+            raise ToolError(f"Magic loaded an empty cell {cell} from {source}")
+        if f"IXANT-DRC-DONE {cell}" not in out:
+            raise ToolError(f"Magic DRC did not finish for {cell}:\n{out[-2000:]}")
     for line in out.splitlines():
         if line.startswith("IXANT-DRC\t"):
-            _, msg, box = line.split("\t")
-            res.setdefault(msg, []).append(tuple(int(float(v)) for v in box.split()))
+            _, cell, msg, box = line.split("\t")
+            res[cell].setdefault(msg, []).append(tuple(int(float(v)) for v in box.split()))
     return res
 
 

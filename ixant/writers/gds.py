@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 
 from ..geom import Cell, DBU_PER_UM
+from ..pins import pin_shapes
 from ..tech import LAYERS
 
 _FIXED_TIME = datetime.datetime(2026, 1, 1)     # deterministic output
@@ -22,10 +23,9 @@ def _gds_cell(cell: Cell, made: dict[str, gdstk.Cell]) -> gdstk.Cell:
     for r in sorted(cell.rects):
         L = LAYERS[r.layer]
         g.add(gdstk.rectangle((_um(r.x0), _um(r.y0)), (_um(r.x1), _um(r.y1)), layer=L.gds, datatype=L.drawing))
-    for p in cell.pins:
-        L = LAYERS[p.rect.layer]
+    for r in (r for shapes in pin_shapes(cell).values() for r in shapes):
+        L = LAYERS[r.layer]
         if L.pin is not None:
-            r = p.rect
             g.add(gdstk.rectangle((_um(r.x0), _um(r.y0)), (_um(r.x1), _um(r.y1)), layer=L.gds, datatype=L.pin))
     for lb in cell.labels:
         if lb.layer == "pwell_pin":          # VNB: text on the pwell label purpose, as in the kit
