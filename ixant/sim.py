@@ -1,0 +1,71 @@
+"""ngspice runner with the kit's combined models.
+
+Each ngspice process spends ~7 s loading models, so a deck should carry many
+measurements; independent decks run in parallel (`run_many`).  Decks are plain
+SPICE text; this module adds the model library line for the corner, writes the
+kit's spinit beside the deck as .spiceinit, runs ngspice in batch mode and
+returns the `name = value` lines that `meas`/`print` produced.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .check.tools import SPICE_LIB, SPINIT, ToolError
+
+# corner name -> (model section, temperature C, VDD V), named as the kit's Liberty corners
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_100C_1v60": ("ss", 100.0, 1.60),
+    "ff_n40C_1v95": ("ff", -40.0, 1.95),
+}
+
+
+@dataclass
+class Deck:
+    name: str
+    body: str          # circuit + .tran/.control; no model line, no .end
+    section: str       # model library section: tt, ss, ff, tt_mm, ...
+    temp: float
+
+
+def run(deck: Deck, workdir: Path, timeout: int = 1800) -> dict[str, float]:
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    text = (f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
+            f".option seed=1\n{deck.body}\n.end\n")
+    path = workdir / f"{deck.name}.spice"
+    path.write_text(text)
+    p = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    out = p.stdout + p.stderr
+    (workdir / f"{deck.name}.log").write_text(out)
+    if p.returncode != 0 or "fatal" in out.lower():
+        raise ToolError(f"ngspice failed on {path}:\n{out[-3000:]}")
+    return parse_measures(out)
+
+
+def parse_measures(out: str) -> dict[str, float]:
+    res: dict[str, float] = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", out, re.M):
+        res[m.group(1).lower()] = float(m.group(2))
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", out, re.M):
+        res.setdefault(m.group(1).lower(), float("nan"))
+    return res
+
+
+def run_many(decks: list[Deck], workdir: Path, jobs: int = 4, progress: bool = True) -> list[dict[str, float]]:
+    done = [0]
+
+    def one(d: Deck):
+        r = run(d, Path(workdir) / d.name)
+        done[0] += 1
+        if progress:
+            print(f"  ngspice [{done[0]}/{len(decks)}] {d.name}", flush=True)
+        return r
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return list(ex.map(one, decks))
