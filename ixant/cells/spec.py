@@ -22,11 +22,17 @@ class CellSpec:
     kit_cell: str = ""            # nearest sky130_fd_sc_hd cell, for reports
     description: str = ""
     delays: dict = field(default_factory=dict)     # (in, out) -> (rise, fall) ns, for specify
+    # Clocked (ANT / dynamic) cells: modelled as a latch transparent while `clock`
+    # is high whose data is the N-block function; `function` then gives, per output,
+    # that data function (Verilog syntax over the data inputs).  Empty for static cells.
+    clock: str = ""
+    usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
 
     @property
     def pins(self) -> list[tuple[str, str, str]]:
         """(name, direction, use) in CDL order: inputs, power, outputs."""
-        return ([(p, "input", "signal") for p in self.inputs] + POWER +
+        clk = [(self.clock, "input", "clock")] if self.clock else []
+        return ([(p, "input", "signal") for p in self.inputs] + clk + POWER +
                 [(p, "output", "signal") for p in self.outputs])
 
     @property

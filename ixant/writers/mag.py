@@ -117,7 +117,7 @@ def classify(rects: list[Rect]) -> dict[str, list[tuple[int, int, int, int]]]:
 
 _MAG_LABEL_LAYER = {"li1": "locali", "met1": "metal1", "nwell": "nwell", "pwell_pin": "pwell"}
 _PORT_CLASS = {"input": "input", "output": "output", "inout": "bidirectional"}
-_USE = {"signal": "signal", "power": "power", "ground": "ground"}
+_USE = {"signal": "signal", "power": "power", "ground": "ground", "clock": "clock"}
 
 
 def write_mag(cell: Cell, spec: CellSpec, path: str | Path) -> None:
