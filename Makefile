@@ -23,3 +23,7 @@ test: all
 
 clean:
 	rm -rf build
+
+.PHONY: report
+report: all
+	$(PY) bench/row_report.py

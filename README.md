@@ -1,0 +1,90 @@
+# ixant12
+
+A SKY130 (sky130A) standard-cell library on a 12-track row, built around
+all-N-transistor (ANT) dynamic logic for clocked arithmetic, with our own
+layout generator, hand-written CDL, and views checked by the kit's tools.
+
+## Set-up on a fresh machine
+
+```
+make        # builds every cell and view under build/, refreshes lib/ (makes .venv itself)
+make test   # runs the checks
+```
+
+`make` writes `build/gds/ixant12.gds` (all cells, one library), `build/mag/<cell>.mag`,
+and refreshes the committed `lib/ixant12.lef` and `lib/ixant12.v`. The hand CDL is in `cdl/`.
+`make test` runs Magic `drc(full)` and KLayout `sky130A_mr.drc` on cells in tapped,
+abutted, rail-sharing rows; netgen LVS against the CDL; post-extraction ngspice runs at
+tt/ss/ff; LEF-against-GDS checks; OpenROAD pin access; unit tests; and a determinism check.
+Other targets: `make report` (reports/row_cells.md, measured now); heavier sweeps live in
+their own targets (`make char`, ...) and commit short reports under `reports/`.
+
+Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad; the kit in
+`$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Python 3.11 for the venv.
+
+## Layout of the code
+
+```
+ixant/geom.py        Rect, Label, Pin, Instance (8 orientations), Cell; 5 nm grid in integer DBU
+ixant/tech.py        sky130A layers (GDS numbers) and the rule table, named after the kit's rules
+ixant/template.py    the ixant12 row, stated once (tracks, rails, nwell/implant edge, pin grid)
+ixant/draw.py        drawing primitives: row frame, transistor strips, contacts, li1
+ixant/pins.py        pin shapes (li1 net of the labelled bar) shared by the GDS and LEF writers
+ixant/cells/         one generator module per family + spec.py (pins, function, class)
+ixant/writers/       gds (gdstk as stream writer only), mag, lef, verilog
+ixant/check/         thin wrappers: Magic DRC/extraction, netgen, KLayout, device-less structure
+ixant/sim.py         ngspice runner with the kit's combined models and the three corners
+ixant/rows.py        rows for checking in context: tapped rows, pairs, multi-row tapped blocks
+ixant/build.py       `make` entry point
+cdl/                 hand-written CDL, one file per family
+lib/                 committed views (LEF, Verilog; Liberty from `make char`)
+tests/ bench/ reports/
+```
+
+Why `pins.py` exists beside the writers: a signal pin is the whole li1 net of its
+labelled bar, so the GDS pin purpose (xx/16) and the LEF PORT come from one function and
+are equal by construction (the test compares them anyway).
+
+## The ixant12 template
+
+| item | value |
+|---|---|
+| row | 12 tracks x 0.34 um = 4.08 um; `SITE ixant12` 0.46 x 4.08 um, `SYMMETRY Y` |
+| rails | VGND / VPWR met1 0.48 um centred on the row edges, li1 0.17 um under them, mcons every 0.46 um |
+| nwell | from y = 2.21 um to the top, 0.19 um past the left/right edges; nsdm below / psdm above the same edge, 0.19 um past the row edge |
+| diffusion | NMOS y 0.235 .. 1.87 um, PMOS 2.39 .. 3.845 um, 0.135 um from a left/right edge |
+| pins | li1 bars centred on x = 0.23 + 0.46 i, y = 0.17 + 0.34 j |
+| devices | `sky130_fd_pr__nfet_01v8`, `__pfet_01v8`; `__pfet_01v8_hvt` for precharge/keeper only |
+
+The nwell edge sits above mid-row because ANT cells carry more NMOS (N1..N4 + N-block)
+than PMOS (P1..P3). No logic cell has taps; `ixant12__tap_1` is the only one.
+
+<!-- tap -->
+**Tap spacing.** Magic `drc(full)` implements the kit's latch-up rules LU.2 (n-diffusion to a
+contacted p-tap) and LU.3 (p-diffusion to a contacted n-tap) as a reach of R = 15.0 um from the
+tap, grown in square steps through the same substrate or nwell region. (The foundry's default
+is 6 um, relaxed to 15 um only under `areaid.lowTapDensity`; the kit's own flow, ORFS sky130hd,
+places taps 14 um apart against the 15 um check, and we take the same target.) In a placed block
+each substrate band and each nwell band is shared by two rows, because rows alternate R0/MX and
+share rails. OpenROAD `tapcell -distance d` puts the first tap d (snapped down to whole sites)
+from the row start, a tap every d in the first and last rows, and a checkerboard every 2d in
+the inner rows, so each band sees a tap every d_s, and the worst diffusion is at the row start:
+a cell there has diffusion from x = 0.135 um (`EDGE_DIFF`), and the nearest tap contact is at
+x = d_s + 0.145 um (licon offset in `ixant12__tap_1`), in its own row or the row sharing the band,
+at most one row height away in y, which the square growth does not add. So
+
+    d_s + 0.145 - 0.135 <= 15.0   =>   d_s <= 14.99 um   =>   at most 32 sites (14.72 um).
+
+We use `tapcell -distance 14` (d_s = 13.80 um, 30 sites: 1.19 um of margin for the row end and
+for interior cells, which are within d_s/2 of a tap). `tests/test_drc.py` checks an 8-row block
+built exactly like that with an inverter at the farthest position (inner row, site 0): zero
+errors in `drc(full)`; and a control with 33 sites (15.18 um) between taps that must show LU.2
+and LU.3 errors.
+<!-- tap -->
+
+## Rules we keep
+
+- Our own layout only: no kit cell copied, renamed or traced. Kit cells appear only as references in benches.
+- A DRC count is zero or the cell is not done; nothing is waived. A lone logic cell fails
+  nwell.4/LU in `drc(full)` by construction, so cells are checked in tapped rows.
+- GDS, waveforms, `.raw`, `.ext` and extraction output live under `build/` (git-ignored).
