@@ -1,0 +1,195 @@
+"""Issue 2: OpenROAD pin access.  Read the kit tech LEF and lib/ixant12.lef, make
+ixant12 rows, place every signal cell in N, FN (R0 rows) and FS, S (MX rows),
+connect every signal pin, route with met1 as the lowest routing layer (li1 pins
+reached by mcon), and require: zero DRT violations, no pin-access errors
+(DRT-0073/0074/...: any DRT warning outside a short tech-LEF allow-list fails),
+every signal pin with an access point, every signal cell in all four
+orientations in the routed DEF.
+
+Bench: bench/openroad/gen_design.py (netlist + placement from the LEF) and
+bench/openroad/pin_access.tcl; output under build/openroad/.
+The control runs the same bench on a LEF copy in which inv_1's pin A is buried
+under li1 + met1 obstructions and must be flagged."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+BENCH = ROOT / "bench" / "openroad"
+OUT = ROOT / "build" / "openroad"
+LEF = ROOT / "lib" / "ixant12.lef"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = os.environ.get("PDK", "sky130A")
+TECH_LEF = Path(PDK_ROOT) / PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+OPENROAD = shutil.which("openroad")
+
+sys.path.insert(0, str(BENCH))
+from gen_design import generate  # noqa: E402
+
+# DRT warnings that come from the kit tech LEF itself, not from our cells.
+ALLOWED_DRT_WARNINGS = {"DRT-0349"}   # LEF58_ENCLOSURE with no CUTCLASS (mcon/via..via4)
+
+pytestmark = pytest.mark.skipif(OPENROAD is None or not TECH_LEF.exists(),
+                                reason="openroad or the sky130 tech LEF is not available")
+
+
+def run_bench(lef: Path, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    for f in ("run.log", "drt.rpt", "pa_top.def", "orients.txt"):
+        (out / f).unlink(missing_ok=True)
+    info = generate(lef, out / "bench")
+    env = dict(os.environ, TECH_LEF=str(TECH_LEF), CELL_LEF=str(lef), BENCH_DIR=str(out / "bench"),
+               OUT_DIR=str(out), CORE_SITES=str(info["core_sites"]), N_ROWS=str(info["rows"]))
+    p = subprocess.run([OPENROAD, "-no_init", "-no_splash", "-exit", "-threads", "2",
+                        str(BENCH / "pin_access.tcl")],
+                       env=env, cwd=out, capture_output=True, text=True, timeout=300)
+    log = p.stdout + p.stderr
+    (out / "run.log").write_text(log)
+    info["returncode"] = p.returncode
+    info["log"] = log
+    return info
+
+
+def drt_problems(log: str, drc_report: str | None) -> list[str]:
+    """Everything in an OpenROAD log / DRT report that fails the pin-access check."""
+    bad = []
+    for line in log.splitlines():
+        m = re.match(r"\[(ERROR|WARNING|CRITICAL)\s+([A-Z]+-\d+)\]", line.strip())
+        if not m:
+            continue
+        sev, code = m.groups()
+        if sev != "WARNING" or (code.startswith("DRT-") and code not in ALLOWED_DRT_WARNINGS):
+            bad.append(line.strip())
+    if re.search(r"^Error:", log, re.M):
+        bad.append("Tcl error: " + re.search(r"^Error:.*$", log, re.M).group(0))
+    viol = re.findall(r"Number of violations = (\d+)", log)
+    if not viol:
+        bad.append("no 'Number of violations' line: detailed_route did not run to the end")
+    elif int(viol[-1]):
+        bad.append(f"final DRT violations: {viol[-1]}")
+    for key in ("stdCellPinNoAp", "macroNoAp"):
+        for n in re.findall(rf"#{key}\s*=\s*(\d+)", log):
+            if int(n):
+                bad.append(f"#{key} = {n}")
+    if drc_report is None:
+        bad.append("no DRT report written")
+    elif drc_report.strip():
+        bad.append("DRT report not empty:\n" + drc_report[:2000])
+    return bad
+
+
+def def_components(def_text: str) -> dict[str, tuple[str, str]]:
+    """inst -> (macro, DEF orientation) from the COMPONENTS section."""
+    sec = def_text.split("COMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
+    comps = {}
+    for m in re.finditer(r"-\s+(\S+)\s+(\S+)[^;]*?\+\s+(?:PLACED|FIXED|FIRM)\s+\(\s*-?\d+\s+-?\d+\s*\)\s+(\S+)",
+                         sec):
+        comps[m.group(1)] = (m.group(2), m.group(3))
+    return comps
+
+
+@pytest.fixture(scope="module")
+def bench():
+    info = run_bench(LEF, OUT)
+    drc = OUT / "drt.rpt"
+    info["drc"] = drc.read_text() if drc.exists() else None
+    info["def"] = (OUT / "pa_top.def").read_text() if (OUT / "pa_top.def").exists() else ""
+    return info
+
+
+def test_bench_covers_library(bench):
+    from ixant.cells import SPECS
+    want = sorted(s.name for s in SPECS if s.inputs or s.outputs or s.clock)
+    assert bench["signal_cells"] == want
+
+
+def test_openroad_ran(bench):
+    assert bench["returncode"] == 0 and "BENCH: done" in bench["log"], bench["log"][-3000:]
+
+
+def test_pin_access_and_zero_drt_violations(bench):
+    bad = drt_problems(bench["log"], bench["drc"])
+    assert not bad, "\n".join(bad)
+    # every signal pin of every signal instance went through pin access
+    n_pins = int(re.findall(r"#stdCellPinCnt\s*=\s*(\d+)", bench["log"])[-1])
+    v = (OUT / "bench" / "pa_top.v").read_text()
+    conns = sum(len(re.findall(r"\.\w+\(", line)) for line in v.splitlines()
+                if re.match(r"\s*ixant12__\w+ u_", line))
+    assert n_pins == conns
+    # the pins are on li1 and met1 is the lowest routing layer: each pin is entered by an mcon
+    li1_vias = int(re.findall(r"^\s+li1\s+(\d+)\s*$", bench["log"], re.M)[-1])
+    assert li1_vias >= n_pins
+
+
+def test_every_net_routed(bench):
+    sec = bench["def"].split("\nNETS", 1)[1].split("END NETS", 1)[0]
+    nets = [n for n in sec.split(";") if n.strip().startswith("-")]
+    assert nets
+    unrouted = [n.split()[1] for n in nets if "ROUTED" not in n]
+    assert not unrouted, unrouted
+
+
+def test_every_cell_in_every_orientation(bench):
+    comps = def_components(bench["def"])
+    assert set(bench["instances"]) <= set(comps)
+    seen: dict[str, set] = {}
+    for inst, macro in bench["instances"].items():
+        assert comps[inst][0] == macro
+        seen.setdefault(macro, set()).add(comps[inst][1])
+    for macro in bench["signal_cells"]:
+        assert seen.get(macro) == {"N", "FN", "FS", "S"}, (macro, seen.get(macro))
+    # taps, decaps and fills are in the routed block too
+    masters = {m for m, _ in comps.values()}
+    assert {"ixant12__tap_1", "ixant12__decap_4", "ixant12__decap_8"} <= masters
+    assert any(m.startswith("ixant12__fill_") for m in masters)
+
+
+def test_followpin_rails(bench):
+    """VPWR/VGND are special nets with met1 followpins on every row boundary."""
+    sec = bench["def"].split("SPECIALNETS", 1)[1].split("END SPECIALNETS", 1)[0]
+    for net in ("VPWR", "VGND"):
+        m = re.search(rf"-\s+{net}\b(.*?);\s*$", sec, re.S | re.M)
+        assert m and "met1" in m.group(1) and "FOLLOWPIN" in m.group(1), net
+    ys = {int(y) for y in re.findall(r"met1 480 \+ SHAPE FOLLOWPIN \( \d+ (\d+) \)", sec)}
+    assert len(ys) == bench["rows"] + 1, sorted(ys)
+
+
+# ---------------------------------------------------------------- controls
+
+def test_parser_flags_violations():
+    log = ("[INFO DRT-0199]   Number of violations = 3.\n"
+           "[WARNING DRT-0073] No access point for u_inv_1_0/A.\n")
+    bad = drt_problems(log, "violation type: Short\n")
+    assert any("DRT-0073" in b for b in bad)
+    assert any("final DRT violations: 3" in b for b in bad)
+    assert any("report not empty" in b for b in bad)
+    assert drt_problems("[INFO DRT-0199]   Number of violations = 0.\n#stdCellPinNoAp = 0\n", "") == []
+
+
+def test_control_buried_pin_is_flagged():
+    """Same bench; inv_1 pin A covered by li1 + met1 OBS over the whole cell:
+    the check must fail (no access point / violations)."""
+    out = OUT / "control"
+    out.mkdir(parents=True, exist_ok=True)
+    text = LEF.read_text()
+    start = text.index("MACRO ixant12__inv_1\n")
+    end = text.index("END ixant12__inv_1", start)
+    obs = text.index("  OBS\n", start)
+    assert obs < end
+    w = re.search(r"SIZE ([\d.]+) BY", text[start:end]).group(1)
+    block = (f"  OBS\n    LAYER li1 ;\n      RECT 0.000 0.300 {w} 3.780 ;\n"
+             f"    LAYER met1 ;\n      RECT 0.000 0.300 {w} 3.780 ;\n")
+    bad_lef = out / "ixant12_buried.lef"
+    bad_lef.write_text(text[:obs] + block + text[obs + len("  OBS\n"):])
+    info = run_bench(bad_lef, out)
+    drc = out / "drt.rpt"
+    problems = drt_problems(info["log"], drc.read_text() if drc.exists() else None)
+    assert any("DRT-0073" in b and "/A (ixant12__inv_1)" in b for b in problems), problems
