@@ -1,6 +1,7 @@
 # ixant12: a SKY130 12-track standard-cell library with ANT dynamic logic.
 #   make        build every cell and view under build/, refresh lib/ (makes .venv itself)
 #   make test   run the checks (DRC, LVS, extraction sims, LEF, OpenROAD, unit tests)
+#   make char   characterize (Liberty at three corners); char-validate, char-bench
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -8,7 +9,7 @@ JOBS   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all test clean
+.PHONY: all test clean char char-validate char-bench
 all: $(VENV)/.installed
 	$(PY) -m ixant.build -j $(JOBS)
 
@@ -20,6 +21,18 @@ $(VENV)/.installed: requirements.txt
 
 test: all
 	$(PY) -m pytest -q -ra tests
+
+# Liberty: lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib and reports/char.md
+char: all
+	$(PY) -m ixant.char -j $(JOBS)
+
+# the same engine on the kit's inv_1/buf_1/nand2_1/maj3_1 -> reports/char_validation.md
+char-validate: $(VENV)/.installed
+	$(PY) -m ixant.char.kit -j $(JOBS)
+
+# wall time and ngspice runs of the characterization per corner and for all three
+char-bench: all
+	$(PY) bench/char_bench.py -j $(JOBS)
 
 clean:
 	rm -rf build

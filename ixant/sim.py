@@ -8,6 +8,7 @@ returns the `name = value` lines that `meas`/`print` produced.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -31,17 +32,20 @@ class Deck:
     body: str          # circuit + .tran/.control; no model line, no .end
     section: str       # model library section: tt, ss, ff, tt_mm, ...
     temp: float
+    lib: str = ""      # model library file; "" = the kit's combined models (SPICE_LIB)
 
 
-def run(deck: Deck, workdir: Path, timeout: int = 1800) -> dict[str, float]:
+def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(SPINIT, workdir / ".spiceinit")
-    text = (f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
+    text = (f"* {deck.name}\n.lib {deck.lib or SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
             f".option seed=1\n{deck.body}\n.end\n")
     path = workdir / f"{deck.name}.spice"
     path.write_text(text)
-    p = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    full_env = {**os.environ, **env} if env else None
+    p = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=timeout,
+                       env=full_env)
     out = p.stdout + p.stderr
     (workdir / f"{deck.name}.log").write_text(out)
     if p.returncode != 0 or "fatal" in out.lower():

@@ -1,0 +1,65 @@
+"""Characterize the library: lib/ixant12__<corner>.lib for every corner, and reports/char.md.
+
+    python -m ixant.char [--corner tt_025C_1v80 ...] [-j N] [--gds build/gds/ixant12.gds]
+                         [--lib lib] [--report reports/char.md] [--stats build/char/stats.json]
+
+Needs the library GDS (`make all` writes build/gds/ixant12.gds).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from .. import sim
+from ..cells import SPECS
+from .arcs import from_spec
+from .characterize import Runner, characterize, default_jobs, extract_all
+from .liberty import write_liberty
+from .report import char_report
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", action="append", choices=list(sim.CORNERS))
+    ap.add_argument("-j", type=int, default=default_jobs())
+    ap.add_argument("--gds", default="build/gds/ixant12.gds")
+    ap.add_argument("--build", default="build/char/lib")
+    ap.add_argument("--lib", default="lib")
+    ap.add_argument("--report", default="reports/char.md")
+    ap.add_argument("--stats", default="build/char/stats.json")
+    a = ap.parse_args(argv)
+    corners = a.corner or list(sim.CORNERS)
+    gds = Path(a.gds)
+    if not gds.exists():
+        print(f"{gds} missing: run `make all` first", file=sys.stderr)
+        return 2
+    t0 = time.time()
+    cells = [from_spec(s) for s in SPECS]
+    print(f"extracting {len(cells)} cells (Magic, parasitic C) ...", flush=True)
+    nets = extract_all([(c, gds) for c in cells], Path(a.build) / "extract", a.j)
+    t1 = time.time()
+    print(f"extracted in {t1 - t0:.1f} s; characterizing {', '.join(corners)} with -j {a.j}", flush=True)
+    runner = Runner(Path(a.build) / "sim", a.j)
+    results = characterize(cells, nets, corners, runner)
+    t2 = time.time()
+    for k in corners:
+        p = write_liberty(results[k], k, Path(a.lib) / f"ixant12__{k}.lib")
+        print(f"wrote {p}")
+    stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "extract_s": round(t1 - t0, 1),
+             "sim_s": round(t2 - t1, 1), "total_s": round(time.time() - t0, 1)}
+    Path(a.stats).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.stats).write_text(json.dumps(stats, indent=1))
+    if a.report:
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(char_report(results, stats))
+        print(f"wrote {a.report}")
+    print(f"ngspice runs: {runner.runs}; wall: extraction {t1 - t0:.1f} s, simulation {t2 - t1:.1f} s, "
+          f"total {time.time() - t0:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

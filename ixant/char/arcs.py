@@ -1,0 +1,111 @@
+"""Timing arcs from a cell's *declared* function (never inferred from the netlist).
+
+Static cells: one `combinational` arc per (input, output, sensitizing side-input
+state).  When an input has a single sensitizing side state (inv, buf, nand2)
+the arc carries no `when`; when it has several (maj3, xor, ...) one arc per
+state is emitted, each with `when`/`sdf_cond`, because the side inputs then
+change the delay.
+
+Clocked (ANT) cells, CellSpec.clock set: the cell is modelled as a latch that
+is transparent while the clock is high; `function[out]` is the latch data
+function.  Arcs:
+  * clock -> out   `rising_edge`   (output takes the data value when the clock opens)
+  * data  -> out   `combinational` with the clock high (the transparent path; `when` includes the clock)
+  * data  vs clock `setup_falling` / `hold_falling` constraints (the latch closes on the falling clock)
+All of these are measured by the benches in bench.py from the same arc records,
+so a clocked cell is added by declaring its CellSpec only.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .function import Expr, parse, sensitizations, states, when
+
+
+@dataclass(frozen=True)
+class Arc:
+    kind: str            # 'combinational' | 'rising_edge' | 'setup_falling' | 'hold_falling'
+    related: str         # related (input / clock) pin
+    pin: str             # output pin (delay arcs) or constrained data pin (constraints)
+    sense: str           # positive_unate | negative_unate | non_unate
+    side: tuple = ()     # ((pin, bool), ...) held values of the other inputs (and clock)
+    when: str = ""       # Liberty `when` ("" = unconditional)
+
+    @property
+    def side_dict(self) -> dict:
+        return dict(self.side)
+
+    @property
+    def key(self) -> str:
+        w = ("_" + "".join(f"{p}{int(v)}" for p, v in self.side)) if self.when else ""
+        return f"{self.kind}_{self.related}_{self.pin}{w}"
+
+
+@dataclass
+class CharCell:
+    """Everything the characterizer needs about one cell."""
+    name: str
+    inputs: list[str]                  # data inputs, not the clock
+    outputs: list[str]
+    function: dict[str, str]           # declared, Verilog syntax
+    area: float                        # um^2
+    clock: str = ""
+    kit_cell: str = ""
+    description: str = ""
+    exprs: dict[str, Expr] = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.exprs = {o: parse(f) for o, f in self.function.items()}
+        for o, e in self.exprs.items():
+            bad = [n for n in e.names() if n not in self.inputs]
+            if bad:
+                raise ValueError(f"{self.name}: function of {o} uses undeclared pins {bad}")
+
+    @property
+    def all_inputs(self) -> list[str]:
+        return self.inputs + ([self.clock] if self.clock else [])
+
+    @property
+    def is_clocked(self) -> bool:
+        return bool(self.clock)
+
+    def output_value(self, out: str, env: dict) -> bool:
+        return self.exprs[out].eval(env)
+
+
+def from_spec(spec) -> CharCell:
+    c = spec.build()
+    area = (c.width / 200.0) * (c.height / 200.0)       # DBU is 5 nm
+    return CharCell(spec.name, list(spec.inputs), list(spec.outputs), dict(spec.function), round(area, 6),
+                    clock=spec.clock, kit_cell=spec.kit_cell, description=spec.description)
+
+
+def arcs(cell: CharCell) -> list[Arc]:
+    out: list[Arc] = []
+    for o in cell.outputs:
+        f = cell.exprs[o]
+        if not f.names():
+            continue                                    # tie cells: constant, no arcs
+        for p in cell.inputs:
+            sens = sensitizations(f, p, cell.inputs)
+            clk = ((cell.clock, True),) if cell.is_clocked else ()
+            for s in sens:
+                side = tuple(sorted(s.side.items())) + clk
+                pins = [q for q in cell.all_inputs if q != p]
+                cond = when(dict(side), pins) if (len(sens) > 1 or cell.is_clocked) else ""
+                out.append(Arc("combinational", p, o, s.sense, side, cond))
+        if cell.is_clocked:
+            # the clock opens the latch: output goes to f(data); one arc per data
+            # state that makes f true and one that makes it false is enough for
+            # rise and fall; the bench picks them (see bench.edge_states).
+            out.append(Arc("rising_edge", cell.clock, o, "non_unate"))
+    if cell.is_clocked:
+        for p in cell.inputs:
+            for kind in ("setup_falling", "hold_falling"):
+                out.append(Arc(kind, cell.clock, p, "non_unate"))
+    return out
+
+
+
+def leakage_states(cell: CharCell) -> list[dict]:
+    return list(states(cell.all_inputs))

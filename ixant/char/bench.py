@@ -1,0 +1,273 @@
+"""ngspice benches: deck text for timing/power arcs and for the static
+measurements (pin capacitance, leakage), and the parsers of their results.
+
+Input waveform (stated, and declared in every .lib as `normalized_driver_waveform`
+"ramp"): an ideal source with a linear ramp rail to rail.  The table index
+`input_net_transition` is its 20-80 % time, so the full ramp lasts slew / 0.6.
+This is the kit's own declared driver model (sky130_fd_sc_hd .lib:
+driver_model "ramp", and its normalized_driver_waveform maps a 1.5 ns
+transition to a 2.5 ns 0-100 % ramp), so the tables mean what an STA tool
+that reads them assumes.
+
+Thresholds (kit header): delay 50 % in -> 50 % out; transition 20-80 % of VDD,
+reported undivided (slew_derate_from_library 1.0).
+
+Internal power with switching_power_split_model (kit header "true"):
+E_int = E(VPWR+VPB supply during the edge) - C_load * VDD^2 / 2, for both the
+rising and the falling output edge (so the rise and fall entries add up to the
+internal energy of a full cycle, the C V^2 being the tool's switching power).
+Energy unit: pJ (= pF * V^2), the kit's unit.
+
+Many instances of the cell, one per table point, run in one transient: each
+instance has its own input source, load capacitor and supply source (so the
+supply charge is measured per instance); the ~7 s model load is paid once.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import sim
+from .arcs import Arc, CharCell
+
+CAP_SLEW = 0.05       # ns, input 20-80 % transition for pin capacitance (the report's reference slew)
+CAP_LOAD = 0.005      # pF, output load while measuring pin capacitance (the report's reference load)
+# Window after an edge, in units of the expected 20-80 % output transition T: an RC
+# tail reaches 1 % of the swing 4.6 tau after its start, and T = 1.39 tau, so
+# 3.3 T is needed; 4 T plus 0.3 ns margin.  parse_timing checks the output really
+# settled to 1 % of VDD before the next edge and fails otherwise.
+SETTLE_MULT = 4.0
+
+
+@dataclass
+class Netlist:
+    path: Path             # extracted netlist (Magic, parasitic C)
+    subckt: str
+    ports: list[str]       # port order of the .subckt
+
+
+def instance(name: str, net: Netlist, nets: dict[str, str]) -> str:
+    missing = [p for p in net.ports if p not in nets]
+    if missing:
+        raise ValueError(f"{net.subckt}: no net given for ports {missing}")
+    return f"X{name} {' '.join(nets[p] for p in net.ports)} {net.subckt}"
+
+
+def _ramp(t0: float, slew_ns: float) -> float:
+    """Duration (s) of the rail-to-rail linear ramp whose 20-80 % time is slew_ns."""
+    return slew_ns * 1e-9 / 0.6
+
+
+@dataclass
+class Group:
+    """One timing arc of one cell at a list of (slew ns, load pF) points."""
+    cell: CharCell
+    net: Netlist
+    arc: Arc
+    points: list[tuple[float, float]]
+    tag: object = None        # caller's bookkeeping
+
+
+@dataclass
+class TimingDeck:
+    deck: sim.Deck
+    groups: list[Group]
+    times: tuple[float, float, float]     # edge A start, edge B start, end (s)
+    vdd: float
+    names: list[list[str]] = field(default_factory=list)   # per group, per point: measure prefix
+
+
+def _edge_dirs(arc: Arc) -> tuple[str, str]:
+    """Output direction on edge A (input rising) and edge B (input falling)."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, tmax_ns: float) -> TimingDeck:
+    """A deck measuring delay, transition and supply energy of every point of
+    every group.  The related input rises at tA and falls at tB; each window
+    leaves room for the slowest ramp plus SETTLE_MULT * `settle_ns` for the output to
+    settle (checked after the run).  `tmax_ns` caps the time step: ngspice's
+    `meas` interpolates linearly between time points, so the step must be a
+    small fraction of the fastest output transition in the deck (see
+    characterize.TMAX_DIV)."""
+    section, temp, vdd = sim.CORNERS[corner]
+    for g in groups:
+        if g.arc.kind != "combinational":
+            raise NotImplementedError(f"timing_deck measures combinational arcs; {g.arc.kind} goes to "
+                                      "latch_deck / constraint_deck")
+    tr_max = max(_ramp(0, s) for g in groups for s, _ in g.points)
+    w = 1.1 * tr_max + SETTLE_MULT * settle_ns * 1e-9 + 0.3e-9
+    tA = 0.1e-9
+    tB = tA + w
+    tE = tB + w
+    incs = sorted({str(Path(g.net.path).resolve()) for g in groups})
+    lines = [f".include {p}" for p in incs]
+    lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
+    meas: list[str] = []
+    names: list[list[str]] = []
+    k = 0
+    for g in groups:
+        gn = []
+        oa, ob = _edge_dirs(g.arc)
+        side = g.arc.side_dict
+        for slew, load in g.points:
+            m = f"m{k}"
+            tr = _ramp(0, slew)
+            nets = {"VGND": "0", "VNB": "0", "VPWR": f"vp{k}", "VPB": f"vp{k}"}
+            for p in g.cell.all_inputs:
+                if p == g.arc.related:
+                    nets[p] = f"i{k}"
+                else:
+                    nets[p] = "vhi" if side.get(p, False) else "vlo"
+            for o in g.cell.outputs:
+                nets[o] = f"o{k}" if o == g.arc.pin else f"x{k}_{o}"
+                if o != g.arc.pin:
+                    lines.append(f"Cx{k}_{o} x{k}_{o} 0 1f")
+            lines.append(f"Vp{k} vp{k} 0 {vdd}")
+            lines.append(f"Vi{k} i{k} 0 PWL(0 0 {tA:.6e} 0 {tA + tr:.6e} {vdd} {tB:.6e} {vdd} {tB + tr:.6e} 0)")
+            lines.append(instance(f"c{k}", g.net, nets))
+            lines.append(f"Cl{k} o{k} 0 {load * 1e-12:.6e}")
+            h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+            meas += [
+                f"meas tran {m}_da trig v(i{k}) val={h} rise=1 targ v(o{k}) val={h} {oa}=1",
+                f"meas tran {m}_db trig v(i{k}) val={h} fall=1 targ v(o{k}) val={h} {ob}=1",
+            ]
+            for e, d in (("a", oa), ("b", ob)):
+                a0, a1 = (lo, hi) if d == "rise" else (hi, lo)
+                meas.append(f"meas tran {m}_t{e} trig v(o{k}) val={a0} {d}=1 targ v(o{k}) val={a1} {d}=1")
+            meas += [
+                f"meas tran {m}_qa integ i(vp{k}) from={tA:.6e} to={tB:.6e}",
+                f"meas tran {m}_qb integ i(vp{k}) from={tB:.6e} to={tE:.6e}",
+                f"meas tran {m}_sa find v(o{k}) at={tB - 1e-12:.6e}",
+                f"meas tran {m}_sb find v(o{k}) at={tE - 1e-12:.6e}",
+            ]
+            gn.append(m)
+            k += 1
+        names.append(gn)
+    step = float(f"{tmax_ns * 1e-9:.3e}")
+    # stop a little after the last measurement, on a whole number of steps: ngspice
+    # 45 aborted ("timestep too small" at tstop) when tstop was not a multiple of tstep
+    tstop = math.ceil((tE + 0.2e-9) / step) * step
+    body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return TimingDeck(sim.Deck(name, body, section, temp), groups, (tA, tB, tE), vdd, names)
+
+
+def parse_timing(td: TimingDeck, res: dict[str, float]) -> list[list[dict]]:
+    """Per group, per point: cell_rise, cell_fall, rise_transition,
+    fall_transition (ns), rise_power, fall_power (pJ, split model)."""
+    vdd = td.vdd
+    out = []
+    for g, gn in zip(td.groups, td.names):
+        oa, ob = _edge_dirs(g.arc)
+        rows = []
+        for (slew, load), m in zip(g.points, gn):
+            r = {}
+            for e, d in (("a", oa), ("b", ob)):
+                delay, tran, q = res.get(f"{m}_d{e}"), res.get(f"{m}_t{e}"), res.get(f"{m}_q{e}")
+                settled = res.get(f"{m}_s{e}")
+                want = vdd if d == "rise" else 0.0
+                if any(v is None or math.isnan(v) for v in (delay, tran, q, settled)):
+                    raise RuntimeError(f"{td.deck.name}: measurement failed for {g.cell.name} {g.arc.key} "
+                                       f"slew {slew} load {load} edge {e}: {delay} {tran} {q} {settled}")
+                # the output must have settled to within 1 % of VDD of its rail before the next edge
+                if abs(settled - want) > 0.01 * vdd:
+                    raise RuntimeError(f"{td.deck.name}: {g.cell.name} {g.arc.key} slew {slew} load {load}: "
+                                       f"output at {settled:.3f} V, not settled to {want} V before the next edge")
+                energy = -q * vdd * 1e12                     # pJ delivered by the supply
+                r[f"cell_{d}"] = delay * 1e9
+                r[f"{d}_transition"] = tran * 1e9
+                r[f"{d}_power"] = energy - 0.5 * load * vdd * vdd
+            rows.append(r)
+        out.append(rows)
+    return out
+
+
+@dataclass
+class StaticDeck:
+    deck: sim.Deck
+    caps: list[tuple[str, str, str]]       # (cell, pin, measure prefix)
+    leaks: list[tuple[str, dict, str]]     # (cell, state, measure prefix)
+    vdd: float
+
+
+def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -> StaticDeck:
+    """Pin capacitance and leakage.
+
+    Pin capacitance: charge drawn from the input source while the input ramps
+    rail to rail (the 0-100 % ramp window, CAP_SLEW, output loaded with
+    CAP_LOAD, side inputs in the first sensitizing state so the output switches
+    and the Miller charge is included), divided by VDD.  The window ends with
+    the ramp because NLDM uses the pin cap as the load of the *driving* cell
+    during its transition; charge that flows after the input has reached the
+    rail (the output still settling) does not slow that transition.
+    Leakage: DC operating point, power drawn from VPWR+VPB, every input state."""
+    from .function import states
+    section, temp, vdd = sim.CORNERS[corner]
+    tr = _ramp(0, CAP_SLEW)
+    tA, w = 0.1e-9, 2e-9
+    tB, tE = tA + w, tA + 2 * w
+    lines = [f".include {p}" for p in sorted({str(Path(n.path).resolve()) for _, n in cells})]
+    # ngspice's default gmin (1e-12 S across every junction) carries ~1.8 pA at 1.8 V,
+    # as much as the leakage being measured (kit inv_1: 0.1-6 pA).  With 1e-15 the
+    # leakage currents are within 1 % of those with 1e-18 (kit inv_1, tt).
+    lines += [".option gmin=1e-15"]
+    lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
+    meas, lets = [], []
+    caps, leaks = [], []
+    k = 0
+
+    def inst(c: CharCell, n: Netlist, inputs: dict[str, str]):
+        nets = {"VGND": "0", "VNB": "0", "VPWR": f"vp{k}", "VPB": f"vp{k}", **inputs}
+        for o in c.outputs:
+            nets[o] = f"o{k}_{o}"
+            lines.append(f"Cl{k}_{o} o{k}_{o} 0 {CAP_LOAD * 1e-12:.6e}")
+        lines.append(f"Vp{k} vp{k} 0 {vdd}")
+        lines.append(instance(f"c{k}", n, nets))
+
+    for c, n in cells:
+        for p in c.all_inputs:
+            side = {}
+            for o in c.outputs:
+                from .function import sensitizations
+                s = sensitizations(c.exprs[o], p, c.inputs) if p in c.inputs else []
+                if s:
+                    side = s[0].side
+                    break
+            if c.is_clocked and p != c.clock:
+                side[c.clock] = True
+            ins = {q: ("vhi" if side.get(q, False) else "vlo") for q in c.all_inputs}
+            ins[p] = f"i{k}"
+            lines.append(f"Vi{k} i{k} 0 PWL(0 0 {tA:.6e} 0 {tA + tr:.6e} {vdd} {tB:.6e} {vdd} {tB + tr:.6e} 0)")
+            inst(c, n, ins)
+            meas += [f"meas tran cap{k}_r integ i(vi{k}) from={tA:.6e} to={tA + tr:.6e}",
+                     f"meas tran cap{k}_f integ i(vi{k}) from={tB:.6e} to={tB + tr:.6e}"]
+            caps.append((c.name, p, f"cap{k}"))
+            k += 1
+        for st in states(c.all_inputs):
+            inst(c, n, {q: ("vhi" if v else "vlo") for q, v in st.items()})
+            lets.append(f"let lk{k} = -1*i(vp{k})\nprint lk{k}")
+            leaks.append((c.name, st, f"lk{k}"))
+            k += 1
+    step = float(f"{tr / 20:.3e}")
+    tstop = math.ceil((tE + 0.2e-9) / step) * step       # see timing_deck
+    body = ("\n".join(lines) + "\n.control\nop\n" + "\n".join(lets) +
+            "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) + "\n.endc\n")
+    return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd)
+
+
+def parse_static(sd: StaticDeck, res: dict[str, float]):
+    """-> caps {cell: {pin: (rise pF, fall pF)}}, leak {cell: [(state, nW)]}."""
+    caps: dict = {}
+    leak: dict = {}
+    for cell, pin, m in sd.caps:
+        qr, qf = res.get(f"{m}_r"), res.get(f"{m}_f")
+        if qr is None or qf is None or math.isnan(qr) or math.isnan(qf):
+            raise RuntimeError(f"{sd.deck.name}: pin cap of {cell}/{pin} not measured")
+        caps.setdefault(cell, {})[pin] = (-qr / sd.vdd * 1e12, qf / sd.vdd * 1e12)
+    for cell, st, m in sd.leaks:
+        i = res.get(m)
+        if i is None or math.isnan(i):
+            raise RuntimeError(f"{sd.deck.name}: leakage of {cell} {st} not measured")
+        leak.setdefault(cell, []).append((st, i * sd.vdd * 1e9))
+    return caps, leak

@@ -1,0 +1,277 @@
+"""The characterization flow: extraction, a probe run that sizes the load
+index and the time step, the table runs (one ngspice process per cell and
+load column, all the cell's arcs and all slews in it), and the static run
+(pin capacitance, leakage).  Every run of every corner goes into one process
+pool of `jobs` workers.
+
+Index choice (per corner, as the kit does):
+  * input transition: 7 points geometric from 0.01 ns to SMAX[corner]
+    (1.5 ns at tt/ff, 5 ns at ss: the kit's own ranges and its max_transition);
+  * output load: 7 points geometric from 0.5 fF to the cell's max_capacitance,
+    the load at which the cell's slowest output edge reaches SMAX (from the
+    probe: transition is linear in load at large loads), rounded to 3 digits.
+    So every cell's table spans the loads it can drive within max_transition,
+    whatever its drive strength -- the kit's rule (its inv_1 tt table ends at
+    0.181 pF where rise_transition is 1.47-1.50 ns).
+"""
+from __future__ import annotations
+
+import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import sim
+from ..check import magic
+from . import bench
+from .arcs import Arc, CharCell, arcs
+
+SMIN = 0.01                      # ns, smallest input transition
+SMAX = {"tt_025C_1v80": 1.5, "ss_100C_1v60": 5.0, "ff_n40C_1v95": 1.5}
+LMIN = 0.0005                    # pF, smallest load
+N_INDEX = 7
+PROBE_LOADS = (LMIN, 0.05)       # pF
+# Time step cap = (fastest expected output transition in the deck) / TMAX_DIV.
+# Measured on the kit inv_1 (tt, 49 points) against a 0.1 ps / reltol 1e-5 run:
+# T/10 gives <= 1.3 % error on 20-80 % transitions, T/20 <= 0.2 %.  15 keeps
+# every table entry within ~0.5 % of the converged value.
+TMAX_DIV = 15.0
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def geometric(lo: float, hi: float, n: int = N_INDEX) -> list[float]:
+    return [float(f"{lo * (hi / lo) ** (k / (n - 1)):.7g}") for k in range(n)]
+
+
+def round3(x: float) -> float:
+    return float(f"{x:.3g}")
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    slews: list[float]
+    loads: list[float]
+    tables: dict[str, list[list[float]]]      # name -> [slew][load]
+
+
+@dataclass
+class CellResult:
+    cell: CharCell
+    corner: str
+    caps: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
+    leakage: list[tuple[dict, float]] = field(default_factory=list)      # (state, nW)
+    arcs: list[ArcResult] = field(default_factory=list)
+    max_cap: dict[str, float] = field(default_factory=dict)              # output -> pF
+    max_tran: float = 1.5                                                # ns
+
+
+@dataclass
+class Job:
+    """A deck and what to do with its result."""
+    deck: sim.Deck
+    done: callable
+
+
+class Runner:
+    """Runs decks in a pool, counts ngspice runs, prints progress."""
+
+    def __init__(self, workdir: Path, jobs: int):
+        self.workdir = Path(workdir)
+        self.jobs = max(1, jobs)
+        self.runs = 0
+        self.seconds = 0.0
+
+    def run(self, jobs: list[Job], label: str) -> None:
+        n = len(jobs)
+        t0 = time.time()
+        count = [0]
+
+        def one(j: Job):
+            t = time.time()
+            # one ngspice process per core: keep each single-threaded (OpenMP builds
+            # otherwise start a thread per core in every process)
+            r = sim.run(j.deck, self.workdir / j.deck.name, env={"OMP_NUM_THREADS": "1"})
+            count[0] += 1
+            print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
+            return r
+        with ThreadPoolExecutor(self.jobs) as ex:
+            results = list(ex.map(one, jobs))
+        for j, r in zip(jobs, results):
+            j.done(r)
+        self.runs += n
+        self.seconds += time.time() - t0
+
+
+def extract_all(items: list[tuple[CharCell, Path]], workdir: Path, jobs: int) -> dict[str, bench.Netlist]:
+    """Magic extraction with parasitic C of every cell (name, GDS)."""
+    def one(it):
+        cell, gds = it
+        p = magic.extract(gds, cell.name, Path(workdir) / cell.name, parasitics=True)
+        return cell.name, bench.Netlist(p, cell.name, magic.subckt_ports(p, cell.name))
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return dict(ex.map(one, items))
+
+
+SLOW_FROM = 4        # slew indices >= this go to the "slow" decks (long windows, coarser steps)
+
+
+@dataclass
+class Fit:
+    """Output transition (ns) from the probe, per arc/edge, at the first slew of
+    each slew group and the two probe loads; piecewise linear in load."""
+    points: dict = field(default_factory=dict)   # (arckey/edge, group) -> ((C0,T0),(C1,T1))
+
+    def at(self, key, c: float) -> float:
+        (c0, t0), (c1, t1) = self.points[key]
+        if c <= c0:
+            return t0
+        return t0 + (t1 - t0) * (c - c0) / (c1 - c0)
+
+    def fastest(self, group: int, c: float) -> float:
+        return min(self.at(k, c) for k in self.points if k[1] == group)
+
+    def slowest(self, group: int, c: float) -> float:
+        return max(self.at(k, c) for k in self.points if k[1] == group)
+
+    def load_for(self, t: float) -> float:
+        """Load at which the slowest edge (fastest input slew) reaches transition t."""
+        best = math.inf
+        for (key, grp), ((c0, t0), (c1, t1)) in self.points.items():
+            if grp == 0:
+                best = min(best, c0 + (t - t0) * (c1 - c0) / (t1 - t0))
+        return best
+
+
+def slew_groups(slews: list[float]) -> list[list[int]]:
+    return [list(range(0, SLOW_FROM)), list(range(SLOW_FROM, len(slews)))]
+
+
+def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: dict, fits: dict,
+               tag: str = "") -> list[Job]:
+    """Two decks per corner, all cells: every arc at the first slew of each slew
+    group, at the small probe load (fine step, short window) and at the large one
+    (coarser step, long window).  `slews` gives each cell's slew index."""
+    jobs = []
+    for li, (load, tmax, settle) in enumerate(((PROBE_LOADS[0], 0.0005, None), (PROBE_LOADS[1], 0.002, SMAX[corner] / 2))):
+        groups = []
+        for c, n in cells:
+            s = slews[c.name]
+            for a in arcs(c):
+                if a.kind == "combinational":
+                    groups.append(bench.Group(c, n, a, [(s[0], load), (s[SLOW_FROM], load)]))
+        if not groups:
+            return []
+        st = settle if settle is not None else max(0.05, 0.3 * max(p[0] for g in groups for p in g.points))
+        td = bench.timing_deck(f"{tag}probe{li}_{corner}", groups, corner, settle_ns=st, tmax_ns=tmax)
+
+        def done(res, td=td, li=li):
+            rows = bench.parse_timing(td, res)
+            for g, r in zip(td.groups, rows):
+                f = fits.setdefault(g.cell.name, Fit())
+                for d in ("rise", "fall"):
+                    for grp in (0, 1):
+                        key = (f"{g.arc.key}/{d}", grp)
+                        pts = list(f.points.get(key, ((None, None), (None, None))))
+                        pts[li] = (g.points[grp][1], r[grp][f"{d}_transition"])
+                        f.points[key] = tuple(pts)
+        jobs.append(Job(td.deck, done))
+    return jobs
+
+
+def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, corner: str, tag: str = "") -> list[Job]:
+    """One deck per (load column, slew group) holding every arc of every cell:
+    points in one deck then share a time scale (the load index of each cell ends
+    at its own max_capacitance, so column j has similar output transitions in
+    every cell), so the time step and the window suit all of them."""
+    work = []
+    for r in results:
+        comb = [a for a in arcs(r.cell) if a.kind == "combinational"]
+        if not comb:
+            continue
+        slews, loads = idx[r.cell.name]
+        r.arcs = [ArcResult(a, slews, loads, {t: [[math.nan] * len(loads) for _ in slews] for t in TABLES})
+                  for a in comb]
+        work.append(r)
+    if not work:
+        return []
+    jobs = []
+    ncol = len(idx[work[0].cell.name][1])
+    for j in range(ncol):
+        for gi, rows in enumerate(slew_groups(idx[work[0].cell.name][0])):
+            groups, tmax, settle = [], math.inf, 0.0
+            for r in work:
+                slews, loads = idx[r.cell.name]
+                f = fits[r.cell.name]
+                for ar in r.arcs:
+                    groups.append(bench.Group(r.cell, nets[r.cell.name], ar.arc, [(slews[i], loads[j]) for i in rows],
+                                              tag=(r, ar, rows, j)))
+                tmax = min(tmax, f.fastest(gi, loads[j]) / TMAX_DIV)
+                # the output follows a slow input ramp: allow settling for the larger of the
+                # load-limited transition and a fifth of the slowest input transition
+                settle = max(settle, f.slowest(gi, loads[j]), f.slowest(0, loads[j]), 0.2 * slews[rows[-1]])
+            td = bench.timing_deck(f"{tag}tab_{corner}_c{j}_s{gi}", groups, corner, settle, tmax)
+
+            def done(res, td=td):
+                for g, rr in zip(td.groups, bench.parse_timing(td, res)):
+                    r, ar, rows, j = g.tag
+                    for i, point in zip(rows, rr):
+                        for t in TABLES:
+                            ar.tables[t][i][j] = point[t]
+            jobs.append(Job(td.deck, done))
+    return jobs
+
+
+def static_job(results: dict[str, CellResult], nets: dict[str, bench.Netlist], corner: str, tag: str = "") -> Job:
+    cells = [(r.cell, nets[r.cell.name]) for r in results.values()]
+    sd = bench.static_deck(f"{tag}static_{corner}", cells, corner)
+
+    def done(res):
+        caps, leak = bench.parse_static(sd, res)
+        for name, r in results.items():
+            r.caps = caps.get(name, {})
+            r.leakage = leak.get(name, [])
+    return Job(sd.deck, done)
+
+
+def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners: list[str], runner: Runner,
+                 indices: dict | None = None, tag: str = "") -> dict[str, dict[str, CellResult]]:
+    """-> {corner: {cell: CellResult}}.  `indices` ({corner: {cell: (slews, loads)}})
+    fixes the table indices (kit validation); otherwise they are chosen here."""
+    results = {k: {c.name: CellResult(c, k, max_tran=SMAX.get(k, 1.5)) for c in cells} for k in corners}
+    fits: dict[str, dict[str, Fit]] = {k: {} for k in corners}
+    pairs = [(c, nets[c.name]) for c in cells]
+    slews = {k: {c.name: (indices[k][c.name][0] if indices else geometric(SMIN, SMAX[k])) for c in cells}
+             for k in corners}
+    stage1 = []
+    for k in corners:
+        stage1 += probe_jobs(pairs, k, slews[k], fits[k], tag)
+        stage1.append(static_job(results[k], nets, k, tag))
+    runner.run(stage1, "probe+static")
+    stage2 = []
+    for k in corners:
+        idx = {}
+        for c in cells:
+            if c.name not in fits[k]:
+                continue
+            f = fits[k][c.name]
+            if indices is not None:
+                idx[c.name] = indices[k][c.name]
+            else:
+                idx[c.name] = (slews[k][c.name], geometric(LMIN, round3(f.load_for(SMAX[k]))))
+            results[k][c.name].max_cap = {o: idx[c.name][1][-1] for o in c.outputs}
+        stage2 += table_jobs([results[k][n] for n in idx], nets, fits[k], idx, k, tag)
+    runner.run(stage2, "tables")
+    for k in corners:
+        for r in results[k].values():
+            for a in r.arcs:
+                for t, tab in a.tables.items():
+                    if any(math.isnan(v) for row in tab for v in row):
+                        raise RuntimeError(f"{r.cell.name} {k} {a.arc.key} {t}: table incomplete")
+    return results
+
+
+def default_jobs() -> int:
+    return os.cpu_count() or 2
