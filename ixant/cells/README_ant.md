@@ -1,0 +1,159 @@
+# ANT (all-N-transistor) cells
+
+Four clocked cells built around the ANT block of Wang et al., *A 1.25 GHz 32-bit
+tree-structured carry lookahead adder using modified ANT logic* (Fig. 1, Table I,
+section II-A), re-sized for SKY130 sky130A at 1.8 V.
+
+| cell | function (N-block) | pins | transistors (ours / paper) |
+|---|---|---|---|
+| `ixant12__antand2_1` | g = A·B (Fig. 2a) | A B CLK → X | 9 / 9 |
+| `ixant12__antmaj3_1` | g0 = A·B + CIN·(A+B) (Fig. 2b) | A B CIN CLK → X | 12 / 12 |
+| `ixant12__antxor2_1` | p = A·B_N + A_N·B = A ⊕ B (Fig. 3) | A A_N B B_N CLK → X | 11 / 11 |
+| `ixant12__antsum_1` | S = C·P_N + C_N·P = C ⊕ P (Fig. 4) | C C_N P P_N CLK → S | 11 / 11 |
+
+Paper counts: eq. (5) and the text give 20n + 3 transistors for all p_i and g_i
+(9 per g_i, 11 per p_i, +3 for g_0 = 12) and 11n for the S_i; the complements
+(A_N, B_N, C_N, P_N) come from inverters counted separately (T_I = 8n + 2), so in
+this library they are `ixant12__inv_1` cells outside the ANT cells.
+
+## Topology: reading of Fig. 1
+
+```
+          VPWR        VPWR            VPWR
+           |           |               |
+   CLK -o| P1     a -o| P2      a -o| P3
+           |           |               |
+           a ----------+---- X         b
+           |           |               |
+       [N-block]  CLK -| N4            |
+           |           |               |
+           x           b --------------+----| N3 (drain a, source VGND)
+           |           |
+   CLK ---| N1    a ---| N2
+           |           |
+          VGND        VGND
+```
+
+| device | drain | gate | source | role |
+|---|---|---|---|---|
+| P1 | a | CLK | VPWR | precharges a while CLK = 0 |
+| N-block | a | data | x | the cell's function |
+| N1 | x | CLK | VGND | evaluation footer |
+| P2 | out | a | VPWR | output pull-up |
+| N4 | out | CLK | b | clocked pull-down switch |
+| N2 | b | a | VGND | output pull-down |
+| P3 | b | a | VPWR | feedback: charges b when a falls |
+| N3 | a | b | VGND | feedback: discharges a when b is high |
+
+Argument from the four cases of section II-A:
+
+1. *CLK = 0: "P1 is on and the gate of P2 is precharged to Vdd. Then P2 is off and
+   N4 is off."* P1 connects a to VDD under CLK = 0, so it is a PMOS with gate CLK.
+   P2's gate is a.  N4 is off at CLK = 0, so it is an NMOS with gate CLK, and with
+   P2 and N4 off the output floats ("stays at the previous state"): N4 is the only
+   pull-down path to the output, so it sits in series between the output and
+   the pull-down N2.
+2. *CLK = 1, N-block "pass": "the charge at node a should be grounded through the N
+   block and N1"* - the N-block and a CLK-gated footer N1 in series from a to ground.
+   *"N4 is on and N2 is also on at the beginning"* - N2's gate is a (on while a is
+   still high).  *"If the previous state of output is high, then N3 will be turned
+   [on] via N4"* - N3's gate is the node b between N4 and N2 (charged from the
+   output through N4), and *"N3 provides another fast discharging path for the
+   charge at node a"* - N3 runs from a to ground.  *"When a drops below the
+   threshold of PMOS, P2 and P3 start to be on. The output will then be charged via
+   paths P2 and P3-N4"*: P3 has gate a and drives b, which reaches the output
+   through N4.
+3. *CLK = 1, previous output low, "pass": "when V_a - V_dd < V_tp, P3 will be on such
+   that the gate of N3 will be charged to V_dd"* - P3 drains to b = N3's gate: the
+   P3/N3 feedback pair latches a low while b is high.
+4. *CLK = 1, "stop": "There will be no discharging path for node a because N3 will be
+   off via N4"* (b follows the low output through N4), and with a previous high
+   output *"the output will be ground via N4 and N2 before the voltage at node a
+   starts to drop"* - the N4 + N2 stack pulls the output down.
+
+The closing paragraph's race ("b will be charged through N4, but discharged through
+N2 initially. If a drops fast enough, N2 will be turned off very quickly") fixes
+the key sizing condition: the N-block + N1 path must beat N2/N4 and N3.
+
+Behaviour: the output is driven only while CLK = 1 (P2 pulls up when the function
+is true, N4+N2 pull down when false) and floats while CLK = 0, so the cell is a
+**dynamic latch transparent while CLK is high, with the N-block function as
+data**.  Inputs must be stable during CLK = 1 (they come from a stage on the
+opposite clock, which holds during our evaluation); a 1→0 input change during
+evaluation cannot recharge a.
+
+## Sizes (SKY130, 1.8 V)
+
+| device | W/L (um) | Table I (0.35 um) | why |
+|---|---|---|---|
+| N-block (each) | 1.26 / 0.15 | 5 / 0.35 | a must fall fast: N-block + N1 strongest path |
+| N1 | 1.26 / 0.15 | 10 / 0.35 | footer, same width as the stack (no diffusion step in the stack) |
+| N2, N4 | 0.55 / 0.15 | 10 / 0.35 | weaker than the N-block path: race margin > 0 (see below) |
+| N3 | 0.42 / 1.0 | 3 / 0.35 | long channel: P1 must win the precharge fight against N3 whose gate b is still at VDD after an evaluated 1 |
+| P1 | 1.0 / 0.15 | 15 / 0.35 | precharge; larger P1 raises a while N4 is still on at the CLK fall and droops a held 1 |
+| P2 | 1.26 / 0.15 | 15 / 0.35 | output pull-up |
+| P3 | 0.42 / 0.15, **hvt** | 6 / 0.35 | feedback pull-up of b; high-Vt cuts its leakage into b |
+
+All NMOS fit the 0.235-1.87 um n band (tallest 1.26 um), all PMOS the 2.39-3.845 um
+p band (tallest 1.26 um) of the 4.08 um row (template.py).
+
+How they were found (schematic level, ngspice, kit models; `bench/ant/size_sweep.py`
+for the sweep, `bench/ant/schematic.py` re-checks `cdl/ant.cdl` itself):
+every corner of the issue (tt 25 C 1.8 V, ss 100 C / -40 C 1.6 V, ff -40 C / 100 C
+1.95 V) at its target clock (2 GHz at tt and ff, 1.5 GHz at ss), FO2 load of
+antand2 A inputs on the opposite clock plus 2 fF wire, CLK 0-100 % edge 40 ps,
+inputs changing 60 ps after CLK falls, every ordered pair of input vectors.
+
+* Starting from Table I ratios (N-block 1.0, N1 1.2, N2 = N4 0.84, N3 0.42/0.15,
+  P1 1.0): the cells failed at every corner.  After an evaluated 1, b sits at VDD,
+  so in the next precharge P1 fights N3 (gate at VDD); N3 won (a stuck at 0.65 V at
+  tt).  N3 at L = 0.5 still failed at ss -40 C (precharge not done in 333 ps);
+  L = 0.7 failed maj3/xor2 at ss -40 C; L = 1.0 passes (L = 1.5 would add margin
+  but 0.5 um of cell width).
+* With N2 = N4 = 0.84 the race margin (CLK-rise to a crossing the P2/N2 switching
+  threshold, against CLK-rise to the output falling through VDD/2 via N4+N2) was
+  -2 to -14 ps at every corner; N-block 1.26, N1 1.26, N2 = N4 0.55 make it
+  +12 to +35 ps.
+* P1 1.4 um speeds the precharge (tt 151 -> 111 ps) but droops a held 1 to
+  0.86-0.88 VDD at tt, ss and ff 100 C (a rises and turns N2 on while the CLK edge
+  has not yet closed N4, so the output shares charge with b); kept at 1.0 um.
+* **hvt measured:** P3 as pfet_01v8_hvt passes every bench at every corner (same
+  race margins within 1 ps).  P1 as pfet_01v8_hvt (with P3 hvt) fails at
+  ss -40 C: DC fight margin drops from +0.67 to +0.49 V and the precharge does not
+  complete in 333 ps (13 of 33 samples wrong).  So P3 is hvt, P1 is not.
+
+Schematic results of the chosen sizes (`bench/ant/schematic.py`, cdl/ant.cdl):
+see "Schematic check" below; post-layout results are in `reports/ant_margins.md`.
+
+## Schematic check (cdl/ant.cdl, `bench/ant/schematic.py`)
+
+T = clock period; ta = CLK rise to a crossing VM (the P2/N2 stage threshold);
+tpd = CLK rise to the output falling through VDD/2 by N4+N2 (previous output 1,
+function 0); race margin = tpd - ta; fight = DC node a with P1 against a fully-on
+N3, minus the a level at which N2 beats P3 and clears b; tpre = CLK fall to a
+above 0.9 VDD in the precharge after an evaluated 1 (must be < T/2); dip = lowest
+output during an evaluation that keeps a 1; functional = every ordered pair of
+input vectors, evaluated and held values and the receivers' outputs.
+
+| cell | corner | T ps | ta ps | tpd ps | race margin ps | fight V | tpre ps | clk->out rise/fall ps | dip V | functional |
+|---|---|---|---|---|---|---|---|---|---|---|
+| antand2_1 | tt_025C_1v80 | 500 | 30 | 51 | +22 | +0.806 | 152 | 72 / 51 | 1.260 | OK (65) |
+| antand2_1 | ss_100C_1v60 | 666 | 44 | 76 | +32 | +0.764 | 185 | 105 / 76 | 1.107 | OK (65) |
+| antand2_1 | ss_n40C_1v60 | 666 | 36 | 63 | +27 | +0.670 | 276 | 102 / 63 | 1.134 | OK (65) |
+| antand2_1 | ff_n40C_1v95 | 500 | 22 | 37 | +15 | +0.774 | 147 | 55 / 37 | 1.368 | OK (65) |
+| antand2_1 | ff_100C_1v95 | 500 | 26 | 46 | +19 | +0.931 | 118 | 60 / 46 | 1.363 | OK (65) |
+| antmaj3_1 | tt_025C_1v80 | 500 | 36 | 56 | +20 | +0.806 | 175 | 80 / 56 | 1.267 | OK (257) |
+| antmaj3_1 | ss_100C_1v60 | 666 | 53 | 83 | +30 | +0.764 | 209 | 117 / 83 | 1.122 | OK (257) |
+| antmaj3_1 | ss_n40C_1v60 | 666 | 35 | 70 | +35 | +0.670 | 311 | 112 / 70 | 1.377 | OK (257) |
+| antmaj3_1 | ff_n40C_1v95 | 500 | 27 | 39 | +12 | +0.774 | 170 | 62 / 39 | 1.319 | OK (257) |
+| antmaj3_1 | ff_100C_1v95 | 500 | 32 | 49 | +17 | +0.931 | 139 | 67 / 49 | 1.343 | OK (257) |
+| antxor2_1 | tt_025C_1v80 | 500 | 32 | 53 | +20 | +0.806 | 160 | 75 / 53 | 1.260 | OK (65) |
+| antxor2_1 | ss_100C_1v60 | 666 | 48 | 78 | +31 | +0.764 | 194 | 111 / 78 | 1.110 | OK (65) |
+| antxor2_1 | ss_n40C_1v60 | 666 | 38 | 65 | +27 | +0.670 | 291 | 107 / 65 | 1.161 | OK (65) |
+| antxor2_1 | ff_n40C_1v95 | 500 | 24 | 38 | +14 | +0.774 | 153 | 57 / 38 | 1.354 | OK (65) |
+| antxor2_1 | ff_100C_1v95 | 500 | 28 | 47 | +18 | +0.931 | 125 | 62 / 47 | 1.359 | OK (65) |
+| antsum_1 | tt_025C_1v80 | 500 | 32 | 53 | +20 | +0.806 | 160 | 75 / 53 | 1.260 | OK (65) |
+| antsum_1 | ss_100C_1v60 | 666 | 48 | 78 | +31 | +0.764 | 194 | 111 / 78 | 1.110 | OK (65) |
+| antsum_1 | ss_n40C_1v60 | 666 | 38 | 65 | +27 | +0.670 | 291 | 107 / 65 | 1.161 | OK (65) |
+| antsum_1 | ff_n40C_1v95 | 500 | 24 | 38 | +14 | +0.774 | 153 | 57 / 38 | 1.354 | OK (65) |
+| antsum_1 | ff_100C_1v95 | 500 | 28 | 47 | +18 | +0.931 | 125 | 62 / 47 | 1.359 | OK (65) |
