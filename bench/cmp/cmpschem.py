@@ -1,0 +1,88 @@
+"""Schematic-level dynamic comparators (paper Fig. 1(d), 1(f)) with the
+ANT-style clocked output stage, for sizing in ngspice.
+
+Evaluation network (reading in ixant/cells/README_cmp.md):
+  P0   NODE_1 CLK VPWR             precharge while CLK = 0
+  per bit i, two pairs, each one PMOS (NODE_1 side) in series with one NMOS:
+  XPB<i>  NODE_1 B<i> m1<i>         pair 1: PMOS gated by B<i> ...
+  XNA<i>  m1<i>  A<i> F             ...  and NMOS gated by A<i>   (A=1, B=0)
+  XPA<i>  NODE_1 A<i> m2<i>         pair 2: PMOS gated by A<i> ...
+  XNB<i>  m2<i>  B<i> F             ...  and NMOS gated by B<i>   (A=0, B=1)
+  N0      F CLK VGND                ground switch (F = VGND in the no-foot cell)
+Mutual comparator (Fig. 1(f)): NODE_1 -- PMOS D<i> in parallel -- X --
+  NMOS D<i> in parallel -- F: a path needs one D=0 and one D=1.
+Output stage (the ANT block's, node a = NODE_1):
+  P2  Y    NODE_1 VPWR    N4 Y CLK b    N2 b NODE_1 VGND
+  P3  b    NODE_1 VPWR    N3 NODE_1 b G  (G = F with a foot, else VGND)
+  keeper (eq4k): PK NODE_1 b k (switch, off once b rises) in series with
+  PL k VGND VPWR, a long always-on pfet_01v8_hvt that limits the current
+Y = "inputs differ", transparent while CLK = 1, held while CLK = 0.
+"""
+from __future__ import annotations
+
+NF, PF, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+BASE = dict(p0=0.84, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=1.0, n3=0.65,
+            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=2.0, l0=0.15)
+
+KINDS = {
+    "eq4": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=False),
+    "eq4nf": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=False, keeper=False),
+    "eq4k": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=True),
+    "mutual4": dict(inputs=[f"D{i}" for i in range(4)], foot=True, keeper=False),
+}
+
+
+def ports(kind: str) -> list[str]:
+    return KINDS[kind]["inputs"] + ["CLK", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def fn(kind: str):
+    if kind.startswith("eq4"):
+        return lambda v: int(any(v[f"A{i}"] != v[f"B{i}"] for i in range(4)))
+    return lambda v: int(len({v[f"D{i}"] for i in range(4)}) > 1)
+
+
+def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = False) -> str:
+    """stage="": the paper's core alone (P0, network, N0), NODE_1 brought out as Y."""
+    k = KINDS[kind]
+    f = "F" if k["foot"] else "VGND"
+    L = "l=0.15"
+    node = "NODE_1" if stage else "Y"
+    lines = [f".subckt {name} {' '.join(ports(kind))}",
+             f"XP0 {node} CLK VPWR VPB {PH if hvt0 else PF} w={sz['p0']} l={sz['l0']}"]
+    if k["foot"]:
+        lines.append(f"XN0 F CLK VGND VNB {NF} w={sz['n0']} {L}")
+    if kind.startswith("eq4"):
+        for i in range(4):
+            lines += [f"XPB{i} {node} B{i} m1_{i} VPB {PF} w={sz['pp']} {L}",
+                      f"XNA{i} m1_{i} A{i} {f} VNB {NF} w={sz['np']} {L}",
+                      f"XPA{i} {node} A{i} m2_{i} VPB {PF} w={sz['pp']} {L}",
+                      f"XNB{i} m2_{i} B{i} {f} VNB {NF} w={sz['np']} {L}"]
+    else:
+        for i in range(4):
+            lines += [f"XPD{i} {node} D{i} X VPB {PF} w={sz['pp']} {L}",
+                      f"XND{i} X D{i} {f} VNB {NF} w={sz['np']} {L}"]
+    if stage == "dyn":
+        lines += [f"XNI CLKB CLK VGND VNB {NF} w={sz['ni']} {L}",
+                  f"XPI CLKB CLK VPWR VPB {PF} w={sz['pi']} {L}",
+                  f"XNR b CLKB VGND VNB {NF} w={sz['nr']} {L}",
+                  f"XP3 b NODE_1 VPWR VPB {PF} w={sz['p3']} {L}",
+                  f"XN3 NODE_1 b {f} VNB {NF} w={sz['n3']} {L}",
+                  f"XP2 yp NODE_1 VPWR VPB {PF} w={sz['p2']} {L}",
+                  f"XPC Y CLKB yp VPB {PF} w={sz['p2']} {L}",
+                  f"XN4 Y CLK c VNB {NF} w={sz['n4']} {L}",
+                  f"XN2 c NODE_1 VGND VNB {NF} w={sz['n2']} {L}"]
+    elif stage == "ant":       # the ANT block's stage unchanged (ratioed P3/N2 detector)
+        lines += [f"XP2 Y NODE_1 VPWR VPB {PF} w={sz['p2']} {L}",
+                  f"XN4 Y CLK b VNB {NF} w={sz['n4']} {L}",
+                  f"XN2 b NODE_1 VGND VNB {NF} w={sz['n2']} {L}",
+                  f"XP3 b NODE_1 VPWR VPB {PF} w={sz['p3']} {L}",
+                  f"XN3 NODE_1 b {f} VNB {NF} w={sz['n3']} {L}"]
+    if stage and k["keeper"]:
+        lines += [f"XPK NODE_1 b k VPB {PH} w={sz['pk']} {L}",
+                  f"XPL k VGND VPWR VPB {PH} w={sz['pk']} l={sz['lk']}"]
+    if not stage:
+        lines.append("RDUMMY b VGND 1")
+    lines.append(".ends")
+    return "\n".join(lines)
