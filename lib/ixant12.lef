@@ -831,4 +831,500 @@ MACRO ixant12__decap_8
   END
 END ixant12__decap_8
 
+MACRO ixant12__antand2_1
+  CLASS CORE ;
+  FOREIGN ixant12__antand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.600 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ixant12 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.060 2.035 1.240 2.385 ;
+        RECT 1.065 2.045 1.480 2.375 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.600 1.355 0.780 1.705 ;
+        RECT 0.605 1.685 1.080 1.855 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 2.440 2.035 2.620 2.385 ;
+        RECT 1.995 2.165 4.060 2.335 ;
+        RECT 1.995 2.165 2.165 2.635 ;
+        RECT 3.890 2.085 4.060 2.415 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.600 2.210 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.210 4.600 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 4.600 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5158 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.230 1.360 4.510 2.380 ;
+        RECT 4.230 0.375 4.400 3.085 ;
+        RECT 3.650 2.680 3.820 3.690 ;
+        RECT 3.650 2.915 4.400 3.085 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.600 0.085 ;
+      RECT 0.000 3.995 4.600 4.165 ;
+      RECT 0.195 0.000 0.365 1.370 ;
+      RECT 0.195 0.360 0.365 1.370 ;
+      RECT 0.195 2.840 0.365 3.850 ;
+      RECT 0.195 2.840 0.365 4.080 ;
+      RECT 0.625 2.810 0.795 3.000 ;
+      RECT 0.625 2.810 0.795 3.820 ;
+      RECT 0.625 2.915 1.820 3.085 ;
+      RECT 1.650 0.360 1.820 1.370 ;
+      RECT 1.650 0.360 1.820 3.085 ;
+      RECT 1.650 1.185 3.685 1.355 ;
+      RECT 2.370 0.845 3.820 1.015 ;
+      RECT 2.370 2.915 2.880 3.085 ;
+      RECT 2.710 2.915 2.880 3.770 ;
+      RECT 2.710 3.440 2.880 3.770 ;
+      RECT 3.040 0.000 3.210 0.610 ;
+      RECT 3.040 0.280 3.210 0.610 ;
+      RECT 3.185 3.470 3.355 3.800 ;
+      RECT 3.185 3.470 3.355 4.080 ;
+      RECT 3.650 0.375 3.820 0.705 ;
+      RECT 3.650 0.705 3.820 1.015 ;
+  END
+END ixant12__antand2_1
+
+MACRO ixant12__antmaj3_1
+  CLASS CORE ;
+  FOREIGN ixant12__antmaj3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.900 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ixant12 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.3780 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.500 2.035 1.720 2.385 ;
+        RECT 1.505 2.125 2.635 2.295 ;
+        RECT 2.465 2.045 2.635 2.375 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.3780 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.020 1.355 1.280 1.705 ;
+        RECT 1.025 3.415 3.115 3.585 ;
+        RECT 1.025 1.765 1.195 3.585 ;
+        RECT 2.945 1.765 3.115 3.585 ;
+        RECT 1.025 1.605 1.195 1.935 ;
+        RECT 2.945 1.605 3.115 1.935 ;
+    END
+  END B
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.980 1.355 2.160 1.705 ;
+        RECT 1.985 1.605 2.155 1.935 ;
+    END
+  END CIN
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 5.200 2.035 5.380 2.385 ;
+        RECT 4.300 2.165 6.365 2.335 ;
+        RECT 4.300 2.165 4.470 2.525 ;
+        RECT 6.195 2.085 6.365 2.415 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.900 2.210 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.210 6.900 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 6.900 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5158 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.535 1.360 6.805 2.380 ;
+        RECT 6.535 0.375 6.705 3.085 ;
+        RECT 5.955 2.680 6.125 3.690 ;
+        RECT 5.955 2.915 6.705 3.085 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.900 0.085 ;
+      RECT 0.000 3.995 6.900 4.165 ;
+      RECT 0.195 0.000 0.365 1.370 ;
+      RECT 0.195 0.360 0.365 1.370 ;
+      RECT 0.635 0.275 2.930 0.445 ;
+      RECT 1.640 0.615 4.205 0.785 ;
+      RECT 2.120 0.955 3.410 1.125 ;
+      RECT 3.525 2.840 3.695 3.850 ;
+      RECT 3.525 2.840 3.695 4.080 ;
+      RECT 3.955 0.310 4.125 0.640 ;
+      RECT 3.955 0.310 4.125 3.820 ;
+      RECT 3.955 1.185 5.990 1.355 ;
+      RECT 3.955 2.810 4.125 3.820 ;
+      RECT 4.675 0.845 6.125 1.015 ;
+      RECT 4.675 2.915 5.185 3.085 ;
+      RECT 5.015 2.915 5.185 3.770 ;
+      RECT 5.015 3.440 5.185 3.770 ;
+      RECT 5.345 0.000 5.515 0.610 ;
+      RECT 5.345 0.280 5.515 0.610 ;
+      RECT 5.490 3.470 5.660 3.800 ;
+      RECT 5.490 3.470 5.660 4.080 ;
+      RECT 5.955 0.375 6.125 0.705 ;
+      RECT 5.955 0.705 6.125 1.015 ;
+  END
+END ixant12__antmaj3_1
+
+MACRO ixant12__antxor2_1
+  CLASS CORE ;
+  FOREIGN ixant12__antxor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ixant12 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.500 2.035 1.720 2.385 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.980 1.355 2.160 1.705 ;
+        RECT 1.985 1.605 2.155 1.935 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.420 2.035 2.640 2.385 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.020 1.355 1.280 1.705 ;
+        RECT 1.025 1.605 1.195 1.935 ;
+    END
+  END B_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 4.740 2.035 4.920 2.385 ;
+        RECT 3.840 2.165 5.905 2.335 ;
+        RECT 3.840 2.165 4.010 2.525 ;
+        RECT 5.735 2.085 5.905 2.415 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.440 2.210 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.210 6.440 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 6.440 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5158 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.075 1.360 6.345 2.380 ;
+        RECT 6.075 0.375 6.245 3.085 ;
+        RECT 5.495 2.680 5.665 3.690 ;
+        RECT 5.495 2.915 6.245 3.085 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 0.000 3.995 6.440 4.165 ;
+      RECT 0.195 0.000 0.365 1.370 ;
+      RECT 0.195 0.360 0.365 1.370 ;
+      RECT 0.635 0.275 2.930 0.445 ;
+      RECT 1.640 0.615 3.745 0.785 ;
+      RECT 3.065 2.840 3.235 3.850 ;
+      RECT 3.065 2.840 3.235 4.080 ;
+      RECT 3.495 0.310 3.665 0.640 ;
+      RECT 3.495 0.310 3.665 3.820 ;
+      RECT 3.495 1.185 5.530 1.355 ;
+      RECT 3.495 2.810 3.665 3.820 ;
+      RECT 4.215 0.845 5.665 1.015 ;
+      RECT 4.215 2.915 4.725 3.085 ;
+      RECT 4.555 2.915 4.725 3.770 ;
+      RECT 4.555 3.440 4.725 3.770 ;
+      RECT 4.885 0.000 5.055 0.610 ;
+      RECT 4.885 0.280 5.055 0.610 ;
+      RECT 5.030 3.470 5.200 3.800 ;
+      RECT 5.030 3.470 5.200 4.080 ;
+      RECT 5.495 0.375 5.665 0.705 ;
+      RECT 5.495 0.705 5.665 1.015 ;
+  END
+END ixant12__antxor2_1
+
+MACRO ixant12__antsum_1
+  CLASS CORE ;
+  FOREIGN ixant12__antsum_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE ixant12 ;
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.500 2.035 1.720 2.385 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.980 1.355 2.160 1.705 ;
+        RECT 1.985 1.605 2.155 1.935 ;
+    END
+  END C_N
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.420 2.035 2.640 2.385 ;
+    END
+  END P
+  PIN P_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1890 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.020 1.355 1.280 1.705 ;
+        RECT 1.025 1.605 1.195 1.935 ;
+    END
+  END P_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 4.740 2.035 4.920 2.385 ;
+        RECT 3.840 2.165 5.905 2.335 ;
+        RECT 3.840 2.165 4.010 2.525 ;
+        RECT 5.735 2.085 5.905 2.415 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.440 2.210 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.210 6.440 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 6.440 4.320 ;
+    END
+  END VPWR
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5158 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.075 1.360 6.345 2.380 ;
+        RECT 6.075 0.375 6.245 3.085 ;
+        RECT 5.495 2.680 5.665 3.690 ;
+        RECT 5.495 2.915 6.245 3.085 ;
+    END
+  END S
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 0.000 3.995 6.440 4.165 ;
+      RECT 0.195 0.000 0.365 1.370 ;
+      RECT 0.195 0.360 0.365 1.370 ;
+      RECT 0.635 0.275 2.930 0.445 ;
+      RECT 1.640 0.615 3.745 0.785 ;
+      RECT 3.065 2.840 3.235 3.850 ;
+      RECT 3.065 2.840 3.235 4.080 ;
+      RECT 3.495 0.310 3.665 0.640 ;
+      RECT 3.495 0.310 3.665 3.820 ;
+      RECT 3.495 1.185 5.530 1.355 ;
+      RECT 3.495 2.810 3.665 3.820 ;
+      RECT 4.215 0.845 5.665 1.015 ;
+      RECT 4.215 2.915 4.725 3.085 ;
+      RECT 4.555 2.915 4.725 3.770 ;
+      RECT 4.555 3.440 4.725 3.770 ;
+      RECT 4.885 0.000 5.055 0.610 ;
+      RECT 4.885 0.280 5.055 0.610 ;
+      RECT 5.030 3.470 5.200 3.800 ;
+      RECT 5.030 3.470 5.200 4.080 ;
+      RECT 5.495 0.375 5.665 0.705 ;
+      RECT 5.495 0.705 5.665 1.015 ;
+  END
+END ixant12__antsum_1
+
 END LIBRARY

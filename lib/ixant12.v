@@ -174,4 +174,90 @@ module ixant12__decap_8 (
   inout VPWR, VGND, VPB, VNB;
 `endif
 endmodule
+
+// ANT dynamic AND2 (g = A.B): latch transparent while CLK = 1
+module ixant12__antand2_1 (A, B, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  input  B;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A & B;
+  specify
+    (A => X) = (0.000, 0.000);
+    (B => X) = (0.000, 0.000);
+  endspecify
+endmodule
+
+// ANT dynamic majority (g0 = A.B + CIN.(A+B)): latch transparent while CLK = 1
+module ixant12__antmaj3_1 (A, B, CIN, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  input  B;
+  input  CIN;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = (A & B) | (CIN & (A | B));
+  specify
+    (A => X) = (0.000, 0.000);
+    (B => X) = (0.000, 0.000);
+    (CIN => X) = (0.000, 0.000);
+  endspecify
+endmodule
+
+// ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1): latch transparent while CLK = 1
+module ixant12__antxor2_1 (A, A_N, B, B_N, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  input  A_N;
+  input  B;
+  input  B_N;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = (A & B_N) | (A_N & B);
+  specify
+    (A => X) = (0.000, 0.000);
+    (A_N => X) = (0.000, 0.000);
+    (B => X) = (0.000, 0.000);
+    (B_N => X) = (0.000, 0.000);
+  endspecify
+endmodule
+
+// ANT dynamic sum (S = C.P_N + C_N.P, fed by the inverted carry C_N): latch transparent while CLK = 1
+module ixant12__antsum_1 (C, C_N, P, P_N, S
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  C;
+  input  C_N;
+  input  P;
+  input  P_N;
+  output S;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign S = (C & P_N) | (C_N & P);
+  specify
+    (C => S) = (0.000, 0.000);
+    (C_N => S) = (0.000, 0.000);
+    (P => S) = (0.000, 0.000);
+    (P_N => S) = (0.000, 0.000);
+  endspecify
+endmodule
 `default_nettype wire

@@ -13,7 +13,7 @@ from ixant import sim
 from ixant.cells import SPECS
 from ixant.check import magic
 
-LOGIC = [s for s in SPECS if s.outputs]
+LOGIC = [s for s in SPECS if s.outputs and not s.clock]   # clocked (ANT) cells: test_ant_postlayout.py
 LOAD_F = 5e-15
 SLEW = 50e-12          # input 0-100 % ramp (20-80 % = 30 ps)
 PERIOD = 2e-9

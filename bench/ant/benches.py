@@ -192,3 +192,26 @@ def cdl_dut(cell: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
     return Dut(cell, sub.ports, inputs, fn, f".include {Path(cdl).resolve()}", out, stage,
                load_cell=load, load_ports=lsub.ports, load_pin="A", load_tie={"B": "vdd"},
                load_out=CELLS[load][1], one=one, zero=zero)
+
+
+def extracted_dut(cell: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
+    """Post-layout DUT: Magic extraction with parasitic C of `cell` (and of the
+    FO2 load cell) from `gds`; DC thresholds from the hand CDL's devices (the
+    extracted devices are the same, LVS-checked)."""
+    from ixant.check import magic
+    base = cdl_dut(cell, cdl, load)
+    net = magic.extract(gds, cell, Path(workdir) / cell, parasitics=True)
+    lnet = net if load == cell else magic.extract(gds, load, Path(workdir) / load, parasitics=True)
+    base.ports = magic.subckt_ports(net, cell)
+    base.load_ports = magic.subckt_ports(lnet, load)
+    base.defs = f".include {Path(net).resolve()}" + ("" if lnet == net else f"\n.include {Path(lnet).resolve()}")
+    return base
+
+
+def functional_deck(dut: Dut, corner: str, T: float, slew: float = 40e-12, tag: str = "",
+                    t_in: float = 60e-12) -> tuple[sim.Deck, list]:
+    """Every ordered pair of input vectors at period T (evaluated, held and received values)."""
+    sec, temp, vdd = CORNERS[corner]
+    body, ch = tb.functional(dut.cell, dut.ports, dut.inputs, dut.fn, vdd, T, out=dut.out, slew=slew,
+                             t_in=t_in, load=dut.load(), extra=dut.defs, receivers=dut.receivers())
+    return sim.Deck(f"func_{dut.cell}_{corner}{tag}", body, sec, temp), ch

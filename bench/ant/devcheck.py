@@ -1,0 +1,56 @@
+"""Developer check of one ANT cell while drawing it: Magic drc(full) and KLayout
+on the cell between taps (N, FN, two rows) and abutted with itself and inv_1,
+LVS against cdl/ant.cdl, and a PNG render.
+    .venv/bin/python bench/ant/devcheck.py antand2 [--png]"""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ixant import rows  # noqa: E402
+from ixant.cells import ant, inv, tap, fill  # noqa: E402
+from ixant.check import klayout, magic, netgen  # noqa: E402
+from ixant.check.tools import KIT  # noqa: E402
+from ixant.writers.gds import write_gds  # noqa: E402
+
+
+def main():
+    name = sys.argv[1]
+    spec = next(s for s in ant.SPECS if name in s.name)
+    c = spec.build()
+    t = tap.tap_1()
+    i1 = inv.inv_1()
+    wd = ROOT / "build" / "dev" / "ant" / name
+    wd.mkdir(parents=True, exist_ok=True)
+    tops = [c]
+    for o in ("N", "FN"):
+        tops.append(rows.tapped_row(f"tr_{o}", t, [(c, o)], rows=2))
+    tops.append(rows.stack("abut", [[(t, "N"), (c, a), (c, b), (i1, "N"), (c, a), (t, "N")]
+                                     for a in ("N", "FN") for b in ("N", "FN")]))
+    gds = wd / "dev.gds"
+    write_gds(tops, gds)
+    res = magic.drc_many(gds, [x.name for x in tops[1:]], wd / "magic")
+    for k, v in res.items():
+        print("MAGIC", k, {m: b[:3] for m, b in v.items()} if v else "clean")
+    cnt = klayout.drc(gds, "abut", wd / "klayout")
+    print("KLAYOUT abut", dict(cnt) or "clean")
+    cnt = klayout.drc(gds, spec.name, wd / "klayout1")
+    print("KLAYOUT cell", dict(cnt) or "clean")
+    net = magic.extract(gds, spec.name, wd / "lvs")
+    r = netgen.lvs(net, spec.name, ROOT / "cdl" / spec.cdl, spec.name, wd / "lvs")
+    print("LVS", "match" if r.match else r.reason)
+    if not r.match:
+        print(net.read_text())
+    if "--png" in sys.argv:
+        lyp = KIT / "libs.tech/klayout/tech/sky130A.lyp"
+        subprocess.run(["klayout", "-b", "-r", "/tmp/rv/render.py", "-rd", f"gds={gds}", "-rd", f"cell={spec.name}",
+                        "-rd", f"out={wd / 'cell.png'}", "-rd", f"lyp={lyp}", "-rd", "w=1100", "-rd", "h=1000"])
+        print("png", wd / "cell.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,517 @@
+"""ANT (all-N-transistor) dynamic cells: the block of Fig. 1 of the ANT CLA paper
+with an N-block per cell.  Topology, sizes and the reading of the paper:
+README_ant.md; reference netlists: cdl/ant.cdl.
+
+Layout (all cells): one NMOS row
+    [VGND] N1(CLK) [nx] <N-block stack> [na] N3(nb, long) [VGND] N2(na) [nb] N4(CLK) [out]
+and three PMOS groups: P1 (CLK) above N1 sharing its gate column, P3 (hvt) above
+N3, P2 above N4.  Routing is li1 plus poly jumpers:
+  * CLK: the N1/P1 poly column, a poly branch above the input pads to a
+    poly->li1 contact, then li1 to N4's gate;
+  * na: li1 from the na contact of the stack up to P1's drain and across to a
+    pad on the P3/P2 gate poly; on the n side li1 to N2's gate pad;
+  * nb: li1 from the N2/N4 node to a pad on N3's gate; N3's gate poly rises
+    through the channel to P3's drain;
+  * out: a vertical li1 bar joining N4's and P2's drains (the output pin).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..geom import Cell, GeometryError, Label, Rect, um
+from .. import draw as D
+from ..tech import rule
+from .. import template as T
+from .spec import CellSpec
+
+# ----------------------------------------------------------------- sizes (cdl/ant.cdl)
+W_NB = um(1.26)            # N-block devices and N1
+W_N24 = um(0.55)           # N2, N4
+W_N3, L_N3 = um(0.42), um(1.0)
+W_P1, W_P2, W_P3 = um(1.0), um(1.26), um(0.42)
+
+LIC = rule("licon.1")
+H = LIC // 2
+GAP = rule("licon.11")      # diffusion licon to gate
+END = rule("licon.5c")      # diffusion enclosure of licon at a strip end
+P4 = rule("poly.4")
+P7 = rule("poly.7")
+STEP = max(0, P4 + P7 - (LIC + 2 * GAP))
+LI_W = rule("li.1")
+LI_S = rule("li.3")
+L_MIN = rule("poly.1a")
+
+
+# ----------------------------------------------------------------- device rows
+@dataclass
+class Dev:
+    net: str
+    w: int
+    l: int
+    x0: int = 0
+    y0: int = 0
+    y1: int = 0
+
+    @property
+    def x1(self) -> int:
+        return self.x0 + self.l
+
+    @property
+    def cx(self) -> int:
+        return self.x0 + self.l // 2
+
+
+@dataclass
+class Reg:
+    net: str
+    x0: int = 0
+    x1: int = 0
+    cx: int | None = None
+    li: Rect | None = None
+    y0: int = 0          # diffusion extent of the short part
+    y1: int = 0
+
+
+def R(net, width=None, contact="full", cx=None):
+    return ("r", net, width, contact, cx)
+
+
+def G(net, w, l=L_MIN):
+    return ("g", net, w, l)
+
+
+def devrow(c: Cell, kind: str, x0: int, items: list) -> tuple[list[Dev], list[Reg]]:
+    """A diffusion row of alternating regions and gates (R(...), G(...), ..., R(...)).
+    Region contact: "full" (licon column over the shorter neighbour's height),
+    (y0, y1) (absolute contact span) or None (uncontacted, default width poly.2).
+    Region width: at least the licon rules' minimum; diffusion steps between gates
+    of unequal width keep poly.4 from the narrower gate and poly.7 of full height
+    beyond the wider one."""
+    if kind not in ("n", "p"):
+        raise GeometryError("row kind is 'n' or 'p'")
+    regs_spec = items[0::2]
+    gates_spec = items[1::2]
+    if len(regs_spec) != len(gates_spec) + 1 or any(r[0] != "r" for r in regs_spec) or any(g[0] != "g" for g in gates_spec):
+        raise GeometryError("a row alternates regions and gates, starting and ending with a region")
+    span = (lambda w: (T.ND_BOT, T.ND_BOT + w)) if kind == "n" else (lambda w: (T.PD_TOP - w, T.PD_TOP))
+    devs = [Dev(g[1], g[2], g[3]) for g in gates_spec]
+    regs: list[Reg] = []
+    x = x0
+    for i, (_, net, width, contact, cx) in enumerate(regs_spec):
+        left = devs[i - 1] if i > 0 else None
+        right = devs[i] if i < len(devs) else None
+        unequal = left is not None and right is not None and left.w != right.w
+        if contact is None:
+            wmin = rule("poly.2") if not unequal else P4 + P7
+            w = max(wmin, width or 0)
+            reg = Reg(net, x, x + w)
+        else:
+            lpad = (END if left is None else GAP) + (STEP if unequal and left.w < right.w else 0)
+            rpad = (END if right is None else GAP) + (STEP if unequal and right.w < left.w else 0)
+            w = max(lpad + LIC + rpad, width or 0, P4 + P7 if unequal else 0)
+            reg = Reg(net, x, x + w)
+            reg.cx = cx if cx is not None else x + lpad + H
+            if reg.cx - H - (GAP if left else END) < reg.x0 or reg.cx + H + (GAP if right else END) > reg.x1:
+                raise GeometryError(f"contact of region {net} at {reg.cx} breaks licon.11/licon.5c")
+        regs.append(reg)
+        x = reg.x1
+        if right is not None:
+            right.x0 = x
+            x += right.l
+    # diffusion
+    tall = {}
+    for i, reg in enumerate(regs):
+        nb = [d for d in (devs[i - 1] if i > 0 else None, devs[i] if i < len(devs) else None) if d]
+        lo = min(d.w for d in nb)
+        reg.y0, reg.y1 = span(lo)
+        c.add(Rect("diff", reg.x0, reg.y0, reg.x1, reg.y1))
+        hi = max(d.w for d in nb)
+        if hi > lo:
+            xa, xb = reg.x0, reg.x1
+            if i > 0 and devs[i - 1].w < hi:
+                xa += P4
+            if i < len(devs) and devs[i].w < hi:
+                xb -= P4
+            c.add(Rect("diff", xa, *span(hi)[:1], xb, span(hi)[1]))
+            tall[i] = (xa, xb, *span(hi))
+    for d in devs:
+        d.y0, d.y1 = span(d.w)
+        c.add(Rect("diff", d.x0, d.y0, d.x1, d.y1))
+        c.add(Rect("poly", d.x0, d.y0 - rule("poly.8"), d.x1, d.y1 + rule("poly.8")))
+    # contacts
+    for (_, net, _, contact, _), reg in zip(regs_spec, regs):
+        if contact is None or contact == "manual":      # manual: licons placed by the caller
+            continue
+        if contact == "full":
+            y0, y1 = reg.y0, reg.y1
+            if net != D.RAIL_NET[kind]:
+                y0 = max(y0, D.LI_LO + rule("li.5") - rule("licon.5a"))
+                y1 = min(y1, D.LI_HI - rule("li.5") + rule("licon.5a"))
+        else:
+            y0, y1 = contact
+            i = regs.index(reg)
+            enc = rule("licon.5a")
+            inside_short = reg.y0 <= y0 and y1 <= reg.y1
+            t = tall.get(i)
+            inside_tall = t is not None and t[0] <= reg.cx - H - enc and reg.cx + H + enc <= t[1] \
+                and t[2] <= y0 and y1 <= t[3]
+            if not (inside_short or inside_tall):
+                raise GeometryError(f"contact span of region {net} ({y0}..{y1}) leaves its diffusion")
+        reg.li = D.diff_contacts(c, reg.cx, y0, y1)
+    return devs, regs
+
+
+# ----------------------------------------------------------------- contacts and wires
+def pcon(c: Cell, cx: int, cy: int, horizontal: bool = False) -> Rect:
+    """Poly contact without li1: licon, poly pad (licon.8 / licon.8a) and npc.
+    horizontal: the 0.08 poly enclosure along x instead of y.  Returns the licon."""
+    e8, e8a = rule("licon.8"), rule("licon.8a")
+    ex, ey = (e8a, e8) if horizontal else (e8, e8a)
+    lic = Rect("licon1", cx - H, cy - H, cx + H, cy + H)
+    c.add(lic, Rect("poly", cx - H - ex, cy - H - ey, cx + H + ex, cy + H + ey))
+    en = rule("licon.15")
+    c.add(Rect("npc", cx - H - en, cy - H - en, cx + H + en, cy + H + en))
+    return lic
+
+
+def hli(c: Cell, xa: int, xb: int, y: int, w: int = LI_W) -> Rect:
+    """Horizontal li1 wire centred on y."""
+    return D.li(c, min(xa, xb), y - w // 2, max(xa, xb), y + w // 2)
+
+
+def vli(c: Cell, x: int, ya: int, yb: int, w: int = LI_W) -> Rect:
+    """Vertical li1 wire centred on x."""
+    return D.li(c, x - w // 2, min(ya, yb), x + w // 2, max(ya, yb))
+
+
+def poly(c: Cell, x0, y0, x1, y1) -> Rect:
+    return D.poly(c, x0, y0, x1, y1)
+
+
+def label(c: Cell, r: Rect, text: str) -> None:
+    """Name an internal li1 net (no pin): extracted netlists then carry it."""
+    c.labels.append(Label("li1", (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2, text))
+
+
+def npc_merge(c: Cell) -> None:
+    """npc.2: npc shapes closer than the npc spacing are replaced by their
+    bounding box (the input pad rows); the generators keep other npc apart."""
+    sp = rule("npc.2")
+    npcs = [r for r in c.rects if r.layer == "npc"]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(npcs)):
+            for j in range(i + 1, len(npcs)):
+                a, b = npcs[i], npcs[j]
+                dx = max(a.x0, b.x0) - min(a.x1, b.x1)
+                dy = max(a.y0, b.y0) - min(a.y1, b.y1)
+                if max(dx, dy) < sp:
+                    u = Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+                    npcs = [n for k, n in enumerate(npcs) if k not in (i, j)] + [u]
+                    merged = True
+                    break
+            if merged:
+                break
+    c.rects = [r for r in c.rects if r.layer != "npc"] + npcs
+
+
+PIN_HALF = T.TRACK // 2 + 1      # 0.175 um: a pin bar 0.35 um tall (>= one met1 track with margin)
+
+
+def in_pin(c: Cell, name: str, i: int, j: int, extra: list[Rect], off: int = 0) -> Rect:
+    """Input pin: a bar centred on pin-grid point (i, j), 0.35 um tall, widened by
+    `off` on both sides to cover a pad that sits off the column."""
+    hw = H + 1 + off            # 0.18 um wide at least: clear of li.1 by a grid step
+    bar = Rect("li1", T.pin_x(i) - hw, T.pin_y(j) - PIN_HALF, T.pin_x(i) + hw, T.pin_y(j) + PIN_HALF)
+    c.add_pin(name, bar)
+    c.add_port_shapes(name, extra)
+    return bar
+
+
+def output_pin(c: Cell, name: str, x_i: int, col: Rect, j: int = 5, half: float = 1.5) -> None:
+    """Output pin: a bar centred on pin column x_i, widened to cover the output's
+    li1 column when that sits off the column."""
+    cx = T.pin_x(x_i)
+    off = max(0, abs((col.x0 + col.x1) // 2 - cx))
+    hh = int(half * T.TRACK)
+    bar = Rect("li1", cx - H - off, T.pin_y(j) - hh, cx + H + off, T.pin_y(j) + hh)
+    c.add_pin(name, bar)
+    c.add_port_shapes(name, [col])
+
+
+# ----------------------------------------------------------------- antand2
+def antand2() -> Cell:
+    c = Cell("ixant12__antand2_1", 10 * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    x0 = T.EDGE_DIFF
+    n, nr = devrow(c, "n", x0, [
+        R("VGND"), G("CLK", W_NB), R("nx", um(0.27), None), G("B", W_NB), R("m1", um(0.33), None),
+        G("A", W_NB), R("na", um(0.47), (T.ND_BOT, T.ND_BOT + W_NB), cx=um(1.735)),
+        G("nb", W_N3, L_N3), R("VGND", um(0.505)), G("na", W_N24), R("nb", um(0.43)), G("CLK", W_N24), R("X")])
+    n1, nbg, nag, n3, n2, n4 = n
+    rvg, _, _, rna, rvg2, rnb, rx = nr
+    # p side: P1 over N1 (shared CLK column), P3 (hvt) + P2 over N2 (shared na column)
+    p, pr = devrow(c, "p", x0, [R("VPWR"), G("CLK", W_P1), R("na")])
+    p1 = p[0]
+    xp3 = n2.x0 - um(0.36) - L_MIN                  # hvtp.4: hvt gate 0.36 from P2's gate
+    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)), G("na", W_P2), R("X")])
+    p3, p2 = q
+    rpnb, rpv, rpx = qr
+    assert p2.x0 == n2.x0, (p2.x0, n2.x0)
+    c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
+    # rails
+    D.to_rail(c, rvg.li, "n")
+    D.to_rail(c, rvg2.li, "n")
+    D.to_rail(c, pr[0].li, "p")
+    D.to_rail(c, rpv.li, "p")
+    # poly columns: CLK (N1-P1), na (N2-P2)
+    poly(c, n1.x0, n1.y1, n1.x1, p1.y0)
+    poly(c, n2.x0, n2.y1, n2.x1, p2.y0)
+    # ---- inputs B (pad low), A (pad high), pins on columns 1 and 2
+    yb, ya = um(1.77), T.pin_y(6)
+    pcon(c, nbg.cx, yb)
+    pcon(c, nag.cx, ya)
+    poly(c, nbg.x0, nbg.y1, nbg.x1, yb)
+    poly(c, nag.x0, nag.y1, nag.x1, ya)
+    lb = hli(c, T.pin_x(1) - H, nbg.cx + H + um(0.08), yb)
+    la = D.li(c, T.pin_x(2) - H, ya - H - um(0.08), nag.cx + H, ya + H + um(0.08))
+    in_pin(c, "B", 1, 4, [lb])
+    in_pin(c, "A", 2, 6, [la])
+    # ---- CLK: poly branch from the N1/P1 column to a contact, li1 on to N4's gate
+    y_br = um(2.66)
+    x_ct = um(2.08)
+    poly(c, n1.x0, y_br - um(0.075), x_ct, y_br + um(0.075))
+    y_ct = um(2.47)                     # contact below the branch: clear of the nb pad above
+    pcon(c, x_ct, y_ct)
+    poly(c, x_ct - um(0.075), y_ct, x_ct + um(0.075), y_br)
+    y_clk = um(2.25)
+    x_n4 = n4.cx - um(0.125)
+    pcon(c, x_n4, y_clk)
+    poly(c, n4.x0, n4.y1, n4.x1, y_clk)
+    poly(c, x_n4 - H - rule("licon.8"), y_clk - H - rule("licon.8a"), n4.x1, y_clk + H + rule("licon.8a"))
+    vli(c, x_ct, y_clk - H, y_ct + H + um(0.08))
+    lclk = hli(c, x_ct - H, x_n4 + H, y_clk)
+    vli(c, x_n4, y_clk - H - um(0.08), y_clk + H + um(0.08))
+    in_pin(c, "CLK", 5, 6, [lclk])
+    # ---- nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
+    y_nb = um(0.93)
+    x_nb = um(2.535)
+    pcon(c, x_nb, y_nb)
+    vli(c, rnb.cx, rnb.li.y1, y_nb + H)
+    lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, y_nb)
+    label(c, lnb, "nb")
+    y_nbp = um(3.0)
+    poly(c, x_nb - um(0.075), y_nb, x_nb + um(0.075), y_nbp)
+    pcon(c, x_nb, y_nbp)
+    hli(c, x_nb - H - um(0.08), rpnb.cx + H, y_nbp)
+    vli(c, rpnb.cx, y_nbp - H, rpnb.li.y1)
+    # ---- na: stack node -> P1 drain, N2 gate pad, P3/P2 gates (poly bar under P2)
+    y_na = um(1.27)
+    pcon(c, n2.cx, y_na, horizontal=True)
+    lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), y_na)
+    label(c, lna, "na")
+    y_pa = um(3.0)
+    vli(c, rna.cx, rna.li.y0, y_pa + H)
+    hli(c, pr[1].cx - H, rna.cx + H, y_pa)
+    vli(c, pr[1].cx, pr[1].li.y0, y_pa)
+    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))           # P3 gate -> P2 gate, under P2's diffusion
+    poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
+    # ---- output X: P2 drain -> over N4 -> N4 drain, pin on column 9
+    y_x = um(3.0)
+    hli(c, rpx.cx - H, rx.cx + H, y_x)
+    vli(c, rpx.cx, y_x - H, rpx.li.y1)
+    col = vli(c, rx.cx, rx.li.y0, y_x + H)
+    output_pin(c, "X", 9, col, 5, 1.5)
+    npc_merge(c)
+    return c
+
+
+
+# ----------------------------------------------------------------- generic ANT cell
+Y_LO, Y_HI = um(1.77), T.pin_y(6)        # input pad rows (staggered: pads at 0.48 pitch)
+Y_BR = um(2.66)                          # CLK poly branch, above the input pads
+Y_LINK = [um(0.36), um(0.70), um(1.04)]  # li1 links between stack regions (below the pin bars)
+Y_TOP = um(3.5)                          # li1 links over the stack, in the empty nwell area
+DX_OUT = um(2.845)                       # output contact x - output block x
+OUT_OFF = um(0.05)
+
+
+def _right_block(c: Cell, xr: int, out: str, out_col: int) -> dict:
+    """The output part, identical in every multi-branch cell:
+    n: [na] N3 [VGND] N2 [nb] N4 [out]   from x = xr (its own diffusion)
+    p: [VPWR] P1 [na] with P1's drain over the na contact; [nb] P3 [VPWR] P2 [out]
+    Returns the na region and the CLK branch end (x_ct) for the caller."""
+    n, nr = devrow(c, "n", xr, [
+        R("na", um(0.47), "full", cx=xr + um(0.265)),
+        G("nb", W_N3, L_N3), R("VGND", um(0.505)), G("na", W_N24), R("nb", um(0.43)), G("CLK", W_N24), R(out)])
+    n3, n2, n4 = n
+    rna, rvg, rnb, rx = nr
+    p, pr = devrow(c, "p", rna.cx - H - GAP - L_MIN - (GAP + LIC + END), [R("VPWR"), G("CLK", W_P1), R("na")])
+    p1 = p[0]
+    assert pr[1].cx == rna.cx
+    xp3 = n2.x0 - um(0.36) - L_MIN
+    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)), G("na", W_P2), R(out)])
+    p3, p2 = q
+    rpnb, rpv, rpx = qr
+    c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
+    D.to_rail(c, rvg.li, "n")
+    D.to_rail(c, pr[0].li, "p")
+    D.to_rail(c, rpv.li, "p")
+    poly(c, n2.x0, n2.y1, n2.x1, p2.y0)                 # na: N2 - P2 gate column
+    # CLK: contact below the branch, li1 to N4's gate; P1's gate drops onto the branch
+    # (y_ct: its npc stays npc.2 below the nb pad's npc at y = 3.0)
+    x_ct, y_ct, y_clk = rna.x0 + um(0.61), um(2.36), um(2.25)
+    pcon(c, x_ct, y_ct)
+    poly(c, x_ct - H - rule("licon.8"), y_ct, x_ct + H + rule("licon.8"), Y_BR)   # pad-wide: no notch
+    poly(c, p1.x0, Y_BR - um(0.075), p1.x1, p1.y0)
+    x_n4 = n4.cx - um(0.125)
+    pcon(c, x_n4, y_clk)
+    poly(c, n4.x0, n4.y1, n4.x1, y_clk)
+    poly(c, x_n4 - H - rule("licon.8"), y_clk - H - rule("licon.8a"), n4.x1, y_clk + H + rule("licon.8a"))
+    vli(c, x_ct, y_clk - H, y_ct + H + um(0.08))
+    lclk = hli(c, x_ct - H, x_n4 + H, y_clk)
+    vli(c, x_n4, y_clk - H - um(0.08), y_clk + H + um(0.08))
+    gx = (x_ct + x_n4) // 2
+    i_clk = round((gx - T.PIN_X0) / T.PIN_PX)
+    in_pin(c, "CLK", i_clk, 6, [lclk])
+    # nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
+    y_nb, x_nb = um(0.93), rna.x0 + um(1.065)
+    pcon(c, x_nb, y_nb)
+    vli(c, rnb.cx, rnb.li.y1, y_nb + H)
+    lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, y_nb)
+    label(c, lnb, "nb")
+    y_nbp = um(3.0)
+    poly(c, x_nb - um(0.075), y_nb, x_nb + um(0.075), y_nbp)
+    pcon(c, x_nb, y_nbp)
+    hli(c, x_nb - H - um(0.08), rpnb.cx + H, y_nbp)
+    vli(c, rpnb.cx, y_nbp - H, rpnb.li.y1)
+    # na: N2 gate pad on the n side, straight up into P1's drain, P3/P2 gate bar
+    y_na = um(1.27)
+    pcon(c, n2.cx, y_na, horizontal=True)
+    lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), y_na)
+    label(c, lna, "na")
+    vli(c, rna.cx, rna.li.y0, pr[1].li.y1)
+    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))
+    poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
+    # output: P2 drain -> over N4 -> N4 drain
+    y_x = um(3.0)
+    hli(c, rpx.cx - H, rx.cx + H, y_x)
+    vli(c, rpx.cx, y_x - H, rpx.li.y1)
+    col = vli(c, rx.cx, rx.li.y0, y_x + H)
+    assert rx.cx - xr == DX_OUT
+    output_pin(c, out, out_col, col, 5, 1.5)
+    return {"na": rna, "x_ct": x_ct, "p1": p1, "p1_vpwr": pr[0], "x_end": rx.x1}
+
+
+def _ant_multi(name: str, sites: int, stack: list, pads: list, links: list, out: str,
+               hi_links=(), top_links=()) -> Cell:
+    """A cell whose N-block is a stack of 0.48-pitch gates left of a separate
+    output block.  stack: devrow items after N1 (first item = region after N1);
+    pads: per stack gate (row "lo"/"hi", pin name or None); links: (level,
+    [region indices of the stack; -1 = the output block's na]); hi_links /
+    top_links: gate index groups joined by li1 on the high pad row / over the stack."""
+    c = Cell(name, sites * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    x0 = T.EDGE_DIFF
+    n, nr = devrow(c, "n", x0, [R("VGND"), G("CLK", W_NB)] + stack)
+    n1, gates = n[0], n[1:]
+    regs = nr[1:]
+    D.to_rail(c, nr[0].li, "n")
+    xr_min = nr[-1].x1 + rule("difftap.3")
+    i = 0
+    while T.pin_x(i) - OUT_OFF - DX_OUT < xr_min:
+        i += 1
+    xr = T.pin_x(i) - OUT_OFF - DX_OUT          # output contact OUT_OFF left of pin column i
+    rb = _right_block(c, xr, out, i)
+    if rb["x_end"] + T.EDGE_DIFF > c.width:
+        raise GeometryError(f"{name}: needs {rb['x_end'] + T.EDGE_DIFF} DBU, cell is {c.width}")
+    # CLK: N1's gate rises to the branch, which runs to the output block's contact
+    poly(c, n1.x0, n1.y1, n1.x1, Y_BR + um(0.075))
+    poly(c, n1.x0, Y_BR - um(0.075), rb["x_ct"] + um(0.075), Y_BR + um(0.075))
+    # links between stack regions
+    for level, idx in links:
+        xs = []
+        for k in idx:
+            r = rb["na"] if k == -1 else regs[k]
+            if k != -1:
+                c.add(Rect("licon1", r.cx - H, Y_LINK[level] - H, r.cx + H, Y_LINK[level] + H))
+            xs.append(r.cx)
+        hli(c, min(xs) - H - um(0.08), max(xs) + H + um(0.08), Y_LINK[level])
+    # input pads and pins
+    padli = {}
+    for k, ((row, pin), g) in enumerate(zip(pads, gates)):
+        y = Y_LO if row == "lo" else Y_HI
+        pcon(c, g.cx, y)
+        poly(c, g.x0, g.y1, g.x1, y)
+        padli[k] = vli(c, g.cx, y - H - um(0.08), y + H + um(0.08))
+        if pin:
+            i = round((g.cx - T.PIN_X0) / T.PIN_PX)
+            off = abs(g.cx - T.pin_x(i))
+            in_pin(c, pin, i, 4 if row == "lo" else 6, [padli[k]], off)
+    for grp in hi_links:
+        xs = [gates[k].cx for k in grp]
+        hli(c, min(xs) - H, max(xs) + H, Y_HI)
+    for grp in top_links:
+        xs = [gates[k].cx for k in grp]
+        for k in grp:
+            vli(c, gates[k].cx, padli[k].y1 - LI_W, Y_TOP + H)
+        hli(c, min(xs) - H, max(xs) + H, Y_TOP)
+    npc_merge(c)
+    return c
+
+
+def _stack_gap(first_cx: int) -> int:
+    """Width of the region between N1 and the first stack gate so that gate
+    lands on first_cx."""
+    return first_cx - L_MIN // 2 - (T.EDGE_DIFF + END + LIC + GAP + L_MIN)
+
+
+def antxor2(name="ixant12__antxor2_1", pins=("B_N", "A", "A_N", "B"), out="X") -> Cell:
+    """p = A.B_N + A_N.B: stack [nx] B_N [m1] A [na] A_N [m2] B [nx'] ; links nx-nx', na-na."""
+    S = um(0.33)
+    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G(pins[0], W_NB), R("m1", S, None),
+             G(pins[1], W_NB), R("na", S, "manual"), G(pins[2], W_NB), R("m2", S, None),
+             G(pins[3], W_NB), R("nx", None, "manual")]
+    pads = [("lo", pins[0]), ("hi", pins[1]), ("lo", pins[2]), ("hi", pins[3])]
+    links = [(0, [0, 4]), (1, [2, -1])]
+    return _ant_multi(name, 14, stack, pads, links, out)
+
+
+def antsum() -> Cell:
+    """S = C.P_N + C_N.P: the xor2 layout with the sum cell's pins."""
+    return antxor2("ixant12__antsum_1", ("P_N", "C", "C_N", "P"), "S")
+
+
+def antmaj3() -> Cell:
+    """g0 = A.B + CIN.(A+B): stack [nx] B [m1] A [na] CIN [m2] A [nx'] B [m2'];
+    links nx-nx', na-na, m2-m2'; the two A gates joined on the high pad row, the
+    two B gates over the stack."""
+    S = um(0.33)
+    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G("B", W_NB), R("m1", S, None),
+             G("A", W_NB), R("na", S, "manual"), G("CIN", W_NB), R("m2", S, "manual"),
+             G("A", W_NB), R("nx", S, "manual"), G("B", W_NB), R("m2", None, "manual")]
+    pads = [("lo", "B"), ("hi", "A"), ("lo", "CIN"), ("hi", None), ("lo", None)]
+    links = [(0, [0, 4]), (1, [2, -1]), (2, [3, 5])]
+    return _ant_multi("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)])
+
+SPECS = [
+    CellSpec("ixant12__antand2_1", antand2, ["A", "B"], ["X"], {"X": "A & B"}, cdl="ant.cdl",
+             kit_cell="sky130_fd_sc_hd__and2_1", clock="CLK",
+             description="ANT dynamic AND2 (g = A.B): latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1"),
+    CellSpec("ixant12__antmaj3_1", antmaj3, ["A", "B", "CIN"], ["X"], {"X": "(A & B) | (CIN & (A | B))"},
+             cdl="ant.cdl", kit_cell="sky130_fd_sc_hd__maj3_1", clock="CLK",
+             description="ANT dynamic majority (g0 = A.B + CIN.(A+B)): latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1"),
+    CellSpec("ixant12__antxor2_1", antxor2, ["A", "A_N", "B", "B_N"], ["X"], {"X": "(A & B_N) | (A_N & B)"},
+             cdl="ant.cdl", kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
+             description="ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1): latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
+                   "A_N and B_N must be the complements of A and B"),
+    CellSpec("ixant12__antsum_1", antsum, ["C", "C_N", "P", "P_N"], ["S"], {"S": "(C & P_N) | (C_N & P)"},
+             cdl="ant.cdl", kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
+             description="ANT dynamic sum (S = C.P_N + C_N.P, fed by the inverted carry C_N): latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
+                   "C_N and P_N must be the complements of C and P"),
+]
