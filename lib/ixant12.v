@@ -176,26 +176,37 @@ module ixant12__decap_8 (
 endmodule
 
 // ANT dynamic AND2 (g = A.B): latch transparent while CLK = 1
-module ixant12__antand2_1 (A, B, X
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1
+module ixant12__antand2_1 (A, B, CLK, X
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
   input  A;
   input  B;
+  input  CLK;
   output X;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign X = A & B;
+  wire X_d = A & B;        // latch data: the N-block function
+  reg  X_q;
+  always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
+  assign X = X_q;
   specify
+    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
     (A => X) = (0.000, 0.000);
     (B => X) = (0.000, 0.000);
+    $setup(A, negedge CLK, 0.000);
+    $hold(negedge CLK, A, 0.000);
+    $setup(B, negedge CLK, 0.000);
+    $hold(negedge CLK, B, 0.000);
   endspecify
 endmodule
 
 // ANT dynamic majority (g0 = A.B + CIN.(A+B)): latch transparent while CLK = 1
-module ixant12__antmaj3_1 (A, B, CIN, X
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1
+module ixant12__antmaj3_1 (A, B, CIN, CLK, X
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -203,20 +214,32 @@ module ixant12__antmaj3_1 (A, B, CIN, X
   input  A;
   input  B;
   input  CIN;
+  input  CLK;
   output X;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign X = (A & B) | (CIN & (A | B));
+  wire X_d = (A & B) | (CIN & (A | B));        // latch data: the N-block function
+  reg  X_q;
+  always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
+  assign X = X_q;
   specify
+    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
     (A => X) = (0.000, 0.000);
     (B => X) = (0.000, 0.000);
     (CIN => X) = (0.000, 0.000);
+    $setup(A, negedge CLK, 0.000);
+    $hold(negedge CLK, A, 0.000);
+    $setup(B, negedge CLK, 0.000);
+    $hold(negedge CLK, B, 0.000);
+    $setup(CIN, negedge CLK, 0.000);
+    $hold(negedge CLK, CIN, 0.000);
   endspecify
 endmodule
 
 // ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1): latch transparent while CLK = 1
-module ixant12__antxor2_1 (A, A_N, B, B_N, X
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; A_N and B_N must be the complements of A and B
+module ixant12__antxor2_1 (A, A_N, B, B_N, CLK, X
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -225,21 +248,35 @@ module ixant12__antxor2_1 (A, A_N, B, B_N, X
   input  A_N;
   input  B;
   input  B_N;
+  input  CLK;
   output X;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign X = (A & B_N) | (A_N & B);
+  wire X_d = (A & B_N) | (A_N & B);        // latch data: the N-block function
+  reg  X_q;
+  always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
+  assign X = X_q;
   specify
+    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
     (A => X) = (0.000, 0.000);
     (A_N => X) = (0.000, 0.000);
     (B => X) = (0.000, 0.000);
     (B_N => X) = (0.000, 0.000);
+    $setup(A, negedge CLK, 0.000);
+    $hold(negedge CLK, A, 0.000);
+    $setup(A_N, negedge CLK, 0.000);
+    $hold(negedge CLK, A_N, 0.000);
+    $setup(B, negedge CLK, 0.000);
+    $hold(negedge CLK, B, 0.000);
+    $setup(B_N, negedge CLK, 0.000);
+    $hold(negedge CLK, B_N, 0.000);
   endspecify
 endmodule
 
 // ANT dynamic sum (S = C.P_N + C_N.P, fed by the inverted carry C_N): latch transparent while CLK = 1
-module ixant12__antsum_1 (C, C_N, P, P_N, S
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; C_N and P_N must be the complements of C and P
+module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -248,16 +285,29 @@ module ixant12__antsum_1 (C, C_N, P, P_N, S
   input  C_N;
   input  P;
   input  P_N;
+  input  CLK;
   output S;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  assign S = (C & P_N) | (C_N & P);
+  wire S_d = (C & P_N) | (C_N & P);        // latch data: the N-block function
+  reg  S_q;
+  always @(*) if (CLK) S_q = S_d;   // transparent while CLK = 1
+  assign S = S_q;
   specify
+    (posedge CLK => (S +: S_d)) = (0.000, 0.000);
     (C => S) = (0.000, 0.000);
     (C_N => S) = (0.000, 0.000);
     (P => S) = (0.000, 0.000);
     (P_N => S) = (0.000, 0.000);
+    $setup(C, negedge CLK, 0.000);
+    $hold(negedge CLK, C, 0.000);
+    $setup(C_N, negedge CLK, 0.000);
+    $hold(negedge CLK, C_N, 0.000);
+    $setup(P, negedge CLK, 0.000);
+    $hold(negedge CLK, P, 0.000);
+    $setup(P_N, negedge CLK, 0.000);
+    $hold(negedge CLK, P_N, 0.000);
   endspecify
 endmodule
 `default_nettype wire

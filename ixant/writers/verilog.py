@@ -15,6 +15,8 @@ HEADER = """// ixant12 standard cells: functional models with specify blocks.
 
 
 def module(spec: CellSpec) -> str:
+    if spec.clock:
+        return clocked_module(spec)
     sig = spec.inputs + spec.outputs
     sep = ", " if sig else ""
     lines = [f"// {spec.description}",
@@ -34,6 +36,43 @@ def module(spec: CellSpec) -> str:
             d = spec.delays.get((i, o), (0.0, 0.0))
             lines.append(f"    ({i} => {o}) = ({d[0]:.3f}, {d[1]:.3f});")
         lines.append("  endspecify")
+    lines.append("endmodule\n")
+    return "\n".join(lines)
+
+
+def clocked_module(spec: CellSpec) -> str:
+    """A clocked (ANT) cell: a latch transparent while the clock is high whose data
+    is the N-block function; the output holds while the clock is low.  specify:
+    clock -> output (rising clock opens the latch), data -> output (transparent
+    path), $setup/$hold of every data input against the falling clock."""
+    clk = spec.clock
+    sig = spec.inputs + [clk] + spec.outputs
+    lines = [f"// {spec.description}",
+             f"// {spec.usage}" if spec.usage else "//",
+             f"module {spec.name} ({', '.join(sig)}",
+             "`ifdef USE_POWER_PINS",
+             "    , VPWR, VGND, VPB, VNB",
+             "`endif",
+             ");"]
+    lines += [f"  input  {p};" for p in spec.inputs + [clk]] + [f"  output {p};" for p in spec.outputs]
+    lines += ["`ifdef USE_POWER_PINS", "  inout VPWR, VGND, VPB, VNB;", "`endif"]
+    for out, expr in spec.function.items():
+        lines += [f"  wire {out}_d = {expr};        // latch data: the N-block function",
+                  f"  reg  {out}_q;",
+                  f"  always @(*) if ({clk}) {out}_q = {out}_d;   // transparent while {clk} = 1",
+                  f"  assign {out} = {out}_q;"]
+    lines.append("  specify")
+    for out in spec.outputs:
+        d = spec.delays.get((clk, out), (0.0, 0.0))
+        lines.append(f"    (posedge {clk} => ({out} +: {out}_d)) = ({d[0]:.3f}, {d[1]:.3f});")
+        for i in spec.inputs:
+            d = spec.delays.get((i, out), (0.0, 0.0))
+            lines.append(f"    ({i} => {out}) = ({d[0]:.3f}, {d[1]:.3f});")
+    for i in spec.inputs:
+        su, ho = spec.delays.get(("setup", i), 0.0), spec.delays.get(("hold", i), 0.0)
+        lines.append(f"    $setup({i}, negedge {clk}, {su:.3f});")
+        lines.append(f"    $hold(negedge {clk}, {i}, {ho:.3f});")
+    lines.append("  endspecify")
     lines.append("endmodule\n")
     return "\n".join(lines)
 
