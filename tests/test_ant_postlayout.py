@@ -21,7 +21,7 @@ import tb  # noqa: E402
 from ixant import sim  # noqa: E402
 from ixant.cells import SPECS  # noqa: E402
 
-ANT = [s for s in SPECS if s.clock]
+ANT = [s for s in SPECS if s.clock and s.cdl == "ant.cdl"]   # the comparators: test_cmp_postlayout.py
 CDL = ROOT / "cdl" / "ant.cdl"
 PERIOD = {"tt_025C_1v80": 500e-12, "ss_100C_1v60": 666e-12, "ff_n40C_1v95": 500e-12}
 

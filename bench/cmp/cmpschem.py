@@ -23,7 +23,7 @@ from __future__ import annotations
 NF, PF, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
 BASE = dict(p0=0.84, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=1.0, n3=0.65,
-            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=2.0, l0=0.15)
+            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15)
 
 KINDS = {
     "eq4": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=False),
@@ -43,7 +43,8 @@ def fn(kind: str):
     return lambda v: int(len({v[f"D{i}"] for i in range(4)}) > 1)
 
 
-def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = False) -> str:
+def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = False,
+           junctions: bool = True) -> str:
     """stage="": the paper's core alone (P0, network, N0), NODE_1 brought out as Y."""
     k = KINDS[kind]
     f = "F" if k["foot"] else "VGND"
@@ -85,4 +86,17 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
     if not stage:
         lines.append("RDUMMY b VGND 1")
     lines.append(".ends")
+    if junctions:
+        lines = [_junc(l) for l in lines]
     return "\n".join(lines)
+
+
+def _junc(line: str) -> str:
+    """Add drain/source junction area and perimeter as a contacted end region
+    0.29 um long would have (licon 0.17 + 2 x 0.06): the extracted netlists
+    carry them, the bare schematic would otherwise have no junction capacitance."""
+    if not line.startswith("X") or " w=" not in line:
+        return line
+    w = float(line.split(" w=")[1].split()[0])
+    a, pr = 0.29 * w, 2 * (0.29 + w)
+    return f"{line} ad={a:.4f} as={a:.4f} pd={pr:.4f} ps={pr:.4f}"

@@ -1,7 +1,9 @@
 """The library: every cell's spec, in a fixed order."""
 from . import buf, decap, fill, inv, tap, tie
 from . import ant
+from . import cmp
 
 SPECS = inv.SPECS + buf.SPECS + tie.SPECS + tap.SPECS + fill.SPECS + decap.SPECS
 SPECS = SPECS + ant.SPECS
+SPECS = SPECS + cmp.SPECS
 BY_NAME = {s.name: s for s in SPECS}

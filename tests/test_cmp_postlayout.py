@@ -1,0 +1,72 @@
+"""Post-extraction functional test of the dynamic comparators (Magic extraction
+with parasitic C, kit models), one ngspice deck per corner (ixant.sim.CORNERS)
+carrying all four cells on one clock, each on its own supply.
+
+Patterns (bench/cmp/patterns.py): for every bit both unequal polarities alone,
+after each equal state of the pairs; the far bit (bit 3, at the end of NODE_1
+farthest from the output stage) also after itself and with the other pairs in
+mixed states; multi-bit mismatches; mutual: all 16 vectors after equal states,
+single-PMOS / single-NMOS vectors back to back.  eq4nf gets return-to-zero
+inputs (its usage rule: pairs equal while CLK is low).
+
+Clock: the period per corner is the test's operating point, about 1.2x the
+slowest cell's measured CLK->Y (eq4k, the keeper cell) at that corner
+(README_cmp.md, reports/cmp_margins.md).  Pass levels: an evaluated output
+(just before CLK falls) and a held output (just before CLK rises again) are
+full swing, a 1 above 0.9 VDD and a 0 below 0.1 VDD: the output stage is a
+clocked inverter, so nothing but leakage moves a held output.  Load: 5 fF
+(cmptb.CLOAD: FO2 of ANT inputs plus wire).
+
+Prints per cell: CLK->Y for the far-bit mismatch after an equal cycle (Y rises)
+and for an equal cycle after a mismatch (Y falls), and the VDD energy of one
+clock cycle, steady state, all-equal vs one-unequal (far bit)."""
+from __future__ import annotations
+
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path.insert(0, str(ROOT / "bench" / "cmp"))
+import cmpdut  # noqa: E402
+import cmptb  # noqa: E402
+import patterns  # noqa: E402
+from ixant import sim  # noqa: E402
+from ixant.cells import BY_NAME  # noqa: E402
+
+PERIOD = {"tt_025C_1v80": 3.0e-9, "ss_100C_1v60": 4.4e-9, "ff_n40C_1v95": 2.0e-9}
+KINDS = [k for k in cmpdut.KINDS if cmpdut.CELL[k] in BY_NAME]
+MEAS = [patterns.E_EQ, patterns.E_NE, patterns.D_RISE, patterns.D_FALL]
+
+pytestmark = pytest.mark.skipif(not KINDS, reason="no comparator cells registered")
+
+
+@pytest.fixture(scope="module")
+def duts(lib_gds):
+    return cmpdut.extracted(lib_gds, BUILD / "pex_cmp", KINDS)
+
+
+@pytest.mark.parametrize("corner", list(sim.CORNERS))
+def test_extracted_comparators(corner, duts):
+    vecs = {k: patterns.test_set(k) for k in duts}
+    deck, checks, vdd = cmpdut.functional_deck(list(duts.values()), corner, PERIOD[corner], vecs,
+                                               energy_cycles={k: MEAS for k in duts})
+    m = sim.run(deck, BUILD / "sim_cmp" / corner)
+    T = PERIOD[corner]
+    print(f"\n{corner}, T = {T * 1e9:.1f} ns: cell, CLK->Y rise (far-bit mismatch) / fall (equal), "
+          f"energy per cycle all-equal / one-unequal")
+    fails = {}
+    for k in duts:
+        bad = cmptb.judge(m, checks[k], vdd)
+        if bad:
+            fails[k] = bad[:6]
+        rise, fall = m.get(f"dr_{k}_{patterns.D_RISE}"), m.get(f"df_{k}_{patterns.D_FALL}")
+        e_eq = -m[f"q_{k}_{patterns.E_EQ}"] * vdd
+        e_ne = -m[f"q_{k}_{patterns.E_NE}"] * vdd
+        print(f"  {cmpdut.CELL[k]:20s} {rise * 1e12:6.0f} ps / {fall * 1e12:4.0f} ps   "
+              f"{e_eq * 1e15:6.1f} fJ / {e_ne * 1e15:6.1f} fJ")
+        assert 0 < rise < T / 2 and 0 < fall < T / 2, (k, rise, fall)
+        # an unequal evaluation discharges and recharges NODE_1 and swings Y: it must cost more
+        assert e_ne > e_eq > 0, (k, e_eq, e_ne)
+    assert not fails, fails

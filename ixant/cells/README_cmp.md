@@ -134,16 +134,19 @@ NODE_1 and its area is ×4):
 | P2 / PC | 1.0 / 1.0 | output pull-up (clocked) |
 | N4 / N2 | 0.65 / 0.65 | output pull-down (clocked) |
 | PK (eq4k) | 0.42 hvt | keeper switch, gate b |
-| PL (eq4k) | 0.42 hvt, L = 2 | keeper current limiter, gate VGND |
+| PL (eq4k) | 0.42 hvt, L = 1.5 | keeper current limiter, gate VGND |
 
 **Keeper.** A keeper that is simply on while `b` is low must be weaker than the
 pair current near the knee, or NODE_1 settles above the detection point: a
 single hvt pFET W 0.42 / L 1 (8 µA) blocked detection completely, and a long
 keeper gated by `b` put 30 fF of gate on `b`. So the keeper is a switch PK
 (min size, gate `b`, so it turns off as soon as the detector fires) in series
-with PL, a long always-on hvt pFET that sets the current: 2 µA (L = 2) at tt,
+with PL, a long always-on hvt pFET that sets the current: PK + PL supply
+4.9 µA at tt, 2.7 µA at ss 100 C, 6.4 µA at ff 100 C (NODE_1 at VDD − 0.5 V),
 against a worst pull-down leakage of 0.49 µA at ff 100 C (8 pair PMOS off
-with full Vds) and 3 nA at ss 100 C. Both are `pfet_01v8_hvt`: PL because hvt
+with full Vds) and 3 nA at ss 100 C. L = 1.5 rather than 2 keeps the cell at
+32 sites (two of them abutted between two taps must stay inside the 15 µm
+latch-up reach); the delay is the same within 1 % (L = 2: 732 ps, 1.5: 738 ps at tt). Both are `pfet_01v8_hvt`: PL because hvt
 gives the least current per area, PK because its off-state leakage (NODE_1 low,
 `b` high) is the cell's standing current during an unequal evaluation. Cost:
 +120 ps at tt (`bench/cmp/timeline.py eq4k`).
@@ -168,7 +171,7 @@ gives the least current per area, PK because its off-state leakage (NODE_1 low,
 ## 6. Layout
 
 See the module docstring of `ixant/cells/cmp.py`. Equality cells are 26 sites
-(11.96 µm), the keeper cell 34 (15.64 µm), the mutual cell 19 (8.74 µm). Each
+(11.96 µm), the keeper cell 32 (14.72 µm), the mutual cell 19 (8.74 µm). Each
 bit is 4 sites: gate columns A and B each carry one NMOS and one PMOS;
 m1 (NA–PB) crosses the band on li1, m2 (NB–PA) on a met1 jumper. NODE_1 and F
 are li1 buses along the top and bottom; NODE_1 and `b` reach the output stage
