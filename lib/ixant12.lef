@@ -835,7 +835,7 @@ MACRO ixant12__antand2_1
   CLASS CORE ;
   FOREIGN ixant12__antand2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.600 BY 4.080 ;
+  SIZE 5.060 BY 4.080 ;
   SYMMETRY X Y ;
   SITE ixant12 ;
   PIN A
@@ -844,8 +844,7 @@ MACRO ixant12__antand2_1
     ANTENNAGATEAREA 0.1890 ;
     PORT
       LAYER li1 ;
-        RECT 1.060 2.035 1.240 2.385 ;
-        RECT 1.065 2.045 1.480 2.375 ;
+        RECT 1.500 2.035 1.720 2.385 ;
     END
   END A
   PIN B
@@ -854,8 +853,8 @@ MACRO ixant12__antand2_1
     ANTENNAGATEAREA 0.1890 ;
     PORT
       LAYER li1 ;
-        RECT 0.600 1.355 0.780 1.705 ;
-        RECT 0.605 1.685 1.080 1.855 ;
+        RECT 1.020 1.355 1.280 1.705 ;
+        RECT 1.025 1.605 1.195 1.935 ;
     END
   END B
   PIN CLK
@@ -863,10 +862,10 @@ MACRO ixant12__antand2_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 2.440 2.035 2.620 2.385 ;
-        RECT 1.995 2.165 4.060 2.335 ;
-        RECT 1.995 2.165 2.165 2.635 ;
-        RECT 3.890 2.085 4.060 2.415 ;
+        RECT 3.360 2.035 3.540 2.385 ;
+        RECT 2.415 2.165 4.525 2.335 ;
+        RECT 2.415 2.165 2.585 2.525 ;
+        RECT 4.355 2.085 4.525 2.415 ;
     END
   END CLK
   PIN VGND
@@ -875,7 +874,7 @@ MACRO ixant12__antand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.600 0.240 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
     END
   END VGND
   PIN VNB
@@ -883,7 +882,7 @@ MACRO ixant12__antand2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.600 2.210 ;
+        RECT 0.000 0.000 5.060 2.210 ;
     END
   END VNB
   PIN VPB
@@ -891,7 +890,7 @@ MACRO ixant12__antand2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.210 4.600 4.080 ;
+        RECT 0.000 2.210 5.060 4.080 ;
     END
   END VPB
   PIN VPWR
@@ -900,7 +899,7 @@ MACRO ixant12__antand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 4.600 4.320 ;
+        RECT 0.000 3.840 5.060 4.320 ;
     END
   END VPWR
   PIN X
@@ -909,36 +908,36 @@ MACRO ixant12__antand2_1
     ANTENNADIFFAREA 0.5158 ;
     PORT
       LAYER li1 ;
-        RECT 4.230 1.360 4.510 2.380 ;
-        RECT 4.230 0.375 4.400 3.085 ;
-        RECT 3.650 2.680 3.820 3.690 ;
-        RECT 3.650 2.915 4.400 3.085 ;
+        RECT 4.695 1.360 4.965 2.380 ;
+        RECT 4.695 0.375 4.865 3.085 ;
+        RECT 4.115 2.680 4.285 3.690 ;
+        RECT 4.115 2.915 4.865 3.085 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 4.600 0.085 ;
-      RECT 0.000 3.995 4.600 4.165 ;
+      RECT 0.000 -0.085 5.060 0.085 ;
+      RECT 0.000 3.995 5.060 4.165 ;
       RECT 0.195 0.000 0.365 1.370 ;
       RECT 0.195 0.360 0.365 1.370 ;
-      RECT 0.195 2.840 0.365 3.850 ;
-      RECT 0.195 2.840 0.365 4.080 ;
-      RECT 0.625 2.810 0.795 3.000 ;
-      RECT 0.625 2.810 0.795 3.820 ;
-      RECT 0.625 2.915 1.820 3.085 ;
-      RECT 1.650 0.360 1.820 1.370 ;
-      RECT 1.650 0.360 1.820 3.085 ;
-      RECT 1.650 1.185 3.685 1.355 ;
-      RECT 2.370 0.845 3.820 1.015 ;
-      RECT 2.370 2.915 2.880 3.085 ;
-      RECT 2.710 2.915 2.880 3.770 ;
-      RECT 2.710 3.440 2.880 3.770 ;
-      RECT 3.040 0.000 3.210 0.610 ;
-      RECT 3.040 0.280 3.210 0.610 ;
-      RECT 3.185 3.470 3.355 3.800 ;
-      RECT 3.185 3.470 3.355 4.080 ;
-      RECT 3.650 0.375 3.820 0.705 ;
-      RECT 3.650 0.705 3.820 1.015 ;
+      RECT 1.640 2.840 1.810 3.850 ;
+      RECT 1.640 2.840 1.810 4.080 ;
+      RECT 2.070 0.360 2.240 1.370 ;
+      RECT 2.070 0.360 2.240 3.820 ;
+      RECT 2.070 1.185 4.150 1.355 ;
+      RECT 2.070 2.810 2.240 3.820 ;
+      RECT 2.500 2.840 2.670 3.850 ;
+      RECT 2.500 2.840 2.670 4.080 ;
+      RECT 2.885 0.845 4.285 1.015 ;
+      RECT 2.885 2.915 3.345 3.085 ;
+      RECT 3.175 2.915 3.345 3.770 ;
+      RECT 3.175 3.440 3.345 3.770 ;
+      RECT 3.460 0.000 3.630 0.610 ;
+      RECT 3.460 0.280 3.630 0.610 ;
+      RECT 3.650 3.470 3.820 3.800 ;
+      RECT 3.650 3.470 3.820 4.080 ;
+      RECT 4.115 0.375 4.285 0.705 ;
+      RECT 4.115 0.705 4.285 1.015 ;
   END
 END ixant12__antand2_1
 
@@ -990,8 +989,8 @@ MACRO ixant12__antmaj3_1
     PORT
       LAYER li1 ;
         RECT 5.200 2.035 5.380 2.385 ;
-        RECT 4.300 2.165 6.365 2.335 ;
-        RECT 4.300 2.165 4.470 2.525 ;
+        RECT 4.255 2.165 6.365 2.335 ;
+        RECT 4.255 2.165 4.425 2.525 ;
         RECT 6.195 2.085 6.365 2.415 ;
     END
   END CLK
@@ -1048,20 +1047,22 @@ MACRO ixant12__antmaj3_1
       RECT 0.195 0.000 0.365 1.370 ;
       RECT 0.195 0.360 0.365 1.370 ;
       RECT 0.635 0.275 2.930 0.445 ;
-      RECT 1.640 0.615 4.205 0.785 ;
+      RECT 1.640 0.615 4.160 0.785 ;
       RECT 2.120 0.955 3.410 1.125 ;
-      RECT 3.525 2.840 3.695 3.850 ;
-      RECT 3.525 2.840 3.695 4.080 ;
-      RECT 3.955 0.310 4.125 0.640 ;
-      RECT 3.955 0.310 4.125 3.820 ;
-      RECT 3.955 1.185 5.990 1.355 ;
-      RECT 3.955 2.810 4.125 3.820 ;
-      RECT 4.675 0.845 6.125 1.015 ;
-      RECT 4.675 2.915 5.185 3.085 ;
+      RECT 3.480 2.840 3.650 3.850 ;
+      RECT 3.480 2.840 3.650 4.080 ;
+      RECT 3.910 0.310 4.080 0.640 ;
+      RECT 3.910 0.310 4.080 3.820 ;
+      RECT 3.910 1.185 5.990 1.355 ;
+      RECT 3.910 2.810 4.080 3.820 ;
+      RECT 4.340 2.840 4.510 3.850 ;
+      RECT 4.340 2.840 4.510 4.080 ;
+      RECT 4.725 0.845 6.125 1.015 ;
+      RECT 4.725 2.915 5.185 3.085 ;
       RECT 5.015 2.915 5.185 3.770 ;
       RECT 5.015 3.440 5.185 3.770 ;
-      RECT 5.345 0.000 5.515 0.610 ;
-      RECT 5.345 0.280 5.515 0.610 ;
+      RECT 5.300 0.000 5.470 0.610 ;
+      RECT 5.300 0.280 5.470 0.610 ;
       RECT 5.490 3.470 5.660 3.800 ;
       RECT 5.490 3.470 5.660 4.080 ;
       RECT 5.955 0.375 6.125 0.705 ;
@@ -1120,8 +1121,8 @@ MACRO ixant12__antxor2_1
     PORT
       LAYER li1 ;
         RECT 4.740 2.035 4.920 2.385 ;
-        RECT 3.840 2.165 5.905 2.335 ;
-        RECT 3.840 2.165 4.010 2.525 ;
+        RECT 3.795 2.165 5.905 2.335 ;
+        RECT 3.795 2.165 3.965 2.525 ;
         RECT 5.735 2.085 5.905 2.415 ;
     END
   END CLK
@@ -1178,19 +1179,21 @@ MACRO ixant12__antxor2_1
       RECT 0.195 0.000 0.365 1.370 ;
       RECT 0.195 0.360 0.365 1.370 ;
       RECT 0.635 0.275 2.930 0.445 ;
-      RECT 1.640 0.615 3.745 0.785 ;
-      RECT 3.065 2.840 3.235 3.850 ;
-      RECT 3.065 2.840 3.235 4.080 ;
-      RECT 3.495 0.310 3.665 0.640 ;
-      RECT 3.495 0.310 3.665 3.820 ;
-      RECT 3.495 1.185 5.530 1.355 ;
-      RECT 3.495 2.810 3.665 3.820 ;
-      RECT 4.215 0.845 5.665 1.015 ;
-      RECT 4.215 2.915 4.725 3.085 ;
+      RECT 1.640 0.615 3.700 0.785 ;
+      RECT 3.020 2.840 3.190 3.850 ;
+      RECT 3.020 2.840 3.190 4.080 ;
+      RECT 3.450 0.310 3.620 0.640 ;
+      RECT 3.450 0.310 3.620 3.820 ;
+      RECT 3.450 1.185 5.530 1.355 ;
+      RECT 3.450 2.810 3.620 3.820 ;
+      RECT 3.880 2.840 4.050 3.850 ;
+      RECT 3.880 2.840 4.050 4.080 ;
+      RECT 4.265 0.845 5.665 1.015 ;
+      RECT 4.265 2.915 4.725 3.085 ;
       RECT 4.555 2.915 4.725 3.770 ;
       RECT 4.555 3.440 4.725 3.770 ;
-      RECT 4.885 0.000 5.055 0.610 ;
-      RECT 4.885 0.280 5.055 0.610 ;
+      RECT 4.840 0.000 5.010 0.610 ;
+      RECT 4.840 0.280 5.010 0.610 ;
       RECT 5.030 3.470 5.200 3.800 ;
       RECT 5.030 3.470 5.200 4.080 ;
       RECT 5.495 0.375 5.665 0.705 ;
@@ -1249,8 +1252,8 @@ MACRO ixant12__antsum_1
     PORT
       LAYER li1 ;
         RECT 4.740 2.035 4.920 2.385 ;
-        RECT 3.840 2.165 5.905 2.335 ;
-        RECT 3.840 2.165 4.010 2.525 ;
+        RECT 3.795 2.165 5.905 2.335 ;
+        RECT 3.795 2.165 3.965 2.525 ;
         RECT 5.735 2.085 5.905 2.415 ;
     END
   END CLK
@@ -1307,951 +1310,26 @@ MACRO ixant12__antsum_1
       RECT 0.195 0.000 0.365 1.370 ;
       RECT 0.195 0.360 0.365 1.370 ;
       RECT 0.635 0.275 2.930 0.445 ;
-      RECT 1.640 0.615 3.745 0.785 ;
-      RECT 3.065 2.840 3.235 3.850 ;
-      RECT 3.065 2.840 3.235 4.080 ;
-      RECT 3.495 0.310 3.665 0.640 ;
-      RECT 3.495 0.310 3.665 3.820 ;
-      RECT 3.495 1.185 5.530 1.355 ;
-      RECT 3.495 2.810 3.665 3.820 ;
-      RECT 4.215 0.845 5.665 1.015 ;
-      RECT 4.215 2.915 4.725 3.085 ;
+      RECT 1.640 0.615 3.700 0.785 ;
+      RECT 3.020 2.840 3.190 3.850 ;
+      RECT 3.020 2.840 3.190 4.080 ;
+      RECT 3.450 0.310 3.620 0.640 ;
+      RECT 3.450 0.310 3.620 3.820 ;
+      RECT 3.450 1.185 5.530 1.355 ;
+      RECT 3.450 2.810 3.620 3.820 ;
+      RECT 3.880 2.840 4.050 3.850 ;
+      RECT 3.880 2.840 4.050 4.080 ;
+      RECT 4.265 0.845 5.665 1.015 ;
+      RECT 4.265 2.915 4.725 3.085 ;
       RECT 4.555 2.915 4.725 3.770 ;
       RECT 4.555 3.440 4.725 3.770 ;
-      RECT 4.885 0.000 5.055 0.610 ;
-      RECT 4.885 0.280 5.055 0.610 ;
+      RECT 4.840 0.000 5.010 0.610 ;
+      RECT 4.840 0.280 5.010 0.610 ;
       RECT 5.030 3.470 5.200 3.800 ;
       RECT 5.030 3.470 5.200 4.080 ;
       RECT 5.495 0.375 5.665 0.705 ;
       RECT 5.495 0.705 5.665 1.015 ;
   END
 END ixant12__antsum_1
-
-MACRO ixant12__eq4_1
-  CLASS CORE ;
-  FOREIGN ixant12__eq4_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 11.960 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE ixant12 ;
-  PIN A0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.600 1.530 0.780 2.210 ;
-    END
-  END A0
-  PIN B0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.060 1.530 1.240 2.210 ;
-        RECT 1.095 1.705 1.265 2.035 ;
-    END
-  END B0
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.440 1.530 2.620 2.210 ;
-    END
-  END A1
-  PIN B1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.900 1.530 3.080 2.210 ;
-        RECT 2.935 1.705 3.105 2.035 ;
-    END
-  END B1
-  PIN A2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.280 1.530 4.460 2.210 ;
-    END
-  END A2
-  PIN B2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.740 1.530 4.920 2.210 ;
-        RECT 4.775 1.705 4.945 2.035 ;
-    END
-  END B2
-  PIN A3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.120 1.530 6.300 2.210 ;
-    END
-  END A3
-  PIN B3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.580 1.530 6.760 2.210 ;
-        RECT 6.615 1.705 6.785 2.035 ;
-    END
-  END B3
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER li1 ;
-        RECT 8.420 1.190 8.600 1.870 ;
-    END
-  END CLK
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 11.960 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 11.960 2.210 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.210 11.960 4.080 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 11.960 4.320 ;
-    END
-  END VPWR
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.7755 ;
-    PORT
-      LAYER li1 ;
-        RECT 9.800 1.530 9.980 2.210 ;
-        RECT 9.805 0.255 9.975 3.820 ;
-    END
-  END Y
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 11.960 0.085 ;
-      RECT 0.000 3.995 11.960 4.165 ;
-      RECT 0.265 0.595 0.435 0.925 ;
-      RECT 0.265 0.595 0.435 1.265 ;
-      RECT 0.265 1.095 1.605 1.265 ;
-      RECT 0.265 2.715 0.435 3.390 ;
-      RECT 0.265 3.060 0.435 3.390 ;
-      RECT 0.850 0.255 1.020 0.925 ;
-      RECT 0.850 0.255 1.020 0.925 ;
-      RECT 0.850 0.255 8.270 0.425 ;
-      RECT 0.850 3.060 1.020 3.730 ;
-      RECT 0.850 3.060 1.020 3.825 ;
-      RECT 0.850 3.655 7.685 3.825 ;
-      RECT 1.435 0.595 1.605 0.925 ;
-      RECT 1.435 0.595 1.805 0.925 ;
-      RECT 1.435 1.095 1.605 3.390 ;
-      RECT 1.435 3.060 1.605 3.390 ;
-      RECT 2.105 0.595 2.275 0.925 ;
-      RECT 2.105 0.595 2.275 1.265 ;
-      RECT 2.105 1.095 3.445 1.265 ;
-      RECT 2.105 2.715 2.275 3.390 ;
-      RECT 2.105 3.060 2.275 3.390 ;
-      RECT 2.690 0.255 2.860 0.925 ;
-      RECT 2.690 0.255 2.860 0.925 ;
-      RECT 2.690 3.060 2.860 3.730 ;
-      RECT 2.690 3.060 2.860 3.825 ;
-      RECT 3.275 0.595 3.445 0.925 ;
-      RECT 3.275 0.595 3.645 0.925 ;
-      RECT 3.275 1.095 3.445 3.390 ;
-      RECT 3.275 3.060 3.445 3.390 ;
-      RECT 3.945 0.595 4.115 0.925 ;
-      RECT 3.945 0.595 4.115 1.265 ;
-      RECT 3.945 1.095 5.285 1.265 ;
-      RECT 3.945 2.715 4.115 3.390 ;
-      RECT 3.945 3.060 4.115 3.390 ;
-      RECT 4.530 0.255 4.700 0.925 ;
-      RECT 4.530 0.255 4.700 0.925 ;
-      RECT 4.530 3.060 4.700 3.730 ;
-      RECT 4.530 3.060 4.700 3.825 ;
-      RECT 5.115 0.595 5.285 0.925 ;
-      RECT 5.115 0.595 5.485 0.925 ;
-      RECT 5.115 1.095 5.285 3.390 ;
-      RECT 5.115 3.060 5.285 3.390 ;
-      RECT 5.785 0.595 5.955 0.925 ;
-      RECT 5.785 0.595 5.955 1.265 ;
-      RECT 5.785 1.095 7.125 1.265 ;
-      RECT 5.785 2.715 5.955 3.390 ;
-      RECT 5.785 3.060 5.955 3.390 ;
-      RECT 6.370 0.255 6.540 0.925 ;
-      RECT 6.370 0.255 6.540 0.925 ;
-      RECT 6.370 3.060 6.540 3.730 ;
-      RECT 6.370 3.060 6.540 3.825 ;
-      RECT 6.955 0.595 7.125 0.925 ;
-      RECT 6.955 0.595 7.325 0.925 ;
-      RECT 6.955 1.095 7.125 3.390 ;
-      RECT 6.955 3.060 7.125 3.390 ;
-      RECT 7.515 0.595 7.685 0.925 ;
-      RECT 7.515 0.595 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.825 ;
-      RECT 7.515 3.140 7.935 3.310 ;
-      RECT 7.885 1.200 8.055 1.520 ;
-      RECT 7.885 1.355 8.055 1.685 ;
-      RECT 8.100 0.255 8.270 0.925 ;
-      RECT 8.100 0.255 8.270 0.925 ;
-      RECT 8.580 0.000 8.750 0.640 ;
-      RECT 8.580 0.310 8.750 0.640 ;
-      RECT 8.580 3.440 8.750 3.770 ;
-      RECT 8.580 3.440 8.750 4.080 ;
-      RECT 9.060 0.310 9.230 0.640 ;
-      RECT 9.060 0.310 9.230 3.770 ;
-      RECT 9.060 2.285 9.435 2.615 ;
-      RECT 9.060 3.440 9.230 3.770 ;
-      RECT 9.265 2.285 9.435 2.615 ;
-      RECT 10.145 2.285 10.315 2.615 ;
-      RECT 10.145 2.365 11.295 2.535 ;
-      RECT 10.565 1.710 10.735 2.040 ;
-      RECT 10.565 1.710 10.735 2.170 ;
-      RECT 10.780 0.000 10.950 0.640 ;
-      RECT 10.780 0.310 10.950 0.640 ;
-      RECT 10.780 2.810 10.950 3.820 ;
-      RECT 10.780 2.810 10.950 4.080 ;
-      RECT 11.125 0.995 11.295 1.325 ;
-      RECT 11.125 0.995 11.295 2.535 ;
-      RECT 11.495 0.310 11.665 0.640 ;
-      RECT 11.495 0.310 11.665 3.820 ;
-      RECT 11.495 2.810 11.665 3.820 ;
-    LAYER met1 ;
-      RECT 0.235 2.655 0.465 2.945 ;
-      RECT 0.235 2.685 1.835 2.915 ;
-      RECT 1.605 0.615 1.835 0.905 ;
-      RECT 1.605 0.645 1.835 2.915 ;
-      RECT 2.075 2.655 2.305 2.945 ;
-      RECT 2.075 2.685 3.675 2.915 ;
-      RECT 3.445 0.615 3.675 0.905 ;
-      RECT 3.445 0.645 3.675 2.915 ;
-      RECT 3.915 2.655 4.145 2.945 ;
-      RECT 3.915 2.685 5.515 2.915 ;
-      RECT 5.285 0.615 5.515 0.905 ;
-      RECT 5.285 0.645 5.515 2.915 ;
-      RECT 5.755 2.655 5.985 2.945 ;
-      RECT 5.755 2.685 7.355 2.915 ;
-      RECT 7.125 0.615 7.355 0.905 ;
-      RECT 7.125 0.645 7.355 2.915 ;
-      RECT 7.735 3.080 7.965 3.370 ;
-      RECT 7.735 3.110 10.765 3.340 ;
-      RECT 7.855 0.785 8.085 1.400 ;
-      RECT 7.855 0.785 11.695 1.015 ;
-      RECT 7.855 1.140 8.085 1.430 ;
-      RECT 10.535 1.940 10.765 2.230 ;
-      RECT 10.535 1.970 10.765 3.340 ;
-      RECT 11.465 0.755 11.695 1.045 ;
-  END
-END ixant12__eq4_1
-
-MACRO ixant12__eq4nf_1
-  CLASS CORE ;
-  FOREIGN ixant12__eq4nf_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 11.960 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE ixant12 ;
-  PIN A0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.600 1.530 0.780 2.210 ;
-    END
-  END A0
-  PIN B0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.060 1.530 1.240 2.210 ;
-        RECT 1.095 1.705 1.265 2.035 ;
-    END
-  END B0
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.440 1.530 2.620 2.210 ;
-    END
-  END A1
-  PIN B1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.900 1.530 3.080 2.210 ;
-        RECT 2.935 1.705 3.105 2.035 ;
-    END
-  END B1
-  PIN A2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.280 1.530 4.460 2.210 ;
-    END
-  END A2
-  PIN B2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.740 1.530 4.920 2.210 ;
-        RECT 4.775 1.705 4.945 2.035 ;
-    END
-  END B2
-  PIN A3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.120 1.530 6.300 2.210 ;
-    END
-  END A3
-  PIN B3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.580 1.530 6.760 2.210 ;
-        RECT 6.615 1.705 6.785 2.035 ;
-    END
-  END B3
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER li1 ;
-        RECT 8.420 1.190 8.600 1.870 ;
-    END
-  END CLK
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 11.960 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 11.960 2.210 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.210 11.960 4.080 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 11.960 4.320 ;
-    END
-  END VPWR
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.7755 ;
-    PORT
-      LAYER li1 ;
-        RECT 9.800 1.530 9.980 2.210 ;
-        RECT 9.805 0.255 9.975 3.820 ;
-    END
-  END Y
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 11.960 0.085 ;
-      RECT 0.000 3.995 11.960 4.165 ;
-      RECT 0.265 0.595 0.435 0.925 ;
-      RECT 0.265 0.595 0.435 1.265 ;
-      RECT 0.265 1.095 1.605 1.265 ;
-      RECT 0.265 2.715 0.435 3.390 ;
-      RECT 0.265 3.060 0.435 3.390 ;
-      RECT 0.850 0.000 1.020 0.925 ;
-      RECT 0.850 0.255 1.020 0.925 ;
-      RECT 0.850 3.060 1.020 3.730 ;
-      RECT 0.850 3.060 1.020 3.825 ;
-      RECT 0.850 3.655 7.685 3.825 ;
-      RECT 1.435 0.595 1.605 0.925 ;
-      RECT 1.435 0.595 1.805 0.925 ;
-      RECT 1.435 1.095 1.605 3.390 ;
-      RECT 1.435 3.060 1.605 3.390 ;
-      RECT 2.105 0.595 2.275 0.925 ;
-      RECT 2.105 0.595 2.275 1.265 ;
-      RECT 2.105 1.095 3.445 1.265 ;
-      RECT 2.105 2.715 2.275 3.390 ;
-      RECT 2.105 3.060 2.275 3.390 ;
-      RECT 2.690 0.000 2.860 0.925 ;
-      RECT 2.690 0.255 2.860 0.925 ;
-      RECT 2.690 3.060 2.860 3.730 ;
-      RECT 2.690 3.060 2.860 3.825 ;
-      RECT 3.275 0.595 3.445 0.925 ;
-      RECT 3.275 0.595 3.645 0.925 ;
-      RECT 3.275 1.095 3.445 3.390 ;
-      RECT 3.275 3.060 3.445 3.390 ;
-      RECT 3.945 0.595 4.115 0.925 ;
-      RECT 3.945 0.595 4.115 1.265 ;
-      RECT 3.945 1.095 5.285 1.265 ;
-      RECT 3.945 2.715 4.115 3.390 ;
-      RECT 3.945 3.060 4.115 3.390 ;
-      RECT 4.530 0.000 4.700 0.925 ;
-      RECT 4.530 0.255 4.700 0.925 ;
-      RECT 4.530 3.060 4.700 3.730 ;
-      RECT 4.530 3.060 4.700 3.825 ;
-      RECT 5.115 0.595 5.285 0.925 ;
-      RECT 5.115 0.595 5.485 0.925 ;
-      RECT 5.115 1.095 5.285 3.390 ;
-      RECT 5.115 3.060 5.285 3.390 ;
-      RECT 5.785 0.595 5.955 0.925 ;
-      RECT 5.785 0.595 5.955 1.265 ;
-      RECT 5.785 1.095 7.125 1.265 ;
-      RECT 5.785 2.715 5.955 3.390 ;
-      RECT 5.785 3.060 5.955 3.390 ;
-      RECT 6.370 0.000 6.540 0.925 ;
-      RECT 6.370 0.255 6.540 0.925 ;
-      RECT 6.370 3.060 6.540 3.730 ;
-      RECT 6.370 3.060 6.540 3.825 ;
-      RECT 6.955 0.595 7.125 0.925 ;
-      RECT 6.955 0.595 7.325 0.925 ;
-      RECT 6.955 1.095 7.125 3.390 ;
-      RECT 6.955 3.060 7.125 3.390 ;
-      RECT 7.515 0.595 7.685 0.925 ;
-      RECT 7.515 0.595 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.825 ;
-      RECT 7.515 3.140 7.935 3.310 ;
-      RECT 7.885 1.200 8.055 1.520 ;
-      RECT 7.885 1.355 8.055 1.685 ;
-      RECT 8.100 0.000 8.270 0.640 ;
-      RECT 8.100 0.310 8.270 0.640 ;
-      RECT 8.580 3.440 8.750 3.770 ;
-      RECT 8.580 3.440 8.750 4.080 ;
-      RECT 9.060 0.310 9.230 0.640 ;
-      RECT 9.060 0.310 9.230 3.770 ;
-      RECT 9.060 2.285 9.435 2.615 ;
-      RECT 9.060 3.440 9.230 3.770 ;
-      RECT 9.265 2.285 9.435 2.615 ;
-      RECT 10.145 2.285 10.315 2.615 ;
-      RECT 10.145 2.365 11.295 2.535 ;
-      RECT 10.565 1.710 10.735 2.040 ;
-      RECT 10.565 1.710 10.735 2.170 ;
-      RECT 10.780 0.000 10.950 0.640 ;
-      RECT 10.780 0.310 10.950 0.640 ;
-      RECT 10.780 2.810 10.950 3.820 ;
-      RECT 10.780 2.810 10.950 4.080 ;
-      RECT 11.125 0.995 11.295 1.325 ;
-      RECT 11.125 0.995 11.295 2.535 ;
-      RECT 11.495 0.310 11.665 0.640 ;
-      RECT 11.495 0.310 11.665 3.820 ;
-      RECT 11.495 2.810 11.665 3.820 ;
-    LAYER met1 ;
-      RECT 0.235 2.655 0.465 2.945 ;
-      RECT 0.235 2.685 1.835 2.915 ;
-      RECT 1.605 0.615 1.835 0.905 ;
-      RECT 1.605 0.645 1.835 2.915 ;
-      RECT 2.075 2.655 2.305 2.945 ;
-      RECT 2.075 2.685 3.675 2.915 ;
-      RECT 3.445 0.615 3.675 0.905 ;
-      RECT 3.445 0.645 3.675 2.915 ;
-      RECT 3.915 2.655 4.145 2.945 ;
-      RECT 3.915 2.685 5.515 2.915 ;
-      RECT 5.285 0.615 5.515 0.905 ;
-      RECT 5.285 0.645 5.515 2.915 ;
-      RECT 5.755 2.655 5.985 2.945 ;
-      RECT 5.755 2.685 7.355 2.915 ;
-      RECT 7.125 0.615 7.355 0.905 ;
-      RECT 7.125 0.645 7.355 2.915 ;
-      RECT 7.735 3.080 7.965 3.370 ;
-      RECT 7.735 3.110 10.765 3.340 ;
-      RECT 7.855 0.785 8.085 1.400 ;
-      RECT 7.855 0.785 11.695 1.015 ;
-      RECT 7.855 1.140 8.085 1.430 ;
-      RECT 10.535 1.940 10.765 2.230 ;
-      RECT 10.535 1.970 10.765 3.340 ;
-      RECT 11.465 0.755 11.695 1.045 ;
-  END
-END ixant12__eq4nf_1
-
-MACRO ixant12__eq4k_1
-  CLASS CORE ;
-  FOREIGN ixant12__eq4k_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 14.720 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE ixant12 ;
-  PIN A0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.600 1.530 0.780 2.210 ;
-    END
-  END A0
-  PIN B0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.060 1.530 1.240 2.210 ;
-        RECT 1.095 1.705 1.265 2.035 ;
-    END
-  END B0
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.440 1.530 2.620 2.210 ;
-    END
-  END A1
-  PIN B1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.900 1.530 3.080 2.210 ;
-        RECT 2.935 1.705 3.105 2.035 ;
-    END
-  END B1
-  PIN A2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.280 1.530 4.460 2.210 ;
-    END
-  END A2
-  PIN B2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.740 1.530 4.920 2.210 ;
-        RECT 4.775 1.705 4.945 2.035 ;
-    END
-  END B2
-  PIN A3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.120 1.530 6.300 2.210 ;
-    END
-  END A3
-  PIN B3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.580 1.530 6.760 2.210 ;
-        RECT 6.615 1.705 6.785 2.035 ;
-    END
-  END B3
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER li1 ;
-        RECT 8.420 1.190 8.600 1.870 ;
-    END
-  END CLK
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 14.720 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 14.720 2.210 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.210 14.720 4.080 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 14.720 4.320 ;
-    END
-  END VPWR
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.7755 ;
-    PORT
-      LAYER li1 ;
-        RECT 9.800 1.530 9.980 2.210 ;
-        RECT 9.805 0.255 9.975 3.820 ;
-    END
-  END Y
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 14.720 0.085 ;
-      RECT 0.000 3.995 14.720 4.165 ;
-      RECT 0.265 0.595 0.435 0.925 ;
-      RECT 0.265 0.595 0.435 1.265 ;
-      RECT 0.265 1.095 1.605 1.265 ;
-      RECT 0.265 2.715 0.435 3.390 ;
-      RECT 0.265 3.060 0.435 3.390 ;
-      RECT 0.850 0.255 1.020 0.925 ;
-      RECT 0.850 0.255 1.020 0.925 ;
-      RECT 0.850 0.255 8.270 0.425 ;
-      RECT 0.850 3.060 1.020 3.730 ;
-      RECT 0.850 3.060 1.020 3.825 ;
-      RECT 0.850 3.655 7.685 3.825 ;
-      RECT 1.435 0.595 1.605 0.925 ;
-      RECT 1.435 0.595 1.805 0.925 ;
-      RECT 1.435 1.095 1.605 3.390 ;
-      RECT 1.435 3.060 1.605 3.390 ;
-      RECT 2.105 0.595 2.275 0.925 ;
-      RECT 2.105 0.595 2.275 1.265 ;
-      RECT 2.105 1.095 3.445 1.265 ;
-      RECT 2.105 2.715 2.275 3.390 ;
-      RECT 2.105 3.060 2.275 3.390 ;
-      RECT 2.690 0.255 2.860 0.925 ;
-      RECT 2.690 0.255 2.860 0.925 ;
-      RECT 2.690 3.060 2.860 3.730 ;
-      RECT 2.690 3.060 2.860 3.825 ;
-      RECT 3.275 0.595 3.445 0.925 ;
-      RECT 3.275 0.595 3.645 0.925 ;
-      RECT 3.275 1.095 3.445 3.390 ;
-      RECT 3.275 3.060 3.445 3.390 ;
-      RECT 3.945 0.595 4.115 0.925 ;
-      RECT 3.945 0.595 4.115 1.265 ;
-      RECT 3.945 1.095 5.285 1.265 ;
-      RECT 3.945 2.715 4.115 3.390 ;
-      RECT 3.945 3.060 4.115 3.390 ;
-      RECT 4.530 0.255 4.700 0.925 ;
-      RECT 4.530 0.255 4.700 0.925 ;
-      RECT 4.530 3.060 4.700 3.730 ;
-      RECT 4.530 3.060 4.700 3.825 ;
-      RECT 5.115 0.595 5.285 0.925 ;
-      RECT 5.115 0.595 5.485 0.925 ;
-      RECT 5.115 1.095 5.285 3.390 ;
-      RECT 5.115 3.060 5.285 3.390 ;
-      RECT 5.785 0.595 5.955 0.925 ;
-      RECT 5.785 0.595 5.955 1.265 ;
-      RECT 5.785 1.095 7.125 1.265 ;
-      RECT 5.785 2.715 5.955 3.390 ;
-      RECT 5.785 3.060 5.955 3.390 ;
-      RECT 6.370 0.255 6.540 0.925 ;
-      RECT 6.370 0.255 6.540 0.925 ;
-      RECT 6.370 3.060 6.540 3.730 ;
-      RECT 6.370 3.060 6.540 3.825 ;
-      RECT 6.955 0.595 7.125 0.925 ;
-      RECT 6.955 0.595 7.325 0.925 ;
-      RECT 6.955 1.095 7.125 3.390 ;
-      RECT 6.955 3.060 7.125 3.390 ;
-      RECT 7.515 0.595 7.685 0.925 ;
-      RECT 7.515 0.595 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.730 ;
-      RECT 7.515 3.060 7.685 3.825 ;
-      RECT 7.515 3.140 7.935 3.310 ;
-      RECT 7.885 1.200 8.055 1.520 ;
-      RECT 7.885 1.355 8.055 1.685 ;
-      RECT 8.100 0.255 8.270 0.925 ;
-      RECT 8.100 0.255 8.270 0.925 ;
-      RECT 8.580 0.000 8.750 0.640 ;
-      RECT 8.580 0.310 8.750 0.640 ;
-      RECT 8.580 3.440 8.750 3.770 ;
-      RECT 8.580 3.440 8.750 4.080 ;
-      RECT 9.060 0.310 9.230 0.640 ;
-      RECT 9.060 0.310 9.230 3.770 ;
-      RECT 9.060 2.285 9.435 2.615 ;
-      RECT 9.060 3.440 9.230 3.770 ;
-      RECT 9.265 2.285 9.435 2.615 ;
-      RECT 10.145 2.285 10.315 2.615 ;
-      RECT 10.145 2.365 11.295 2.535 ;
-      RECT 10.565 1.710 10.735 2.040 ;
-      RECT 10.565 1.710 10.735 2.170 ;
-      RECT 10.780 0.000 10.950 0.640 ;
-      RECT 10.780 0.310 10.950 0.640 ;
-      RECT 10.780 2.810 10.950 3.820 ;
-      RECT 10.780 2.810 10.950 4.080 ;
-      RECT 11.125 0.995 11.295 1.325 ;
-      RECT 11.125 0.995 11.295 2.535 ;
-      RECT 11.495 0.310 11.665 0.640 ;
-      RECT 11.495 0.310 11.665 3.820 ;
-      RECT 11.495 2.215 12.440 2.385 ;
-      RECT 11.495 2.810 11.665 3.820 ;
-      RECT 12.055 2.715 12.225 3.475 ;
-      RECT 12.055 3.145 12.225 3.475 ;
-      RECT 12.270 2.135 12.440 2.465 ;
-      RECT 13.305 0.000 13.475 2.615 ;
-      RECT 13.305 2.285 13.475 2.615 ;
-      RECT 14.195 3.145 14.365 3.475 ;
-      RECT 14.195 3.145 14.365 4.080 ;
-    LAYER met1 ;
-      RECT 0.235 2.655 0.465 2.945 ;
-      RECT 0.235 2.685 1.835 2.915 ;
-      RECT 1.605 0.615 1.835 0.905 ;
-      RECT 1.605 0.645 1.835 2.915 ;
-      RECT 2.075 2.655 2.305 2.945 ;
-      RECT 2.075 2.685 3.675 2.915 ;
-      RECT 3.445 0.615 3.675 0.905 ;
-      RECT 3.445 0.645 3.675 2.915 ;
-      RECT 3.915 2.655 4.145 2.945 ;
-      RECT 3.915 2.685 5.515 2.915 ;
-      RECT 5.285 0.615 5.515 0.905 ;
-      RECT 5.285 0.645 5.515 2.915 ;
-      RECT 5.755 2.655 5.985 2.945 ;
-      RECT 5.755 2.685 7.355 2.915 ;
-      RECT 7.125 0.615 7.355 0.905 ;
-      RECT 7.125 0.645 7.355 2.915 ;
-      RECT 7.735 3.080 7.965 3.370 ;
-      RECT 7.735 3.110 10.765 3.340 ;
-      RECT 7.855 0.785 8.085 1.400 ;
-      RECT 7.855 0.785 11.695 1.015 ;
-      RECT 7.855 1.140 8.085 1.430 ;
-      RECT 10.535 1.940 10.765 2.230 ;
-      RECT 10.535 1.970 10.765 3.340 ;
-      RECT 10.535 3.110 12.255 3.340 ;
-      RECT 11.465 0.755 11.695 1.045 ;
-      RECT 12.025 2.655 12.255 2.945 ;
-      RECT 12.025 2.685 12.255 3.340 ;
-  END
-END ixant12__eq4k_1
-
-MACRO ixant12__mutual4_1
-  CLASS CORE ;
-  FOREIGN ixant12__mutual4_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 8.740 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE ixant12 ;
-  PIN D0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.600 1.530 0.780 2.210 ;
-    END
-  END D0
-  PIN D1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.520 1.530 1.700 2.210 ;
-    END
-  END D1
-  PIN D2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.440 1.530 2.620 2.210 ;
-    END
-  END D2
-  PIN D3
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.2235 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.360 1.530 3.540 2.210 ;
-    END
-  END D3
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER li1 ;
-        RECT 5.200 1.190 5.380 1.870 ;
-    END
-  END CLK
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 8.740 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 8.740 2.210 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.210 8.740 4.080 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 8.740 4.320 ;
-    END
-  END VPWR
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.7755 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.580 1.530 6.760 2.210 ;
-        RECT 6.585 0.255 6.755 3.820 ;
-    END
-  END Y
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 8.740 0.085 ;
-      RECT 0.000 3.995 8.740 4.165 ;
-      RECT 0.390 0.255 0.560 0.925 ;
-      RECT 0.390 0.255 0.560 0.925 ;
-      RECT 0.390 0.255 5.050 0.425 ;
-      RECT 0.390 3.060 0.560 3.730 ;
-      RECT 0.390 3.060 0.560 3.825 ;
-      RECT 0.390 3.655 4.465 3.825 ;
-      RECT 1.065 0.595 1.235 0.925 ;
-      RECT 1.065 0.595 1.235 3.390 ;
-      RECT 1.065 1.095 3.075 1.265 ;
-      RECT 1.065 3.060 1.235 3.390 ;
-      RECT 1.985 0.255 2.155 0.925 ;
-      RECT 1.985 0.255 2.155 0.925 ;
-      RECT 1.985 3.060 2.155 3.730 ;
-      RECT 1.985 3.060 2.155 3.825 ;
-      RECT 2.905 0.595 3.075 0.925 ;
-      RECT 2.905 0.595 3.075 3.390 ;
-      RECT 2.905 3.060 3.075 3.390 ;
-      RECT 3.580 0.255 3.750 0.925 ;
-      RECT 3.580 0.255 3.750 0.925 ;
-      RECT 3.580 3.060 3.750 3.730 ;
-      RECT 3.580 3.060 3.750 3.825 ;
-      RECT 4.295 0.595 4.465 0.925 ;
-      RECT 4.295 0.595 4.465 3.730 ;
-      RECT 4.295 3.060 4.465 3.730 ;
-      RECT 4.295 3.060 4.465 3.825 ;
-      RECT 4.295 3.140 4.715 3.310 ;
-      RECT 4.665 1.200 4.835 1.520 ;
-      RECT 4.665 1.355 4.835 1.685 ;
-      RECT 4.880 0.255 5.050 0.925 ;
-      RECT 4.880 0.255 5.050 0.925 ;
-      RECT 5.360 0.000 5.530 0.640 ;
-      RECT 5.360 0.310 5.530 0.640 ;
-      RECT 5.360 3.440 5.530 3.770 ;
-      RECT 5.360 3.440 5.530 4.080 ;
-      RECT 5.840 0.310 6.010 0.640 ;
-      RECT 5.840 0.310 6.010 3.770 ;
-      RECT 5.840 2.285 6.215 2.615 ;
-      RECT 5.840 3.440 6.010 3.770 ;
-      RECT 6.045 2.285 6.215 2.615 ;
-      RECT 6.925 2.285 7.095 2.615 ;
-      RECT 6.925 2.365 8.075 2.535 ;
-      RECT 7.345 1.710 7.515 2.040 ;
-      RECT 7.345 1.710 7.515 2.170 ;
-      RECT 7.560 0.000 7.730 0.640 ;
-      RECT 7.560 0.310 7.730 0.640 ;
-      RECT 7.560 2.810 7.730 3.820 ;
-      RECT 7.560 2.810 7.730 4.080 ;
-      RECT 7.905 0.995 8.075 1.325 ;
-      RECT 7.905 0.995 8.075 2.535 ;
-      RECT 8.275 0.310 8.445 0.640 ;
-      RECT 8.275 0.310 8.445 3.820 ;
-      RECT 8.275 2.810 8.445 3.820 ;
-    LAYER met1 ;
-      RECT 4.515 3.080 4.745 3.370 ;
-      RECT 4.515 3.110 7.545 3.340 ;
-      RECT 4.635 0.785 4.865 1.400 ;
-      RECT 4.635 0.785 8.475 1.015 ;
-      RECT 4.635 1.140 4.865 1.430 ;
-      RECT 7.315 1.940 7.545 2.230 ;
-      RECT 7.315 1.970 7.545 3.340 ;
-      RECT 8.245 0.755 8.475 1.045 ;
-  END
-END ixant12__mutual4_1
 
 END LIBRARY

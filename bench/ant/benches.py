@@ -130,7 +130,7 @@ CELLS = {   # cell -> (data function over the pins, output pin)
     "ixant12__antxor2_1": ("(A & B_N) | (A_N & B)", "X"),
     "ixant12__antsum_1": ("(C & P_N) | (C_N & P)", "S"),
 }
-BLOCK = {"XP1", "XP2", "XP3", "XN1", "XN2", "XN3", "XN4"}
+BLOCK = {"XP1", "XP1B", "XP2", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP1B: second finger of P1
 
 
 def fn_of(expr: str):
@@ -187,6 +187,9 @@ def cdl_dut(cell: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
     fn = fn_of(expr)
     stage = {d.name.upper()[1:]: (d.model, d.params["w"], d.params["l"]) for d in sub.devices
              if d.name.upper() in BLOCK}
+    if "P1B" in stage:                    # P1 in two fingers: one device of the summed width
+        m, w, l = stage.pop("P1B")
+        stage["P1"] = (m, stage["P1"][1] + w, l)
     one, zero = worst_vectors(nblock(sub), inputs, fn)
     lsub = subs[load]
     return Dut(cell, sub.ports, inputs, fn, f".include {Path(cdl).resolve()}", out, stage,

@@ -240,205 +240,146 @@ def output_pin(c: Cell, name: str, x_i: int, col: Rect, j: int = 5, half: float 
     c.add_port_shapes(name, [col])
 
 
-# ----------------------------------------------------------------- antand2
-def antand2() -> Cell:
-    c = Cell("ixant12__antand2_1", 10 * T.SITE_W, T.ROW_H)
-    D.frame(c)
-    x0 = T.EDGE_DIFF
-    n, nr = devrow(c, "n", x0, [
-        R("VGND"), G("CLK", W_NB), R("nx", um(0.27), None), G("B", W_NB), R("m1", um(0.33), None),
-        G("A", W_NB), R("na", um(0.47), (T.ND_BOT, T.ND_BOT + W_NB), cx=um(1.735)),
-        G("nb", W_N3, L_N3), R("VGND", um(0.505)), G("na", W_N24), R("nb", um(0.43)), G("CLK", W_N24), R("X")])
-    n1, nbg, nag, n3, n2, n4 = n
-    rvg, _, _, rna, rvg2, rnb, rx = nr
-    # p side: P1 over N1 (shared CLK column), P3 (hvt) + P2 over N2 (shared na column)
-    p, pr = devrow(c, "p", x0, [R("VPWR"), G("CLK", W_P1), R("na")])
-    p1 = p[0]
-    xp3 = n2.x0 - um(0.36) - L_MIN                  # hvtp.4: hvt gate 0.36 from P2's gate
-    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)), G("na", W_P2), R("X")])
-    p3, p2 = q
-    rpnb, rpv, rpx = qr
-    assert p2.x0 == n2.x0, (p2.x0, n2.x0)
-    c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
-    # rails
-    D.to_rail(c, rvg.li, "n")
-    D.to_rail(c, rvg2.li, "n")
-    D.to_rail(c, pr[0].li, "p")
-    D.to_rail(c, rpv.li, "p")
-    # poly columns: CLK (N1-P1), na (N2-P2)
-    poly(c, n1.x0, n1.y1, n1.x1, p1.y0)
-    poly(c, n2.x0, n2.y1, n2.x1, p2.y0)
-    # ---- inputs B (pad low), A (pad high), pins on columns 1 and 2
-    yb, ya = um(1.77), T.pin_y(6)
-    pcon(c, nbg.cx, yb)
-    pcon(c, nag.cx, ya)
-    poly(c, nbg.x0, nbg.y1, nbg.x1, yb)
-    poly(c, nag.x0, nag.y1, nag.x1, ya)
-    lb = hli(c, T.pin_x(1) - H, nbg.cx + H + um(0.08), yb)
-    la = D.li(c, T.pin_x(2) - H, ya - H - um(0.08), nag.cx + H, ya + H + um(0.08))
-    in_pin(c, "B", 1, 4, [lb])
-    in_pin(c, "A", 2, 6, [la])
-    # ---- CLK: poly branch from the N1/P1 column to a contact, li1 on to N4's gate
-    y_br = um(2.66)
-    x_ct = um(2.08)
-    poly(c, n1.x0, y_br - um(0.075), x_ct, y_br + um(0.075))
-    y_ct = um(2.47)                     # contact below the branch: clear of the nb pad above
-    pcon(c, x_ct, y_ct)
-    poly(c, x_ct - um(0.075), y_ct, x_ct + um(0.075), y_br)
-    y_clk = um(2.25)
-    x_n4 = n4.cx - um(0.125)
-    pcon(c, x_n4, y_clk)
-    poly(c, n4.x0, n4.y1, n4.x1, y_clk)
-    poly(c, x_n4 - H - rule("licon.8"), y_clk - H - rule("licon.8a"), n4.x1, y_clk + H + rule("licon.8a"))
-    vli(c, x_ct, y_clk - H, y_ct + H + um(0.08))
-    lclk = hli(c, x_ct - H, x_n4 + H, y_clk)
-    vli(c, x_n4, y_clk - H - um(0.08), y_clk + H + um(0.08))
-    in_pin(c, "CLK", 5, 6, [lclk])
-    # ---- nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
-    y_nb = um(0.93)
-    x_nb = um(2.535)
-    pcon(c, x_nb, y_nb)
-    vli(c, rnb.cx, rnb.li.y1, y_nb + H)
-    lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, y_nb)
-    label(c, lnb, "nb")
-    y_nbp = um(3.0)
-    poly(c, x_nb - um(0.075), y_nb, x_nb + um(0.075), y_nbp)
-    pcon(c, x_nb, y_nbp)
-    hli(c, x_nb - H - um(0.08), rpnb.cx + H, y_nbp)
-    vli(c, rpnb.cx, y_nbp - H, rpnb.li.y1)
-    # ---- na: stack node -> P1 drain, N2 gate pad, P3/P2 gates (poly bar under P2)
-    y_na = um(1.27)
-    pcon(c, n2.cx, y_na, horizontal=True)
-    lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), y_na)
-    label(c, lna, "na")
-    y_pa = um(3.0)
-    vli(c, rna.cx, rna.li.y0, y_pa + H)
-    hli(c, pr[1].cx - H, rna.cx + H, y_pa)
-    vli(c, pr[1].cx, pr[1].li.y0, y_pa)
-    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))           # P3 gate -> P2 gate, under P2's diffusion
-    poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
-    # ---- output X: P2 drain -> over N4 -> N4 drain, pin on column 9
-    y_x = um(3.0)
-    hli(c, rpx.cx - H, rx.cx + H, y_x)
-    vli(c, rpx.cx, y_x - H, rpx.li.y1)
-    col = vli(c, rx.cx, rx.li.y0, y_x + H)
-    output_pin(c, "X", 9, col, 5, 1.5)
-    npc_merge(c)
-    return c
-
-
-
-# ----------------------------------------------------------------- generic ANT cell
+# ----------------------------------------------------------------- the ANT cell generator
 Y_LO, Y_HI = um(1.77), T.pin_y(6)        # input pad rows (staggered: pads at 0.48 pitch)
 Y_BR = um(2.66)                          # CLK poly branch, above the input pads
 Y_LINK = [um(0.36), um(0.70), um(1.04)]  # li1 links between stack regions (below the pin bars)
 Y_TOP = um(3.5)                          # li1 links over the stack, in the empty nwell area
-DX_OUT = um(2.845)                       # output contact x - output block x
-OUT_OFF = um(0.05)
+Y_NB, Y_NBP, Y_NA = um(0.93), um(3.0), um(1.27)
+Y_CT, Y_CLK = um(2.36), um(2.25)         # CLK contact (its npc npc.2 below the nb pad's) and CLK li1
+Y_X = um(3.0)
+DX_OUT = um(2.42)         # output contact x - N3 gate x0
+OUT_OFF = um(0.05)                       # the output contact sits this far left of its pin column
+W_NA_MIN = um(0.35)                      # na region left of N3: its contact 0.205 left of N3
 
 
-def _right_block(c: Cell, xr: int, out: str, out_col: int) -> dict:
-    """The output part, identical in every multi-branch cell:
-    n: [na] N3 [VGND] N2 [nb] N4 [out]   from x = xr (its own diffusion)
-    p: [VPWR] P1 [na] with P1's drain over the na contact; [nb] P3 [VPWR] P2 [out]
-    Returns the na region and the CLK branch end (x_ct) for the caller."""
-    n, nr = devrow(c, "n", xr, [
-        R("na", um(0.47), "full", cx=xr + um(0.265)),
-        G("nb", W_N3, L_N3), R("VGND", um(0.505)), G("na", W_N24), R("nb", um(0.43)), G("CLK", W_N24), R(out)])
+def _out_items(out: str, na_w: int, na_contact, x3_rel: int) -> list:
+    """[na] N3 [VGND] N2 [nb] N4 [out]; the na contact 0.205 um left of N3."""
+    return [R("na", na_w, na_contact, cx=x3_rel), G("nb", W_N3, L_N3), R("VGND", um(0.55)), G("na", W_N24),
+            R("nb", um(0.43)), G("CLK", W_N24), R(out)]
+
+
+def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
+    """Everything around the output devices (n: N3, N2, N4; nr: na, VGND, nb, out regions):
+    P1 as two fingers [VPWR] P1 [na] P1 [VPWR] over the na contact, [nb] P3 [VPWR] P2
+    [out] over N2/N4 with P3 high-Vt, the CLK contact and li1 to N4, nb and na routing,
+    the output column and pin."""
     n3, n2, n4 = n
     rna, rvg, rnb, rx = nr
-    p, pr = devrow(c, "p", rna.cx - H - GAP - L_MIN - (GAP + LIC + END), [R("VPWR"), G("CLK", W_P1), R("na")])
-    p1 = p[0]
+    x3 = n3.x0
+    p, pr = devrow(c, "p", rna.cx - H - GAP - L_MIN - (GAP + LIC + END),
+                   [R("VPWR"), G("CLK", W_P1), R("na"), G("CLK", W_P1), R("VPWR")])
     assert pr[1].cx == rna.cx
-    xp3 = n2.x0 - um(0.36) - L_MIN
-    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)), G("na", W_P2), R(out)])
+    xp3 = n2.x0 - um(0.36) - L_MIN               # hvtp.4: hvt gate 0.36 from P2's gate
+    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)),
+                                                      G("na", W_P2), R(out)])
     p3, p2 = q
     rpnb, rpv, rpx = qr
     c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
     D.to_rail(c, rvg.li, "n")
-    D.to_rail(c, pr[0].li, "p")
-    D.to_rail(c, rpv.li, "p")
+    for r in (pr[0], pr[2], rpv):
+        D.to_rail(c, r.li, "p")
     poly(c, n2.x0, n2.y1, n2.x1, p2.y0)                 # na: N2 - P2 gate column
-    # CLK: contact below the branch, li1 to N4's gate; P1's gate drops onto the branch
-    # (y_ct: its npc stays npc.2 below the nb pad's npc at y = 3.0)
-    x_ct, y_ct, y_clk = rna.x0 + um(0.61), um(2.36), um(2.25)
-    pcon(c, x_ct, y_ct)
-    poly(c, x_ct - H - rule("licon.8"), y_ct, x_ct + H + rule("licon.8"), Y_BR)   # pad-wide: no notch
-    poly(c, p1.x0, Y_BR - um(0.075), p1.x1, p1.y0)
-    x_n4 = n4.cx - um(0.125)
-    pcon(c, x_n4, y_clk)
-    poly(c, n4.x0, n4.y1, n4.x1, y_clk)
-    poly(c, x_n4 - H - rule("licon.8"), y_clk - H - rule("licon.8a"), n4.x1, y_clk + H + rule("licon.8a"))
-    vli(c, x_ct, y_clk - H, y_ct + H + um(0.08))
-    lclk = hli(c, x_ct - H, x_n4 + H, y_clk)
-    vli(c, x_n4, y_clk - H - um(0.08), y_clk + H + um(0.08))
-    gx = (x_ct + x_n4) // 2
-    i_clk = round((gx - T.PIN_X0) / T.PIN_PX)
+    # CLK: contact below the branch (pad-wide stub: no notch), li1 to N4's gate;
+    # both P1 gates drop onto the branch
+    x_ct = x3 + um(0.14)
+    pcon(c, x_ct, Y_CT)
+    poly(c, x_ct - H - rule("licon.8"), Y_CT, x_ct + H + rule("licon.8"), Y_BR + um(0.075))
+    for g in p:
+        poly(c, g.x0, Y_BR - um(0.075), g.x1, g.y0)
+    x_n4 = n4.cx - um(0.125)                            # li1 clear of the output column
+    pcon(c, x_n4, Y_CLK)
+    poly(c, n4.x0, n4.y1, n4.x1, Y_CLK)
+    poly(c, x_n4 - H - rule("licon.8"), Y_CLK - H - rule("licon.8a"), n4.x1, Y_CLK + H + rule("licon.8a"))
+    vli(c, x_ct, Y_CLK - H, Y_CT + H + um(0.08))
+    lclk = hli(c, x_ct - H, x_n4 + H, Y_CLK)
+    vli(c, x_n4, Y_CLK - H - um(0.08), Y_CLK + H + um(0.08))
+    i_clk = round(((x_ct + x_n4) // 2 - T.PIN_X0) / T.PIN_PX)
     in_pin(c, "CLK", i_clk, 6, [lclk])
     # nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
-    y_nb, x_nb = um(0.93), rna.x0 + um(1.065)
-    pcon(c, x_nb, y_nb)
-    vli(c, rnb.cx, rnb.li.y1, y_nb + H)
-    lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, y_nb)
+    x_nb = x3 + um(0.69)             # licon.9 from P1's diffusion, poly.2 from P3's gate
+    pcon(c, x_nb, Y_NB)
+    vli(c, rnb.cx, rnb.li.y1, Y_NB + H)
+    lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, Y_NB)
     label(c, lnb, "nb")
-    y_nbp = um(3.0)
-    poly(c, x_nb - um(0.075), y_nb, x_nb + um(0.075), y_nbp)
-    pcon(c, x_nb, y_nbp)
-    hli(c, x_nb - H - um(0.08), rpnb.cx + H, y_nbp)
-    vli(c, rpnb.cx, y_nbp - H, rpnb.li.y1)
+    poly(c, x_nb - um(0.075), Y_NB, x_nb + um(0.075), Y_NBP)
+    pcon(c, x_nb, Y_NBP)
+    hli(c, x_nb - H - um(0.08), rpnb.cx + H, Y_NBP)
+    vli(c, rpnb.cx, Y_NBP - H, rpnb.li.y1)
     # na: N2 gate pad on the n side, straight up into P1's drain, P3/P2 gate bar
-    y_na = um(1.27)
-    pcon(c, n2.cx, y_na, horizontal=True)
-    lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), y_na)
+    pcon(c, n2.cx, Y_NA, horizontal=True)
+    lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), Y_NA)
     label(c, lna, "na")
     vli(c, rna.cx, rna.li.y0, pr[1].li.y1)
-    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))
+    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))           # P3 gate -> P2 gate, under P2's diffusion
     poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
-    # output: P2 drain -> over N4 -> N4 drain
-    y_x = um(3.0)
-    hli(c, rpx.cx - H, rx.cx + H, y_x)
-    vli(c, rpx.cx, y_x - H, rpx.li.y1)
-    col = vli(c, rx.cx, rx.li.y0, y_x + H)
-    assert rx.cx - xr == DX_OUT
-    output_pin(c, out, out_col, col, 5, 1.5)
-    return {"na": rna, "x_ct": x_ct, "p1": p1, "p1_vpwr": pr[0], "x_end": rx.x1}
+    # output: P2 drain -> over N4 -> N4 drain; pin on the column right of the contact
+    hli(c, rpx.cx - H, rx.cx + H, Y_X)
+    vli(c, rpx.cx, Y_X - H, rpx.li.y1)
+    col = vli(c, rx.cx, rx.li.y0, Y_X + H)
+    output_pin(c, out, round((rx.cx - T.PIN_X0) / T.PIN_PX), col, 5, 1.5)
+    return {"rna": rna, "x_ct": x_ct, "x_end": rx.x1, "p1_x0": p[0].x0 - (GAP + LIC + END)}
 
 
-def _ant_multi(name: str, sites: int, stack: list, pads: list, links: list, out: str,
-               hi_links=(), top_links=()) -> Cell:
-    """A cell whose N-block is a stack of 0.48-pitch gates left of a separate
-    output block.  stack: devrow items after N1 (first item = region after N1);
-    pads: per stack gate (row "lo"/"hi", pin name or None); links: (level,
-    [region indices of the stack; -1 = the output block's na]); hi_links /
-    top_links: gate index groups joined by li1 on the high pad row / over the stack."""
+def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
+         hi_links=(), top_links=(), shared_na: bool = False) -> Cell:
+    """An ANT cell.  N row: [VGND] N1(CLK) <stack> ... output devices.  stack:
+    devrow items after N1 (a region first; gates at 0.48 pitch so the input pads,
+    on alternating rows, keep poly.2).  shared_na: the stack's last gate drains
+    straight into the na region of the output devices (one diffusion); otherwise
+    the stack ends in its own region and the output devices get a new diffusion.
+    pads: per stack gate (row "lo"/"hi", pin or None); links: (level, [stack region
+    indices; -1 = the na region next to N3]); hi_links / top_links: gate index
+    groups joined by li1 on the high pad row / over the stack."""
     c = Cell(name, sites * T.SITE_W, T.ROW_H)
     D.frame(c)
     x0 = T.EDGE_DIFF
-    n, nr = devrow(c, "n", x0, [R("VGND"), G("CLK", W_NB)] + stack)
-    n1, gates = n[0], n[1:]
-    regs = nr[1:]
-    D.to_rail(c, nr[0].li, "n")
-    xr_min = nr[-1].x1 + rule("difftap.3")
+    head = [R("VGND"), G("CLK", W_NB)]
+    if shared_na:
+        probe = Cell("probe", c.width, c.height)
+        _, pr0 = devrow(probe, "n", x0, head + stack + [R("na")] + _out_items(out, None, "full", None)[1:3])
+        x_last = pr0[-2].x0                      # end of the last stack gate
+        x3_min = x_last + W_NA_MIN
+    else:
+        probe = Cell("probe", c.width, c.height)
+        _, pr0 = devrow(probe, "n", x0, head + stack)
+        x_last = pr0[-1].x1 + rule("difftap.3")
+        x3_min = x_last + W_NA_MIN
+    # place N3 so that the output contact lands OUT_OFF left of a pin column
     i = 0
-    while T.pin_x(i) - OUT_OFF - DX_OUT < xr_min:
+    while T.pin_x(i) - OUT_OFF - DX_OUT < x3_min:
         i += 1
-    xr = T.pin_x(i) - OUT_OFF - DX_OUT          # output contact OUT_OFF left of pin column i
-    rb = _right_block(c, xr, out, i)
-    if rb["x_end"] + T.EDGE_DIFF > c.width:
-        raise GeometryError(f"{name}: needs {rb['x_end'] + T.EDGE_DIFF} DBU, cell is {c.width}")
+    x3 = T.pin_x(i) - OUT_OFF - DX_OUT
+    na_w = x3 - x_last
+    if shared_na:
+        items = head + stack + _out_items(out, na_w, (T.ND_BOT, T.ND_BOT + W_NB), x3 - um(0.205))
+        n, nr = devrow(c, "n", x0, items)
+        gates, regs = n[1:-3], nr[1:-4]
+        nout, rout = n[-3:], nr[-4:]
+    else:
+        n, nr = devrow(c, "n", x0, head + stack)
+        gates, regs = n[1:], nr[1:]
+        nout, rout = devrow(c, "n", x_last, _out_items(out, na_w, "full", x3 - um(0.205)))
+    n1 = n[0]
+    D.to_rail(c, nr[0].li, "n")
+    assert nout[0].x0 == x3, (nout[0].x0, x3)
+    ob = _output_block(c, nout, rout, out)
+    assert rout[-1].cx - x3 == DX_OUT
+    if ob["x_end"] + T.EDGE_DIFF > c.width:
+        raise GeometryError(f"{name}: needs {ob['x_end'] + T.EDGE_DIFF} DBU, the cell is {c.width}")
     # CLK: N1's gate rises to the branch, which runs to the output block's contact
     poly(c, n1.x0, n1.y1, n1.x1, Y_BR + um(0.075))
-    poly(c, n1.x0, Y_BR - um(0.075), rb["x_ct"] + um(0.075), Y_BR + um(0.075))
-    # links between stack regions
+    poly(c, n1.x0, Y_BR - um(0.075), ob["x_ct"] + um(0.075), Y_BR + um(0.075))
+    # links between stack regions (licons at the link height, li1 covering them)
     for level, idx in links:
         xs = []
         for k in idx:
-            r = rb["na"] if k == -1 else regs[k]
+            r = ob["rna"] if k == -1 else regs[k]
             if k != -1:
                 c.add(Rect("licon1", r.cx - H, Y_LINK[level] - H, r.cx + H, Y_LINK[level] + H))
             xs.append(r.cx)
         hli(c, min(xs) - H - um(0.08), max(xs) + H + um(0.08), Y_LINK[level])
-    # input pads and pins
+    # input pads; pins are bars on their own pads (gates within 0.05 um of a pin column)
     padli = {}
     for k, ((row, pin), g) in enumerate(zip(pads, gates)):
         y = Y_LO if row == "lo" else Y_HI
@@ -448,6 +389,8 @@ def _ant_multi(name: str, sites: int, stack: list, pads: list, links: list, out:
         if pin:
             i = round((g.cx - T.PIN_X0) / T.PIN_PX)
             off = abs(g.cx - T.pin_x(i))
+            if off > um(0.05):
+                raise GeometryError(f"{name}: pad of {pin} is {off} DBU off its pin column")
             in_pin(c, pin, i, 4 if row == "lo" else 6, [padli[k]], off)
     for grp in hi_links:
         xs = [gates[k].cx for k in grp]
@@ -457,25 +400,33 @@ def _ant_multi(name: str, sites: int, stack: list, pads: list, links: list, out:
         for k in grp:
             vli(c, gates[k].cx, padli[k].y1 - LI_W, Y_TOP + H)
         hli(c, min(xs) - H, max(xs) + H, Y_TOP)
+        if max(xs) + H + LI_S > ob["p1_x0"] + H:         # keep clear of P1's VPWR contact column
+            raise GeometryError(f"{name}: top link runs into P1")
     npc_merge(c)
     return c
 
 
 def _stack_gap(first_cx: int) -> int:
-    """Width of the region between N1 and the first stack gate so that gate
-    lands on first_cx."""
+    """Width of the region between N1 and the first stack gate so that gate lands on first_cx."""
     return first_cx - L_MIN // 2 - (T.EDGE_DIFF + END + LIC + GAP + L_MIN)
+
+
+S48 = um(0.33)       # stack region width: 0.48 um gate pitch
+
+
+def antand2() -> Cell:
+    """g = A.B: stack [nx] B [m1] A draining into the na region next to N3."""
+    stack = [R("nx", _stack_gap(um(1.11)), None), G("B", W_NB), R("m1", S48, None), G("A", W_NB)]
+    return _ant("ixant12__antand2_1", 11, stack, [("lo", "B"), ("hi", "A")], [], "X", shared_na=True)
 
 
 def antxor2(name="ixant12__antxor2_1", pins=("B_N", "A", "A_N", "B"), out="X") -> Cell:
     """p = A.B_N + A_N.B: stack [nx] B_N [m1] A [na] A_N [m2] B [nx'] ; links nx-nx', na-na."""
-    S = um(0.33)
-    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G(pins[0], W_NB), R("m1", S, None),
-             G(pins[1], W_NB), R("na", S, "manual"), G(pins[2], W_NB), R("m2", S, None),
+    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G(pins[0], W_NB), R("m1", S48, None),
+             G(pins[1], W_NB), R("na", S48, "manual"), G(pins[2], W_NB), R("m2", S48, None),
              G(pins[3], W_NB), R("nx", None, "manual")]
     pads = [("lo", pins[0]), ("hi", pins[1]), ("lo", pins[2]), ("hi", pins[3])]
-    links = [(0, [0, 4]), (1, [2, -1])]
-    return _ant_multi(name, 14, stack, pads, links, out)
+    return _ant(name, 14, stack, pads, [(0, [0, 4]), (1, [2, -1])], out)
 
 
 def antsum() -> Cell:
@@ -487,13 +438,13 @@ def antmaj3() -> Cell:
     """g0 = A.B + CIN.(A+B): stack [nx] B [m1] A [na] CIN [m2] A [nx'] B [m2'];
     links nx-nx', na-na, m2-m2'; the two A gates joined on the high pad row, the
     two B gates over the stack."""
-    S = um(0.33)
-    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G("B", W_NB), R("m1", S, None),
-             G("A", W_NB), R("na", S, "manual"), G("CIN", W_NB), R("m2", S, "manual"),
-             G("A", W_NB), R("nx", S, "manual"), G("B", W_NB), R("m2", None, "manual")]
+    stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G("B", W_NB), R("m1", S48, None),
+             G("A", W_NB), R("na", S48, "manual"), G("CIN", W_NB), R("m2", S48, "manual"),
+             G("A", W_NB), R("nx", S48, "manual"), G("B", W_NB), R("m2", None, "manual")]
     pads = [("lo", "B"), ("hi", "A"), ("lo", "CIN"), ("hi", None), ("lo", None)]
     links = [(0, [0, 4]), (1, [2, -1]), (2, [3, 5])]
-    return _ant_multi("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)])
+    return _ant("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)])
+
 
 SPECS = [
     CellSpec("ixant12__antand2_1", antand2, ["A", "B"], ["X"], {"X": "A & B"}, cdl="ant.cdl",

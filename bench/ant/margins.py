@@ -1,0 +1,389 @@
+"""Dynamic-margin benches and the performance benchmark of the ANT cells, on
+the Magic-extracted netlists (parasitic C), kit models, every corner of issue 4.
+
+    .venv/bin/python bench/ant/margins.py [--quick] [--mc N] [-j JOBS]
+
+Writes build/bench/ant/margins.json and reports/ant_margins.md.  Benches (pass
+limits in LIMITS, reasons beside them):
+  1 race       node a vs the N2/N4 path and N3 (time and voltage margin)
+  2 slew       CLK 20-80 % slew sweep; the requirement is the slew of an
+               ixant12__buf_2 driving a realistic clock net (measured here)
+  3 share      charge sharing: inputs arrive late (internal stack nodes left
+               discharged), every ordered pair of vectors; min a over the
+               false evaluations against VM
+  4 hold       stored 1 / 0 with the clock stopped low at ff and ss 100 C
+  5 noise      input pulse amplitude x width map during a false evaluation
+  + dip (output dip over an evaluation that keeps a 1), precharge fight at ff
+    -40 C, mismatch Monte Carlo (kit tt_mm / ss_mm), and the benchmark (fmax,
+    clk->out, energy per evaluation, C_clk, leakage, area).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import random
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(Path(__file__).parent)]
+
+from ixant import sim  # noqa: E402
+from ixant.cells import BY_NAME, SPECS  # noqa: E402
+from ixant.check import magic  # noqa: E402
+from ixant.check.tools import SPICE_LIB, SPINIT  # noqa: E402
+from ixant.writers.gds import write_gds  # noqa: E402
+import benches as B  # noqa: E402
+import tb  # noqa: E402
+
+OUT = ROOT / "build" / "bench" / "ant"
+CDL = ROOT / "cdl" / "ant.cdl"
+CELLS = list(B.CELLS)
+ALL = list(B.CORNERS)
+HOT = ["ff_100C_1v95", "ss_100C_1v60"]
+
+LIMITS = {
+    # 1: a must cross VM before N4+N2 pull the output through VDD/2, and N3 must
+    #    not drag a below VM in a false evaluation: both margins > 0 (issue 4).
+    "race_ps": 0.0, "race_v": 0.0,
+    # 3: a must stay above VM with a margin of 10 % VDD (covers the VM spread of
+    #    the mismatch run, +-30 mV at 3 sigma, and supply noise of 5 % VDD).
+    "share_frac": 0.10,
+    # 4: a held output must last the low half of the slowest clock we support,
+    #    10 MHz (50 ns); the report gives the implied minimum frequency.
+    "hold_ns": 50.0,
+    # 5: noise budget on a held-low input: 0.1 VDD held level (hold limit) plus
+    #    0.2 VDD coupled from a neighbour switching rail to rail through a
+    #    coupling/total ratio of 0.2 (1 fF to a 5 fF input net), for the width
+    #    of a clock edge of the aggressor (up to 100 ps).
+    "noise_amp": 0.30, "noise_w_ps": 100.0,
+}
+AMPS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
+WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12]
+SLEWS = [10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 200e-12, 300e-12]   # 20-80 %
+T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-12, 800e-12, 1000e-12]
+
+
+# --------------------------------------------------------------------------- running
+def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
+    """sim.run with our own seed (mismatch samples differ per seed)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    text = f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n.option seed={seed}\n{deck.body}\n.end\n"
+    p = workdir / f"{deck.name}.spice"
+    p.write_text(text)
+    r = subprocess.run(["ngspice", "-b", p.name], cwd=workdir, capture_output=True, text=True, timeout=3600)
+    out = r.stdout + r.stderr
+    (workdir / f"{deck.name}.log").write_text(out)
+    if r.returncode != 0 or "fatal" in out.lower():
+        raise RuntimeError(f"ngspice failed on {p}")
+    return sim.parse_measures(out)
+
+
+class Pool:
+    def __init__(self, jobs: int):
+        self.jobs = jobs
+        self.n = 0
+
+    def run(self, decks: list, label: str, seeds: list | None = None) -> list[dict]:
+        t0 = time.time()
+        wd = OUT / "runs"
+        done = [0]
+
+        def one(k):
+            d = decks[k]
+            r = run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name)
+            done[0] += 1
+            return r
+        with ThreadPoolExecutor(self.jobs) as ex:
+            res = list(ex.map(one, range(len(decks))))
+        print(f"  {label}: {len(decks)} ngspice runs in {time.time() - t0:.0f} s", flush=True)
+        return res
+
+
+def vdd_of(c):
+    return B.CORNERS[c][2]
+
+
+# --------------------------------------------------------------------------- decks
+def charge_share_deck(dut, corner, T):
+    """Every ordered pair of vectors with the inputs arriving 50 ps before CLK
+    rises (internal nodes discharged in the previous evaluation get no time to
+    be recharged through the new inputs); min a in every false evaluation."""
+    deck, ch = B.functional_deck(dut, corner, T, tag="_share", t_in=T / 2 - 50e-12 - 20e-12)
+    vecs = tb.vectors(dut.inputs)
+    m = []
+    for k, v in enumerate(vecs):
+        if not dut.fn(v):
+            m.append(f"meas tran amin{k} min v(xdut.na) from={k * T + T / 2:.5e} to={(k + 1) * T:.5e}")
+    deck.body = deck.body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
+    return deck, ch
+
+
+def hold_deck(dut, corner, value: int, t_stop=400e-9):
+    """One evaluation of ONE (value 1) or ZERO (value 0), then the clock stays low."""
+    sec, temp, vdd = B.CORNERS[corner]
+    T = 1e-9
+    v = dut.one if value else dut.zero
+    lines = [f"VDD vdd 0 {vdd}",
+             f"VCLK clk 0 PWL(0 0 {T / 2 - 20e-12:.4e} 0 {T / 2 + 20e-12:.4e} {vdd} {T - 20e-12:.4e} {vdd} {T + 20e-12:.4e} 0)",
+             f"VCLKB clkb 0 PWL(0 {vdd} {T / 2 - 20e-12:.4e} {vdd} {T / 2 + 20e-12:.4e} 0 {T - 20e-12:.4e} 0 {T + 20e-12:.4e} {vdd})"]
+    for p in dut.inputs:
+        lines.append(f"V_{p} in_{p} 0 {v[p] * vdd}")
+    nets = {p: f"in_{p}" for p in dut.inputs}
+    nets.update(CLK="clk", **{dut.out: "y"})
+    lines += [dut.instance(nets), dut.load(), dut.defs]
+    if value:
+        m = f"meas tran th when v(y)={0.75 * vdd} fall=1 td={T + 50e-12:.4e}"
+    else:
+        m = f"meas tran th when v(y)={0.1 * vdd} rise=1 td={T + 50e-12:.4e}"
+    m2 = f"meas tran yend find v(y) at={t_stop - 1e-12:.4e}"
+    body = "\n".join(lines) + f"\n.tran 10p {t_stop:.4e} 0 200p\n.control\nrun\n{m}\n{m2}\n.endc\n"
+    return sim.Deck(f"hold{value}_{dut.cell}_{corner}", body, sec, temp)
+
+
+def noise_deck(dut, corner, T, pin: str):
+    """Copies of the cell, each evaluating ZERO twice; in the second evaluation
+    `pin` (0 in ZERO, and flipping it makes the function true) gets a pulse of
+    amplitude a*VDD and flat width w (10 ps edges) starting 30 ps after CLK rises."""
+    sec, temp, vdd = B.CORNERS[corner]
+    v = dut.zero
+    lines = [f"VDD vdd 0 {vdd}", tb.clock("VCLK", "clk", vdd, T, 40e-12), tb.clock("VCLKB", "clkb", vdd, T, 40e-12, True)]
+    for p in dut.inputs:
+        if p != pin:
+            lines.append(f"V_{p} in_{p} 0 {v[p] * vdd}")
+    meas = []
+    t0 = T + T / 2 + 30e-12
+    k = 0
+    for a in AMPS:
+        for w in WIDTHS:
+            lines.append(f"VP{k} pin{k} 0 PWL(0 0 {t0:.4e} 0 {t0 + 10e-12:.4e} {a * vdd:.4f} "
+                         f"{t0 + 10e-12 + w:.4e} {a * vdd:.4f} {t0 + 20e-12 + w:.4e} 0)")
+            nets = {p: f"in_{p}" for p in dut.inputs}
+            nets[pin] = f"pin{k}"
+            nets.update(CLK="clk", **{dut.out: f"y{k}"})
+            lines.append(tb.inst(f"XN{k}", dut.cell, dut.ports, nets))
+            lines.append(f"CW{k} y{k} 0 {3 * 1.5e-15 + B.WIRE_F}")     # ~FO2 input cap + wire
+            meas.append(f"meas tran e{k} find v(y{k}) at={2 * T - 22e-12:.4e}")
+            meas.append(f"meas tran h{k} find v(y{k}) at={2 * T + T / 2 - 22e-12:.4e}")
+            k += 1
+    lines.append(dut.defs)
+    body = "\n".join(lines) + f"\n.tran 1p {3 * T:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return sim.Deck(f"noise_{dut.cell}_{corner}", body, sec, temp)
+
+
+def energy_deck(dut, corner, T, ncyc=40, seed=1):
+    """Seeded random input vectors at period T; the DUT's VPWR/VPB on its own
+    source: E per cycle = VDD * integral I dt / ncyc; CLK-pin charge on a rising
+    edge gives C_clk; static currents in four held states give the leakage."""
+    sec, temp, vdd = B.CORNERS[corner]
+    rnd = random.Random(seed)
+    allv = B.all_vectors(dut.inputs)
+    vecs = [rnd.choice(allv) for _ in range(ncyc)]
+    body, _ = tb.functional(dut.cell, dut.ports, dut.inputs, dut.fn, vdd, T, out=dut.out,
+                            load=dut.load(), extra=dut.defs, vecs=vecs)
+    body = body.replace("XDUT", "VDUT vdut 0 " + str(vdd) + "\nXDUT", 1)
+    # DUT supply on vdut: replace the DUT instance's VPWR/VPB nets
+    inst_line = next(l for l in body.splitlines() if l.startswith("XDUT"))
+    toks = inst_line.split()
+    new = [toks[0]] + [("vdut" if p in ("VPWR", "VPB") else t) for p, t in zip(dut.ports, toks[1:-1])] + [toks[-1]]
+    body = body.replace(inst_line, " ".join(new))
+    t0, t1 = 2 * T, (ncyc + 0) * T
+    m = [f"meas tran qdut integ i(VDUT) from={t0:.5e} to={t1:.5e}",
+         f"meas tran qclk integ i(VCLK) from={3 * T + T / 2 - 40e-12:.5e} to={3 * T + T / 2 + 60e-12:.5e}"]
+    body = body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
+    return sim.Deck(f"energy_{dut.cell}_{corner}", body, sec, temp), (t1 - t0) / T
+
+
+def leak_deck(dut, corner):
+    """Static supply current of the DUT in four states (4 ns each, measured over
+    the last 1 ns): CLK=1 evaluating 1, CLK=1 evaluating 0, CLK=0 holding 1,
+    CLK=0 holding 0."""
+    sec, temp, vdd = B.CORNERS[corner]
+    seg = 4e-9
+    e = 20e-12
+    # clock: high (seg), low (seg) ... with the vector changing at the start of each pair
+    clk = [(0, 0), (0.2e-9, 0), (0.2e-9 + e, vdd), (seg - e, vdd), (seg, 0), (2 * seg - e, 0), (2 * seg, vdd),
+           (3 * seg - e, vdd), (3 * seg, 0)]
+    lines = [f"VDD vdd 0 {vdd}", f"VDUT vdut 0 {vdd}",
+             "VCLK clk 0 PWL(" + " ".join(f"{t:.4e} {v}" for t, v in clk) + ")", f"VCLKB clkb 0 0"]
+    for p in dut.inputs:
+        a, b = dut.one[p], dut.zero[p]
+        lines.append(f"V_{p} in_{p} 0 PWL(0 {a * vdd} {seg + seg / 2:.4e} {a * vdd} {seg + seg / 2 + e:.4e} {b * vdd})")
+    nets = {p: f"in_{p}" for p in dut.inputs}
+    nets.update(CLK="clk", VPWR="vdut", VPB="vdut", **{dut.out: "y"})
+    lines += [tb.inst("XDUT", dut.cell, dut.ports, nets), f"CW y 0 {B.WIRE_F}", dut.defs]
+    # states: [0.2,4] eval 1; [4,8] hold 1; [8,12] eval 0; [12,16] hold 0
+    m = [f"meas tran i_e1 avg i(VDUT) from={seg - 1e-9 - e:.4e} to={seg - 2 * e:.4e}",
+         f"meas tran i_h1 avg i(VDUT) from={2 * seg - 1e-9 - e:.4e} to={2 * seg - 2 * e:.4e}",
+         f"meas tran i_e0 avg i(VDUT) from={3 * seg - 1e-9 - e:.4e} to={3 * seg - 2 * e:.4e}",
+         f"meas tran i_h0 avg i(VDUT) from={4 * seg - 1e-9 - e:.4e} to={4 * seg - 2 * e:.4e}",
+         f"meas tran y_e1 find v(y) at={seg - 2 * e:.4e}", f"meas tran y_e0 find v(y) at={3 * seg - 2 * e:.4e}"]
+    body = "\n".join(lines) + f"\n.tran 10p {4 * seg:.4e} 0 50p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
+    return sim.Deck(f"leak_{dut.cell}_{corner}", body, sec, temp)
+
+
+def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
+    """ixant12__buf_2 (extracted) driving nload ANT CLK pins (C_clk each) and
+    wire_f of wire, its input a 50 ps 20-80 % edge: output 20-80 % slews."""
+    sec, temp, vdd = B.CORNERS[corner]
+    net = magic.extract(gds, "ixant12__buf_2", OUT / "pex" / "ixant12__buf_2", parasitics=True)
+    ports = magic.subckt_ports(net, "ixant12__buf_2")
+    r = 50e-12 / 0.6
+    lines = [f"VDD vdd 0 {vdd}", f"VIN in 0 PULSE(0 {vdd} 0.2n {r:.4e} {r:.4e} 1n 2n)",
+             tb.inst("XB", "ixant12__buf_2", ports, {"A": "in", "X": "ck"}),
+             f"CL ck 0 {nload * c_clk + wire_f:.4e}", f".include {net}"]
+    m = [f"meas tran sr trig v(ck) val={0.2 * vdd} rise=1 targ v(ck) val={0.8 * vdd} rise=1",
+         f"meas tran sf trig v(ck) val={0.8 * vdd} fall=1 targ v(ck) val={0.2 * vdd} fall=1"]
+    body = "\n".join(lines) + "\n.tran 1p 2.4n\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
+    return sim.Deck(f"clknet_{corner}", body, sec, temp)
+
+
+def noise_pin(dut):
+    """An input that is 0 in ZERO and makes the function true when it flips."""
+    for p in dut.inputs:
+        if dut.zero[p] == 0:
+            v = dict(dut.zero)
+            v[p] = 1
+            if dut.fn(v):
+                return p
+    raise ValueError(dut.cell)
+
+
+# --------------------------------------------------------------------------- main
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("-j", type=int, default=8)
+    ap.add_argument("--mc", type=int, default=200, help="mismatch samples per cell and corner (0: skip)")
+    ap.add_argument("--quick", action="store_true", help="tt and ss 100 C only, no sweeps, no MC")
+    a = ap.parse_args()
+    pool = Pool(a.j)
+    corners = ["tt_025C_1v80", "ss_100C_1v60"] if a.quick else ALL
+    OUT.mkdir(parents=True, exist_ok=True)
+    t_start = time.time()
+    gds = OUT / "lib.gds"
+    write_gds([s.build() for s in SPECS], gds)
+    with ThreadPoolExecutor(4) as ex:
+        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex", CDL)), CELLS))
+    R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T}
+
+    # thresholds (DC, from the devices; the same block in every cell)
+    thr = dict(zip(corners, pool.run([B.thresholds_deck(duts[CELLS[0]], c) for c in corners], "DC thresholds")))
+    R["thr"] = thr
+
+    # 1 race (+ dip, precharge fight, clk->out)
+    jobs = [(n, c) for n in CELLS for c in corners]
+    res = pool.run([B.race_deck(duts[n], c, B.TARGET_T[c], thr[c]["vm"])[0] for n, c in jobs], "race")
+    race = {}
+    for (n, c), m in zip(jobs, res):
+        d, ch = B.race_deck(duts[n], c, B.TARGET_T[c], thr[c]["vm"])
+        race.setdefault(n, {})[c] = dict(m, fail=len(tb.judge(m, ch, vdd_of(c))))
+    R["race"] = race
+
+    # 3 charge sharing
+    decks = [charge_share_deck(duts[n], c, B.TARGET_T[c]) for n, c in jobs]
+    res = pool.run([d for d, _ in decks], "charge sharing")
+    share = {}
+    for (n, c), (d, ch), m in zip(jobs, decks, res):
+        amins = [v for k, v in m.items() if k.startswith("amin")]
+        share.setdefault(n, {})[c] = {"amin": min(amins), "vm": thr[c]["vm"], "fail": len(tb.judge(m, ch, vdd_of(c)))}
+    R["share"] = share
+
+    # 4 hold at the hot corners (+ tt for reference)
+    hc = [c for c in ALL if c in HOT or c == "tt_025C_1v80"] if not a.quick else ["tt_025C_1v80", "ss_100C_1v60"]
+    hj = [(n, c, v) for n in CELLS for c in hc for v in (1, 0)]
+    res = pool.run([hold_deck(duts[n], c, v) for n, c, v in hj], "hold")
+    hold = {}
+    for (n, c, v), m in zip(hj, res):
+        th = m.get("th")
+        hold.setdefault(n, {}).setdefault(c, {})[str(v)] = (th - 1e-9) if th == th and th is not None else None
+    R["hold"] = hold
+
+    # 5 noise map
+    res = pool.run([noise_deck(duts[n], c, B.TARGET_T[c], noise_pin(duts[n])) for n, c in jobs], "noise map")
+    noise = {}
+    for (n, c), m in zip(jobs, res):
+        vdd = vdd_of(c)
+        grid = {}
+        k = 0
+        for amp in AMPS:
+            for w in WIDTHS:
+                ok = m.get(f"e{k}", 9) < 0.1 * vdd and m.get(f"h{k}", 9) < 0.1 * vdd
+                grid[f"{amp}/{w * 1e12:.0f}"] = ok
+                k += 1
+        noise.setdefault(n, {})[c] = {"pin": noise_pin(duts[n]), "grid": grid}
+    R["noise"] = noise
+
+    # energy, C_clk, leakage (tt 1.8 V; also the other corners for reference)
+    ej = [(n, c) for n in CELLS for c in corners]
+    edecks = [energy_deck(duts[n], c, B.TARGET_T[c]) for n, c in ej]
+    res = pool.run([d for d, _ in edecks], "energy")
+    energy = {}
+    for (n, c), (d, ncy), m in zip(ej, edecks, res):
+        vdd = vdd_of(c)
+        energy.setdefault(n, {})[c] = {"e_cycle_fj": -m["qdut"] * vdd / ncy * 1e15,
+                                       "c_clk_ff": abs(m["qclk"]) / vdd * 1e15}
+    res = pool.run([leak_deck(duts[n], c) for n, c in ej], "leakage")
+    for (n, c), m in zip(ej, res):
+        energy[n][c]["leak_na"] = {k[2:]: -m[k] * 1e9 for k in ("i_e1", "i_h1", "i_e0", "i_h0")}
+    R["energy"] = energy
+
+    # 2 clock slew: requirement from buf_2 driving 8 ANT CLK pins + 10 fF wire
+    cclk = max(energy[n]["tt_025C_1v80"]["c_clk_ff"] for n in CELLS) * 1e-15 if "tt_025C_1v80" in corners else 5e-15
+    res = pool.run([clock_net_deck(c, gds, cclk) for c in corners], "clock net (buf_2)")
+    R["clknet"] = {c: {"rise_ps": m["sr"] * 1e12, "fall_ps": m["sf"] * 1e12, "c_clk_ff": cclk * 1e15}
+                   for c, m in zip(corners, res)}
+    if not a.quick:
+        sj = [(n, c, s) for n in CELLS for c in corners for s in SLEWS if s / 0.6 < B.TARGET_T[c] / 2 - 20e-12]
+        res = pool.run([B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6, tag=f"_slew{s * 1e12:.0f}")[0]
+                        for n, c, s in sj], "clock slew sweep")
+        slew = {}
+        for (n, c, s), m in zip(sj, res):
+            ch = B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6)[1]
+            slew.setdefault(n, {}).setdefault(c, {})[f"{s * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
+        R["slew"] = slew
+
+        # fmax sweep (post-extraction, FO2 + wire)
+        fj = [(n, c, T) for n in CELLS for c in ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"] for T in T_SWEEP]
+        res = pool.run([B.functional_deck(duts[n], c, T, tag=f"_T{T * 1e12:.0f}")[0] for n, c, T in fj], "fmax sweep")
+        fmax = {}
+        for (n, c, T), m in zip(fj, res):
+            ch = B.functional_deck(duts[n], c, T)[1]
+            fmax.setdefault(n, {}).setdefault(c, {})[f"{T * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
+        R["fmax"] = fmax
+
+    # mismatch Monte Carlo at the target clock
+    if a.mc and not a.quick:
+        mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
+        mj, decks, seeds = [], [], []
+        for n in CELLS:
+            for c, (sec, temp, vdd) in mcc.items():
+                for k in range(a.mc):
+                    d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
+                    d.section = sec
+                    mj.append((n, c, ch))
+                    decks.append(d)
+                    seeds.append(1000 + k)
+        res = pool.run(decks, "mismatch Monte Carlo", seeds)
+        mc = {}
+        for (n, c, ch), m in zip(mj, res):
+            r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
+            r["samples"] += 1
+            r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+        R["mc"] = mc
+
+    R["area"] = {n: BY_NAME[n].build().width / 200 * 4.08 for n in CELLS}
+    R["wall_s"] = time.time() - t_start
+    (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
+    import report
+    report.write(R, ROOT / "reports" / "ant_margins.md")
+    print(f"wrote {OUT / 'margins.json'} and reports/ant_margins.md in {R['wall_s']:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

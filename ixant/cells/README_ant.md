@@ -4,12 +4,15 @@ Four clocked cells built around the ANT block of Wang et al., *A 1.25 GHz 32-bit
 tree-structured carry lookahead adder using modified ANT logic* (Fig. 1, Table I,
 section II-A), re-sized for SKY130 sky130A at 1.8 V.
 
-| cell | function (N-block) | pins | transistors (ours / paper) |
-|---|---|---|---|
-| `ixant12__antand2_1` | g = A·B (Fig. 2a) | A B CLK → X | 9 / 9 |
-| `ixant12__antmaj3_1` | g0 = A·B + CIN·(A+B) (Fig. 2b) | A B CIN CLK → X | 12 / 12 |
-| `ixant12__antxor2_1` | p = A·B_N + A_N·B = A ⊕ B (Fig. 3) | A A_N B B_N CLK → X | 11 / 11 |
-| `ixant12__antsum_1` | S = C·P_N + C_N·P = C ⊕ P (Fig. 4) | C C_N P P_N CLK → S | 11 / 11 |
+| cell | function (N-block) | pins | transistors: ours (drawn fingers) / paper | size |
+|---|---|---|---|---|
+| `ixant12__antand2_1` | g = A·B (Fig. 2a) | A B CLK → X | 9 (10) / 9 | 11 sites, 5.06 x 4.08 um |
+| `ixant12__antmaj3_1` | g0 = A·B + CIN·(A+B) (Fig. 2b) | A B CIN CLK → X | 12 (13) / 12 | 15 sites, 6.90 x 4.08 um |
+| `ixant12__antxor2_1` | p = A·B_N + A_N·B = A ⊕ B (Fig. 3) | A A_N B B_N CLK → X | 11 (12) / 11 | 14 sites, 6.44 x 4.08 um |
+| `ixant12__antsum_1` | S = C·P_N + C_N·P = C ⊕ P (Fig. 4) | C C_N P P_N CLK → S | 11 (12) / 11 | 14 sites, 6.44 x 4.08 um |
+
+The transistor count is the paper's: P1 is one device of 2.0 um drawn as two
+1.0 um fingers (the CDL lists both fingers, XP1 and XP1B, as LVS sees them).
 
 Paper counts: eq. (5) and the text give 20n + 3 transistors for all p_i and g_i
 (9 per g_i, 11 per p_i, +3 for g_0 = 12) and 11n for the S_i; the complements
@@ -90,7 +93,7 @@ evaluation cannot recharge a.
 | N1 | 1.26 / 0.15 | 10 / 0.35 | footer, same width as the stack (no diffusion step in the stack) |
 | N2, N4 | 0.55 / 0.15 | 10 / 0.35 | weaker than the N-block path: race margin > 0 (see below) |
 | N3 | 0.42 / 1.0 | 3 / 0.35 | long channel: P1 must win the precharge fight against N3 whose gate b is still at VDD after an evaluated 1 |
-| P1 | 1.0 / 0.15 | 15 / 0.35 | precharge; larger P1 raises a while N4 is still on at the CLK fall and droops a held 1 |
+| P1 | 2 x 1.0 / 0.15 | 15 / 0.35 | precharge against N3: halves the precharge time (the cycle-time limit at 1.0 um) |
 | P2 | 1.26 / 0.15 | 15 / 0.35 | output pull-up |
 | P3 | 0.42 / 0.15, **hvt** | 6 / 0.35 | feedback pull-up of b; high-Vt cuts its leakage into b |
 
@@ -114,13 +117,23 @@ inputs changing 60 ps after CLK falls, every ordered pair of input vectors.
   threshold, against CLK-rise to the output falling through VDD/2 via N4+N2) was
   -2 to -14 ps at every corner; N-block 1.26, N1 1.26, N2 = N4 0.55 make it
   +12 to +35 ps.
-* P1 1.4 um speeds the precharge (tt 151 -> 111 ps) but droops a held 1 to
-  0.86-0.88 VDD at tt, ss and ff 100 C (a rises and turns N2 on while the CLK edge
-  has not yet closed N4, so the output shares charge with b); kept at 1.0 um.
+* P1: 1.0 um left the precharge (P1 against N3, whose gate b is still high after
+  an evaluated 1) as the cycle-time limit: CLK fall to a above 0.9 VDD took
+  150-175 ps of the 250 ps half period at tt in the schematic and 200-230 ps
+  after extraction (maj3 then failed the late-input charge-sharing bench at tt:
+  its output was still at 0.23 V at the end of an evaluation), 276-311 ps of
+  333 ps at ss -40 C.  N3 at L = 1.5 helped only at ss -40 C (-50 ps) and costs a
+  site; P1 = 2 x 1.0 um halves the precharge at every corner (tt 80-97 ps, ss -40 C
+  125-144 ps) for a race margin still +5 to +19 ps.  A stronger P1 raises a while
+  the CLK edge has not yet closed N4 (the output shares charge with b): with
+  1.4 um the held 1 drooped to 0.86-0.88 VDD; with 2.0 um the held levels and the
+  receivers' outputs still pass (hold limit 0.75 VDD, bench/ant/tb.py LEVELS), see
+  the slew sweep in reports/ant_margins.md for the clock-edge dependence.
 * **hvt measured:** P3 as pfet_01v8_hvt passes every bench at every corner (same
-  race margins within 1 ps).  P1 as pfet_01v8_hvt (with P3 hvt) fails at
-  ss -40 C: DC fight margin drops from +0.67 to +0.49 V and the precharge does not
-  complete in 333 ps (13 of 33 samples wrong).  So P3 is hvt, P1 is not.
+  race margins within 1 ps).  P1 as pfet_01v8_hvt (with P3 hvt, P1 = 1.0 um) fails
+  at ss -40 C: DC fight margin drops from +0.67 to +0.49 V and the precharge does
+  not complete in 333 ps (13 of 33 samples wrong).  With P1 = 2 x 1.0 um: see
+  "P1 high-Vt at 2 x 1.0 um" below.  P3 is hvt, P1 is not.
 
 Schematic results of the chosen sizes (`bench/ant/schematic.py`, cdl/ant.cdl):
 see "Schematic check" below; post-layout results are in `reports/ant_margins.md`.
@@ -137,23 +150,23 @@ input vectors, evaluated and held values and the receivers' outputs.
 
 | cell | corner | T ps | ta ps | tpd ps | race margin ps | fight V | tpre ps | clk->out rise/fall ps | dip V | functional |
 |---|---|---|---|---|---|---|---|---|---|---|
-| antand2_1 | tt_025C_1v80 | 500 | 30 | 51 | +22 | +0.806 | 152 | 72 / 51 | 1.260 | OK (65) |
-| antand2_1 | ss_100C_1v60 | 666 | 44 | 76 | +32 | +0.764 | 185 | 105 / 76 | 1.107 | OK (65) |
-| antand2_1 | ss_n40C_1v60 | 666 | 36 | 63 | +27 | +0.670 | 276 | 102 / 63 | 1.134 | OK (65) |
-| antand2_1 | ff_n40C_1v95 | 500 | 22 | 37 | +15 | +0.774 | 147 | 55 / 37 | 1.368 | OK (65) |
-| antand2_1 | ff_100C_1v95 | 500 | 26 | 46 | +19 | +0.931 | 118 | 60 / 46 | 1.363 | OK (65) |
-| antmaj3_1 | tt_025C_1v80 | 500 | 36 | 56 | +20 | +0.806 | 175 | 80 / 56 | 1.267 | OK (257) |
-| antmaj3_1 | ss_100C_1v60 | 666 | 53 | 83 | +30 | +0.764 | 209 | 117 / 83 | 1.122 | OK (257) |
-| antmaj3_1 | ss_n40C_1v60 | 666 | 35 | 70 | +35 | +0.670 | 311 | 112 / 70 | 1.377 | OK (257) |
-| antmaj3_1 | ff_n40C_1v95 | 500 | 27 | 39 | +12 | +0.774 | 170 | 62 / 39 | 1.319 | OK (257) |
-| antmaj3_1 | ff_100C_1v95 | 500 | 32 | 49 | +17 | +0.931 | 139 | 67 / 49 | 1.343 | OK (257) |
-| antxor2_1 | tt_025C_1v80 | 500 | 32 | 53 | +20 | +0.806 | 160 | 75 / 53 | 1.260 | OK (65) |
-| antxor2_1 | ss_100C_1v60 | 666 | 48 | 78 | +31 | +0.764 | 194 | 111 / 78 | 1.110 | OK (65) |
-| antxor2_1 | ss_n40C_1v60 | 666 | 38 | 65 | +27 | +0.670 | 291 | 107 / 65 | 1.161 | OK (65) |
-| antxor2_1 | ff_n40C_1v95 | 500 | 24 | 38 | +14 | +0.774 | 153 | 57 / 38 | 1.354 | OK (65) |
-| antxor2_1 | ff_100C_1v95 | 500 | 28 | 47 | +18 | +0.931 | 125 | 62 / 47 | 1.359 | OK (65) |
-| antsum_1 | tt_025C_1v80 | 500 | 32 | 53 | +20 | +0.806 | 160 | 75 / 53 | 1.260 | OK (65) |
-| antsum_1 | ss_100C_1v60 | 666 | 48 | 78 | +31 | +0.764 | 194 | 111 / 78 | 1.110 | OK (65) |
-| antsum_1 | ss_n40C_1v60 | 666 | 38 | 65 | +27 | +0.670 | 291 | 107 / 65 | 1.161 | OK (65) |
-| antsum_1 | ff_n40C_1v95 | 500 | 24 | 38 | +14 | +0.774 | 153 | 57 / 38 | 1.354 | OK (65) |
-| antsum_1 | ff_100C_1v95 | 500 | 28 | 47 | +18 | +0.931 | 125 | 62 / 47 | 1.359 | OK (65) |
+| antand2_1 | tt_025C_1v80 | 500 | 32 | 45 | +13 | +0.931 | 82 | 75 / 45 | 1.101 | OK (65) |
+| antand2_1 | ss_100C_1v60 | 666 | 48 | 67 | +19 | +0.843 | 100 | 110 / 67 | 0.985 | OK (65) |
+| antand2_1 | ss_n40C_1v60 | 666 | 40 | 53 | +13 | +0.834 | 125 | 106 / 53 | 0.960 | OK (65) |
+| antand2_1 | ff_n40C_1v95 | 500 | 24 | 32 | +8 | +0.992 | 75 | 57 / 32 | 1.172 | OK (65) |
+| antand2_1 | ff_100C_1v95 | 500 | 28 | 40 | +11 | +1.040 | 65 | 62 / 40 | 1.192 | OK (65) |
+| antmaj3_1 | tt_025C_1v80 | 500 | 39 | 47 | +8 | +0.931 | 97 | 83 / 47 | 1.026 | OK (257) |
+| antmaj3_1 | ss_100C_1v60 | 666 | 58 | 70 | +12 | +0.843 | 114 | 123 / 70 | 0.909 | OK (257) |
+| antmaj3_1 | ss_n40C_1v60 | 666 | 47 | 56 | +8 | +0.834 | 144 | 116 / 56 | 0.915 | OK (257) |
+| antmaj3_1 | ff_n40C_1v95 | 500 | 29 | 34 | +5 | +0.992 | 89 | 63 / 34 | 1.093 | OK (257) |
+| antmaj3_1 | ff_100C_1v95 | 500 | 35 | 42 | +7 | +1.040 | 80 | 70 / 42 | 1.105 | OK (257) |
+| antxor2_1 | tt_025C_1v80 | 500 | 35 | 46 | +11 | +0.931 | 87 | 78 / 46 | 1.077 | OK (65) |
+| antxor2_1 | ss_100C_1v60 | 666 | 52 | 69 | +16 | +0.843 | 106 | 116 / 69 | 0.961 | OK (65) |
+| antxor2_1 | ss_n40C_1v60 | 666 | 43 | 54 | +11 | +0.834 | 132 | 111 / 54 | 0.948 | OK (65) |
+| antxor2_1 | ff_n40C_1v95 | 500 | 25 | 33 | +7 | +0.992 | 79 | 59 / 33 | 1.145 | OK (65) |
+| antxor2_1 | ff_100C_1v95 | 500 | 31 | 40 | +10 | +1.040 | 70 | 65 / 40 | 1.168 | OK (65) |
+| antsum_1 | tt_025C_1v80 | 500 | 35 | 46 | +11 | +0.931 | 87 | 78 / 46 | 1.077 | OK (65) |
+| antsum_1 | ss_100C_1v60 | 666 | 52 | 69 | +16 | +0.843 | 106 | 116 / 69 | 0.961 | OK (65) |
+| antsum_1 | ss_n40C_1v60 | 666 | 43 | 54 | +11 | +0.834 | 132 | 111 / 54 | 0.948 | OK (65) |
+| antsum_1 | ff_n40C_1v95 | 500 | 25 | 33 | +7 | +0.992 | 79 | 59 / 33 | 1.145 | OK (65) |
+| antsum_1 | ff_100C_1v95 | 500 | 31 | 40 | +10 | +1.040 | 70 | 65 / 40 | 1.168 | OK (65) |
