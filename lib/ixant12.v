@@ -310,4 +310,200 @@ module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
     $hold(negedge CLK, P_N, 0.000);
   endspecify
 endmodule
+
+// dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls.
+module ixant12__eq4_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A0;
+  input  B0;
+  input  A1;
+  input  B1;
+  input  A2;
+  input  B2;
+  input  A3;
+  input  B3;
+  input  CLK;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire Y_d = (A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3);        // latch data: the N-block function
+  reg  Y_q;
+  always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
+  assign Y = Y_q;
+  specify
+    (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
+    (A0 => Y) = (0.000, 0.000);
+    (B0 => Y) = (0.000, 0.000);
+    (A1 => Y) = (0.000, 0.000);
+    (B1 => Y) = (0.000, 0.000);
+    (A2 => Y) = (0.000, 0.000);
+    (B2 => Y) = (0.000, 0.000);
+    (A3 => Y) = (0.000, 0.000);
+    (B3 => Y) = (0.000, 0.000);
+    $setup(A0, negedge CLK, 0.000);
+    $hold(negedge CLK, A0, 0.000);
+    $setup(B0, negedge CLK, 0.000);
+    $hold(negedge CLK, B0, 0.000);
+    $setup(A1, negedge CLK, 0.000);
+    $hold(negedge CLK, A1, 0.000);
+    $setup(B1, negedge CLK, 0.000);
+    $hold(negedge CLK, B1, 0.000);
+    $setup(A2, negedge CLK, 0.000);
+    $hold(negedge CLK, A2, 0.000);
+    $setup(B2, negedge CLK, 0.000);
+    $hold(negedge CLK, B2, 0.000);
+    $setup(A3, negedge CLK, 0.000);
+    $hold(negedge CLK, A3, 0.000);
+    $setup(B3, negedge CLK, 0.000);
+    $hold(negedge CLK, B3, 0.000);
+  endspecify
+endmodule
+
+// dynamic 4-bit equality comparator without ground switch, Y = A != B
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; inputs then take their values after CLK rises.
+module ixant12__eq4nf_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A0;
+  input  B0;
+  input  A1;
+  input  B1;
+  input  A2;
+  input  B2;
+  input  A3;
+  input  B3;
+  input  CLK;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire Y_d = (A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3);        // latch data: the N-block function
+  reg  Y_q;
+  always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
+  assign Y = Y_q;
+  specify
+    (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
+    (A0 => Y) = (0.000, 0.000);
+    (B0 => Y) = (0.000, 0.000);
+    (A1 => Y) = (0.000, 0.000);
+    (B1 => Y) = (0.000, 0.000);
+    (A2 => Y) = (0.000, 0.000);
+    (B2 => Y) = (0.000, 0.000);
+    (A3 => Y) = (0.000, 0.000);
+    (B3 => Y) = (0.000, 0.000);
+    $setup(A0, negedge CLK, 0.000);
+    $hold(negedge CLK, A0, 0.000);
+    $setup(B0, negedge CLK, 0.000);
+    $hold(negedge CLK, B0, 0.000);
+    $setup(A1, negedge CLK, 0.000);
+    $hold(negedge CLK, A1, 0.000);
+    $setup(B1, negedge CLK, 0.000);
+    $hold(negedge CLK, B1, 0.000);
+    $setup(A2, negedge CLK, 0.000);
+    $hold(negedge CLK, A2, 0.000);
+    $setup(B2, negedge CLK, 0.000);
+    $hold(negedge CLK, B2, 0.000);
+    $setup(A3, negedge CLK, 0.000);
+    $hold(negedge CLK, A3, 0.000);
+    $setup(B3, negedge CLK, 0.000);
+    $hold(negedge CLK, B3, 0.000);
+  endspecify
+endmodule
+
+// dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls. The keeper holds NODE_1 through an arbitrarily long evaluation.
+module ixant12__eq4k_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A0;
+  input  B0;
+  input  A1;
+  input  B1;
+  input  A2;
+  input  B2;
+  input  A3;
+  input  B3;
+  input  CLK;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire Y_d = (A0 ^ B0) | (A1 ^ B1) | (A2 ^ B2) | (A3 ^ B3);        // latch data: the N-block function
+  reg  Y_q;
+  always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
+  assign Y = Y_q;
+  specify
+    (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
+    (A0 => Y) = (0.000, 0.000);
+    (B0 => Y) = (0.000, 0.000);
+    (A1 => Y) = (0.000, 0.000);
+    (B1 => Y) = (0.000, 0.000);
+    (A2 => Y) = (0.000, 0.000);
+    (B2 => Y) = (0.000, 0.000);
+    (A3 => Y) = (0.000, 0.000);
+    (B3 => Y) = (0.000, 0.000);
+    $setup(A0, negedge CLK, 0.000);
+    $hold(negedge CLK, A0, 0.000);
+    $setup(B0, negedge CLK, 0.000);
+    $hold(negedge CLK, B0, 0.000);
+    $setup(A1, negedge CLK, 0.000);
+    $hold(negedge CLK, A1, 0.000);
+    $setup(B1, negedge CLK, 0.000);
+    $hold(negedge CLK, B1, 0.000);
+    $setup(A2, negedge CLK, 0.000);
+    $hold(negedge CLK, A2, 0.000);
+    $setup(B2, negedge CLK, 0.000);
+    $hold(negedge CLK, B2, 0.000);
+    $setup(A3, negedge CLK, 0.000);
+    $hold(negedge CLK, A3, 0.000);
+    $setup(B3, negedge CLK, 0.000);
+    $hold(negedge CLK, B3, 0.000);
+  endspecify
+endmodule
+
+// dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls.
+module ixant12__mutual4_1 (D0, D1, D2, D3, CLK, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  D0;
+  input  D1;
+  input  D2;
+  input  D3;
+  input  CLK;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire Y_d = (D0 ^ D1) | (D1 ^ D2) | (D2 ^ D3);        // latch data: the N-block function
+  reg  Y_q;
+  always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
+  assign Y = Y_q;
+  specify
+    (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
+    (D0 => Y) = (0.000, 0.000);
+    (D1 => Y) = (0.000, 0.000);
+    (D2 => Y) = (0.000, 0.000);
+    (D3 => Y) = (0.000, 0.000);
+    $setup(D0, negedge CLK, 0.000);
+    $hold(negedge CLK, D0, 0.000);
+    $setup(D1, negedge CLK, 0.000);
+    $hold(negedge CLK, D1, 0.000);
+    $setup(D2, negedge CLK, 0.000);
+    $hold(negedge CLK, D2, 0.000);
+    $setup(D3, negedge CLK, 0.000);
+    $hold(negedge CLK, D3, 0.000);
+  endspecify
+endmodule
 `default_nettype wire
