@@ -40,3 +40,21 @@ clean:
 .PHONY: report
 report: all
 	$(PY) bench/row_report.py
+
+# ANT cells: dynamic-margin benches, mismatch Monte Carlo and benchmark on the
+# extracted netlists -> reports/ant_margins.md (heavy: about 2 h on 8 cores);
+# margins-quick: tt and ss 100 C only, no sweeps, no Monte Carlo (a few minutes)
+.PHONY: margins margins-quick ant-schematic
+margins: all
+	$(PY) bench/ant/margins.py -j $(JOBS)
+margins-quick: all
+	$(PY) bench/ant/margins.py --quick -j $(JOBS)
+# the hand CDL of the ANT cells at schematic level, every corner
+ant-schematic: $(VENV)/.installed
+	$(PY) bench/ant/schematic.py
+
+# Dynamic comparators (issue 5): margin benches, mismatch Monte Carlo, benchmark
+# on the extracted netlists (~1-2 h on 8 cores); writes reports/cmp_margins.md
+.PHONY: margins-cmp
+margins-cmp: all
+	$(PY) bench/cmp/margins.py -j $(JOBS)

@@ -28,6 +28,9 @@ from ixant.char.liberty import cell_group
 from ixant.check import magic
 
 CORNERS = list(sim.CORNERS)
+# the committed libraries hold every static cell; clocked (ANT) cells are characterized
+# on request (`python -m ixant.char --clocked ...`) and checked when present
+SCOPE = [s for s in SPECS if not s.clock]
 LIBS = {k: ROOT / "lib" / f"ixant12__{k}.lib" for k in CORNERS}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -64,12 +67,26 @@ def test_clocked_cell_declares_latch_arcs_and_group():
     assert ("combinational", "A", "Q") in kinds and ("combinational", "B", "Q") in kinds
     assert ("setup_falling", "CLK", "A") in kinds and ("hold_falling", "CLK", "B") in kinds
     d = [x for x in arcs(c) if x.kind == "combinational" and x.related == "A"][0]
-    assert d.when == "B&CLK"                                           # transparent path: clock high
+    assert d.when == "" and dict(d.side) == {"B": True, "CLK": True}    # transparent path: clock high
     from ixant.char.characterize import CellResult
     r = CellResult(c, "tt_025C_1v80", caps={"A": (1e-3, 1e-3), "B": (1e-3, 1e-3), "CLK": (1e-3, 1e-3)})
     text = "\n".join(cell_group(r))
     assert 'latch ("IQ","IQN")' in text and 'enable : "CLK";' in text and 'data_in : "A & B";' in text
     assert 'function : "IQ";' in text and 'clock : "true";' in text
+
+
+def test_latch_bench_helpers():
+    c = CharCell("ant_or2", ["A", "B"], ["Q"], {"Q": "A|B"}, 1.0, clock="CLK")
+    v0, v1 = bench.edge_states(c, "Q")
+    assert not c.output_value("Q", v0) and c.output_value("Q", v1)
+    assert sum(v0[p] != v1[p] for p in c.inputs) == 1          # one data input moves
+    # smallest offset from which all larger offsets pass, with the failing one below it
+    assert bench.constraint_value([0, 1, 2, 3, 4], [False, False, True, True, True]) == (1, 2)
+    assert bench.constraint_value([0, 1, 2, 3, 4], [False, True, False, True, True]) == (2, 3)
+    with pytest.raises(RuntimeError):
+        bench.constraint_value([0, 1, 2], [True, True, True])      # boundary outside the sweep
+    with pytest.raises(RuntimeError):
+        bench.constraint_value([0, 1, 2], [True, True, False])
 
 
 # ---------------------------------------------------------------- the committed files
@@ -104,7 +121,7 @@ def test_opensta_reads_without_warnings(lib):
     corner, p = lib
     out = _sta(p, BUILD / "char" / "sta" / corner)
     assert not _sta_problems(out), out[-3000:]
-    for s in SPECS:                                       # every cell is in the library and reported
+    for s in SCOPE:                                       # every static cell is in the library and reported
         assert f"Cell {s.name}\n" in out
 
 
@@ -125,7 +142,7 @@ def test_liberty_parser_reads_every_cell(lib):
     from liberty.parser import parse_liberty
     libg = parse_liberty(p.read_text())
     names = {str(c.args[0]).strip('"') for c in libg.get_groups("cell")}
-    assert names == {s.name for s in SPECS}
+    assert {s.name for s in SCOPE} <= names <= {s.name for s in SPECS}
     assert str(libg["default_operating_conditions"]).strip('"') == corner
     for k in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
         assert float(libg[k]) == 20.0
@@ -142,23 +159,26 @@ def test_cells_complete(lib):
     state with `when`, arcs with the declared unateness and 7x7 tables."""
     corner, p = lib
     text = p.read_text()
-    for s in SPECS:
+    for s in _in_lib(text):
         d = read_cell(p, s.name, text)
         block = __import__("ixant.char.kitref", fromlist=["cell_block"]).cell_block(text, s.name)
         for pg in ("VPWR", "VGND", "VPB", "VNB"):
             assert f'pg_pin ("{pg}")' in block, (s.name, pg)
-        assert block.count('related_power_pin : "VPWR"') == len(s.inputs) + len(s.outputs)
-        assert block.count('related_ground_pin : "VGND"') == len(s.inputs) + len(s.outputs)
+        npins = len(s.inputs) + (1 if s.clock else 0) + len(s.outputs)
+        assert block.count('related_power_pin : "VPWR"') == npins
+        assert block.count('related_ground_pin : "VGND"') == npins
         assert "cell_leakage_power" in block
-        if s.inputs:
+        if s.inputs and not s.clock:
             assert len(d["leakage"]) == 2 ** len(s.inputs)
             assert set(d["caps"]) == set(s.inputs)
             assert all(0.5e-3 < v < 20e-3 for rf in d["caps"].values() for v in rf), d["caps"]
         cc = from_spec(s)
-        want = [(a.related, a.pin, a.sense) for a in arcs(cc)]
-        got = [(a["related"], a["pin"], a["sense"]) for a in d["arcs"] if a["type"] == "combinational"]
+        want = [(a.related, a.pin, a.kind, a.when) for a in arcs(cc)]
+        got = [(a["related"], a["pin"], a["type"], a["when"]) for a in d["arcs"] if a["type"] != "internal_power"]
         assert sorted(got) == sorted(want), s.name
         for a in d["arcs"]:
+            if "cell_rise" not in a["tables"]:
+                continue
             for t in TABLES:
                 i1, i2, v = a["tables"][t]
                 assert len(i1) == 7 and len(i2) == 7 and len(v) == 7 and all(len(r) == 7 for r in v)
@@ -170,8 +190,10 @@ def test_tables_monotonic_in_load(lib):
     corner, p = lib
     text = p.read_text()
     bad = []
-    for s in SPECS:
+    for s in _in_lib(text):
         for a in read_cell(p, s.name, text)["arcs"]:
+            if "cell_rise" not in a["tables"]:
+                continue
             for t in DELAY_TABLES:
                 for i, row in enumerate(a["tables"][t][2]):
                     if any(b <= x for x, b in zip(row, row[1:])):
@@ -179,17 +201,21 @@ def test_tables_monotonic_in_load(lib):
     assert not bad, bad
 
 
+def _in_lib(text: str):
+    return [s for s in SPECS if f'cell ("{s.name}")' in text]
+
+
 # ---------------------------------------------------------------- recomputation from a fresh run
 
 def _points(corner: str, text: str, n: int = 3):
     """Seeded random (cell, arc, table, i, j) entries of the committed file."""
     rnd = random.Random(f"ixant12-char-{corner}")
-    logic = [s for s in SPECS if s.inputs and s.outputs]
+    logic = [s for s in _in_lib(text) if s.inputs and s.outputs]
     out = []
     for _ in range(n):
         s = rnd.choice(logic)
         d = read_cell(None, s.name, text)
-        a = rnd.choice([x for x in d["arcs"] if x["type"] == "combinational"])
+        a = rnd.choice([x for x in d["arcs"] if x["type"] in ("combinational", "rising_edge")])
         t = rnd.choice(DELAY_TABLES)
         i, j = rnd.randrange(7), rnd.randrange(7)
         out.append((s, a, t, i, j))
@@ -214,7 +240,8 @@ def test_recompute_random_points(corner, lib_gds):
         cell = from_spec(s)
         net_p = magic.extract(lib_gds, s.name, work / f"x{k}_{s.name}", parasitics=True)
         net = bench.Netlist(net_p, s.name, magic.subckt_ports(net_p, s.name))
-        arc = [x for x in arcs(cell) if x.related == a["related"] and x.pin == a["pin"] and x.when == a["when"]][0]
+        arc = [x for x in arcs(cell) if x.related == a["related"] and x.pin == a["pin"] and x.when == a["when"]
+               and x.kind == a["type"]][0]
         i1, i2, _ = a["tables"][t]
         slew, load = i1[i], i2[j]
         trans = [a["tables"][x][2][i][j] for x in ("rise_transition", "fall_transition")]

@@ -30,6 +30,8 @@ def main(argv=None) -> int:
     ap.add_argument("--lib", default="lib")
     ap.add_argument("--report", default="reports/char.md")
     ap.add_argument("--stats", default="build/char/stats.json")
+    ap.add_argument("--clocked", action="append", default=[], metavar="CELL",
+                    help="also characterize this clocked (ANT) cell (latch model); 'all' for every one")
     a = ap.parse_args(argv)
     corners = a.corner or list(sim.CORNERS)
     gds = Path(a.gds)
@@ -37,7 +39,15 @@ def main(argv=None) -> int:
         print(f"{gds} missing: run `make all` first", file=sys.stderr)
         return 2
     t0 = time.time()
-    cells = [from_spec(s) for s in SPECS]
+    # static cells always; clocked cells on request (see reports/char.md, "not characterized")
+    want = set(a.clocked)
+    unknown = want - {s.name for s in SPECS if s.clock} - {"all"}
+    if unknown:
+        print(f"not clocked cells of the library: {sorted(unknown)}", file=sys.stderr)
+        return 2
+    chosen = [s for s in SPECS if not s.clock or "all" in want or s.name in want]
+    skipped = [s.name for s in SPECS if s not in chosen]
+    cells = [from_spec(s) for s in chosen]
     print(f"extracting {len(cells)} cells (Magic, parasitic C) ...", flush=True)
     nets = extract_all([(c, gds) for c in cells], Path(a.build) / "extract", a.j)
     t1 = time.time()
@@ -48,7 +58,7 @@ def main(argv=None) -> int:
     for k in corners:
         p = write_liberty(results[k], k, Path(a.lib) / f"ixant12__{k}.lib")
         print(f"wrote {p}")
-    stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "extract_s": round(t1 - t0, 1),
+    stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "skipped": skipped, "extract_s": round(t1 - t0, 1),
              "sim_s": round(t2 - t1, 1), "total_s": round(time.time() - t0, 1)}
     Path(a.stats).parent.mkdir(parents=True, exist_ok=True)
     Path(a.stats).write_text(json.dumps(stats, indent=1))

@@ -10,7 +10,7 @@ Clocked (ANT) cells, CellSpec.clock set: the cell is modelled as a latch that
 is transparent while the clock is high; `function[out]` is the latch data
 function.  Arcs:
   * clock -> out   `rising_edge`   (output takes the data value when the clock opens)
-  * data  -> out   `combinational` with the clock high (the transparent path; `when` includes the clock)
+  * data  -> out   `combinational`, measured with the clock high (the transparent path)
   * data  vs clock `setup_falling` / `hold_falling` constraints (the latch closes on the falling clock)
 All of these are measured by the benches in bench.py from the same arc records,
 so a clocked cell is added by declaring its CellSpec only.
@@ -91,8 +91,10 @@ def arcs(cell: CharCell) -> list[Arc]:
             clk = ((cell.clock, True),) if cell.is_clocked else ()
             for s in sens:
                 side = tuple(sorted(s.side.items())) + clk
-                pins = [q for q in cell.all_inputs if q != p]
-                cond = when(dict(side), pins) if (len(sens) > 1 or cell.is_clocked) else ""
+                # `when` names the side inputs only where there are several sensitizing
+                # states; the clock of a latch arc is implied (the kit's latches do the same)
+                pins = [q for q in cell.inputs if q != p]
+                cond = when(dict(side), pins) if len(sens) > 1 else ""
                 out.append(Arc("combinational", p, o, s.sense, side, cond))
         if cell.is_clocked:
             # the clock opens the latch: output goes to f(data); one arc per data

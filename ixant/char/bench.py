@@ -33,6 +33,9 @@ from .arcs import Arc, CharCell
 
 CAP_SLEW = 0.05       # ns, input 20-80 % transition for pin capacitance (the report's reference slew)
 CAP_LOAD = 0.005      # pF, output load while measuring pin capacitance (the report's reference load)
+DATA_SLEW = 0.05      # ns, data input transitions in latch (clock->out) benches
+LEAK_ABSTOL = 1e-15               # A
+SEQ_STOP = 1e-3                   # s, latch-leakage transient (see static_deck)
 # Window after an edge, in units of the expected 20-80 % output transition T: an RC
 # tail reaches 1 % of the swing 4.6 tau after its start, and T = 1.39 tau, so
 # 3.3 T is needed; 4 T plus 0.3 ns margin.  parse_timing checks the output really
@@ -79,8 +82,22 @@ class TimingDeck:
 
 
 def _edge_dirs(arc: Arc) -> tuple[str, str]:
-    """Output direction on edge A (input rising) and edge B (input falling)."""
+    """Output direction on edge A (input rising; for a rising_edge arc the first
+    clock rise, with the data at v1) and edge B (input falling; second clock rise)."""
+    if arc.kind == "rising_edge":
+        return ("rise", "fall")
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def edge_states(cell: CharCell, out: str) -> tuple[dict, dict]:
+    """Data states for a clock->out arc: v0 with f = 0 and v1 with f = 1, as
+    close as possible (fewest data inputs changing between them)."""
+    from .function import states
+    zeros = [s for s in states(cell.inputs) if not cell.output_value(out, s)]
+    ones = [s for s in states(cell.inputs) if cell.output_value(out, s)]
+    if not zeros or not ones:
+        raise ValueError(f"{cell.name}: {out} is constant, no clock arc")
+    return min(((a, b) for a in zeros for b in ones), key=lambda ab: sum(ab[0][p] != ab[1][p] for p in cell.inputs))
 
 
 def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, tmax_ns: float) -> TimingDeck:
@@ -93,12 +110,15 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     characterize.TMAX_DIV)."""
     section, temp, vdd = sim.CORNERS[corner]
     for g in groups:
-        if g.arc.kind != "combinational":
-            raise NotImplementedError(f"timing_deck measures combinational arcs; {g.arc.kind} goes to "
-                                      "latch_deck / constraint_deck")
+        if g.arc.kind not in ("combinational", "rising_edge"):
+            raise NotImplementedError(f"timing_deck measures delay arcs, not {g.arc.kind}")
     tr_max = max(_ramp(0, s) for g in groups for s, _ in g.points)
-    w = 1.1 * tr_max + SETTLE_MULT * settle_ns * 1e-9 + 0.3e-9
-    tA = 0.1e-9
+    # latch (rising_edge) groups: before each measured clock rise the clock falls,
+    # the data change while it is low (DATA_SLEW ramps) and settle; `pre` is that lead time
+    pre = max([_ramp(0, s) + _ramp(0, DATA_SLEW) + 0.5e-9 for g in groups if g.arc.kind == "rising_edge"
+               for s, _ in g.points], default=0.0)
+    w = 1.1 * tr_max + SETTLE_MULT * settle_ns * 1e-9 + 0.3e-9 + pre
+    tA = 0.1e-9 + pre
     tB = tA + w
     tE = tB + w
     incs = sorted({str(Path(g.net.path).resolve()) for g in groups})
@@ -111,6 +131,9 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
         gn = []
         oa, ob = _edge_dirs(g.arc)
         side = g.arc.side_dict
+        edge = g.arc.kind == "rising_edge"
+        if edge:
+            v0, v1 = edge_states(g.cell, g.arc.pin)
         for slew, load in g.points:
             m = f"m{k}"
             tr = _ramp(0, slew)
@@ -118,28 +141,50 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
             for p in g.cell.all_inputs:
                 if p == g.arc.related:
                     nets[p] = f"i{k}"
+                elif edge and v0[p] != v1[p]:
+                    nets[p] = f"d{k}_{p}"
                 else:
-                    nets[p] = "vhi" if side.get(p, False) else "vlo"
+                    st = v0 if edge else side
+                    nets[p] = "vhi" if st.get(p, False) else "vlo"
             for o in g.cell.outputs:
                 nets[o] = f"o{k}" if o == g.arc.pin else f"x{k}_{o}"
                 if o != g.arc.pin:
                     lines.append(f"Cx{k}_{o} x{k}_{o} 0 1f")
             lines.append(f"Vp{k} vp{k} 0 {vdd}")
-            lines.append(f"Vi{k} i{k} 0 PWL(0 0 {tA:.6e} 0 {tA + tr:.6e} {vdd} {tB:.6e} {vdd} {tB + tr:.6e} 0)")
+            if not edge:
+                lines.append(f"Vi{k} i{k} 0 PWL(0 0 {tA:.6e} 0 {tA + tr:.6e} {vdd} {tB:.6e} {vdd} {tB + tr:.6e} 0)")
+                trig = ("rise=1", "fall=1")
+            else:
+                # clock: high (transparent, output = f(v0)), falls, data -> v1, rises at tA
+                # (output -> f(v1)); falls, data -> v0, rises at tB (output -> f(v0))
+                pts = [(0, vdd)]
+                for t in (tA, tB):
+                    pts += [(t - pre, vdd), (t - pre + tr, 0), (t, 0), (t + tr, vdd)]
+                lines.append(f"Vi{k} i{k} 0 PWL(" + " ".join(f"{a:.6e} {b}" for a, b in pts) + ")")
+                td_ = _ramp(0, DATA_SLEW)
+                for p in g.cell.inputs:
+                    if v0[p] != v1[p]:
+                        a, b = (vdd, 0) if v0[p] else (0, vdd)
+                        dp = [(0, a)]
+                        for t, (x, y) in ((tA, (a, b)), (tB, (b, a))):
+                            t0 = t - pre + tr + 0.2e-9
+                            dp += [(t0, x), (t0 + td_, y)]
+                        lines.append(f"Vd{k}_{p} d{k}_{p} 0 PWL(" + " ".join(f"{a_:.6e} {b_}" for a_, b_ in dp) + ")")
+                trig = ("rise=1", "rise=2")
             lines.append(instance(f"c{k}", g.net, nets))
             lines.append(f"Cl{k} o{k} 0 {load * 1e-12:.6e}")
             h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
             meas += [
-                f"meas tran {m}_da trig v(i{k}) val={h} rise=1 targ v(o{k}) val={h} {oa}=1",
-                f"meas tran {m}_db trig v(i{k}) val={h} fall=1 targ v(o{k}) val={h} {ob}=1",
+                f"meas tran {m}_da trig v(i{k}) val={h} {trig[0]} targ v(o{k}) val={h} {oa}=1",
+                f"meas tran {m}_db trig v(i{k}) val={h} {trig[1]} targ v(o{k}) val={h} {ob}=1",
             ]
             for e, d in (("a", oa), ("b", ob)):
                 a0, a1 = (lo, hi) if d == "rise" else (hi, lo)
                 meas.append(f"meas tran {m}_t{e} trig v(o{k}) val={a0} {d}=1 targ v(o{k}) val={a1} {d}=1")
             meas += [
-                f"meas tran {m}_qa integ i(vp{k}) from={tA:.6e} to={tB:.6e}",
+                f"meas tran {m}_qa integ i(vp{k}) from={tA:.6e} to={tB - pre:.6e}",
                 f"meas tran {m}_qb integ i(vp{k}) from={tB:.6e} to={tE:.6e}",
-                f"meas tran {m}_sa find v(o{k}) at={tB - 1e-12:.6e}",
+                f"meas tran {m}_sa find v(o{k}) at={tB - pre - 1e-12:.6e}",
                 f"meas tran {m}_sb find v(o{k}) at={tE - 1e-12:.6e}",
             ]
             gn.append(m)
@@ -211,9 +256,10 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
     # ngspice's default gmin (1e-12 S across every junction) carries ~1.8 pA at 1.8 V,
     # as much as the leakage being measured (kit inv_1: 0.1-6 pA).  With 1e-15 the
     # leakage currents are within 1 % of those with 1e-18 (kit inv_1, tt).
-    lines += [".option gmin=1e-15"]
+    # abstol (current convergence) 1e-15 A: below the smallest leakage (0.1 pA)
+    lines += [f".option gmin=1e-15 abstol={LEAK_ABSTOL}"]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
-    meas, lets = [], []
+    meas, lets, seq = [], [], []
     caps, leaks = [], []
     k = 0
 
@@ -244,15 +290,45 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
                      f"meas tran cap{k}_f integ i(vi{k}) from={tB:.6e} to={tB + tr:.6e}"]
             caps.append((c.name, p, f"cap{k}"))
             k += 1
-        for st in states(c.all_inputs):
-            inst(c, n, {q: ("vhi" if v else "vlo") for q, v in st.items()})
-            lets.append(f"let lk{k} = -1*i(vp{k})\nprint lk{k}")
-            leaks.append((c.name, st, f"lk{k}"))
-            k += 1
+        if not c.is_clocked:
+            for st in states(c.all_inputs):
+                inst(c, n, {q: ("vhi" if v else "vlo") for q, v in st.items()})
+                lets.append(f"let lk{k} = -1*i(vp{k})\nprint lk{k}")
+                leaks.append((c.name, st, f"lk{k}"))
+                k += 1
+            continue
+        # a latch has a stored state: the operating point alone lands on the
+        # metastable point (both storage inverters half on, ~17 uA), and so does a DC
+        # sweep that closes the clock (it leaves the stable branch at mid-rail clock).
+        # So a transient writes the state (clock high), closes the clock, sets the
+        # data, and then runs on to SEQ_STOP: weakly driven internal nodes settle
+        # with time constants of 100s of ns (the displacement current still exceeded
+        # the leakage 10x at 400 ns), and with no activity the solver's steps grow to
+        # ~SEQ_STOP/50, so the supply current read at SEQ_STOP is the DC leakage.
+        out = c.outputs[0]
+        for st in states(c.inputs):
+            for clk in (False, True):
+                for q in ((c.output_value(out, st),) if clk else (False, True)):
+                    wr = st if c.output_value(out, st) == q else \
+                        min((x for x in states(c.inputs) if c.output_value(out, x) == q),
+                            key=lambda x: sum(x[p] != st[p] for p in c.inputs))
+                    ins = {}
+                    for p_ in c.inputs:
+                        a_, b_ = (vdd if wr[p_] else 0), (vdd if st[p_] else 0)
+                        lines.append(f"Vs{k}_{p_} s{k}_{p_} 0 PWL(0 {a_} 4e-9 {a_} 4.1e-9 {b_})")
+                        ins[p_] = f"s{k}_{p_}"
+                    cv = vdd if clk else 0
+                    lines.append(f"Vs{k}_clk s{k}_clk 0 PWL(0 {vdd} 2e-9 {vdd} 2.1e-9 {cv})")
+                    ins[c.clock] = f"s{k}_clk"
+                    inst(c, n, ins)
+                    seq.append(f"meas tran lk{k} find i(vp{k}) at={SEQ_STOP:.3e}")
+                    leaks.append((c.name, {**st, c.clock: clk, out: q}, f"-lk{k}"))
+                    k += 1
     step = float(f"{tr / 20:.3e}")
     tstop = math.ceil((tE + 0.2e-9) / step) * step       # see timing_deck
     body = ("\n".join(lines) + "\n.control\nop\n" + "\n".join(lets) +
-            "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) + "\n.endc\n")
+            "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) +
+            ("\noption method=gear\ntran 1e-9 {:.3e} 0 {:.3e}\n".format(SEQ_STOP, SEQ_STOP / 50) + "\n".join(seq) if seq else "") + "\n.endc\n")
     return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd)
 
 
@@ -266,8 +342,145 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
             raise RuntimeError(f"{sd.deck.name}: pin cap of {cell}/{pin} not measured")
         caps.setdefault(cell, {})[pin] = (-qr / sd.vdd * 1e12, qf / sd.vdd * 1e12)
     for cell, st, m in sd.leaks:
-        i = res.get(m)
+        sign = -1.0 if m.startswith("-") else 1.0       # transient averages are of i(supply) itself
+        i = res.get(m.lstrip("-"))
         if i is None or math.isnan(i):
             raise RuntimeError(f"{sd.deck.name}: leakage of {cell} {st} not measured")
+        i *= sign
+        if abs(i) < LEAK_ABSTOL:        # below the solver's current tolerance: zero
+            i = 0.0
+        if i < 0:                       # a supply cannot absorb power in a DC state
+            raise RuntimeError(f"{sd.deck.name}: negative leakage {i} A for {cell} {st}")
         leak.setdefault(cell, []).append((st, i * sd.vdd * 1e9))
     return caps, leak
+
+
+# ---------------------------------------------------------------- latch constraints
+
+@dataclass
+class ConstraintPoint:
+    """One (data pin, setup|hold, data edge, clock slew, data slew) entry swept
+    over data-to-clock offsets.  offset > 0 means: for setup, the data 50 %
+    crossing comes that long *before* the clock's falling 50 % crossing; for
+    hold, that long *after* it."""
+    cell: CharCell
+    net: Netlist
+    pin: str
+    kind: str            # 'setup_falling' | 'hold_falling'
+    edge: str            # 'rise' | 'fall' (data edge: rise_constraint | fall_constraint)
+    side: dict           # other data inputs, a state in which `pin` controls the output
+    clk_slew: float
+    data_slew: float
+    offsets: list[float]  # ns
+    out: str = ""
+
+
+@dataclass
+class ConstraintDeck:
+    deck: sim.Deck
+    points: list[ConstraintPoint]
+    vdd: float
+    names: list[list[str]]
+    ref: list[str]
+
+
+def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_ns: float) -> ConstraintDeck:
+    """Setup/hold sweeps of latch cells.  The clock is high (transparent) with the
+    data at its old value, then falls once (50 % at tC); the data pin moves to
+    its new value at tC - offset (setup) or tC + offset (hold).  Output load
+    CAP_LOAD.  Pass criteria (the kit's violation_delay_degrade_pct is 10):
+      setup: the output reaches the new value, and the data->output delay is at
+             most 1.1 x the transparent delay (data 1 ns before the earliest offset);
+      hold:  the output keeps the old value within 10 % of VDD to the end.
+    The constraint is the smallest passing offset (see constraint_value)."""
+    section, temp, vdd = sim.CORNERS[corner]
+    h = vdd / 2
+    span = max(max(abs(o) for o in p.offsets) for p in points) * 1e-9
+    trc = max(_ramp(0, p.clk_slew) for p in points)
+    trd = max(_ramp(0, p.data_slew) for p in points)
+    tC = 0.2e-9 + trc + trd + span + 1.0e-9 + 1e-9      # room for the reference instance
+    tEnd = tC + trc + span + trd + 1.5e-9
+    lines = [f".include {p}" for p in sorted({str(Path(p.net.path).resolve()) for p in points})]
+    lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
+    meas, names, refs = [], [], []
+    k = 0
+    for pt in points:
+        c = pt.cell
+        out = pt.out or c.outputs[0]
+        old = pt.edge == "fall"
+        env_old = {**pt.side, pt.pin: old}
+        env_new = {**pt.side, pt.pin: not old}
+        q_old, q_new = c.output_value(out, env_old), c.output_value(out, env_new)
+        if q_old == q_new:
+            raise ValueError(f"{c.name}: {pt.pin} does not control {out} under {pt.side}")
+        tr_c, tr_d = _ramp(0, pt.clk_slew), _ramp(0, pt.data_slew)
+        a, b = (vdd, 0) if old else (0, vdd)
+        gn = []
+        offs = list(pt.offsets) + ([max(pt.offsets) + 1.0] if pt.kind == "setup_falling" else [])
+        for j, off in enumerate(offs):
+            t50 = tC - off * 1e-9 if pt.kind == "setup_falling" else tC + off * 1e-9
+            nets = {"VGND": "0", "VNB": "0", "VPWR": "vhi", "VPB": "vhi"}
+            for q in c.inputs:
+                nets[q] = f"d{k}" if q == pt.pin else ("vhi" if pt.side.get(q) else "vlo")
+            nets[c.clock] = f"k{k}"
+            for o in c.outputs:
+                nets[o] = f"o{k}" if o == out else f"x{k}_{o}"
+                lines.append(f"C{k}_{o} {nets[o]} 0 {CAP_LOAD * 1e-12:.6e}")
+            lines.append(f"Vk{k} k{k} 0 PWL(0 {vdd} {tC - tr_c / 2:.6e} {vdd} {tC + tr_c / 2:.6e} 0)")
+            lines.append(f"Vd{k} d{k} 0 PWL(0 {a} {t50 - tr_d / 2:.6e} {a} {t50 + tr_d / 2:.6e} {b})")
+            lines.append(instance(f"c{k}", pt.net, nets))
+            m = f"k{k}"
+            want = vdd if q_new else 0.0
+            meas += [f"meas tran {m}_dq trig v(d{k}) val={h} {pt.edge}=1 targ v(o{k}) val={h} cross=1",
+                     f"meas tran {m}_end find v(o{k}) at={tEnd - 1e-12:.6e}",
+                     f"meas tran {m}_mx max v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}",
+                     f"meas tran {m}_mn min v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}"]
+            (refs if j == len(pt.offsets) else gn).append(m)
+            k += 1
+        if pt.kind != "setup_falling":
+            refs.append("")
+        names.append(gn)
+    step = float(f"{tmax_ns * 1e-9:.3e}")
+    tstop = math.ceil((tEnd + 0.2e-9) / step) * step
+    body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return ConstraintDeck(sim.Deck(name, body, section, temp), points, vdd, names, refs)
+
+
+def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[list[bool]]:
+    """Per point, per offset: pass (True) or fail."""
+    out = []
+    vdd = cd.vdd
+    for pt, gn, ref in zip(cd.points, cd.names, cd.ref):
+        c = pt.cell
+        o = pt.out or c.outputs[0]
+        old = pt.edge == "fall"
+        q_old = c.output_value(o, {**pt.side, pt.pin: old})
+        rows = []
+        dref = res.get(f"{ref}_dq") if ref else None
+        if pt.kind == "setup_falling" and (dref is None or math.isnan(dref)):
+            raise RuntimeError(f"{cd.deck.name}: {c.name} {pt.pin}: no transparent reference delay")
+        for m in gn:
+            end, mx, mn, dq = (res.get(f"{m}_{x}", math.nan) for x in ("end", "mx", "mn", "dq"))
+            if pt.kind == "setup_falling":
+                reached = abs(end - (0.0 if q_old else vdd)) < 0.1 * vdd
+                ok = reached and not math.isnan(dq) and dq <= 1.1 * dref
+            else:
+                dev = (mx if not q_old else vdd - mn)
+                ok = dev < 0.1 * vdd
+            rows.append(ok)
+        out.append(rows)
+    return out
+
+
+def constraint_value(offsets: list[float], passes: list[bool]) -> tuple[float, float]:
+    """Smallest offset from which every larger offset passes -> (last failing
+    offset below it, that offset): the bracket to refine, or the answer."""
+    pairs = sorted(zip(offsets, passes))
+    if not pairs[-1][1]:
+        raise RuntimeError("largest offset fails: sweep range too small")
+    k = len(pairs) - 1
+    while k > 0 and pairs[k - 1][1]:
+        k -= 1
+    if k == 0:
+        raise RuntimeError("smallest offset passes: sweep range too small")
+    return pairs[k - 1][0], pairs[k][0]

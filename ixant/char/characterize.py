@@ -1,8 +1,14 @@
-"""The characterization flow: extraction, a probe run that sizes the load
-index and the time step, the table runs (one ngspice process per cell and
-load column, all the cell's arcs and all slews in it), and the static run
-(pin capacitance, leakage).  Every run of every corner goes into one process
-pool of `jobs` workers.
+"""The characterization flow, per corner:
+  1. probe (2 decks: every arc of every cell at the first slew of each slew group,
+     at 0.5 fF and 50 fF) -> load index (max_capacitance) and time-step sizing;
+     static deck (pin capacitance, leakage) in parallel with it;
+  2. tables: one deck per (load column, slew group) holding every arc of every
+     cell (points that share a time scale share a deck: 14 decks per corner
+     whatever the number of cells);
+  3. clocked cells only: setup/hold sweeps, N_PASS passes of one deck per
+     (setup|hold, clock-slew index).
+The decks of stages 1 and 2, over all corners, go into one pool of `jobs` workers
+(one single-threaded ngspice per core); constraint passes run corner by corner.
 
 Index choice (per corner, as the kit does):
   * input transition: 7 points geometric from 0.01 ns to SMAX[corner]
@@ -38,6 +44,7 @@ PROBE_LOADS = (LMIN, 0.05)       # pF
 # T/10 gives <= 1.3 % error on 20-80 % transitions, T/20 <= 0.2 %.  15 keeps
 # every table entry within ~0.5 % of the converged value.
 TMAX_DIV = 15.0
+DELAY_KINDS = ("combinational", "rising_edge")     # arcs with NLDM delay tables
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
@@ -160,7 +167,7 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
         for c, n in cells:
             s = slews[c.name]
             for a in arcs(c):
-                if a.kind == "combinational":
+                if a.kind in DELAY_KINDS:
                     groups.append(bench.Group(c, n, a, [(s[0], load), (s[SLOW_FROM], load)]))
         if not groups:
             return []
@@ -188,7 +195,7 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
     every cell), so the time step and the window suit all of them."""
     work = []
     for r in results:
-        comb = [a for a in arcs(r.cell) if a.kind == "combinational"]
+        comb = [a for a in arcs(r.cell) if a.kind in DELAY_KINDS]
         if not comb:
             continue
         slews, loads = idx[r.cell.name]
@@ -222,6 +229,89 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
                             ar.tables[t][i][j] = point[t]
             jobs.append(Job(td.deck, done))
     return jobs
+
+
+def constraint_index(corner: str) -> list[float]:
+    """3-point clock / data transition index of setup/hold tables (the kit's
+    latches: 0.01, 0.5, 1.5 ns at tt)."""
+    return [SMIN, round3(SMAX[corner] / 3), SMAX[corner]]
+
+
+N_SWEEP = 9         # offsets per constraint sweep pass
+N_PASS = 3          # passes; resolution = (2 R) / (N_SWEEP - 1) ** N_PASS  (2-7 ps)
+# Constraint decks decide pass/fail (10 % delay degradation, 10 % VDD glitch), not
+# table delays: a step of T/6 (delay error ~2 %, see TMAX_DIV) moves the 10 % point
+# by a fraction of the sweep resolution.
+CON_TMAX_DIV = 6.0
+
+
+def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> dict:
+    """{(cell, arc key, edge, i, j): ConstraintPoint with pass-1 offsets}.  The sweep
+    spans +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's latch
+    constraints stay within 0.4 ns of zero at 1.5 ns transitions); a boundary
+    outside it raises."""
+    from .function import sensitizations
+    c = r.cell
+    pts = {}
+    out = c.outputs[0]
+    for a in arcs(c):
+        if a.kind not in ("setup_falling", "hold_falling"):
+            continue
+        sens = sensitizations(c.exprs[out], a.pin, c.inputs)
+        if not sens:
+            continue
+        side = sens[0].side
+        for edge in ("rise", "fall"):
+            for i, sc in enumerate(cidx):
+                for j, sd in enumerate(cidx):
+                    rng = 0.3 * (sc + sd) / 0.6 + 0.4
+                    offs = [-rng + 2 * rng * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
+                    pts[(c.name, a.key, edge, i, j)] = bench.ConstraintPoint(c, net, a.pin, a.kind, edge, side,
+                                                                             sc, sd, offs, out)
+    return pts
+
+
+def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: str, runner: Runner,
+                     cidx: dict, tag: str = "") -> None:
+    """N_PASS sweep passes; each pass runs one deck per (setup|hold, clock-slew
+    index) holding every clocked cell, data pin, data edge and data slew, so the
+    number of runs does not grow with the number of cells.  Fills ArcResults
+    with rise_constraint / fall_constraint 3x3 tables."""
+    pts = {}
+    work = [r for r in results if r.cell.is_clocked]
+    for r in work:
+        pts.update(_constraint_points(r, nets[r.cell.name], cidx[r.cell.name]))
+    if not pts:
+        return
+    tmax = min(fits[r.cell.name].fastest(0, bench.CAP_LOAD) for r in work) / CON_TMAX_DIV
+    found = {}
+    for pas in range(1, N_PASS + 1):
+        jobs = []
+        for kind in ("setup_falling", "hold_falling"):
+            for i in sorted({k[3] for k in pts}):
+                sel = [k for k in pts if pts[k].kind == kind and k[3] == i]
+                if not sel:
+                    continue
+                cd = bench.constraint_deck(f"{tag}con{pas}_{corner}_{kind}_s{i}", [pts[k] for k in sel], corner, tmax)
+
+                def done(res, cd=cd, sel=sel):
+                    for k, ok in zip(sel, bench.parse_constraint(cd, res)):
+                        try:
+                            lo, hi = bench.constraint_value(pts[k].offsets, ok)
+                        except RuntimeError as e:
+                            raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
+                        found[k] = hi
+                        pts[k].offsets = [lo + (hi - lo) * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
+                jobs.append(Job(cd.deck, done))
+        runner.run(jobs, f"constraints pass {pas}")
+    for r in work:
+        ci = cidx[r.cell.name]
+        for a in arcs(r.cell):
+            if a.kind not in ("setup_falling", "hold_falling"):
+                continue
+            tabs = {f"{e}_constraint": [[found[(r.cell.name, a.key, e, i, j)] for j in range(len(ci))]
+                                        for i in range(len(ci))] for e in ("rise", "fall")}
+            r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 
 def static_job(results: dict[str, CellResult], nets: dict[str, bench.Netlist], corner: str, tag: str = "") -> Job:
@@ -258,12 +348,16 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
                 continue
             f = fits[k][c.name]
             if indices is not None:
-                idx[c.name] = indices[k][c.name]
+                idx[c.name] = tuple(indices[k][c.name][:2])
             else:
                 idx[c.name] = (slews[k][c.name], geometric(LMIN, round3(f.load_for(SMAX[k]))))
             results[k][c.name].max_cap = {o: idx[c.name][1][-1] for o in c.outputs}
         stage2 += table_jobs([results[k][n] for n in idx], nets, fits[k], idx, k, tag)
     runner.run(stage2, "tables")
+    for k in corners:
+        cidx = {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
+                for c in cells}
+        constraint_stage(list(results[k].values()), nets, fits[k], k, runner, cidx, tag)
     for k in corners:
         for r in results[k].values():
             for a in r.arcs:

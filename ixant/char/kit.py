@@ -12,6 +12,7 @@ convention are those used for the library (bench.py).
 from __future__ import annotations
 
 import argparse
+import pickle
 import statistics
 import sys
 import time
@@ -33,6 +34,8 @@ KIT_CELLS = [
     CharCell("sky130_fd_sc_hd__nand2_1", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 0.0),
     CharCell("sky130_fd_sc_hd__maj3_1", ["A", "B", "C"], ["X"], {"X": "(A&B)|(A&C)|(B&C)"}, 0.0),
 ]
+# a latch, transparent while GATE is high: the path a clocked (ANT) CellSpec takes
+KIT_LATCH = CharCell("sky130_fd_sc_hd__dlxtp_1", ["D"], ["Q"], {"Q": "D"}, 0.0, clock="GATE")
 # the kit's original (micro-binned s8) models, for the model-set cross-check
 ORIG_MODELS = KIT / "libs.tech/ngspice/sky130.lib.spice"
 
@@ -42,53 +45,61 @@ def rel(a: float, b: float) -> float:
 
 
 def compare(ours: dict, kit: dict) -> list[dict]:
-    """Rows: cell, arc, table, median |err|, worst err and where."""
+    """Rows: cell, arc, table, metric, median |err|, signed median, worst err and where."""
     rows = []
     for cell, r in ours.items():
         k = kit[cell]
         for ar in r.arcs:
             ka = [a for a in k["arcs"] if a["related"] == ar.arc.related and a["pin"] == ar.arc.pin
-                  and a["type"] == "combinational"]
+                  and a["type"] == ar.arc.kind]
             if not ka:
-                raise KeyError(f"kit has no arc {ar.arc.related}->{ar.arc.pin} in {cell}")
+                raise KeyError(f"kit has no {ar.arc.kind} arc {ar.arc.related}->{ar.arc.pin} in {cell}")
             ka = ka[0]
-            for t in TABLES:
+            for t in ar.tables:
                 i1, i2, kv = ka["tables"][t]
                 assert all(abs(x / y - 1) < 1e-5 for x, y in zip(i1, ar.slews)), (cell, t, i1, ar.slews)
                 ov = ar.tables[t]
+                if t.endswith("power"):
+                    # power entries cross zero (fall_power is negative): error relative
+                    # to the largest |entry| of the kit table
+                    metric, scale = "of full scale", max(abs(x) for row in kv for x in row)
+                elif t.endswith("constraint"):
+                    metric, scale = "ns", None          # setup/hold cross zero: absolute, ns
+                else:
+                    metric, scale = "relative", None
                 errs = []
                 for i in range(len(i1)):
                     for j in range(len(i2)):
-                        if t.endswith("power"):
-                            # power entries cross zero (fall_power is negative): error relative
-                            # to the largest |entry| of the kit table
-                            scale = max(abs(x) for row in kv for x in row)
-                            e = (ov[i][j] - kv[i][j]) / scale
-                        else:
+                        if metric == "relative":
                             e = rel(ov[i][j], kv[i][j])
+                        elif metric == "ns":
+                            e = ov[i][j] - kv[i][j]
+                        else:
+                            e = (ov[i][j] - kv[i][j]) / scale
                         errs.append((e, i, j, ov[i][j], kv[i][j]))
-                med = statistics.median(abs(e[0]) for e in errs)
-                worst = max(errs, key=lambda e: abs(e[0]))
-                signed_med = statistics.median(e[0] for e in errs)
-                rows.append({"cell": cell, "arc": ar.arc, "table": t, "median": med, "signed_median": signed_med,
-                             "worst": worst, "i1": i1, "i2": i2})
+                rows.append({"cell": cell, "arc": ar.arc, "table": t, "metric": metric,
+                             "median": statistics.median(abs(e[0]) for e in errs),
+                             "signed_median": statistics.median(e[0] for e in errs),
+                             "worst": max(errs, key=lambda e: abs(e[0])), "i1": i1, "i2": i2})
     return rows
 
 
-def run_validation(jobs: int, workdir: Path) -> tuple[dict, dict, Runner, float]:
+def run_validation(jobs: int, workdir: Path, latch: bool = True) -> tuple[dict, dict, Runner, float]:
     t0 = time.time()
-    nets = extract_all([(c, HD_GDS) for c in KIT_CELLS], workdir / "extract", jobs)
+    cells = KIT_CELLS + ([KIT_LATCH] if latch else [])
+    nets = extract_all([(c, HD_GDS) for c in cells], workdir / "extract", jobs)
     text = Path(HD_LIB_TT).read_text()
-    kit = {c.name: read_cell(HD_LIB_TT, c.name, text) for c in KIT_CELLS}
-    for c in KIT_CELLS:
+    kit = {c.name: read_cell(HD_LIB_TT, c.name, text) for c in cells}
+    for c in cells:
         c.area = kit[c.name]["area"]
     idx = {CORNER: {}}
-    for c in KIT_CELLS:
-        a = [x for x in kit[c.name]["arcs"] if x["type"] == "combinational"][0]
+    for c in cells:
+        a = [x for x in kit[c.name]["arcs"] if x["type"] in ("combinational", "rising_edge")][0]
         i1, i2, _ = a["tables"]["cell_rise"]
-        idx[CORNER][c.name] = (i1, i2)
+        con = [x for x in kit[c.name]["arcs"] if x["type"] == "setup_falling"]
+        idx[CORNER][c.name] = (i1, i2) + ((con[0]["tables"]["rise_constraint"][0],) if con else ())
     runner = Runner(workdir / "sim", jobs)
-    res = characterize(KIT_CELLS, nets, [CORNER], runner, indices=idx, tag="kit_")
+    res = characterize(cells, nets, [CORNER], runner, indices=idx, tag="kit_")
     return res[CORNER], kit, runner, time.time() - t0
 
 
@@ -106,6 +117,15 @@ def model_crosscheck(nets: dict, workdir: Path, runner: Runner) -> list[tuple]:
     return [(p, out["combined"][i], out["original"][i]) for i, p in enumerate(pts)]
 
 
+def sta_report(lib: Path, work: Path) -> str:
+    import subprocess
+    tcl = work / "sta_read.tcl"
+    tcl.write_text(f"read_liberty {lib.resolve()}\n"
+                   "foreach c [get_lib_cells */*] { report_lib_cell [get_full_name $c] }\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    return p.stdout + p.stderr
+
+
 def _job(td, out, tag):
     from .characterize import Job
     return Job(td.deck, lambda r: out.__setitem__(tag, bench.parse_timing(td, r)[0]))
@@ -117,16 +137,27 @@ def main(argv=None) -> int:
     ap.add_argument("--build", default="build/char/kit")
     ap.add_argument("--report", default="reports/char_validation.md")
     ap.add_argument("--no-crosscheck", action="store_true")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the last run's saved results")
     a = ap.parse_args(argv)
     work = Path(a.build)
-    ours, kit, runner, secs = run_validation(a.j, work)
+    saved = work / "results.pkl"
+    if a.report_only:
+        ours, kit, xc, runner, secs = pickle.loads(saved.read_bytes())
+    else:
+        ours, kit, runner, secs = run_validation(a.j, work)
+        xc = None
+        if not a.no_crosscheck:
+            nets = extract_all([(KIT_CELLS[0], HD_GDS)], work / "extract", 1)
+            xc = model_crosscheck(nets, work / "sim", runner)
+        saved.write_bytes(pickle.dumps((ours, kit, xc, runner, secs)))
     rows = compare(ours, kit)
-    xc = None
-    if not a.no_crosscheck:
-        nets = extract_all([(KIT_CELLS[0], HD_GDS)], work / "extract", 1)
-        xc = model_crosscheck(nets, work / "sim", runner)
+    # the kit cells as characterized, as a Liberty file, read back by OpenSTA: the
+    # latch (dlxtp_1) exercises the clocked-cell path of the writer
+    from .liberty import write_liberty
+    libp = write_liberty(ours, CORNER, work / f"kit_cells__{CORNER}.lib")
+    sta = sta_report(libp, work)
     from .report import validation_report
-    text = validation_report(rows, ours, kit, xc, runner, secs)
+    text = validation_report(rows, ours, kit, xc, runner, secs, sta)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(text)
     print(text)

@@ -74,7 +74,8 @@ def read_cell(path: Path | str, cell: str, text: str | None = None) -> dict:
                 rel = _s(ip["related_pin"]) if ip["related_pin"] is not None else ""
                 w = _s(ip["when"]) if ip["when"] is not None else ""
                 for a in out["arcs"]:
-                    if a["pin"] == name and a["related"] == rel and a["when"] == w and a["type"] == "combinational":
+                    if a["pin"] == name and a["related"] == rel and a["when"] == w and \
+                            a["type"] in ("combinational", "rising_edge", "falling_edge"):
                         a["tables"].update(tabs)
                         break
                 else:

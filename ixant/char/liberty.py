@@ -146,7 +146,7 @@ def cell_group(r: CellResult) -> list[str]:
     for st, v in r.leakage:
         if pins:
             L += [f"{I}leakage_power () {{", f"{I}    value : {_n(v)};",
-                  f'{I}    when : "{when_str(st, pins)}";', f"{I}}}"]
+                  f'{I}    when : "{when_str(st, list(st))}";', f"{I}}}"]
     L.append(f"{I}area : {_n(c.area)};")
     L.append(f'{I}cell_footprint : "{footprint(c.name)}";')
     if r.leakage:
@@ -204,8 +204,7 @@ def cell_group(r: CellResult) -> list[str]:
             if a.arc.when:
                 sdf = " && ".join(f"{q} == 1'b{int(v)}" for q, v in a.arc.side)
                 L += [f'{I}        sdf_cond : "{sdf}";', f'{I}        when : "{a.arc.when}";']
-            if a.arc.kind == "combinational":
-                L.append(f'{I}        timing_sense : "{a.arc.sense}";')
+            L.append(f'{I}        timing_sense : "{a.arc.sense}";')
             L.append(f'{I}        timing_type : "{a.arc.kind}";')
             L.append(f"{I}    }}")
         L.append(f"{I}}}")

@@ -5,7 +5,9 @@ Worst-arc delay: the largest of cell_rise/cell_fall over all arcs at input trans
 
 Our cells are 4.08 um (12-track) cells with the kit's device sizes on a taller row; the kit's are 2.72 um hd cells. See reports/char_validation.md for how the same engine reproduces the kit's own tables.
 
-Last run: corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, 51 ngspice runs, -j 8, wall 245 s (extraction 2 s, simulation 243 s). Per-corner figures: `make char-bench`.
+Last run: corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, 51 ngspice runs, -j 8, wall 535 s (extraction 2 s, simulation 532 s). Per-corner figures: `make char-bench`.
+
+Not characterized (clocked cells, latch model; run `python -m ixant.char --clocked <cell>` or `--clocked all`): ixant12__antand2_1, ixant12__antmaj3_1, ixant12__antxor2_1, ixant12__antsum_1, ixant12__eq4_1, ixant12__eq4nf_1, ixant12__eq4k_1, ixant12__mutual4_1.
 
 ## tt_025C_1v80
 
@@ -23,7 +25,7 @@ Last run: corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, 51 ngspice runs, -j 
 | ixant12__fill_4 | - | - | hd fill_4 (not in kit .lib) | - | - | - | - | 0.00 | - |
 | ixant12__fill_8 | - | - | hd fill_8 (not in kit .lib) | - | - | - | - | 0.00 | - |
 | ixant12__decap_4 | - | - | hd decap_4 | - | - | - | - | 0.00 | - |
-| ixant12__decap_8 | - | - | hd decap_8 | - | - | - | - | -0.00 | - |
+| ixant12__decap_8 | - | - | hd decap_8 | - | - | - | - | 0.00 | - |
 
 ## ss_100C_1v60
 
@@ -58,6 +60,6 @@ Last run: corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, 51 ngspice runs, -j 
 | ixant12__fill_2 | - | - | hd fill_2 (not in kit .lib) | - | - | - | - | 0.00 | - |
 | ixant12__fill_4 | - | - | hd fill_4 (not in kit .lib) | - | - | - | - | 0.00 | - |
 | ixant12__fill_8 | - | - | hd fill_8 (not in kit .lib) | - | - | - | - | 0.00 | - |
-| ixant12__decap_4 | - | - | hd decap_4 | - | - | - | - | -0.00 | - |
+| ixant12__decap_4 | - | - | hd decap_4 | - | - | - | - | 0.00 | - |
 | ixant12__decap_8 | - | - | hd decap_8 | - | - | - | - | 0.00 | - |
 
