@@ -138,6 +138,64 @@ inputs changing 60 ps after CLK falls, every ordered pair of input vectors.
 Schematic results of the chosen sizes (`bench/ant/schematic.py`, cdl/ant.cdl):
 see "Schematic check" below; post-layout results are in `reports/ant_margins.md`.
 
+## Layout (ixant/cells/ant.py)
+
+One generator draws every cell (`_ant`), from the stack of N-block gates:
+
+```
+n row:  [VGND] N1(CLK) [nx] <stack gates at 0.48 um pitch> ... [na] N3(nb, L 1.0) [VGND] N2(na) [nb] N4(CLK) [out]
+p side: [VPWR] P1 [na] P1 [VPWR] over the na contact; [nb] P3(hvt) [VPWR] P2 [out] over N2..N4
+```
+
+* Routing is li1 plus poly only (no internal met1, so every li1 pin stays open
+  to met1 access):
+  - CLK: N1's gate poly rises to a poly branch at y = 2.66 um (above the input
+    pads) that runs to a poly->li1 contact beside the na column; both P1 fingers
+    drop onto the branch; li1 carries CLK on to N4's gate.
+  - na: the na diffusion contact of the stack (or of the output block) goes
+    straight up in li1 into P1's shared drain; a horizontal li1 at y = 1.27 um
+    feeds N2's gate pad; N2's gate poly continues to P2, and a poly bar under
+    P2's diffusion ties P3's gate to it.
+  - nb: li1 from the N2/N4 node to a pad on N3's long gate; N3's gate poly rises
+    through the channel to a pad beside P3's drain.
+  - out: li1 over N4 joins N4's and P2's drains; the pin bar sits on the pin
+    column 0.05 um right of the contact column, widened to cover it.
+* Stack nodes that must be joined (nx in xor2/sum/maj3, m2 in maj3, na to the
+  output block) use licons at three fixed link heights (0.36, 0.70, 1.04 um), each
+  covered by a horizontal li1 running over the gates and the other regions (whose
+  licons sit at their own heights).  Input pads alternate between two rows
+  (1.77 / 2.21 um) so pads at 0.48 um pitch keep poly.2; each input pin is a
+  0.35 um bar on its pad, on a pin column within 0.05 um.  maj3's second A gate
+  joins the first on the high pad row, its second B gate joins the first over
+  the stack (y = 3.5 um, empty nwell area).
+* Output block on its own diffusion when the stack does not end in na
+  (xor2/sum/maj3); antand2's stack drains straight into it.  N3 is placed so the
+  output contact lands 0.05 um left of a pin column.
+* P3 is high-Vt: hvtp 0.38 um wide around its gate, 0.19 um inside the row top
+  (hvtp.2 across mirrored rows), P2's gate 0.36 um away (Magic's pfethvt-pfet
+  spacing).  Implants, wells, rails: the row frame (draw.frame).
+
+Checks (the project's tests pick the cells up from SPECS): Magic drc(full) and
+KLayout between taps in N and FN, every ordered abutted pair with every row cell,
+netgen LVS against cdl/ant.cdl from both GDS and .mag, LEF vs GDS, pin grid,
+OpenROAD pin access: all zero / match.  `bench/ant/devcheck.py <cell> --png` runs
+the same checks on one cell while drawing.
+
+## Views
+
+* GDS/.mag/LEF from the generator (`make`), CDL by hand (cdl/ant.cdl).
+* Verilog (ixant/writers/verilog.py `clocked_module`): a latch transparent while
+  CLK = 1 whose data is the N-block function; specify `(posedge CLK => (X +: X_d))`,
+  data -> out paths and `$setup`/`$hold` of each data input against `negedge CLK`
+  (values 0 until the Liberty numbers are fed back).  tests/test_ant_verilog.py
+  simulates the model in iverilog.
+* Liberty: from the characterizer (ixant/char, another engineer).  Note for it:
+  with CLK held high only the rising data -> out arc exists (a cannot be
+  recharged during an evaluation); a falling data -> out arc is not physical.
+* Post-extraction functional test: tests/test_ant_postlayout.py (every ordered
+  vector pair at the target clock, tt/ss/ff).  Margins: `make margins` ->
+  reports/ant_margins.md.
+
 ## Schematic check (cdl/ant.cdl, `bench/ant/schematic.py`)
 
 T = clock period; ta = CLK rise to a crossing VM (the P2/N2 stage threshold);
