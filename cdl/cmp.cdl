@@ -29,7 +29,7 @@
 
 .subckt ixant12__eq4_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
 * precharge, ground switch
-XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XN0 F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * bit 0..3: pair 1 = PB(i) + NA(i) at m1_i, pair 2 = PA(i) + NB(i) at m2_i
 XPB0 NODE_1 B0 m1_0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -65,7 +65,7 @@ XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * no ground switch: the pairs and N3 go to VGND (usage rule: every pair equal
 * while CLK = 0)
 .subckt ixant12__eq4nf_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
-XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XPB0 NODE_1 B0 m1_0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNA0 m1_0 A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPA0 NODE_1 A0 m2_0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -99,7 +99,7 @@ XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * 0.5 uA at ff 100 C, yet let P3 detect the weak low).  Both pfet_01v8_hvt:
 * lower off-leakage once b is high, and less current per area.
 .subckt ixant12__eq4k_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
-XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XN0 F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XPB0 NODE_1 B0 m1_0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNA0 m1_0 A0 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -132,7 +132,7 @@ XPL k VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
 
 * mutual: NODE_1 - PMOS D0..D3 in parallel - X - NMOS D0..D3 in parallel - F - N0
 .subckt ixant12__mutual4_1 D0 D1 D2 D3 CLK VGND VNB VPB VPWR Y
-XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XN0 F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XPD0 NODE_1 D0 X VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XPD1 NODE_1 D1 X VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -22,7 +22,7 @@ from __future__ import annotations
 
 NF, PF, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
-BASE = dict(p0=0.84, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=1.0, n3=0.65,
+BASE = dict(p0=1.26, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=1.0, n3=0.65,
             ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15)
 
 KINDS = {

@@ -40,7 +40,7 @@ HIGH_C = N_BUS[0] - rule("li.3") - rule("li.5") + ENC      # highest (3.445)
 
 # sizes (um), from bench/cmp (README_cmp.md)
 W_NB, W_PB = 0.65, 0.84          # data-block NMOS / PMOS
-W_P0, W_N0 = 0.84, 1.0
+W_P0, W_N0 = 1.26, 1.0
 W_N3 = 0.65
 W_NI, W_PI = 0.42, 0.42
 W_NR, W_P3 = 0.42, 1.0
