@@ -18,16 +18,17 @@
 *
 * Sizes (SKY130, from the ngspice benches in bench/ant/, README_ant.md):
 *   N-block 1.26/0.15 and N1 1.26/0.15 (a must fall fast), N2 = N4 0.55/0.15
-*   (weaker than the N-block path: race margin), N3 0.42/1.0 (long: P1 must win
+*   (weaker than the N-block path: race margin; maj3 0.47/0.15), N3 0.42/1.0 (long: P1 must win
 *   the precharge fight against it at ss -40 C), P1 2 x 1.0/0.15 (two fingers:
-*   the precharge fight and the precharge time), P2 1.26/0.15,
+*   the precharge fight and the precharge time), P2 1.26/0.17 (L 0.17: its off-leakage
+*   limits the held 0 at ff 100 C),
 *   P3 0.42/0.15 high-Vt (passes every margin bench; P1 high-Vt does not).
 
 * g = A.B   (paper Fig. 2(a): 7 + 2 = 9 transistors; P1 drawn as two fingers)
 .subckt ixant12__antand2_1 A B CLK VGND VNB VPB VPWR X
 XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
@@ -41,12 +42,12 @@ XNB m1 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .subckt ixant12__antmaj3_1 A B CIN CLK VGND VNB VPB VPWR X
 XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
 XN3 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.47 l=0.15
 XNA1 na A m1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNB1 m1 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNC na CIN m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
@@ -59,7 +60,7 @@ XNB2 m2 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .subckt ixant12__antxor2_1 A A_N B B_N CLK VGND VNB VPB VPWR X
 XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
@@ -76,7 +77,7 @@ XNB m2 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .subckt ixant12__antsum_1 C C_N P P_N CLK VGND VNB VPB VPWR S
 XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP2 S na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+XP2 S na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15

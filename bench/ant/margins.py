@@ -272,16 +272,19 @@ def main():
         duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex", CDL)), CELLS))
     R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T}
 
-    # thresholds (DC, from the devices; the same block in every cell)
-    thr = dict(zip(corners, pool.run([B.thresholds_deck(duts[CELLS[0]], c) for c in corners], "DC thresholds")))
+    # thresholds (DC, from each cell's output-stage devices: maj3's N2/N4 differ)
+    jobs = [(n, c) for n in CELLS for c in corners]
+    res = pool.run([B.thresholds_deck(duts[n], c) for n, c in jobs], "DC thresholds")
+    thr: dict = {}
+    for (n, c), m in zip(jobs, res):
+        thr.setdefault(n, {})[c] = m
     R["thr"] = thr
 
     # 1 race (+ dip, precharge fight, clk->out)
-    jobs = [(n, c) for n in CELLS for c in corners]
-    res = pool.run([B.race_deck(duts[n], c, B.TARGET_T[c], thr[c]["vm"])[0] for n, c in jobs], "race")
+    res = pool.run([B.race_deck(duts[n], c, B.TARGET_T[c], thr[n][c]["vm"])[0] for n, c in jobs], "race")
     race = {}
     for (n, c), m in zip(jobs, res):
-        d, ch = B.race_deck(duts[n], c, B.TARGET_T[c], thr[c]["vm"])
+        d, ch = B.race_deck(duts[n], c, B.TARGET_T[c], thr[n][c]["vm"])
         race.setdefault(n, {})[c] = dict(m, fail=len(tb.judge(m, ch, vdd_of(c))))
     R["race"] = race
 
@@ -291,7 +294,7 @@ def main():
     share = {}
     for (n, c), (d, ch), m in zip(jobs, decks, res):
         amins = [v for k, v in m.items() if k.startswith("amin")]
-        share.setdefault(n, {})[c] = {"amin": min(amins), "vm": thr[c]["vm"], "fail": len(tb.judge(m, ch, vdd_of(c)))}
+        share.setdefault(n, {})[c] = {"amin": min(amins), "vm": thr[n][c]["vm"], "fail": len(tb.judge(m, ch, vdd_of(c)))}
     R["share"] = share
 
     # 4 hold at the hot corners (+ tt for reference)

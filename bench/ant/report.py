@@ -27,11 +27,13 @@ def write(R: dict, path: Path) -> None:
 
     # thresholds
     o += ["## DC thresholds (from the block's devices)", "",
-          "| corner | VM (a at which out = VDD/2) | b-clear threshold | a in the P1/N3 fight | fight margin |",
-          "|---|---|---|---|---|"]
-    for c in corners:
-        t = R["thr"][c]
-        o.append(f"| {c} | {t['vm']:.3f} V | {t['vsw_b']:.3f} V | {t['vfight']:.3f} V | {t['vfight'] - t['vsw_b']:+.3f} V |")
+          "| cell | corner | VM (a at which out = VDD/2) | b-clear threshold | a in the P1/N3 fight | fight margin |",
+          "|---|---|---|---|---|---|"]
+    for n in cells:
+        for c in corners:
+            t = R["thr"][n][c]
+            o.append(f"| {short(n)} | {c} | {t['vm']:.3f} V | {t['vsw_b']:.3f} V | {t['vfight']:.3f} V | "
+                     f"{t['vfight'] - t['vsw_b']:+.3f} V |")
     # 1 race
     o += ["", "## 1. Node a against N2/N4 and N3 (race)", "",
           "ta = CLK rise to a crossing VM (evaluation of 1 after a 1); tpd = CLK rise to the output",
@@ -43,7 +45,7 @@ def write(R: dict, path: Path) -> None:
         for c in corners:
             m = R["race"][n][c]
             mt = (m.get("tpd2", float("nan")) - m.get("ta1", float("nan"))) * 1e12
-            mv = m.get("amin2", 0) - R["thr"][c]["vm"]
+            mv = m.get("amin2", 0) - R["thr"][n][c]["vm"]
             ok = mt > L["race_ps"] and mv > L["race_v"] and m["fail"] == 0
             o.append(f"| {short(n)} | {c} | {m.get('ta1', 0) * 1e12:.1f} | {m.get('tpd2', 0) * 1e12:.1f} | {mt:+.1f} | "
                      f"{mv:+.3f} V | {m.get('bmax2', 0):.3f} V | {chk(f'race {n} {c}', ok)} |")

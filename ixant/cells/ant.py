@@ -27,8 +27,12 @@ from .spec import CellSpec
 # ----------------------------------------------------------------- sizes (cdl/ant.cdl)
 W_NB = um(1.26)            # N-block devices and N1
 W_N24 = um(0.55)           # N2, N4
+W_N24_MAJ3 = um(0.47)      # maj3: its single-path ONE (CIN.A through m2) is the slowest fall of a
 W_N3, L_N3 = um(0.42), um(1.0)
 W_P1, W_P2, W_P3 = um(1.0), um(1.26), um(0.42)
+# P2 at L = 0.17: its off-current at ff 100 C drops from 71 nA to 6 nA (W 1.26), the
+# leak that lets a held 0 rise; on-current -4 % (ff) to -11 % (tt). README_ant.md.
+L_P2 = um(0.17)
 
 LIC = rule("licon.1")
 H = LIC // 2
@@ -253,10 +257,10 @@ OUT_OFF = um(0.05)                       # the output contact sits this far left
 W_NA_MIN = um(0.35)                      # na region left of N3: its contact 0.205 left of N3
 
 
-def _out_items(out: str, na_w: int, na_contact, x3_rel: int) -> list:
+def _out_items(out: str, na_w: int, na_contact, x3_rel: int, w_n24: int = W_N24) -> list:
     """[na] N3 [VGND] N2 [nb] N4 [out]; the na contact 0.205 um left of N3."""
-    return [R("na", na_w, na_contact, cx=x3_rel), G("nb", W_N3, L_N3), R("VGND", um(0.55)), G("na", W_N24),
-            R("nb", um(0.43)), G("CLK", W_N24), R(out)]
+    return [R("na", na_w, na_contact, cx=x3_rel), G("nb", W_N3, L_N3), R("VGND", um(0.55)), G("na", w_n24),
+            R("nb", um(0.43)), G("CLK", w_n24), R(out)]
 
 
 def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
@@ -270,9 +274,11 @@ def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
     p, pr = devrow(c, "p", rna.cx - H - GAP - L_MIN - (GAP + LIC + END),
                    [R("VPWR"), G("CLK", W_P1), R("na"), G("CLK", W_P1), R("VPWR")])
     assert pr[1].cx == rna.cx
-    xp3 = n2.x0 - um(0.36) - L_MIN               # hvtp.4: hvt gate 0.36 from P2's gate
+    # P2's gate starts flush with N2's (its extra length L_P2 - L_MIN goes right);
+    # hvtp.4: P3's hvt gate 0.36 from P2's
+    xp3 = n2.x0 - um(0.36) - L_MIN
     q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)),
-                                                      G("na", W_P2), R(out)])
+                                                      G("na", W_P2, L_P2), R(out)])
     p3, p2 = q
     rpnb, rpv, rpx = qr
     c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
@@ -280,6 +286,7 @@ def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
     for r in (pr[0], pr[2], rpv):
         D.to_rail(c, r.li, "p")
     poly(c, n2.x0, n2.y1, n2.x1, p2.y0)                 # na: N2 - P2 gate column
+    poly(c, n2.x0, Y_NA, p2.x1, p2.y0)                  # as wide as P2's longer gate above the na pad
     # CLK: contact below the branch (pad-wide stub: no notch), li1 to N4's gate;
     # both P1 gates drop onto the branch
     x_ct = x3 + um(0.14)
@@ -322,7 +329,7 @@ def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
 
 
 def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
-         hi_links=(), top_links=(), shared_na: bool = False) -> Cell:
+         hi_links=(), top_links=(), shared_na: bool = False, w_n24: int = W_N24) -> Cell:
     """An ANT cell.  N row: [VGND] N1(CLK) <stack> ... output devices.  stack:
     devrow items after N1 (a region first; gates at 0.48 pitch so the input pads,
     on alternating rows, keep poly.2).  shared_na: the stack's last gate drains
@@ -352,14 +359,14 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
     x3 = T.pin_x(i) - OUT_OFF - DX_OUT
     na_w = x3 - x_last
     if shared_na:
-        items = head + stack + _out_items(out, na_w, (T.ND_BOT, T.ND_BOT + W_NB), x3 - um(0.205))
+        items = head + stack + _out_items(out, na_w, (T.ND_BOT, T.ND_BOT + W_NB), x3 - um(0.205), w_n24)
         n, nr = devrow(c, "n", x0, items)
         gates, regs = n[1:-3], nr[1:-4]
         nout, rout = n[-3:], nr[-4:]
     else:
         n, nr = devrow(c, "n", x0, head + stack)
         gates, regs = n[1:], nr[1:]
-        nout, rout = devrow(c, "n", x_last, _out_items(out, na_w, "full", x3 - um(0.205)))
+        nout, rout = devrow(c, "n", x_last, _out_items(out, na_w, "full", x3 - um(0.205), w_n24))
     n1 = n[0]
     D.to_rail(c, nr[0].li, "n")
     assert nout[0].x0 == x3, (nout[0].x0, x3)
@@ -443,7 +450,8 @@ def antmaj3() -> Cell:
              G("A", W_NB), R("nx", S48, "manual"), G("B", W_NB), R("m2", None, "manual")]
     pads = [("lo", "B"), ("hi", "A"), ("lo", "CIN"), ("hi", None), ("lo", None)]
     links = [(0, [0, 4]), (1, [2, -1]), (2, [3, 5])]
-    return _ant("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)])
+    return _ant("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)],
+                w_n24=W_N24_MAJ3)
 
 
 SPECS = [

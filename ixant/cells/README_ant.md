@@ -91,10 +91,10 @@ evaluation cannot recharge a.
 |---|---|---|---|
 | N-block (each) | 1.26 / 0.15 | 5 / 0.35 | a must fall fast: N-block + N1 strongest path |
 | N1 | 1.26 / 0.15 | 10 / 0.35 | footer, same width as the stack (no diffusion step in the stack) |
-| N2, N4 | 0.55 / 0.15 | 10 / 0.35 | weaker than the N-block path: race margin > 0 (see below) |
+| N2, N4 | 0.55 / 0.15 (maj3: 0.47 / 0.15) | 10 / 0.35 | weaker than the N-block path: race margin > 0 (see below) |
 | N3 | 0.42 / 1.0 | 3 / 0.35 | long channel: P1 must win the precharge fight against N3 whose gate b is still at VDD after an evaluated 1 |
 | P1 | 2 x 1.0 / 0.15 | 15 / 0.35 | precharge against N3: halves the precharge time (the cycle-time limit at 1.0 um) |
-| P2 | 1.26 / 0.15 | 15 / 0.35 | output pull-up |
+| P2 | 1.26 / **0.17** | 15 / 0.35 | output pull-up; L = 0.17 for the held 0 at ff 100 C (below) |
 | P3 | 0.42 / 0.15, **hvt** | 6 / 0.35 | feedback pull-up of b; high-Vt cuts its leakage into b |
 
 All NMOS fit the 0.235-1.87 um n band (tallest 1.26 um), all PMOS the 2.39-3.845 um
@@ -137,6 +137,29 @@ inputs changing 60 ps after CLK falls, every ordered pair of input vectors.
 
 Schematic results of the chosen sizes (`bench/ant/schematic.py`, cdl/ant.cdl):
 see "Schematic check" below; post-layout results are in `reports/ant_margins.md`.
+
+### Re-sizing after the first post-layout margin run (P2 length, maj3's N2/N4)
+
+* **Held 0 at ff 100 C.**  With the clock stopped low a stored 0 rose above 0.1 VDD in
+  22.9 ns (limit 50 ns): P2 is off with Vgs = 0 and, at L = 0.15 um, the kit's
+  pfet_01v8 leaks heavily at the hot fast corner (short-channel DIBL).  Measured
+  (`.op`, W = 1.26 um, |Vds| = 1.75 V at ff 100 C / on-current at |Vgs| = |Vds| = 0.9 V):
+
+  | L um | off ff 100 C | on tt | on ff 100 C | on ss 100 C |
+  |---|---|---|---|---|
+  | 0.15 | 70.5 nA | 181 uA | 249 uA | 120 uA |
+  | 0.17 | 6.0 nA | 161 uA | 239 uA | 104 uA |
+  | 0.18 | 2.9 nA | 151 uA | 228 uA | 98 uA |
+  | 0.20 | 0.21 nA | 133 uA | 199 uA | 87 uA |
+  | pfet_01v8_hvt 0.15 | 0.08 nA | 139 uA | 173 uA | 88 uA |
+
+  P2 at L = 0.17 (12x less leakage, -11 % drive at tt) holds the 0 for ~300 ns after
+  extraction.  P2 is the output driver, not a precharge or keeper device, so the
+  template's device rule leaves it standard-Vt; a longer channel is the lever.
+* **maj3 race.**  The weaker P2 lowers VM (a must fall further before P2 wins), and
+  maj3's slowest ONE (CIN.A through the shared m2 node) then lost its race margin at
+  ff -40 C (-0.1 ps).  maj3's N2/N4 at 0.47 um (from 0.55) make it +6.6 ps there and
+  +10 ps at tt, for a clk->out fall 8 ps slower.  The bench now takes VM per cell.
 
 ## Layout (ixant/cells/ant.py)
 
