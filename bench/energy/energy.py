@@ -349,6 +349,24 @@ def parse_row(row: Row, m: dict, info: dict, vdd: float) -> dict:
     return r
 
 
+def cycle_energy(net, in_pin: str, out_pin: str, cases: list[tuple[float, float]], workdir: Path,
+                 T: float = 4e-9, corner: str = CORNER) -> list[float]:
+    """VPWR energy (J) of an inverting single-input cell over one output 0->1->0
+    cycle (input 1 -> 0 -> 1), measured by this bench's deck(): each case
+    (input 20-80 % slew s, load F) is its own supply domain in one deck."""
+    section, temp, vdd = sim.CORNERS[corner]
+    doms, defs = [], [f".include {Path(net.path).resolve()}"]
+    for i, (slew, cl) in enumerate(cases):
+        ramp = slew / 0.6                       # 0-100 % of a linear ramp
+        defs.append(f"Vi{i} i{i} 0 {tb.pwl([1, 0, 1], vdd, T, T_IN, ramp)}")
+        defs.append(f"CL{i} o{i} 0 {cl}")
+        doms.append(Domain(f"c{i}", [(net.subckt, _ordered(net.ports, {in_pin: f"i{i}", out_pin: f"o{i}"}, f"vdd_c{i}"))]))
+    # window: from T (input still high, output settled low) to 3T (after the 0->1->0 cycle)
+    d = deck("inv_cycle", doms, [], [], defs, T, 2, vdd, section, temp, tstep="0.5p", warm=1)
+    m = sim.run(d, workdir)
+    return [-m[f"q_c{i}"] * vdd for i in range(len(cases))]
+
+
 # --------------------------------------------------------------------------- rows
 def make_rows(names: list[str] | None = None) -> list[Row]:
     rows = []

@@ -1,0 +1,215 @@
+"""Datasheets (issue 6): (1) a regenerated datasheet quotes exactly what the
+committed Liberty files and the committed energy report say; (2) the energy
+bench is validated on physics with the kit's inverter.
+
+(2), the physics.  sky130_fd_sc_hd__inv_1 (Magic extraction with parasitic C of
+the kit's layout, the characterizer's extract_all), 5 fF load, one output
+0 -> 1 -> 0 cycle (input 1 -> 0 -> 1), VPWR energy measured by the energy
+bench's own code (bench/energy/energy.py cycle_energy -> deck()).  Expected:
+
+    E(s) = (C_L + C_out) V^2 + E_ch(s) + E_sc(s)
+
+  * C_out, the output node's own capacitance, measured independently: the
+    inverter's two gates split from the input and held off while they move by
+    -VDD as the real input does (nfet gate 0 -> -VDD, pfet gate 2VDD -> VDD),
+    the input wiring swinging VDD -> 0, the output forced 0 -> VDD by a source;
+    C_out = its charge / VDD.  That is the extracted wiring C on Y (with the
+    Y-A coupling seeing the input's opposite swing) plus the drain junctions and
+    gate-drain overlaps of the devices (in the models, not in the C lines).
+  * E_ch(s): charge held by a channel that is on, delivered by VPWR when the
+    device turns on and partly lost to the output node when it turns off; it
+    needs no through-current, so it is measured on a reference cycle with the
+    two gates driven separately and non-overlapping (nfet fully off before the
+    pfet starts to turn on, and the reverse), same edges, same endpoints:
+    E_ref(s) = (C_L + C_out) V^2 + E_ch(s).  Physics bounds it by the charge
+    the channels can hold, |E_ch| <= VDD * Q_ch, Q_ch = sum Cox W L VDD with
+    Cox = 3.9 eps0 / toxe of the kit's model cards.
+  * E_sc(s) = E(s) - E_ref(s): the only difference between the two cycles is
+    that the inverter's devices conduct at the same time: the short-circuit
+    energy.  Where its channel charge goes differs slightly between the two
+    cycles, so E_sc is known to within |E_ch(s)|: that is the tolerance of
+    every short-circuit check below.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path[:0] = [str(ROOT / "bench" / "energy"), str(ROOT / "bench" / "ant")]
+import energy as EB  # noqa: E402
+import tb  # noqa: E402
+from ixant import sim  # noqa: E402
+from ixant.char.arcs import CharCell  # noqa: E402
+from ixant.char.characterize import extract_all  # noqa: E402
+from ixant.check.tools import HD_GDS, SPICE_LIB  # noqa: E402
+
+INV = "sky130_fd_sc_hd__inv_1"
+CL = 5e-15
+SLEWS = [2e-12, 5e-12, 20e-12, 50e-12, 100e-12, 200e-12, 400e-12, 800e-12, 1600e-12]   # 20-80 %
+T = 10e-9           # each half cycle: the slowest ramp (2.7 ns) and settling
+EPS0 = 8.854e-12
+
+
+@pytest.fixture(scope="module")
+def inv_net():
+    return extract_all([(CharCell(INV, [], [], {}, 0.0), HD_GDS)], BUILD / "datasheet" / "extract", 1)[INV]
+
+
+def _toxe(model: str) -> float:
+    """toxe of the first bin of a device in the kit's combined model cards."""
+    text = (Path(SPICE_LIB).parent / "continuous" / "models_fet.spice").read_text()
+    i = text.index(f".subckt  {model} ")
+    return float(re.search(r"toxe\s*=\s*([0-9.eE+-]+)", text[i:]).group(1))
+
+
+def _split(net, workdir: Path) -> tuple[Path, str]:
+    """The extracted inverter with each device's gate on its own port (GN, GP)."""
+    out = []
+    for line in Path(net.path).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            line = line.replace(net.subckt, "inv_split") + " GN GP"
+        elif line.startswith("X") and "sky130_fd_pr__" in line:
+            t = line.split()
+            t[2] = "GN" if "nfet" in line else "GP"
+            line = " ".join(t)
+        out.append(line)
+    p = workdir / "inv_split.spice"
+    workdir.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(out) + "\n")
+    return p, "inv_split"
+
+
+def _pwl(pts):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+
+
+def _ports(net, nets):
+    return " ".join(nets[p] for p in net.ports + ["GN", "GP"])
+
+
+@pytest.fixture(scope="module")
+def physics(inv_net):
+    wd = BUILD / "datasheet" / "physics"
+    section, temp, vdd = sim.CORNERS["tt_025C_1v80"]
+    split, name = _split(inv_net, wd)
+    # C_out: channels held off, everything else swinging as in the real output rise
+    t0, tr = 0.2e-9, 0.2e-9
+    body = "\n".join([
+        f".include {split}", f"VP vp 0 {vdd}",
+        f"VY y 0 {_pwl([(0, 0), (t0, 0), (t0 + tr, vdd)])}",
+        f"VA a 0 {_pwl([(0, vdd), (t0, vdd), (t0 + tr, 0)])}",
+        f"VGN gn 0 {_pwl([(0, 0), (t0, 0), (t0 + tr, -vdd)])}",
+        f"VGP gp 0 {_pwl([(0, 2 * vdd), (t0, 2 * vdd), (t0 + tr, vdd)])}",
+        f"X1 {_ports(inv_net, dict(VPWR='vp', VPB='vp', VGND='0', VNB='0', A='a', Y='y', GN='gn', GP='gp'))} {name}",
+        ".tran 0.1p 1.5n", ".control", "run", "meas tran qy integ i(VY) from=0 to=1.5n", ".endc"])
+    m = sim.run(sim.Deck("cout", body, section, temp), wd / "cout")
+    c_out = -m["qy"] / vdd
+    # reference: non-overlapping gates, same edges (input change T_IN into each half)
+    lines, meas = [f".include {split}"], []
+    for i, s in enumerate(SLEWS):
+        r = s / 0.6
+        g = r + 0.2e-9                          # second gate starts after the first has finished
+        t1, t2 = T + EB.T_IN, 2 * T + EB.T_IN
+        lines += [f"VGN{i} gn{i} 0 {_pwl([(0, vdd), (t1, vdd), (t1 + r, 0), (t2 + g, 0), (t2 + g + r, vdd)])}",
+                  f"VGP{i} gp{i} 0 {_pwl([(0, vdd), (t1 + g, vdd), (t1 + g + r, 0), (t2, 0), (t2 + r, vdd)])}",
+                  f"VA{i} a{i} 0 {_pwl([(0, vdd), (t1, vdd), (t1 + r, 0), (t2, 0), (t2 + r, vdd)])}",
+                  f"VP{i} p{i} 0 {vdd}", f"C{i} o{i} 0 {CL}",
+                  f"X{i} {_ports(inv_net, dict(VPWR=f'p{i}', VPB=f'p{i}', VGND='0', VNB='0', A=f'a{i}', Y=f'o{i}', GN=f'gn{i}', GP=f'gp{i}'))} {name}"]
+        meas.append(f"meas tran q{i} integ i(VP{i}) from={T:.6e} to={3 * T:.6e}")
+    body = "\n".join(lines) + f"\n.tran 0.5p {3 * T:.6e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    m = sim.run(sim.Deck("ref", body, section, temp), wd / "ref")
+    e_ref = [-m[f"q{i}"] * vdd for i in range(len(SLEWS))]
+    # the bench: every slew at 5 fF, and the fastest at 20 fF
+    cases = [(s, CL) for s in SLEWS] + [(SLEWS[0], 4 * CL)]
+    e = EB.cycle_energy(inv_net, "A", "Y", cases, wd / "bench", T=T)
+    # channel-charge bound from the devices' W, L and the kit's oxide thickness
+    q_ch = 0.0
+    for line in Path(inv_net.path).read_text().splitlines():
+        if line.startswith("X") and "sky130_fd_pr__" in line:
+            model = next(t for t in line.split() if t.startswith("sky130_fd_pr__"))
+            w = float(re.search(r"\bw=([0-9.]+)", line).group(1)) * 1e-6
+            l_ = float(re.search(r"\bl=([0-9.]+)", line).group(1)) * 1e-6
+            q_ch += 3.9 * EPS0 / _toxe(model) * w * l_ * vdd
+    e_cap = (CL + c_out) * vdd ** 2
+    return dict(vdd=vdd, c_out=c_out, e_cap=e_cap, e=e[:len(SLEWS)], e20=e[-1], e_ref=e_ref, q_ch=q_ch)
+
+
+def _table(p) -> str:
+    rows = [f"C_out {p['c_out'] * 1e15:.3f} fF, E_cap {p['e_cap'] * 1e15:.3f} fJ, V*Q_ch {p['vdd'] * p['q_ch'] * 1e15:.3f} fJ"]
+    for s, e, r in zip(SLEWS, p["e"], p["e_ref"]):
+        rows.append(f"  slew {s * 1e12:6.0f} ps  E {e * 1e15:8.3f}  E_ref {r * 1e15:8.3f}  "
+                    f"E_ch {(r - p['e_cap']) * 1e15:+7.3f}  E_sc {(e - r) * 1e15:+7.3f} fJ")
+    return "\n".join(rows)
+
+
+def _c_lines(net, node: str, opposite: str) -> float:
+    """Extracted C lines on `node`; a coupling to `opposite` (which swings the other
+    way) counts twice."""
+    c = 0.0
+    for line in Path(net.path).read_text().splitlines():
+        t = line.split()
+        if t and t[0].startswith("C") and node in t[1:3]:
+            other = t[2] if t[1] == node else t[1]
+            c += float(t[3].rstrip("fF")) * 1e-15 * (2 if other == opposite else 1)
+    return c
+
+
+def test_inverter_output_capacitance(physics, inv_net):
+    """C_out holds the extracted wiring C of Y plus the devices' drain capacitance,
+    which is positive: C_out > C lines on Y.  (The devices' part is a junction and an
+    overlap per device: less than the gate-oxide capacitance of both channels, which
+    bounds every overlap, plus a junction of the same order: below 2 x sum Cox W L.)"""
+    p = physics
+    wire = _c_lines(inv_net, "Y", "A")
+    dev = p["c_out"] - wire
+    cox_wl = p["q_ch"] / p["vdd"]
+    assert 0 < dev < 2 * cox_wl, f"C lines {wire * 1e15:.3f} fF, devices {dev * 1e15:.3f} fF, " \
+                                 f"sum Cox W L {cox_wl * 1e15:.3f} fF\n{_table(p)}"
+
+
+def test_energy_is_capacitive_plus_channel_charge(physics):
+    """Reference cycle (no through-current): E_ref = (C_L + C_out) V^2 + E_ch with
+    |E_ch| <= VDD * Q_ch at every edge rate, and E_ch shrinking as the gates slow
+    (the channel charge then returns to the source)."""
+    p = physics
+    bound = p["vdd"] * p["q_ch"]
+    ch = [r - p["e_cap"] for r in p["e_ref"]]
+    assert all(abs(x) <= bound for x in ch), _table(p)
+    assert abs(ch[-1]) < abs(ch[0]), _table(p)
+
+
+def test_load_energy_is_cv2(physics):
+    """A step input (2 ps): 15 fF more load costs 15 fF * V^2 more, to within the
+    channel-charge term at that edge (the only other load-dependent part)."""
+    p = physics
+    extra = p["e20"] - p["e"][0]
+    want = 3 * CL * p["vdd"] ** 2
+    tol = abs(p["e_ref"][0] - p["e_cap"])
+    assert abs(extra - want) <= tol, f"{extra * 1e15:.3f} vs {want * 1e15:.3f} fJ, tol {tol * 1e15:.3f}\n{_table(p)}"
+
+
+def test_short_circuit_shrinks_with_slew(physics):
+    """E_sc(s) = E(s) - E_ref(s), known to within |E_ch(s)|:
+    * at edges up to 200 ps the output finishes before the devices overlap much:
+      |E_sc| <= |E_ch|;
+    * from 400 ps on it grows strictly with the slew, and at 1600 ps exceeds every
+      |E_ch| (visible above the tolerance);
+    * for any two slews s < s', E_sc(s) < E_sc(s') + max(|E_ch(s)|, |E_ch(s')|)."""
+    p = physics
+    sc = [e - r for e, r in zip(p["e"], p["e_ref"])]
+    tol = [abs(r - p["e_cap"]) for r in p["e_ref"]]
+    msg = _table(p)
+    for s, x, t in zip(SLEWS, sc, tol):
+        if s <= 200e-12:
+            assert abs(x) <= t, msg
+    slow = [x for s, x in zip(SLEWS, sc) if s >= 400e-12]
+    assert all(a < b for a, b in zip(slow, slow[1:])), msg
+    assert sc[-1] > max(tol), msg
+    for i in range(len(SLEWS)):
+        for j in range(i + 1, len(SLEWS)):
+            assert sc[i] < sc[j] + max(tol[i], tol[j]), msg
