@@ -58,3 +58,13 @@ ant-schematic: $(VENV)/.installed
 .PHONY: margins-cmp
 margins-cmp: all
 	$(PY) bench/cmp/margins.py -j $(JOBS)
+
+# Energy per evaluation at 1.8 V tt beside the nearest sky130_fd_sc_hd cell(s), one
+# bench, one ngspice run per row (issue 6) -> reports/energy.md, reports/energy.json
+.PHONY: energy datasheets
+energy: $(VENV)/.installed
+	$(PY) bench/energy/energy.py -j 2
+# One page per cell: lib/datasheets/<cell>.md from the committed Liberty, CDL and
+# reports; layout pictures and (clocked cells) post-extraction waveforms in build/datasheets/
+datasheets: $(VENV)/.installed
+	$(PY) -m ixant.char.datasheet -j 2

@@ -386,6 +386,8 @@ def main():
     import report
     report.write(R, ROOT / "reports" / "ant_margins.md")
     print(f"wrote {OUT / 'margins.json'} and reports/ant_margins.md in {R['wall_s']:.0f} s")
+    from ixant.char import marginsum   # datasheet summary (issue 6): reports/ant_margins.json
+    marginsum.write_ant(R, ROOT / "reports" / "ant_margins.md", ROOT / "reports" / "ant_margins.json")
 
 
 if __name__ == "__main__":

@@ -524,6 +524,8 @@ def main():
     import cmpreport
     cmpreport.write(R, ROOT / "reports" / "cmp_margins.md")
     print(f"wrote {OUT / 'margins.json'} and reports/cmp_margins.md in {R['wall_s'] / 60:.0f} min")
+    from ixant.char import marginsum   # datasheet summary (issue 6): reports/cmp_margins.json
+    marginsum.write_cmp(R, ROOT / "reports" / "cmp_margins.md", ROOT / "reports" / "cmp_margins.json")
 
 
 if __name__ == "__main__":

@@ -73,6 +73,7 @@ class CellView:
     constraints: dict[tuple, float] = field(default_factory=dict)   # (kind, related, pin, edge) -> ns
     functions: dict[str, str] = field(default_factory=dict)
     latch: dict | None = None
+    max_cap: dict[str, float] = field(default_factory=dict)     # output -> pF
 
 
 def _at(tab, slew: float, load: float) -> float:
@@ -94,7 +95,7 @@ def read_view(path: Path, cell: str, corner: str, slew: float = REF_SLEW, load: 
     block = cell_block(text, cell)
     m = re.search(r"^\s{0,8}cell_leakage_power\s*:\s*([-+0-9.eE]+)", block, re.M)
     v = CellView(cell, corner, k["area"], k["caps"], float(m.group(1)) if m else None, dict(k["leakage"]),
-                 functions=k["functions"], latch=k["latch"])
+                 functions=k["functions"], latch=k["latch"], max_cap=k["max_cap"])
     groups: dict[tuple, ArcDelay] = {}
     for a in k["arcs"]:
         t = a["tables"]
