@@ -213,3 +213,132 @@ def test_short_circuit_shrinks_with_slew(physics):
     for i in range(len(SLEWS)):
         for j in range(i + 1, len(SLEWS)):
             assert sc[i] < sc[j] + max(tol[i], tol[j]), msg
+
+
+# ------------------------------------------------------------------ (1) datasheet numbers
+from ixant.cells import BY_NAME, SPECS  # noqa: E402
+from ixant.char import datasheet  # noqa: E402
+from ixant.char.kitref import read_cell  # noqa: E402
+from ixant.char.report import interp  # noqa: E402
+
+DS = ROOT / "lib" / "datasheets"
+LIB = {c: ROOT / "lib" / f"ixant12__{c}.lib" for c in datasheet.CORNERS}
+# a static cell, and the first clocked cell (in the Liberty or not: then its page
+# must say so under "Missing")
+CHECKED = ["ixant12__inv_1", next(s.name for s in SPECS if s.clock)]
+
+
+def _rows(text: str, section: str) -> list[list[str]]:
+    """Table rows (cells stripped) of a '## section' of a page."""
+    part = text.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0]
+    return [[c.strip() for c in l.strip().strip("|").split("|")] for l in part.splitlines()
+            if l.startswith("|") and not l.startswith("|---")]
+
+
+def _close(shown: str, value: float, what: str):
+    """A number as printed equals the source to the printed precision."""
+    s = shown.strip()
+    digits = len(s.split(".")[1].split("e")[0]) if "." in s else 0
+    if "e" in s:                                   # %g with exponent: 4 significant digits
+        tol = abs(value) * 5e-4
+    elif s.replace(".", "").lstrip("-0").isdigit() and len(s.replace(".", "").lstrip("-0")) <= 4 and digits:
+        tol = max(0.5 * 10 ** -digits, abs(value) * 5e-4)
+    else:
+        tol = 0.5 * 10 ** -digits
+    assert abs(float(s) - value) <= tol * 1.0001, f"{what}: page {s}, source {value}"
+
+
+@pytest.fixture(scope="module")
+def sources():
+    return datasheet.Sources()
+
+
+@pytest.mark.parametrize("cell", CHECKED)
+def test_datasheet_is_current(cell, sources):
+    """The committed page is what the generator writes from the committed sources."""
+    text = datasheet.page(BY_NAME[cell], sources, {})
+    assert text == (DS / f"{cell}.md").read_text(), f"lib/datasheets/{cell}.md is stale: run `make datasheets`"
+
+
+@pytest.mark.parametrize("cell", CHECKED)
+def test_datasheet_numbers_equal_liberty(cell, sources):
+    """Pin caps, delays, leakage and area on the page equal the committed Liberty
+    (read here with liberty-parser, independently of the generator's reader)."""
+    spec = BY_NAME[cell]
+    text = datasheet.page(spec, sources, {})
+    cols = list(datasheet.CORNERS)
+    for k, c in enumerate(cols):
+        lt = LIB[c].read_text()
+        try:
+            lib = read_cell(LIB[c], cell, lt)
+        except KeyError:
+            assert f"at {c}" in text.split("## Missing", 1)[1] or c in text.split("## Missing", 1)[1], \
+                f"{cell} not in {LIB[c].name} but the page does not list it as missing"
+            for r in _rows(text, "Pins")[1:]:
+                assert r[3 + k] == "-", f"{cell}: pin cap shown at {c} without Liberty data"
+            continue
+        # pins
+        for r in _rows(text, "Pins")[1:]:
+            pin = r[0]
+            if pin in lib["caps"]:
+                rise, fall = r[3 + k].split("/")
+                _close(rise, lib["caps"][pin][0] * 1e3, f"{cell} {pin} rise cap {c}")
+                _close(fall, lib["caps"][pin][1] * 1e3, f"{cell} {pin} fall cap {c}")
+            else:
+                assert r[3 + k] == "-"
+        # delays: worst over `when` of each (related, pin, type) at the reference point
+        want: dict = {}
+        for a in lib["arcs"]:
+            if a["type"] in ("combinational", "rising_edge", "falling_edge"):
+                for e in ("rise", "fall"):
+                    t = a["tables"].get(f"cell_{e}")
+                    if t:
+                        v = interp(t[0], t[1], t[2], datasheet.REF_SLEW, datasheet.REF_LOAD)
+                        key = (a["related"], a["pin"], a["type"], e)
+                        want[key] = max(v, want.get(key, v))
+        seen = 0
+        for r in _rows(text, "Delay")[1:]:
+            if "->" not in r[0]:
+                continue
+            rel, pin = [x.strip() for x in r[0].split("->")]
+            rise, fall = r[2 + k].split("/")
+            for e, s in (("rise", rise), ("fall", fall)):
+                _close(s, want[(rel, pin, r[1], e)], f"{cell} {r[0]} {e} {c}")
+                seen += 1
+        assert seen == len(want), f"{cell} {c}: {seen} delays on the page, {len(want)} in the Liberty"
+        # leakage and area
+        m = re.search(r"^\s*cell_leakage_power\s*:\s*([-0-9.eE+]+)", lt[lt.index(f'cell ("{cell}")'):], re.M)
+        row = next(r for r in _rows(text, "Leakage")[1:] if r[0] == c)
+        _close(row[1], float(m.group(1)), f"{cell} leakage {c}")
+        if c == "tt_025C_1v80":
+            a = re.search(r"Liberty area ([0-9.]+) um\^2", text)
+            _close(a.group(1), lib["area"], f"{cell} area")
+
+
+def _energy_md() -> dict:
+    """reports/energy.md energy table, by short cell name."""
+    text = (ROOT / "reports" / "energy.md").read_text()
+    part = text.split("## Energy\n", 1)[1].split("\n## ", 1)[0]
+    rows = [[c.strip() for c in l.strip().strip("|").split("|")] for l in part.splitlines()
+            if l.startswith("|") and not l.startswith("|---")]
+    head = rows[0]
+    return {r[0]: dict(zip(head, r)) for r in rows[1:]}
+
+
+@pytest.mark.parametrize("cell", CHECKED)
+def test_datasheet_energy_equals_report(cell, sources):
+    """The energy comparison on the page equals reports/energy.md (ours, kit, ratio)."""
+    text = datasheet.page(BY_NAME[cell], sources, {})
+    rep = _energy_md()
+    short = cell.replace("ixant12__", "")
+    if short not in rep:
+        assert "energy comparison: not in reports/energy.json" in text
+        return
+    r = rep[short]
+    row = next(x for x in _rows(text, "Energy at 1.8 V tt beside sky130_fd_sc_hd") if x[0].startswith("VPWR energy"))
+    assert row[1] == r["E ours"], (row, r)
+    assert row[2] == r["E kit"], (row, r)
+    assert row[3] == r["ratio E"], (row, r)
+    clk = next((x for x in _rows(text, "Energy at 1.8 V tt beside sky130_fd_sc_hd") if x[0].startswith("clock pin")), None)
+    if clk:
+        assert clk[1] == r["clk pin"], (clk, r)

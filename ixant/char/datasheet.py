@@ -384,7 +384,7 @@ STYLE = {   # layer name -> SVG attributes (drawn in this order)
     "li1": {"fill": "#90caf9", "stroke": "#0d47a1", "fill-opacity": "0.55"},
     "mcon": {"fill": "#000000", "stroke": "none"},
     "met1": {"fill": "#ce93d8", "stroke": "#4a148c", "fill-opacity": "0.35"},
-    "prBoundary": {"fill": "none", "stroke": "#000000", "stroke-width": "0.02"},
+    "prBoundary": {"fill": "none", "stroke": "#000000", "stroke-width": "1.2"},
 }
 
 
@@ -400,9 +400,11 @@ def layout_svg(spec, path: Path) -> Path:
     keep = {(LAYERS[n].gds, LAYERS[n].drawing) for n in STYLE}
     order = list(STYLE)
     g.filter([(p.layer, p.datatype) for p in g.polygons if (p.layer, p.datatype) not in keep], remove=True)
-    style = {(LAYERS[n].gds, LAYERS[n].drawing): {**s, "stroke-width": s.get("stroke-width", "0.01")}
-             for n, s in STYLE.items()}
-    lstyle = {(LAYERS[n].gds, LAYERS[n].label): {"fill": "#000000", "font-size": "0.25px"} for n in ("li1", "met1")}
+    style = {(LAYERS[n].gds, LAYERS[n].drawing): {**s, "stroke-width": s.get("stroke-width", "0.6")}
+             for n, s in STYLE.items()}        # SVG units: um x 60 (scaling below)
+    text = {"fill": "#000000", "font-size": "11px", "font-family": "DejaVu Sans, Helvetica, Arial, sans-serif"}
+    lstyle = {(LAYERS[n].gds, LAYERS[n].label): text for n in ("nwell", "li1", "met1")}
+    lstyle[(LAYERS["pwell"].gds, LAYERS["pwell"].label)] = text
     rank = {(LAYERS[n].gds, LAYERS[n].drawing): i for i, n in enumerate(order)}
     path.parent.mkdir(parents=True, exist_ok=True)
     g.write_svg(str(path), scaling=60, shape_style=style, label_style=lstyle, background="#ffffff",

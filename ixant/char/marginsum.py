@@ -117,14 +117,14 @@ def ant_summary(R: dict, report: Path) -> dict:
                                f"budget {L['noise_amp']:.2f} VDD")
         cell = {"benches": b}
         if "fmax" in R:
-            cell["fmax_mhz"] = {c_: (1e6 / p if p else None) for c_, row in R["fmax"][n].items()
+            cell["fmax_mhz"] = {c_: (round(1e6 / p, 1) if p else None) for c_, row in R["fmax"][n].items()
                                 for p in [_fmax(row)]}
         if "mc" in R:
             cell["mc"] = {c_: f"{m['failing_samples']} of {m['samples']} samples fail"
                           for c_, m in R["mc"][n].items()}
-        cell["clk_out_ps"] = {c_: [R["race"][n][c_].get("tr4", math.nan) * 1e12,
-                                   R["race"][n][c_].get("tpd2", math.nan) * 1e12] for c_ in corners}
-        cell["target_T_ps"] = {c_: R["target_T"][c_] * 1e12 for c_ in corners}
+        cell["clk_out_ps"] = {c_: [round(R["race"][n][c_].get("tr4", math.nan) * 1e12, 1),
+                                   round(R["race"][n][c_].get("tpd2", math.nan) * 1e12, 1)] for c_ in corners}
+        cell["target_T_ps"] = {c_: round(R["target_T"][c_] * 1e12, 1) for c_ in corners}
         out["cells"][n] = cell
     return out
 
@@ -173,12 +173,12 @@ def cmp_summary(R: dict, report: Path) -> dict:
                                f"budget {L['noise_amp']:.2f} VDD")
         cell = {"benches": b}
         if "fmax" in R:
-            cell["fmax_mhz"] = {c_: (1e6 / p if p else None) for c_, row in R["fmax"][k].items()
+            cell["fmax_mhz"] = {c_: (round(1e6 / p, 1) if p else None) for c_, row in R["fmax"][k].items()
                                 for p in [_fmax(row)]}
         if "mc" in R:
             cell["mc"] = {c_: f"{m['failing_samples']} of {m['samples']} samples fail"
                           for c_, m in R["mc"][k].items()}
-        cell["target_T_ps"] = {c_: R["T_op"][c_] * 1e12 for c_ in corners}
+        cell["target_T_ps"] = {c_: round(R["T_op"][c_] * 1e12, 1) for c_ in corners}
         out["cells"][n] = cell
     return out
 

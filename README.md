@@ -18,6 +18,9 @@ abutted, rail-sharing rows; netgen LVS against the CDL; post-extraction ngspice 
 tt/ss/ff; LEF-against-GDS checks; OpenROAD pin access; unit tests; and a determinism check.
 Other targets: `make report` (reports/row_cells.md, measured now); heavier sweeps live in
 their own targets (`make char`, ...) and commit short reports under `reports/`.
+`make energy` (reports/energy.md: energy per evaluation at 1.8 V beside the kit cells, one bench)
+and `make datasheets` (lib/datasheets/<cell>.md from the committed Liberty, CDL and reports;
+pictures in build/datasheets/) are described in ixant/char/datasheet.py and bench/energy/energy.py.
 
 Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad; the kit in
 `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Python 3.11 for the venv.
