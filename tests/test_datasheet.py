@@ -267,6 +267,9 @@ def test_datasheet_numbers_equal_liberty(cell, sources):
     spec = BY_NAME[cell]
     text = datasheet.page(spec, sources, {})
     cols = list(datasheet.CORNERS)
+    # the reference point the page states for its delays
+    m = re.search(r"at ([0-9.]+) ns input transition and ([0-9.]+) fF load", text)
+    slew, load = (float(m.group(1)), float(m.group(2)) * 1e-3) if m else (None, None)
     for k, c in enumerate(cols):
         lt = LIB[c].read_text()
         try:
@@ -293,7 +296,7 @@ def test_datasheet_numbers_equal_liberty(cell, sources):
                 for e in ("rise", "fall"):
                     t = a["tables"].get(f"cell_{e}")
                     if t:
-                        v = interp(t[0], t[1], t[2], datasheet.REF_SLEW, datasheet.REF_LOAD)
+                        v = interp(t[0], t[1], t[2], slew, load)
                         key = (a["related"], a["pin"], a["type"], e)
                         want[key] = max(v, want.get(key, v))
         seen = 0

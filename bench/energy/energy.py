@@ -301,7 +301,7 @@ def row_deck(row: Row, nets: dict, vdd: float, section: str, temp: float) -> tup
         defs.append(f"CL_r r_out 0 {CLOAD}")
         doms.append(ref)
         outs.append(("yr", "r_out", [(k + 1) * T + T_IN - 1e-12 for k in range(K)]))
-    d = deck(f"energy_{base(row.cell)}", doms, sources, outs, defs, T, row_ncyc(row), vdd, section, temp,
+    d = deck(f"energy_{short(row.cell)}", doms, sources, outs, defs, T, row_ncyc(row), vdd, section, temp,
              tstep="1p" if T <= 1e-9 else "4p")
     return d, info
 
