@@ -75,6 +75,22 @@ def _noise_amp(grid: dict, w_ps: float) -> float:
     return best
 
 
+def _slew_req(R: dict, corner: str) -> float:
+    """Required CLK slew (ps) as the report takes it: R["slew_req_ps"] (buf_2 leaf of
+    REQ_FO pins), or, in runs before it existed, the slower buf_2 edge in R["clknet"]."""
+    if "slew_req_ps" in R:
+        return R["slew_req_ps"][corner]
+    m = R["clknet"][corner]
+    return max(m["rise_ps"], m["fall_ps"])
+
+
+def _clknet_text(R: dict) -> str:
+    meta = R.get("clknet_meta")
+    if meta:
+        return f"buf_2 driving {meta['req_fo']} CLK pins + {meta['wire_ff']:.0f} fF"
+    return "buf_2 driving 8 CLK pins + 10 fF"
+
+
 def _worst(items, key):
     items = [(c, v) for c, v in items if v is not None and not (isinstance(v, float) and math.isnan(v))]
     return min(items, key=key) if items else (None, None)
@@ -95,11 +111,10 @@ def ant_summary(R: dict, report: Path) -> dict:
         c2, v2 = _worst(vm, lambda x: x[1])
         b["race"]["worst"] = f"time margin {v:+.1f} ps ({c}); a min - VM {v2:+.3f} V ({c2}); limit > 0"
         if "slew" in R:
-            sl = [(c_, _slew_max(R["slew"][n][c_]),
-                   max(R["clknet"][c_]["rise_ps"], R["clknet"][c_]["fall_ps"])) for c_ in corners]
+            sl = [(c_, _slew_max(R["slew"][n][c_]), _slew_req(R, c_)) for c_ in corners]
             c_, mx, req = min(sl, key=lambda x: x[1] - x[2])
             b["slew"]["worst"] = (f"largest passing CLK 20-80 % slew {mx:.0f} ps against {req:.0f} ps required "
-                                  f"(buf_2 driving 8 CLK pins + 10 fF) ({c_})")
+                                  f"({_clknet_text(R)}) ({c_})")
         else:
             b["slew"] = {"pass": None, "failing": [], "worst": "not run (quick run)"}
         sh = [(c_, R["share"][n][c_]["amin"] - R["share"][n][c_]["vm"]) for c_ in corners]
@@ -151,10 +166,10 @@ def cmp_summary(R: dict, report: Path) -> dict:
         b["race"]["worst"] = f"time margin {v:+.0f} ps ({c}); NODE_1 min - V_det {v2:+.3f} V ({c2}); limit > 0"
         if "slew" in R:
             sl = [(c_, _slew_max(R["slew"][k].get(c_, {})) if R["slew"][k].get(c_) else 0.0,
-                   max(R["clknet"][c_]["rise_ps"], R["clknet"][c_]["fall_ps"])) for c_ in corners]
+                   _slew_req(R, c_)) for c_ in corners]
             c_, mx, req = min(sl, key=lambda x: x[1] - x[2])
             b["slew"]["worst"] = (f"largest passing CLK 20-80 % slew {mx:.0f} ps against {req:.0f} ps required "
-                                  f"(buf_2 driving 8 CLK pins + 10 fF) ({c_})")
+                                  f"({_clknet_text(R)}) ({c_})")
         else:
             b["slew"] = {"pass": None, "failing": [], "worst": "not run (quick run)"}
         sh = [(c_, R["share"][c_][k]["nmin"] - R["vdet"][c_]) for c_ in corners]
