@@ -65,7 +65,18 @@ LIMITS = {
 }
 AMPS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
 WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12]
-SLEWS = [10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 200e-12, 300e-12]   # 20-80 %
+SLEWS = [10e-12, 30e-12, 60e-12, 90e-12, 120e-12, 150e-12, 180e-12]   # 20-80 %
+# Clock net of the slew requirement: an ixant12__buf_2 (extracted) driving REQ_FO
+# ANT CLK pins (the largest C_clk of the cells) plus CLK_WIRE_F of wire.  At the
+# target clock a buf_2 cannot drive more: with 3 pins its rise edge at ss -40 C
+# (205 ps 20-80 %, a 340 ps ramp) no longer fits the 333 ps half period, and with
+# 8 pins (252 ps at tt, 420 ps ramp) not even the tt one (250 ps): that is no longer
+# a clock at 2 GHz, whatever the cell.  So a 2 GHz ANT clock tree ends in buf_2
+# leaves of 2 cells, and the CLK pin's max_transition in the Liberty tells the CTS
+# so.  CLK_FO lists the fan-outs reported beside it.
+REQ_FO = 2
+CLK_FO = [1, 2, 3, 4, 8]
+CLK_WIRE_F = 10e-15
 T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-12, 800e-12, 1000e-12]
 
 
@@ -228,7 +239,7 @@ def leak_deck(dut, corner):
     return sim.Deck(f"leak_{dut.cell}_{corner}", body, sec, temp)
 
 
-def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
+def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
     """ixant12__buf_2 (extracted) driving nload ANT CLK pins (C_clk each) and
     wire_f of wire, its input a 50 ps 20-80 % edge: output 20-80 % slews."""
     sec, temp, vdd = B.CORNERS[corner]
@@ -241,7 +252,7 @@ def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
     m = [f"meas tran sr trig v(ck) val={0.2 * vdd} rise=1 targ v(ck) val={0.8 * vdd} rise=1",
          f"meas tran sf trig v(ck) val={0.8 * vdd} fall=1 targ v(ck) val={0.2 * vdd} fall=1"]
     body = "\n".join(lines) + "\n.tran 1p 2.4n\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
-    return sim.Deck(f"clknet_{corner}", body, sec, temp)
+    return sim.Deck(f"clknet_{corner}_fo{nload}_w{wire_f * 1e15:.0f}", body, sec, temp)
 
 
 def noise_pin(dut):
@@ -336,13 +347,21 @@ def main():
         energy[n][c]["leak_na"] = {k[2:]: -m[k] * 1e9 for k in ("i_e1", "i_h1", "i_e0", "i_h0")}
     R["energy"] = energy
 
-    # 2 clock slew: requirement from buf_2 driving 8 ANT CLK pins + 10 fF wire
-    cclk = max(energy[n]["tt_025C_1v80"]["c_clk_ff"] for n in CELLS) * 1e-15 if "tt_025C_1v80" in corners else 5e-15
-    res = pool.run([clock_net_deck(c, gds, cclk) for c in corners], "clock net (buf_2)")
-    R["clknet"] = {c: {"rise_ps": m["sr"] * 1e12, "fall_ps": m["sf"] * 1e12, "c_clk_ff": cclk * 1e15}
-                   for c, m in zip(corners, res)}
+    # 2 clock slew: buf_2 edges per fan-out (the requirement is the REQ_FO leaf),
+    # then the functional run at every slew that fits the half period plus the
+    # required slew itself
+    cclk = max(energy[n]["tt_025C_1v80"]["c_clk_ff"] for n in CELLS) * 1e-15 if "tt_025C_1v80" in corners else 6e-15
+    nj = [(c, fo) for c in corners for fo in CLK_FO]
+    res = pool.run([clock_net_deck(c, gds, cclk, fo) for c, fo in nj], "clock net (buf_2)")
+    R["clknet"] = {}
+    for (c, fo), m in zip(nj, res):
+        R["clknet"].setdefault(c, {})[str(fo)] = {"rise_ps": m["sr"] * 1e12, "fall_ps": m["sf"] * 1e12}
+    R["clknet_meta"] = {"c_clk_ff": cclk * 1e15, "wire_ff": CLK_WIRE_F * 1e15, "req_fo": REQ_FO}
     if not a.quick:
-        sj = [(n, c, s) for n in CELLS for c in corners for s in SLEWS if s / 0.6 < B.TARGET_T[c] / 2 - 20e-12]
+        def fits(c, s):
+            return s / 0.6 < B.TARGET_T[c] / 2 - 20e-12
+        req = {c: round(max(R["clknet"][c][str(REQ_FO)].values()) * 1e-12, 13) for c in corners}
+        sj = [(n, c, s) for n in CELLS for c in corners for s in sorted(set(SLEWS) | {req[c]}) if fits(c, s)]
         res = pool.run([B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6, tag=f"_slew{s * 1e12:.0f}")[0]
                         for n, c, s in sj], "clock slew sweep")
         slew = {}
@@ -350,6 +369,8 @@ def main():
             ch = B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6)[1]
             slew.setdefault(n, {}).setdefault(c, {})[f"{s * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
         R["slew"] = slew
+        R["slew_req_ps"] = {c: req[c] * 1e12 for c in corners}
+        R["slew_fits_ps"] = {c: 0.6 * (B.TARGET_T[c] / 2 - 20e-12) * 1e12 for c in corners}
 
         # fmax sweep (post-extraction, FO2 + wire)
         fj = [(n, c, T) for n in CELLS for c in ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"] for T in T_SWEEP]

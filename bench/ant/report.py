@@ -67,14 +67,24 @@ def write(R: dict, path: Path) -> None:
     # 2 slew
     o += ["", "## 2. Clock slew", ""]
     if "clknet" in R:
-        o += ["Requirement: `ixant12__buf_2` (extracted) driving 8 ANT CLK pins (largest measured C_clk"
-              f" {list(R['clknet'].values())[0]['c_clk_ff']:.2f} fF each) plus 10 fF of wire, input edge 50 ps 20-80 %:", "",
-              "| corner | buf_2 output 20-80 % rise ps | fall ps |", "|---|---|---|"]
-        for c, m in R["clknet"].items():
-            o.append(f"| {c} | {m['rise_ps']:.1f} | {m['fall_ps']:.1f} |")
+        meta = R["clknet_meta"]
+        fos = sorted({int(f) for c in R["clknet"] for f in R["clknet"][c]})
+        o += [f"`ixant12__buf_2` (extracted, input edge 50 ps 20-80 %) driving k ANT CLK pins ({meta['c_clk_ff']:.2f} fF"
+              f" each, the largest C_clk) plus {meta['wire_ff']:.0f} fF of wire: output 20-80 % rise / fall (ps).", "",
+              "| corner | " + " | ".join(f"k = {f}" for f in fos) + " | largest 20-80 % slew whose ramp fits T/2 |",
+              "|---|" + "---|" * len(fos) + "---|"]
+        for c, row in R["clknet"].items():
+            fit = R.get("slew_fits_ps", {}).get(c)
+            o.append(f"| {c} | " + " | ".join(f"{row[str(f)]['rise_ps']:.0f} / {row[str(f)]['fall_ps']:.0f}" for f in fos)
+                     + (f" | {fit:.0f} |" if fit else " | - |"))
+        o += ["", f"Requirement: the slower edge of the k = {meta['req_fo']} leaf (bench/ant/margins.py, REQ_FO: with more",
+              "pins the buf_2 edge at ss -40 C no longer fits the half period of the 1.5 GHz clock, and with 8 pins not",
+              "even at tt at 2 GHz; a clock tree for these cells ends in buf_2 leaves of two cells, and the CLK pin's",
+              "max_transition in the Liberty carries that to CTS)."]
     if "slew" in R:
-        o += ["", "Failing samples of the full functional run (every ordered vector pair) vs CLK 20-80 % slew",
-              "(slews whose ramp does not fit the half period are not run):", ""]
+        o += ["", "Failing samples of the full functional run (every ordered vector pair) at the target clock vs CLK",
+              "20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py",
+              "EVAL_LEAD); slews whose ramp does not fit the half period are not run ('-'):", ""]
         slews = sorted({s for n in cells for c in corners for s in R["slew"][n][c]}, key=float)
         o += ["| cell | corner | " + " | ".join(f"{s} ps" for s in slews) + " | max passing | required | verdict |",
               "|---|---|" + "---|" * len(slews) + "---|---|---|"]
@@ -85,9 +95,9 @@ def write(R: dict, path: Path) -> None:
                 passing = [float(s) for s in slews if row.get(s) == 0]
                 first_fail = min([float(s) for s in slews if row.get(s, 0) > 0], default=None)
                 mx = max([p for p in passing if first_fail is None or p < first_fail], default=0)
-                req = max(R["clknet"][c]["rise_ps"], R["clknet"][c]["fall_ps"])
+                req = R["slew_req_ps"][c]
                 o.append(f"| {short(n)} | {c} | " + " | ".join(cells_) + f" | {mx:.0f} ps | {req:.0f} ps | "
-                         f"{chk(f'slew {n} {c}', mx >= req)} |")
+                         f"{chk(f'slew {n} {c}', mx >= req - 0.5)} |")
     # 3 charge sharing
     o += ["", "## 3. Charge sharing", "",
           "Every ordered pair of input vectors with the inputs arriving 50 ps before CLK rises, so",

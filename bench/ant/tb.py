@@ -68,6 +68,13 @@ def clock(name: str, node: str, vdd: float, T: float, slew: float, inverted: boo
             f"{T / 2 - slew:.4e} {T:.4e})")
 
 
+# The evaluated output is sampled 22 ps before CLK falls through 50 %: for the
+# default 40 ps (0-100 %) edge that is 2 ps before the falling ramp starts; for a
+# slow edge it keeps the same distance to the 50 % point rather than moving the
+# sample back to where the ramp starts (which would measure a window shortened by
+# half the ramp, not the cell).
+EVAL_LEAD = 22e-12
+
 SUPPLY = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 
 
@@ -94,7 +101,9 @@ def functional(cell: str, ports: list[str], inputs: list[str], fn, vdd: float, T
     meas, checks = [], []
     for k, v in enumerate(vecs):
         e = fn(v)
-        t_eval = (k + 1) * T - slew / 2 - 2e-12       # just before CLK falls
+        # evaluated value: EVAL_LEAD before CLK falls through 50 % (the latch's closing
+        # reference, as in the Liberty setup/hold), whatever the edge rate
+        t_eval = (k + 1) * T - EVAL_LEAD
         t_hold = (k + 1) * T + T / 2 - slew / 2 - 2e-12  # just before CLK rises again
         meas.append(f"meas tran e{k} find v(y) at={t_eval:.5e}")
         checks.append((f"e{k}", e, "eval"))
