@@ -26,6 +26,12 @@ class CellSpec:
     # is high whose data is the N-block function; `function` then gives, per output,
     # that data function (Verilog syntax over the data inputs).  Empty for static cells.
     clock: str = ""
+    # Precharged (dynamic) clocked cells: the only output edge a data change can
+    # cause while the clock is high ("rise" for ANT: node a can only discharge).
+    # The characterizer then measures the transparent arc for that edge alone, and
+    # a data change towards the other output value must settle before the clock
+    # rises (setup_rising).  Empty for static cells and true latches.
+    eval_edge: str = ""
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
 
     @property

@@ -12,6 +12,12 @@ function.  Arcs:
   * clock -> out   `rising_edge`   (output takes the data value when the clock opens)
   * data  -> out   `combinational`, measured with the clock high (the transparent path)
   * data  vs clock `setup_falling` / `hold_falling` constraints (the latch closes on the falling clock)
+Precharged (dynamic) clocked cells (CellSpec.eval_edge, the ANT cells): while
+the clock is high the output can only move towards eval_edge (node a only
+discharges), so the transparent data -> out arc has tables for that edge alone,
+setup_falling / hold_falling apply to the data edge that causes it, and the
+other data edge gets a `setup_rising` check (it must settle before the clock
+opens: once node a has discharged nothing recharges it).
 All of these are measured by the benches in bench.py from the same arc records,
 so a clocked cell is added by declaring its CellSpec only.
 """
@@ -24,7 +30,7 @@ from .function import Expr, parse, sensitizations, states, when
 
 @dataclass(frozen=True)
 class Arc:
-    kind: str            # 'combinational' | 'rising_edge' | 'setup_falling' | 'hold_falling'
+    kind: str            # 'combinational' | 'rising_edge' | 'setup_falling' | 'hold_falling' | 'setup_rising'
     related: str         # related (input / clock) pin
     pin: str             # output pin (delay arcs) or constrained data pin (constraints)
     sense: str           # positive_unate | negative_unate | non_unate
@@ -50,6 +56,7 @@ class CharCell:
     function: dict[str, str]           # declared, Verilog syntax
     area: float                        # um^2
     clock: str = ""
+    eval_edge: str = ""                # precharged cells: the output edge of an evaluation (CellSpec)
     kit_cell: str = ""
     description: str = ""
     exprs: dict[str, Expr] = field(default_factory=dict)
@@ -69,6 +76,10 @@ class CharCell:
     def is_clocked(self) -> bool:
         return bool(self.clock)
 
+    @property
+    def is_dynamic(self) -> bool:
+        return bool(self.clock and self.eval_edge)
+
     def output_value(self, out: str, env: dict) -> bool:
         return self.exprs[out].eval(env)
 
@@ -77,7 +88,8 @@ def from_spec(spec) -> CharCell:
     c = spec.build()
     area = (c.width / 200.0) * (c.height / 200.0)       # DBU is 5 nm
     return CharCell(spec.name, list(spec.inputs), list(spec.outputs), dict(spec.function), round(area, 6),
-                    clock=spec.clock, kit_cell=spec.kit_cell, description=spec.description)
+                    clock=spec.clock, eval_edge=getattr(spec, "eval_edge", ""), kit_cell=spec.kit_cell,
+                    description=spec.description)
 
 
 def arcs(cell: CharCell) -> list[Arc]:
@@ -102,8 +114,9 @@ def arcs(cell: CharCell) -> list[Arc]:
             # rise and fall; the bench picks them (see bench.edge_states).
             out.append(Arc("rising_edge", cell.clock, o, "non_unate"))
     if cell.is_clocked:
+        kinds = ("setup_falling", "hold_falling") + (("setup_rising",) if cell.is_dynamic else ())
         for p in cell.inputs:
-            for kind in ("setup_falling", "hold_falling"):
+            for kind in kinds:
                 out.append(Arc(kind, cell.clock, p, "non_unate"))
     return out
 

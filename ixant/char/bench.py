@@ -89,6 +89,23 @@ def _edge_dirs(arc: Arc) -> tuple[str, str]:
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
+def data_edge(sense: str, out_dir: str) -> str:
+    """The data edge that moves the output towards out_dir under a unate sense."""
+    return out_dir if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[out_dir]
+
+
+def _dyn(g) -> bool:
+    """A transparent (data -> out) arc of a precharged cell: one edge only, after a precharge."""
+    return g.cell.is_dynamic and g.arc.kind == "combinational"
+
+
+def edges_of(g) -> list[tuple[str, str]]:
+    """(edge label, output direction) measured for a group."""
+    if _dyn(g):
+        return [("a", g.cell.eval_edge)]
+    return list(zip(("a", "b"), _edge_dirs(g.arc)))
+
+
 def edge_states(cell: CharCell, out: str) -> tuple[dict, dict]:
     """Data states for a clock->out arc: v0 with f = 0 and v1 with f = 1, as
     close as possible (fewest data inputs changing between them)."""
@@ -116,9 +133,13 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     # latch (rising_edge) groups: before each measured clock rise the clock falls,
     # the data change while it is low (DATA_SLEW ramps) and settle; `pre` is that lead time
     pre = max([_ramp(0, s) + _ramp(0, DATA_SLEW) + 0.5e-9 for g in groups if g.arc.kind == "rising_edge"
-               for s, _ in g.points], default=0.0)
+               for s, _ in g.points] + [2 * _ramp(0, DATA_SLEW) + 0.5e-9 + SETTLE_MULT * settle_ns * 1e-9
+                                          for g in groups if _dyn(g)], default=0.0)
     w = 1.1 * tr_max + SETTLE_MULT * settle_ns * 1e-9 + 0.3e-9 + pre
-    tA = 0.1e-9 + pre
+    # a precharged cell's clock arc needs an evaluation of v0 (output at f(v0)) after a
+    # precharge before the first measured clock rise: one more lead of `pre`
+    lead = pre if any(g.cell.is_dynamic and g.arc.kind == "rising_edge" for g in groups) else 0.0
+    tA = 0.1e-9 + pre + lead
     tB = tA + w
     tE = tB + w
     incs = sorted({str(Path(g.net.path).resolve()) for g in groups})
@@ -129,11 +150,11 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     k = 0
     for g in groups:
         gn = []
-        oa, ob = _edge_dirs(g.arc)
         side = g.arc.side_dict
         edge = g.arc.kind == "rising_edge"
         if edge:
             v0, v1 = edge_states(g.cell, g.arc.pin)
+        dyn = _dyn(g)
         for slew, load in g.points:
             m = f"m{k}"
             tr = _ramp(0, slew)
@@ -141,6 +162,8 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
             for p in g.cell.all_inputs:
                 if p == g.arc.related:
                     nets[p] = f"i{k}"
+                elif dyn and p == g.cell.clock:
+                    nets[p] = f"ck{k}"
                 elif edge and v0[p] != v1[p]:
                     nets[p] = f"d{k}_{p}"
                 else:
@@ -151,13 +174,25 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
                 if o != g.arc.pin:
                     lines.append(f"Cx{k}_{o} x{k}_{o} 0 1f")
             lines.append(f"Vp{k} vp{k} 0 {vdd}")
-            if not edge:
+            if dyn:
+                # precharge (clock low) with the data at the value that holds the output
+                # away from eval_edge, clock rises (the output settles there), then the
+                # data edge at tA moves it to eval_edge; clock ramp DATA_SLEW
+                de = data_edge(g.arc.sense, g.cell.eval_edge)
+                a, b = (0, vdd) if de == "rise" else (vdd, 0)
+                lines.append(f"Vi{k} i{k} 0 PWL(0 {a} {tA:.6e} {a} {tA + tr:.6e} {b})")
+                tc = tA - pre + _ramp(0, DATA_SLEW)
+                lines.append(f"Vck{k} ck{k} 0 PWL(0 0 {tc:.6e} 0 {tc + _ramp(0, DATA_SLEW):.6e} {vdd})")
+                trig = (f"{de}=1", None)
+            elif not edge:
                 lines.append(f"Vi{k} i{k} 0 PWL(0 0 {tA:.6e} 0 {tA + tr:.6e} {vdd} {tB:.6e} {vdd} {tB + tr:.6e} 0)")
                 trig = ("rise=1", "fall=1")
             else:
                 # clock: high (transparent, output = f(v0)), falls, data -> v1, rises at tA
                 # (output -> f(v1)); falls, data -> v0, rises at tB (output -> f(v0))
                 pts = [(0, vdd)]
+                if g.cell.is_dynamic:         # precharge, then evaluate v0 from T_OPEN
+                    pts = [(0, 0), (T_OPEN, 0), (T_OPEN + tr, vdd)]
                 for t in (tA, tB):
                     pts += [(t - pre, vdd), (t - pre + tr, 0), (t, 0), (t + tr, vdd)]
                 lines.append(f"Vi{k} i{k} 0 PWL(" + " ".join(f"{a:.6e} {b}" for a, b in pts) + ")")
@@ -171,22 +206,26 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
                             dp += [(t0, x), (t0 + td_, y)]
                         lines.append(f"Vd{k}_{p} d{k}_{p} 0 PWL(" + " ".join(f"{a_:.6e} {b_}" for a_, b_ in dp) + ")")
                 trig = ("rise=1", "rise=2")
+                if g.cell.is_dynamic:         # its extra opening at T_OPEN: count from the window start
+                    trig = ("rise=1", "rise=1")
             lines.append(instance(f"c{k}", g.net, nets))
             lines.append(f"Cl{k} o{k} 0 {load * 1e-12:.6e}")
             h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-            meas += [
-                f"meas tran {m}_da trig v(i{k}) val={h} {trig[0]} targ v(o{k}) val={h} {oa}=1",
-                f"meas tran {m}_db trig v(i{k}) val={h} {trig[1]} targ v(o{k}) val={h} {ob}=1",
-            ]
-            for e, d in (("a", oa), ("b", ob)):
+            for (e, d), tg in zip(edges_of(g), trig):
+                # precharged cells: count crossings from the start of the edge's window (the
+                # output also moves on the clock rise before a transparent edge, and on the
+                # extra opening at T_OPEN before a clock arc)
+                td = f" td={(tA if e == 'a' else tB) - 1e-12:.6e}" if g.cell.is_dynamic else ""
+                meas.append(f"meas tran {m}_d{e} trig v(i{k}) val={h} {tg}{td} targ v(o{k}) val={h} {d}=1{td}")
                 a0, a1 = (lo, hi) if d == "rise" else (hi, lo)
-                meas.append(f"meas tran {m}_t{e} trig v(o{k}) val={a0} {d}=1 targ v(o{k}) val={a1} {d}=1")
+                meas.append(f"meas tran {m}_t{e} trig v(o{k}) val={a0} {d}=1{td} targ v(o{k}) val={a1} {d}=1{td}")
             meas += [
                 f"meas tran {m}_qa integ i(vp{k}) from={tA:.6e} to={tB - pre:.6e}",
-                f"meas tran {m}_qb integ i(vp{k}) from={tB:.6e} to={tE:.6e}",
                 f"meas tran {m}_sa find v(o{k}) at={tB - pre - 1e-12:.6e}",
-                f"meas tran {m}_sb find v(o{k}) at={tE - 1e-12:.6e}",
             ]
+            if not dyn:
+                meas += [f"meas tran {m}_qb integ i(vp{k}) from={tB:.6e} to={tE:.6e}",
+                         f"meas tran {m}_sb find v(o{k}) at={tE - 1e-12:.6e}"]
             gn.append(m)
             k += 1
         names.append(gn)
@@ -204,11 +243,10 @@ def parse_timing(td: TimingDeck, res: dict[str, float]) -> list[list[dict]]:
     vdd = td.vdd
     out = []
     for g, gn in zip(td.groups, td.names):
-        oa, ob = _edge_dirs(g.arc)
         rows = []
         for (slew, load), m in zip(g.points, gn):
             r = {}
-            for e, d in (("a", oa), ("b", ob)):
+            for e, d in edges_of(g):
                 delay, tran, q = res.get(f"{m}_d{e}"), res.get(f"{m}_t{e}"), res.get(f"{m}_q{e}")
                 settled = res.get(f"{m}_s{e}")
                 want = vdd if d == "rise" else 0.0
@@ -357,6 +395,9 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
 
 # ---------------------------------------------------------------- latch constraints
 
+T_OPEN = 0.1e-9      # s, precharged cells: the clock opens here (after a precharge from t = 0)
+
+
 @dataclass
 class ConstraintPoint:
     """One (data pin, setup|hold, data edge, clock slew, data slew) entry swept
@@ -366,7 +407,7 @@ class ConstraintPoint:
     cell: CharCell
     net: Netlist
     pin: str
-    kind: str            # 'setup_falling' | 'hold_falling'
+    kind: str            # 'setup_falling' | 'hold_falling' | 'setup_rising' (precharged cells)
     edge: str            # 'rise' | 'fall' (data edge: rise_constraint | fall_constraint)
     side: dict           # other data inputs, a state in which `pin` controls the output
     clk_slew: float
@@ -392,13 +433,29 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
       setup: the output reaches the new value, and the data->output delay is at
              most 1.1 x the transparent delay (data 1 ns before the earliest offset);
       hold:  the output keeps the old value within 10 % of VDD to the end.
-    The constraint is the smallest passing offset (see constraint_value)."""
+    The constraint is the smallest passing offset (see constraint_value).
+
+    Precharged cells (CharCell.is_dynamic) start with the clock low (precharge)
+    and open it at T_OPEN, so the output has evaluated the old data before the
+    data moves.  Their `setup_rising` points (the data edge away from eval_edge)
+    check against a clock *rise*: the clock opens with the old data (output at its
+    old value), closes (precharge, output held), and opens again at tC; the data
+    moves at tC - offset.  Pass: the output reaches the new value and the
+    clock->output delay is at most 1.1 x the reference (data 1 ns before the
+    earliest offset)."""
     section, temp, vdd = sim.CORNERS[corner]
     h = vdd / 2
     span = max(max(abs(o) for o in p.offsets) for p in points) * 1e-9
     trc = max(_ramp(0, p.clk_slew) for p in points)
     trd = max(_ramp(0, p.data_slew) for p in points)
-    tC = 0.2e-9 + trc + trd + span + 1.0e-9 + 1e-9      # room for the reference instance
+    kinds = {p.kind for p in points}
+    if len(kinds) != 1:
+        raise ValueError(f"{name}: one constraint kind per deck, got {sorted(kinds)}")
+    kind = kinds.pop()
+    rising = kind == "setup_rising"
+    t_close = T_OPEN + trc + 1.0e-9                     # setup_rising: first evaluation ends
+    t0 = t_close + trc if rising else 0.2e-9 + trc
+    tC = t0 + trd + span + 1.0e-9 + 1e-9                # room for the reference instance
     tEnd = tC + trc + span + trd + 1.5e-9
     lines = [f".include {p}" for p in sorted({str(Path(p.net.path).resolve()) for p in points})]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
@@ -416,9 +473,10 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
         tr_c, tr_d = _ramp(0, pt.clk_slew), _ramp(0, pt.data_slew)
         a, b = (vdd, 0) if old else (0, vdd)
         gn = []
-        offs = list(pt.offsets) + ([max(pt.offsets) + 1.0] if pt.kind == "setup_falling" else [])
+        setup = pt.kind.startswith("setup")
+        offs = list(pt.offsets) + ([max(pt.offsets) + 1.0] if setup else [])
         for j, off in enumerate(offs):
-            t50 = tC - off * 1e-9 if pt.kind == "setup_falling" else tC + off * 1e-9
+            t50 = tC - off * 1e-9 if setup else tC + off * 1e-9
             nets = {"VGND": "0", "VNB": "0", "VPWR": "vhi", "VPB": "vhi"}
             for q in c.inputs:
                 nets[q] = f"d{k}" if q == pt.pin else ("vhi" if pt.side.get(q) else "vlo")
@@ -426,18 +484,30 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
             for o in c.outputs:
                 nets[o] = f"o{k}" if o == out else f"x{k}_{o}"
                 lines.append(f"C{k}_{o} {nets[o]} 0 {CAP_LOAD * 1e-12:.6e}")
-            lines.append(f"Vk{k} k{k} 0 PWL(0 {vdd} {tC - tr_c / 2:.6e} {vdd} {tC + tr_c / 2:.6e} 0)")
+            if rising:          # low, open (old data), close, open at tC
+                ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (t_close, vdd), (t_close + tr_c, 0),
+                      (tC - tr_c / 2, 0), (tC + tr_c / 2, vdd)]
+            elif c.is_dynamic:  # low (precharge), open, close at tC
+                ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
+            else:               # a latch: open from the start, close at tC
+                ck = [(0, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
+            lines.append(f"Vk{k} k{k} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in ck) + ")")
             lines.append(f"Vd{k} d{k} 0 PWL(0 {a} {t50 - tr_d / 2:.6e} {a} {t50 + tr_d / 2:.6e} {b})")
             lines.append(instance(f"c{k}", pt.net, nets))
             m = f"k{k}"
             want = vdd if q_new else 0.0
-            meas += [f"meas tran {m}_dq trig v(d{k}) val={h} {pt.edge}=1 targ v(o{k}) val={h} cross=1",
+            if rising:          # clock (second rise) -> output
+                meas.append(f"meas tran {m}_dq trig v(k{k}) val={h} rise=2 targ v(o{k}) val={h} cross=1 "
+                            f"td={tC - tr_c / 2:.6e}")
+            else:
+                meas.append(f"meas tran {m}_dq trig v(d{k}) val={h} {pt.edge}=1 targ v(o{k}) val={h} cross=1")
+            meas += [
                      f"meas tran {m}_end find v(o{k}) at={tEnd - 1e-12:.6e}",
                      f"meas tran {m}_mx max v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}",
                      f"meas tran {m}_mn min v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}"]
             (refs if j == len(pt.offsets) else gn).append(m)
             k += 1
-        if pt.kind != "setup_falling":
+        if not setup:
             refs.append("")
         names.append(gn)
     step = float(f"{tmax_ns * 1e-9:.3e}")
@@ -457,11 +527,12 @@ def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[list[boo
         q_old = c.output_value(o, {**pt.side, pt.pin: old})
         rows = []
         dref = res.get(f"{ref}_dq") if ref else None
-        if pt.kind == "setup_falling" and (dref is None or math.isnan(dref)):
+        setup = pt.kind.startswith("setup")
+        if setup and (dref is None or math.isnan(dref)):
             raise RuntimeError(f"{cd.deck.name}: {c.name} {pt.pin}: no transparent reference delay")
         for m in gn:
             end, mx, mn, dq = (res.get(f"{m}_{x}", math.nan) for x in ("end", "mx", "mn", "dq"))
-            if pt.kind == "setup_falling":
+            if setup:
                 reached = abs(end - (0.0 if q_old else vdd)) < 0.1 * vdd
                 ok = reached and not math.isnan(dq) and dq <= 1.1 * dref
             else:

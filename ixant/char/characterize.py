@@ -48,6 +48,15 @@ DELAY_KINDS = ("combinational", "rising_edge")     # arcs with NLDM delay tables
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
+def tables_of(cell: CharCell, a: Arc) -> tuple[str, ...]:
+    """Delay/power tables of an arc: both edges, except a precharged cell's
+    transparent arc, which has its evaluation edge only."""
+    if cell.is_dynamic and a.kind == "combinational":
+        d = cell.eval_edge
+        return (f"cell_{d}", f"{d}_transition", f"{d}_power")
+    return TABLES
+
+
 def geometric(lo: float, hi: float, n: int = N_INDEX) -> list[float]:
     return [float(f"{lo * (hi / lo) ** (k / (n - 1)):.7g}") for k in range(n)]
 
@@ -178,7 +187,7 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
             rows = bench.parse_timing(td, res)
             for g, r in zip(td.groups, rows):
                 f = fits.setdefault(g.cell.name, Fit())
-                for d in ("rise", "fall"):
+                for d in [d for _, d in bench.edges_of(g)]:
                     for grp in (0, 1):
                         key = (f"{g.arc.key}/{d}", grp)
                         pts = list(f.points.get(key, ((None, None), (None, None))))
@@ -199,7 +208,7 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
         if not comb:
             continue
         slews, loads = idx[r.cell.name]
-        r.arcs = [ArcResult(a, slews, loads, {t: [[math.nan] * len(loads) for _ in slews] for t in TABLES})
+        r.arcs = [ArcResult(a, slews, loads, {t: [[math.nan] * len(loads) for _ in slews] for t in tables_of(r.cell, a)})
                   for a in comb]
         work.append(r)
     if not work:
@@ -225,7 +234,7 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
                 for g, rr in zip(td.groups, bench.parse_timing(td, res)):
                     r, ar, rows, j = g.tag
                     for i, point in zip(rows, rr):
-                        for t in TABLES:
+                        for t in ar.tables:
                             ar.tables[t][i][j] = point[t]
             jobs.append(Job(td.deck, done))
     return jobs
@@ -245,6 +254,22 @@ N_PASS = 3          # passes; resolution = (2 R) / (N_SWEEP - 1) ** N_PASS  (2-7
 CON_TMAX_DIV = 6.0
 
 
+CONSTRAINT_KINDS = ("setup_falling", "hold_falling", "setup_rising")
+
+
+def constraint_edges(c: CharCell, a: Arc, sense: str) -> list[str]:
+    """Data edges constrained by an arc.  A latch: both, against the closing edge.
+    A precharged cell: setup/hold against the closing edge for the data edge that
+    moves the output towards eval_edge (it may arrive while the clock is high);
+    setup against the opening edge for the other one (it must have settled before
+    the evaluation starts)."""
+    if not c.is_dynamic:
+        return ["rise", "fall"]
+    towards = bench.data_edge(sense, c.eval_edge)
+    away = {"rise": "fall", "fall": "rise"}[towards]
+    return [away] if a.kind == "setup_rising" else [towards]
+
+
 def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> dict:
     """{(cell, arc key, edge, i, j): ConstraintPoint with pass-1 offsets}.  The sweep
     spans +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's latch
@@ -255,13 +280,13 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
     pts = {}
     out = c.outputs[0]
     for a in arcs(c):
-        if a.kind not in ("setup_falling", "hold_falling"):
+        if a.kind not in CONSTRAINT_KINDS:
             continue
         sens = sensitizations(c.exprs[out], a.pin, c.inputs)
         if not sens:
             continue
         side = sens[0].side
-        for edge in ("rise", "fall"):
+        for edge in constraint_edges(c, a, sens[0].sense):
             for i, sc in enumerate(cidx):
                 for j, sd in enumerate(cidx):
                     rng = 0.3 * (sc + sd) / 0.6 + 0.4
@@ -287,19 +312,27 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
     found = {}
     for pas in range(1, N_PASS + 1):
         jobs = []
-        for kind in ("setup_falling", "hold_falling"):
+        for kind in CONSTRAINT_KINDS:
             for i in sorted({k[3] for k in pts}):
                 sel = [k for k in pts if pts[k].kind == kind and k[3] == i]
                 if not sel:
                     continue
                 cd = bench.constraint_deck(f"{tag}con{pas}_{corner}_{kind}_s{i}", [pts[k] for k in sel], corner, tmax)
 
-                def done(res, cd=cd, sel=sel):
+                def done(res, cd=cd, sel=sel, pas=pas):
                     for k, ok in zip(sel, bench.parse_constraint(cd, res)):
                         try:
                             lo, hi = bench.constraint_value(pts[k].offsets, ok)
                         except RuntimeError as e:
-                            raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
+                            if pas == 1:
+                                raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
+                            # a refinement pass disagrees with the previous one at its own
+                            # bracket edge (the boundary moved by less than the previous
+                            # resolution: the time steps differ between decks): the edge is
+                            # the answer to within that resolution
+                            o = sorted(pts[k].offsets)
+                            lo, hi = (o[0], o[0]) if all(ok) else (o[-1], o[-1])
+                            print(f"  note: {cd.deck.name} {k}: {e}; taking {hi:.4f} ns", flush=True)
                         found[k] = hi
                         pts[k].offsets = [lo + (hi - lo) * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
                 jobs.append(Job(cd.deck, done))
@@ -307,10 +340,13 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
     for r in work:
         ci = cidx[r.cell.name]
         for a in arcs(r.cell):
-            if a.kind not in ("setup_falling", "hold_falling"):
+            if a.kind not in CONSTRAINT_KINDS:
+                continue
+            edges = sorted({k[2] for k in found if k[0] == r.cell.name and k[1] == a.key})
+            if not edges:
                 continue
             tabs = {f"{e}_constraint": [[found[(r.cell.name, a.key, e, i, j)] for j in range(len(ci))]
-                                        for i in range(len(ci))] for e in ("rise", "fall")}
+                                        for i in range(len(ci))] for e in edges}
             r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 

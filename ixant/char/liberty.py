@@ -6,14 +6,16 @@ cells -> a `latch ("IQ","IQN") { enable : <clock>; data_in : <function> }`
 group, output `function : "IQ"`, `rising_edge` arcs from the clock, the
 transparent data->out arcs (with `when` on the clock) and
 `setup_falling`/`hold_falling` constraint groups on the data pins (3x3
-templates `vio_3_3_1` as the kit's latches use).
+templates `vio_3_3_1` as the kit's latches use).  Precharged (ANT) cells: the
+transparent arcs carry the evaluation edge's tables only, and each data pin
+also gets a `setup_rising` group for the other edge (see arcs.py).
 """
 from __future__ import annotations
 
 from pathlib import Path
 
 from .. import sim
-from .characterize import SMAX, CellResult
+from .characterize import CONSTRAINT_KINDS, SMAX, CellResult
 from .function import when as when_str
 
 LIB = "ixant12"
@@ -171,10 +173,11 @@ def cell_group(r: CellResult) -> list[str]:
               f'{I}    related_power_pin : "VPWR";',
               f"{I}    rise_capacitance : {_n(rc)};"]
         for a in r.arcs:
-            if a.arc.pin == p and a.arc.kind in ("setup_falling", "hold_falling"):
+            if a.arc.pin == p and a.arc.kind in CONSTRAINT_KINDS:
                 L += [f"{I}    timing () {{"]
                 for t in ("fall_constraint", "rise_constraint"):
-                    L += _table(t, "vio_3_3_1", a.slews, a.loads, a.tables[t], I + "        ")
+                    if t in a.tables:
+                        L += _table(t, "vio_3_3_1", a.slews, a.loads, a.tables[t], I + "        ")
                 L += [f'{I}        related_pin : "{a.arc.related}";', f'{I}        timing_type : "{a.arc.kind}";',
                       f"{I}    }}"]
         L.append(f"{I}}}")
@@ -186,7 +189,8 @@ def cell_group(r: CellResult) -> list[str]:
         for a in mine:
             L.append(f"{I}    internal_power () {{")
             for t in ("fall_power", "rise_power"):
-                L += _table(t, "power_outputs_1", a.slews, a.loads, a.tables[t], I + "        ")
+                if t in a.tables:
+                    L += _table(t, "power_outputs_1", a.slews, a.loads, a.tables[t], I + "        ")
             L.append(f'{I}        related_pin : "{a.arc.related}";')
             if a.arc.when:
                 L.append(f'{I}        when : "{a.arc.when}";')
@@ -199,7 +203,8 @@ def cell_group(r: CellResult) -> list[str]:
         for a in mine:
             L.append(f"{I}    timing () {{")
             for t in DELAY_TABLES:
-                L += _table(t, "del_1_7_7", a.slews, a.loads, a.tables[t], I + "        ")
+                if t in a.tables:
+                    L += _table(t, "del_1_7_7", a.slews, a.loads, a.tables[t], I + "        ")
             L.append(f'{I}        related_pin : "{a.arc.related}";')
             if a.arc.when:
                 sdf = " && ".join(f"{q} == 1'b{int(v)}" for q, v in a.arc.side)
