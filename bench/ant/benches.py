@@ -49,19 +49,20 @@ class Dut:
     def instance(self, nets: dict[str, str]) -> str:
         return tb.inst("XDUT", self.cell, self.ports, nets)
 
-    def receivers(self) -> list[str]:
-        return [f"lo{i}_{self.load_out}" for i in range(2)] if self.load_cell else []
+    def receivers(self, s: str = "") -> list[str]:
+        return [f"lo{s}{i}_{self.load_out}" for i in range(2)] if self.load_cell else []
 
-    def load(self) -> str:
+    def load(self, s: str = "") -> str:
+        """Wire + FO2 receivers on output node y<s> (s: copy suffix, '' for one DUT)."""
         if not self.load_cell:
-            return f"CW y 0 {WIRE_F}"
-        out = [f"CW y 0 {WIRE_F}"]
+            return f"CW{s} y{s} 0 {WIRE_F}"
+        out = [f"CW{s} y{s} 0 {WIRE_F}"]
         for i in range(2):
-            nets = {self.load_pin: "y", "CLK": "clkb", **self.load_tie}
+            nets = {self.load_pin: f"y{s}", "CLK": "clkb", **self.load_tie}
             lp = [p for p in self.load_ports if p not in nets and p not in tb.SUPPLY]
             for p in lp:
-                nets[p] = f"lo{i}_{p}"
-            out.append(tb.inst(f"XL{i}", self.load_cell, self.load_ports, nets))
+                nets[p] = f"lo{s}{i}_{p}"
+            out.append(tb.inst(f"XL{s}{i}", self.load_cell, self.load_ports, nets))
         return "\n".join(out)
 
 

@@ -96,7 +96,21 @@ def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
     return sim.parse_measures(out)
 
 
+def deck_key(deck: sim.Deck, seed) -> str:
+    """Content hash of a deck: its text, corner, seed and every file it includes."""
+    import hashlib
+    h = hashlib.sha1(f"{deck.section}|{deck.temp}|{seed}|{deck.lib}|{deck.body}".encode())
+    for line in deck.body.splitlines():
+        if line.lower().startswith(".include"):
+            h.update(Path(line.split(None, 1)[1].strip()).read_bytes())
+    return h.hexdigest()
+
+
 class Pool:
+    """Runs decks in parallel; a deck whose content hash (text + included netlists)
+    was run before is answered from build/bench/ant/cache (so an interrupted run
+    resumes where it stopped, and only changed decks run again)."""
+
     def __init__(self, jobs: int):
         self.jobs = jobs
         self.n = 0
@@ -104,16 +118,22 @@ class Pool:
     def run(self, decks: list, label: str, seeds: list | None = None) -> list[dict]:
         t0 = time.time()
         wd = OUT / "runs"
-        done = [0]
+        cache = OUT / "cache"
+        cache.mkdir(parents=True, exist_ok=True)
+        hits = [0]
 
         def one(k):
             d = decks[k]
+            f = cache / f"{deck_key(d, seeds[k] if seeds else 1)}.json"
+            if f.exists():
+                hits[0] += 1
+                return json.loads(f.read_text())
             r = run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name)
-            done[0] += 1
+            f.write_text(json.dumps(r))
             return r
         with ThreadPoolExecutor(self.jobs) as ex:
             res = list(ex.map(one, range(len(decks))))
-        print(f"  {label}: {len(decks)} ngspice runs in {time.time() - t0:.0f} s", flush=True)
+        print(f"  {label}: {len(decks)} decks ({hits[0]} from the cache) in {time.time() - t0:.0f} s", flush=True)
         return res
 
 
@@ -255,6 +275,48 @@ def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
     return sim.Deck(f"clknet_{corner}_fo{nload}_w{wire_f * 1e15:.0f}", body, sec, temp)
 
 
+MC_COPIES = 25      # DUT copies per mismatch deck (each instance draws its own mismatch)
+
+
+def mc_deck(dut, corner, section, T, copies=MC_COPIES, tag=""):
+    """Mismatch Monte Carlo: `copies` instances of the DUT (each with its FO2
+    receivers) in one deck on the kit's *_mm* section, so every instance draws its
+    own device mismatch; the directed worst-case sequence of the race bench
+    (ONE ONE ZERO ZERO ONE ZERO: a 1 kept over an evaluation, a 0 after a 1 with
+    the precharge fight before it, a 1 after a 0; ONE = fewest N-block devices
+    on, ZERO = most internal nodes joined to a) at the target clock; every
+    evaluated, held and received value checked as in the functional bench."""
+    sec, temp, vdd = B.CORNERS[corner]
+    vecs = [dut.one, dut.one, dut.zero, dut.zero, dut.one, dut.zero]
+    slew = 40e-12
+    lines = [f"VDD vdd 0 {vdd}", tb.clock("VCLK", "clk", vdd, T, slew), tb.clock("VCLKB", "clkb", vdd, T, slew, True)]
+    for p in dut.inputs:
+        lines.append(f"V_{p} in_{p} 0 {tb.pwl([v[p] for v in vecs], vdd, T, 60e-12, 40e-12)}")
+    meas, checks = [], []
+    for c in range(copies):
+        s = str(c)
+        nets = {p: f"in_{p}" for p in dut.inputs}
+        nets.update(CLK="clk", **{dut.out: f"y{s}"})
+        lines += [tb.inst(f"XDUT{s}", dut.cell, dut.ports, nets), dut.load(s)]
+        cc = []
+        for k, v in enumerate(vecs):
+            e = dut.fn(v)
+            meas.append(f"meas tran e{s}_{k} find v(y{s}) at={(k + 1) * T - tb.EVAL_LEAD:.5e}")
+            cc.append((f"e{s}_{k}", e, "eval"))
+            if k < len(vecs) - 1:
+                t_hold = (k + 1) * T + T / 2 - slew / 2 - 2e-12
+                meas.append(f"meas tran h{s}_{k} find v(y{s}) at={t_hold:.5e}")
+                cc.append((f"h{s}_{k}", e, "hold"))
+                for i, r in enumerate(dut.receivers(s)):
+                    meas.append(f"meas tran r{s}_{i}_{k} find v({r}) at={t_hold:.5e}")
+                    cc.append((f"r{s}_{i}_{k}", e, "recv"))
+        checks.append(cc)
+    lines.append(dut.defs)
+    tstop = len(vecs) * T + T / 2
+    body = "\n".join(lines) + f"\n.tran 1p {tstop:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return sim.Deck(f"mc_{dut.cell}_{corner}{tag}", body, section, temp), checks
+
+
 def noise_pin(dut):
     """An input that is 0 in ZERO and makes the function true when it flips."""
     for p in dut.inputs:
@@ -381,24 +443,25 @@ def main():
             fmax.setdefault(n, {}).setdefault(c, {})[f"{T * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
         R["fmax"] = fmax
 
-    # mismatch Monte Carlo at the target clock
+    # mismatch Monte Carlo at the target clock (MC_COPIES samples per deck, a seed per deck)
     if a.mc and not a.quick:
-        mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
+        mcc = {"tt_025C_1v80": "tt_mm", "ss_100C_1v60": "ss_mm"}
+        nd = math.ceil(a.mc / MC_COPIES)
         mj, decks, seeds = [], [], []
         for n in CELLS:
-            for c, (sec, temp, vdd) in mcc.items():
-                for k in range(a.mc):
-                    d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
-                    d.section = sec
+            for c, sec in mcc.items():
+                for k in range(nd):
+                    d, ch = mc_deck(duts[n], c, sec, B.TARGET_T[c], min(MC_COPIES, a.mc - k * MC_COPIES), f"_{k}")
                     mj.append((n, c, ch))
                     decks.append(d)
                     seeds.append(1000 + k)
         res = pool.run(decks, "mismatch Monte Carlo", seeds)
         mc = {}
-        for (n, c, ch), m in zip(mj, res):
+        for (n, c, chs), m in zip(mj, res):
             r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
-            r["samples"] += 1
-            r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+            for ch in chs:
+                r["samples"] += 1
+                r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
         R["mc"] = mc
 
     R["area"] = {n: BY_NAME[n].build().width / 200 * 4.08 for n in CELLS}
