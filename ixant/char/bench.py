@@ -36,6 +36,7 @@ CAP_LOAD = 0.005      # pF, output load while measuring pin capacitance (the rep
 DATA_SLEW = 0.05      # ns, data input transitions in latch (clock->out) benches
 LEAK_ABSTOL = 1e-15               # A
 SEQ_STOP = 1e-3                   # s, latch-leakage transient (see static_deck)
+DYN_LEAK_WIN = (40e-9, 50e-9)     # s, precharged cells: leakage averaged here (see static_deck)
 # Window after an edge, in units of the expected 20-80 % output transition T: an RC
 # tail reaches 1 % of the swing 4.6 tau after its start, and T = 1.39 tau, so
 # 3.3 T is needed; 4 T plus 0.3 ns margin.  parse_timing checks the output really
@@ -297,7 +298,7 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
     # abstol (current convergence) 1e-15 A: below the smallest leakage (0.1 pA)
     lines += [f".option gmin=1e-15 abstol={LEAK_ABSTOL}"]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
-    meas, lets, seq = [], [], []
+    meas, lets, seq, dyn = [], [], [], []
     caps, leaks = [], []
     k = 0
 
@@ -343,6 +344,23 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
         # with time constants of 100s of ns (the displacement current still exceeded
         # the leakage 10x at 400 ns), and with no activity the solver's steps grow to
         # ~SEQ_STOP/50, so the supply current read at SEQ_STOP is the DC leakage.
+        if c.is_dynamic:
+            # precharged cell: precharge (clock low) with the data at st, evaluate
+            # from 1 ns, for the held state close the clock again at 3 ns; the supply
+            # current is averaged over DYN_LEAK_WIN, well inside the shortest measured
+            # hold of a stored output (reports/ant_margins.md), so the state is intact
+            for st in states(c.inputs):
+                for clk in (False, True):
+                    ins = {p_: ("vhi" if st[p_] else "vlo") for p_ in c.inputs}
+                    ck = f"0 0 1e-9 0 1.05e-9 {vdd}" + ("" if clk else f" 3e-9 {vdd} 3.05e-9 0")
+                    lines.append(f"Vs{k}_clk s{k}_clk 0 PWL({ck})")
+                    ins[c.clock] = f"s{k}_clk"
+                    inst(c, n, ins)
+                    dyn.append(f"meas tran lk{k} avg i(vp{k}) from={DYN_LEAK_WIN[0]:.3e} to={DYN_LEAK_WIN[1]:.3e}")
+                    leaks.append((c.name, {**st, c.clock: clk, **{o: c.output_value(o, st) for o in c.outputs}},
+                                  f"-lk{k}"))
+                    k += 1
+            continue
         out = c.outputs[0]
         for st in states(c.inputs):
             for clk in (False, True):
@@ -366,6 +384,7 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
     tstop = math.ceil((tE + 0.2e-9) / step) * step       # see timing_deck
     body = ("\n".join(lines) + "\n.control\nop\n" + "\n".join(lets) +
             "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) +
+            ("\ntran 10p {:.3e}\n".format(DYN_LEAK_WIN[1] + 1e-9) + "\n".join(dyn) if dyn else "") +
             ("\noption method=gear\ntran 1e-9 {:.3e} 0 {:.3e}\n".format(SEQ_STOP, SEQ_STOP / 50) + "\n".join(seq) if seq else "") + "\n.endc\n")
     return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd)
 

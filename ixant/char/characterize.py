@@ -278,21 +278,21 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
     from .function import sensitizations
     c = r.cell
     pts = {}
-    out = c.outputs[0]
     for a in arcs(c):
         if a.kind not in CONSTRAINT_KINDS:
             continue
-        sens = sensitizations(c.exprs[out], a.pin, c.inputs)
-        if not sens:
-            continue
-        side = sens[0].side
-        for edge in constraint_edges(c, a, sens[0].sense):
-            for i, sc in enumerate(cidx):
-                for j, sd in enumerate(cidx):
-                    rng = 0.3 * (sc + sd) / 0.6 + 0.4
-                    offs = [-rng + 2 * rng * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
-                    pts[(c.name, a.key, edge, i, j)] = bench.ConstraintPoint(c, net, a.pin, a.kind, edge, side,
-                                                                             sc, sd, offs, out)
+        for out in c.outputs:          # every output the pin controls (the table keeps the worst)
+            sens = sensitizations(c.exprs[out], a.pin, c.inputs)
+            if not sens:
+                continue
+            side = sens[0].side
+            for edge in constraint_edges(c, a, sens[0].sense):
+                for i, sc in enumerate(cidx):
+                    for j, sd in enumerate(cidx):
+                        rng = 0.3 * (sc + sd) / 0.6 + 0.4
+                        offs = [-rng + 2 * rng * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
+                        pts[(c.name, a.key, edge, i, j, out)] = bench.ConstraintPoint(
+                            c, net, a.pin, a.kind, edge, side, sc, sd, offs, out)
     return pts
 
 
@@ -342,11 +342,14 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
         for a in arcs(r.cell):
             if a.kind not in CONSTRAINT_KINDS:
                 continue
-            edges = sorted({k[2] for k in found if k[0] == r.cell.name and k[1] == a.key})
+            mine = [k for k in found if k[0] == r.cell.name and k[1] == a.key]
+            edges = sorted({k[2] for k in mine})
             if not edges:
                 continue
-            tabs = {f"{e}_constraint": [[found[(r.cell.name, a.key, e, i, j)] for j in range(len(ci))]
-                                        for i in range(len(ci))] for e in edges}
+            # setup and hold alike: the larger offset is the tighter constraint; the
+            # worst over the outputs the pin controls
+            tabs = {f"{e}_constraint": [[max(found[k] for k in mine if k[2] == e and k[3] == i and k[4] == j)
+                                         for j in range(len(ci))] for i in range(len(ci))] for e in edges}
             r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 

@@ -140,6 +140,12 @@ def footprint(name: str) -> str:
     return base
 
 
+def latch_vars(c, out: str) -> tuple[str, str]:
+    """Latch state variables of an output: IQ/IQN (the kit's names) for a one-output
+    cell, IQ_<out>/IQN_<out> for each output of a multi-output cell."""
+    return ("IQ", "IQN") if len(c.outputs) == 1 else (f"IQ_{out}", f"IQN_{out}")
+
+
 def cell_group(r: CellResult) -> list[str]:
     c = r.cell
     I = "        "
@@ -155,11 +161,11 @@ def cell_group(r: CellResult) -> list[str]:
         L.append(f"{I}cell_leakage_power : {_n(sum(v for _, v in r.leakage) / len(r.leakage))};")
     if c.inputs:
         L += [f'{I}driver_waveform_fall : "ramp";', f'{I}driver_waveform_rise : "ramp";']
-    if c.is_clocked:
-        fn = " ; ".join(c.exprs[o].liberty() for o in c.outputs)
-        if len(c.outputs) != 1:
-            raise NotImplementedError("latch model for one output per clocked cell")
-        L += [f'{I}latch ("IQ","IQN") {{', f'{I}    data_in : "{fn}";', f'{I}    enable : "{c.clock}";', f"{I}}}"]
+    if c.is_clocked:              # one latch per output, all enabled by the clock
+        for o in c.outputs:
+            q, qn = latch_vars(c, o)
+            L += [f'{I}latch ("{q}","{qn}") {{', f'{I}    data_in : "{c.exprs[o].liberty()}";',
+                  f'{I}    enable : "{c.clock}";', f"{I}}}"]
     L += PG
     for p in pins:
         rc, fc = r.caps[p]
@@ -182,7 +188,7 @@ def cell_group(r: CellResult) -> list[str]:
                       f"{I}    }}"]
         L.append(f"{I}}}")
     for o in c.outputs:
-        f = "IQ" if c.is_clocked else c.exprs[o].liberty()
+        f = latch_vars(c, o)[0] if c.is_clocked else c.exprs[o].liberty()
         pdf = {"1": "(!VPWR)", "0": "(VGND)"}.get(f, "(!VPWR + VGND)")
         L += [f'{I}pin ("{o}") {{', f'{I}    direction : "output";', f'{I}    function : "{f}";']
         mine = [a for a in r.arcs if a.arc.pin == o and a.arc.kind in ("combinational", "rising_edge")]
