@@ -16,11 +16,17 @@ and refreshes the committed `lib/ixant12.lef` and `lib/ixant12.v`. The hand CDL 
 `make test` runs Magic `drc(full)` and KLayout `sky130A_mr.drc` on cells in tapped,
 abutted, rail-sharing rows; netgen LVS against the CDL; post-extraction ngspice runs at
 tt/ss/ff; LEF-against-GDS checks; OpenROAD pin access; unit tests; and a determinism check.
-Other targets: `make report` (reports/row_cells.md, measured now); heavier sweeps live in
-their own targets (`make char`, ...) and commit short reports under `reports/`.
-`make energy` (reports/energy.md: energy per evaluation at 1.8 V beside the kit cells, one bench)
-and `make datasheets` (lib/datasheets/<cell>.md from the committed Liberty, CDL and reports;
-pictures in build/datasheets/) are described in ixant/char/datasheet.py and bench/energy/energy.py.
+Other targets (heavy ones commit a short report under `reports/`):
+
+| target | what | time |
+|---|---|---|
+| `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, reports/char.md | ~0.5-1 h on 8 cores |
+| `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
+| `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~2 h |
+| `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~1 h |
+| `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
+| `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
+| `make report` | reports/row_cells.md | minutes |
 
 Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad; the kit in
 `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Python 3.11 for the venv.
@@ -39,9 +45,14 @@ ixant/check/         thin wrappers: Magic DRC/extraction, netgen, KLayout, devic
 ixant/sim.py         ngspice runner with the kit's combined models and the three corners
 ixant/rows.py        rows for checking in context: tapped rows, pairs, multi-row tapped blocks
 ixant/build.py       `make` entry point
+ixant/char/          characterizer (arcs from declared functions, ngspice benches, Liberty writer,
+                     kit validation), datasheets and their helpers
 cdl/                 hand-written CDL, one file per family
-lib/                 committed views (LEF, Verilog; Liberty from `make char`)
-tests/ bench/ reports/
+lib/                 committed views (LEF, Verilog, Liberty per corner, datasheets/)
+bench/ant, bench/cmp dynamic-margin benches of the ANT and comparator cells (post-extraction)
+bench/energy         energy per evaluation beside the kit cells
+bench/openroad       pin-access design for OpenROAD
+tests/ reports/
 ```
 
 Why `pins.py` exists beside the writers: a signal pin is the whole li1 net of its
