@@ -374,9 +374,15 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
     pairs = [(c, nets[c.name]) for c in cells]
     slews = {k: {c.name: (indices[k][c.name][0] if indices else geometric(SMIN, SMAX[k])) for c in cells}
              for k in corners}
+    # static and clocked cells in separate decks: a clocked arc needs a precharge /
+    # evaluation lead before each measured edge, which would stretch every window of
+    # a shared deck (the time scale of a deck is that of its slowest member)
+    fams = [(f, [(c, n) for c, n in pairs if bool(c.clock) == clk]) for f, clk in (("", False), ("clk_", True))]
+    fams = [(f, ps) for f, ps in fams if ps]
     stage1 = []
     for k in corners:
-        stage1 += probe_jobs(pairs, k, slews[k], fits[k], tag)
+        for f, ps in fams:
+            stage1 += probe_jobs(ps, k, slews[k], fits[k], tag + f)
         stage1.append(static_job(results[k], nets, k, tag))
     runner.run(stage1, "probe+static")
     stage2 = []
@@ -391,7 +397,9 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
             else:
                 idx[c.name] = (slews[k][c.name], geometric(LMIN, round3(f.load_for(SMAX[k]))))
             results[k][c.name].max_cap = {o: idx[c.name][1][-1] for o in c.outputs}
-        stage2 += table_jobs([results[k][n] for n in idx], nets, fits[k], idx, k, tag)
+        for f, ps in fams:
+            names = {c.name for c, _ in ps}
+            stage2 += table_jobs([results[k][n] for n in idx if n in names], nets, fits[k], idx, k, tag + f)
     runner.run(stage2, "tables")
     for k in corners:
         cidx = {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
