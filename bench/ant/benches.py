@@ -2,7 +2,12 @@
 (schem.py subcircuits) and the extracted netlists (Magic, parasitic C).
 
 A `Dut` names the subcircuit, its port order and the text that defines it; the
-internal nodes are probed as xdut.na (node a of Fig. 1) and xdut.nb (node b).
+internal nodes are probed as xdut.<na> (node a of Fig. 1) and xdut.<nb> (node b).
+
+Bench keys: a single-output cell is benched under its own name (CELLS); a
+two-output cell (the "o" cells, OCELLS) once per output, key "cell/OUT", each
+DUT seeing one ANT block (its devices and nodes carry the block's suffix in the
+CDL, e.g. XP1_G, na_g) while the other output carries the same FO load.
 """
 from __future__ import annotations
 
@@ -45,24 +50,45 @@ class Dut:
     load_out: str = "Y"
     one: dict | None = None         # worst-case vectors (f = 1 / f = 0)
     zero: dict | None = None
+    na: str = "na"                  # node a / node b of the benched block (xdut.<na>)
+    nb: str = "nb"
+    fanout: int = 2                 # receivers on each output (FO2 for 1x, FO4 for 2x)
+    others: list[str] = field(default_factory=list)   # the cell's other outputs (same load, not judged)
+
+    @property
+    def name(self) -> str:
+        """Deck-name stem: the cell, plus the benched output for a two-output cell."""
+        return self.cell + (f"_{self.out}" if self.others else "")
 
     def instance(self, nets: dict[str, str]) -> str:
         return tb.inst("XDUT", self.cell, self.ports, nets)
 
     def receivers(self) -> list[str]:
-        return [f"lo{i}_{self.load_out}" for i in range(2)] if self.load_cell else []
+        return [f"lo{i}_{self.load_out}" for i in range(self.fanout)] if self.load_cell else []
 
-    def load(self) -> str:
+    def _fo(self, net: str, tag: str) -> list[str]:
+        out = [f"CW{tag} {net} 0 {WIRE_F}"]
         if not self.load_cell:
-            return f"CW y 0 {WIRE_F}"
-        out = [f"CW y 0 {WIRE_F}"]
-        for i in range(2):
-            nets = {self.load_pin: "y", "CLK": "clkb", **self.load_tie}
+            return out
+        for i in range(self.fanout):
+            nets = {self.load_pin: net, "CLK": "clkb", **self.load_tie}
             lp = [p for p in self.load_ports if p not in nets and p not in tb.SUPPLY]
             for p in lp:
-                nets[p] = f"lo{i}_{p}"
-            out.append(tb.inst(f"XL{i}", self.load_cell, self.load_ports, nets))
+                nets[p] = f"l{tag}o{i}_{p}"
+            out.append(tb.inst(f"XL{tag}{i}", self.load_cell, self.load_ports, nets))
+        return out
+
+    def load(self, suffix: str = "") -> str:
+        """FO load + wire on the benched output (net y<suffix>) and on every other
+        output (net <pin><suffix>; instance() leaves other outputs on nets named
+        after their pins)."""
+        out = self._fo(f"y{suffix}", suffix)
+        for o in self.others:
+            out += self._fo(f"{o}{suffix}", f"{o}{suffix}")
         return "\n".join(out)
+
+    def other_nets(self, suffix: str = "") -> dict[str, str]:
+        return {o: f"{o}{suffix}" for o in self.others}
 
 
 def thresholds_deck(dut: Dut, corner: str) -> sim.Deck:
@@ -89,7 +115,7 @@ def thresholds_deck(dut: Dut, corner: str) -> sim.Deck:
         f"meas dc vm find v(a) when v(y)={vdd / 2}",
         f"meas dc vsw_b find v(a) when v(b2)={vdd / 2}",
         "meas dc vfight find v(af) at=0", ".endc"])
-    return sim.Deck(f"thr_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"thr_{dut.name}_{corner}", body, sec, temp)
 
 
 def race_deck(dut: Dut, corner: str, T: float, vm: float, slew: float = 40e-12, tag: str = "") -> tuple[sim.Deck, list]:
@@ -109,18 +135,18 @@ def race_deck(dut: Dut, corner: str, T: float, vm: float, slew: float = 40e-12, 
     h = vdd / 2
     t = lambda k: k * T + T / 2          # CLK rise of cycle k
     m = [
-        f"meas tran ta1 trig v(clk) val={h} rise=1 td={t(1) - T / 4} targ v(xdut.na) val={vm} fall=1 td={t(1) - T / 4}",
+        f"meas tran ta1 trig v(clk) val={h} rise=1 td={t(1) - T / 4} targ v(xdut.{dut.na}) val={vm} fall=1 td={t(1) - T / 4}",
         f"meas tran dip1 min v(y) from={t(1)} to={(2) * T}",
         f"meas tran tpd2 trig v(clk) val={h} rise=1 td={t(2) - T / 4} targ v(y) val={h} fall=1 td={t(2) - T / 4}",
-        f"meas tran amin2 min v(xdut.na) from={t(2)} to={3 * T}",
-        f"meas tran bmax2 max v(xdut.nb) from={t(2)} to={3 * T}",
-        f"meas tran tpre2 trig v(clk) val={h} fall=1 td={2 * T - T / 4} targ v(xdut.na) val={0.9 * vdd} rise=1 td={2 * T - T / 4}",
-        f"meas tran tboff2 trig v(clk) val={h} fall=1 td={2 * T - T / 4} targ v(xdut.nb) val={0.1 * vdd} fall=1 td={2 * T - T / 4}",
-        f"meas tran ta4 trig v(clk) val={h} rise=1 td={t(4) - T / 4} targ v(xdut.na) val={vm} fall=1 td={t(4) - T / 4}",
+        f"meas tran amin2 min v(xdut.{dut.na}) from={t(2)} to={3 * T}",
+        f"meas tran bmax2 max v(xdut.{dut.nb}) from={t(2)} to={3 * T}",
+        f"meas tran tpre2 trig v(clk) val={h} fall=1 td={2 * T - T / 4} targ v(xdut.{dut.na}) val={0.9 * vdd} rise=1 td={2 * T - T / 4}",
+        f"meas tran tboff2 trig v(clk) val={h} fall=1 td={2 * T - T / 4} targ v(xdut.{dut.nb}) val={0.1 * vdd} fall=1 td={2 * T - T / 4}",
+        f"meas tran ta4 trig v(clk) val={h} rise=1 td={t(4) - T / 4} targ v(xdut.{dut.na}) val={vm} fall=1 td={t(4) - T / 4}",
         f"meas tran tr4 trig v(clk) val={h} rise=1 td={t(4) - T / 4} targ v(y) val={h} rise=1 td={t(4) - T / 4}",
     ]
     body = body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
-    return sim.Deck(f"race_{dut.cell}_{corner}{tag}", body, sec, temp), checks
+    return sim.Deck(f"race_{dut.name}_{corner}{tag}", body, sec, temp), checks
 
 
 # --------------------------------------------------------------------------- DUTs
@@ -130,22 +156,47 @@ CELLS = {   # cell -> (data function over the pins, output pin)
     "ixant12__antxor2_1": ("(A & B_N) | (A_N & B)", "X"),
     "ixant12__antsum_1": ("(C & P_N) | (C_N & P)", "S"),
 }
-BLOCK = {"XP1", "XP1B", "XP2", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP1B: second finger of P1
+# the "o" cells (cdl/ocell.cdl): bench key -> (cell, data function, output, block suffix, fanout)
+G_FN, P_FN = "GH | (GL & PH)", "PH & PL"
+OCELLS = {
+    "ixant12__anto_1/GO": ("ixant12__anto_1", G_FN, "GO", "_G", 2),
+    "ixant12__anto_1/PO": ("ixant12__anto_1", P_FN, "PO", "_P", 2),
+    "ixant12__anto_2/GO": ("ixant12__anto_2", G_FN, "GO", "_G", 4),
+    "ixant12__anto_2/PO": ("ixant12__anto_2", P_FN, "PO", "_P", 4),
+    "ixant12__antog_1": ("ixant12__antog_1", G_FN, "GO", "_G", 2),
+}
+BLOCK = {"XP1", "XP1B", "XP2", "XP2B", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP1B/XP2B: second fingers
+
+
+def bench_of(key: str) -> tuple[str, str, str, str, int]:
+    """(cell, function, output, block suffix, fanout) of a bench key."""
+    if key in CELLS:
+        return key, CELLS[key][0], CELLS[key][1], "", 2
+    return OCELLS[key]
 
 
 def fn_of(expr: str):
     return lambda v: int(eval(expr, {}, dict(v)))
 
 
-def nblock(sub) -> list[tuple[str, str, str]]:
-    """N-block devices (drain, gate, source) of a CDL subckt."""
-    return [(d.d, d.g, d.s) for d in sub.devices if d.name.upper() not in BLOCK]
+def _of_block(d, sfx: str) -> bool:
+    return not sfx or d.name.upper().endswith(sfx.upper())
 
 
-def conducts(nb, v: dict) -> set:
+def _base(d, sfx: str) -> str:
+    n = d.name.upper()
+    return n[:len(n) - len(sfx)] if sfx else n
+
+
+def nblock(sub, sfx: str = "") -> list[tuple[str, str, str]]:
+    """N-block devices (drain, gate, source) of a CDL subckt (of block `sfx`)."""
+    return [(d.d, d.g, d.s) for d in sub.devices if _of_block(d, sfx) and _base(d, sfx) not in BLOCK]
+
+
+def conducts(nb, v: dict, na: str = "na") -> set:
     """Nodes joined to na through N-block devices that are on (switch level)."""
     on = [(d, s) for d, g, s in nb if v[g]]
-    reach, grow = {"na"}, True
+    reach, grow = {na}, True
     while grow:
         grow = False
         for d, s in on:
@@ -167,42 +218,74 @@ def all_vectors(inputs: list[str]) -> list[dict]:
     return out
 
 
-def worst_vectors(nb, inputs, fn) -> tuple[dict, dict]:
-    """ONE: an f=1 vector with the fewest N-block devices on (one path: the
-    slowest fall of a); ZERO: the f=0 vector joining the most internal nodes
-    to a (worst charge sharing)."""
+def path_resistance(nb, v: dict, na: str = "na") -> float:
+    """Switch-level resistance from na to the footer node nx* (every on N-block
+    device one unit); singular (no path) raises."""
+    import numpy as np
+    foot = {t for d, _, s in nb for t in (d, s) if t.lower().startswith("nx")}
+    on = [(d, s) for d, g, s in nb if v[g]]
+    nodes = sorted({t for e in on for t in e} | {na} | foot)
+    idx = {n: k for k, n in enumerate(nodes)}
+    L = np.zeros((len(nodes), len(nodes)))
+    for d, s in on:
+        a, b = idx[d], idx[s]
+        L[a, a] += 1; L[b, b] += 1; L[a, b] -= 1; L[b, a] -= 1
+    keep = [k for n, k in idx.items() if n not in foot]       # footer nodes at 0 V
+    Lr = L[np.ix_(keep, keep)]
+    rhs = np.zeros(len(keep))
+    rhs[keep.index(idx[na])] = 1.0
+    x = np.linalg.solve(Lr, rhs)
+    return float(x[keep.index(idx[na])])
+
+
+def worst_vectors(nb, inputs, fn, na: str = "na") -> tuple[dict, dict]:
+    """ONE: the f=1 vector with the highest switch-level path resistance from a
+    to the footer (the slowest fall of a), fewest N-block devices on among equals;
+    ZERO: the f=0 vector joining the most internal nodes to a (worst charge sharing)."""
     vs = all_vectors(inputs)
-    one = min((v for v in vs if fn(v)), key=lambda v: sum(v[g] for _, g, _ in nb))
-    zero = max((v for v in vs if not fn(v)), key=lambda v: len(conducts(nb, v)))
+    one = min((v for v in vs if fn(v)), key=lambda v: (-round(path_resistance(nb, v, na), 6),
+                                                      sum(v[g] for _, g, _ in nb)))
+    zero = max((v for v in vs if not fn(v)), key=lambda v: len(conducts(nb, v, na)))
     return one, zero
 
 
-def cdl_dut(cell: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
-    """Schematic-level DUT from the hand CDL (the same netlist LVS compares to)."""
+ANT_CDL = Path(__file__).resolve().parents[2] / "cdl" / "ant.cdl"
+
+
+def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
+    """Schematic-level DUT from the hand CDL (the same netlist LVS compares to);
+    the FO load cell comes from cdl/ant.cdl."""
     from ixant import netlist
+    cell, expr, out, sfx, fanout = bench_of(key)
     subs = netlist.read(cdl)
+    lsubs = subs if load in subs else netlist.read(ANT_CDL)
     sub = subs[cell]
-    expr, out = CELLS[cell]
-    inputs = [p for p in sub.ports if p not in ("CLK", out) and p not in tb.SUPPLY]
+    outputs = [o for c, _, o, _, _ in OCELLS.values() if c == cell] or [out]
+    inputs = [p for p in sub.ports if p != "CLK" and p not in outputs and p not in tb.SUPPLY]
     fn = fn_of(expr)
-    stage = {d.name.upper()[1:]: (d.model, d.params["w"], d.params["l"]) for d in sub.devices
-             if d.name.upper() in BLOCK}
-    if "P1B" in stage:                    # P1 in two fingers: one device of the summed width
-        m, w, l = stage.pop("P1B")
-        stage["P1"] = (m, stage["P1"][1] + w, l)
-    one, zero = worst_vectors(nblock(sub), inputs, fn)
-    lsub = subs[load]
-    return Dut(cell, sub.ports, inputs, fn, f".include {Path(cdl).resolve()}", out, stage,
+    stage = {_base(d, sfx)[1:]: (d.model, d.params["w"], d.params["l"]) for d in sub.devices
+             if _of_block(d, sfx) and _base(d, sfx) in BLOCK}
+    for f in ("P1", "P2"):                # fingers: one device of the summed width
+        if f + "B" in stage:
+            m, w, l = stage.pop(f + "B")
+            stage[f] = (m, stage[f][1] + w, l)
+    na, nb_ = "na" + sfx.lower(), "nb" + sfx.lower()
+    one, zero = worst_vectors(nblock(sub, sfx), inputs, fn, na)
+    lsub = lsubs[load]
+    defs = f".include {Path(cdl).resolve()}" + ("" if lsubs is subs else f"\n.include {ANT_CDL}")
+    return Dut(cell, sub.ports, inputs, fn, defs, out, stage,
                load_cell=load, load_ports=lsub.ports, load_pin="A", load_tie={"B": "vdd"},
-               load_out=CELLS[load][1], one=one, zero=zero)
+               load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout,
+               others=[o for o in outputs if o != out])
 
 
-def extracted_dut(cell: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
-    """Post-layout DUT: Magic extraction with parasitic C of `cell` (and of the
-    FO2 load cell) from `gds`; DC thresholds from the hand CDL's devices (the
+def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
+    """Post-layout DUT: Magic extraction with parasitic C of the cell (and of the
+    FO load cell) from `gds`; DC thresholds from the hand CDL's devices (the
     extracted devices are the same, LVS-checked)."""
     from ixant.check import magic
-    base = cdl_dut(cell, cdl, load)
+    base = cdl_dut(key, cdl, load)
+    cell = base.cell
     net = magic.extract(gds, cell, Path(workdir) / cell, parasitics=True)
     lnet = net if load == cell else magic.extract(gds, load, Path(workdir) / load, parasitics=True)
     base.ports = magic.subckt_ports(net, cell)
@@ -217,4 +300,4 @@ def functional_deck(dut: Dut, corner: str, T: float, slew: float = 40e-12, tag: 
     sec, temp, vdd = CORNERS[corner]
     body, ch = tb.functional(dut.cell, dut.ports, dut.inputs, dut.fn, vdd, T, out=dut.out, slew=slew,
                              t_in=t_in, load=dut.load(), extra=dut.defs, receivers=dut.receivers())
-    return sim.Deck(f"func_{dut.cell}_{corner}{tag}", body, sec, temp), ch
+    return sim.Deck(f"func_{dut.name}_{corner}{tag}", body, sec, temp), ch

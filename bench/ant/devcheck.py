@@ -1,6 +1,6 @@
 """Developer check of one ANT cell while drawing it: Magic drc(full) and KLayout
 on the cell between taps (N, FN, two rows) and abutted with itself and inv_1,
-LVS against cdl/ant.cdl, and a PNG render.
+LVS against the cell's hand CDL, and a PNG render (bench/ant/render.py).
     .venv/bin/python bench/ant/devcheck.py antand2 [--png]"""
 from __future__ import annotations
 
@@ -12,24 +12,38 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ixant import rows  # noqa: E402
-from ixant.cells import ant, inv, tap, fill  # noqa: E402
+from ixant.cells import SPECS, inv, tap  # noqa: E402
 from ixant.check import klayout, magic, netgen  # noqa: E402
 from ixant.check.tools import KIT  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 
 
+def _tapped(items, t):
+    """tap + items + tap, with a tap inserted before a cell that would take the
+    run since the last tap past the tap distance (as `tapcell` spaces them)."""
+    lim = int(rows.TAP_DISTANCE_UM * 200)
+    out, run = [(t, "N")], 0
+    for cell, o in items:
+        if run + cell.width > lim:
+            out.append((t, "N"))
+            run = 0
+        out.append((cell, o))
+        run += cell.width
+    return out + [(t, "N")]
+
+
 def main():
     name = sys.argv[1]
-    spec = next(s for s in ant.SPECS if name in s.name)
+    spec = next(s for s in SPECS if s.clock and name in s.name)
     c = spec.build()
     t = tap.tap_1()
     i1 = inv.inv_1()
-    wd = ROOT / "build" / "dev" / "ant" / name
+    wd = ROOT / "build" / "dev" / "ant" / name.replace("/", "_")
     wd.mkdir(parents=True, exist_ok=True)
     tops = [c]
     for o in ("N", "FN"):
         tops.append(rows.tapped_row(f"tr_{o}", t, [(c, o)], rows=2))
-    tops.append(rows.stack("abut", [[(t, "N"), (c, a), (c, b), (i1, "N"), (c, a), (t, "N")]
+    tops.append(rows.stack("abut", [_tapped([(c, a), (c, b), (i1, "N"), (c, a)], t)
                                      for a in ("N", "FN") for b in ("N", "FN")]))
     gds = wd / "dev.gds"
     write_gds(tops, gds)
@@ -47,7 +61,7 @@ def main():
         print(net.read_text())
     if "--png" in sys.argv:
         lyp = KIT / "libs.tech/klayout/tech/sky130A.lyp"
-        subprocess.run(["klayout", "-b", "-r", "/tmp/rv/render.py", "-rd", f"gds={gds}", "-rd", f"cell={spec.name}",
+        subprocess.run(["klayout", "-b", "-r", str(Path(__file__).parent / "render.py"), "-rd", f"gds={gds}", "-rd", f"cell={spec.name}",
                         "-rd", f"out={wd / 'cell.png'}", "-rd", f"lyp={lyp}", "-rd", "w=1100", "-rd", "h=1000"])
         print("png", wd / "cell.png")
 

@@ -144,7 +144,7 @@ def hold_deck(dut, corner, value: int, t_stop=400e-9):
         m = f"meas tran th when v(y)={0.1 * vdd} rise=1 td={T + 50e-12:.4e}"
     m2 = f"meas tran yend find v(y) at={t_stop - 1e-12:.4e}"
     body = "\n".join(lines) + f"\n.tran 10p {t_stop:.4e} 0 200p\n.control\nrun\n{m}\n{m2}\n.endc\n"
-    return sim.Deck(f"hold{value}_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"hold{value}_{dut.name}_{corner}", body, sec, temp)
 
 
 def noise_deck(dut, corner, T, pin: str):
@@ -174,7 +174,7 @@ def noise_deck(dut, corner, T, pin: str):
             k += 1
     lines.append(dut.defs)
     body = "\n".join(lines) + f"\n.tran 1p {3 * T:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
-    return sim.Deck(f"noise_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"noise_{dut.name}_{corner}", body, sec, temp)
 
 
 def energy_deck(dut, corner, T, ncyc=40, seed=1):
@@ -197,7 +197,7 @@ def energy_deck(dut, corner, T, ncyc=40, seed=1):
     m = [f"meas tran qdut integ i(VDUT) from={t0:.5e} to={t1:.5e}",
          f"meas tran qclk integ i(VCLK) from={3 * T + T / 2 - 40e-12:.5e} to={3 * T + T / 2 + 60e-12:.5e}"]
     body = body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
-    return sim.Deck(f"energy_{dut.cell}_{corner}", body, sec, temp), (t1 - t0) / T
+    return sim.Deck(f"energy_{dut.name}_{corner}", body, sec, temp), (t1 - t0) / T
 
 
 def leak_deck(dut, corner):
@@ -225,7 +225,7 @@ def leak_deck(dut, corner):
          f"meas tran i_h0 avg i(VDUT) from={4 * seg - 1e-9 - e:.4e} to={4 * seg - 2 * e:.4e}",
          f"meas tran y_e1 find v(y) at={seg - 2 * e:.4e}", f"meas tran y_e0 find v(y) at={3 * seg - 2 * e:.4e}"]
     body = "\n".join(lines) + f"\n.tran 10p {4 * seg:.4e} 0 50p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
-    return sim.Deck(f"leak_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"leak_{dut.name}_{corner}", body, sec, temp)
 
 
 def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):

@@ -2,8 +2,10 @@
 from . import buf, decap, fill, inv, tap, tie
 from . import ant
 from . import cmp
+from . import ocell
 
 SPECS = inv.SPECS + buf.SPECS + tie.SPECS + tap.SPECS + fill.SPECS + decap.SPECS
 SPECS = SPECS + ant.SPECS
 SPECS = SPECS + cmp.SPECS
+SPECS = SPECS + ocell.SPECS
 BY_NAME = {s.name: s for s in SPECS}

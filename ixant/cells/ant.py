@@ -263,11 +263,12 @@ def _out_items(out: str, na_w: int, na_contact, x3_rel: int, w_n24: int = W_N24)
             R("nb", um(0.43)), G("CLK", w_n24), R(out)]
 
 
-def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
+def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: bool = True) -> dict:
     """Everything around the output devices (n: N3, N2, N4; nr: na, VGND, nb, out regions):
     P1 as two fingers [VPWR] P1 [na] P1 [VPWR] over the na contact, [nb] P3 [VPWR] P2
     [out] over N2/N4 with P3 high-Vt, the CLK contact and li1 to N4, nb and na routing,
-    the output column and pin."""
+    the output column and pin.  sfx: suffix of the internal net labels (na<sfx>,
+    nb<sfx>); clk_pin False: the CLK li1 is no pin (the cell's CLK pin is elsewhere)."""
     n3, n2, n4 = n
     rna, rvg, rnb, rx = nr
     x3 = n3.x0
@@ -301,14 +302,15 @@ def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
     vli(c, x_ct, Y_CLK - H, Y_CT + H + um(0.08))
     lclk = hli(c, x_ct - H, x_n4 + H, Y_CLK)
     vli(c, x_n4, Y_CLK - H - um(0.08), Y_CLK + H + um(0.08))
-    i_clk = round(((x_ct + x_n4) // 2 - T.PIN_X0) / T.PIN_PX)
-    in_pin(c, "CLK", i_clk, 6, [lclk])
+    if clk_pin:
+        i_clk = round(((x_ct + x_n4) // 2 - T.PIN_X0) / T.PIN_PX)
+        in_pin(c, "CLK", i_clk, 6, [lclk])
     # nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
     x_nb = x3 + um(0.69)             # licon.9 from P1's diffusion, poly.2 from P3's gate
     pcon(c, x_nb, Y_NB)
     vli(c, rnb.cx, rnb.li.y1, Y_NB + H)
     lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, Y_NB)
-    label(c, lnb, "nb")
+    label(c, lnb, "nb" + sfx)
     poly(c, x_nb - um(0.075), Y_NB, x_nb + um(0.075), Y_NBP)
     pcon(c, x_nb, Y_NBP)
     hli(c, x_nb - H - um(0.08), rpnb.cx + H, Y_NBP)
@@ -316,7 +318,7 @@ def _output_block(c: Cell, n: list, nr: list, out: str) -> dict:
     # na: N2 gate pad on the n side, straight up into P1's drain, P3/P2 gate bar
     pcon(c, n2.cx, Y_NA, horizontal=True)
     lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), Y_NA)
-    label(c, lna, "na")
+    label(c, lna, "na" + sfx)
     vli(c, rna.cx, rna.li.y0, pr[1].li.y1)
     poly(c, p3.x0, um(2.30), p2.x1, um(2.45))           # P3 gate -> P2 gate, under P2's diffusion
     poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
@@ -340,6 +342,18 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
     groups joined by li1 on the high pad row / over the stack."""
     c = Cell(name, sites * T.SITE_W, T.ROW_H)
     D.frame(c)
+    ant_block(c, stack, pads, links, out, hi_links, top_links, shared_na, w_n24)
+    npc_merge(c)
+    return c
+
+
+def ant_block(c: Cell, stack: list, pads: list, links: list, out: str, hi_links=(), top_links=(),
+              shared_na: bool = False, w_n24: int = W_N24, sfx: str = "", clk_pin: bool = True) -> dict:
+    """One ANT block drawn into `c` (no frame; c.width bounds it): the body of
+    `_ant`, also used for the two blocks of the "o" cells (ocell.py).  sfx and
+    clk_pin: see _output_block.  Returns the positions a caller joins to:
+    n1 (N1's gate), gates (the stack gates), padli (li1 of each pad), x_ct."""
+    name = c.name
     x0 = T.EDGE_DIFF
     head = [R("VGND"), G("CLK", W_NB)]
     if shared_na:
@@ -370,7 +384,7 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
     n1 = n[0]
     D.to_rail(c, nr[0].li, "n")
     assert nout[0].x0 == x3, (nout[0].x0, x3)
-    ob = _output_block(c, nout, rout, out)
+    ob = _output_block(c, nout, rout, out, sfx, clk_pin)
     assert rout[-1].cx - x3 == DX_OUT
     if ob["x_end"] + T.EDGE_DIFF > c.width:
         raise GeometryError(f"{name}: needs {ob['x_end'] + T.EDGE_DIFF} DBU, the cell is {c.width}")
@@ -409,8 +423,7 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
         hli(c, min(xs) - H, max(xs) + H, Y_TOP)
         if max(xs) + H + LI_S > ob["p1_x0"] + H:         # keep clear of P1's VPWR contact column
             raise GeometryError(f"{name}: top link runs into P1")
-    npc_merge(c)
-    return c
+    return {"n1": n1, "gates": gates, "padli": padli, "x_ct": ob["x_ct"]}
 
 
 def _stack_gap(first_cx: int) -> int:
