@@ -52,6 +52,33 @@ XNPL_P na_p PL m1_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNPH_P m1_p PH nx_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .ends
 
+* (GO, PO) = (GH + GL.PH, PL.PH), 2x: 19 transistors (paper: 19), 23 drawn (P2 as two fingers)
+.subckt ixant12__anto_2 GH GL PH PL CLK VGND VNB VPB VPWR GO PO
+XP1_G na_g CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP1B_G VPWR CLK na_g VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP2_G GO na_g VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP2B_G GO na_g VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP3_G nb_g na_g VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1_G nx_g CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN2_G nb_g na_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN3_G na_g nb_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XN4_G GO CLK nb_g VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XNGH_G na_g GH nx_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNGL_G na_g GL m1_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNPH_G m1_g PH nx_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XP1_P na_p CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP1B_P VPWR CLK na_p VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP2_P PO na_p VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP2B_P PO na_p VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP3_P nb_p na_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1_P nx_p CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN2_P nb_p na_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN3_P na_p nb_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XN4_P PO CLK nb_p VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XNPL_P na_p PL m1_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNPH_P m1_p PH nx_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+.ends
+
 * GO = GH + GL.PH only (tree positions whose P output is unused, as the paper
 * removes them to reach eq. (4)): 10 transistors (paper: 10), 11 drawn
 .subckt ixant12__antog_1 GH GL PH CLK VGND VNB VPB VPWR GO

@@ -54,6 +54,11 @@ class Dut:
     nb: str = "nb"
     fanout: int = 2                 # receivers on each output (FO2 for 1x, FO4 for 2x)
     others: list[str] = field(default_factory=list)   # the cell's other outputs (same load, not judged)
+    tied: list[str] = field(default_factory=list)     # data inputs held at 0 V (not in the function):
+    # every deck leaves them on nets named after the pins, tied by sources in defs (ties())
+
+    def ties(self) -> str:
+        return "".join(f"\nVTIE_{p} {p} 0 0" for p in self.tied)
 
     @property
     def name(self) -> str:
@@ -252,16 +257,22 @@ def worst_vectors(nb, inputs, fn, na: str = "na") -> tuple[dict, dict]:
 ANT_CDL = Path(__file__).resolve().parents[2] / "cdl" / "ant.cdl"
 
 
-def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
+def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1", full: bool = False) -> Dut:
     """Schematic-level DUT from the hand CDL (the same netlist LVS compares to);
-    the FO load cell comes from cdl/ant.cdl."""
+    the FO load cell comes from cdl/ant.cdl.  Data inputs: those of the benched
+    output's function; the cell's other data inputs (an "o" cell's other block)
+    are tied to 0 V unless `full` (then every input is driven)."""
     from ixant import netlist
+    import re
     cell, expr, out, sfx, fanout = bench_of(key)
     subs = netlist.read(cdl)
     lsubs = subs if load in subs else netlist.read(ANT_CDL)
     sub = subs[cell]
     outputs = [o for c, _, o, _, _ in OCELLS.values() if c == cell] or [out]
-    inputs = [p for p in sub.ports if p != "CLK" and p not in outputs and p not in tb.SUPPLY]
+    every = [p for p in sub.ports if p != "CLK" and p not in outputs and p not in tb.SUPPLY]
+    used = set(re.findall(r"[A-Za-z_]\w*", expr))
+    inputs = every if full else [p for p in every if p in used]
+    tied = [p for p in every if p not in inputs]
     fn = fn_of(expr)
     stage = {_base(d, sfx)[1:]: (d.model, d.params["w"], d.params["l"]) for d in sub.devices
              if _of_block(d, sfx) and _base(d, sfx) in BLOCK}
@@ -273,24 +284,28 @@ def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
     one, zero = worst_vectors(nblock(sub, sfx), inputs, fn, na)
     lsub = lsubs[load]
     defs = f".include {Path(cdl).resolve()}" + ("" if lsubs is subs else f"\n.include {ANT_CDL}")
-    return Dut(cell, sub.ports, inputs, fn, defs, out, stage,
-               load_cell=load, load_ports=lsub.ports, load_pin="A", load_tie={"B": "vdd"},
-               load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout,
-               others=[o for o in outputs if o != out])
+    d = Dut(cell, sub.ports, inputs, fn, defs, out, stage,
+            load_cell=load, load_ports=lsub.ports, load_pin="A", load_tie={"B": "vdd"},
+            load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout,
+            others=[o for o in outputs if o != out], tied=tied)
+    d.defs += d.ties()
+    return d
 
 
-def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1") -> Dut:
+def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1",
+                  full: bool = False) -> Dut:
     """Post-layout DUT: Magic extraction with parasitic C of the cell (and of the
     FO load cell) from `gds`; DC thresholds from the hand CDL's devices (the
     extracted devices are the same, LVS-checked)."""
     from ixant.check import magic
-    base = cdl_dut(key, cdl, load)
+    base = cdl_dut(key, cdl, load, full)
     cell = base.cell
     net = magic.extract(gds, cell, Path(workdir) / cell, parasitics=True)
     lnet = net if load == cell else magic.extract(gds, load, Path(workdir) / load, parasitics=True)
     base.ports = magic.subckt_ports(net, cell)
     base.load_ports = magic.subckt_ports(lnet, load)
     base.defs = f".include {Path(net).resolve()}" + ("" if lnet == net else f"\n.include {Path(lnet).resolve()}")
+    base.defs += base.ties()
     return base
 
 

@@ -1,9 +1,11 @@
 """Dynamic-margin benches and the performance benchmark of the ANT cells, on
 the Magic-extracted netlists (parasitic C), kit models, every corner of issue 4.
 
-    .venv/bin/python bench/ant/margins.py [--quick] [--mc N] [-j JOBS]
+    .venv/bin/python bench/ant/margins.py [--quick] [--mc N] [-j JOBS] [--set ant|ocell]
 
-Writes build/bench/ant/margins.json and reports/ant_margins.md.  Benches (pass
+Writes build/bench/ant/margins.json and reports/ant_margins.md (--set ocell: the
+"o" cells, one bench per output, build/bench/ocell/margins.json and
+reports/ocell_margins.md).  Benches (pass
 limits in LIMITS, reasons beside them):
   1 race       node a vs the N2/N4 path and N3 (time and voltage margin)
   2 slew       CLK 20-80 % slew sweep; the requirement is the slew of an
@@ -44,6 +46,9 @@ import tb  # noqa: E402
 OUT = ROOT / "build" / "bench" / "ant"
 CDL = ROOT / "cdl" / "ant.cdl"
 CELLS = list(B.CELLS)
+# bench sets: keys (benches.CELLS / OCELLS), CDL, build dir, report
+SETS = {"ant": (list(B.CELLS), CDL, "ant", "ant_margins.md"),
+        "ocell": (list(B.OCELLS), ROOT / "cdl" / "ocell.cdl", "ocell", "ocell_margins.md")}
 ALL = list(B.CORNERS)
 HOT = ["ff_100C_1v95", "ss_100C_1v60"]
 
@@ -120,7 +125,7 @@ def charge_share_deck(dut, corner, T):
     m = []
     for k, v in enumerate(vecs):
         if not dut.fn(v):
-            m.append(f"meas tran amin{k} min v(xdut.na) from={k * T + T / 2:.5e} to={(k + 1) * T:.5e}")
+            m.append(f"meas tran amin{k} min v(xdut.{dut.na}) from={k * T + T / 2:.5e} to={(k + 1) * T:.5e}")
     deck.body = deck.body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
     return deck, ch
 
@@ -166,9 +171,10 @@ def noise_deck(dut, corner, T, pin: str):
                          f"{t0 + 10e-12 + w:.4e} {a * vdd:.4f} {t0 + 20e-12 + w:.4e} 0)")
             nets = {p: f"in_{p}" for p in dut.inputs}
             nets[pin] = f"pin{k}"
-            nets.update(CLK="clk", **{dut.out: f"y{k}"})
+            nets.update(CLK="clk", **{dut.out: f"y{k}"}, **dut.other_nets(f"_{k}"))
             lines.append(tb.inst(f"XN{k}", dut.cell, dut.ports, nets))
-            lines.append(f"CW{k} y{k} 0 {3 * 1.5e-15 + B.WIRE_F}")     # ~FO2 input cap + wire
+            for o in [f"y{k}"] + list(dut.other_nets(f"_{k}").values()):
+                lines.append(f"CW{o} {o} 0 {dut.fanout * 1.5e-15 + 1.5e-15 + B.WIRE_F}")   # ~FO input cap + wire
             meas.append(f"meas tran e{k} find v(y{k}) at={2 * T - 22e-12:.4e}")
             meas.append(f"meas tran h{k} find v(y{k}) at={2 * T + T / 2 - 22e-12:.4e}")
             k += 1
@@ -218,6 +224,7 @@ def leak_deck(dut, corner):
     nets = {p: f"in_{p}" for p in dut.inputs}
     nets.update(CLK="clk", VPWR="vdut", VPB="vdut", **{dut.out: "y"})
     lines += [tb.inst("XDUT", dut.cell, dut.ports, nets), f"CW y 0 {B.WIRE_F}", dut.defs]
+    lines += [f"CW{o} {o} 0 {B.WIRE_F}" for o in dut.others]
     # states: [0.2,4] eval 1; [4,8] hold 1; [8,12] eval 0; [12,16] hold 0
     m = [f"meas tran i_e1 avg i(VDUT) from={seg - 1e-9 - e:.4e} to={seg - 2 * e:.4e}",
          f"meas tran i_h1 avg i(VDUT) from={2 * seg - 1e-9 - e:.4e} to={2 * seg - 2 * e:.4e}",
@@ -261,7 +268,14 @@ def main():
     ap.add_argument("-j", type=int, default=8)
     ap.add_argument("--mc", type=int, default=200, help="mismatch samples per cell and corner (0: skip)")
     ap.add_argument("--quick", action="store_true", help="tt and ss 100 C only, no sweeps, no MC")
+    ap.add_argument("--set", choices=list(SETS), default="ant", help="bench set (cells and report)")
+    ap.add_argument("--only", default="", help="comma-separated substrings: bench only matching keys")
     a = ap.parse_args()
+    global OUT, CDL, CELLS
+    CELLS, CDL, sub, report_name = SETS[a.set]
+    if a.only:
+        CELLS = [k for k in CELLS if any(o in k for o in a.only.split(","))]
+    OUT = ROOT / "build" / "bench" / sub
     pool = Pool(a.j)
     corners = ["tt_025C_1v80", "ss_100C_1v60"] if a.quick else ALL
     OUT.mkdir(parents=True, exist_ok=True)
@@ -269,8 +283,9 @@ def main():
     gds = OUT / "lib.gds"
     write_gds([s.build() for s in SPECS], gds)
     with ThreadPoolExecutor(4) as ex:
-        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex", CDL)), CELLS))
-    R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T}
+        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex" / c.replace("/", "_"), CDL)), CELLS))
+    R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T, "set": a.set,
+               "fanout": {n: duts[n].fanout for n in CELLS}}
 
     # thresholds (DC, from each cell's output-stage devices: maj3's N2/N4 differ)
     jobs = [(n, c) for n in CELLS for c in corners]
@@ -380,12 +395,12 @@ def main():
             r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
         R["mc"] = mc
 
-    R["area"] = {n: BY_NAME[n].build().width / 200 * 4.08 for n in CELLS}
+    R["area"] = {n: BY_NAME[duts[n].cell].build().width / 200 * 4.08 for n in CELLS}
     R["wall_s"] = time.time() - t_start
     (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
     import report
-    report.write(R, ROOT / "reports" / "ant_margins.md")
-    print(f"wrote {OUT / 'margins.json'} and reports/ant_margins.md in {R['wall_s']:.0f} s")
+    report.write(R, ROOT / "reports" / report_name)
+    print(f"wrote {OUT / 'margins.json'} and reports/{report_name} in {R['wall_s']:.0f} s")
 
 
 if __name__ == "__main__":

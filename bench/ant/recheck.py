@@ -1,6 +1,6 @@
 """Quick re-check of a subset of the ANT margin benches on the extracted cells
 (developer tool while re-sizing): race, hold and functional runs at every corner.
-    .venv/bin/python bench/ant/recheck.py [-j N] [--bench race,hold,func] [--cells antand2,...]"""
+    .venv/bin/python bench/ant/recheck.py [-j N] [--bench race,hold,func] [--cells antand2,...] [--set ocell]"""
 from __future__ import annotations
 
 import argparse
@@ -24,15 +24,17 @@ def main():
     ap.add_argument("--bench", default="race,hold,func")
     ap.add_argument("--cells", default="")
     ap.add_argument("--corners", default=",".join(B.CORNERS))
+    ap.add_argument("--set", choices=list(M.SETS), default="ant")
     a = ap.parse_args()
-    cells = [c for c in B.CELLS if not a.cells or any(k in c for k in a.cells.split(","))]
+    keys, cdl, _, _ = M.SETS[a.set]
+    cells = [c for c in keys if not a.cells or any(k in c for k in a.cells.split(","))]
     corners = a.corners.split(",")
     M.OUT = ROOT / "build" / "bench" / "ant_recheck"
     M.OUT.mkdir(parents=True, exist_ok=True)
     gds = M.OUT / "lib.gds"
     write_gds([s.build() for s in SPECS], gds)
     with ThreadPoolExecutor(4) as ex:
-        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, M.OUT / "pex", M.CDL)), cells))
+        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, M.OUT / "pex" / c.replace("/", "_"), cdl)), cells))
     pool = M.Pool(a.j)
     benches = a.bench.split(",")
     jobs = [(n, c) for n in cells for c in corners]

@@ -252,6 +252,7 @@ Y_TOP = um(3.5)                          # li1 links over the stack, in the empt
 Y_NB, Y_NBP, Y_NA = um(0.93), um(3.0), um(1.27)
 Y_CT, Y_CLK = um(2.36), um(2.25)         # CLK contact (its npc npc.2 below the nb pad's) and CLK li1
 Y_X = um(3.0)
+Y_X2, Y_CLK2 = um(2.66), um(1.80)        # 2x stage: output li1 below P2B's VPWR contacts; N4's CLK pad
 DX_OUT = um(2.42)         # output contact x - N3 gate x0
 OUT_OFF = um(0.05)                       # the output contact sits this far left of its pin column
 W_NA_MIN = um(0.35)                      # na region left of N3: its contact 0.205 left of N3
@@ -263,12 +264,17 @@ def _out_items(out: str, na_w: int, na_contact, x3_rel: int, w_n24: int = W_N24)
             R("nb", um(0.43)), G("CLK", w_n24), R(out)]
 
 
-def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: bool = True) -> dict:
+def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: bool = True,
+                  x2: bool = False) -> dict:
     """Everything around the output devices (n: N3, N2, N4; nr: na, VGND, nb, out regions):
     P1 as two fingers [VPWR] P1 [na] P1 [VPWR] over the na contact, [nb] P3 [VPWR] P2
     [out] over N2/N4 with P3 high-Vt, the CLK contact and li1 to N4, nb and na routing,
     the output column and pin.  sfx: suffix of the internal net labels (na<sfx>,
-    nb<sfx>); clk_pin False: the CLK li1 is no pin (the cell's CLK pin is elsewhere)."""
+    nb<sfx>); clk_pin False: the CLK li1 is no pin (the cell's CLK pin is elsewhere).
+    x2: the 2x output stage: P2 as two fingers [VPWR] P2 [out] P2B [VPWR] (P2B over
+    N4, its gate on the P3-P2 poly bar under the p diffusion), so N4's CLK pad moves
+    down to Y_CLK2 (clear of the bar), the output joins P2's drain on Y_X2 below
+    P2B's VPWR contacts, which keep to the upper part of its diffusion."""
     n3, n2, n4 = n
     rna, rvg, rnb, rx = nr
     x3 = n3.x0
@@ -278,13 +284,17 @@ def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: 
     # P2's gate starts flush with N2's (its extra length L_P2 - L_MIN goes right);
     # hvtp.4: P3's hvt gate 0.36 from P2's
     xp3 = n2.x0 - um(0.36) - L_MIN
-    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), [R("nb"), G("na", W_P3), R("VPWR", um(0.36)),
-                                                      G("na", W_P2, L_P2), R(out)])
-    p3, p2 = q
-    rpnb, rpv, rpx = qr
+    y_x = Y_X2 if x2 else Y_X
+    items = [R("nb"), G("na", W_P3), R("VPWR", um(0.36)), G("na", W_P2, L_P2), R(out)]
+    if x2:      # P2B's VPWR licons above the output li1 (li.3 + li.5 above it)
+        items += [G("na", W_P2, L_P2), R("VPWR", None, (y_x + LI_W // 2 + LI_S + rule("li.5") - rule("licon.5a"),
+                                                         T.PD_TOP))]
+    q, qr = devrow(c, "p", xp3 - (END + LIC + GAP), items)
+    p3, p2 = q[:2]
+    rpnb, rpv, rpx = qr[:3]
     c.add(Rect("hvtp", p3.cx - um(0.19), T.PD_TOP - W_P3 - um(0.12), p3.cx + um(0.19), T.ROW_H - um(0.19)))
     D.to_rail(c, rvg.li, "n")
-    for r in (pr[0], pr[2], rpv):
+    for r in [pr[0], pr[2], rpv] + qr[3:]:
         D.to_rail(c, r.li, "p")
     poly(c, n2.x0, n2.y1, n2.x1, p2.y0)                 # na: N2 - P2 gate column
     poly(c, n2.x0, Y_NA, p2.x1, p2.y0)                  # as wide as P2's longer gate above the na pad
@@ -296,19 +306,23 @@ def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: 
     for g in p:
         poly(c, g.x0, Y_BR - um(0.075), g.x1, g.y0)
     x_n4 = n4.cx - um(0.125)                            # li1 clear of the output column
-    pcon(c, x_n4, Y_CLK)
-    poly(c, n4.x0, n4.y1, n4.x1, Y_CLK)
-    poly(c, x_n4 - H - rule("licon.8"), Y_CLK - H - rule("licon.8a"), n4.x1, Y_CLK + H + rule("licon.8a"))
+    y4 = Y_CLK2 if x2 else Y_CLK                        # N4's CLK pad
+    pcon(c, x_n4, y4)
+    poly(c, n4.x0, n4.y1, n4.x1, y4)
+    poly(c, x_n4 - H - rule("licon.8"), y4 - H - rule("licon.8a"), n4.x1, y4 + H + rule("licon.8a"))
     vli(c, x_ct, Y_CLK - H, Y_CT + H + um(0.08))
     lclk = hli(c, x_ct - H, x_n4 + H, Y_CLK)
-    vli(c, x_n4, Y_CLK - H - um(0.08), Y_CLK + H + um(0.08))
+    if x2:
+        vli(c, x_n4, y4 - H - um(0.08), Y_CLK + H)
+    else:
+        vli(c, x_n4, Y_CLK - H - um(0.08), Y_CLK + H + um(0.08))
     if clk_pin:
         i_clk = round(((x_ct + x_n4) // 2 - T.PIN_X0) / T.PIN_PX)
         in_pin(c, "CLK", i_clk, 6, [lclk])
     # nb: N2/N4 node -> pad on N3's gate; N3's gate poly rises to P3's drain
     x_nb = x3 + um(0.69)             # licon.9 from P1's diffusion, poly.2 from P3's gate
     pcon(c, x_nb, Y_NB)
-    vli(c, rnb.cx, rnb.li.y1, Y_NB + H)
+    vli(c, rnb.cx, min(rnb.li.y1, Y_NB - H), Y_NB + H)
     lnb = hli(c, x_nb - H - um(0.08), rnb.cx + H, Y_NB)
     label(c, lnb, "nb" + sfx)
     poly(c, x_nb - um(0.075), Y_NB, x_nb + um(0.075), Y_NBP)
@@ -320,12 +334,14 @@ def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: 
     lna = hli(c, rna.cx - H, n2.cx + H + um(0.08), Y_NA)
     label(c, lna, "na" + sfx)
     vli(c, rna.cx, rna.li.y0, pr[1].li.y1)
-    poly(c, p3.x0, um(2.30), p2.x1, um(2.45))           # P3 gate -> P2 gate, under P2's diffusion
+    poly(c, p3.x0, um(2.30), q[-1].x1, um(2.45))        # P3 gate -> P2 gate(s), under P2's diffusion
     poly(c, p3.x0, um(2.30), p3.x1, p3.y0)
+    if x2:
+        poly(c, q[2].x0, um(2.30), q[2].x1, q[2].y0)
     # output: P2 drain -> over N4 -> N4 drain; pin on the column right of the contact
-    hli(c, rpx.cx - H, rx.cx + H, Y_X)
-    vli(c, rpx.cx, Y_X - H, rpx.li.y1)
-    col = vli(c, rx.cx, rx.li.y0, Y_X + H)
+    hli(c, rpx.cx - H, rx.cx + H, y_x)
+    vli(c, rpx.cx, y_x - H, rpx.li.y1)
+    col = vli(c, rx.cx, rx.li.y0, y_x + H)
     output_pin(c, out, round((rx.cx - T.PIN_X0) / T.PIN_PX), col, 5, 1.5)
     return {"rna": rna, "x_ct": x_ct, "x_end": rx.x1, "p1_x0": p[0].x0 - (GAP + LIC + END)}
 
@@ -348,10 +364,11 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
 
 
 def ant_block(c: Cell, stack: list, pads: list, links: list, out: str, hi_links=(), top_links=(),
-              shared_na: bool = False, w_n24: int = W_N24, sfx: str = "", clk_pin: bool = True) -> dict:
+              shared_na: bool = False, w_n24: int = W_N24, sfx: str = "", clk_pin: bool = True,
+              x2: bool = False) -> dict:
     """One ANT block drawn into `c` (no frame; c.width bounds it): the body of
     `_ant`, also used for the two blocks of the "o" cells (ocell.py).  sfx and
-    clk_pin: see _output_block.  Returns the positions a caller joins to:
+    clk_pin, x2: see _output_block.  Returns the positions a caller joins to:
     n1 (N1's gate), gates (the stack gates), padli (li1 of each pad), x_ct."""
     name = c.name
     x0 = T.EDGE_DIFF
@@ -384,7 +401,7 @@ def ant_block(c: Cell, stack: list, pads: list, links: list, out: str, hi_links=
     n1 = n[0]
     D.to_rail(c, nr[0].li, "n")
     assert nout[0].x0 == x3, (nout[0].x0, x3)
-    ob = _output_block(c, nout, rout, out, sfx, clk_pin)
+    ob = _output_block(c, nout, rout, out, sfx, clk_pin, x2)
     assert rout[-1].cx - x3 == DX_OUT
     if ob["x_end"] + T.EDGE_DIFF > c.width:
         raise GeometryError(f"{name}: needs {ob['x_end'] + T.EDGE_DIFF} DBU, the cell is {c.width}")

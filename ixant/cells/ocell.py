@@ -27,12 +27,16 @@ from __future__ import annotations
 from ..geom import Cell, Label, Pin, transform_point, transform_rect, um
 from .. import draw as D
 from .. import template as T
-from .ant import (G, H, R, S48, W_NB, Y_BR, Y_LO, _stack_gap, ant_block, hli, in_pin, npc_merge, pcon, poly)
+from .ant import (G, H, R, S48, W_N24, W_NB, Y_BR, Y_LO, _stack_gap, ant_block, hli, in_pin, npc_merge, pcon,
+                  poly)
 from .spec import CellSpec
 
 G_FN = "GH | (GL & PH)"
 P_FN = "PH & PL"
 SITES_G, SITES_P = 13, 11          # the blocks' widths (sites); the generator raises if they do not fit
+# 2x output stage (anto_2): P2 as two 1.26 um fingers, N2/N4 0.76 um (from 0.55): the
+# race margin limits N2/N4 (bench/ant/ocell_sizing.py, README_ant.md "o" cells)
+W_N24_X2 = um(0.76)
 
 
 def _g_stack() -> tuple[list, list, list]:
@@ -49,9 +53,10 @@ def _p_stack(ph_pin: bool) -> tuple[list, list]:
     return stack, [("lo", "PH" if ph_pin else None), ("hi", "PL")]
 
 
-def _g_block(c: Cell, clk_pin: bool) -> dict:
+def _g_block(c: Cell, clk_pin: bool, x2: bool = False) -> dict:
     stack, links, pads = _g_stack()
-    return ant_block(c, stack, pads, links, "GO", sfx="_g", clk_pin=clk_pin)
+    return ant_block(c, stack, pads, links, "GO", sfx="_g", clk_pin=clk_pin, x2=x2,
+                     w_n24=W_N24_X2 if x2 else W_N24)
 
 
 def _copy(dst: Cell, src: Cell, orient: str, dx: int) -> None:
@@ -65,15 +70,16 @@ def _copy(dst: Cell, src: Cell, orient: str, dx: int) -> None:
     dst.pins.extend(Pin(p.name, transform_rect(p.rect, orient, ox, 0)) for p in src.pins)
 
 
-def anto(name: str = "ixant12__anto_1") -> Cell:
+def anto(name: str = "ixant12__anto_1", x2: bool = False) -> Cell:
     wp, wg = SITES_P * T.SITE_W, SITES_G * T.SITE_W
     c = Cell(name, wp + wg, T.ROW_H)
     D.frame(c)
     pb = Cell(name + "__p", wp, T.ROW_H)
     stack, pads = _p_stack(ph_pin=False)
-    p = ant_block(pb, stack, pads, [], "PO", shared_na=True, sfx="_p", clk_pin=False)
+    p = ant_block(pb, stack, pads, [], "PO", shared_na=True, sfx="_p", clk_pin=False, x2=x2,
+                  w_n24=W_N24_X2 if x2 else W_N24)
     gb = Cell(name + "__g", wg, T.ROW_H)
-    g = _g_block(gb, clk_pin=False)
+    g = _g_block(gb, clk_pin=False, x2=x2)
     _copy(c, pb, "FN", 0)
     _copy(c, gb, "N", wp)
     j = wp                                              # the junction of the two blocks
@@ -96,6 +102,10 @@ def anto(name: str = "ixant12__anto_1") -> Cell:
     return c
 
 
+def anto_2() -> Cell:
+    return anto("ixant12__anto_2", x2=True)
+
+
 def antog() -> Cell:
     c = Cell("ixant12__antog_1", SITES_G * T.SITE_W, T.ROW_H)
     D.frame(c)
@@ -110,6 +120,11 @@ SPECS = [
     CellSpec("ixant12__anto_1", anto, ["GH", "GL", "PH", "PL"], ["GO", "PO"], {"GO": G_FN, "PO": P_FN},
              cdl="ocell.cdl", clock="CLK",
              description='ANT Brent-Kung "o" cell (GO, PO) = (GH + GL.PH, PL.PH): two latches transparent while CLK = 1',
+             usage=_USAGE),
+    CellSpec("ixant12__anto_2", anto_2, ["GH", "GL", "PH", "PL"], ["GO", "PO"], {"GO": G_FN, "PO": P_FN},
+             cdl="ocell.cdl", clock="CLK",
+             description='ANT Brent-Kung "o" cell, 2x output drive (re-sized output stages): '
+                         '(GO, PO) = (GH + GL.PH, PL.PH), two latches transparent while CLK = 1',
              usage=_USAGE),
     CellSpec("ixant12__antog_1", antog, ["GH", "GL", "PH"], ["GO"], {"GO": G_FN},
              cdl="ocell.cdl", clock="CLK",
