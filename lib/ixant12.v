@@ -506,4 +506,125 @@ module ixant12__mutual4_1 (D0, D1, D2, D3, CLK, Y
     $hold(negedge CLK, D3, 0.000);
   endspecify
 endmodule
+
+// ANT Brent-Kung "o" cell (GO, PO) = (GH + GL.PH, PL.PH): two latches transparent while CLK = 1
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; (GH, PH) from the more significant group, (GL, PL) from the less significant one
+module ixant12__anto_1 (GH, GL, PH, PL, CLK, GO, PO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  GH;
+  input  GL;
+  input  PH;
+  input  PL;
+  input  CLK;
+  output GO;
+  output PO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire GO_d = GH | (GL & PH);        // latch data: the N-block function
+  reg  GO_q;
+  always @(*) if (CLK) GO_q = GO_d;   // transparent while CLK = 1
+  assign GO = GO_q;
+  wire PO_d = PH & PL;        // latch data: the N-block function
+  reg  PO_q;
+  always @(*) if (CLK) PO_q = PO_d;   // transparent while CLK = 1
+  assign PO = PO_q;
+  specify
+    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
+    (GH => GO) = (0.000, 0.000);
+    (GL => GO) = (0.000, 0.000);
+    (PH => GO) = (0.000, 0.000);
+    (posedge CLK => (PO +: PO_d)) = (0.000, 0.000);
+    (PH => PO) = (0.000, 0.000);
+    (PL => PO) = (0.000, 0.000);
+    $setup(GH, negedge CLK, 0.000);
+    $hold(negedge CLK, GH, 0.000);
+    $setup(GL, negedge CLK, 0.000);
+    $hold(negedge CLK, GL, 0.000);
+    $setup(PH, negedge CLK, 0.000);
+    $hold(negedge CLK, PH, 0.000);
+    $setup(PL, negedge CLK, 0.000);
+    $hold(negedge CLK, PL, 0.000);
+  endspecify
+endmodule
+
+// ANT Brent-Kung "o" cell, 2x output drive (re-sized output stages): (GO, PO) = (GH + GL.PH, PL.PH), two latches transparent while CLK = 1
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; (GH, PH) from the more significant group, (GL, PL) from the less significant one
+module ixant12__anto_2 (GH, GL, PH, PL, CLK, GO, PO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  GH;
+  input  GL;
+  input  PH;
+  input  PL;
+  input  CLK;
+  output GO;
+  output PO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire GO_d = GH | (GL & PH);        // latch data: the N-block function
+  reg  GO_q;
+  always @(*) if (CLK) GO_q = GO_d;   // transparent while CLK = 1
+  assign GO = GO_q;
+  wire PO_d = PH & PL;        // latch data: the N-block function
+  reg  PO_q;
+  always @(*) if (CLK) PO_q = PO_d;   // transparent while CLK = 1
+  assign PO = PO_q;
+  specify
+    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
+    (GH => GO) = (0.000, 0.000);
+    (GL => GO) = (0.000, 0.000);
+    (PH => GO) = (0.000, 0.000);
+    (posedge CLK => (PO +: PO_d)) = (0.000, 0.000);
+    (PH => PO) = (0.000, 0.000);
+    (PL => PO) = (0.000, 0.000);
+    $setup(GH, negedge CLK, 0.000);
+    $hold(negedge CLK, GH, 0.000);
+    $setup(GL, negedge CLK, 0.000);
+    $hold(negedge CLK, GL, 0.000);
+    $setup(PH, negedge CLK, 0.000);
+    $hold(negedge CLK, PH, 0.000);
+    $setup(PL, negedge CLK, 0.000);
+    $hold(negedge CLK, PL, 0.000);
+  endspecify
+endmodule
+
+// ANT "o" cell, G half only: GO = GH + GL.PH (tree positions whose P output is unused): latch transparent while CLK = 1
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; (GH, PH) from the more significant group, (GL, PL) from the less significant one
+module ixant12__antog_1 (GH, GL, PH, CLK, GO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  GH;
+  input  GL;
+  input  PH;
+  input  CLK;
+  output GO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire GO_d = GH | (GL & PH);        // latch data: the N-block function
+  reg  GO_q;
+  always @(*) if (CLK) GO_q = GO_d;   // transparent while CLK = 1
+  assign GO = GO_q;
+  specify
+    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
+    (GH => GO) = (0.000, 0.000);
+    (GL => GO) = (0.000, 0.000);
+    (PH => GO) = (0.000, 0.000);
+    $setup(GH, negedge CLK, 0.000);
+    $hold(negedge CLK, GH, 0.000);
+    $setup(GL, negedge CLK, 0.000);
+    $hold(negedge CLK, GL, 0.000);
+    $setup(PH, negedge CLK, 0.000);
+    $hold(negedge CLK, PH, 0.000);
+  endspecify
+endmodule
 `default_nettype wire

@@ -23,26 +23,28 @@ def _fn(expr, v):
     return int(eval(expr, {}, dict(v)))
 
 
-def _tb(s) -> tuple[str, list[tuple[int, int]]]:
-    out = s.outputs[0]
-    expr = s.function[out]
+def _tb(s) -> tuple[str, list[tuple[int, str]]]:
+    """Every input combination with CLK high, then every input flipped with CLK
+    low; one line per sample with every output (a two-output cell: both)."""
+    outs = s.outputs
     ins = s.inputs
-    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)}, CLK;", f"  wire {out};",
-             f"  {s.name} dut ({', '.join(f'.{p}({p})' for p in ins + [s.clock] + [out])});",
+    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)}, CLK;", f"  wire {', '.join(outs)};",
+             f"  {s.name} dut ({', '.join(f'.{p}({p})' for p in ins + [s.clock] + outs)});",
              "  initial begin", "    CLK = 0;"]
+    fmt = "".join("%b" for _ in outs)
     expect = []
     k = 0
     for bits in itertools.product((0, 1), repeat=len(ins)):
         v = dict(zip(ins, bits))
-        e = _fn(expr, v)
+        e = "".join(str(_fn(s.function[o], v)) for o in outs)
         lines += [f"    {p} = {b};" for p, b in v.items()]
-        lines += ["    #1 CLK = 1;", "    #1;", f'    $display("E {k} %b", {out});']
+        lines += ["    #1 CLK = 1;", "    #1;", f'    $display("E {k} {fmt}", {", ".join(outs)});']
         expect.append((k, e))
         k += 1
         lines += ["    CLK = 0;", "    #1;"]
         for p, b in v.items():          # change every input while CLK = 0: the output must hold
             lines.append(f"    {p} = {1 - b};")
-        lines += ["    #1;", f'    $display("E {k} %b", {out});']
+        lines += ["    #1;", f'    $display("E {k} {fmt}", {", ".join(outs)});']
         expect.append((k, e))
         k += 1
     lines += ["    $finish;", "  end", "endmodule"]
@@ -59,7 +61,7 @@ def test_latch_model(spec, tmp_path):
     r = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True)
     got = {int(m.group(1)): m.group(2) for m in re.finditer(r"^E (\d+) (\S+)$", r.stdout, re.M)}
     assert len(got) == len(expect)
-    bad = [(k, e, got[k]) for k, e in expect if got[k] != str(e)]
+    bad = [(k, e, got[k]) for k, e in expect if got[k] != e]
     assert not bad, bad
 
 
@@ -68,10 +70,12 @@ def test_specify_has_latch_timing():
     for s in ANT:
         body = text[text.index(f"module {s.name} "):]
         body = body[:body.index("endmodule")]
-        out = s.outputs[0]
-        assert f"(posedge {s.clock} => ({out} +:" in body
+        for out in s.outputs:
+            assert f"(posedge {s.clock} => ({out} +:" in body
+            used = set(re.findall(r"[A-Za-z_]\w*", s.function[out]))
+            for p in s.inputs:      # a data path exactly from the inputs of the output's function
+                assert (f"({p} => {out})" in body) == (p in used), (s.name, p, out)
         for p in s.inputs:
-            assert f"({p} => {out})" in body
             assert f"$setup({p}, negedge {s.clock}" in body
             assert f"$hold(negedge {s.clock}, {p}" in body
 
@@ -91,4 +95,4 @@ def test_model_check_can_fail(tmp_path):
                     str(tmp_path / "tb.v")], check=True, capture_output=True)
     r = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True)
     got = {int(m.group(1)): m.group(2) for m in re.finditer(r"^E (\d+) (\S+)$", r.stdout, re.M)}
-    assert any(got.get(k) != str(e) for k, e in expect)
+    assert any(got.get(k) != e for k, e in expect)

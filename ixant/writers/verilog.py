@@ -2,6 +2,7 @@
 power pins under `USE_POWER_PINS` (the kit's convention)."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from ..cells.spec import CellSpec
@@ -40,6 +41,13 @@ def module(spec: CellSpec) -> str:
     return "\n".join(lines)
 
 
+def data_inputs(spec: CellSpec, out: str) -> list[str]:
+    """The inputs that appear in an output's function (a two-output clocked cell
+    has no path from the other block's inputs)."""
+    used = set(re.findall(r"[A-Za-z_]\w*", spec.function[out]))
+    return [i for i in spec.inputs if i in used]
+
+
 def clocked_module(spec: CellSpec) -> str:
     """A clocked (ANT) cell: a latch transparent while the clock is high whose data
     is the N-block function; the output holds while the clock is low.  specify:
@@ -65,7 +73,7 @@ def clocked_module(spec: CellSpec) -> str:
     for out in spec.outputs:
         d = spec.delays.get((clk, out), (0.0, 0.0))
         lines.append(f"    (posedge {clk} => ({out} +: {out}_d)) = ({d[0]:.3f}, {d[1]:.3f});")
-        for i in spec.inputs:
+        for i in data_inputs(spec, out):
             d = spec.delays.get((i, out), (0.0, 0.0))
             lines.append(f"    ({i} => {out}) = ({d[0]:.3f}, {d[1]:.3f});")
     for i in spec.inputs:
