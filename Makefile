@@ -53,6 +53,12 @@ margins-quick: all
 ant-schematic: $(VENV)/.installed
 	$(PY) bench/ant/schematic.py
 
+# "o" cells (anto_1/anto_2/antog_1): the same benches, one per output, MC on the
+# extracted netlists -> reports/ocell_margins.md (heavy: run with -j 2 it takes hours)
+.PHONY: margins-ocell
+margins-ocell: all
+	$(PY) bench/ant/margins.py --set ocell -j $(JOBS)
+
 # Dynamic comparators (issue 5): margin benches, mismatch Monte Carlo, benchmark
 # on the extracted netlists (~1-2 h on 8 cores); writes reports/cmp_margins.md
 .PHONY: margins-cmp

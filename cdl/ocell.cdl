@@ -24,8 +24,11 @@
 * half on the right; both footers N1 meet in the middle, next to the two PH
 * gates.
 *
-* Sizes: the ANT block's (cdl/ant.cdl, README_ant.md) for the 1x cells; the 2x
-* cell's output stages are re-sized (README_ant.md, "o" cells).
+* Sizes: the ANT block's (cdl/ant.cdl, README_ant.md) for the 1x cells.  2x
+* (anto_2, sized for FO4): P2 as two 1.26/0.17 fingers (XP2 + XP2B, the rise
+* drive doubled), N2 = N4 0.70/0.15 (from 0.55; 0.76 left the extracted race
+* margin at -0.1 ps at ss -40 C, 1.10 = 2x made it -15 ps even in the schematic);
+* N-block, N1, P1, P3, N3 as 1x (README_ant.md, "o" cells).
 
 * (GO, PO) = (GH + GL.PH, PL.PH), 1x: 19 transistors (paper: 19), 21 drawn
 .subckt ixant12__anto_1 GH GL PH PL CLK VGND VNB VPB VPWR GO PO
@@ -60,9 +63,9 @@ XP2_G GO na_g VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP2B_G GO na_g VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3_G nb_g na_g VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1_G nx_g CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XN2_G nb_g na_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN2_G nb_g na_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XN3_G na_g nb_g VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XN4_G GO CLK nb_g VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN4_G GO CLK nb_g VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XNGH_G na_g GH nx_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNGL_G na_g GL m1_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNPH_G m1_g PH nx_g VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
@@ -72,9 +75,9 @@ XP2_P PO na_p VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP2B_P PO na_p VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
 XP3_P nb_p na_p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1_P nx_p CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XN2_P nb_p na_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN2_P nb_p na_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XN3_P na_p nb_p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XN4_P PO CLK nb_p VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN4_P PO CLK nb_p VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XNPL_P na_p PL m1_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNPH_P m1_p PH nx_p VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .ends

@@ -310,9 +310,15 @@ def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = "ix
 
 
 def functional_deck(dut: Dut, corner: str, T: float, slew: float = 40e-12, tag: str = "",
-                    t_in: float = 60e-12) -> tuple[sim.Deck, list]:
-    """Every ordered pair of input vectors at period T (evaluated, held and received values)."""
+                    t_in: float = 60e-12, judge_others: bool = False) -> tuple[sim.Deck, list]:
+    """Every ordered pair of input vectors at period T (evaluated, held and received values).
+    judge_others: also judge the cell's other outputs (their functions from OCELLS)."""
     sec, temp, vdd = CORNERS[corner]
+    more = []
+    if judge_others:
+        fns = {o: e for c, e, o, _, _ in OCELLS.values() if c == dut.cell}
+        more = [(o, fn_of(fns[o]), [f"l{o}o{i}_{dut.load_out}" for i in range(dut.fanout)] if dut.load_cell else [])
+                for o in dut.others]
     body, ch = tb.functional(dut.cell, dut.ports, dut.inputs, dut.fn, vdd, T, out=dut.out, slew=slew,
-                             t_in=t_in, load=dut.load(), extra=dut.defs, receivers=dut.receivers())
+                             t_in=t_in, load=dut.load(), extra=dut.defs, receivers=dut.receivers(), more=more)
     return sim.Deck(f"func_{dut.name}_{corner}{tag}", body, sec, temp), ch

@@ -262,6 +262,29 @@ def noise_pin(dut):
     raise ValueError(dut.cell)
 
 
+def run_mc(pool, duts: dict, samples: int) -> dict:
+    """Kit mismatch sections (tt_mm, ss_mm), one ngspice run per sample (seeds
+    1000..), the full functional run at the target clock; failing samples per
+    bench key and corner."""
+    mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
+    mj, decks, seeds = [], [], []
+    for n in duts:
+        for c, (sec, temp, vdd) in mcc.items():
+            for k in range(samples):
+                d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
+                d.section = sec
+                mj.append((n, c, ch))
+                decks.append(d)
+                seeds.append(1000 + k)
+    res = pool.run(decks, "mismatch Monte Carlo", seeds)
+    mc = {}
+    for (n, c, ch), m in zip(mj, res):
+        r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
+        r["samples"] += 1
+        r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+    return mc
+
+
 # --------------------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
@@ -270,6 +293,8 @@ def main():
     ap.add_argument("--quick", action="store_true", help="tt and ss 100 C only, no sweeps, no MC")
     ap.add_argument("--set", choices=list(SETS), default="ant", help="bench set (cells and report)")
     ap.add_argument("--only", default="", help="comma-separated substrings: bench only matching keys")
+    ap.add_argument("--mc-only", action="store_true",
+                    help="run only the Monte Carlo and add it to the set's existing margins.json / report")
     a = ap.parse_args()
     global OUT, CDL, CELLS
     CELLS, CDL, sub, report_name = SETS[a.set]
@@ -284,6 +309,15 @@ def main():
     write_gds([s.build() for s in SPECS], gds)
     with ThreadPoolExecutor(4) as ex:
         duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex" / c.replace("/", "_"), CDL)), CELLS))
+    if a.mc_only:
+        R = json.loads((OUT / "margins.json").read_text())
+        R["mc"] = run_mc(pool, {n: duts[n] for n in R["cells"] if n in duts}, a.mc)
+        R["wall_s"] += time.time() - t_start
+        (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
+        import report
+        report.write(R, ROOT / "reports" / report_name)
+        print(f"added the Monte Carlo to {OUT / 'margins.json'} and reports/{report_name}")
+        return
     R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T, "set": a.set,
                "fanout": {n: duts[n].fanout for n in CELLS}}
 
@@ -377,23 +411,7 @@ def main():
 
     # mismatch Monte Carlo at the target clock
     if a.mc and not a.quick:
-        mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
-        mj, decks, seeds = [], [], []
-        for n in CELLS:
-            for c, (sec, temp, vdd) in mcc.items():
-                for k in range(a.mc):
-                    d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
-                    d.section = sec
-                    mj.append((n, c, ch))
-                    decks.append(d)
-                    seeds.append(1000 + k)
-        res = pool.run(decks, "mismatch Monte Carlo", seeds)
-        mc = {}
-        for (n, c, ch), m in zip(mj, res):
-            r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
-            r["samples"] += 1
-            r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
-        R["mc"] = mc
+        R["mc"] = run_mc(pool, duts, a.mc)
 
     R["area"] = {n: BY_NAME[duts[n].cell].build().width / 200 * 4.08 for n in CELLS}
     R["wall_s"] = time.time() - t_start

@@ -78,9 +78,11 @@ def inst(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
 def functional(cell: str, ports: list[str], inputs: list[str], fn, vdd: float, T: float, *,
                out: str = "Y", slew: float = 40e-12, t_in: float = 60e-12, in_ramp: float = 40e-12,
                load: str = "", extra: str = "", vecs=None, tag: str = "",
-               receivers: list[str] = ()) -> tuple[str, list]:
+               receivers: list[str] = (), more: list = ()) -> tuple[str, list]:
     """Deck body running every ordered pair of input vectors through `cell`.
-    Returns (body, checks); checks = [(meas name, expected 0/1, kind)]."""
+    Returns (body, checks); checks = [(meas name, expected 0/1, kind)].
+    more: further outputs judged the same way, [(net, fn, receiver nets)]
+    (a two-output cell; measurement names carry the net)."""
     vecs = vecs or vectors(inputs)
     n = len(vecs)
     lines = [f"VDD vdd 0 {vdd}", clock("VCLK", "clk", vdd, T, slew), clock("VCLKB", "clkb", vdd, T, slew, True)]
@@ -104,6 +106,17 @@ def functional(cell: str, ports: list[str], inputs: list[str], fn, vdd: float, T
             for i, r in enumerate(receivers):       # receivers evaluate on the opposite phase
                 meas.append(f"meas tran r{i}_{k} find v({r}) at={t_hold:.5e}")
                 checks.append((f"r{i}_{k}", e, "recv"))
+        for net, f, recv in more:
+            e2 = f(v)
+            m = net.lower()             # ngspice reports measure names in lower case
+            meas.append(f"meas tran {m}_e{k} find v({net}) at={t_eval:.5e}")
+            checks.append((f"{m}_e{k}", e2, "eval"))
+            if k < n - 1:
+                meas.append(f"meas tran {m}_h{k} find v({net}) at={t_hold:.5e}")
+                checks.append((f"{m}_h{k}", e2, "hold"))
+                for i, r in enumerate(recv):
+                    meas.append(f"meas tran {m}_r{i}_{k} find v({r}) at={t_hold:.5e}")
+                    checks.append((f"{m}_r{i}_{k}", e2, "recv"))
     tstop = n * T + T / 2
     body = "\n".join(lines) + f"\n.tran 1p {tstop:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
     return body, checks

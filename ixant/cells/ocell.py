@@ -34,9 +34,9 @@ from .spec import CellSpec
 G_FN = "GH | (GL & PH)"
 P_FN = "PH & PL"
 SITES_G, SITES_P = 13, 11          # the blocks' widths (sites); the generator raises if they do not fit
-# 2x output stage (anto_2): P2 as two 1.26 um fingers, N2/N4 0.76 um (from 0.55): the
+# 2x output stage (anto_2): P2 as two 1.26 um fingers, N2/N4 0.70 um (from 0.55): the
 # race margin limits N2/N4 (bench/ant/ocell_sizing.py, README_ant.md "o" cells)
-W_N24_X2 = um(0.76)
+W_N24_X2 = um(0.70)
 
 
 def _g_stack() -> tuple[list, list, list]:
