@@ -251,3 +251,131 @@ input vectors, evaluated and held values and the receivers' outputs.
 | antsum_1 | ss_n40C_1v60 | 666 | 43 | 54 | +11 | +0.834 | 132 | 111 / 54 | 0.948 | OK (65) |
 | antsum_1 | ff_n40C_1v95 | 500 | 25 | 33 | +7 | +0.992 | 79 | 59 / 33 | 1.145 | OK (65) |
 | antsum_1 | ff_100C_1v95 | 500 | 31 | 40 | +10 | +1.040 | 70 | 65 / 40 | 1.168 | OK (65) |
+
+## "o" cells: the Brent-Kung operator in ANT form (issue 5)
+
+Eq. (1) of the paper, `(g_out, p_out) = (ĝ_in + g_in·p̂_in, p_in·p̂_in)`, implemented as in
+Fig. 5: two ANT blocks (the block above, unchanged) that share CLK, one per output.
+Pins: `GH`/`PH` = (ĝ_in, p̂_in), the more significant group (the left operand of "o");
+`GL`/`PL` = (g_in, p_in), the less significant one; outputs `GO`, `PO`.
+
+| cell | function (N-blocks) | transistors: ours (drawn) / paper | size |
+|---|---|---|---|
+| `ixant12__anto_1` | GO = GH + GL·PH (N-block GH ‖ GL–PH), PO = PH·PL (PL–PH) | 19 (21) / 19 | 24 sites, 11.04 x 4.08 um |
+| `ixant12__anto_2` | the same, output stages re-sized for 2x drive | 19 (23) / 19 | 24 sites, 11.04 x 4.08 um |
+| `ixant12__antog_1` | GO = GH + GL·PH only | 10 (11) / 10 | 13 sites, 5.98 x 4.08 um |
+
+Counts as the paper counts them (Fig. 1 block = 7 devices + the N-block): G block 7 + 3 = 10,
+P block 7 + 2 = 9, "o" cell 19 (the text after eq. (3)).  "Drawn" counts fingers as LVS sees
+them: P1 is two 1.0 um fingers in every block, and anto_2's P2 two 1.26 um fingers (XP1B_*,
+XP2B_* in cdl/ocell.cdl).  The paper removes the P half where P_i is not used (the "o" cells
+that end in a C_i), which gives eq. (4): 10 (n log2 n − n + 1) + 9 (n log2 n − 2n + 2), i.e.
+n log2 n − 2n + 2 full cells and n − 1 G-only cells; with `anto_*` for the first and
+`antog_1` for the second a tree built from these cells has exactly that count, and with the
+20n + 3 (p_i, g_i), 11n (S_i) and 8n + 2 inverters (+3) the total of eq. (5), 19n log2 n + 11n + 33.
+
+### Sizes and why
+
+* **1x (anto_1, antog_1):** every device as the single ANT cells (table above): the G block's
+  slowest ONE is GL·PH (two stack devices in series, as antand2), the P block is antand2's
+  N-block with other pins.  Extracted race margins (recheck, FO2): G +2.6 ps (ff −40 C) to
+  +9.4 ps (ss 100 C), P +4.5 to +13.5 ps; all hold times > 50 ns; functional at every corner.
+* **Why a 2x cell at all:** the 1x cell driving FO4 (schematic, bench/ant/ocell_sizing.py
+  '{"fanout": 4}') fails the held 1: the four receivers' gate coupling, when they evaluate
+  while our output floats, pulls it to 1.247 V = 0.69 VDD at tt (limit 0.75 VDD), 0.70 VDD at
+  ss 100 C and ff −40 C.  With two P2 fingers (more output capacitance of its own) the held 1
+  passes.
+* **2x re-sizing (anto_2, FO4):** P2 doubled (2 x 1.26/0.17: the rise drive) and N2/N4 widened.
+  N-block and N1 stay at 1.26 um: that is the tallest stack device under the input pad rows
+  (licon.14 from the pads), so the race (node a against N4+N2) limits N2/N4.
+  Schematic, G block, FO4 + 2 fF (`bench/ant/ocell_sizing.py`), tt / ss 100 C / ff −40 C:
+
+  | P2 | N2 = N4 | race margin ps | clk->out rise / fall at tt ps | held 1 | verdict |
+  |---|---|---|---|---|---|
+  | 1.26 | 0.55 (1x cell at FO4) | +21.5 / +33.1 / +13.9 | 95 / 57 | 0.69 VDD | fails hold |
+  | 2 x 1.26 | 1.10 (plain 2x) | −8.0 / −14.5 / −3.8 | 92 / 36 | ok | fails race (dip to 0.42 VDD) |
+  | 2 x 1.26 | 0.84 | +5.2 / +5.0 / +5.4 | 88 / 47 | ok | too thin for extraction |
+  | 2 x 1.26 | 0.76 | +11.0 / +13.8 / +9.5 | 87 / 52 | ok | extracted: −0.1 ps at ss −40 C |
+  | 2 x 1.26 | **0.70** | +16.3 / +22.0 / +13.2 | 86 / 57 | ok | extracted: +7.8 to +18.1 ps |
+
+  So N2/N4 = 0.70 um.  Extracted at FO4 the 2x cell rises as fast as the 1x cell at FO2
+  (tt 114.7 vs 117.1 ps clk->out on GO) and falls 1.2x slower (65.3 vs 54.5 ps); the held 0
+  at ff 100 C lasts 237 ns (two P2 fingers leak, 1x: 301 ns), still above the 50 ns limit.
+
+### Layout (ixant/cells/ocell.py, on ant.py's generator)
+
+`ant._ant` was split into the frame and `ant.ant_block` (everything else, drawn into a given
+cell) without changing the four single cells (their shapes hash identically before and after;
+devcheck clean).  `ant_block` takes a net-label suffix (`na_g`, `nb_g`, ...), `clk_pin`
+(whether this block's CLK li1 is the pin) and `x2` (the 2x output stage).  ocell.py draws:
+
+```
+[out_P ... P1 | PL PH N1_P] [N1_G PH GL GH | P1 ... out_G]      (P block mirrored, G block)
+```
+
+* G stack `[nx] PH [m1] GL [na] GH [nx']` (links nx-nx', na to the output block, as xor2);
+  P stack `[nx] PH [m1] PL` draining into na (as antand2); 13 + 11 sites, the least in which
+  the generator fits them.
+* The mirrored P block puts both footers and both PH gates in the middle: the two CLK poly
+  branches are bridged between the N1 columns and the CLK pin is a poly contact on the
+  bridge (pin column right of the junction, track j = 8); the PH pads (low pad row) are
+  joined in li1 across the N1 columns, the PH pin on the G block's pad.  Each block's CLK
+  contact and N4 then hang 3.2 um (G) / 2.7 um (P) of poly from the pin, about what antand2
+  has between its pin and N1 (2.0 um).  The extraction is C only: at ~48 ohm/sq this is
+  ~1 kohm to ~4 fF (P1 + N4 gates), a few ps, and it delays N4 (not N1), which helps the race.
+* 2x stage (`x2`): `[nb] P3 [VPWR] P2 [out] P2B [VPWR]` with P2B over N4; P2B's gate hangs on
+  the P3-P2 poly bar under the p diffusion, so N4's CLK pad moves down to y = 1.80 um (clear
+  of the bar and of N2's na pad), the output li1 joins P2's drain at y = 2.66 um and P2B's
+  VPWR licons keep to the upper part of its diffusion above it.  N2/N4 at 0.70 um keep the
+  na pad on N2's gate where it is (licon.14 holds up to 0.76 um).  Same width as anto_1.
+
+### Checks and views
+
+* cdl/ocell.cdl (hand CDL, topology comments); LEF/GDS/.mag from the generator; Verilog: two
+  latches transparent while CLK = 1, data = GO's / PO's function, specify data -> out paths
+  only from the inputs of each output's function (writers/verilog.py `data_inputs`).
+* tests/: DRC (Magic drc(full) + KLayout, tapped rows, every abutted pair), LVS (gds and
+  .mag), views, OpenROAD pin access pick the cells up from SPECS; test_ant_verilog checks
+  both outputs; test_ant_postlayout runs one deck per "o" cell with every input driven and
+  both outputs judged (FO4 for anto_2).  `bench/ant/devcheck.py anto_1` while drawing.
+* Margin benches: bench/ant/benches.py benches one block per key (`anto_1/GO`, `anto_1/PO`,
+  ...): node names with the block's suffix, every output loaded the same way, the inputs of
+  that output's function driven (the other block's inputs tied low), FO4 for anto_2.  The
+  worst ONE vector is now the one with the highest switch-level path resistance (for GO the
+  series GL·PH, not GH; the single cells' choices are unchanged).  `make margins-ocell`
+  (`bench/ant/margins.py --set ocell`) -> reports/ocell_margins.md.
+
+### Liberty: what the characterizer needs for these cells (tried at tt)
+
+`python -m ixant.char --corner tt_025C_1v80 -j 2 --clocked ixant12__antog_1` (and the same
+stages on `ixant12__anto_1` and, as a control, `ixant12__antand2_1`) stop in the first stage:
+
+    RuntimeError: probe0_tt_025C_1v80: measurement failed for ixant12__antog_1
+    combinational_GH_GO_GL0PH0CLK1 slew 0.01 load 0.0005 edge a: None None 2.9e-17 1.8
+
+This is not specific to two outputs: antand2 fails the same way (`combinational_A_X`).  The
+engine's transparent data -> out arc holds CLK high for the whole deck and moves one data
+input up and down.  An ANT block is not a static latch.  Node a is precharged only while CLK
+is low, so with CLK high from t = 0 the operating point has no precharge (here the output
+already sits at VDD), and a falling data edge cannot bring the output back down until the
+next precharge (see "Views": only the rising data -> out arc is physical).  What an ANT
+cell needs: a precharge (CLK low) before each measured data edge, no falling-data arc,
+and setup/hold referenced to the *rising* clock (data stable before evaluation).
+
+Beyond that, the two-output cell hits these limits of the code, read from the code, not
+reached in a run:
+* `liberty.cell_group` raises `NotImplementedError("latch model for one output per clocked
+  cell")`: it writes one `latch ("IQ","IQN")` group per cell, and GO and PO are two
+  independent latches with different `data_in`.  The writer needs two latch groups (two
+  state variables, e.g. IQ0/IQ1, each output `function` on its own) or a `statetable`, and
+  a check that OpenSTA's and Yosys' readers take more than one latch group per cell.
+* `characterize._constraint_points` takes `out = c.outputs[0]`: PL (only in PO's function)
+  then has no sensitization and gets no setup/hold table, and PH's constraints are measured
+  only against GO.  It needs a point per (data pin, output whose function contains it),
+  with the binding (worst) value kept.
+* `bench.static_deck`'s latch leakage writes and enumerates the stored state of
+  `outputs[0]` only; for two latches the states are (inputs, CLK, IQ0, IQ1), and the
+  `when` strings need both state variables.
+* `arcs.arcs` enumerates side-input states over all inputs of the cell, so GO's arcs are
+  split again by PL (`..._GL0PH0PL0CLK1`, `..._GL0PH0PL1CLK1`), which does not touch GO: the
+  side inputs should be those of the output's own function.
