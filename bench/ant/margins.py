@@ -273,26 +273,107 @@ def noise_pin(dut):
     raise ValueError(dut.cell)
 
 
-def run_mc(pool, duts: dict, samples: int) -> dict:
-    """Kit mismatch sections (tt_mm, ss_mm), one ngspice run per sample (seeds
-    1000..), the full functional run at the target clock; failing samples per
-    bench key and corner."""
+MC_SEQ = "ONE ONE ZERO ZERO ONE ZERO"     # the race bench's directed sequence
+
+
+def mc_packed_deck(dut, corner, T, vm, copies: int, tag: str = ""):
+    """`copies` instances of the cell in one deck, each with its own FO load on
+    every output, sharing the clock and input sources: with the kit's *_mm
+    sections every instance draws its own mismatch, so each copy is one sample.
+    The benched output carries its FO load of extracted receivers, the other
+    outputs a capacitor of that load.
+    Vectors: the race bench's directed sequence (slowest ONE, worst charge-sharing
+    ZERO, every ordered pair of the two); per copy the evaluated / held / received
+    values (tb.LEVELS) and the race timings ta1 (a crosses VM, ONE after ONE) and
+    tpd2 (output falls through VDD/2 on N4+N2, ZERO after ONE)."""
+    sec, temp, vdd = B.CORNERS[corner]
+    vecs = [dut.one, dut.one, dut.zero, dut.zero, dut.one, dut.zero]
+    lines = [f"VDD vdd 0 {vdd}", tb.clock("VCLK", "clk", vdd, T, 40e-12), tb.clock("VCLKB", "clkb", vdd, T, 40e-12, True)]
+    for p in dut.inputs:
+        lines.append(f"V_{p} in_{p} 0 {tb.pwl([v[p] for v in vecs], vdd, T, 60e-12, 40e-12)}")
+    meas, checks = [], []
+    h = vdd / 2
+    t = lambda k: k * T + T / 2
+    for c in range(copies):
+        nets = {p: f"in_{p}" for p in dut.inputs}
+        nets.update(CLK="clk", **{dut.out: f"y{c}"}, **dut.other_nets(f"_{c}"))
+        lines.append(tb.inst(f"XD{c}", dut.cell, dut.ports, nets))
+        lines += dut._fo(f"y{c}", f"c{c}")
+        for o in dut.others:        # the other block's output: its FO load as a capacitor (~1.5 fF per input)
+            lines.append(f"CO{o}_{c} {o}_{c} 0 {dut.fanout * 1.5e-15 + B.WIRE_F}")
+        recv = [f"lc{c}o{i}_{dut.load_out}" for i in range(dut.fanout)] if dut.load_cell else []
+        for k, v in enumerate(vecs):
+            e = dut.fn(v)
+            meas.append(f"meas tran c{c}e{k} find v(y{c}) at={(k + 1) * T - tb.EVAL_LEAD:.5e}")
+            checks.append((c, f"c{c}e{k}", e, "eval"))
+            if k < len(vecs) - 1:
+                th = (k + 1) * T + T / 2 - 20e-12 - 2e-12
+                meas.append(f"meas tran c{c}h{k} find v(y{c}) at={th:.5e}")
+                checks.append((c, f"c{c}h{k}", e, "hold"))
+                for i, r in enumerate(recv):
+                    meas.append(f"meas tran c{c}r{i}_{k} find v({r}) at={th:.5e}")
+                    checks.append((c, f"c{c}r{i}_{k}", e, "recv"))
+        meas += [f"meas tran c{c}ta1 trig v(clk) val={h} rise=1 td={t(1) - T / 4} targ v(xd{c}.{dut.na}) val={vm} "
+                 f"fall=1 td={t(1) - T / 4}",
+                 f"meas tran c{c}tpd2 trig v(clk) val={h} rise=1 td={t(2) - T / 4} targ v(y{c}) val={h} fall=1 "
+                 f"td={t(2) - T / 4}"]
+    lines.append(dut.defs)
+    tstop = len(vecs) * T + T / 2
+    body = "\n".join(lines) + f"\n.tran 1p {tstop:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return sim.Deck(f"mc_{dut.name}_{corner}{tag}", body, sec, temp), checks
+
+
+def run_mc(pool, duts: dict, samples: int, thr: dict | None = None, copies: int = 10) -> dict:
+    """Mismatch Monte Carlo at the target clock, kit sections tt_mm (25 C 1.8 V) and
+    ss_mm (100 C 1.6 V).  Single-output ANT cells: one ngspice run per sample (seeds
+    1000..), the full functional run.  "o" cells (bench keys with a block suffix):
+    `copies` samples per run (mc_packed_deck, seeds 2000..), the directed race
+    sequence, with the race margin tpd2 - ta1 of every sample (VM from `thr`)."""
     mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
     mj, decks, seeds = [], [], []
     for n in duts:
+        packed = bool(duts[n].others) or duts[n].na != "na"
         for c, (sec, temp, vdd) in mcc.items():
-            for k in range(samples):
-                d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
-                d.section = sec
-                mj.append((n, c, ch))
-                decks.append(d)
-                seeds.append(1000 + k)
+            if packed:
+                vm = thr[n][c]["vm"]
+                for k in range(-(-samples // copies)):
+                    nc = min(copies, samples - k * copies)
+                    d, ch = mc_packed_deck(duts[n], c, B.TARGET_T[c], vm, nc, tag=f"_mc{k}")
+                    d.section = sec
+                    mj.append((n, c, ch, nc))
+                    decks.append(d)
+                    seeds.append(2000 + k)
+            else:
+                for k in range(samples):
+                    d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
+                    d.section = sec
+                    mj.append((n, c, ch, 0))
+                    decks.append(d)
+                    seeds.append(1000 + k)
     res = pool.run(decks, "mismatch Monte Carlo", seeds)
     mc = {}
-    for (n, c, ch), m in zip(mj, res):
+    for (n, c, ch, nc), m in zip(mj, res):
         r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
-        r["samples"] += 1
-        r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+        if not nc:
+            r["samples"] += 1
+            r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+            continue
+        r["kind"] = "directed race sequence, " + str(copies) + " samples per run"
+        for i in range(nc):
+            mine = [(name, e, kind) for cc, name, e, kind in ch if cc == i]
+            r["samples"] += 1
+            r["failing_samples"] += bool(tb.judge(m, mine, vdd_of(c)))
+            ta, tp = m.get(f"c{i}ta1"), m.get(f"c{i}tpd2")
+            if ta is not None and tp is not None and ta == ta and tp == tp:
+                r.setdefault("race_ps", []).append(round((tp - ta) * 1e12, 2))
+    for n in mc:
+        for c, r in mc[n].items():
+            xs = r.pop("race_ps", None)
+            if xs:
+                mu = sum(xs) / len(xs)
+                sd = (sum((x - mu) ** 2 for x in xs) / max(1, len(xs) - 1)) ** 0.5
+                r["race"] = {"n": len(xs), "mean_ps": round(mu, 2), "sigma_ps": round(sd, 2), "min_ps": min(xs),
+                             "negative": sum(1 for x in xs if x <= 0)}
     return mc
 
 
@@ -322,7 +403,7 @@ def main():
         duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex" / c.replace("/", "_"), CDL)), CELLS))
     if a.mc_only:
         R = json.loads((OUT / "margins.json").read_text())
-        R["mc"] = run_mc(pool, {n: duts[n] for n in R["cells"] if n in duts}, a.mc)
+        R["mc"] = run_mc(pool, {n: duts[n] for n in R["cells"] if n in duts}, a.mc, R["thr"])
         R["wall_s"] += time.time() - t_start
         (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
         import report
@@ -432,7 +513,7 @@ def main():
 
     # mismatch Monte Carlo at the target clock
     if a.mc and not a.quick:
-        R["mc"] = run_mc(pool, duts, a.mc)
+        R["mc"] = run_mc(pool, duts, a.mc, thr)
 
     R["area"] = {n: BY_NAME[duts[n].cell].build().width / 200 * 4.08 for n in CELLS}
     R["wall_s"] = time.time() - t_start

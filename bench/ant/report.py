@@ -162,15 +162,34 @@ def write(R: dict, path: Path) -> None:
             o.append("")
     # MC
     if "mc" in R:
-        o += ["## Mismatch Monte Carlo", "",
-              "Kit mismatch sections (tt_mm at 25 C 1.8 V, ss_mm at 100 C 1.6 V), one ngspice run per",
-              "sample (seeds 1000..), full functional run (every ordered vector pair) at the target clock.",
-              "Limit: zero failing samples.", "",
-              "| cell | corner | samples | failing samples | verdict |", "|---|---|---|---|---|"]
+        packed = any("kind" in m for n in cells for m in R["mc"].get(n, {}).values())
+        if packed:
+            o += ["## Mismatch Monte Carlo", "",
+                  "Kit mismatch sections (tt_mm at 25 C 1.8 V, ss_mm at 100 C 1.6 V) at the target clock.  Each",
+                  "ngspice run holds 10 copies of the cell (every instance draws its own mismatch; checked: the",
+                  "copies differ under *_mm and are identical at the nominal section), each with its FO load of",
+                  "extracted receivers on the benched output; the vectors are the race bench's directed sequence",
+                  "ONE ONE ZERO ZERO ONE ZERO (slowest ONE, worst charge-sharing ZERO, every ordered pair of the",
+                  "two), judged at the functional levels (evaluated, held, received).  Race margin per sample =",
+                  "tpd2 - ta1 as in bench 1 (VM of the nominal devices).  Limit: zero failing samples.", "",
+                  "| bench | corner | samples | failing samples | race margin mean / sigma / min ps | samples with race margin <= 0 | verdict |",
+                  "|---|---|---|---|---|---|---|"]
+        else:
+            o += ["## Mismatch Monte Carlo", "",
+                  "Kit mismatch sections (tt_mm at 25 C 1.8 V, ss_mm at 100 C 1.6 V), one ngspice run per",
+                  "sample (seeds 1000..), full functional run (every ordered vector pair) at the target clock.",
+                  "Limit: zero failing samples.", "",
+                  "| cell | corner | samples | failing samples | verdict |", "|---|---|---|---|---|"]
         for n in cells:
-            for c, m in R["mc"][n].items():
-                o.append(f"| {short(n)} | {c} | {m['samples']} | {m['failing_samples']} | "
-                         f"{chk(f'mc {n} {c}', m['failing_samples'] == 0)} |")
+            for c, m in R["mc"].get(n, {}).items():
+                v = chk(f'mc {n} {c}', m['failing_samples'] == 0)
+                if packed:
+                    r = m.get("race", {})
+                    rs = (f"{r['mean_ps']:+.1f} / {r['sigma_ps']:.1f} / {r['min_ps']:+.1f}" if r else "-")
+                    o.append(f"| {short(n)} | {c} | {m['samples']} | {m['failing_samples']} | {rs} | "
+                             f"{r.get('negative', '-')} | {v} |")
+                else:
+                    o.append(f"| {short(n)} | {c} | {m['samples']} | {m['failing_samples']} | {v} |")
     # benchmark
     o += ["", "## Benchmark", "",
           "fmax: the shortest period in the sweep (250-1000 ps) at which the full functional run",
