@@ -1,9 +1,11 @@
 """Dynamic-margin benches and the performance benchmark of the ANT cells, on
 the Magic-extracted netlists (parasitic C), kit models, every corner of issue 4.
 
-    .venv/bin/python bench/ant/margins.py [--quick] [--mc N] [-j JOBS]
+    .venv/bin/python bench/ant/margins.py [--quick] [--mc N] [-j JOBS] [--set ant|ocell]
 
-Writes build/bench/ant/margins.json and reports/ant_margins.md.  Benches (pass
+Writes build/bench/ant/margins.json and reports/ant_margins.md (--set ocell: the
+"o" cells, one bench per output, build/bench/ocell/margins.json and
+reports/ocell_margins.md).  Benches (pass
 limits in LIMITS, reasons beside them):
   1 race       node a vs the N2/N4 path and N3 (time and voltage margin)
   2 slew       CLK 20-80 % slew sweep; the requirement is the slew of an
@@ -44,6 +46,9 @@ import tb  # noqa: E402
 OUT = ROOT / "build" / "bench" / "ant"
 CDL = ROOT / "cdl" / "ant.cdl"
 CELLS = list(B.CELLS)
+# bench sets: keys (benches.CELLS / OCELLS), CDL, build dir, report
+SETS = {"ant": (list(B.CELLS), CDL, "ant", "ant_margins.md"),
+        "ocell": (list(B.OCELLS), ROOT / "cdl" / "ocell.cdl", "ocell", "ocell_margins.md")}
 ALL = list(B.CORNERS)
 HOT = ["ff_100C_1v95", "ss_100C_1v60"]
 
@@ -151,7 +156,7 @@ def charge_share_deck(dut, corner, T):
     m = []
     for k, v in enumerate(vecs):
         if not dut.fn(v):
-            m.append(f"meas tran amin{k} min v(xdut.na) from={k * T + T / 2:.5e} to={(k + 1) * T:.5e}")
+            m.append(f"meas tran amin{k} min v(xdut.{dut.na}) from={k * T + T / 2:.5e} to={(k + 1) * T:.5e}")
     deck.body = deck.body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
     return deck, ch
 
@@ -175,7 +180,7 @@ def hold_deck(dut, corner, value: int, t_stop=400e-9):
         m = f"meas tran th when v(y)={0.1 * vdd} rise=1 td={T + 50e-12:.4e}"
     m2 = f"meas tran yend find v(y) at={t_stop - 1e-12:.4e}"
     body = "\n".join(lines) + f"\n.tran 10p {t_stop:.4e} 0 200p\n.control\nrun\n{m}\n{m2}\n.endc\n"
-    return sim.Deck(f"hold{value}_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"hold{value}_{dut.name}_{corner}", body, sec, temp)
 
 
 def noise_deck(dut, corner, T, pin: str):
@@ -197,15 +202,16 @@ def noise_deck(dut, corner, T, pin: str):
                          f"{t0 + 10e-12 + w:.4e} {a * vdd:.4f} {t0 + 20e-12 + w:.4e} 0)")
             nets = {p: f"in_{p}" for p in dut.inputs}
             nets[pin] = f"pin{k}"
-            nets.update(CLK="clk", **{dut.out: f"y{k}"})
+            nets.update(CLK="clk", **{dut.out: f"y{k}"}, **dut.other_nets(f"_{k}"))
             lines.append(tb.inst(f"XN{k}", dut.cell, dut.ports, nets))
-            lines.append(f"CW{k} y{k} 0 {3 * 1.5e-15 + B.WIRE_F}")     # ~FO2 input cap + wire
+            for o in [f"y{k}"] + list(dut.other_nets(f"_{k}").values()):
+                lines.append(f"CW{o} {o} 0 {dut.fanout * 1.5e-15 + 1.5e-15 + B.WIRE_F}")   # ~FO input cap + wire
             meas.append(f"meas tran e{k} find v(y{k}) at={2 * T - 22e-12:.4e}")
             meas.append(f"meas tran h{k} find v(y{k}) at={2 * T + T / 2 - 22e-12:.4e}")
             k += 1
     lines.append(dut.defs)
     body = "\n".join(lines) + f"\n.tran 1p {3 * T:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
-    return sim.Deck(f"noise_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"noise_{dut.name}_{corner}", body, sec, temp)
 
 
 def energy_deck(dut, corner, T, ncyc=40, seed=1):
@@ -228,7 +234,7 @@ def energy_deck(dut, corner, T, ncyc=40, seed=1):
     m = [f"meas tran qdut integ i(VDUT) from={t0:.5e} to={t1:.5e}",
          f"meas tran qclk integ i(VCLK) from={3 * T + T / 2 - 40e-12:.5e} to={3 * T + T / 2 + 60e-12:.5e}"]
     body = body.replace("\nrun\n", "\nrun\n" + "\n".join(m) + "\n")
-    return sim.Deck(f"energy_{dut.cell}_{corner}", body, sec, temp), (t1 - t0) / T
+    return sim.Deck(f"energy_{dut.name}_{corner}", body, sec, temp), (t1 - t0) / T
 
 
 def leak_deck(dut, corner):
@@ -249,6 +255,7 @@ def leak_deck(dut, corner):
     nets = {p: f"in_{p}" for p in dut.inputs}
     nets.update(CLK="clk", VPWR="vdut", VPB="vdut", **{dut.out: "y"})
     lines += [tb.inst("XDUT", dut.cell, dut.ports, nets), f"CW y 0 {B.WIRE_F}", dut.defs]
+    lines += [f"CW{o} {o} 0 {B.WIRE_F}" for o in dut.others]
     # states: [0.2,4] eval 1; [4,8] hold 1; [8,12] eval 0; [12,16] hold 0
     m = [f"meas tran i_e1 avg i(VDUT) from={seg - 1e-9 - e:.4e} to={seg - 2 * e:.4e}",
          f"meas tran i_h1 avg i(VDUT) from={2 * seg - 1e-9 - e:.4e} to={2 * seg - 2 * e:.4e}",
@@ -256,7 +263,7 @@ def leak_deck(dut, corner):
          f"meas tran i_h0 avg i(VDUT) from={4 * seg - 1e-9 - e:.4e} to={4 * seg - 2 * e:.4e}",
          f"meas tran y_e1 find v(y) at={seg - 2 * e:.4e}", f"meas tran y_e0 find v(y) at={3 * seg - 2 * e:.4e}"]
     body = "\n".join(lines) + f"\n.tran 10p {4 * seg:.4e} 0 50p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
-    return sim.Deck(f"leak_{dut.cell}_{corner}", body, sec, temp)
+    return sim.Deck(f"leak_{dut.name}_{corner}", body, sec, temp)
 
 
 def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
@@ -275,46 +282,7 @@ def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
     return sim.Deck(f"clknet_{corner}_fo{nload}_w{wire_f * 1e15:.0f}", body, sec, temp)
 
 
-MC_COPIES = 25      # DUT copies per mismatch deck (each instance draws its own mismatch)
-
-
-def mc_deck(dut, corner, section, T, copies=MC_COPIES, tag=""):
-    """Mismatch Monte Carlo: `copies` instances of the DUT (each with its FO2
-    receivers) in one deck on the kit's *_mm* section, so every instance draws its
-    own device mismatch; the directed worst-case sequence of the race bench
-    (ONE ONE ZERO ZERO ONE ZERO: a 1 kept over an evaluation, a 0 after a 1 with
-    the precharge fight before it, a 1 after a 0; ONE = fewest N-block devices
-    on, ZERO = most internal nodes joined to a) at the target clock; every
-    evaluated, held and received value checked as in the functional bench."""
-    sec, temp, vdd = B.CORNERS[corner]
-    vecs = [dut.one, dut.one, dut.zero, dut.zero, dut.one, dut.zero]
-    slew = 40e-12
-    lines = [f"VDD vdd 0 {vdd}", tb.clock("VCLK", "clk", vdd, T, slew), tb.clock("VCLKB", "clkb", vdd, T, slew, True)]
-    for p in dut.inputs:
-        lines.append(f"V_{p} in_{p} 0 {tb.pwl([v[p] for v in vecs], vdd, T, 60e-12, 40e-12)}")
-    meas, checks = [], []
-    for c in range(copies):
-        s = str(c)
-        nets = {p: f"in_{p}" for p in dut.inputs}
-        nets.update(CLK="clk", **{dut.out: f"y{s}"})
-        lines += [tb.inst(f"XDUT{s}", dut.cell, dut.ports, nets), dut.load(s)]
-        cc = []
-        for k, v in enumerate(vecs):
-            e = dut.fn(v)
-            meas.append(f"meas tran e{s}_{k} find v(y{s}) at={(k + 1) * T - tb.EVAL_LEAD:.5e}")
-            cc.append((f"e{s}_{k}", e, "eval"))
-            if k < len(vecs) - 1:
-                t_hold = (k + 1) * T + T / 2 - slew / 2 - 2e-12
-                meas.append(f"meas tran h{s}_{k} find v(y{s}) at={t_hold:.5e}")
-                cc.append((f"h{s}_{k}", e, "hold"))
-                for i, r in enumerate(dut.receivers(s)):
-                    meas.append(f"meas tran r{s}_{i}_{k} find v({r}) at={t_hold:.5e}")
-                    cc.append((f"r{s}_{i}_{k}", e, "recv"))
-        checks.append(cc)
-    lines.append(dut.defs)
-    tstop = len(vecs) * T + T / 2
-    body = "\n".join(lines) + f"\n.tran 1p {tstop:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
-    return sim.Deck(f"mc_{dut.cell}_{corner}{tag}", body, section, temp), checks
+MC_COPIES = 25      # mismatch samples per ngspice run (each DUT instance draws its own mismatch)
 
 
 def noise_pin(dut):
@@ -328,13 +296,129 @@ def noise_pin(dut):
     raise ValueError(dut.cell)
 
 
+MC_SEQ = "ONE ONE ZERO ZERO ONE ZERO"     # the race bench's directed sequence
+
+
+def mc_packed_deck(dut, corner, T, vm, copies: int, tag: str = ""):
+    """`copies` instances of the cell in one deck, each with its own FO load on
+    every output, sharing the clock and input sources: with the kit's *_mm
+    sections every instance draws its own mismatch, so each copy is one sample.
+    The benched output carries its FO load of extracted receivers, the other
+    outputs a capacitor of that load.
+    Vectors: the race bench's directed sequence (slowest ONE, worst charge-sharing
+    ZERO, every ordered pair of the two); per copy the evaluated / held / received
+    values (tb.LEVELS) and the race timings ta1 (a crosses VM, ONE after ONE) and
+    tpd2 (output falls through VDD/2 on N4+N2, ZERO after ONE)."""
+    sec, temp, vdd = B.CORNERS[corner]
+    vecs = [dut.one, dut.one, dut.zero, dut.zero, dut.one, dut.zero]
+    lines = [f"VDD vdd 0 {vdd}", tb.clock("VCLK", "clk", vdd, T, 40e-12), tb.clock("VCLKB", "clkb", vdd, T, 40e-12, True)]
+    for p in dut.inputs:
+        lines.append(f"V_{p} in_{p} 0 {tb.pwl([v[p] for v in vecs], vdd, T, 60e-12, 40e-12)}")
+    meas, checks = [], []
+    h = vdd / 2
+    t = lambda k: k * T + T / 2
+    for c in range(copies):
+        nets = {p: f"in_{p}" for p in dut.inputs}
+        nets.update(CLK="clk", **{dut.out: f"y{c}"}, **dut.other_nets(f"_{c}"))
+        lines.append(tb.inst(f"XD{c}", dut.cell, dut.ports, nets))
+        lines += dut._fo(f"y{c}", f"c{c}")
+        for o in dut.others:        # the other block's output: its FO load as a capacitor (~1.5 fF per input)
+            lines.append(f"CO{o}_{c} {o}_{c} 0 {dut.fanout * 1.5e-15 + B.WIRE_F}")
+        recv = [f"lc{c}o{i}_{dut.load_out}" for i in range(dut.fanout)] if dut.load_cell else []
+        for k, v in enumerate(vecs):
+            e = dut.fn(v)
+            meas.append(f"meas tran c{c}e{k} find v(y{c}) at={(k + 1) * T - tb.EVAL_LEAD:.5e}")
+            checks.append((c, f"c{c}e{k}", e, "eval"))
+            if k < len(vecs) - 1:
+                th = (k + 1) * T + T / 2 - 20e-12 - 2e-12
+                meas.append(f"meas tran c{c}h{k} find v(y{c}) at={th:.5e}")
+                checks.append((c, f"c{c}h{k}", e, "hold"))
+                for i, r in enumerate(recv):
+                    meas.append(f"meas tran c{c}r{i}_{k} find v({r}) at={th:.5e}")
+                    checks.append((c, f"c{c}r{i}_{k}", e, "recv"))
+        meas += [f"meas tran c{c}ta1 trig v(clk) val={h} rise=1 td={t(1) - T / 4} targ v(xd{c}.{dut.na}) val={vm} "
+                 f"fall=1 td={t(1) - T / 4}",
+                 f"meas tran c{c}tpd2 trig v(clk) val={h} rise=1 td={t(2) - T / 4} targ v(y{c}) val={h} fall=1 "
+                 f"td={t(2) - T / 4}"]
+    lines.append(dut.defs)
+    tstop = len(vecs) * T + T / 2
+    body = "\n".join(lines) + f"\n.tran 1p {tstop:.4e} 0 4p\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    return sim.Deck(f"mc_{dut.name}_{corner}{tag}", body, sec, temp), checks
+
+
+def run_mc(pool, duts: dict, samples: int, thr: dict | None = None, copies: int = 10) -> dict:
+    """Mismatch Monte Carlo at the target clock, kit sections tt_mm (25 C 1.8 V) and
+    ss_mm (100 C 1.6 V): `copies` samples per run (mc_packed_deck, seeds 2000..),
+    each DUT instance with its own mismatch draw, the directed race sequence (the
+    worst vectors: a 1 kept over an evaluation, a 0 after a 1 with the precharge
+    fight before it, a 1 after a 0), with the race margin tpd2 - ta1 of every
+    sample (VM from `thr`).  (The single-DUT full functional run per sample is kept
+    for a cell whose bench cannot be packed.)"""
+    mcc = {"tt_025C_1v80": ("tt_mm", 25.0, 1.80), "ss_100C_1v60": ("ss_mm", 100.0, 1.60)}
+    mj, decks, seeds = [], [], []
+    for n in duts:
+        packed = True        # every cell: the packed directed sequence (a full functional run per
+                             # sample cost 200 runs per cell and corner)
+        for c, (sec, temp, vdd) in mcc.items():
+            if packed:
+                vm = thr[n][c]["vm"]
+                for k in range(-(-samples // copies)):
+                    nc = min(copies, samples - k * copies)
+                    d, ch = mc_packed_deck(duts[n], c, B.TARGET_T[c], vm, nc, tag=f"_mc{k}")
+                    d.section = sec
+                    mj.append((n, c, ch, nc))
+                    decks.append(d)
+                    seeds.append(2000 + k)
+            else:
+                for k in range(samples):
+                    d, ch = B.functional_deck(duts[n], c, B.TARGET_T[c], tag=f"_mc{k}")
+                    d.section = sec
+                    mj.append((n, c, ch, 0))
+                    decks.append(d)
+                    seeds.append(1000 + k)
+    res = pool.run(decks, "mismatch Monte Carlo", seeds)
+    mc = {}
+    for (n, c, ch, nc), m in zip(mj, res):
+        r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
+        if not nc:
+            r["samples"] += 1
+            r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
+            continue
+        r["kind"] = "directed race sequence, " + str(copies) + " samples per run"
+        for i in range(nc):
+            mine = [(name, e, kind) for cc, name, e, kind in ch if cc == i]
+            r["samples"] += 1
+            r["failing_samples"] += bool(tb.judge(m, mine, vdd_of(c)))
+            ta, tp = m.get(f"c{i}ta1"), m.get(f"c{i}tpd2")
+            if ta is not None and tp is not None and ta == ta and tp == tp:
+                r.setdefault("race_ps", []).append(round((tp - ta) * 1e12, 2))
+    for n in mc:
+        for c, r in mc[n].items():
+            xs = r.pop("race_ps", None)
+            if xs:
+                mu = sum(xs) / len(xs)
+                sd = (sum((x - mu) ** 2 for x in xs) / max(1, len(xs) - 1)) ** 0.5
+                r["race"] = {"n": len(xs), "mean_ps": round(mu, 2), "sigma_ps": round(sd, 2), "min_ps": min(xs),
+                             "negative": sum(1 for x in xs if x <= 0)}
+    return mc
+
+
 # --------------------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("-j", type=int, default=8)
     ap.add_argument("--mc", type=int, default=200, help="mismatch samples per cell and corner (0: skip)")
     ap.add_argument("--quick", action="store_true", help="tt and ss 100 C only, no sweeps, no MC")
+    ap.add_argument("--set", choices=list(SETS), default="ant", help="bench set (cells and report)")
+    ap.add_argument("--only", default="", help="comma-separated substrings: bench only matching keys")
+    ap.add_argument("--mc-only", action="store_true",
+                    help="run only the Monte Carlo and add it to the set's existing margins.json / report")
     a = ap.parse_args()
+    global OUT, CDL, CELLS
+    CELLS, CDL, sub, report_name = SETS[a.set]
+    if a.only:
+        CELLS = [k for k in CELLS if any(o in k for o in a.only.split(","))]
+    OUT = ROOT / "build" / "bench" / sub
     pool = Pool(a.j)
     corners = ["tt_025C_1v80", "ss_100C_1v60"] if a.quick else ALL
     OUT.mkdir(parents=True, exist_ok=True)
@@ -342,8 +426,18 @@ def main():
     gds = OUT / "lib.gds"
     write_gds([s.build() for s in SPECS], gds)
     with ThreadPoolExecutor(4) as ex:
-        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex", CDL)), CELLS))
-    R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T}
+        duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex" / c.replace("/", "_"), CDL)), CELLS))
+    if a.mc_only:
+        R = json.loads((OUT / "margins.json").read_text())
+        R["mc"] = run_mc(pool, {n: duts[n] for n in R["cells"] if n in duts}, a.mc, R["thr"])
+        R["wall_s"] += time.time() - t_start
+        (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
+        import report
+        report.write(R, ROOT / "reports" / report_name)
+        print(f"added the Monte Carlo to {OUT / 'margins.json'} and reports/{report_name}")
+        return
+    R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T, "set": a.set,
+               "fanout": {n: duts[n].fanout for n in CELLS}}
 
     # thresholds (DC, from each cell's output-stage devices: maj3's N2/N4 differ)
     jobs = [(n, c) for n in CELLS for c in corners]
@@ -443,35 +537,19 @@ def main():
             fmax.setdefault(n, {}).setdefault(c, {})[f"{T * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
         R["fmax"] = fmax
 
-    # mismatch Monte Carlo at the target clock (MC_COPIES samples per deck, a seed per deck)
+    # mismatch Monte Carlo at the target clock (MC_COPIES samples per run, a seed per run)
     if a.mc and not a.quick:
-        mcc = {"tt_025C_1v80": "tt_mm", "ss_100C_1v60": "ss_mm"}
-        nd = math.ceil(a.mc / MC_COPIES)
-        mj, decks, seeds = [], [], []
-        for n in CELLS:
-            for c, sec in mcc.items():
-                for k in range(nd):
-                    d, ch = mc_deck(duts[n], c, sec, B.TARGET_T[c], min(MC_COPIES, a.mc - k * MC_COPIES), f"_{k}")
-                    mj.append((n, c, ch))
-                    decks.append(d)
-                    seeds.append(1000 + k)
-        res = pool.run(decks, "mismatch Monte Carlo", seeds)
-        mc = {}
-        for (n, c, chs), m in zip(mj, res):
-            r = mc.setdefault(n, {}).setdefault(c, {"samples": 0, "failing_samples": 0})
-            for ch in chs:
-                r["samples"] += 1
-                r["failing_samples"] += bool(tb.judge(m, ch, vdd_of(c)))
-        R["mc"] = mc
+        R["mc"] = run_mc(pool, duts, a.mc, thr, copies=MC_COPIES)
 
-    R["area"] = {n: BY_NAME[n].build().width / 200 * 4.08 for n in CELLS}
+    R["area"] = {n: BY_NAME[duts[n].cell].build().width / 200 * 4.08 for n in CELLS}
     R["wall_s"] = time.time() - t_start
     (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
     import report
-    report.write(R, ROOT / "reports" / "ant_margins.md")
-    print(f"wrote {OUT / 'margins.json'} and reports/ant_margins.md in {R['wall_s']:.0f} s")
-    from ixant.char import marginsum   # datasheet summary (issue 6): reports/ant_margins.json
-    marginsum.write_ant(R, ROOT / "reports" / "ant_margins.md", ROOT / "reports" / "ant_margins.json")
+    report.write(R, ROOT / "reports" / report_name)
+    print(f"wrote {OUT / 'margins.json'} and reports/{report_name} in {R['wall_s']:.0f} s")
+    if a.set == "ant":     # datasheet summary (issue 6): reports/ant_margins.json
+        from ixant.char import marginsum
+        marginsum.write_ant(R, ROOT / "reports" / report_name, ROOT / "reports" / "ant_margins.json")
 
 
 if __name__ == "__main__":
