@@ -540,6 +540,7 @@ def main():
     # mismatch Monte Carlo at the target clock (MC_COPIES samples per run, a seed per run)
     if a.mc and not a.quick:
         R["mc"] = run_mc(pool, duts, a.mc, thr, copies=MC_COPIES)
+        R["mc_copies"] = MC_COPIES
 
     R["area"] = {n: BY_NAME[duts[n].cell].build().width / 200 * 4.08 for n in CELLS}
     R["wall_s"] = time.time() - t_start

@@ -166,7 +166,7 @@ def write(R: dict, path: Path) -> None:
         if packed:
             o += ["## Mismatch Monte Carlo", "",
                   "Kit mismatch sections (tt_mm at 25 C 1.8 V, ss_mm at 100 C 1.6 V) at the target clock.  Each",
-                  "ngspice run holds 10 copies of the cell (every instance draws its own mismatch; checked: the",
+                  f"ngspice run holds {R.get('mc_copies', 10)} copies of the cell (every instance draws its own mismatch; checked: the",
                   "copies differ under *_mm and are identical at the nominal section), each with its FO load of",
                   "extracted receivers on the benched output; the vectors are the race bench's directed sequence",
                   "ONE ONE ZERO ZERO ONE ZERO (slowest ONE, worst charge-sharing ZERO, every ordered pair of the",
