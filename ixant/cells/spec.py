@@ -32,6 +32,9 @@ class CellSpec:
     # a data change towards the other output value must settle before the clock
     # rises (setup_rising).  Empty for static cells and true latches.
     eval_edge: str = ""
+    # Declared complementary data pins (pin -> its true pin, e.g. {"A_N": "A"}): side
+    # states with a pair equal are not physical and get no timing arc.
+    complements: dict = field(default_factory=dict)
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
 
     @property

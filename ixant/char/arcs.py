@@ -57,6 +57,7 @@ class CharCell:
     area: float                        # um^2
     clock: str = ""
     eval_edge: str = ""                # precharged cells: the output edge of an evaluation (CellSpec)
+    complements: dict = field(default_factory=dict)   # complement pin -> true pin (CellSpec)
     kit_cell: str = ""
     description: str = ""
     exprs: dict[str, Expr] = field(default_factory=dict)
@@ -88,8 +89,32 @@ def from_spec(spec) -> CharCell:
     c = spec.build()
     area = (c.width / 200.0) * (c.height / 200.0)       # DBU is 5 nm
     return CharCell(spec.name, list(spec.inputs), list(spec.outputs), dict(spec.function), round(area, 6),
-                    clock=spec.clock, eval_edge=getattr(spec, "eval_edge", ""), kit_cell=spec.kit_cell,
+                    clock=spec.clock, eval_edge=getattr(spec, "eval_edge", ""),
+                    complements=dict(getattr(spec, "complements", {})), kit_cell=spec.kit_cell,
                     description=spec.description)
+
+
+# Above this many sensitizing side states per (pin, output) (an 8-input comparator
+# has 16 per pin) one state per sense is kept: the table set stays per pin and
+# edge, not per state, as in the kit's wide cells (e.g. a21o has no `when` at all).
+MAX_WHEN = 4
+
+
+def cell_sensitizations(cell: CharCell, out: str, pin: str) -> list:
+    """Sensitizing side states of `pin` for `out` over the pins `out` depends on
+    (the others stay 0 in the benches and out of `when`): physical ones only (no
+    declared complement pair equal), at most MAX_WHEN (else the first of each sense)."""
+    f = cell.exprs[out]
+    support = [p for p in cell.inputs if p in f.names()]          # pins the output depends on
+    sens = sensitizations(f, pin, support) if pin in support else []
+    pairs = [(n, t) for n, t in cell.complements.items() if pin not in (n, t) and n in support and t in support]
+    sens = [s for s in sens if all(s.side[n] != s.side[t] for n, t in pairs)]
+    if len(sens) > MAX_WHEN:
+        first = {}
+        for s in sens:
+            first.setdefault(s.sense, s)
+        sens = list(first.values())
+    return sens
 
 
 def arcs(cell: CharCell) -> list[Arc]:
@@ -99,7 +124,7 @@ def arcs(cell: CharCell) -> list[Arc]:
         if not f.names():
             continue                                    # tie cells: constant, no arcs
         for p in cell.inputs:
-            sens = sensitizations(f, p, cell.inputs)
+            sens = cell_sensitizations(cell, o, p)
             clk = ((cell.clock, True),) if cell.is_clocked else ()
             for s in sens:
                 side = tuple(sorted(s.side.items())) + clk

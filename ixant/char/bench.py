@@ -314,8 +314,8 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
         for p in c.all_inputs:
             side = {}
             for o in c.outputs:
-                from .function import sensitizations
-                s = sensitizations(c.exprs[o], p, c.inputs) if p in c.inputs else []
+                from .arcs import cell_sensitizations
+                s = cell_sensitizations(c, o, p) if p in c.inputs else []
                 if s:
                     side = s[0].side
                     break

@@ -32,7 +32,7 @@ from pathlib import Path
 from .. import sim
 from ..check import magic
 from . import bench
-from .arcs import Arc, CharCell, arcs
+from .arcs import Arc, CharCell, arcs, cell_sensitizations
 
 SMIN = 0.01                      # ns, smallest input transition
 SMAX = {"tt_025C_1v80": 1.5, "ss_100C_1v60": 5.0, "ff_n40C_1v95": 1.5}
@@ -171,7 +171,11 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
     group, at the small probe load (fine step, short window) and at the large one
     (coarser step, long window).  `slews` gives each cell's slew index."""
     jobs = []
-    for li, (load, tmax, settle) in enumerate(((PROBE_LOADS[0], 0.0005, None), (PROBE_LOADS[1], 0.002, SMAX[corner] / 2))):
+    # probe time steps: static cells reach ~8 ps transitions at 0.5 fF (kit inv_1), so
+    # 0.5 ps; a clocked cell's output carries its own output stage and the N4/P2
+    # drains (ANT cells: 29-32 ps at 0.5 fF, tt), so 2 ps (T/15, TMAX_DIV)
+    steps = (0.002, 0.004) if any(c.clock for c, _ in cells) else (0.0005, 0.002)
+    for li, (load, tmax, settle) in enumerate(((PROBE_LOADS[0], steps[0], None), (PROBE_LOADS[1], steps[1], SMAX[corner] / 2))):
         groups = []
         for c, n in cells:
             s = slews[c.name]
@@ -275,14 +279,13 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
     spans +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's latch
     constraints stay within 0.4 ns of zero at 1.5 ns transitions); a boundary
     outside it raises."""
-    from .function import sensitizations
     c = r.cell
     pts = {}
     for a in arcs(c):
         if a.kind not in CONSTRAINT_KINDS:
             continue
         for out in c.outputs:          # every output the pin controls (the table keeps the worst)
-            sens = sensitizations(c.exprs[out], a.pin, c.inputs)
+            sens = cell_sensitizations(c, out, a.pin)
             if not sens:
                 continue
             side = sens[0].side
