@@ -17,7 +17,7 @@ from .check import magic
 from .writers.gds import write_gds
 from .writers.lef import write_lef
 from .writers.mag import write_mag
-from .writers.verilog import write_verilog
+from .writers.verilog import delays_from_liberty, write_verilog
 
 
 def antenna_data(gds: Path, spec, workdir: Path) -> dict[str, tuple[float, float]]:
@@ -52,6 +52,10 @@ def main(argv=None) -> int:
         ants = list(ex.map(lambda s: antenna_data(gds, s, out / "extract" / "antenna"), SPECS))
     print("extracted antenna areas", flush=True)
     write_lef([(c, s, ant) for c, s, ant in zip(cells, SPECS, ants)], lib / "ixant12.lef")
+    # specify numbers from the committed typical Liberty (0 where a cell is not in it yet)
+    tt = lib / "ixant12__tt_025C_1v80.lib"
+    for s in SPECS:
+        s.delays = delays_from_liberty(s, tt)
     write_verilog(SPECS, lib / "ixant12.v")
     print(f"wrote {lib / 'ixant12.lef'} and {lib / 'ixant12.v'} in {time.time() - t0:.1f} s", flush=True)
     return 0
