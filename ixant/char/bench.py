@@ -349,7 +349,8 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
             # from 1 ns, for the held state close the clock again at 3 ns; the supply
             # current is averaged over DYN_LEAK_WIN, well inside the shortest measured
             # hold of a stored output (reports/ant_margins.md), so the state is intact
-            for st in states(c.inputs):
+            phys = [st for st in states(c.inputs) if all(st[n] != st[t] for n, t in c.complements.items())]
+            for st in phys:                # declared complement pins at complementary values
                 for clk in (False, True):
                     ins = {p_: ("vhi" if st[p_] else "vlo") for p_ in c.inputs}
                     ck = f"0 0 1e-9 0 1.05e-9 {vdd}" + ("" if clk else f" 3e-9 {vdd} 3.05e-9 0")
@@ -384,7 +385,7 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
     tstop = math.ceil((tE + 0.2e-9) / step) * step       # see timing_deck
     body = ("\n".join(lines) + "\n.control\nop\n" + "\n".join(lets) +
             "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) +
-            ("\ntran 10p {:.3e}\n".format(DYN_LEAK_WIN[1] + 1e-9) + "\n".join(dyn) if dyn else "") +
+            ("\ntran 100p {:.3e}\n".format(DYN_LEAK_WIN[1] + 1e-9) + "\n".join(dyn) if dyn else "") +
             ("\noption method=gear\ntran 1e-9 {:.3e} 0 {:.3e}\n".format(SEQ_STOP, SEQ_STOP / 50) + "\n".join(seq) if seq else "") + "\n.endc\n")
     return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd)
 
