@@ -386,7 +386,8 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
     for k in corners:
         for f, ps in fams:
             stage1 += probe_jobs(ps, k, slews[k], fits[k], tag + f)
-        stage1.append(static_job(results[k], nets, k, tag))
+            names = {c.name for c, _ in ps}
+            stage1.append(static_job({n: r for n, r in results[k].items() if n in names}, nets, k, tag + f))
     runner.run(stage1, "probe+static")
     stage2 = []
     for k in corners:
