@@ -347,35 +347,30 @@ devcheck clean).  `ant_block` takes a net-label suffix (`na_g`, `nb_g`, ...), `c
 
 ### Liberty: what the characterizer needs for these cells (tried at tt)
 
-`python -m ixant.char --corner tt_025C_1v80 -j 2 --clocked ixant12__antog_1` (and the same
-stages on `ixant12__anto_1` and, as a control, `ixant12__antand2_1`) stop in the first stage:
+Tried on the engine as of main c9c913a (per-output latch groups, `eval_edge`, `setup_rising`,
+arcs over each output's support pins), with the "o" cells declared `eval_edge="rise"` like
+the ANT cells (the cells only: `ixant.char`'s own functions on `ixant12__antog_1` and
+`ixant12__anto_1` at tt_025C_1v80, -j 2; scripts kept out of the repo):
 
-    RuntimeError: probe0_tt_025C_1v80: measurement failed for ixant12__antog_1
-    combinational_GH_GO_GL0PH0CLK1 slew 0.01 load 0.0005 edge a: None None 2.9e-17 1.8
+* Arcs (from `arcs.arcs`): anto_1 gets `rising_edge` CLK->GO and CLK->PO, the transparent
+  arcs GH/GL/PH->GO (GH split by GL/PH side states) and PH/PL->PO, and per data pin
+  `setup_falling`, `hold_falling`, `setup_rising`: PL is now constrained (through PO) and GO's
+  arcs no longer split on PL.
+* Probe and table stages (timing decks, both outputs): complete for both cells.
+* Static stage (pin caps, leakage): stops every ANT cell, not only these:
 
-This is not specific to two outputs: antand2 fails the same way (`combinational_A_X`).  The
-engine's transparent data -> out arc holds CLK high for the whole deck and moves one data
-input up and down.  An ANT block is not a static latch.  Node a is precharged only while CLK
-is low, so with CLK high from t = 0 the operating point has no precharge (here the output
-already sits at VDD), and a falling data edge cannot bring the output back down until the
-next precharge (see "Views": only the rising data -> out arc is physical).  What an ANT
-cell needs: a precharge (CLK low) before each measured data edge, no falling-data arc,
-and setup/hold referenced to the *rising* clock (data stable before evaluation).
+      RuntimeError: static_tt_025C_1v80: negative leakage -8.457134e-10 A for
+      ixant12__antog_1 {'GH': False, 'GL': False, 'PH': False, 'CLK': True, 'GO': False}
 
-Beyond that, the two-output cell hits these limits of the code, read from the code, not
-reached in a run:
-* `liberty.cell_group` raises `NotImplementedError("latch model for one output per clocked
-  cell")`: it writes one `latch ("IQ","IQN")` group per cell, and GO and PO are two
-  independent latches with different `data_in`.  The writer needs two latch groups (two
-  state variables, e.g. IQ0/IQ1, each output `function` on its own) or a `statetable`, and
-  a check that OpenSTA's and Yosys' readers take more than one latch group per cell.
-* `characterize._constraint_points` takes `out = c.outputs[0]`: PL (only in PO's function)
-  then has no sensitization and gets no setup/hold table, and PH's constraints are measured
-  only against GO.  It needs a point per (data pin, output whose function contains it),
-  with the binding (worst) value kept.
-* `bench.static_deck`'s latch leakage writes and enumerates the stored state of
-  `outputs[0]` only; for two latches the states are (inputs, CLK, IQ0, IQ1), and the
-  `when` strings need both state variables.
-* `arcs.arcs` enumerates side-input states over all inputs of the cell, so GO's arcs are
-  split again by PL (`..._GL0PH0PL0CLK1`, `..._GL0PH0PL1CLK1`), which does not touch GO: the
-  side inputs should be those of the output's own function.
+  and the same for `ixant12__antand2_1` (-9.7e-10 A, A = B = 0, CLK = 1, X = 0).  The latch
+  leakage bench writes a state, holds it and reads the supply current at SEQ_STOP = 1 ms.  A
+  precharged cell has no static state with CLK held: with CLK = 1 node a is held by nothing
+  once the N-block is off, and with CLK = 0 the output floats.  Over 1 ms these nodes drift
+  (the hold bench: a stored 0 leaves 0.1 VDD after 237-301 ns at ff 100 C), so the current
+  read there is not a DC leakage.  For these cells the states need a time within the bench's
+  hold limit (e.g. 50 ns after the state is written), or the leakage of the evaluating states
+  only.
+* Constraint stage: started (one point per data pin and controlled output), stopped after
+  4 of its 27 decks: at 370-590 s per deck on the shared machine at -j 2 it would have held
+  up the margin run for about 2 h.  So it and the Liberty writer (one latch group per output)
+  are not checked on these cells.
