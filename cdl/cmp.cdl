@@ -53,7 +53,7 @@ XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * detector b and regeneration (N3 to the foot node F: off while CLK = 0)
 XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * clocked output stage
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -85,7 +85,7 @@ XNB3 m2_3 B3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -120,7 +120,7 @@ XNB3 m2_3 B3 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -145,7 +145,7 @@ XND3 X D3 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15

@@ -35,7 +35,7 @@ import patterns  # noqa: E402
 from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME  # noqa: E402
 
-PERIOD = {"tt_025C_1v80": 3.0e-9, "ss_100C_1v60": 4.4e-9, "ff_n40C_1v95": 2.0e-9}
+PERIOD = {"tt_025C_1v80": 4.4e-9, "ss_100C_1v60": 6.4e-9, "ff_n40C_1v95": 3.0e-9}
 KINDS = [k for k in cmpdut.KINDS if cmpdut.CELL[k] in BY_NAME]
 MEAS = [patterns.E_EQ, patterns.E_NE, patterns.D_RISE, patterns.D_FALL]
 

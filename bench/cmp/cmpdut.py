@@ -60,8 +60,12 @@ def functional_deck(duts: list[Dut], corner: str, T: float, vecs: dict[str, list
                     slew: float = 40e-12, t_in: float = 60e-12, in_ramp: float = 40e-12,
                     cload: float = cmptb.CLOAD, sections: dict | None = None,
                     energy_cycles: dict[str, list[int]] | None = None,
-                    tstep: str = "5p") -> tuple[sim.Deck, dict, float]:
-    """All DUTs on one clock.  eq4nf gets return-to-zero inputs (its usage rule).
+                    tstep: str = "5p", t_in_nf: float | None = None,
+                    t_rz: float | None = None) -> tuple[sim.Deck, dict, float]:
+    """All DUTs on one clock.  eq4nf gets return-to-zero inputs (its usage rule):
+    they rise t_in_nf (default t_in) after CLK rises and return to 0 t_rz
+    (default t_in_nf / 2) after CLK falls; the other cells' inputs change t_in
+    after CLK falls (50 % points).
     Returns (deck, checks per kind, vdd).  Each DUT k has supply vdd_k; energy of
     cycle c of DUT k is measured as en_<k>_<c> (J), delays CLK->Y per cycle as
     dr_<k>_<c> (Y rising) / df_<k>_<c> (Y falling)."""
@@ -75,7 +79,8 @@ def functional_deck(duts: list[Dut], corner: str, T: float, vecs: dict[str, list
         lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
         for p in d.inputs:
             vals = [v[p] for v in vs]
-            src = cmptb.rz_pwl(vals, vdd, T, t_in, in_ramp) if k == "eq4nf" else tb.pwl(vals, vdd, T, t_in, in_ramp)
+            src = (cmptb.rz_pwl(vals, vdd, T, t_in if t_in_nf is None else t_in_nf, in_ramp, t_rz) if k == "eq4nf"
+                   else tb.pwl(vals, vdd, T, t_in, in_ramp))
             lines.append(f"V_{k}_{p} {k}_{p} 0 {src}")
         nets = {p: f"{k}_{p}" for p in d.inputs}
         nets.update(CLK="clk", Y=f"y_{k}", VPWR=f"vdd_{k}", VPB=f"vdd_{k}", VGND="0", VNB="0")

@@ -21,9 +21,11 @@ Y = "inputs differ", transparent while CLK = 1, held while CLK = 0.
 from __future__ import annotations
 
 NF, PF, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+PL = "sky130_fd_pr__pfet_01v8_lvt"     # min L 0.35 um; only for the what-if of README_cmp.md
 
-BASE = dict(p0=1.26, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=1.0, n3=0.65,
-            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15)
+BASE = dict(p0=1.26, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=0.5, n3=0.65,
+            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15,
+            pp_lvt=0, lp=0.15)    # pp_lvt=1: data PMOS as pfet_01v8_lvt of length lp (what-if)
 
 KINDS = {
     "eq4": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=False),
@@ -49,6 +51,7 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
     k = KINDS[kind]
     f = "F" if k["foot"] else "VGND"
     L = "l=0.15"
+    PP, LP = (PL, f"l={sz['lp']}") if sz.get("pp_lvt") else (PF, f"l={sz.get('lp', 0.15)}")
     node = "NODE_1" if stage else "Y"
     lines = [f".subckt {name} {' '.join(ports(kind))}",
              f"XP0 {node} CLK VPWR VPB {PH if hvt0 else PF} w={sz['p0']} l={sz['l0']}"]
@@ -56,13 +59,13 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
         lines.append(f"XN0 F CLK VGND VNB {NF} w={sz['n0']} {L}")
     if kind.startswith("eq4"):
         for i in range(4):
-            lines += [f"XPB{i} {node} B{i} m1_{i} VPB {PF} w={sz['pp']} {L}",
+            lines += [f"XPB{i} {node} B{i} m1_{i} VPB {PP} w={sz['pp']} {LP}",
                       f"XNA{i} m1_{i} A{i} {f} VNB {NF} w={sz['np']} {L}",
-                      f"XPA{i} {node} A{i} m2_{i} VPB {PF} w={sz['pp']} {L}",
+                      f"XPA{i} {node} A{i} m2_{i} VPB {PP} w={sz['pp']} {LP}",
                       f"XNB{i} m2_{i} B{i} {f} VNB {NF} w={sz['np']} {L}"]
     else:
         for i in range(4):
-            lines += [f"XPD{i} {node} D{i} X VPB {PF} w={sz['pp']} {L}",
+            lines += [f"XPD{i} {node} D{i} X VPB {PP} w={sz['pp']} {LP}",
                       f"XND{i} X D{i} {f} VNB {NF} w={sz['np']} {L}"]
     if stage == "dyn":
         lines += [f"XNI CLKB CLK VGND VNB {NF} w={sz['ni']} {L}",

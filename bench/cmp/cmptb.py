@@ -22,13 +22,14 @@ import tb  # noqa: E402  (bench/ant/tb.py)
 CLOAD = 5e-15
 
 
-def rz_pwl(values: list[int], vdd: float, T: float, t_in: float, ramp: float) -> str:
-    """0 while CLK is low; the value from kT + T/2 + t_in until CLK falls."""
+def rz_pwl(values: list[int], vdd: float, T: float, t_in: float, ramp: float, t_rz: float | None = None) -> str:
+    """0 while CLK is low; the value from kT + T/2 + t_in (after CLK rises) until
+    (k+1)T + t_rz (t_rz from CLK falling, default t_in / 2: just after it)."""
     pts = [(0.0, 0.0)]
     for k, v in enumerate(values):
         if v:
             t1 = k * T + T / 2 + t_in
-            t2 = (k + 1) * T + t_in / 2          # return to zero just after CLK falls
+            t2 = (k + 1) * T + (t_in / 2 if t_rz is None else t_rz)
             pts += [(t1, 0.0), (t1 + ramp, vdd), (t2, vdd), (t2 + ramp, 0.0)]
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
 

@@ -57,20 +57,36 @@ CORNERS = {
     "ff_100C_1v95": ("ff", 100.0, 1.95),
 }
 HOT = ["ff_100C_1v95", "ss_100C_1v60"]
-# operating clock per corner: the post-extraction test's (tests/test_cmp_postlayout.py),
-# ~1.2x the slowest cell's CLK->Y; ss -40 C is run at the ss 100 C clock (the
-# cells do not evaluate there at 1.6 V, README_cmp.md section 2)
-T_OP = {"tt_025C_1v80": 3.0e-9, "ss_100C_1v60": 4.4e-9, "ss_n40C_1v60": 4.4e-9,
-        "ff_n40C_1v95": 2.0e-9, "ff_100C_1v95": 2.0e-9}
+# Supply-rule evidence (README_cmp.md section 2): ss -40 C at raised VDD, race bench only.
+MAIN = list(CORNERS)
+EXTRA = {"ss_n40C_1v80": ("ss", -40.0, 1.80), "ss_n40C_1v95": ("ss", -40.0, 1.95)}
+CORNERS.update(EXTRA)
+# Operating clock per corner: the slowest cell (eq4k) must bring Y to 0.9 VDD before
+# CLK starts to fall with the clock edges of the slew requirement (an ixant12__buf_2
+# driving 8 CLK pins + 10 fF: 20-80 % 253 / ~320 / ~400 / ~230 / 203 ps at tt /
+# ss 100 C / ss -40 C / ff -40 C / ff 100 C).  T/2 >= CLK->Y(0.9, eq4k) + the 0-100 %
+# edge / 2 + ~150 ps (the slow rising edge starts the evaluation late) + ~10 %:
+# eq4k CLK->Y 0.9 = 1836 / 2666 / - / 1227 / 659 ps with 40 ps edges (P3 0.5 um).
+# ss -40 C 1.6 V: the cells do not evaluate (README_cmp.md section 2); run at the
+# ss 100 C clock to show it.  The 40 ps-edge fmax is measured separately.
+T_OP = {"tt_025C_1v80": 4.6e-9, "ss_100C_1v60": 6.6e-9, "ss_n40C_1v60": 6.6e-9,
+        "ff_n40C_1v95": 3.4e-9, "ff_100C_1v95": 2.4e-9,
+        "ss_n40C_1v80": 16e-9, "ss_n40C_1v95": 16e-9}
 SLEW = 40e-12           # CLK 0-100 % edge unless swept
 LIMITS = {
     # 1: Y settled before CLK falls (time margin > 0), NODE_1 above V_det in every
     #    equal evaluation (voltage margin > 0).
     "race_ps": 0.0, "race_v": 0.0,
+    # 2b: at the required (buf_2) clock slew the inputs may change from the CLK 50 % falling
+    #    point on: a driver clocked by the same edge has a clock-to-output delay > 0.  The
+    #    measured hold (smallest passing offset) must be <= this; its negative is the
+    #    margin left for clock skew.
+    "ihold_ps": 0.0,
     # 3: NODE_1 must stay above V_det by 10 % VDD: supply noise of 5 % VDD plus the
     #    detector threshold spread of the mismatch run (P3 alone, ~30 mV at 3 sigma).
     "share_frac": 0.10,
-    # 4: a held output must last the low half of the slowest clock we support, 10 MHz.
+    # 4: a held output must last the low half of the slowest clock we support, 10 MHz;
+    # 4b: an equal evaluation must likewise last its high half (CLK stopped high).
     "hold_ns": 50.0,
     # 5: noise budget on an input, as for the ANT cells: 0.1 VDD held level plus 0.2 VDD
     #    coupled from a neighbour switching rail to rail through a coupling/total
@@ -80,10 +96,13 @@ LIMITS = {
 AMPS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
 WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12, 400e-12]
 SLEWS = [10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12]     # 20-80 %
-T_SWEEP = [1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9,
-           5.0e-9, 6.0e-9]
-SETUP = 300e-12         # input setup to CLK rising (50 %), README_cmp.md: charge sharing needs it
-SETUPS = [50e-12, 100e-12, 200e-12, 300e-12]
+T_SWEEP = [1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9, 5.0e-9, 5.6e-9, 6.4e-9,
+           8.0e-9]
+SETUP = 300e-12         # input setup to CLK rising (50 %): the precharge must restore NODE_1
+                        # and the pairs' middle nodes after the last input change (bench 3)
+SETUPS = [50e-12, 100e-12, 200e-12, 300e-12, 400e-12]
+HOLD_OFFS = [-200e-12, -100e-12, -50e-12, 0.0, 60e-12]   # input change vs CLK 50 % fall (bench 2b)
+RESUME = False          # --resume: reuse finished runs whose deck text is unchanged
 I_DET = 1e-6            # V_det: NODE_1 at which P3 sources 1 uA into b (b = 0 V)
 
 
@@ -109,6 +128,14 @@ def pool_run(decks: list, label: str, jobs: int, seeds: list | None = None) -> l
 
     def one(k):
         d = decks[k]
+        if RESUME:                  # same deck text already run to completion: reuse its log
+            w = wd / d.name
+            sp, lg = w / f"{d.name}.spice", w / f"{d.name}.log"
+            if sp.exists() and lg.exists() and d.body in sp.read_text() and f" {d.section}\n" in sp.read_text() \
+                    and (not seeds or f"seed={seeds[k]}\n" in sp.read_text()):
+                out = lg.read_text()
+                if "fatal" not in out.lower() and " = " in out:
+                    return sim.parse_measures(out)
         return run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name, timeout=7200)
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(one, range(len(decks))))
@@ -192,10 +219,15 @@ def share_deck(duts, corner, setup=SETUP):
     """Equal evaluations that alternate the pairs' state (NMOS on / PMOS on), the
     new inputs settling `setup` before CLK rises (eq4nf: its RZ inputs after CLK
     rises, both of a pair together), plus mixed equal states; NODE_1 min and b
-    max in every evaluation.  While a pair's inputs switch between its two equal
-    states both of its devices conduct for a moment and NODE_1 charges the
-    pair's middle node and the floating foot node F (discharged in the previous
-    evaluation); P0 must restore NODE_1 before CLK rises."""
+    max in every evaluation, and NODE_1 at the moment CLK crosses 50 % on its
+    rise (npre): what the precharge left.  Going from NMOS-on (1/1) to PMOS-on
+    (0/0) joins the eight middle nodes, discharged to F in the previous
+    evaluation, to NODE_1 through the now-on pair PMOS (and the falling inputs
+    couple the floating F below ground, so the NMOS conduct for a while); P0 must
+    recharge all of it before CLK rises.  If the inputs settle too late, NODE_1
+    starts the evaluation below V_det already: a setup violation, which the
+    setup sweep locates.  NODE_1 min - npre is the charge lost during the
+    evaluation itself (true charge sharing / coupling)."""
     T = T_OP[corner]
     vecs = {}
     for k in duts:
@@ -210,15 +242,32 @@ def share_deck(duts, corner, setup=SETUP):
     for k in duts:
         for c in range(len(vecs[k])):
             m += [f"meas tran nmin{c}_{k} min v(x{k}.node_1) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}",
+                  f"meas tran npre{c}_{k} find v(x{k}.node_1) at={c * T + T / 2:.5e}",
                   f"meas tran bmax{c}_{k} max v(x{k}.b) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}"]
     return add_meas(deck, m), checks, {k: len(v) for k, v in vecs.items()}
 
 
-def slew_deck(duts, corner, s2080):
+def slew_deck(duts, corner, s2080, t_off: float | None = None):
+    """Quick vector set at the operating clock with CLK edges of 20-80 % slew s2080
+    (both edges).  t_off None (2a, clock slew): the inputs change 60 ps after the
+    CLK falling edge has ended (edge/2 + 60 ps after its 50 % point), so only the
+    clock edges are under test: the overlap of precharge and evaluation on a slow
+    edge, the output stage closing (N4 off) against P0 reopening, the later start
+    and shorter high time of the evaluation.  t_off given (2b, hold / race-through):
+    the inputs change t_off after CLK 50 % falling (eq4nf: return to zero then),
+    to find the input hold time the slow falling edge needs.  eq4nf's RZ inputs rise
+    60 ps after the CLK rising edge has ended."""
     T = T_OP[corner]
+    edge = s2080 / 0.6
     vecs = {k: patterns.quick(k) for k in duts}
-    return cmpdut.functional_deck(list(duts.values()), corner, T, vecs, name=f"slew{s2080 * 1e12:.0f}_{corner}",
-                                  sections=CORNERS, slew=s2080 / 0.6)
+    t_nf = edge / 2 + 60e-12
+    if t_off is None:
+        t_in, t_rz, tag = edge / 2 + 60e-12, edge / 2 + 30e-12, ""
+    else:
+        t_in, t_rz, tag = t_off, t_off, f"_h{t_off * 1e12:.0f}"
+    return cmpdut.functional_deck(list(duts.values()), corner, T, vecs,
+                                  name=f"slew{s2080 * 1e12:.0f}{tag}_{corner}".replace("-", "m"),
+                                  sections=CORNERS, slew=edge, t_in=t_in, t_in_nf=t_nf, t_rz=t_rz)
 
 
 def period_deck(duts, corner, T):
@@ -258,6 +307,37 @@ def hold_deck(duts, corner, value: int, t_stop=400e-9):
               f"meas tran yend_{k} find v(y_{k}) at={t_stop - 1e-12:.4e}"]
     body = "\n".join(lines) + f"\n.tran 10p {t_stop:.4e} 0 200p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
     return sim.Deck(f"hold{value}_{corner}", body, sec, temp)
+
+
+def retain_deck(duts, corner, which: str, t_stop=400e-9):
+    """4b: evaluation retention.  CLK rises once and stays high, inputs equal
+    (EQ0: pairs 0/0, PMOS on; EQ1: pairs 1/1, NMOS on; mutual all 0 / all 1;
+    eq4nf's inputs rise with CLK, its usage).  Nothing restores NODE_1 or b in
+    evaluation but the keeper (eq4k): the pairs' off devices let NODE_1 droop,
+    and P3's leakage, rising as NODE_1 droops, charges b until N3 regenerates a
+    false 'unequal'.  Time from CLK rise until Y passes 0.5 VDD (400 ns simulated)."""
+    sec, temp, vdd = CORNERS[corner]
+    e, t1 = 20e-12, 1e-9
+    lines = [f"VDD vdd 0 {vdd}", f"VCLK clk 0 PWL(0 0 {t1 - e:.4e} 0 {t1 + e:.4e} {vdd})"]
+    m = []
+    for k, d in duts.items():
+        v = V(k, which)
+        lines += [d.defs, f"VDD_{k} vdd_{k} 0 {vdd}"]
+        for p in d.inputs:
+            if k == "eq4nf" and v[p]:
+                lines.append(f"V_{k}_{p} {k}_{p} 0 PWL(0 0 {t1 + 60e-12:.4e} 0 {t1 + 100e-12:.4e} {vdd})")
+            else:
+                lines.append(f"V_{k}_{p} {k}_{p} 0 {v[p] * vdd}")
+        nets = {p: f"{k}_{p}" for p in d.inputs}
+        nets.update(CLK="clk", Y=f"y_{k}", VPWR=f"vdd_{k}", VPB=f"vdd_{k}", VGND="0", VNB="0")
+        lines += [tb.inst(f"X{k}", d.cell, d.ports, nets), f"CL_{k} y_{k} 0 {cmptb.CLOAD}"]
+        m += [f"meas tran ty_{k} when v(y_{k})={0.5 * vdd} rise=1 td={t1 + 0.5e-9:.4e}",
+              f"meas tran n10_{k} find v(x{k}.node_1) at={t1 + 10e-9:.4e}",
+              f"meas tran nend_{k} find v(x{k}.node_1) at={t_stop - 1e-12:.4e}",
+              f"meas tran bend_{k} find v(x{k}.b) at={t_stop - 1e-12:.4e}",
+              f"meas tran yend_{k} find v(y_{k}) at={t_stop - 1e-12:.4e}"]
+    body = "\n".join(lines) + f"\n.tran 10p {t_stop:.4e} 0 100p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
+    return sim.Deck(f"retain_{which}_{corner}", body, sec, temp)
 
 
 def noise_deck(d, corner, pol: int):
@@ -378,57 +458,129 @@ def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
     return sim.Deck(f"clknet_{corner}", body, sec, temp)
 
 
+def pattern_deck(duts, corner):
+    """Which single-unequal pattern is the slowest: each one after an all-equal
+    cycle (eq: pairs 0/0; mutual: all 1 before a single 0, all 0 before a single 1),
+    every bit in both polarities, plus two-bit and all-bit mismatches; CLK->Y rise
+    at 50 % and the VDD energy of each unequal cycle.  Bit 3 is the far end of
+    NODE_1 (ixant/cells/cmp.py: bits 0..3 from the output stage outwards)."""
+    T = T_OP[corner]
+    vecs, labels = {}, {}
+    for k in duts:
+        seq, lab = [], []
+        if k.startswith("mutual"):
+            for i in range(4):
+                seq += [15, 15 & ~(1 << i)]
+                lab.append(f"D{i}=0 alone")
+            for i in range(4):
+                seq += [0, 1 << i]
+                lab.append(f"D{i}=1 alone")
+            seq += [0, 3]
+            lab.append("D0=D1=1")
+            vecs[k] = [{f"D{j}": (x >> j) & 1 for j in range(4)} for x in seq]
+        else:
+            pairs = []
+            for i in range(4):
+                for a, b in ((1 << i, 0), (0, 1 << i)):
+                    pairs += [(0, 0), (a, b)]
+                    lab.append(f"A{i}=1,B{i}=0" if a else f"A{i}=0,B{i}=1")
+            pairs += [(0, 0), (3, 0), (0, 0), (15, 0)]
+            lab += ["bits 0,1", "all bits"]
+            vecs[k] = [patterns.eq_vec(a, b) for a, b in pairs]
+        labels[k] = lab
+    ec = {k: list(range(1, len(vecs[k]), 2)) for k in duts}
+    deck, checks, vdd = cmpdut.functional_deck(list(duts.values()), corner, T, vecs, name=f"pattern_{corner}",
+                                               sections=CORNERS, energy_cycles=ec)
+    return deck, checks, labels, ec
+
+
+def mc_deck(duts, corner, s):
+    """One mismatch sample: the quick vector set at the operating clock, plus the
+    CLK->Y rise of the far-bit mismatch after an equal cycle (eq: cycle 1, (8,0)
+    after (0,0); mutual: cycle 3, a single 0 after all 1) and NODE_1 min in two
+    equal evaluations (eq: cycles 0 and 2, pairs 0/0 and 1/1; mutual: 0 and 2)."""
+    vecs = {k: patterns.quick(k) for k in duts}
+    ec = {k: [3] if k.startswith("mutual") else [1] for k in duts}
+    d, ch, vdd = cmpdut.functional_deck(list(duts.values()), corner, T_OP[corner], vecs, name=f"mc{s}_{corner}",
+                                        sections=CORNERS, energy_cycles=ec)
+    T = T_OP[corner]
+    m = [f"meas tran mcn{c}_{k} min v(x{k}.node_1) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}"
+         for k in duts for c in (0, 2)]
+    return add_meas(d, m), ch, vdd, ec
+
+
 def fails_by_kind(m, checks, vdd) -> dict:
     return {k: len(cmptb.judge(m, ch, vdd)) for k, ch in checks.items()}
+
+
+def _stats(xs):
+    xs = [x for x in xs if x == x]
+    if not xs:
+        return {"n": 0}
+    mu = sum(xs) / len(xs)
+    sd = (sum((x - mu) ** 2 for x in xs) / max(1, len(xs) - 1)) ** 0.5
+    return {"n": len(xs), "mean": mu, "sd": sd, "min": min(xs), "max": max(xs)}
 
 
 # --------------------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("-j", type=int, default=8)
+    ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--mc", type=int, default=200, help="mismatch samples per corner (0: skip)")
     ap.add_argument("--quick", action="store_true", help="tt and ss 100 C, no sweeps, no MC")
+    ap.add_argument("--resume", action="store_true", help="reuse runs of an interrupted invocation")
     a = ap.parse_args()
+    global RESUME
+    RESUME = a.resume
     J = a.j
-    corners = ["tt_025C_1v80", "ss_100C_1v60"] if a.quick else list(CORNERS)
+    corners = ["tt_025C_1v80", "ss_100C_1v60"] if a.quick else list(MAIN)
     OUT.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
     gds = OUT / "lib.gds"
     write_gds([s.build() for s in SPECS], gds)
-    duts = cmpdut.extracted(gds, OUT / "pex")
+    duts = cmpdut.extracted(gds, OUT / "pex", jobs=J)
     kinds = list(duts)
     R: dict = {"corners": corners, "kinds": kinds, "cells": {k: cmpdut.CELL[k] for k in kinds},
-               "limits": LIMITS, "T_op": T_OP}
+               "limits": LIMITS, "T_op": T_OP, "quick": a.quick}
+    vc = corners + ([] if a.quick else list(EXTRA))
+    R["vdet"] = {c: m["vdet"] for c, m in zip(vc, pool_run([vdet_deck(c) for c in vc], "V_det", J))}
 
-    R["vdet"] = {c: m["vdet"] for c, m in zip(corners, pool_run([vdet_deck(c) for c in corners], "V_det", J))}
-
-    # 1 race (+ CLK->Y, dip, precharge)
-    decks = [race_deck(duts, c) for c in corners]
+    # 1 race (+ CLK->Y, dip, precharge); the extra corners (ss -40 C at 1.8 / 1.95 V) here only
+    rc = corners + ([] if a.quick else list(EXTRA))
+    decks = [race_deck(duts, c) for c in rc]
     res = pool_run([d for d, _ in decks], "race", J)
-    R["race"] = {c: {"m": m, "fail": fails_by_kind(m, ch, vdd_of(c))} for c, (d, ch), m in zip(corners, decks, res)}
+    R["race"] = {c: {"m": m, "fail": fails_by_kind(m, ch, vdd_of(c))} for c, (d, ch), m in zip(rc, decks, res)}
+    R["extra"] = [] if a.quick else list(EXTRA)
 
-    # 3 charge sharing
-    decks = [share_deck(duts, c) for c in corners]
-    res = pool_run([d[0] for d in decks], "charge sharing", J)
-    share = {}
-    for c, (d, ch, ncyc), m in zip(corners, decks, res):
-        share[c] = {}
+    # worst-case pattern
+    pd = [pattern_deck(duts, c) for c in corners]
+    res = pool_run([d[0] for d in pd], "patterns", J)
+    pat = {}
+    for c, (d, ch, labels, ec), m in zip(corners, pd, res):
+        vdd = vdd_of(c)
         for k in kinds:
-            share[c][k] = {"nmin": min(m[f"nmin{i}_{k}"] for i in range(ncyc[k])),
-                           "bmax": max(m[f"bmax{i}_{k}"] for i in range(ncyc[k])),
-                           "fail": len(cmptb.judge(m, ch[k], vdd_of(c)))}
-    R["share"] = share
-    sj = [(c, su) for c in corners for su in SETUPS if su != SETUP]
+            pat.setdefault(k, {})[c] = {
+                "labels": labels[k], "fail": len(cmptb.judge(m, ch[k], vdd)),
+                "tr_ps": [m.get(f"dr_{k}_{x}", NAN) * 1e12 for x in ec[k]],
+                "e_fj": [-m.get(f"q_{k}_{x}", NAN) * vdd * 1e15 for x in ec[k]]}
+    R["pattern"] = pat
+
+    # 3 charge sharing / setup
+    share = {}
+    sj = [(c, su) for c in corners for su in SETUPS]
     sd = [share_deck(duts, c, su) for c, su in sj]
-    res = pool_run([d[0] for d in sd], "setup sweep", J)
+    res = pool_run([d[0] for d in sd], "charge sharing / setup sweep", J)
     for (c, su), (d, ch, ncyc), m in zip(sj, sd, res):
         for k in kinds:
-            share[c][k].setdefault("sweep", {})[f"{su * 1e12:.0f}"] = {
-                "nmin": min(m[f"nmin{i}_{k}"] for i in range(ncyc[k])), "fail": len(cmptb.judge(m, ch[k], vdd_of(c)))}
-    for c in corners:
-        for k in kinds:
-            share[c][k].setdefault("sweep", {})[f"{SETUP * 1e12:.0f}"] = {"nmin": share[c][k]["nmin"],
-                                                                          "fail": share[c][k]["fail"]}
+            r = {"nmin": min(m[f"nmin{i}_{k}"] for i in range(ncyc[k])),
+                 "npre": min(m[f"npre{i}_{k}"] for i in range(ncyc[k])),
+                 "drop": max(m[f"npre{i}_{k}"] - m[f"nmin{i}_{k}"] for i in range(ncyc[k])),
+                 "bmax": max(m[f"bmax{i}_{k}"] for i in range(ncyc[k])),
+                 "fail": len(cmptb.judge(m, ch[k], vdd_of(c)))}
+            share.setdefault(c, {}).setdefault(k, {"sweep": {}})["sweep"][f"{su * 1e12:.0f}"] = r
+            if su == SETUP:
+                share[c][k].update(r)
+    R["share"] = share
     R["setup_ps"] = SETUP * 1e12
 
     # 4 hold
@@ -443,6 +595,19 @@ def main():
                 "t_ns": (th - T_OP[c]) * 1e9 if th is not None and th == th else None,
                 "y0": m.get(f"y0_{k}"), "yend": m.get(f"yend_{k}")}
     R["hold"] = hold
+
+    # 4b evaluation retention (CLK stopped high, inputs equal)
+    rj = [(c, w) for c in hc for w in ("EQ0", "EQ1")]
+    res = pool_run([retain_deck(duts, c, w) for c, w in rj], "retention (CLK high)", J)
+    ret = {}
+    for (c, w), m in zip(rj, res):
+        for k in kinds:
+            ty = m.get(f"ty_{k}")
+            ret.setdefault(c, {}).setdefault(k, {})[w] = {
+                "t_ns": (ty - 1e-9) * 1e9 if ty is not None and ty == ty else None,
+                "n10": m.get(f"n10_{k}"), "nend": m.get(f"nend_{k}"), "bend": m.get(f"bend_{k}"),
+                "yend": m.get(f"yend_{k}")}
+    R["retain"] = ret
 
     # 5 noise map
     nj = [(k, c, p) for k in kinds for c in corners for p in (0, 1)]
@@ -476,8 +641,10 @@ def main():
     res = pool_run([clock_net_deck(c, gds, cclk) for c in corners], "clock net (buf_2)", J)
     R["clknet"] = {c: {"rise_ps": m["sr"] * 1e12, "fall_ps": m["sf"] * 1e12, "c_clk_ff": cclk * 1e15}
                    for c, m in zip(corners, res)}
+    req = {c: max(R["clknet"][c]["rise_ps"], R["clknet"][c]["fall_ps"]) * 1e-12 for c in corners}
     if not a.quick:
-        sj = [(c, s) for c in corners for s in SLEWS if s / 0.6 < T_OP[c] / 2 - 100e-12]
+        # 2a: slews of the sweep, plus the requirement itself
+        sj = sorted({(c, s) for c in corners for s in SLEWS + [req[c]] if s / 0.6 < T_OP[c] / 2 - 100e-12})
         sd = [slew_deck(duts, c, s) for c, s in sj]
         res = pool_run([d for d, _, _ in sd], "clock slew sweep", J)
         slew = {}
@@ -485,8 +652,17 @@ def main():
             for k, f in fails_by_kind(m, ch, vdd).items():
                 slew.setdefault(k, {}).setdefault(c, {})[f"{s * 1e12:.0f}"] = f
         R["slew"] = slew
+        # 2b: input hold at the required slew
+        hj = [(c, o) for c in corners for o in HOLD_OFFS]
+        hd = [slew_deck(duts, c, req[c], o) for c, o in hj]
+        res = pool_run([d for d, _, _ in hd], "input hold at the required slew", J)
+        ihold = {}
+        for (c, o), (d, ch, vdd), m in zip(hj, hd, res):
+            for k, f in fails_by_kind(m, ch, vdd).items():
+                ihold.setdefault(k, {}).setdefault(c, {})[f"{o * 1e12:.0f}"] = f
+        R["ihold"] = ihold
 
-        fj = [(c, T) for c in ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"] for T in T_SWEEP]
+        fj = [(c, T) for c in corners for T in T_SWEEP]
         fd = [period_deck(duts, c, T) for c, T in fj]
         res = pool_run([d for d, _, _ in fd], "fmax sweep", J)
         fmax = {}
@@ -500,21 +676,26 @@ def main():
         mj, decks, seeds = [], [], []
         for c, sec in mcc.items():
             for s in range(a.mc):
-                vecs = {k: patterns.quick(k) for k in duts}
-                d, ch, vdd = cmpdut.functional_deck(list(duts.values()), c, T_OP[c], vecs, name=f"mc{s}_{c}",
-                                                    sections=CORNERS)
+                d, ch, vdd, ec = mc_deck(duts, c, s)
                 d.section = sec
-                mj.append((c, ch, vdd))
+                mj.append((c, ch, vdd, ec))
                 decks.append(d)
                 seeds.append(1000 + s)
         res = pool_run(decks, "mismatch Monte Carlo", J, seeds)
         mc = {}
-        for (c, ch, vdd), m in zip(mj, res):
+        for (c, ch, vdd, ec), m in zip(mj, res):
             for k, f in fails_by_kind(m, ch, vdd).items():
-                r = mc.setdefault(k, {}).setdefault(c, {"samples": 0, "failing_samples": 0, "wrong": 0})
+                r = mc.setdefault(k, {}).setdefault(c, {"samples": 0, "failing_samples": 0, "wrong": 0,
+                                                        "tr_ps": [], "nmin": []})
                 r["samples"] += 1
                 r["failing_samples"] += bool(f)
                 r["wrong"] += f
+                r["tr_ps"].append(m.get(f"dr_{k}_{ec[k][0]}", NAN) * 1e12)
+                r["nmin"].append(min(m.get(f"mcn0_{k}", NAN), m.get(f"mcn2_{k}", NAN)))
+        for k in mc:
+            for c, r in mc[k].items():
+                r["tr_stats"] = _stats(r.pop("tr_ps"))
+                r["nmin_stats"] = _stats(r.pop("nmin"))
         R["mc"] = mc
 
     R["area_um2"] = {k: BY_NAME[cmpdut.CELL[k]].build().width / 200 * 4.08 for k in kinds}
@@ -525,6 +706,8 @@ def main():
     cmpreport.write(R, ROOT / "reports" / "cmp_margins.md")
     print(f"wrote {OUT / 'margins.json'} and reports/cmp_margins.md in {R['wall_s'] / 60:.0f} min")
 
+
+NAN = float("nan")
 
 if __name__ == "__main__":
     main()

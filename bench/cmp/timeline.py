@@ -18,6 +18,7 @@ from ixant import sim  # noqa: E402
 import cmptb  # noqa: E402
 import cmpschem as schem  # noqa: E402
 
+JOBS = 2    # ngspice processes (the machine is shared)
 CORNERS = {**sim.CORNERS, "ss_n40C_1v60": ("ss", -40.0, 1.60), "ff_100C_1v95": ("ff", 100.0, 1.95),
            "ss_n40C_1v80": ("ss", -40.0, 1.80), "ss_n40C_1v95": ("ss", -40.0, 1.95)}
 
@@ -59,7 +60,7 @@ def main():
     sz = dict(schem.BASE, **(json.loads(sys.argv[2]) if len(sys.argv) > 2 else {}))
     stage = sys.argv[3] if len(sys.argv) > 3 else "dyn"
     res = sim.run_many([deck(kind, sz, c, stage) for c in CORNERS], HERE.parents[1] / "build/bench/cmp/timeline",
-                       jobs=7, progress=False)
+                       jobs=JOBS, progress=False)
     keys = ["t_leave", "t_1v0", "t_bzero", "t_bhalf", "t_node0", "t_y50", "t_y90"]
     print(f"{kind} ({stage}), ps from CLK rise: " + " ".join(keys) + "  b_min(V)")
     for c, m in zip(CORNERS, res):

@@ -43,7 +43,7 @@ W_NB, W_PB = 0.65, 0.84          # data-block NMOS / PMOS
 W_P0, W_N0 = 1.26, 1.0
 W_N3 = 0.65
 W_NI, W_PI = 0.42, 0.42
-W_NR, W_P3 = 0.42, 1.0
+W_NR, W_P3 = 0.42, 0.5
 W_N4, W_N2, W_PC, W_P2 = 0.65, 0.65, 1.0, 1.0
 W_PK, L_PL = 0.42, 1.5
 
