@@ -40,6 +40,7 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 
 from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME, SPECS  # noqa: E402
+from ixant.cells import cmp as cmpcells  # noqa: E402  (device sizes)
 from ixant.check import magic  # noqa: E402
 from ixant.check.tools import SPICE_LIB, SPINIT  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
@@ -169,12 +170,12 @@ def seq(kind: str, names: list[str]) -> list[dict]:
 
 # --------------------------------------------------------------------------- decks
 def vdet_deck(corner: str) -> sim.Deck:
-    """P3 of the cells (pfet_01v8 W 1.0, source VDD, drain b at 0 V): the gate
+    """P3 of the cells (pfet_01v8 W = cmp.W_P3, source VDD, drain b at 0 V): the gate
     (NODE_1) voltage at which it sources I_DET; below it the detector flips b
     within about one evaluation (b ~3 fF to 0.5 V in 1.5 ns)."""
     sec, temp, vdd = CORNERS[corner]
     body = "\n".join([f"VDD vdd 0 {vdd}", "VG g 0 0", "VB b 0 0",
-                      "XP3 b g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+                      f"XP3 b g vdd vdd sky130_fd_pr__pfet_01v8 w={cmpcells.W_P3} l=0.15",
                       f".dc VG {vdd} 0 -1m", ".control", "run",
                       f"meas dc vdet find v(g) when i(VB)={I_DET}", ".endc"])
     return sim.Deck(f"vdet_{corner}", body, sec, temp)

@@ -18,7 +18,7 @@ from ixant import sim  # noqa: E402
 import cmptb  # noqa: E402
 import cmpschem as schem  # noqa: E402
 
-JOBS = 2    # ngspice processes (the machine is shared)
+JOBS = int(__import__("os").environ.get("JOBS", "2"))    # ngspice processes (the machine is shared)
 CORNERS = {**sim.CORNERS, "ss_n40C_1v60": ("ss", -40.0, 1.60), "ff_100C_1v95": ("ff", 100.0, 1.95),
            "ss_n40C_1v80": ("ss", -40.0, 1.80), "ss_n40C_1v95": ("ss", -40.0, 1.95)}
 
