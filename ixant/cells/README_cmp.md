@@ -58,6 +58,22 @@ with the body effect as NODE_1 falls. Widening the pair does not move the knee
 |Vtp,body(NODE_1)| + |Vtp| ≈ 0.9 + 0.8 V: no circuit referenced to VDD can see
 the low there, and no CMOS gate has its threshold above the knee.
 
+**What would move the knee (not done, a decision for the library).** The knee is
+the pair PMOS's body-affected |Vtp|, so only a lower-Vt pair device moves it. A
+what-if at schematic level, with the eight pair PMOS as `pfet_01v8_lvt`
+(L = 0.35 µm, that device's minimum) and everything else unchanged, gives this
+(`bench/cmp/timeline.py eq4 '{"pp_lvt":1,"lp":0.35}'`, detector P3 1.0 µm as it
+was then). The core alone, NODE_1 level after 0.5 / 2 ns: tt 0.90 / 0.77 V →
+0.74 / 0.54 V; ss −40 C 1.6 V 1.04 / 0.94 V → 0.86 / 0.70 V. In the whole eq4,
+Y 90 % goes from "never" to 3.45 ns at ss −40 C 1.6 V, and from 3.56 to 1.68 ns
+at ss −40 C 1.8 V. The cost is +6 to +20 % at the other corners: a longer, weaker
+gate and more input capacitance. This is the one change found that makes the
+required ss −40 C 1.6 V corner work. It needs the `lvtn` layer and its rules in
+`ixant/tech.py`, a 0.35 µm gate in each bit's PMOS row (probably 5 sites per bit
+instead of 4), and LVS of a third device type. The library convention is
+"pfet_01v8_hvt for precharge/keeper only, no lvt". For these reasons it was not
+done here.
+
 ## 3. How the cell presents its output
 
 A CMOS gate on NODE_1 would need a threshold above ~1.0 V to see the low
@@ -84,57 +100,98 @@ high whose data is "inputs differ", which is how `CellSpec` models it
 an evaluation that follows an unequal one (N4 turns on before NODE_1 has
 fallen); a stage on the opposite clock is precharging then and does not sample it.
 
-Timeline of the worst case (far bit unequal, through one pair PMOS), ps from CLK
-rise, Y loaded with 5 fF (`bench/cmp/timeline.py eq4`):
+Timeline of the worst case, at schematic level (`bench/cmp/timeline.py eq4`). The
+case is the far bit unequal, pulled down through one pair PMOS. Times are ps from
+CLK rise, and Y is loaded with 5 fF. Sizes are the current ones (P0 1.26, P3 0.5).
 
 | corner | NODE_1 < VDD−0.3 | NODE_1 < 1.0 V | b back to 0 V | b > VDD/2 | NODE_1 < 10 % | Y 50 % | Y 90 % |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.8 V | 67 | 331 | 240 | 373 | 452 | 516 | 615 |
-| ss 100 C 1.6 V | 107 | 288 | 348 | 529 | 668 | 743 | 874 |
-| ff −40 C 1.95 V | 47 | 261 | 162 | 260 | 307 | 366 | 449 |
-| ff 100 C 1.95 V | 50 | 164 | 98 | 147 | 216 | 248 | 330 |
-| ss −40 C 1.6 V | 129 | 811 | 5053 | — | — | — | — |
-| ss −40 C 1.8 V | 82 | 1050 | 1029 | 2257 | 2355 | 2451 | 2566 |
-| ss −40 C 1.95 V | 65 | 863 | 492 | 889 | 958 | 1037 | 1139 |
+| tt 25 C 1.8 V | 91 | 434 | 447 | 702 | 802 | 863 | 973 |
+| ss 100 C 1.6 V | 151 | 404 | 660 | 1049 | 1241 | 1301 | 1450 |
+| ff −40 C 1.95 V | 63 | 424 | 296 | 458 | 513 | 573 | 664 |
+| ff 100 C 1.95 V | 67 | 252 | 169 | 248 | 330 | 356 | 447 |
+| ss −40 C 1.6 V | 179 | 1148 | — | — | — | — | — |
+| ss −40 C 1.8 V | 114 | 1403 | 2677 | 5481 | 5618 | — | 5843 |
+| ss −40 C 1.95 V | 90 | 1722 | 1087 | 1951 | 2042 | 2122 | 2236 |
 
-Y 90 % for the other cells, same script (mutual: D3 = 0, the others 1, i.e.
-one PMOS; eq4nf: A3 rises with CLK, its usage):
+Y 90 % for the other cells, from the same script. For mutual4 the case is D3 = 0
+and the others 1, i.e. one PMOS. For eq4nf, A3 rises with CLK, as its usage
+requires.
 
 | corner | eq4 | eq4nf | eq4k | mutual4 |
 |---|---|---|---|---|
-| tt 25 C 1.8 V | 615 | 599 | 732 | 418 |
-| ss 100 C 1.6 V | 874 | 846 | 1031 | 566 |
-| ff −40 C 1.95 V | 449 | 438 | 531 | 315 |
-| ff 100 C 1.95 V | 330 | 315 | 369 | 229 |
+| tt 25 C 1.8 V | 973 | 936 | 1254 | 624 |
+| ss 100 C 1.6 V | 1450 | 1388 | 1813 | 901 |
+| ff −40 C 1.95 V | 664 | 641 | 851 | 439 |
+| ff 100 C 1.95 V | 447 | 422 | 509 | 296 |
 | ss −40 C 1.6 V | fails | fails | fails | fails |
-| ss −40 C 1.8 V | 2566 | 2544 | fails | 1721 |
-| ss −40 C 1.95 V | 1139 | 1124 | 1790 | 746 |
+| ss −40 C 1.8 V | 5843 | 5698 | fails | 3817 |
+| ss −40 C 1.95 V | 2236 | 2174 | fails | 1430 |
 
-`b` is pulled to −0.45 V by NODE_1's fall through the Cgd of P3 and N3 (the NR
-drain junction clamps it); that costs ~100 ps. **At ss −40 C 1.6 V the
-comparators do not evaluate** (the physics of §2); from 1.8 V they do (the
-keeper cell from 1.95 V). This is
-a supply rule for the cells, stated in the margin report.
+The extracted cells are 30 to 50 % slower than this. They carry the wiring and
+junction capacitance of NODE_1 and `b`, and `b` dips further. Their numbers, at
+all five corners, are in `reports/cmp_margins.md`.
 
-Sizes (µm, L = 0.15 unless stated) and why: the evaluation is threshold-
-limited, so widths move the delay by a few percent only (sweeps with
-`bench/cmp/timeline.py`, e.g. P3 1.0 → 1.5: −2 %, N3 0.65 → 0.42: −2 %, pair
-PMOS 0.84 → 1.0: 0 %); the data block is kept small (its capacitance is on
-NODE_1 and its area is ×4):
+`b` is pulled to about −0.3 to −0.45 V when CLK rises. The causes are CLKB falling
+through NR's gate overlap and the CLKB–b wiring, and NODE_1 falling through the
+Cgd of P3 and N3. Recovering from that dip is about a third of the delay.
+
+**At ss −40 C 1.6 V the comparators do not evaluate** (the physics of §2). This
+is a supply rule for the cells. The post-extraction evidence, from the race bench
+at a 16 ns clock, is in the report's extra rows:
+- mutual4 works from 1.8 V;
+- eq4 and eq4nf work from 1.95 V;
+- eq4k does not work at ss −40 C up to 1.95 V (its keeper then out-pulls the weak
+  pair).
+
+This rule got worse when P3 went from 1.0 to 0.5 µm (below). With 1.0 µm, eq4
+worked at 1.8 V and eq4k at 1.95 V.
+
+Sizes (µm, L = 0.15 unless stated) and why. The evaluation is threshold-limited,
+so most widths move the delay by a few percent only. Sweeps with
+`bench/cmp/timeline.py`:
+- N3 0.65 → 0.42: −2 %;
+- pair PMOS 0.84 → 1.0: 0 %.
+
+The data block is kept small: its capacitance is on NODE_1 and its area is ×4.
 
 | device | W | role |
 |---|---|---|
 | pair PMOS / NMOS | 0.84 / 0.65 | the NMOS 0.65 leaves room for a contact above the F bus |
-| P0 | 0.84 | precharge |
+| P0 | 1.26 | precharge (0.84 → 1.26 in ccff92e: it must recharge NODE_1 and the eight middle nodes after a late input change, §7) |
 | N0 | 1.0 | ground switch (1.68 → 1.0: +2 %) |
 | NI / PI | 0.42 / 0.42 | CLKB inverter |
-| NR | 0.42 | b reset (0.65 is slower: more b capacitance) |
-| P3 | 1.0 | detector (0.65: +12 %) |
+| NR | 0.42 | b reset (wider is slower, because b has more capacitance, and it barely helps retention, §7) |
+| P3 | **0.5** | detector (was 1.0; see below) |
 | N3 | 0.65 | regeneration |
 | P2 / PC | 1.0 / 1.0 | output pull-up (clocked) |
 | N4 / N2 | 0.65 / 0.65 | output pull-down (clocked) |
 | PK (eq4k) | 0.42 hvt | keeper switch, gate b |
 | PL (eq4k) | 0.42 hvt, L = 1.5 | keeper current limiter, gate VGND |
+
+**P3 1.0 → 0.5 µm: noise margin against speed.** The detector fires when NODE_1
+falls about one |Vtp| below VDD. At ff 100 C that threshold is very close to VDD,
+because the short pFET's |Vt| is low and its subthreshold current high.
+
+V_det is the NODE_1 level at which P3 sources 1 µA into `b`. With W = 1.0 it is
+1.742 V at VDD = 1.95 V, only 0.21 V below VDD.
+
+Equal evaluations already bring NODE_1 0.10 to 0.15 V below VDD at that corner:
+- coupling of the pairs' middle nodes and F, which fall from ~VDD to 0 when N0 turns on;
+- CLKB falling.
+
+That left 0.07 V of margin, against a limit of 0.1 VDD (the charge-sharing
+bench). It also meant that P3's leakage charged `b` into a false "unequal" after
+only ~10 ns of CLK high at ff 100 C (§7, 4b).
+
+With W = 0.5, V_det is 1.566 V at ff 100 C (1.129 V at tt), and the margin passes.
+An equal evaluation then lasts 36–46 ns in the keeper-less cells and > 230 ns in
+eq4k. The cost is the detector's speed, because b charges more slowly:
+- extracted CLK→Y at tt: eq4 +30 % (1060 → 1376 ps), eq4k +44 %;
+- at ss −40 C, the supply rule above.
+
+Lengthening P3 instead, or making it hvt, costs far more speed at tt and ss for
+the same gain at ff 100 C (`bench/cmp` V_det sweep, §7).
 
 **Keeper.** A keeper that is simply on while `b` is low must be weaker than the
 pair current near the knee, or NODE_1 settles above the detection point: a
@@ -148,8 +205,16 @@ with full Vds) and 3 nA at ss 100 C. L = 1.5 rather than 2 keeps the cell at
 32 sites (two of them abutted between two taps must stay inside the 15 µm
 latch-up reach); the delay is the same within 1 % (L = 2: 732 ps, 1.5: 738 ps at tt). Both are `pfet_01v8_hvt`: PL because hvt
 gives the least current per area, PK because its off-state leakage (NODE_1 low,
-`b` high) is the cell's standing current during an unequal evaluation. Cost:
-+120 ps at tt (`bench/cmp/timeline.py eq4k`).
+`b` high) is the cell's standing current during an unequal evaluation. Cost
+(schematic, P3 0.5): eq4k's Y 90 % is 1254 ps against eq4's 973 ps at tt
+(`bench/cmp/timeline.py eq4k`).
+
+The keeper holds NODE_1, but in this detector `b` also floats during evaluation.
+With NODE_1 held within ~20 mV of VDD, P3's off-state leakage is what slowly
+charges `b`: an equal evaluation at ff 100 C stays correct for > 230 ns, not for
+ever (§7, 4b). A `b` keeper would have to be weaker than P3 at the knee
+(~1–3 µA at ss) and stronger than P3's leakage. That means an L of several µm,
+which does not fit in the row, so it was not added.
 
 ## 4. Transistor counts
 
@@ -160,13 +225,26 @@ gives the least current per area, PK because its off-state leakage (NODE_1 low,
 | eq4k_1 | 29 | 18 | same + PK, PL |
 | mutual4_1 | 19 | 10 (P0, 8 data devices, N0) | same 9 |
 
-## 5. Usage rules (also in `CellSpec.usage`)
+## 5. Usage rules (also in `CellSpec.usage`, hence the Verilog comments)
 
-- Inputs stable from their setup time before CLK rises until CLK falls (any
-  transient inequality during evaluation discharges NODE_1 irreversibly).
-- `eq4nf_1`: every pair equal while CLK is low (e.g. both 0 from same-phase
-  precharged logic); otherwise the pair shorts P0.
-- Supply: at the ss corner at −40 C the cells need VDD ≥ 1.8 V (eq4k 1.95 V), §3.
+- **Setup.** The inputs settle 300 ps before CLK rises (50 % points). The
+  precharge must recharge NODE_1 and the eight middle nodes after the last input
+  change (§7, bench 3). eq4nf is exempt: its inputs arrive after CLK rises.
+- **Hold.** The inputs stay stable until CLK falls: any transient inequality
+  during evaluation discharges NODE_1 for good. With the clock edges an
+  `ixant12__buf_2` clock net gives, the inputs may change from the CLK 50 %
+  falling point on. The measured hold is 0 ps at ff 100 C and −100 ps at tt,
+  ss 100 C and ff −40 C.
+- **eq4nf_1.** Every pair is equal while CLK is low (e.g. both 0 from same-phase
+  precharged logic); otherwise the pair shorts P0. Both inputs of a pair rise
+  together after CLK rises.
+- **CLK high time.** In the cells without a keeper, an equal evaluation becomes a
+  false "unequal" after 36 ns (eq4), 40 ns (eq4nf) or 46 ns (mutual4) of CLK high
+  at ff 100 C. So CLK must not stay high longer than that: about 14 MHz minimum
+  clock at 50 % duty. eq4k holds > 230 ns.
+- **Supply.** At the ss corner at −40 C the cells do not evaluate at 1.6 V.
+  mutual4 needs VDD ≥ 1.8 V, eq4 and eq4nf need ≥ 1.95 V, and eq4k does not work
+  at ss −40 C up to 1.95 V (§3).
 
 ## 6. Layout
 
@@ -177,3 +255,77 @@ m1 (NA–PB) crosses the band on li1, m2 (NB–PA) on a met1 jumper. NODE_1 and 
 are li1 buses along the top and bottom; NODE_1 and `b` reach the output stage
 on two met1 jumpers. The keeper devices sit 0.56 µm below the row top so that
 their hvtp (gates grown by 0.18 µm) stays 0.38 µm inside the cell on every side.
+
+## 7. Margins, post-layout (`make margins-cmp`, `reports/cmp_margins.md`)
+
+`bench/cmp/margins.py` runs the five dynamic-margin benches, a 200-sample
+mismatch Monte Carlo and the benchmark on the Magic extractions with parasitic C,
+at the five corners. Extra rows at ss −40 C 1.8 / 1.95 V serve as supply-rule
+evidence. `cmpreport.py` computes every verdict from `margins.json` against the
+limits stated in `margins.LIMITS`, and each failing row says why.
+`--resume` reuses the finished runs of an interrupted invocation. A full run
+takes ~5 h at `-j 2`.
+
+What changed in this round, and why:
+
+**Charge sharing at short setup: a real setup requirement, not a bench artefact.**
+The earlier report had NODE_1 at −0.035 V and wrong outputs for eq4, eq4k and
+mutual4. That run gave the inputs 50 ps of setup before CLK rose. The bench said
+"charge sharing", but what it measured was the precharge not having finished.
+`bench/cmp/share_probe.py tt_025C_1v80 100` shows the mechanism (eq4, inputs
+going 1/1 → 0/0, settled 100 ps before CLK rises):
+- The falling inputs couple the floating foot F to −0.58 V. For a while the pair
+  NMOS therefore still conduct, with gate 0 and source −0.5 V.
+- The eight middle nodes, discharged in the previous (1/1) evaluation, are now
+  joined to NODE_1 through the on pair PMOS.
+- P0 delivers ~105–125 µA, and it all goes into the middle nodes (0 → 0.6 V in
+  60 ps). NODE_1 sits at 1.11–1.16 V and is 1.14 V when CLK rises, already
+  below V_det.
+- In evaluation, P3 then charges b, and N3 discharges NODE_1: a false "unequal".
+
+So it is a real property of the circuit under late inputs: the precharge has to
+restore NODE_1 plus eight middle nodes plus F. The fix is a stated setup time,
+not a change to the circuit. The bench now:
+- measures NODE_1 at the CLK rise (npre) as well as its minimum (the drop in
+  evaluation is then true charge sharing and coupling, ≤ 0.2 V);
+- sweeps the setup over 50–400 ps at every corner;
+- applies its limit at the stated setup, 300 ps.
+
+200 ps is not enough at ss 100 C (NODE_1 1.08 V against V_det 0.98 V + 0.16 V).
+300 ps passes everywhere. eq4nf is not affected, because its inputs arrive after
+CLK rises. P0 was widened to 1.26 µm (ccff92e) for the same reason.
+
+**Hold table "> 400 ns … FAIL".** The old verdict also required Y 5 ps before
+CLK falls to be settled. The table did not show that value, so the row looked
+self-contradictory. With the present code no hold row fails. The report now
+shows y0 and Y at 400 ns, and a failing row names its reason. A "> 400 ns" is
+accepted only if Y at 400 ns is still at its level.
+
+**Clock slew (bench 2) now separates two things.** Before, the inputs changed
+60 ps after the CLK 50 % fall, so a slow falling edge also tested race-through.
+- 2a moves the input change to 60 ps after the edge has ended, so only the
+  clock edges are under test.
+- 2b, at the required slew (an extracted `ixant12__buf_2` driving 8 CLK pins and
+  10 fF: 204–405 ps 20-80 %), sweeps the input-change time around the CLK fall.
+  The resulting hold time must be ≤ 0.
+
+The operating clocks (tt 4.6, ss 100 C 6.6, ff −40 C 3.4, ff 100 C 2.4 ns) are
+chosen so that eq4k settles with those edges. They are longer than the 40 ps-edge
+fmax.
+
+**New: evaluation retention (4b, CLK stopped high).** The detector node `b`
+floats in evaluation. At ff 100 C, P3's leakage, growing as NODE_1 droops
+through the off pair devices, charged `b` into a false "unequal". This took
+~10 ns for eq4 with P3 = 1.0 µm, and even eq4k failed at ~43 ns.
+- P3 = 0.5 µm (§3) moves this to 36 / 40 / 46 ns for eq4 / eq4nf / mutual4, and
+  to > 230 ns for eq4k.
+- The keeper-less cells still fall short of the 50 ns limit (the high half of a
+  10 MHz clock). This is reported as failing, with the implied minimum clock
+  (~14 MHz at ff 100 C) as a usage rule. That is what the keeper cell is for.
+
+**New: worst-case pattern.** Every single-bit mismatch, both polarities, at
+every position, plus 2-bit and all-bit mismatches. Single-bit mismatches are the
+slowest. Their position along NODE_1 makes ≤ 0.5 % difference: NODE_1 is one li1
+bus, and the delay is set by the pair PMOS's knee, not by wire RC. For mutual4
+the slowest case is one D = 0 among ones (a single PMOS).
+
