@@ -314,7 +314,7 @@ module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
 endmodule
 
 // dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B
-// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls.
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
 module ixant12__eq4_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
@@ -367,7 +367,7 @@ module ixant12__eq4_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 endmodule
 
 // dynamic 4-bit equality comparator without ground switch, Y = A != B
-// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; inputs then take their values after CLK rises.
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; the inputs take their values after CLK rises, each pair's two inputs together (a transient inequality discharges NODE_1 for good), and return to the equal state after CLK falls, from its 50 % point on with buf_2 clock edges. Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
 module ixant12__eq4nf_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
@@ -420,7 +420,7 @@ module ixant12__eq4nf_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 endmodule
 
 // dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B
-// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls. The keeper holds NODE_1 through an arbitrarily long evaluation.
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
 module ixant12__eq4k_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
@@ -473,7 +473,7 @@ module ixant12__eq4k_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
 endmodule
 
 // dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal
-// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls.
+// Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
 module ixant12__mutual4_1 (D0, D1, D2, D3, CLK, Y
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB

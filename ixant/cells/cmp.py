@@ -518,18 +518,19 @@ _NOKEEP = (" No keeper: at ff 100 C an equal evaluation turns into a false 'uneq
            "stay high longer than that (minimum clock ~14 MHz at 50 % duty).")
 
 SPECS = [
-    CellSpec("ixant12__eq4_1", eq4_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK",
+    CellSpec("ixant12__eq4_1", eq4_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B",
              usage=_HOLD + _NOKEEP),
-    CellSpec("ixant12__eq4nf_1", eq4nf_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK",
+    CellSpec("ixant12__eq4nf_1", eq4nf_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
+             rtz=True,
              description="dynamic 4-bit equality comparator without ground switch, Y = A != B",
              usage=_NF + _NOKEEP),
-    CellSpec("ixant12__eq4k_1", eq4k_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK",
+    CellSpec("ixant12__eq4k_1", eq4k_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B",
              usage=_HOLD + " The keeper holds NODE_1 through a long evaluation: an equal evaluation "
                    "stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b)."),
     CellSpec("ixant12__mutual4_1", mutual4_1, [f"D{i}" for i in range(4)], ["Y"], {"Y": _MU_FN},
-             cdl="cmp.cdl", clock="CLK",
+             cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal",
              usage=_HOLD + _NOKEEP),
 ]

@@ -35,6 +35,11 @@ class CellSpec:
     # Declared complementary data pins (pin -> its true pin, e.g. {"A_N": "A"}): side
     # states with a pair equal are not physical and get no timing arc.
     complements: dict = field(default_factory=dict)
+    # Return-to-zero inputs (a usage rule, e.g. a comparator without ground switch):
+    # the data sit in a state with the output's function false while the clock is
+    # low and change only after it rises, so the cell has no clock->out arc and no
+    # setup_rising check; its output follows the data (transparent arcs).
+    rtz: bool = False
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
 
     @property

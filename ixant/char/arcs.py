@@ -58,6 +58,7 @@ class CharCell:
     clock: str = ""
     eval_edge: str = ""                # precharged cells: the output edge of an evaluation (CellSpec)
     complements: dict = field(default_factory=dict)   # complement pin -> true pin (CellSpec)
+    rtz: bool = False                  # return-to-zero inputs (CellSpec): no clock arc, no setup_rising
     kit_cell: str = ""
     description: str = ""
     exprs: dict[str, Expr] = field(default_factory=dict)
@@ -90,7 +91,8 @@ def from_spec(spec) -> CharCell:
     area = (c.width / 200.0) * (c.height / 200.0)       # DBU is 5 nm
     return CharCell(spec.name, list(spec.inputs), list(spec.outputs), dict(spec.function), round(area, 6),
                     clock=spec.clock, eval_edge=getattr(spec, "eval_edge", ""),
-                    complements=dict(getattr(spec, "complements", {})), kit_cell=spec.kit_cell,
+                    complements=dict(getattr(spec, "complements", {})), rtz=getattr(spec, "rtz", False),
+                    kit_cell=spec.kit_cell,
                     description=spec.description)
 
 
@@ -133,13 +135,13 @@ def arcs(cell: CharCell) -> list[Arc]:
                 pins = [q for q in cell.inputs if q != p]
                 cond = when(dict(side), pins) if len(sens) > 1 else ""
                 out.append(Arc("combinational", p, o, s.sense, side, cond))
-        if cell.is_clocked:
+        if cell.is_clocked and not cell.rtz:
             # the clock opens the latch: output goes to f(data); one arc per data
             # state that makes f true and one that makes it false is enough for
             # rise and fall; the bench picks them (see bench.edge_states).
             out.append(Arc("rising_edge", cell.clock, o, "non_unate"))
     if cell.is_clocked:
-        kinds = ("setup_falling", "hold_falling") + (("setup_rising",) if cell.is_dynamic else ())
+        kinds = ("setup_falling", "hold_falling") + (("setup_rising",) if cell.is_dynamic and not cell.rtz else ())
         for p in cell.inputs:
             for kind in kinds:
                 out.append(Arc(kind, cell.clock, p, "non_unate"))

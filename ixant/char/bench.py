@@ -352,7 +352,15 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
             phys = [st for st in states(c.inputs) if all(st[n] != st[t] for n, t in c.complements.items())]
             for st in phys:                # declared complement pins at complementary values
                 for clk in (False, True):
+                    hot = any(c.output_value(o, st) for o in c.outputs)
+                    if c.rtz and hot and not clk:
+                        continue               # return-to-zero inputs: no such state while CLK is low
                     ins = {p_: ("vhi" if st[p_] else "vlo") for p_ in c.inputs}
+                    if c.rtz and hot:          # data leave the all-0 state only after CLK has risen
+                        for p_ in c.inputs:
+                            if st[p_]:
+                                lines.append(f"Vs{k}_{p_} s{k}_{p_} 0 PWL(0 0 1.2e-9 0 1.25e-9 {vdd})")
+                                ins[p_] = f"s{k}_{p_}"
                     ck = f"0 0 1e-9 0 1.05e-9 {vdd}" + ("" if clk else f" 3e-9 {vdd} 3.05e-9 0")
                     lines.append(f"Vs{k}_clk s{k}_clk 0 PWL({ck})")
                     ins[c.clock] = f"s{k}_clk"
