@@ -109,7 +109,7 @@ class Runner:
             t = time.time()
             # one ngspice process per core: keep each single-threaded (OpenMP builds
             # otherwise start a thread per core in every process)
-            r = sim.run(j.deck, self.workdir / j.deck.name, env={"OMP_NUM_THREADS": "1"})
+            r = sim.run(j.deck, self.workdir / j.deck.name, timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
             count[0] += 1
             print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
             return r
@@ -131,6 +131,7 @@ def extract_all(items: list[tuple[CharCell, Path]], workdir: Path, jobs: int) ->
         return dict(ex.map(one, items))
 
 
+DECK_TIMEOUT = 4 * 3600   # s, one ngspice deck (a loaded machine runs the long ones for over an hour)
 SLOW_FROM = 4        # slew indices >= this go to the "slow" decks (long windows, coarser steps)
 
 
@@ -380,7 +381,10 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
     # static and clocked cells in separate decks: a clocked arc needs a precharge /
     # evaluation lead before each measured edge, which would stretch every window of
     # a shared deck (the time scale of a deck is that of its slowest member)
-    fams = [(f, [(c, n) for c, n in pairs if bool(c.clock) == clk]) for f, clk in (("", False), ("clk_", True))]
+    # a deck of its own for each clocked cell: their evaluation windows differ widely
+    # (an ANT cell settles in ~0.1 ns, a comparator's weak-low detector in ~1 ns)
+    fams = [("", [(c, n) for c, n in pairs if not c.clock])]
+    fams += [(f"{c.name.split('__')[-1]}_", [(c, n)]) for c, n in pairs if c.clock]
     fams = [(f, ps) for f, ps in fams if ps]
     stage1 = []
     for k in corners:
