@@ -77,7 +77,19 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 ## Dynamic margins
 
-Not available (see Missing).
+From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 112 of 112 checks pass.
+
+| bench | verdict | worst measured |
+|---|---|---|
+| 1 race (evaluation against the clock) | pass | time margin +4.5 ps (ff_n40C_1v95); a min - VM +0.867 V (ss_100C_1v60); limit > 0 |
+| 2 clock slew | pass | largest passing CLK 20-80 % slew 166 ps against 166 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | pass | a min - VM +0.799 V (ss_100C_1v60); limit 0.10 VDD |
+| 4 hold with the clock stopped | pass | shortest hold 301.4 ns (ff_100C_1v95); limit 50 ns |
+| 5 input noise pulse | pass | 100 ps pulses pass up to 0.4 VDD (ff_100C_1v95); budget 0.30 VDD |
+
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_n40C_1v95: 3.33 GHz; ss_100C_1v60: 1.75 GHz; tt_025C_1v80: 2.50 GHz.
+
+Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
@@ -99,10 +111,10 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Inputs: from cells evaluating on the opposite phase (clocked by CLKB, the complement of CLK) or static logic that settles while CLK = 0; they must be stable while CLK = 1 (a 1 -> 0 change during evaluation cannot recharge node a).
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1.
+* CLK edge: largest passing CLK 20-80 % slew 166 ps against 166 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
 
 ## Missing
 
 Fields left out because their source does not hold this cell (not estimated):
 
 * Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)
-* dynamic margins and max clock: not in reports/ant_margins.json (`make margins` writes it)

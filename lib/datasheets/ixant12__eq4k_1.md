@@ -83,7 +83,7 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XNI | nfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VGND |
 | XPI | pfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VPWR |
 | XNR | nfet_01v8 | 0.42 | 0.15 | b | CLKB | VGND |
-| XP3 | pfet_01v8 | 1 | 0.15 | b | NODE_1 | VPWR |
+| XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
 | XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
 | XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
 | XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
@@ -138,7 +138,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
-* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low; inputs must be stable from their setup time before CLK rises until CLK falls. The keeper holds NODE_1 through an arbitrarily long evaluation.
+* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
 
 ## Missing
 
