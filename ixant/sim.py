@@ -53,6 +53,24 @@ def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None)
     return parse_measures(out)
 
 
+def run_cached(deck: Deck, workdir: Path, cache: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
+    """run(), answered from `cache` when a deck with the same text, corner and
+    included files ran to completion before (so an interrupted sweep resumes)."""
+    import hashlib
+    import json
+    h = hashlib.sha1(f"{deck.section}|{deck.temp}|{deck.lib}|{deck.body}".encode())
+    for line in deck.body.splitlines():
+        if line.lower().startswith(".include"):
+            h.update(Path(line.split(None, 1)[1].strip()).read_bytes())
+    f = Path(cache) / f"{h.hexdigest()}.json"
+    if f.exists():
+        return json.loads(f.read_text())
+    r = run(deck, workdir, timeout, env)
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps(r))
+    return r
+
+
 def parse_measures(out: str) -> dict[str, float]:
     res: dict[str, float] = {}
     for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", out, re.M):

@@ -36,7 +36,11 @@ CAP_LOAD = 0.005      # pF, output load while measuring pin capacitance (the rep
 DATA_SLEW = 0.05      # ns, data input transitions in latch (clock->out) benches
 LEAK_ABSTOL = 1e-15               # A
 SEQ_STOP = 1e-3                   # s, latch-leakage transient (see static_deck)
-DYN_LEAK_WIN = (40e-9, 50e-9)     # s, precharged cells: leakage averaged here (see static_deck)
+DYN_LEAK_WIN = (40e-9, 50e-9)
+# Precharged cells with many inputs (the 8-input comparators: 256 data states) get
+# leakage groups for at most this many data states, evenly spaced in binary order;
+# cell_leakage_power is then the mean over those (the Liberty's `when`s say which).
+MAX_LEAK_STATES = 16     # s, precharged cells: leakage averaged here (see static_deck)
 # Window after an edge, in units of the expected 20-80 % output transition T: an RC
 # tail reaches 1 % of the swing 4.6 tau after its start, and T = 1.39 tau, so
 # 3.3 T is needed; 4 T plus 0.3 ns margin.  parse_timing checks the output really
@@ -350,6 +354,8 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
             # current is averaged over DYN_LEAK_WIN, well inside the shortest measured
             # hold of a stored output (reports/ant_margins.md), so the state is intact
             phys = [st for st in states(c.inputs) if all(st[n] != st[t] for n, t in c.complements.items())]
+            if len(phys) > MAX_LEAK_STATES:    # wide cells: every k-th state in binary order
+                phys = phys[::-(-len(phys) // MAX_LEAK_STATES)]
             for st in phys:                # declared complement pins at complementary values
                 for clk in (False, True):
                     hot = any(c.output_value(o, st) for o in c.outputs)

@@ -109,7 +109,8 @@ class Runner:
             t = time.time()
             # one ngspice process per core: keep each single-threaded (OpenMP builds
             # otherwise start a thread per core in every process)
-            r = sim.run(j.deck, self.workdir / j.deck.name, timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
+            r = sim.run_cached(j.deck, self.workdir / j.deck.name, self.workdir.parent / "cache",
+                               timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
             count[0] += 1
             print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
             return r
