@@ -81,7 +81,23 @@ quit -noprompt
     p = Path(workdir) / out_name
     if "IXANT-EXT-DONE" not in out or not p.exists():
         raise ToolError(f"Magic extraction of {cell} failed:\n{out[-2000:]}")
+    if parasitics:
+        p.write_text(canonical_caps(p.read_text()))
     return p
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes the parasitic capacitors in hash-table order, which changes from
+    run to run; sort them (node pair, then value) and renumber, so that the same
+    layout always gives the same netlist text (content-hashed simulation caches)."""
+    lines = text.split("\n")
+    idx = [i for i, ln in enumerate(lines) if re.match(r"C\d+\s+\S+\s+\S+\s+\S+\s*$", ln)]
+    if not idx:
+        return text
+    caps = sorted((tuple(sorted(lines[i].split()[1:3])), lines[i].split()[3]) for i in idx)
+    for k, (i, ((a, b), v)) in enumerate(zip(idx, caps)):
+        lines[i] = f"C{k} {a} {b} {v}"
+    return "\n".join(lines)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
