@@ -22,9 +22,10 @@ $(VENV)/.installed: requirements.txt
 test: all
 	$(PY) -m pytest -q -ra tests
 
-# Liberty: lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib and reports/char.md
+# Liberty: lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib and reports/char.md,
+# every cell (static, ANT, o cells, comparators); hours on 8 cores, resumable (build/char/lib/cache)
 char: all
-	$(PY) -m ixant.char -j $(JOBS)
+	$(PY) -m ixant.char --clocked all -j $(JOBS)
 
 # the same engine on the kit's inv_1/buf_1/nand2_1/maj3_1 -> reports/char_validation.md
 char-validate: $(VENV)/.installed

@@ -20,11 +20,13 @@ sys.path.insert(0, str(ROOT))
 from ixant import sim  # noqa: E402
 
 
-def one(corners: list[str], jobs: int, tag: str) -> dict:
+def one(corners: list[str], jobs: int, tag: str, clocked: bool) -> dict:
     out = ROOT / "build" / "char" / "bench" / tag
     stats = out / "stats.json"
     cmd = [sys.executable, "-m", "ixant.char", "-j", str(jobs), "--lib", str(out), "--build", str(out / "work"),
            "--report", "", "--stats", str(stats)]
+    if clocked:
+        cmd += ["--clocked", "all"]
     for c in corners:
         cmd += ["--corner", c]
     load0 = os.getloadavg()[0]
@@ -43,16 +45,17 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("-j", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--skip-all", action="store_true", help="only the per-corner runs")
+    ap.add_argument("--static-only", action="store_true", help="only the static cells (no ANT, o, comparator cells)")
     a = ap.parse_args()
-    print(f"machine: {os.cpu_count()} cores; -j {a.j}")
+    print(f"machine: {os.cpu_count()} cores; -j {a.j}; cells: {'static only' if a.static_only else 'all'}")
     rows = []
     for c in sim.CORNERS:
-        rows.append((c, one([c], a.j, c)))
+        rows.append((c, one([c], a.j, c, not a.static_only)))
         r = rows[-1][1]
         print(f"{c:14s} wall {r['wall']:7.1f} s  ngspice runs {r['runs']:3d}  "
               f"(load avg {r['load_before']:.1f} -> {r['load_after']:.1f})", flush=True)
     if not a.skip_all:
-        r = one(list(sim.CORNERS), a.j, "all")
+        r = one(list(sim.CORNERS), a.j, "all", not a.static_only)
         print(f"{'all 3 corners':14s} wall {r['wall']:7.1f} s  ngspice runs {r['runs']:3d}  "
               f"(load avg {r['load_before']:.1f} -> {r['load_after']:.1f})  target < 1200 s on 8 cores")
     return 0
