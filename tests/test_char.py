@@ -21,16 +21,15 @@ from ixant import sim
 from ixant.cells import SPECS
 from ixant.char import bench
 from ixant.char.arcs import CharCell, arcs, from_spec
-from ixant.char.characterize import TABLES, TMAX_DIV
+from ixant.char.characterize import TABLES, TMAX_DIV, tables_of
 from ixant.char.function import parse, sensitizations
 from ixant.char.kitref import read_cell
 from ixant.char.liberty import cell_group
 from ixant.check import magic
 
 CORNERS = list(sim.CORNERS)
-# the committed libraries hold every static cell; clocked (ANT) cells are characterized
-# on request (`python -m ixant.char --clocked ...`) and checked when present
-SCOPE = [s for s in SPECS if not s.clock]
+# the committed libraries hold every cell of the library (`make char`)
+SCOPE = list(SPECS)
 LIBS = {k: ROOT / "lib" / f"ixant12__{k}.lib" for k in CORNERS}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -176,10 +175,14 @@ def test_cells_complete(lib):
         want = [(a.related, a.pin, a.kind, a.when) for a in arcs(cc)]
         got = [(a["related"], a["pin"], a["type"], a["when"]) for a in d["arcs"] if a["type"] != "internal_power"]
         assert sorted(got) == sorted(want), s.name
+        kinds = {(a.related, a.pin, a.kind, a.when): a for a in arcs(cc)}
         for a in d["arcs"]:
-            if "cell_rise" not in a["tables"]:
+            if a["type"] not in ("combinational", "rising_edge"):
                 continue
-            for t in TABLES:
+            want_t = tables_of(cc, kinds[(a["related"], a["pin"], a["type"], a["when"])])
+            got_t = [t for t in TABLES if t in a["tables"]]
+            assert sorted(got_t) == sorted(want_t), (s.name, a["related"], got_t)
+            for t in want_t:
                 i1, i2, v = a["tables"][t]
                 assert len(i1) == 7 and len(i2) == 7 and len(v) == 7 and all(len(r) == 7 for r in v)
 
@@ -192,9 +195,7 @@ def test_tables_monotonic_in_load(lib):
     bad = []
     for s in _in_lib(text):
         for a in read_cell(p, s.name, text)["arcs"]:
-            if "cell_rise" not in a["tables"]:
-                continue
-            for t in DELAY_TABLES:
+            for t in [t for t in DELAY_TABLES if t in a["tables"]]:
                 for i, row in enumerate(a["tables"][t][2]):
                     if any(b <= x for x, b in zip(row, row[1:])):
                         bad.append((s.name, a["related"], t, i, row))
@@ -216,7 +217,7 @@ def _points(corner: str, text: str, n: int = 3):
         s = rnd.choice(logic)
         d = read_cell(None, s.name, text)
         a = rnd.choice([x for x in d["arcs"] if x["type"] in ("combinational", "rising_edge")])
-        t = rnd.choice(DELAY_TABLES)
+        t = rnd.choice([t for t in DELAY_TABLES if t in a["tables"]])
         i, j = rnd.randrange(7), rnd.randrange(7)
         out.append((s, a, t, i, j))
     return out
@@ -244,7 +245,7 @@ def test_recompute_random_points(corner, lib_gds):
                and x.kind == a["type"]][0]
         i1, i2, _ = a["tables"][t]
         slew, load = i1[i], i2[j]
-        trans = [a["tables"][x][2][i][j] for x in ("rise_transition", "fall_transition")]
+        trans = [a["tables"][x][2][i][j] for x in ("rise_transition", "fall_transition") if x in a["tables"]]
         tmax = min(trans) / (2 * TMAX_DIV)
         td = bench.timing_deck(f"re{k}_{s.name}", [bench.Group(cell, net, arc, [(slew, load)])], corner,
                                settle_ns=max(max(trans), 0.2 * slew), tmax_ns=tmax)

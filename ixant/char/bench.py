@@ -277,6 +277,7 @@ class StaticDeck:
     caps: list[tuple[str, str, str]]       # (cell, pin, measure prefix)
     leaks: list[tuple[str, dict, str]]     # (cell, state, measure prefix)
     vdd: float
+    held: list[tuple[str, dict, str, bool]] = field(default_factory=list)   # (cell, state, measure, output value)
 
 
 def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -> StaticDeck:
@@ -303,7 +304,7 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
     lines += [f".option gmin=1e-15 abstol={LEAK_ABSTOL}"]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
     meas, lets, seq, dyn = [], [], [], []
-    caps, leaks = [], []
+    caps, leaks, held = [], [], []
     k = 0
 
     def inst(c: CharCell, n: Netlist, inputs: dict[str, str]):
@@ -350,9 +351,17 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
         # ~SEQ_STOP/50, so the supply current read at SEQ_STOP is the DC leakage.
         if c.is_dynamic:
             # precharged cell: precharge (clock low) with the data at st, evaluate
-            # from 1 ns, for the held state close the clock again at 3 ns; the supply
-            # current is averaged over DYN_LEAK_WIN, well inside the shortest measured
-            # hold of a stored output (reports/ant_margins.md), so the state is intact
+            # from 1 ns, for the held state close the clock again at 3 ns.
+            # Clock low (output stored on a floating node): the supply current is
+            # averaged over DYN_LEAK_WIN, well inside the shortest measured hold of
+            # a stored output (reports/ant_margins.md), so the state is intact.
+            # Clock high: every node is driven or held by leakage balance, a DC
+            # state, but the clock edge couples node a ~0.2 V above VDD when the
+            # N-block is off, and that charge drains back into VPWR for microseconds
+            # (antand2, tt: VPWR *absorbs* 1.3 nA at 40-50 ns, 0.56 nA at 150-200 ns;
+            # at 1 ms a is at 1.74 V and the cell draws 45 pA).  So these states are
+            # read at SEQ_STOP like a latch, with the output checked to still hold
+            # its logic value there.
             phys = [st for st in states(c.inputs) if all(st[n] != st[t] for n, t in c.complements.items())]
             if len(phys) > MAX_LEAK_STATES:    # wide cells: every k-th state in binary order
                 phys = phys[::-(-len(phys) // MAX_LEAK_STATES)]
@@ -371,7 +380,13 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
                     lines.append(f"Vs{k}_clk s{k}_clk 0 PWL({ck})")
                     ins[c.clock] = f"s{k}_clk"
                     inst(c, n, ins)
-                    dyn.append(f"meas tran lk{k} avg i(vp{k}) from={DYN_LEAK_WIN[0]:.3e} to={DYN_LEAK_WIN[1]:.3e}")
+                    if clk:
+                        seq.append(f"meas tran lk{k} find i(vp{k}) at={SEQ_STOP:.3e}")
+                        for j, o in enumerate(c.outputs):
+                            seq.append(f"meas tran lk{k}_q{j} find v(o{k}_{o}) at={SEQ_STOP:.3e}")
+                            held.append((c.name, st, f"lk{k}_q{j}", c.output_value(o, st)))
+                    else:
+                        dyn.append(f"meas tran lk{k} avg i(vp{k}) from={DYN_LEAK_WIN[0]:.3e} to={DYN_LEAK_WIN[1]:.3e}")
                     leaks.append((c.name, {**st, c.clock: clk, **{o: c.output_value(o, st) for o in c.outputs}},
                                   f"-lk{k}"))
                     k += 1
@@ -401,7 +416,7 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
             "\ntran {:.3e} {:.9e}\n".format(step, tstop) + "\n".join(meas) +
             ("\ntran 100p {:.3e}\n".format(DYN_LEAK_WIN[1] + 1e-9) + "\n".join(dyn) if dyn else "") +
             ("\noption method=gear\ntran 1e-9 {:.3e} 0 {:.3e}\n".format(SEQ_STOP, SEQ_STOP / 50) + "\n".join(seq) if seq else "") + "\n.endc\n")
-    return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd)
+    return StaticDeck(sim.Deck(name, body, section, temp), caps, leaks, vdd, held)
 
 
 def parse_static(sd: StaticDeck, res: dict[str, float]):
@@ -424,6 +439,11 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
         if i < 0:                       # a supply cannot absorb power in a DC state
             raise RuntimeError(f"{sd.deck.name}: negative leakage {i} A for {cell} {st}")
         leak.setdefault(cell, []).append((st, i * sd.vdd * 1e9))
+    for cell, st, m, q in sd.held:
+        v = res.get(m)
+        if v is None or math.isnan(v) or (v > sd.vdd / 2) != q:
+            raise RuntimeError(f"{sd.deck.name}: {cell} {st}: output {v} V at {SEQ_STOP} s, not the evaluated "
+                               f"value {int(q)}: the state is not a DC state")
     return caps, leak
 
 
