@@ -238,32 +238,45 @@ def energy_deck(dut, corner, T, ncyc=40, seed=1):
 
 
 def leak_deck(dut, corner):
-    """Static supply current of the DUT in four states (4 ns each, measured over
-    the last 1 ns): CLK=1 evaluating 1, CLK=1 evaluating 0, CLK=0 holding 1,
-    CLK=0 holding 0."""
+    """Static supply current of the DUT in four states, one DUT copy (own VPWR
+    source) per state: e1/e0 CLK=1 evaluating 1 / 0, h1/h0 CLK=0 holding 1 / 0.
+    With the clock high every node is driven or held by leakage balance, a DC
+    state, but the clock edge couples node a ~0.2 V above VDD when the N-block
+    is off and that charge drains back into VPWR for microseconds (a window a
+    few ns after the edge read *negative* leakage), so e1/e0 are read at
+    LEAK_DC (gear, steps growing to LEAK_DC/50), the output checked there.  With
+    the clock low the output floats: h1/h0 are averaged over LEAK_HOLD_WIN
+    after the clock falls, well inside the measured hold (bench 4)."""
     sec, temp, vdd = B.CORNERS[corner]
-    seg = 4e-9
     e = 20e-12
-    # clock: high (seg), low (seg) ... with the vector changing at the start of each pair
-    clk = [(0, 0), (0.2e-9, 0), (0.2e-9 + e, vdd), (seg - e, vdd), (seg, 0), (2 * seg - e, 0), (2 * seg, vdd),
-           (3 * seg - e, vdd), (3 * seg, 0)]
-    lines = [f"VDD vdd 0 {vdd}", f"VDUT vdut 0 {vdd}",
-             "VCLK clk 0 PWL(" + " ".join(f"{t:.4e} {v}" for t, v in clk) + ")", f"VCLKB clkb 0 0"]
-    for p in dut.inputs:
-        a, b = dut.one[p], dut.zero[p]
-        lines.append(f"V_{p} in_{p} 0 PWL(0 {a * vdd} {seg + seg / 2:.4e} {a * vdd} {seg + seg / 2 + e:.4e} {b * vdd})")
-    nets = {p: f"in_{p}" for p in dut.inputs}
-    nets.update(CLK="clk", VPWR="vdut", VPB="vdut", **{dut.out: "y"})
-    lines += [tb.inst("XDUT", dut.cell, dut.ports, nets), f"CW y 0 {B.WIRE_F}", dut.defs]
-    lines += [f"CW{o} {o} 0 {B.WIRE_F}" for o in dut.others]
-    # states: [0.2,4] eval 1; [4,8] hold 1; [8,12] eval 0; [12,16] hold 0
-    m = [f"meas tran i_e1 avg i(VDUT) from={seg - 1e-9 - e:.4e} to={seg - 2 * e:.4e}",
-         f"meas tran i_h1 avg i(VDUT) from={2 * seg - 1e-9 - e:.4e} to={2 * seg - 2 * e:.4e}",
-         f"meas tran i_e0 avg i(VDUT) from={3 * seg - 1e-9 - e:.4e} to={3 * seg - 2 * e:.4e}",
-         f"meas tran i_h0 avg i(VDUT) from={4 * seg - 1e-9 - e:.4e} to={4 * seg - 2 * e:.4e}",
-         f"meas tran y_e1 find v(y) at={seg - 2 * e:.4e}", f"meas tran y_e0 find v(y) at={3 * seg - 2 * e:.4e}"]
-    body = "\n".join(lines) + f"\n.tran 10p {4 * seg:.4e} 0 50p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
+    # gmin/abstol as in the characterizer's leakage (ixant/char/bench.py static_deck): with
+    # the defaults (1e-12) the 1 ms gear run lands on a wrong DC point (antand2 e0 at
+    # ff -40 C: 1.1 uA, output at 3.6 mV; with 1e-15: 8.7 pA, the Liberty's value)
+    lines = [f".option gmin=1e-15 abstol={LEAK_ABSTOL}", f"VDD vdd 0 {vdd}", "VCLKB clkb 0 0", dut.defs]
+    m = []
+    for st, vec, hold in (("e1", dut.one, False), ("e0", dut.zero, False), ("h1", dut.one, True), ("h0", dut.zero, True)):
+        ck = f"0 0 0.2e-9 0 {0.2e-9 + e:.4e} {vdd}" + (f" 4e-9 {vdd} {4e-9 + e:.4e} 0" if hold else "")
+        lines += [f"VDUT_{st} vdut_{st} 0 {vdd}", f"VCLK_{st} clk_{st} 0 PWL({ck})"]
+        nets = {p: ("vdd" if vec[p] else "0") for p in dut.inputs}
+        nets.update(CLK=f"clk_{st}", VPWR=f"vdut_{st}", VPB=f"vdut_{st}", **{dut.out: f"y_{st}"},
+                    **{o: f"{o}_{st}" for o in dut.others})
+        lines += [tb.inst(f"XDUT_{st}", dut.cell, dut.ports, nets), f"CW_{st} y_{st} 0 {B.WIRE_F}"]
+        lines += [f"CW{o}_{st} {o}_{st} 0 {B.WIRE_F}" for o in dut.others]
+        if hold:
+            m.append(f"meas tran i_{st} avg i(VDUT_{st}) from={LEAK_HOLD_WIN[0]:.4e} to={LEAK_HOLD_WIN[1]:.4e}")
+        else:
+            m.append(f"meas tran i_{st} find i(VDUT_{st}) at={LEAK_DC:.4e}")
+            m.append(f"meas tran y_{st} find v(y_{st}) at={LEAK_DC:.4e}")
+    hm = [x for x in m if "avg" in x]
+    dm = [x for x in m if "avg" not in x]
+    body = ("\n".join(lines) + f"\n.control\ntran 100p {LEAK_HOLD_WIN[1] + 1e-9:.4e}\n" + "\n".join(hm) +
+            f"\noption method=gear\ntran 1e-9 {LEAK_DC:.4e} 0 {LEAK_DC / 50:.4e}\n" + "\n".join(dm) + "\n.endc\n")
     return sim.Deck(f"leak_{dut.name}_{corner}", body, sec, temp)
+
+
+LEAK_ABSTOL = 1e-15              # A, below the smallest leakage (0.1 pA)
+LEAK_DC = 1e-3                   # s, the evaluating states read at DC (see leak_deck)
+LEAK_HOLD_WIN = (44e-9, 54e-9)   # s, held states: 40-50 ns after the clock fell at 4 ns
 
 
 def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
@@ -403,6 +416,18 @@ def run_mc(pool, duts: dict, samples: int, thr: dict | None = None, copies: int 
     return mc
 
 
+def leakage(pool, duts, ej, energy) -> None:
+    """leak_deck for every (cell, corner) in ej into energy[cell][corner]["leak_na"];
+    an evaluating state whose output is not at its logic value at DC is an error."""
+    res = pool.run([leak_deck(duts[n], c) for n, c in ej], "leakage")
+    for (n, c), m in zip(ej, res):
+        vdd = vdd_of(c)
+        for st, want in (("y_e1", 1), ("y_e0", 0)):
+            if (m[st] > vdd / 2) != bool(want):
+                raise RuntimeError(f"leak_{n}_{c}: {st} = {m[st]:.3f} V at DC, not {want}")
+        energy[n][c]["leak_na"] = {k[2:]: -m[k] * 1e9 for k in ("i_e1", "i_h1", "i_e0", "i_h0")}
+
+
 # --------------------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
@@ -413,6 +438,8 @@ def main():
     ap.add_argument("--only", default="", help="comma-separated substrings: bench only matching keys")
     ap.add_argument("--mc-only", action="store_true",
                     help="run only the Monte Carlo and add it to the set's existing margins.json / report")
+    ap.add_argument("--leak-only", action="store_true",
+                    help="re-measure only the leakage into the set's existing margins.json / report")
     a = ap.parse_args()
     global OUT, CDL, CELLS
     CELLS, CDL, sub, report_name = SETS[a.set]
@@ -427,6 +454,14 @@ def main():
     write_gds([s.build() for s in SPECS], gds)
     with ThreadPoolExecutor(4) as ex:
         duts = dict(ex.map(lambda c: (c, B.extracted_dut(c, gds, OUT / "pex" / c.replace("/", "_"), CDL)), CELLS))
+    if a.leak_only:
+        R = json.loads((OUT / "margins.json").read_text())
+        leakage(pool, duts, [(n, c) for n in R["cells"] if n in duts for c in R["corners"]], R["energy"])
+        (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
+        import report
+        report.write(R, ROOT / "reports" / report_name)
+        print(f"replaced the leakage in {OUT / 'margins.json'} and reports/{report_name}")
+        return
     if a.mc_only:
         R = json.loads((OUT / "margins.json").read_text())
         R["mc"] = run_mc(pool, {n: duts[n] for n in R["cells"] if n in duts}, a.mc, R["thr"])
@@ -498,9 +533,7 @@ def main():
         vdd = vdd_of(c)
         energy.setdefault(n, {})[c] = {"e_cycle_fj": -m["qdut"] * vdd / ncy * 1e15,
                                        "c_clk_ff": abs(m["qclk"]) / vdd * 1e15}
-    res = pool.run([leak_deck(duts[n], c) for n, c in ej], "leakage")
-    for (n, c), m in zip(ej, res):
-        energy[n][c]["leak_na"] = {k[2:]: -m[k] * 1e9 for k in ("i_e1", "i_h1", "i_e0", "i_h0")}
+    leakage(pool, duts, ej, energy)
     R["energy"] = energy
 
     # 2 clock slew: buf_2 edges per fan-out (the requirement is the REQ_FO leaf),

@@ -196,8 +196,10 @@ def write(R: dict, path: Path) -> None:
           "passes, with every longer period passing too.  Energy: VPWR energy of the cell per clock",
           "cycle over 40 seeded random vectors at the target clock (the cell's own supply;",
           "includes charging its FO2 + wire load); C_clk = CLK-pin charge on a rising edge / VDD,",
-          "clock energy C_clk VDD^2 shown separately.  Leakage: VPWR current in the four static",
-          "states (evaluating 1 / 0, holding 1 / 0).", ""]
+          "clock energy C_clk VDD^2 shown separately.  Leakage: VPWR current in the four states",
+          "(evaluating 1 / 0 with CLK high: read at DC, 1 ms, where node a's clock-feedthrough",
+          "charge has drained; holding 1 / 0 with CLK low: averaged 40-50 ns after the clock fell,",
+          "inside the measured hold, the output floating).", ""]
     o += ["| cell | corner | fmax | target | clk->out rise / fall ps | E/cycle fJ | C_clk fF | C_clk V^2 fJ | leakage nA (e1/h1/e0/h0) | area um^2 |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     for n in cells:
