@@ -419,10 +419,11 @@ def write(R: dict, path: Path) -> None:
                      f"{eq * 1e15:.1f} fJ | {ne * 1e15:.1f} fJ | {e['e_cycle_fj']:.1f} fJ | {e['c_clk_ff']:.2f} fF | "
                      f"{e['c_clk_ff'] * vdd * vdd:.1f} fJ | {R['area_um2'][k]:.1f} µm² ({R['sites'][k]} sites) |")
     o += ["", "Static supply current in nA, in four states:",
-          "- CLK high, inputs equal;",
-          "- CLK high, one unequal;",
-          "- CLK low, inputs equal;",
-          "- CLK low, one unequal (eq4nf: its usage rule keeps the pairs equal while CLK is low).", "",
+          "- CLK high, inputs equal (read at DC, 1 ms: a window ns after the edge still sees the",
+          "  clock-feedthrough charge of the dynamic nodes drain back into VPWR);",
+          "- CLK high, one unequal (at DC, likewise);",
+          "- CLK low after an equal evaluation (40-50 ns after the clock fell; Y floats);",
+          "- CLK low after a one-unequal evaluation (eq4nf: its usage rule makes the pairs equal again).", "",
           "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for k in kinds:
         cols = []

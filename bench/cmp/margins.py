@@ -413,34 +413,63 @@ def energy_deck(duts, corner, ncyc=40, seed=1):
 
 
 def leak_deck(duts, corner):
-    """Static current of each DUT (own supply) in four states, 30 ns each (the
-    clock-feedthrough and junction transients take ~10 ns to die out), averaged
-    over the last 2 ns: CLK=1 equal (NODE_1 high), CLK=1 one-unequal (NODE_1
-    low), CLK=0 equal, CLK=0 one-unequal (not for eq4nf: its usage rule)."""
+    """Static current of each DUT in four states, one copy (own VPWR source) per
+    state: CLK=1 equal (NODE_1 high), CLK=1 one-unequal (NODE_1 low), CLK=0 after
+    an equal / a one-unequal evaluation.  Inputs equal until 1 ns (after CLK rose
+    at 0.2 ns), then the state's vector (eq4nf: equal again once CLK is low, its
+    usage rule).  With the clock high every node is driven or held by leakage
+    balance, a DC state, but a window ns after the edge still sees the clock-
+    feedthrough charge of the dynamic nodes drain back into VPWR, so e_* are read
+    at LEAK_DC (gear, steps growing to LEAK_DC/50), Y checked there; with the clock
+    low (from 4 ns) Y floats (bench 4), so p_* are averaged over LEAK_HOLD_WIN."""
     sec, temp, vdd = CORNERS[corner]
-    seg, e = 30e-9, 20e-12
-    clk = [(0, 0), (0.2e-9, 0), (0.2e-9 + e, vdd), (2 * seg - e, vdd), (2 * seg, 0)]
-    lines = [f"VDD vdd 0 {vdd}", "VCLK clk 0 PWL(" + " ".join(f"{t:.4e} {v}" for t, v in clk) + ")"]
-    # inputs: equal [0, seg), unequal [seg, 2seg) (CLK high); equal [2seg, 3seg), unequal [3seg, 4seg) (CLK low)
-    m = []
+    e = 20e-12
+    # gmin/abstol as in the characterizer's leakage (ixant/char/bench.py static_deck):
+    # with the defaults the 1 ms gear run can land on a wrong DC point
+    lines = [f".option gmin=1e-15 abstol={LEAK_ABSTOL}", f"VDD vdd 0 {vdd}"]
+    hm, dm = [], []
     for k, d in duts.items():
         eq, ne = V(k, "EQ0"), V(k, "NE")
-        if k == "eq4nf":
-            ne2 = eq                    # CLK low: pairs equal
-        else:
-            ne2 = ne
-        lines += [d.defs, f"VDD_{k} vdd_{k} 0 {vdd}"]
-        for p in d.inputs:
-            pts = [(0, eq[p]), (seg, eq[p]), (seg + e, ne[p]), (2 * seg, ne[p]), (2 * seg + e, eq[p]),
-                   (3 * seg, eq[p]), (3 * seg + e, ne2[p])]
-            lines.append(f"V_{k}_{p} {k}_{p} 0 PWL(" + " ".join(f"{t:.4e} {x * vdd}" for t, x in pts) + ")")
-        nets = {p: f"{k}_{p}" for p in d.inputs}
-        nets.update(CLK="clk", Y=f"y_{k}", VPWR=f"vdd_{k}", VPB=f"vdd_{k}", VGND="0", VNB="0")
-        lines += [tb.inst(f"X{k}", d.cell, d.ports, nets), f"CL_{k} y_{k} 0 {cmptb.CLOAD}"]
-        for j, st in enumerate(("e_eq", "e_ne", "p_eq", "p_ne")):
-            m.append(f"meas tran {st}_{k} avg i(VDD_{k}) from={(j + 1) * seg - 2e-9 - e:.4e} to={(j + 1) * seg - 2 * e:.4e}")
-    body = "\n".join(lines) + f"\n.tran 10p {4 * seg:.4e} 0 200p\n.control\nrun\n" + "\n".join(m) + "\n.endc\n"
+        lines.append(d.defs)
+        for st, vec, hold in (("e_eq", eq, False), ("e_ne", ne, False), ("p_eq", eq, True), ("p_ne", ne, True)):
+            ck = f"0 0 0.2e-9 0 {0.2e-9 + e:.4e} {vdd}" + (f" 4e-9 {vdd} {4e-9 + e:.4e} 0" if hold else "")
+            tag = f"{st}_{k}"
+            lines += [f"VDD_{tag} vdd_{tag} 0 {vdd}", f"VCLK_{tag} clk_{tag} 0 PWL({ck})"]
+            for p in d.inputs:
+                pts = [(0, eq[p]), (1e-9, eq[p]), (1e-9 + e, vec[p])]
+                if hold and k == "eq4nf":
+                    pts += [(4.1e-9, vec[p]), (4.1e-9 + e, eq[p])]
+                lines.append(f"V_{tag}_{p} {tag}_{p} 0 PWL(" + " ".join(f"{t:.4e} {x * vdd}" for t, x in pts) + ")")
+            nets = {p: f"{tag}_{p}" for p in d.inputs}
+            nets.update(CLK=f"clk_{tag}", Y=f"y_{tag}", VPWR=f"vdd_{tag}", VPB=f"vdd_{tag}", VGND="0", VNB="0")
+            lines += [tb.inst(f"X{tag}", d.cell, d.ports, nets), f"CL_{tag} y_{tag} 0 {cmptb.CLOAD}"]
+            if hold:
+                hm.append(f"meas tran {tag} avg i(VDD_{tag}) from={LEAK_HOLD_WIN[0]:.4e} to={LEAK_HOLD_WIN[1]:.4e}")
+            else:
+                dm += [f"meas tran {tag} find i(VDD_{tag}) at={LEAK_DC:.4e}",
+                       f"meas tran y{tag} find v(y_{tag}) at={LEAK_DC:.4e}"]
+    body = ("\n".join(lines) + f"\n.control\ntran 100p {LEAK_HOLD_WIN[1] + 1e-9:.4e}\n" + "\n".join(hm) +
+            f"\noption method=gear\ntran 1e-9 {LEAK_DC:.4e} 0 {LEAK_DC / 50:.4e}\n" + "\n".join(dm) + "\n.endc\n")
     return sim.Deck(f"leak_{corner}", body, sec, temp)
+
+
+LEAK_ABSTOL = 1e-15              # A, below the smallest leakage (0.1 pA)
+LEAK_DC = 1e-3                   # s, the evaluating states read at DC (see leak_deck)
+LEAK_HOLD_WIN = (44e-9, 54e-9)   # s, held states: 40-50 ns after the clock fell at 4 ns
+
+
+def leakage(duts, corners, energy, J) -> None:
+    """leak_deck per corner into energy[corner][kind]["leak_na"]; Y must be 1 after an
+    equal and 0 after a one-unequal evaluation at DC, or the state is not a DC state."""
+    res = pool_run([leak_deck(duts, c) for c in corners], "leakage", J)
+    for c, m in zip(corners, res):
+        vdd = vdd_of(c)
+        for k in duts:
+            for st, want in (("e_eq", 1), ("e_ne", 0)):
+                y = m[f"y{st}_{k}"]
+                if (y > vdd / 2) != bool(want):
+                    raise RuntimeError(f"leak_{c}: {k} {st}: Y = {y:.3f} V at DC, not {want}")
+            energy[c][k]["leak_na"] = {st: -m[f"{st}_{k}"] * 1e9 for st in ("e_eq", "e_ne", "p_eq", "p_ne")}
 
 
 def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
@@ -530,6 +559,8 @@ def main():
     ap.add_argument("--mc", type=int, default=200, help="mismatch samples per corner (0: skip)")
     ap.add_argument("--quick", action="store_true", help="tt and ss 100 C, no sweeps, no MC")
     ap.add_argument("--resume", action="store_true", help="reuse runs of an interrupted invocation")
+    ap.add_argument("--leak-only", action="store_true",
+                    help="re-measure only the leakage into the existing margins.json / report")
     a = ap.parse_args()
     global RESUME
     RESUME = a.resume
@@ -541,6 +572,11 @@ def main():
     write_gds([s.build() for s in SPECS], gds)
     duts = cmpdut.extracted(gds, OUT / "pex", jobs=J)
     kinds = list(duts)
+    if a.leak_only:
+        R = json.loads((OUT / "margins.json").read_text())
+        leakage(duts, R["corners"], R["energy"], J)
+        write_results(R)
+        return
     R: dict = {"corners": corners, "kinds": kinds, "cells": {k: cmpdut.CELL[k] for k in kinds},
                "limits": LIMITS, "T_op": T_OP, "quick": a.quick}
     vc = corners + ([] if a.quick else list(EXTRA))
@@ -631,10 +667,7 @@ def main():
         energy[c] = {k: {"e_cycle_fj": -m[f"qdut_{k}"] * vdd / ncy * 1e15,
                          "c_clk_ff": abs(m[f"qclk_{k}"]) / vdd * 1e15,
                          "fail": len(cmptb.judge(m, ch[k], vdd))} for k in kinds}
-    res = pool_run([leak_deck(duts, c) for c in corners], "leakage", J)
-    for c, m in zip(corners, res):
-        for k in kinds:
-            energy[c][k]["leak_na"] = {st: -m[f"{st}_{k}"] * 1e9 for st in ("e_eq", "e_ne", "p_eq", "p_ne")}
+    leakage(duts, corners, energy, J)
     R["energy"] = energy
 
     # 2 clock slew: requirement from buf_2 driving 8 CLK pins + 10 fF
@@ -702,6 +735,10 @@ def main():
     R["area_um2"] = {k: BY_NAME[cmpdut.CELL[k]].build().width / 200 * 4.08 for k in kinds}
     R["sites"] = {k: BY_NAME[cmpdut.CELL[k]].build().width // 92 for k in kinds}
     R["wall_s"] = time.time() - t_start
+    write_results(R)
+
+
+def write_results(R: dict) -> None:
     (OUT / "margins.json").write_text(json.dumps(R, indent=1, default=str))
     import cmpreport
     cmpreport.write(R, ROOT / "reports" / "cmp_margins.md")
