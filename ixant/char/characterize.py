@@ -141,6 +141,14 @@ class Fit:
     """Output transition (ns) from the probe, per arc/edge, at the first slew of
     each slew group and the two probe loads; piecewise linear in load."""
     points: dict = field(default_factory=dict)   # (arckey/edge, group) -> ((C0,T0),(C1,T1))
+    delays: dict = field(default_factory=dict)   # the same keys -> ((C0,D0),(C1,D1)), cell delay (ns)
+
+    def delay(self, c: float) -> float:
+        """Longest cell delay at load c (ns), any arc, edge and slew group."""
+        out = 0.0
+        for (c0, d0), (c1, d1) in self.delays.values():
+            out = max(out, d0 if c <= c0 else d0 + (d1 - d0) * (c - c0) / (c1 - c0))
+        return out
 
     def at(self, key, c: float) -> float:
         (c0, t0), (c1, t1) = self.points[key]
@@ -187,6 +195,11 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
         if not groups:
             return []
         st = settle if settle is not None else max(0.05, 0.3 * max(p[0] for g in groups for p in g.points))
+        if any(c.is_dynamic for c, _ in cells):
+            # a precharged cell's delay is not bounded by its output transition (a
+            # comparator's weak-low detector: ~1.2 ns at tt for a ~0.1 ns edge), so the
+            # small-load probe gets the large-load probe's window too
+            st = max(st, SMAX[corner] / 2)
         td = bench.timing_deck(f"{tag}probe{li}_{corner}", groups, corner, settle_ns=st, tmax_ns=tmax)
 
         def done(res, td=td, li=li):
@@ -199,6 +212,9 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
                         pts = list(f.points.get(key, ((None, None), (None, None))))
                         pts[li] = (g.points[grp][1], r[grp][f"{d}_transition"])
                         f.points[key] = tuple(pts)
+                        dl = list(f.delays.get(key, ((None, None), (None, None))))
+                        dl[li] = (g.points[grp][1], r[grp][f"cell_{d}"])
+                        f.delays[key] = tuple(dl)
         jobs.append(Job(td.deck, done))
     return jobs
 
@@ -234,6 +250,10 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
                 # the output follows a slow input ramp: allow settling for the larger of the
                 # load-limited transition and a fifth of the slowest input transition
                 settle = max(settle, f.slowest(gi, loads[j]), f.slowest(0, loads[j]), 0.2 * slews[rows[-1]])
+                # the window (SETTLE_MULT * settle) must also hold the cell delay itself, which
+                # for a precharged cell can exceed its output transition many times
+                if r.cell.is_dynamic:
+                    settle = max(settle, f.delay(loads[j]) / 2)
             td = bench.timing_deck(f"{tag}tab_{corner}_c{j}_s{gi}", groups, corner, settle, tmax)
 
             def done(res, td=td):
