@@ -277,7 +277,7 @@ class StaticDeck:
     caps: list[tuple[str, str, str]]       # (cell, pin, measure prefix)
     leaks: list[tuple[str, dict, str]]     # (cell, state, measure prefix)
     vdd: float
-    held: list[tuple[str, dict, str, bool]] = field(default_factory=list)   # (cell, state, measure, output value)
+    held: list[tuple[str, str, bool]] = field(default_factory=list)   # (leak measure, output measure, value)
 
 
 def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -> StaticDeck:
@@ -361,7 +361,10 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
             # (antand2, tt: VPWR *absorbs* 1.3 nA at 40-50 ns, 0.56 nA at 150-200 ns;
             # at 1 ms a is at 1.74 V and the cell draws 45 pA).  So these states are
             # read at SEQ_STOP like a latch, with the output checked to still hold
-            # its logic value there.
+            # its logic value there.  A state that does not hold at DC (a comparator's
+            # NODE_1 left floating high by equal inputs leaks away through the pairs'
+            # off devices within microseconds: reports/cmp_margins.md, retention) is
+            # read over DYN_LEAK_WIN instead, inside its measured retention.
             phys = [st for st in states(c.inputs) if all(st[n] != st[t] for n, t in c.complements.items())]
             if len(phys) > MAX_LEAK_STATES:    # wide cells: every k-th state in binary order
                 phys = phys[::-(-len(phys) // MAX_LEAK_STATES)]
@@ -382,9 +385,10 @@ def static_deck(name: str, cells: list[tuple[CharCell, Netlist]], corner: str) -
                     inst(c, n, ins)
                     if clk:
                         seq.append(f"meas tran lk{k} find i(vp{k}) at={SEQ_STOP:.3e}")
+                        dyn.append(f"meas tran lk{k}w avg i(vp{k}) from={DYN_LEAK_WIN[0]:.3e} to={DYN_LEAK_WIN[1]:.3e}")
                         for j, o in enumerate(c.outputs):
                             seq.append(f"meas tran lk{k}_q{j} find v(o{k}_{o}) at={SEQ_STOP:.3e}")
-                            held.append((c.name, st, f"lk{k}_q{j}", c.output_value(o, st)))
+                            held.append((f"lk{k}", f"lk{k}_q{j}", c.output_value(o, st)))
                     else:
                         dyn.append(f"meas tran lk{k} avg i(vp{k}) from={DYN_LEAK_WIN[0]:.3e} to={DYN_LEAK_WIN[1]:.3e}")
                     leaks.append((c.name, {**st, c.clock: clk, **{o: c.output_value(o, st) for o in c.outputs}},
@@ -428,9 +432,12 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
         if qr is None or qf is None or math.isnan(qr) or math.isnan(qf):
             raise RuntimeError(f"{sd.deck.name}: pin cap of {cell}/{pin} not measured")
         caps.setdefault(cell, {})[pin] = (-qr / sd.vdd * 1e12, qf / sd.vdd * 1e12)
+    # clock-high states of precharged cells: the DC reading where every output still
+    # holds its evaluated value at SEQ_STOP, else the DYN_LEAK_WIN average (see static_deck)
+    lost = {m for m, q, v in sd.held if res.get(q) is None or math.isnan(res[q]) or (res[q] > sd.vdd / 2) != v}
     for cell, st, m in sd.leaks:
         sign = -1.0 if m.startswith("-") else 1.0       # transient averages are of i(supply) itself
-        i = res.get(m.lstrip("-"))
+        i = res.get(m.lstrip("-") + ("w" if m.lstrip("-") in lost else ""))
         if i is None or math.isnan(i):
             raise RuntimeError(f"{sd.deck.name}: leakage of {cell} {st} not measured")
         i *= sign
@@ -439,11 +446,6 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
         if i < 0:                       # a supply cannot absorb power in a DC state
             raise RuntimeError(f"{sd.deck.name}: negative leakage {i} A for {cell} {st}")
         leak.setdefault(cell, []).append((st, i * sd.vdd * 1e9))
-    for cell, st, m, q in sd.held:
-        v = res.get(m)
-        if v is None or math.isnan(v) or (v > sd.vdd / 2) != q:
-            raise RuntimeError(f"{sd.deck.name}: {cell} {st}: output {v} V at {SEQ_STOP} s, not the evaluated "
-                               f"value {int(q)}: the state is not a DC state")
     return caps, leak
 
 
