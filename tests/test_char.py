@@ -247,8 +247,12 @@ def test_recompute_random_points(corner, lib_gds):
         slew, load = i1[i], i2[j]
         trans = [a["tables"][x][2][i][j] for x in ("rise_transition", "fall_transition") if x in a["tables"]]
         tmax = min(trans) / (2 * TMAX_DIV)
+        # the window holds the output transition and, for precharged cells (delay up to
+        # ~10x the transition in the comparators), the cell delay, as in the characterizer
+        delays = [a["tables"][x][2][i][j] for x in ("cell_rise", "cell_fall") if x in a["tables"]]
+        settle = max(max(trans), 0.2 * slew, max(delays) / 2 if cell.is_dynamic else 0.0)
         td = bench.timing_deck(f"re{k}_{s.name}", [bench.Group(cell, net, arc, [(slew, load)])], corner,
-                               settle_ns=max(max(trans), 0.2 * slew), tmax_ns=tmax)
+                               settle_ns=settle, tmax_ns=tmax)
         got = bench.parse_timing(td, sim.run(td.deck, work / f"re{k}", env={"OMP_NUM_THREADS": "1"}))[0][0]
         want = a["tables"][t][2][i][j]
         tr = a["tables"]["rise_transition" if "rise" in t else "fall_transition"][2][i][j]

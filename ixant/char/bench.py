@@ -67,6 +67,10 @@ def _ramp(t0: float, slew_ns: float) -> float:
     return slew_ns * 1e-9 / 0.6
 
 
+class NotSettled(RuntimeError):
+    """An output did not settle inside its window (the caller may retry with a longer one)."""
+
+
 @dataclass
 class Group:
     """One timing arc of one cell at a list of (slew ns, load pF) points."""
@@ -260,7 +264,7 @@ def parse_timing(td: TimingDeck, res: dict[str, float]) -> list[list[dict]]:
                                        f"slew {slew} load {load} edge {e}: {delay} {tran} {q} {settled}")
                 # the output must have settled to within 1 % of VDD of its rail before the next edge
                 if abs(settled - want) > 0.01 * vdd:
-                    raise RuntimeError(f"{td.deck.name}: {g.cell.name} {g.arc.key} slew {slew} load {load}: "
+                    raise NotSettled(f"{td.deck.name}: {g.cell.name} {g.arc.key} slew {slew} load {load}: "
                                        f"output at {settled:.3f} V, not settled to {want} V before the next edge")
                 energy = -q * vdd * 1e12                     # pJ delivered by the supply
                 r[f"cell_{d}"] = delay * 1e9

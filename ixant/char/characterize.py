@@ -89,6 +89,7 @@ class Job:
     """A deck and what to do with its result."""
     deck: sim.Deck
     done: callable
+    retry: callable = None      # -> a Job with a longer window, when done() finds an unsettled output
 
 
 class Runner:
@@ -116,10 +117,20 @@ class Runner:
             return r
         with ThreadPoolExecutor(self.jobs) as ex:
             results = list(ex.map(one, jobs))
+        again = []
         for j, r in zip(jobs, results):
-            j.done(r)
+            try:
+                j.done(r)
+            except bench.NotSettled as e:
+                nxt = j.retry() if j.retry else None
+                if nxt is None:
+                    raise
+                print(f"  {e}: again with a {WINDOW_GROWTH}x window as {nxt.deck.name}", flush=True)
+                again.append(nxt)
         self.runs += n
         self.seconds += time.time() - t0
+        if again:
+            self.run(again, f"{label} (longer windows)")
 
 
 def extract_all(items: list[tuple[CharCell, Path]], workdir: Path, jobs: int) -> dict[str, bench.Netlist]:
@@ -132,6 +143,12 @@ def extract_all(items: list[tuple[CharCell, Path]], workdir: Path, jobs: int) ->
         return dict(ex.map(one, items))
 
 
+# a deck whose output did not settle inside its window (bench.NotSettled) runs again
+# with the settle time WINDOW_GROWTH times longer, at most MAX_RETRIES times: the
+# windows come from the probed output transitions (and, for precharged cells, the
+# probed delays), and a keeper's fight or a weak-low detector can leave a slow tail
+WINDOW_GROWTH = 2
+MAX_RETRIES = 3
 DECK_TIMEOUT = 4 * 3600   # s, one ngspice deck (a loaded machine runs the long ones for over an hour)
 SLOW_FROM = 4        # slew indices >= this go to the "slow" decks (long windows, coarser steps)
 
@@ -200,23 +217,32 @@ def probe_jobs(cells: list[tuple[CharCell, bench.Netlist]], corner: str, slews: 
             # comparator's weak-low detector: ~1.2 ns at tt for a ~0.1 ns edge), so the
             # small-load probe gets the large-load probe's window too
             st = max(st, SMAX[corner] / 2)
-        td = bench.timing_deck(f"{tag}probe{li}_{corner}", groups, corner, settle_ns=st, tmax_ns=tmax)
-
-        def done(res, td=td, li=li):
-            rows = bench.parse_timing(td, res)
-            for g, r in zip(td.groups, rows):
-                f = fits.setdefault(g.cell.name, Fit())
-                for d in [d for _, d in bench.edges_of(g)]:
-                    for grp in (0, 1):
-                        key = (f"{g.arc.key}/{d}", grp)
-                        pts = list(f.points.get(key, ((None, None), (None, None))))
-                        pts[li] = (g.points[grp][1], r[grp][f"{d}_transition"])
-                        f.points[key] = tuple(pts)
-                        dl = list(f.delays.get(key, ((None, None), (None, None))))
-                        dl[li] = (g.points[grp][1], r[grp][f"cell_{d}"])
-                        f.delays[key] = tuple(dl)
-        jobs.append(Job(td.deck, done))
+        jobs.append(_probe_job(f"{tag}probe{li}_{corner}", groups, corner, st, tmax, li, fits, 0))
     return jobs
+
+
+def _probe_job(name: str, groups: list, corner: str, st: float, tmax: float, li: int, fits: dict, tries: int) -> Job:
+    td = bench.timing_deck(name + (f"_w{tries}" if tries else ""), groups, corner, settle_ns=st, tmax_ns=tmax)
+
+    def done(res, td=td, li=li):
+        rows = bench.parse_timing(td, res)
+        for g, r in zip(td.groups, rows):
+            f = fits.setdefault(g.cell.name, Fit())
+            for d in [d for _, d in bench.edges_of(g)]:
+                for grp in (0, 1):
+                    key = (f"{g.arc.key}/{d}", grp)
+                    pts = list(f.points.get(key, ((None, None), (None, None))))
+                    pts[li] = (g.points[grp][1], r[grp][f"{d}_transition"])
+                    f.points[key] = tuple(pts)
+                    dl = list(f.delays.get(key, ((None, None), (None, None))))
+                    dl[li] = (g.points[grp][1], r[grp][f"cell_{d}"])
+                    f.delays[key] = tuple(dl)
+
+    def retry():
+        if tries >= MAX_RETRIES:
+            return None
+        return _probe_job(name, groups, corner, st * WINDOW_GROWTH, tmax, li, fits, tries + 1)
+    return Job(td.deck, done, retry)
 
 
 def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, corner: str, tag: str = "") -> list[Job]:
@@ -254,16 +280,25 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
                 # for a precharged cell can exceed its output transition many times
                 if r.cell.is_dynamic:
                     settle = max(settle, f.delay(loads[j]) / 2)
-            td = bench.timing_deck(f"{tag}tab_{corner}_c{j}_s{gi}", groups, corner, settle, tmax)
-
-            def done(res, td=td):
-                for g, rr in zip(td.groups, bench.parse_timing(td, res)):
-                    r, ar, rows, j = g.tag
-                    for i, point in zip(rows, rr):
-                        for t in ar.tables:
-                            ar.tables[t][i][j] = point[t]
-            jobs.append(Job(td.deck, done))
+            jobs.append(_table_job(f"{tag}tab_{corner}_c{j}_s{gi}", groups, corner, settle, tmax, 0))
     return jobs
+
+
+def _table_job(name: str, groups: list, corner: str, settle: float, tmax: float, tries: int) -> Job:
+    td = bench.timing_deck(name + (f"_w{tries}" if tries else ""), groups, corner, settle, tmax)
+
+    def done(res, td=td):
+        for g, rr in zip(td.groups, bench.parse_timing(td, res)):
+            r, ar, rows, j = g.tag
+            for i, point in zip(rows, rr):
+                for t in ar.tables:
+                    ar.tables[t][i][j] = point[t]
+
+    def retry():
+        if tries >= MAX_RETRIES:
+            return None
+        return _table_job(name, groups, corner, settle * WINDOW_GROWTH, tmax, tries + 1)
+    return Job(td.deck, done, retry)
 
 
 def constraint_index(corner: str) -> list[float]:
