@@ -3,11 +3,14 @@
      at 0.5 fF and 50 fF) -> load index (max_capacitance) and time-step sizing;
      static deck (pin capacitance, leakage) in parallel with it;
   2. tables: one deck per (load column, slew group) holding every arc of every
-     cell (points that share a time scale share a deck: 14 decks per corner
-     whatever the number of cells);
+     cell of a family (points that share a time scale share a deck: 14 decks per
+     corner for all static cells together, 14 for each clocked cell, whose
+     precharge/evaluate windows differ widely); a deck whose output did not settle
+     in its window runs again with a longer one (WINDOW_GROWTH, MAX_RETRIES);
   3. clocked cells only: setup/hold sweeps, N_PASS passes of one deck per
      (setup|hold, clock-slew index).
-The decks of stages 1 and 2, over all corners, go into one pool of `jobs` workers
+Finished decks are cached by content under <build>/cache, so an interrupted run
+resumes.  The decks of stages 1 and 2, over all corners, go into one pool of `jobs` workers
 (one single-threaded ngspice per core); constraint passes run corner by corner.
 
 Index choice (per corner, as the kit does):
