@@ -33,6 +33,10 @@ class Deck:
     section: str       # model library section: tt, ss, ff, tt_mm, ...
     temp: float
     lib: str = ""      # model library file; "" = the kit's combined models (SPICE_LIB)
+    # node voltages to keep (a `.save` card); empty: ngspice keeps every vector, which
+    # for the large latch-constraint decks (~400 instances) reached 4-8 GB per process.
+    # Not part of the deck's identity (run_cached's key): it changes no result
+    save: tuple = ()
 
 
 def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
@@ -40,7 +44,7 @@ def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None)
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(SPINIT, workdir / ".spiceinit")
     text = (f"* {deck.name}\n.lib {deck.lib or SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
-            f".option seed=1\n{deck.body}\n.end\n")
+            f".option seed=1\n{deck.body}\n" + (f".save {' '.join(deck.save)}\n" if deck.save else "") + ".end\n")
     path = workdir / f"{deck.name}.spice"
     path.write_text(text)
     full_env = {**os.environ, **env} if env else None

@@ -25,6 +25,7 @@ supply charge is measured per instance); the ~7 s model load is paid once.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -573,7 +574,9 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
     step = float(f"{tmax_ns * 1e-9:.3e}")
     tstop = math.ceil((tEnd + 0.2e-9) / step) * step
     body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
-    return ConstraintDeck(sim.Deck(name, body, section, temp), points, vdd, names, refs)
+    # every measurement reads node voltages only: keep just those (memory, see sim.Deck.save)
+    save = tuple(sorted({f"v({n})" for n in re.findall(r"\bv\(([^)]+)\)", body)}))
+    return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, names, refs)
 
 
 def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[list[bool]]:

@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import math
 import os
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -103,6 +104,8 @@ class Runner:
         self.jobs = max(1, jobs)
         self.runs = 0
         self.seconds = 0.0
+        self.lock = threading.Lock()
+        self.slots = threading.Semaphore(self.jobs)   # ngspice processes at once, over concurrent run() calls
 
     def run(self, jobs: list[Job], label: str) -> None:
         n = len(jobs)
@@ -113,8 +116,9 @@ class Runner:
             t = time.time()
             # one ngspice process per core: keep each single-threaded (OpenMP builds
             # otherwise start a thread per core in every process)
-            r = sim.run_cached(j.deck, self.workdir / j.deck.name, self.workdir.parent / "cache",
-                               timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
+            with self.slots:
+                r = sim.run_cached(j.deck, self.workdir / j.deck.name, self.workdir.parent / "cache",
+                                   timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
             count[0] += 1
             print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
             return r
@@ -130,8 +134,9 @@ class Runner:
                     raise
                 print(f"  {e}: again with a {WINDOW_GROWTH}x window as {nxt.deck.name}", flush=True)
                 again.append(nxt)
-        self.runs += n
-        self.seconds += time.time() - t0
+        with self.lock:
+            self.runs += n
+            self.seconds += time.time() - t0
         if again:
             self.run(again, f"{label} (longer windows)")
 
@@ -468,10 +473,15 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
             names = {c.name for c, _ in ps}
             stage2 += table_jobs([results[k][n] for n in idx if n in names], nets, fits[k], idx, k, tag + f)
     runner.run(stage2, "tables")
-    for k in corners:
+    def con(k):
         cidx = {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
                 for c in cells}
         constraint_stage(list(results[k].values()), nets, fits[k], k, runner, cidx, tag)
+    # the corners' sweeps side by side: a pass is a handful of long decks (9 for the
+    # ANT cells, ~10 min each), so one corner at a time leaves most workers idle in
+    # each pass's last round
+    with ThreadPoolExecutor(len(corners)) as ex:
+        list(ex.map(con, corners))
     for k in corners:
         for r in results[k].values():
             for a in r.arcs:
