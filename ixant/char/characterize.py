@@ -316,6 +316,8 @@ def constraint_index(corner: str) -> list[float]:
 
 
 N_SWEEP = 9         # offsets per constraint sweep pass
+CON_MAX_POINTS = 64  # points per constraint deck: ngspice needs ~9 MB per point (a 390-point
+                     # deck of the ANT cells reached 3.6 GB, and 7 of them ran out of 23 GB)
 N_PASS = 3          # passes; resolution = (2 R) / (N_SWEEP - 1) ** N_PASS  (2-7 ps)
 # Constraint decks decide pass/fail (10 % delay degradation, 10 % VDD glitch), not
 # table delays: a step of T/6 (delay error ~2 %, see TMAX_DIV) moves the 10 % point
@@ -366,9 +368,9 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
 
 def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: str, runner: Runner,
                      cidx: dict, tag: str = "") -> None:
-    """N_PASS sweep passes; each pass runs one deck per (setup|hold, clock-slew
-    index) holding every clocked cell, data pin, data edge and data slew, so the
-    number of runs does not grow with the number of cells.  Fills ArcResults
+    """N_PASS sweep passes; each pass runs the decks of each (setup|hold, clock-slew
+    index), every clocked cell, data pin, data edge and data slew, at most
+    CON_MAX_POINTS points per deck (memory).  Fills ArcResults
     with rise_constraint / fall_constraint 3x3 tables."""
     pts = {}
     work = [r for r in results if r.cell.is_clocked]
@@ -382,29 +384,12 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
         jobs = []
         for kind in CONSTRAINT_KINDS:
             for i in sorted({k[3] for k in pts}):
-                sel = [k for k in pts if pts[k].kind == kind and k[3] == i]
-                if not sel:
-                    continue
-                cd = bench.constraint_deck(f"{tag}con{pas}_{corner}_{kind}_s{i}", [pts[k] for k in sel], corner, tmax)
-
-                def done(res, cd=cd, sel=sel, pas=pas):
-                    for k, ok in zip(sel, bench.parse_constraint(cd, res)):
-                        try:
-                            lo, hi = bench.constraint_value(pts[k].offsets, ok)
-                        except RuntimeError as e:
-                            if pas == 1:
-                                raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
-                            # a refinement pass disagrees with the previous one at its own
-                            # bracket edge (the boundary moved by less than the previous
-                            # resolution: the time steps differ between decks): the edge is
-                            # the answer to within that resolution
-                            o = sorted(pts[k].offsets)
-                            lo, hi = (o[0], o[0]) if all(ok) else (o[-1], o[-1])
-                            print(f"  note: {cd.deck.name} {k}: {e}; taking {hi:.4f} ns", flush=True)
-                        found[k] = hi
-                        pts[k].offsets = [lo + (hi - lo) * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
-                jobs.append(Job(cd.deck, done))
-        runner.run(jobs, f"constraints pass {pas}")
+                every = [k for k in pts if pts[k].kind == kind and k[3] == i]
+                for part in range(0, len(every), CON_MAX_POINTS):
+                    sel = every[part:part + CON_MAX_POINTS]
+                    jobs.append(_constraint_job(f"{tag}con{pas}_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
+                                                sel, pts, found, corner, tmax, pas))
+        runner.run(jobs, f"constraints pass {pas} {corner}")
     for r in work:
         ci = cidx[r.cell.name]
         for a in arcs(r.cell):
@@ -419,6 +404,30 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
             tabs = {f"{e}_constraint": [[max(found[k] for k in mine if k[2] == e and k[3] == i and k[4] == j)
                                          for j in range(len(ci))] for i in range(len(ci))] for e in edges}
             r.arcs.append(ArcResult(a, ci, ci, tabs))
+
+
+def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float, pas: int) -> Job:
+    """One constraint deck over the points `sel` of pass `pas`; done() narrows each
+    point's offsets to the bracket found (the next pass sweeps inside it)."""
+    cd = bench.constraint_deck(name, [pts[k] for k in sel], corner, tmax)
+
+    def done(res, cd=cd, sel=sel, pas=pas):
+        for k, ok in zip(sel, bench.parse_constraint(cd, res)):
+            try:
+                lo, hi = bench.constraint_value(pts[k].offsets, ok)
+            except RuntimeError as e:
+                if pas == 1:
+                    raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
+                # a refinement pass disagrees with the previous one at its own
+                # bracket edge (the boundary moved by less than the previous
+                # resolution: the time steps differ between decks): the edge is
+                # the answer to within that resolution
+                o = sorted(pts[k].offsets)
+                lo, hi = (o[0], o[0]) if all(ok) else (o[-1], o[-1])
+                print(f"  note: {cd.deck.name} {k}: {e}; taking {hi:.4f} ns", flush=True)
+            found[k] = hi
+            pts[k].offsets = [lo + (hi - lo) * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
+    return Job(cd.deck, done)
 
 
 def static_job(results: dict[str, CellResult], nets: dict[str, bench.Netlist], corner: str, tag: str = "") -> Job:
