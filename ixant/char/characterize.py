@@ -316,7 +316,7 @@ def constraint_index(corner: str) -> list[float]:
 
 
 N_SWEEP = 9         # offsets per constraint sweep pass
-CON_MAX_POINTS = 64  # points per constraint deck: ngspice needs ~9 MB per point (a 390-point
+CON_MAX_POINTS = 12  # points per constraint deck (N_SWEEP instances each): ngspice needs ~9 MB per cell instance (a 390-instance
                      # deck of the ANT cells reached 3.6 GB, and 7 of them ran out of 23 GB)
 N_PASS = 3          # passes; resolution = (2 R) / (N_SWEEP - 1) ** N_PASS  (2-7 ps)
 # Constraint decks decide pass/fail (10 % delay degradation, 10 % VDD glitch), not
