@@ -20,7 +20,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 
 | target | what | time |
 |---|---|---|
-| `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, reports/char.md | ~0.5-1 h on 8 cores |
+| `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell, reports/char.md | static cells ~9 min; with the 11 clocked cells several hours on 8 cores (their tables and setup/hold sweeps); resumable: finished decks are cached in build/char/lib/cache |
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
 | `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~2 h |
 | `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~1 h |
@@ -72,6 +72,17 @@ are equal by construction (the test compares them anyway).
 
 The nwell edge sits above mid-row because ANT cells carry more NMOS (N1..N4 + N-block)
 than PMOS (P1..P3). No logic cell has taps; `ixant12__tap_1` is the only one.
+
+**Liberty of the clocked cells.** `python -m ixant.char --clocked all` (what `make char` runs)
+adds the ANT, "o" and comparator cells: latch groups (`enable : "CLK"`, `data_in` = the N-block
+function), the transparent arc only on the evaluating edge, the clock arc after an evaluation,
+setup/hold against CLK falling and setup against CLK rising. The committed `lib/` still holds
+only the static cells (see `PENDING` in tests/test_char.py); the clocked cells' runs are long
+(the setup/hold sweeps: ~300 decks of ~3 min each over three corners) and are resumed from the
+cache. Leakage of a precharged cell with CLK high is read at DC (1 ms), where the clock edge's
+feedthrough charge on node a has drained; a state that does not hold at DC (a comparator's
+floating NODE_1) is averaged 40-50 ns after the edge instead; with CLK low (output floating)
+always 40-50 ns after the clock fell, inside the measured hold time.
 
 <!-- tap -->
 **Tap spacing.** Magic `drc(full)` implements the kit's latch-up rules LU.2 (n-diffusion to a
