@@ -419,11 +419,15 @@ def write(R: dict, path: Path) -> None:
                      f"{eq * 1e15:.1f} fJ | {ne * 1e15:.1f} fJ | {e['e_cycle_fj']:.1f} fJ | {e['c_clk_ff']:.2f} fF | "
                      f"{e['c_clk_ff'] * vdd * vdd:.1f} fJ | {R['area_um2'][k]:.1f} µm² ({R['sites'][k]} sites) |")
     o += ["", "Static supply current in nA, in four states:",
-          "- CLK high, inputs equal (read at DC, 1 ms: a window ns after the edge still sees the",
-          "  clock-feedthrough charge of the dynamic nodes drain back into VPWR);",
-          "- CLK high, one unequal (at DC, likewise);",
+          "- CLK high, inputs equal (read at DC, 1 ms, where a window ns after the edge still sees the",
+          "  clock-feedthrough charge of the dynamic nodes drain back into VPWR; without the keeper",
+          "  NODE_1 leaks away before DC, so eq4/eq4nf/mutual4 are averaged 40-50 ns after the edge:",
+          "  `leak_src` in margins.json says which);",
+          "- CLK high, one unequal (at DC);",
           "- CLK low after an equal evaluation (40-50 ns after the clock fell; Y floats);",
-          "- CLK low after a one-unequal evaluation (eq4nf: its usage rule makes the pairs equal again).", "",
+          "- CLK low after a one-unequal evaluation (eq4nf: its usage rule makes the pairs equal again).",
+          "The CLK-low states are not DC states (Y floats): a negative value is the cell still",
+          "returning stored charge to VPWR in that window (eq4nf p_ne at ss 100 C: -0.76 nA).", "",
           "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for k in kinds:
         cols = []

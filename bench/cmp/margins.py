@@ -446,6 +446,9 @@ def leak_deck(duts, corner):
             if hold:
                 hm.append(f"meas tran {tag} avg i(VDD_{tag}) from={LEAK_HOLD_WIN[0]:.4e} to={LEAK_HOLD_WIN[1]:.4e}")
             else:
+                # also the window average: the state of an equal evaluation does not hold at DC
+                # (NODE_1 floats and leaks away) except with the keeper (see leakage())
+                hm.append(f"meas tran w{tag} avg i(VDD_{tag}) from={LEAK_WIN[0]:.4e} to={LEAK_WIN[1]:.4e}")
                 dm += [f"meas tran {tag} find i(VDD_{tag}) at={LEAK_DC:.4e}",
                        f"meas tran y{tag} find v(y_{tag}) at={LEAK_DC:.4e}"]
     body = ("\n".join(lines) + f"\n.control\ntran 100p {LEAK_HOLD_WIN[1] + 1e-9:.4e}\n" + "\n".join(hm) +
@@ -456,20 +459,27 @@ def leak_deck(duts, corner):
 LEAK_ABSTOL = 1e-15              # A, below the smallest leakage (0.1 pA)
 LEAK_DC = 1e-3                   # s, the evaluating states read at DC (see leak_deck)
 LEAK_HOLD_WIN = (44e-9, 54e-9)   # s, held states: 40-50 ns after the clock fell at 4 ns
+LEAK_WIN = (40e-9, 50e-9)        # s, CLK-high states that do not hold at DC: 40-50 ns after the edge
 
 
 def leakage(duts, corners, energy, J) -> None:
-    """leak_deck per corner into energy[corner][kind]["leak_na"]; Y must be 1 after an
-    equal and 0 after a one-unequal evaluation at DC, or the state is not a DC state."""
+    """leak_deck per corner into energy[corner][kind]["leak_na"].  A CLK-high state is
+    read at DC when Y still has its evaluated value there (Y = 1: one unequal; Y = 0:
+    equal), else over LEAK_WIN (an equal evaluation's NODE_1 leaks away within
+    microseconds without a keeper); leak_src records which."""
     res = pool_run([leak_deck(duts, c) for c in corners], "leakage", J)
     for c, m in zip(corners, res):
         vdd = vdd_of(c)
         for k in duts:
-            for st, want in (("e_eq", 1), ("e_ne", 0)):
-                y = m[f"y{st}_{k}"]
-                if (y > vdd / 2) != bool(want):
-                    raise RuntimeError(f"leak_{c}: {k} {st}: Y = {y:.3f} V at DC, not {want}")
-            energy[c][k]["leak_na"] = {st: -m[f"{st}_{k}"] * 1e9 for st in ("e_eq", "e_ne", "p_eq", "p_ne")}
+            lk, src = {}, {}
+            for st in ("e_eq", "e_ne", "p_eq", "p_ne"):
+                if st.startswith("p_"):             # CLK low: always the window after the fall
+                    src[st], key = "window", f"{st}_{k}"
+                else:
+                    dc = (m[f"y{st}_{k}"] > vdd / 2) == (st == "e_ne")
+                    src[st], key = ("DC", f"{st}_{k}") if dc else ("window", f"w{st}_{k}")
+                lk[st] = -m[key] * 1e9
+            energy[c][k]["leak_na"], energy[c][k]["leak_src"] = lk, src
 
 
 def clock_net_deck(corner, gds, c_clk, nload=8, wire_f=10e-15):
