@@ -427,7 +427,7 @@ def write(R: dict, path: Path) -> None:
           "- CLK low after an equal evaluation (40-50 ns after the clock fell; Y floats);",
           "- CLK low after a one-unequal evaluation (eq4nf: its usage rule makes the pairs equal again).",
           "The CLK-low states are not DC states (Y floats): a negative value is the cell still",
-          "returning stored charge to VPWR in that window (eq4nf p_ne at ss 100 C: -0.76 nA).", "",
+          "returning stored charge to VPWR in that window.", "",
           "| cell | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for k in kinds:
         cols = []
