@@ -41,6 +41,7 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME, SPECS  # noqa: E402
 from ixant.cells import cmp as cmpcells  # noqa: E402  (device sizes)
+from ixant.char import bench as char_bench  # noqa: E402
 from ixant.check import magic  # noqa: E402
 from ixant.check.tools import SPICE_LIB, SPINIT  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
@@ -456,8 +457,9 @@ def leak_deck(duts, corner):
     return sim.Deck(f"leak_{corner}", body, sec, temp)
 
 
-LEAK_ABSTOL = 1e-15              # A, below the smallest leakage (0.1 pA)
-LEAK_DC = 1e-3                   # s, the evaluating states read at DC (see leak_deck)
+# the characterizer's leakage settings, one place (ixant/char/bench.py static_deck)
+LEAK_ABSTOL = char_bench.LEAK_ABSTOL
+LEAK_DC = char_bench.SEQ_STOP     # s, the evaluating states read at DC (see leak_deck)
 LEAK_HOLD_WIN = (44e-9, 54e-9)   # s, held states: 40-50 ns after the clock fell at 4 ns
 LEAK_WIN = (40e-9, 50e-9)        # s, CLK-high states that do not hold at DC: 40-50 ns after the edge
 

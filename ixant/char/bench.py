@@ -440,6 +440,9 @@ def parse_static(sd: StaticDeck, res: dict[str, float]):
     # clock-high states of precharged cells: the DC reading where every output still
     # holds its evaluated value at SEQ_STOP, else the DYN_LEAK_WIN average (see static_deck)
     lost = {m for m, q, v in sd.held if res.get(q) is None or math.isnan(res[q]) or (res[q] > sd.vdd / 2) != v}
+    if lost:        # said, not silent: a cell expected to hold its evaluation shows up here
+        print(f"  note: {sd.deck.name}: {len(lost)} clock-high state(s) do not hold at DC; "
+              f"their leakage is the {DYN_LEAK_WIN[0] * 1e9:.0f}-{DYN_LEAK_WIN[1] * 1e9:.0f} ns average", flush=True)
     for cell, st, m in sd.leaks:
         sign = -1.0 if m.startswith("-") else 1.0       # transient averages are of i(supply) itself
         i = res.get(m.lstrip("-") + ("w" if m.lstrip("-") in lost else ""))
