@@ -7,6 +7,7 @@ Nothing here runs the full characterization (`make char`, ~minutes); the
 recomputation runs one small deck per point."""
 from __future__ import annotations
 
+import math
 import random
 import re
 import shutil
@@ -83,13 +84,35 @@ def test_latch_bench_helpers():
     v0, v1 = bench.edge_states(c, "Q")
     assert not c.output_value("Q", v0) and c.output_value("Q", v1)
     assert sum(v0[p] != v1[p] for p in c.inputs) == 1          # one data input moves
-    # smallest offset from which all larger offsets pass, with the failing one below it
-    assert bench.constraint_value([0, 1, 2, 3, 4], [False, False, True, True, True]) == (1, 2)
-    assert bench.constraint_value([0, 1, 2, 3, 4], [False, True, False, True, True]) == (2, 3)
-    with pytest.raises(RuntimeError):
-        bench.constraint_value([0, 1, 2], [True, True, True])      # boundary outside the sweep
-    with pytest.raises(RuntimeError):
-        bench.constraint_value([0, 1, 2], [True, True, False])
+
+
+def test_constraint_bisection_on_a_latch(tmp_path):
+    """The setup/hold bisection deck on a circuit whose answer is known without it:
+    an ideal switch (on while CLK is above VDD/2) into an RC, tau = 2 kOhm x (20 fF
+    + the bench's 5 fF load) = 50 ps.  The setup criterion "the output reaches
+    90 % of VDD" then needs the data (a 17 ps ramp, as good as a step here) tau ln 10
+    = 115.1 ps before the clock's 50 % point, which the 1.1 x delay criterion
+    (dref = 35 ps) does not tighten.  Tolerance: the bisection resolution (4 ps)
+    plus 2 ps for the time step and the ramp.  Then a bracket that cannot contain
+    the answer must be reported, not answered."""
+    from ixant.char.characterize import _constraint_points, CellResult
+    net_p = tmp_path / "swlatch.spice"
+    net_p.write_text(".subckt swlatch D CLK Q VPWR VGND VPB VNB\n"
+                     "S1 D Q CLK VGND swm\n.model swm sw vt=0.9 vh=0.001 ron=2k roff=1e15\n"
+                     "Cq Q VGND 20f\n.ends\n")
+    cell = CharCell("swlatch", ["D"], ["Q"], {"Q": "D"}, 1.0, clock="CLK")
+    net = bench.Netlist(net_p, "swlatch", ["D", "CLK", "Q", "VPWR", "VGND", "VPB", "VNB"])
+    pts = _constraint_points(CellResult(cell, "tt_025C_1v80"), net, [0.01])
+    sel = [k for k in pts if pts[k].kind == "setup_falling" and k[2] == "rise"]
+    cd = bench.constraint_deck("bis", [pts[k] for k in sel], "tt_025C_1v80", 0.001, 0.004)
+    lo, hi = bench.parse_constraint(cd, sim.run(cd.deck, tmp_path / "bis"))[0]
+    assert 0 < hi - lo <= 0.004
+    assert abs(hi - 0.050 * math.log(10)) < 0.006, (lo, hi)
+    # a bracket that lies wholly above the answer: its lower end passes -> reported
+    pts[sel[0]].offsets = [hi + 0.1, hi + 0.3]
+    cd = bench.constraint_deck("bis2", [pts[sel[0]]], "tt_025C_1v80", 0.002, 0.004)
+    with pytest.raises(RuntimeError, match="smallest offset passes"):
+        bench.parse_constraint(cd, sim.run(cd.deck, tmp_path / "bis2"))
 
 
 # ---------------------------------------------------------------- the committed files

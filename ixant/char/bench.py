@@ -489,15 +489,26 @@ class ConstraintDeck:
     ref: list[str]
 
 
-def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_ns: float) -> ConstraintDeck:
-    """Setup/hold sweeps of latch cells.  The clock is high (transparent) with the
-    data at its old value, then falls once (50 % at tC); the data pin moves to
-    its new value at tC - offset (setup) or tC + offset (hold).  Output load
-    CAP_LOAD.  Pass criteria (the kit's violation_delay_degrade_pct is 10):
+def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_ns: float,
+                    res_ns: float) -> ConstraintDeck:
+    """Setup/hold of latch cells by bisection, every point of the deck at once in one
+    ngspice process (one cell instance per point; between transients a `.control`
+    program moves each point's data edge with `alter` and narrows its bracket).
+
+    The clock is high (transparent) with the data at its old value, then falls once
+    (50 % at tC); the data pin moves to its new value at tC - offset (setup) or
+    tC + offset (hold).  Output load CAP_LOAD.  Pass criteria (the kit's
+    violation_delay_degrade_pct is 10):
       setup: the output reaches the new value, and the data->output delay is at
-             most 1.1 x the transparent delay (data 1 ns before the earliest offset);
+             most 1.1 x the transparent delay (the reference run: data 1 ns before
+             the bracket's upper end);
       hold:  the output keeps the old value within 10 % of VDD to the end.
-    The constraint is the smallest passing offset (see constraint_value).
+    Transients, the same for every point: setup: reference, upper end (must pass),
+    lower end (must fail), then bisection; hold: upper end, lower end, bisection;
+    enough bisection steps to bring the widest bracket of the deck under res_ns.
+    A pass/fail boundary is assumed single (monotonic in the offset: data that
+    arrive earlier for setup, or change later for hold, never do worse); the ends
+    are checked.  The answer is the bracket's upper (passing) end.
 
     Precharged cells (CharCell.is_dynamic) start with the clock low (precharge)
     and open it at T_OPEN, so the output has evaluated the old data before the
@@ -505,119 +516,144 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
     check against a clock *rise*: the clock opens with the old data (output at its
     old value), closes (precharge, output held), and opens again at tC; the data
     moves at tC - offset.  Pass: the output reaches the new value and the
-    clock->output delay is at most 1.1 x the reference (data 1 ns before the
-    earliest offset)."""
+    clock->output delay is at most 1.1 x the reference."""
     section, temp, vdd = sim.CORNERS[corner]
     h = vdd / 2
-    span = max(max(abs(o) for o in p.offsets) for p in points) * 1e-9
-    trc = max(_ramp(0, p.clk_slew) for p in points)
-    trd = max(_ramp(0, p.data_slew) for p in points)
     kinds = {p.kind for p in points}
     if len(kinds) != 1:
         raise ValueError(f"{name}: one constraint kind per deck, got {sorted(kinds)}")
     kind = kinds.pop()
     rising = kind == "setup_rising"
+    setup = kind.startswith("setup")
+    brackets = [(min(p.offsets), max(p.offsets)) for p in points]
+    # runs before the bisection: (setup: the reference,) the upper end, the lower end
+    n_pre = 3 if setup else 2
+    n_bis = max(math.ceil(math.log2(max((hi - lo) / res_ns, 1.0))) for lo, hi in brackets)
+    span = max(max(abs(lo), abs(hi) + (1.0 if setup else 0.0)) for lo, hi in brackets) * 1e-9
+    trc = max(_ramp(0, p.clk_slew) for p in points)
+    trd = max(_ramp(0, p.data_slew) for p in points)
     t_close = T_OPEN + trc + 1.0e-9                     # setup_rising: first evaluation ends
     t0 = t_close + trc if rising else 0.2e-9 + trc
-    tC = t0 + trd + span + 1.0e-9 + 1e-9                # room for the reference instance
+    tC = t0 + trd + span + 1.0e-9
     tEnd = tC + trc + span + trd + 1.5e-9
     lines = [f".include {p}" for p in sorted({str(Path(p.net.path).resolve()) for p in points})]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
-    meas, names, refs = [], [], []
-    k = 0
-    for pt in points:
+    meas, init, names = [], [], []
+    rule = []            # per point: (data source, edge start of an offset (s) as an ngspice expression)
+    for k, pt in enumerate(points):
         c = pt.cell
         out = pt.out or c.outputs[0]
         old = pt.edge == "fall"
-        env_old = {**pt.side, pt.pin: old}
-        env_new = {**pt.side, pt.pin: not old}
-        q_old, q_new = c.output_value(out, env_old), c.output_value(out, env_new)
+        q_old = c.output_value(out, {**pt.side, pt.pin: old})
+        q_new = c.output_value(out, {**pt.side, pt.pin: not old})
         if q_old == q_new:
             raise ValueError(f"{c.name}: {pt.pin} does not control {out} under {pt.side}")
         tr_c, tr_d = _ramp(0, pt.clk_slew), _ramp(0, pt.data_slew)
         a, b = (vdd, 0) if old else (0, vdd)
-        gn = []
-        setup = pt.kind.startswith("setup")
-        offs = list(pt.offsets) + ([max(pt.offsets) + 1.0] if setup else [])
-        for j, off in enumerate(offs):
-            t50 = tC - off * 1e-9 if setup else tC + off * 1e-9
-            nets = {"VGND": "0", "VNB": "0", "VPWR": "vhi", "VPB": "vhi"}
-            for q in c.inputs:
-                nets[q] = f"d{k}" if q == pt.pin else ("vhi" if pt.side.get(q) else "vlo")
-            nets[c.clock] = f"k{k}"
-            for o in c.outputs:
-                nets[o] = f"o{k}" if o == out else f"x{k}_{o}"
-                lines.append(f"C{k}_{o} {nets[o]} 0 {CAP_LOAD * 1e-12:.6e}")
-            if rising:          # low, open (old data), close, open at tC
-                ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (t_close, vdd), (t_close + tr_c, 0),
-                      (tC - tr_c / 2, 0), (tC + tr_c / 2, vdd)]
-            elif c.is_dynamic:  # low (precharge), open, close at tC
-                ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
-            else:               # a latch: open from the start, close at tC
-                ck = [(0, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
-            lines.append(f"Vk{k} k{k} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in ck) + ")")
-            lines.append(f"Vd{k} d{k} 0 PWL(0 {a} {t50 - tr_d / 2:.6e} {a} {t50 + tr_d / 2:.6e} {b})")
-            lines.append(instance(f"c{k}", pt.net, nets))
-            m = f"k{k}"
-            want = vdd if q_new else 0.0
-            if rising:          # clock (second rise) -> output
-                meas.append(f"meas tran {m}_dq trig v(k{k}) val={h} rise=2 targ v(o{k}) val={h} cross=1 "
-                            f"td={tC - tr_c / 2:.6e}")
-            else:
-                meas.append(f"meas tran {m}_dq trig v(d{k}) val={h} {pt.edge}=1 targ v(o{k}) val={h} cross=1")
-            meas += [
-                     f"meas tran {m}_end find v(o{k}) at={tEnd - 1e-12:.6e}",
+        nets = {"VGND": "0", "VNB": "0", "VPWR": "vhi", "VPB": "vhi"}
+        for q in c.inputs:
+            nets[q] = f"d{k}" if q == pt.pin else ("vhi" if pt.side.get(q) else "vlo")
+        nets[c.clock] = f"k{k}"
+        for o in c.outputs:
+            nets[o] = f"o{k}" if o == out else f"x{k}_{o}"
+            lines.append(f"C{k}_{o} {nets[o]} 0 {CAP_LOAD * 1e-12:.6e}")
+        if rising:          # low, open (old data), close, open at tC
+            ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (t_close, vdd), (t_close + tr_c, 0),
+                  (tC - tr_c / 2, 0), (tC + tr_c / 2, vdd)]
+        elif c.is_dynamic:  # low (precharge), open, close at tC
+            ck = [(0, 0), (T_OPEN, 0), (T_OPEN + tr_c, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
+        else:               # a latch: open from the start, close at tC
+            ck = [(0, vdd), (tC - tr_c / 2, vdd), (tC + tr_c / 2, 0)]
+        lines.append(f"Vk{k} k{k} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in ck) + ")")
+        # the data edge: a PULSE whose delay (start of the ramp) the control program alters
+        lines.append(f"Vd{k} d{k} 0 PULSE({a} {b} {tC:.6e} {tr_d:.6e} {tr_d:.6e} 1 2)")
+        lines.append(instance(f"c{k}", pt.net, nets))
+        # data 50 % crossing at tC -+ offset: ramp start = that - tr_d / 2
+        sign = "-" if setup else "+"
+        rule.append((f"vd{k}", a, b, tr_d, f"{tC - tr_d / 2:.9e} {sign} off{k} * 1e-9"))
+        m = f"k{k}"
+        # the output's crossing towards the new value, counted from the clock's second
+        # rise (setup_rising) or the start of this run's data ramp (t{k}): the output's
+        # initial state (an operating point with the clock low) can cross before
+        to = "rise" if q_new else "fall"
+        if rising:          # clock (second rise) -> output
+            dq = (f"meas tran {m}_dq trig v(k{k}) val={h} rise=2 targ v(o{k}) val={h} {to}=1 "
+                  f"td={tC - tr_c / 2:.6e}")
+        else:
+            dq = f"meas tran {m}_dq trig v(d{k}) val={h} {pt.edge}=1 targ v(o{k}) val={h} {to}=1 td=$&t{k}"
+        meas.append([dq, f"meas tran {m}_end find v(o{k}) at={tEnd - 1e-12:.6e}",
                      f"meas tran {m}_mx max v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}",
-                     f"meas tran {m}_mn min v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}"]
-            (refs if j == len(pt.offsets) else gn).append(m)
-            k += 1
-        if not setup:
-            refs.append("")
-        names.append(gn)
+                     f"meas tran {m}_mn min v(o{k}) from={tC:.6e} to={tEnd - 1e-12:.6e}"])
+        lo, hi = brackets[k]
+        # const-plot state of the point; a failed `meas` leaves its vector undefined in
+        # the run's plot, so the lookup falls through to these sentinels (= fail)
+        init += [f"let lo{k} = {lo!r}", f"let hi{k} = {hi!r}", f"let off{k} = 0", f"let ok{k} = 0",
+                 f"let err{k} = 0", f"let dref{k} = -1", f"let {m}_dq = -1", f"let {m}_end = -1e3",
+                 f"let {m}_mx = 1e3", f"let {m}_mn = -1e3"]
+        want = vdd if q_new else 0.0
+        if setup:
+            okx = (f"(abs({m}_end - {want}) lt {0.1 * vdd}) and ({m}_dq gt 0) and "
+                   f"({m}_dq le 1.1 * const.dref{k})")
+        else:
+            okx = f"({m}_mx lt {0.1 * vdd})" if not q_old else f"({vdd} - {m}_mn lt {0.1 * vdd})"
+        names.append((m, okx, want))
     step = float(f"{tmax_ns * 1e-9:.3e}")
     tstop = math.ceil((tEnd + 0.2e-9) / step) * step
-    body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    ctl = ["setplot const"] + init
+    runs = n_pre + n_bis
+    for r in range(runs):
+        ctl.append(f"* run {r + 1}/{runs}")
+        ctl.append("setplot const")
+        for k, (lo, hi) in enumerate(brackets):
+            if r < n_pre:
+                expr = {0: f"hi{k} + 1.0", 1: f"hi{k}", 2: f"lo{k}"}[r + (0 if setup else 1)]
+            else:
+                expr = f"(lo{k} + hi{k}) / 2"
+            src, a, b, tr_d, start = rule[k]
+            ctl += [f"let off{k} = {expr}", f"let t{k} = {start}",
+                    f"alter @{src}[pulse] = [ {a} {b} $&t{k} {tr_d:.6e} {tr_d:.6e} 1 2 ]"]
+        ctl.append(f"tran {step:.3e} {tstop:.9e}")
+        for k, (m, okx, want) in enumerate(names):
+            ctl += meas[k]
+            ctl.append(f"let const.ok{k} = {okx}")
+            phase = r + (0 if setup else 1)
+            if phase == 0:           # the reference: the transparent delay, output reached
+                ctl.append(f"let const.dref{k} = (abs({m}_end - {want}) lt {0.1 * vdd}) and ({m}_dq gt 0) "
+                           f"? {m}_dq : -1")
+                ctl.append(f"let const.err{k} = const.dref{k} lt 0 ? 1 : const.err{k}")
+            elif phase == 1:         # the upper end must pass
+                ctl.append(f"let const.err{k} = (const.err{k} eq 0) and (const.ok{k} eq 0) ? 2 : const.err{k}")
+            elif phase == 2:         # the lower end must fail
+                ctl.append(f"let const.err{k} = (const.err{k} eq 0) and (const.ok{k} ne 0) ? 3 : const.err{k}")
+            else:
+                ctl += [f"let const.hi{k} = const.ok{k} ne 0 ? const.off{k} : const.hi{k}",
+                        f"let const.lo{k} = const.ok{k} ne 0 ? const.lo{k} : const.off{k}"]
+        ctl.append("destroy all")
+    ctl.append("setplot const")
+    for k in range(len(points)):
+        ctl += [f"echo b{k}_lo = $&lo{k}", f"echo b{k}_hi = $&hi{k}", f"echo b{k}_err = $&err{k}",
+                f"echo b{k}_dref = $&dref{k}"]
+    body = "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
     # every measurement reads node voltages only: keep just those (memory, see sim.Deck.save)
     save = tuple(sorted({f"v({n})" for n in re.findall(r"\bv\(([^)]+)\)", body)}))
-    return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, names, refs)
+    return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, [n for n, _, _ in names], [])
 
 
-def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[list[bool]]:
-    """Per point, per offset: pass (True) or fail."""
+CONSTRAINT_ERRORS = {1: "no transparent reference delay (output not reached with the data early)",
+                     2: "largest offset fails: sweep range too small",
+                     3: "smallest offset passes: sweep range too small"}
+
+
+def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[tuple[float, float]]:
+    """Per point: the final bracket (last failing offset, first passing offset) in ns;
+    the constraint is its upper end.  Raises on a point whose ends did not check."""
     out = []
-    vdd = cd.vdd
-    for pt, gn, ref in zip(cd.points, cd.names, cd.ref):
-        c = pt.cell
-        o = pt.out or c.outputs[0]
-        old = pt.edge == "fall"
-        q_old = c.output_value(o, {**pt.side, pt.pin: old})
-        rows = []
-        dref = res.get(f"{ref}_dq") if ref else None
-        setup = pt.kind.startswith("setup")
-        if setup and (dref is None or math.isnan(dref)):
-            raise RuntimeError(f"{cd.deck.name}: {c.name} {pt.pin}: no transparent reference delay")
-        for m in gn:
-            end, mx, mn, dq = (res.get(f"{m}_{x}", math.nan) for x in ("end", "mx", "mn", "dq"))
-            if setup:
-                reached = abs(end - (0.0 if q_old else vdd)) < 0.1 * vdd
-                ok = reached and not math.isnan(dq) and dq <= 1.1 * dref
-            else:
-                dev = (mx if not q_old else vdd - mn)
-                ok = dev < 0.1 * vdd
-            rows.append(ok)
-        out.append(rows)
+    for k, pt in enumerate(cd.points):
+        lo, hi, err = (res.get(f"b{k}_{x}") for x in ("lo", "hi", "err"))
+        if lo is None or hi is None or err is None:
+            raise RuntimeError(f"{cd.deck.name}: point {k} ({pt.cell.name} {pt.pin} {pt.kind}) has no result")
+        if err:
+            raise RuntimeError(f"{cd.deck.name}: {pt.cell.name} {pt.pin} {pt.kind} {pt.edge} "
+                               f"clk {pt.clk_slew} data {pt.data_slew}: {CONSTRAINT_ERRORS[int(err)]}")
+        out.append((lo, hi))
     return out
-
-
-def constraint_value(offsets: list[float], passes: list[bool]) -> tuple[float, float]:
-    """Smallest offset from which every larger offset passes -> (last failing
-    offset below it, that offset): the bracket to refine, or the answer."""
-    pairs = sorted(zip(offsets, passes))
-    if not pairs[-1][1]:
-        raise RuntimeError("largest offset fails: sweep range too small")
-    k = len(pairs) - 1
-    while k > 0 and pairs[k - 1][1]:
-        k -= 1
-    if k == 0:
-        raise RuntimeError("smallest offset passes: sweep range too small")
-    return pairs[k - 1][0], pairs[k][0]

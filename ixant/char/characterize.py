@@ -7,11 +7,11 @@
      corner for all static cells together, 14 for each clocked cell, whose
      precharge/evaluate windows differ widely); a deck whose output did not settle
      in its window runs again with a longer one (WINDOW_GROWTH, MAX_RETRIES);
-  3. clocked cells only: setup/hold sweeps, N_PASS passes of one deck per
-     (setup|hold, clock-slew index).
+  3. clocked cells only: setup/hold by bisection, decks of CON_MAX_POINTS
+     points per (setup|hold, clock-slew index), all corners in one pool.
 Finished decks are cached by content under <build>/cache, so an interrupted run
 resumes.  The decks of stages 1 and 2, over all corners, go into one pool of `jobs` workers
-(one single-threaded ngspice per core); constraint passes run corner by corner.
+(one single-threaded ngspice per core).
 
 Index choice (per corner, as the kit does):
   * input transition: 7 points geometric from 0.01 ns to SMAX[corner]
@@ -315,13 +315,12 @@ def constraint_index(corner: str) -> list[float]:
     return [SMIN, round3(SMAX[corner] / 3), SMAX[corner]]
 
 
-N_SWEEP = 9         # offsets per constraint sweep pass
-CON_MAX_POINTS = 12  # points per constraint deck (N_SWEEP instances each): ngspice needs ~9 MB per cell instance (a 390-instance
-                     # deck of the ANT cells reached 3.6 GB, and 7 of them ran out of 23 GB)
-N_PASS = 3          # passes; resolution = (2 R) / (N_SWEEP - 1) ** N_PASS  (2-7 ps)
+CON_RES = 0.004     # ns, bisection stops when the bracket is narrower (the table value is its passing end)
+CON_MAX_POINTS = 12  # points per constraint deck (one cell instance each): ~2 s of ngspice per point at tt, so a
+                     # deck is ~0.5 min and the pool stays balanced
 # Constraint decks decide pass/fail (10 % delay degradation, 10 % VDD glitch), not
 # table delays: a step of T/6 (delay error ~2 %, see TMAX_DIV) moves the 10 % point
-# by a fraction of the sweep resolution.
+# by a fraction of the bisection resolution.
 CON_TMAX_DIV = 6.0
 
 
@@ -342,10 +341,10 @@ def constraint_edges(c: CharCell, a: Arc, sense: str) -> list[str]:
 
 
 def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> dict:
-    """{(cell, arc key, edge, i, j): ConstraintPoint with pass-1 offsets}.  The sweep
-    spans +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's latch
-    constraints stay within 0.4 ns of zero at 1.5 ns transitions); a boundary
-    outside it raises."""
+    """{(cell, arc key, edge, i, j, out): ConstraintPoint with the initial bracket}.
+    The bracket is +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's
+    latch constraints stay within 0.4 ns of zero at 1.5 ns transitions); a
+    boundary outside it raises."""
     c = r.cell
     pts = {}
     for a in arcs(c):
@@ -360,37 +359,39 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
                 for i, sc in enumerate(cidx):
                     for j, sd in enumerate(cidx):
                         rng = 0.3 * (sc + sd) / 0.6 + 0.4
-                        offs = [-rng + 2 * rng * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
                         pts[(c.name, a.key, edge, i, j, out)] = bench.ConstraintPoint(
-                            c, net, a.pin, a.kind, edge, side, sc, sd, offs, out)
+                            c, net, a.pin, a.kind, edge, side, sc, sd, [-rng, rng], out)
     return pts
 
 
-def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: str, runner: Runner,
-                     cidx: dict, tag: str = "") -> None:
-    """N_PASS sweep passes; each pass runs the decks of each (setup|hold, clock-slew
-    index), every clocked cell, data pin, data edge and data slew, at most
-    CON_MAX_POINTS points per deck (memory).  Fills ArcResults
-    with rise_constraint / fall_constraint 3x3 tables."""
+def constraint_jobs(results: list[CellResult], nets: dict, fits: dict, corner: str, cidx: dict,
+                    found: dict, tag: str = "") -> list[Job]:
+    """Decks of at most CON_MAX_POINTS points, one per (setup|hold, clock-slew index)
+    and share, over every clocked cell, data pin, data edge and data slew; each
+    bisects its points (bench.constraint_deck).  `found` gets {point key: value ns}."""
     pts = {}
     work = [r for r in results if r.cell.is_clocked]
     for r in work:
         pts.update(_constraint_points(r, nets[r.cell.name], cidx[r.cell.name]))
     if not pts:
-        return
+        return []
     tmax = min(fits[r.cell.name].fastest(0, bench.CAP_LOAD) for r in work) / CON_TMAX_DIV
-    found = {}
-    for pas in range(1, N_PASS + 1):
-        jobs = []
-        for kind in CONSTRAINT_KINDS:
-            for i in sorted({k[3] for k in pts}):
-                every = [k for k in pts if pts[k].kind == kind and k[3] == i]
-                for part in range(0, len(every), CON_MAX_POINTS):
-                    sel = every[part:part + CON_MAX_POINTS]
-                    jobs.append(_constraint_job(f"{tag}con{pas}_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
-                                                sel, pts, found, corner, tmax, pas))
-        runner.run(jobs, f"constraints pass {pas} {corner}")
-    for r in work:
+    jobs = []
+    for kind in CONSTRAINT_KINDS:
+        for i in sorted({k[3] for k in pts}):
+            every = [k for k in pts if pts[k].kind == kind and k[3] == i]
+            for part in range(0, len(every), CON_MAX_POINTS):
+                sel = every[part:part + CON_MAX_POINTS]
+                jobs.append(_constraint_job(f"{tag}con_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
+                                            sel, pts, found, corner, tmax))
+    return jobs
+
+
+def constraint_tables(results: list[CellResult], cidx: dict, found: dict) -> None:
+    """ArcResults with rise_constraint / fall_constraint 3x3 tables from `found`."""
+    for r in results:
+        if not r.cell.is_clocked:
+            continue
         ci = cidx[r.cell.name]
         for a in arcs(r.cell):
             if a.kind not in CONSTRAINT_KINDS:
@@ -406,27 +407,12 @@ def constraint_stage(results: list[CellResult], nets: dict, fits: dict, corner: 
             r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 
-def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float, pas: int) -> Job:
-    """One constraint deck over the points `sel` of pass `pas`; done() narrows each
-    point's offsets to the bracket found (the next pass sweeps inside it)."""
-    cd = bench.constraint_deck(name, [pts[k] for k in sel], corner, tmax)
+def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float) -> Job:
+    cd = bench.constraint_deck(name, [pts[k] for k in sel], corner, tmax, CON_RES)
 
-    def done(res, cd=cd, sel=sel, pas=pas):
-        for k, ok in zip(sel, bench.parse_constraint(cd, res)):
-            try:
-                lo, hi = bench.constraint_value(pts[k].offsets, ok)
-            except RuntimeError as e:
-                if pas == 1:
-                    raise RuntimeError(f"{cd.deck.name}: {k}: {e}") from None
-                # a refinement pass disagrees with the previous one at its own
-                # bracket edge (the boundary moved by less than the previous
-                # resolution: the time steps differ between decks): the edge is
-                # the answer to within that resolution
-                o = sorted(pts[k].offsets)
-                lo, hi = (o[0], o[0]) if all(ok) else (o[-1], o[-1])
-                print(f"  note: {cd.deck.name} {k}: {e}; taking {hi:.4f} ns", flush=True)
+    def done(res, cd=cd, sel=sel):
+        for k, (lo, hi) in zip(sel, bench.parse_constraint(cd, res)):
             found[k] = hi
-            pts[k].offsets = [lo + (hi - lo) * n / (N_SWEEP - 1) for n in range(N_SWEEP)]
     return Job(cd.deck, done)
 
 
@@ -481,16 +467,16 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
         for f, ps in fams:
             names = {c.name for c, _ in ps}
             stage2 += table_jobs([results[k][n] for n in idx if n in names], nets, fits[k], idx, k, tag + f)
-    runner.run(stage2, "tables")
-    def con(k):
-        cidx = {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
-                for c in cells}
-        constraint_stage(list(results[k].values()), nets, fits[k], k, runner, cidx, tag)
-    # the corners' sweeps side by side: a pass is a handful of long decks (9 for the
-    # ANT cells, ~10 min each), so one corner at a time leaves most workers idle in
-    # each pass's last round
-    with ThreadPoolExecutor(len(corners)) as ex:
-        list(ex.map(con, corners))
+    # constraints need only the probe (time step), so they share the tables' pool
+    cidx = {k: {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
+                for c in cells} for k in corners}
+    found = {k: {} for k in corners}
+    stage3 = []
+    for k in corners:
+        stage3 += constraint_jobs(list(results[k].values()), nets, fits[k], k, cidx[k], found[k], tag)
+    runner.run(stage2 + stage3, "tables+constraints")
+    for k in corners:
+        constraint_tables(list(results[k].values()), cidx[k], found[k])
     for k in corners:
         for r in results[k].values():
             for a in r.arcs:

@@ -26,8 +26,8 @@ def interp(i1, i2, values, x, y) -> float:
 def worst_delay_ours(r: CellResult):
     best = None
     for a in r.arcs:
-        for t in ("cell_rise", "cell_fall"):
-            v = interp(a.slews, a.loads, a.tables[t], REF_SLEW, REF_LOAD)
+        for t in [t for t in ("cell_rise", "cell_fall") if t in a.tables]:   # a precharged cell's
+            v = interp(a.slews, a.loads, a.tables[t], REF_SLEW, REF_LOAD)         # data arc: one edge
             if best is None or v > best[0]:
                 best = (v, f"{a.arc.related}->{a.arc.pin} {t}" + (f" when {a.arc.when}" if a.arc.when else ""))
     return best
