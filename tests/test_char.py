@@ -21,7 +21,7 @@ from conftest import BUILD, ROOT
 from ixant import sim
 from ixant.cells import SPECS
 from ixant.char import bench
-from ixant.char.arcs import CharCell, arcs, from_spec
+from ixant.char.arcs import CharCell, arcs, from_spec, liberty_arcs
 from ixant.char.characterize import TABLES, TMAX_DIV, tables_of
 from ixant.char.function import parse, sensitizations
 from ixant.char.kitref import read_cell
@@ -77,6 +77,20 @@ def test_clocked_cell_declares_latch_arcs_and_group():
     text = "\n".join(cell_group(r))
     assert 'latch ("IQ","IQN")' in text and 'enable : "CLK";' in text and 'data_in : "A & B";' in text
     assert 'function : "IQ";' in text and 'clock : "true";' in text
+
+
+def test_clocked_cell_liberty_has_one_transparent_arc_per_pin():
+    """Measured per sensitization, stated once per (pin, output) in the Liberty
+    (OpenSTA pairs each latch data->out arc with a setup check)."""
+    maj = CharCell("ant_maj3", ["A", "B", "C"], ["X"], {"X": "(A&B)|(A&C)|(B&C)"}, 1.0, clock="CLK",
+                   eval_edge="rise")
+    assert len([x for x in arcs(maj) if x.kind == "combinational" and x.related == "A"]) == 2
+    la = [x for x in liberty_arcs(maj) if x.kind == "combinational"]
+    assert [(x.related, x.when, x.sense) for x in la] == [(p, "", "positive_unate") for p in "ABC"]
+    xor = CharCell("ant_xor2", ["A", "B"], ["X"], {"X": "A^B"}, 1.0, clock="CLK", eval_edge="rise")
+    assert {x.sense for x in liberty_arcs(xor) if x.kind == "combinational"} == {"non_unate"}
+    static = CharCell("maj3", ["A", "B", "C"], ["X"], {"X": "(A&B)|(A&C)|(B&C)"}, 1.0)
+    assert liberty_arcs(static) == arcs(static)                 # static cells keep their `when` arcs
 
 
 def test_latch_bench_helpers():
@@ -199,10 +213,10 @@ def test_cells_complete(lib):
             assert set(d["caps"]) == set(s.inputs)
             assert all(0.5e-3 < v < 20e-3 for rf in d["caps"].values() for v in rf), d["caps"]
         cc = from_spec(s)
-        want = [(a.related, a.pin, a.kind, a.when) for a in arcs(cc)]
+        want = [(a.related, a.pin, a.kind, a.when) for a in liberty_arcs(cc)]
         got = [(a["related"], a["pin"], a["type"], a["when"]) for a in d["arcs"] if a["type"] != "internal_power"]
         assert sorted(got) == sorted(want), s.name
-        kinds = {(a.related, a.pin, a.kind, a.when): a for a in arcs(cc)}
+        kinds = {(a.related, a.pin, a.kind, a.when): a for a in liberty_arcs(cc)}
         for a in d["arcs"]:
             if a["type"] not in ("combinational", "rising_edge"):
                 continue
@@ -268,8 +282,12 @@ def test_recompute_random_points(corner, lib_gds):
         cell = from_spec(s)
         net_p = magic.extract(lib_gds, s.name, work / f"x{k}_{s.name}", parasitics=True)
         net = bench.Netlist(net_p, s.name, magic.subckt_ports(net_p, s.name))
-        arc = [x for x in arcs(cell) if x.related == a["related"] and x.pin == a["pin"] and x.when == a["when"]
-               and x.kind == a["type"]][0]
+        # the measured arcs behind the Liberty one: itself, or for a clocked cell's merged
+        # transparent arc every sensitization (the Liberty entry is their worst)
+        la = [x for x in liberty_arcs(cell) if x.related == a["related"] and x.pin == a["pin"]
+              and x.when == a["when"] and x.kind == a["type"]][0]
+        measured = [x for x in arcs(cell) if x == la or (cell.is_clocked and not la.when and x.kind == la.kind
+                                                          and x.related == la.related and x.pin == la.pin)]
         i1, i2, _ = a["tables"][t]
         slew, load = i1[i], i2[j]
         trans = [a["tables"][x][2][i][j] for x in ("rise_transition", "fall_transition") if x in a["tables"]]
@@ -278,9 +296,10 @@ def test_recompute_random_points(corner, lib_gds):
         # ~10x the transition in the comparators), the cell delay, as in the characterizer
         delays = [a["tables"][x][2][i][j] for x in ("cell_rise", "cell_fall") if x in a["tables"]]
         settle = max(max(trans), 0.2 * slew, max(delays) / 2 if cell.is_dynamic else 0.0)
-        td = bench.timing_deck(f"re{k}_{s.name}", [bench.Group(cell, net, arc, [(slew, load)])], corner,
-                               settle_ns=settle, tmax_ns=tmax)
-        got = bench.parse_timing(td, sim.run(td.deck, work / f"re{k}", env={"OMP_NUM_THREADS": "1"}))[0][0]
+        td = bench.timing_deck(f"re{k}_{s.name}", [bench.Group(cell, net, x, [(slew, load)]) for x in measured],
+                               corner, settle_ns=settle, tmax_ns=tmax)
+        rows = bench.parse_timing(td, sim.run(td.deck, work / f"re{k}", env={"OMP_NUM_THREADS": "1"}))
+        got = {t: max(r[0][t] for r in rows)}
         want = a["tables"][t][2][i][j]
         tr = a["tables"]["rise_transition" if "rise" in t else "fall_transition"][2][i][j]
         return s.name, a["related"], a["when"], t, slew, load, want, got[t], tr

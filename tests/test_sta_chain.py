@@ -8,7 +8,8 @@ committed Liberty of each corner, OpenSTA must report
   * at u2's data pin the checks the Liberty declares for a precharged cell: the
     evaluating (rising) data edge against clk_b *falling* (latch setup/hold, the
     time-borrowing check) and the falling data edge against clk_b *rising*
-    (setup_rising: it must have settled before the evaluation starts),
+    (setup_rising: it must have settled before the evaluation starts; OpenSTA
+    reports it as the closing edge of a CLK-low latch phase, see below),
   * the u1 -> u2 path timed through u1's CLK->X arc, with non-negative slack at
     the issue's target clock (2 GHz at tt and ff, 1.5 GHz at ss).
 
@@ -22,6 +23,7 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT
+from ixant.char.kitref import read_cell
 
 CORNERS = {"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.666, "ff_n40C_1v95": 0.5}     # target period, ns
 CELLS = ("ixant12__antand2_1", "ixant12__antmaj3_1")
@@ -54,9 +56,9 @@ link_design chain
 puts "=== UNCONSTRAINED"
 check_setup -unconstrained_endpoints
 puts "=== RISE_TO"
-report_checks -to u2/A -rise_to -path_delay min_max -format full -digits 4
+report_checks -rise_to u2/A -path_delay min_max -format full -digits 4
 puts "=== FALL_TO"
-report_checks -to u2/A -fall_to -path_delay min_max -format full -digits 4
+report_checks -fall_to u2/A -path_delay min_max -format full -digits 4
 puts "=== CHAIN"
 report_checks -from u1/CLK -to u2/A -path_delay max -format full -digits 4
 puts "=== WORST"
@@ -83,7 +85,7 @@ def _sta(workdir: Path, corner: str, with_clocks: bool = True) -> str:
 
 def _section(out: str, name: str) -> str:
     s = out.split(f"=== {name}\n", 1)[1]
-    return s.split("\n=== ", 1)[0]
+    return re.split(r"^=== ", s, maxsplit=1, flags=re.M)[0]      # an empty section ends at once
 
 
 def _slacks(text: str) -> list[float]:
@@ -125,11 +127,33 @@ def test_evaluating_edge_checked_against_closing_clock(sta):
     assert "ixant12__antand2_1" in s and "u1/X" in s, s
 
 
+def _deadline(section: str) -> float:
+    """Latest arrival the max check of a report allows: the capture edge plus the
+    largest time borrow (a latch end point), else the data required time."""
+    section = section.split("Path Type: max", 1)[1].split("Startpoint:", 1)[0]
+    edge = float(re.search(r"^\s*[-0-9.]+\s+([-0-9.]+)\s+clock clk_b \((?:rise|fall) edge\)", section, re.M).group(1))
+    borrow = re.search(r"^max time borrow\s+([-0-9.]+)", section, re.M)
+    if borrow:
+        return edge + float(borrow.group(1))
+    return float(re.search(r"^\s*([-0-9.]+)\s+data required time", section, re.M).group(1))
+
+
 def test_other_edge_checked_against_opening_clock(sta):
+    """The falling data edge of a precharged cell must settle before its clock
+    *rises* (setup_rising): OpenSTA reads that check on a latch cell as the
+    closing edge of a CLK-low phase, so the fall may arrive during clk_b low and
+    no later than clk_b rise (T) minus the setup_rising value, never until
+    clk_b falls as a rising edge may.  The deadline it reports must lie at T minus
+    a value of u2's A setup_rising table (the range of the table's entries: STA
+    interpolates at the actual slews)."""
     corner, out = sta
     s = _section(out, "FALL_TO")
     assert re.search(r"library setup time", s), s
-    assert re.search(r"clock clk_b \(rise edge\)", s), s
+    T = CORNERS[corner]
+    tab = [a for a in read_cell(ROOT / "lib" / f"ixant12__{corner}.lib", "ixant12__antmaj3_1")["arcs"]
+           if a["pin"] == "A" and a["type"] == "setup_rising"][0]["tables"]["fall_constraint"][2]
+    vals = [v for row in tab for v in row]
+    assert T - max(vals) - 1e-3 <= _deadline(s) <= T - min(vals) + 1e-3, (_deadline(s), T, vals, s)
 
 
 def test_chain_meets_target_clock(sta):

@@ -151,3 +151,29 @@ def arcs(cell: CharCell) -> list[Arc]:
 
 def leakage_states(cell: CharCell) -> list[dict]:
     return list(states(cell.all_inputs))
+
+
+def liberty_arcs(cell: CharCell) -> list[Arc]:
+    """The arcs as the Liberty states them.  A clocked cell has one transparent
+    (data -> out) arc per (pin, output), without `when`: the writer merges the
+    measured sensitizations into it (worst value per table entry; `non_unate`
+    where their senses differ).  OpenSTA pairs every data->out arc of a latch with
+    a setup check, and with several `when` arcs per pin it paired the second one
+    with the precharged cells' setup_rising check and warned (1113) that it is
+    inconsistent with the rising enable; the kit's latches also have a single
+    D->Q arc."""
+    out = []
+    every = arcs(cell)
+    for a in every:
+        if not (cell.is_clocked and a.kind == "combinational"):
+            out.append(a)
+            continue
+        same = [b for b in every if b.kind == a.kind and b.related == a.related and b.pin == a.pin]
+        if same[0] != a:
+            continue
+        if len(same) == 1:
+            out.append(a)
+            continue
+        senses = {b.sense for b in same}
+        out.append(Arc(a.kind, a.related, a.pin, senses.pop() if len(senses) == 1 else "non_unate"))
+    return out

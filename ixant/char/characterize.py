@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -122,8 +123,12 @@ class Runner:
             count[0] += 1
             print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
             return r
+        # longest first (their cost: cell instances x time steps), so the pool does
+        # not end on a few long decks with the other workers idle
+        order = sorted(range(n), key=lambda i: -deck_cost(jobs[i].deck))
         with ThreadPoolExecutor(self.jobs) as ex:
-            results = list(ex.map(one, jobs))
+            done = dict(zip(order, ex.map(one, [jobs[i] for i in order])))
+        results = [done[i] for i in range(n)]
         again = []
         for j, r in zip(jobs, results):
             try:
@@ -139,6 +144,24 @@ class Runner:
             self.seconds += time.time() - t0
         if again:
             self.run(again, f"{label} (longer windows)")
+
+
+def deck_cost(deck: sim.Deck) -> float:
+    """Simulation work of a deck, for ordering: cell instances x time steps of
+    every transient it runs."""
+    inst = sum(1 for line in deck.body.splitlines() if line[:1] in "Xx")
+    steps = 0.0
+    for line in re.findall(r"^\.?tran\s+(.*)$", deck.body, re.M):
+        v = [_spice_number(x) for x in line.split()[:4]]
+        steps += v[1] / (v[3] if len(v) > 3 else v[0])         # tstop / (tmax or tstep)
+    return inst * steps
+
+
+def _spice_number(s: str) -> float:
+    """A SPICE number with its scale suffix (100p, 1e-9, 2n, 1meg)."""
+    m = re.match(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", s.lower())
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
 def extract_all(items: list[tuple[CharCell, Path]], workdir: Path, jobs: int) -> dict[str, bench.Netlist]:

@@ -4,7 +4,7 @@ pg_pins, NLDM 7x7 templates, leakage per state with `when`).
 Combinational arcs -> `timing_type : combinational` groups.  Clocked (ANT)
 cells -> a `latch ("IQ","IQN") { enable : <clock>; data_in : <function> }`
 group, output `function : "IQ"`, `rising_edge` arcs from the clock, the
-transparent data->out arcs (with `when` on the clock) and
+transparent data->out arcs (one per pin and output, arcs.liberty_arcs) and
 `setup_falling`/`hold_falling` constraint groups on the data pins (3x3
 templates `vio_3_3_1` as the kit's latches use).  Precharged (ANT) cells: the
 transparent arcs carry the evaluation edge's tables only, and each data pin
@@ -15,7 +15,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import sim
-from .characterize import CONSTRAINT_KINDS, SMAX, CellResult
+from .arcs import liberty_arcs
+from .characterize import CONSTRAINT_KINDS, SMAX, ArcResult, CellResult
 from .function import when as when_str
 
 LIB = "ixant12"
@@ -146,6 +147,25 @@ def latch_vars(c, out: str) -> tuple[str, str]:
     return ("IQ", "IQN") if len(c.outputs) == 1 else (f"IQ_{out}", f"IQN_{out}")
 
 
+def liberty_results(r: CellResult) -> list[ArcResult]:
+    """r.arcs as the Liberty states them (arcs.liberty_arcs): a clocked cell's
+    transparent arcs of one (pin, output) merged, each table entry the worst
+    (largest) over the measured sensitizations."""
+    out = []
+    for la in liberty_arcs(r.cell):
+        same = [a for a in r.arcs if a.arc == la] or \
+               [a for a in r.arcs if a.arc.kind == la.kind and a.arc.related == la.related and a.arc.pin == la.pin]
+        if not same:
+            continue
+        if len(same) == 1 and same[0].arc == la:
+            out.append(same[0])
+            continue
+        tabs = {t: [[max(a.tables[t][i][j] for a in same) for j in range(len(same[0].loads))]
+                    for i in range(len(same[0].slews))] for t in same[0].tables}
+        out.append(ArcResult(la, same[0].slews, same[0].loads, tabs))
+    return out
+
+
 def cell_group(r: CellResult) -> list[str]:
     c = r.cell
     I = "        "
@@ -191,7 +211,7 @@ def cell_group(r: CellResult) -> list[str]:
         f = latch_vars(c, o)[0] if c.is_clocked else c.exprs[o].liberty()
         pdf = {"1": "(!VPWR)", "0": "(VGND)"}.get(f, "(!VPWR + VGND)")
         L += [f'{I}pin ("{o}") {{', f'{I}    direction : "output";', f'{I}    function : "{f}";']
-        mine = [a for a in r.arcs if a.arc.pin == o and a.arc.kind in ("combinational", "rising_edge")]
+        mine = [a for a in liberty_results(r) if a.arc.pin == o and a.arc.kind in ("combinational", "rising_edge")]
         for a in mine:
             L.append(f"{I}    internal_power () {{")
             for t in ("fall_power", "rise_power"):
