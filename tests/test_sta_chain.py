@@ -125,6 +125,17 @@ def test_evaluating_edge_checked_against_closing_clock(sta):
     assert re.search(r"library setup time", s) and re.search(r"library hold time", s), s
     assert re.search(r"clock clk_b \(fall edge\)", s), s
     assert "ixant12__antand2_1" in s and "u1/X" in s, s
+    # the rise may arrive while clk_b is high, until clk_b falls (T + T/2) minus setup_falling
+    T = CORNERS[corner]
+    vals = _table_values(corner, "setup_falling", "rise_constraint")
+    assert T * 1.5 - max(vals) - 1e-3 <= _deadline(s) <= T * 1.5 - min(vals) + 1e-3, (_deadline(s), vals, s)
+
+
+def _table_values(corner: str, kind: str, table: str) -> list[float]:
+    """Entries of u2's (antmaj3) pin A constraint table of that kind."""
+    arcs = read_cell(ROOT / "lib" / f"ixant12__{corner}.lib", "ixant12__antmaj3_1")["arcs"]
+    tab = [a for a in arcs if a["pin"] == "A" and a["type"] == kind][0]["tables"][table][2]
+    return [v for row in tab for v in row]
 
 
 def _deadline(section: str) -> float:
@@ -150,9 +161,7 @@ def test_other_edge_checked_against_opening_clock(sta):
     s = _section(out, "FALL_TO")
     assert re.search(r"library setup time", s), s
     T = CORNERS[corner]
-    tab = [a for a in read_cell(ROOT / "lib" / f"ixant12__{corner}.lib", "ixant12__antmaj3_1")["arcs"]
-           if a["pin"] == "A" and a["type"] == "setup_rising"][0]["tables"]["fall_constraint"][2]
-    vals = [v for row in tab for v in row]
+    vals = _table_values(corner, "setup_rising", "fall_constraint")
     assert T - max(vals) - 1e-3 <= _deadline(s) <= T - min(vals) + 1e-3, (_deadline(s), T, vals, s)
 
 
