@@ -75,11 +75,15 @@ than PMOS (P1..P3). No logic cell has taps; `ixant12__tap_1` is the only one.
 
 **Liberty of the clocked cells.** `python -m ixant.char --clocked all` (what `make char` runs)
 adds the ANT, "o" and comparator cells: latch groups (`enable : "CLK"`, `data_in` = the N-block
-function), the transparent arc only on the evaluating edge, the clock arc after an evaluation,
-setup/hold against CLK falling and setup against CLK rising. The committed `lib/` still holds
-only the static cells (see `PENDING` in tests/test_char.py); the clocked cells' runs are long
-(the setup/hold sweeps: ~300 decks of ~3 min each over three corners) and are resumed from the
-cache. Leakage of a precharged cell with CLK high is read at DC (1 ms), where the clock edge's
+function), one transparent data->out arc per pin and output (the evaluating edge only; where
+several side-input states sensitize a pin they are measured apart and stated once, each table
+entry the worst: OpenSTA pairs every data->out arc of a latch with a setup check), the clock arc
+after an evaluation, setup/hold of the evaluating data edge against CLK falling and setup of the
+other edge against CLK rising (it must settle before the evaluation starts; OpenSTA reads it as
+the closing edge of a CLK-low phase, which gives that deadline: tests/test_sta_chain.py checks it).
+Setup/hold values come from a bisection run inside ngspice (`alter` of the data edge between
+transients of one process, 4 ps resolution, the passing end taken), ~6x less simulation than the
+earlier three-pass sweep. Leakage of a precharged cell with CLK high is read at DC (1 ms), where the clock edge's
 feedthrough charge on node a has drained; a state that does not hold at DC (a comparator's
 floating NODE_1) is averaged 40-50 ns after the edge instead; with CLK low (output floating)
 always 40-50 ns after the clock fell, inside the measured hold time.
