@@ -33,7 +33,8 @@ def main(argv=None) -> int:
     ap.add_argument("--clocked", action="append", default=[], metavar="CELL",
                     help="also characterize this clocked (ANT) cell (latch model); 'all' for every one")
     a = ap.parse_args(argv)
-    corners = a.corner or list(sim.CORNERS)
+    # the slowest corner (ss: 5 ns transitions, weakest devices) last
+    corners = a.corner or sorted(sim.CORNERS, key=lambda k: k.startswith("ss"))
     gds = Path(a.gds)
     if not gds.exists():
         print(f"{gds} missing: run `make all` first", file=sys.stderr)
@@ -53,11 +54,13 @@ def main(argv=None) -> int:
     t1 = time.time()
     print(f"extracted in {t1 - t0:.1f} s; characterizing {', '.join(corners)} with -j {a.j}", flush=True)
     runner = Runner(Path(a.build) / "sim", a.j)
-    results = characterize(cells, nets, corners, runner)
+
+    def done(k, res):           # each corner's Liberty as soon as it is complete
+        p = write_liberty(res, k, Path(a.lib) / f"ixant12__{k}.lib")
+        print(f"wrote {p} ({time.time() - t1:.0f} s into the simulation)", flush=True)
+    results = characterize(cells, nets, corners, runner, on_corner=done)
+    results = {k: results[k] for k in sim.CORNERS if k in results}      # the report in the usual order
     t2 = time.time()
-    for k in corners:
-        p = write_liberty(results[k], k, Path(a.lib) / f"ixant12__{k}.lib")
-        print(f"wrote {p}")
     stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "skipped": skipped, "extract_s": round(t1 - t0, 1),
              "sim_s": round(t2 - t1, 1), "total_s": round(time.time() - t0, 1)}
     Path(a.stats).parent.mkdir(parents=True, exist_ok=True)

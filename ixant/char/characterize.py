@@ -10,8 +10,8 @@
   3. clocked cells only: setup/hold by bisection, decks of CON_MAX_POINTS
      points per (setup|hold, clock-slew index), all corners in one pool.
 Finished decks are cached by content under <build>/cache, so an interrupted run
-resumes.  The decks of stages 1 and 2, over all corners, go into one pool of `jobs` workers
-(one single-threaded ngspice per core).
+resumes.  Corner by corner, the decks of a stage go into one pool of `jobs` workers (one
+single-threaded ngspice per core), longest first.
 
 Index choice (per corner, as the kit does):
   * input transition: 7 points geometric from 0.01 ns to SMAX[corner]
@@ -452,14 +452,26 @@ def static_job(results: dict[str, CellResult], nets: dict[str, bench.Netlist], c
 
 
 def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners: list[str], runner: Runner,
-                 indices: dict | None = None, tag: str = "") -> dict[str, dict[str, CellResult]]:
+                 indices: dict | None = None, tag: str = "", on_corner=None) -> dict[str, dict[str, CellResult]]:
     """-> {corner: {cell: CellResult}}.  `indices` ({corner: {cell: (slews, loads)}})
-    fixes the table indices (kit validation); otherwise they are chosen here."""
-    results = {k: {c.name: CellResult(c, k, max_tran=SMAX.get(k, 1.5)) for c in cells} for k in corners}
-    fits: dict[str, dict[str, Fit]] = {k: {} for k in corners}
+    fixes the table indices (kit validation); otherwise they are chosen here.
+    Corner by corner (each with its own pool of stages 1, then 2 and 3), so a
+    corner's results are complete, and `on_corner(corner, results)` is called,
+    before the next one starts: a long run leaves finished corners behind."""
+    results = {}
+    for k in corners:
+        results[k] = _corner(cells, nets, k, runner, indices, tag)
+        if on_corner:
+            on_corner(k, results[k])
+    return results
+
+
+def _corner(cells: list[CharCell], nets: dict[str, bench.Netlist], k: str, runner: Runner,
+            indices: dict | None, tag: str) -> dict[str, CellResult]:
+    results = {c.name: CellResult(c, k, max_tran=SMAX.get(k, 1.5)) for c in cells}
+    fits: dict[str, Fit] = {}
     pairs = [(c, nets[c.name]) for c in cells]
-    slews = {k: {c.name: (indices[k][c.name][0] if indices else geometric(SMIN, SMAX[k])) for c in cells}
-             for k in corners}
+    slews = {c.name: (indices[k][c.name][0] if indices else geometric(SMIN, SMAX[k])) for c in cells}
     # static and clocked cells in separate decks: a clocked arc needs a precharge /
     # evaluation lead before each measured edge, which would stretch every window of
     # a shared deck (the time scale of a deck is that of its slowest member)
@@ -469,43 +481,37 @@ def characterize(cells: list[CharCell], nets: dict[str, bench.Netlist], corners:
     fams += [(f"{c.name.split('__')[-1]}_", [(c, n)]) for c, n in pairs if c.clock]
     fams = [(f, ps) for f, ps in fams if ps]
     stage1 = []
-    for k in corners:
-        for f, ps in fams:
-            stage1 += probe_jobs(ps, k, slews[k], fits[k], tag + f)
-            names = {c.name for c, _ in ps}
-            stage1.append(static_job({n: r for n, r in results[k].items() if n in names}, nets, k, tag + f))
-    runner.run(stage1, "probe+static")
+    for f, ps in fams:
+        stage1 += probe_jobs(ps, k, slews, fits, tag + f)
+        names = {c.name for c, _ in ps}
+        stage1.append(static_job({n: r for n, r in results.items() if n in names}, nets, k, tag + f))
+    runner.run(stage1, f"probe+static {k}")
+    idx = {}
+    for c in cells:
+        if c.name not in fits:
+            continue
+        f = fits[c.name]
+        if indices is not None:
+            idx[c.name] = tuple(indices[k][c.name][:2])
+        else:
+            idx[c.name] = (slews[c.name], geometric(LMIN, round3(f.load_for(SMAX[k]))))
+        results[c.name].max_cap = {o: idx[c.name][1][-1] for o in c.outputs}
     stage2 = []
-    for k in corners:
-        idx = {}
-        for c in cells:
-            if c.name not in fits[k]:
-                continue
-            f = fits[k][c.name]
-            if indices is not None:
-                idx[c.name] = tuple(indices[k][c.name][:2])
-            else:
-                idx[c.name] = (slews[k][c.name], geometric(LMIN, round3(f.load_for(SMAX[k]))))
-            results[k][c.name].max_cap = {o: idx[c.name][1][-1] for o in c.outputs}
-        for f, ps in fams:
-            names = {c.name for c, _ in ps}
-            stage2 += table_jobs([results[k][n] for n in idx if n in names], nets, fits[k], idx, k, tag + f)
+    for f, ps in fams:
+        names = {c.name for c, _ in ps}
+        stage2 += table_jobs([results[n] for n in idx if n in names], nets, fits, idx, k, tag + f)
     # constraints need only the probe (time step), so they share the tables' pool
-    cidx = {k: {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
-                for c in cells} for k in corners}
-    found = {k: {} for k in corners}
-    stage3 = []
-    for k in corners:
-        stage3 += constraint_jobs(list(results[k].values()), nets, fits[k], k, cidx[k], found[k], tag)
-    runner.run(stage2 + stage3, "tables+constraints")
-    for k in corners:
-        constraint_tables(list(results[k].values()), cidx[k], found[k])
-    for k in corners:
-        for r in results[k].values():
-            for a in r.arcs:
-                for t, tab in a.tables.items():
-                    if any(math.isnan(v) for row in tab for v in row):
-                        raise RuntimeError(f"{r.cell.name} {k} {a.arc.key} {t}: table incomplete")
+    cidx = {c.name: (indices[k][c.name][2] if indices and len(indices[k][c.name]) > 2 else constraint_index(k))
+            for c in cells}
+    found = {}
+    stage3 = constraint_jobs(list(results.values()), nets, fits, k, cidx, found, tag)
+    runner.run(stage2 + stage3, f"tables+constraints {k}")
+    constraint_tables(list(results.values()), cidx, found)
+    for r in results.values():
+        for a in r.arcs:
+            for t, tab in a.tables.items():
+                if any(math.isnan(v) for row in tab for v in row):
+                    raise RuntimeError(f"{r.cell.name} {k} {a.arc.key} {t}: table incomplete")
     return results
 
 
