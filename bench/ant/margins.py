@@ -583,9 +583,10 @@ def main():
     import report
     report.write(R, ROOT / "reports" / report_name)
     print(f"wrote {OUT / 'margins.json'} and reports/{report_name} in {R['wall_s']:.0f} s")
-    if a.set == "ant":     # datasheet summary (issue 6): reports/ant_margins.json
-        from ixant.char import marginsum
-        marginsum.write_ant(R, ROOT / "reports" / report_name, ROOT / "reports" / "ant_margins.json")
+    # datasheet summary (issue 6): reports/ant_margins.json, reports/ocell_margins.json
+    from ixant.char import marginsum
+    (marginsum.write_ant if a.set == "ant" else marginsum.write_ocell)(
+        R, ROOT / "reports" / report_name, ROOT / "reports" / f"{a.set}_margins.json")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ report) and the worst measured number, in reports/ant_margins.json and
 reports/cmp_margins.json.  The datasheet generator reads only those files.
 
     python -m ixant.char.marginsum ant build/bench/ant/margins.json
+    python -m ixant.char.marginsum ocell build/bench/ocell/margins.json
     python -m ixant.char.marginsum cmp build/bench/cmp/margins.json
 rewrites a summary from a saved run (the report must be the one of that run).
 """
@@ -144,6 +145,38 @@ def ant_summary(R: dict, report: Path) -> dict:
     return out
 
 
+def ocell_summary(R: dict, report: Path) -> dict:
+    """The "o" cells: the ANT summary per bench key ("cell/GO", "cell/PO"), then one
+    entry per cell: a bench passes when it passes for every output, the worst
+    numbers are listed per output, fmax is the lower of the outputs'."""
+    s = ant_summary(R, report)
+    s["source"] = "reports/ocell_margins.md (make margins-ocell: bench/ant/margins.py --set ocell)"
+    per_cell: dict = {}
+    for key, v in s["cells"].items():
+        cell, _, out = key.partition("/")
+        per_cell.setdefault(cell, []).append((out, v))
+    s["cells"] = {}
+    for cell, parts in per_cell.items():
+        if len(parts) == 1:
+            s["cells"][cell] = parts[0][1]
+            continue
+        b = {}
+        for bench in BENCHES:
+            xs = [(o, v["benches"][bench]) for o, v in parts]
+            ok = [x["pass"] for _, x in xs]
+            b[bench] = {"pass": None if None in ok else all(ok),
+                        "failing": sorted({f"{c} ({o})" for o, x in xs for c in x["failing"]}),
+                        "worst": "; ".join(f"{o}: {x['worst']}" for o, x in xs)}
+        m = {"benches": b}
+        if all("fmax_mhz" in v for _, v in parts):
+            m["fmax_mhz"] = {c: (None if any(v["fmax_mhz"].get(c) is None for _, v in parts)
+                                 else min(v["fmax_mhz"][c] for _, v in parts)) for c in parts[0][1]["fmax_mhz"]}
+        if all("mc" in v for _, v in parts):
+            m["mc"] = {c: "; ".join(f"{o}: {v['mc'][c]}" for o, v in parts) for c in parts[0][1]["mc"]}
+        s["cells"][cell] = m
+    return s
+
+
 def cmp_summary(R: dict, report: Path) -> dict:
     bad, line = failing(report)
     L = R["limits"]
@@ -207,6 +240,10 @@ def write_ant(R: dict, report: Path, path: Path) -> None:
     _write(ant_summary(R, report), path)
 
 
+def write_ocell(R: dict, report: Path, path: Path) -> None:
+    _write(ocell_summary(R, report), path)
+
+
 def write_cmp(R: dict, report: Path, path: Path) -> None:
     _write(cmp_summary(R, report), path)
 
@@ -218,12 +255,13 @@ def read(path: Path) -> dict | None:
 
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
-    if len(argv) != 2 or argv[0] not in ("ant", "cmp"):
+    writers = {"ant": write_ant, "ocell": write_ocell, "cmp": write_cmp}
+    if len(argv) != 2 or argv[0] not in writers:
         print(__doc__, file=sys.stderr)
         return 2
     R = json.loads(Path(argv[1]).read_text())
     rep = ROOT / "reports" / f"{argv[0]}_margins.md"
-    (write_ant if argv[0] == "ant" else write_cmp)(R, rep, ROOT / "reports" / f"{argv[0]}_margins.json")
+    writers[argv[0]](R, rep, ROOT / "reports" / f"{argv[0]}_margins.json")
     return 0
 
 
