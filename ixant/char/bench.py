@@ -244,7 +244,16 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     # 45 aborted ("timestep too small" at tstop) when tstop was not a multiple of tstep
     tstop = math.ceil((tE + 0.2e-9) / step) * step
     body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
-    return TimingDeck(sim.Deck(name, body, section, temp), groups, (tA, tB, tE), vdd, names)
+    return TimingDeck(sim.Deck(name, body, section, temp, save=measured_vectors(meas)), groups, (tA, tB, tE), vdd,
+                      names)
+
+
+def measured_vectors(meas: list[str]) -> tuple:
+    """The node voltages and source currents the measurements read: a deck keeps only
+    those (sim.Deck.save); with every vector kept, a comparator's table deck grew
+    past 2.5 GB per ngspice process at tt."""
+    text = "\n".join(meas)
+    return tuple(sorted({f"{k}({n})" for k, n in re.findall(r"\b([vi])\(([^)]+)\)", text)}))
 
 
 def parse_timing(td: TimingDeck, res: dict[str, float]) -> list[list[dict]]:
@@ -634,8 +643,7 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
         ctl += [f"echo b{k}_lo = $&lo{k}", f"echo b{k}_hi = $&hi{k}", f"echo b{k}_err = $&err{k}",
                 f"echo b{k}_dref = $&dref{k}"]
     body = "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
-    # every measurement reads node voltages only: keep just those (memory, see sim.Deck.save)
-    save = tuple(sorted({f"v({n})" for n in re.findall(r"\bv\(([^)]+)\)", body)}))
+    save = measured_vectors(ctl)          # memory (see sim.Deck.save)
     return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, [n for n, _, _ in names], [])
 
 
