@@ -3,7 +3,7 @@ is high with the N-block function as data.  An iverilog testbench drives every
 input combination with CLK high (output must equal the function), then changes
 every input while CLK is low (output must hold the value latched at the falling
 edge).  The specify block must carry the CLK->out and data->out paths and the
-$setup/$hold checks against the falling clock."""
+$setuphold checks against the falling clock."""
 from __future__ import annotations
 
 import itertools
@@ -76,8 +76,7 @@ def test_specify_has_latch_timing():
             for p in s.inputs:      # a data path exactly from the inputs of the output's function
                 assert (f"({p} => {out})" in body) == (p in used), (s.name, p, out)
         for p in s.inputs:
-            assert f"$setup({p}, negedge {s.clock}" in body
-            assert f"$hold(negedge {s.clock}, {p}" in body
+            assert f"$setuphold(negedge {s.clock}, {p}," in body
 
 
 def test_model_check_can_fail(tmp_path):
