@@ -82,7 +82,7 @@ def clocked_module(spec: CellSpec) -> str:
         # $setuphold: the Liberty's setup/hold pair, negative values allowed (IEEE 1364
         # 15.3.3; $setup/$hold limits must be non-negative); the sum stays positive
         su, ho = spec.delays.get(("setup", i), 0.0), spec.delays.get(("hold", i), 0.0)
-        if su + ho <= 0:
+        if ("setup", i) in spec.delays and su + ho <= 0:
             raise ValueError(f"{spec.name}/{i}: setup {su} + hold {ho} <= 0, no timing window")
         lines.append(f"    $setuphold(negedge {clk}, {i}, {su:.3f}, {ho:.3f});")
         if ("setup_rising", i) in spec.delays:     # precharged cell: the other data edge before CLK rises
