@@ -311,7 +311,13 @@ def table_jobs(results: list[CellResult], nets: dict, fits: dict, idx: dict, cor
                 # for a precharged cell can exceed its output transition many times
                 if r.cell.is_dynamic:
                     settle = max(settle, f.delay(loads[j]) / 2)
-            jobs.append(_table_job(f"{tag}tab_{corner}_c{j}_s{gi}", groups, corner, settle, tmax, 0))
+            # a precharged cell's transparent arcs (one edge after one evaluation) apart from
+            # its clock arc (two evaluations after a lead one): their deck is half as long
+            dyn = [g for g in groups if bench._dyn(g)]
+            rest = [g for g in groups if not bench._dyn(g)]
+            for part, sfx in ((rest, ""), (dyn, "_d")):
+                if part:
+                    jobs.append(_table_job(f"{tag}tab_{corner}_c{j}_s{gi}{sfx}", part, corner, settle, tmax, 0))
     return jobs
 
 
