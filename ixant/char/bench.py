@@ -242,8 +242,8 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     step = float(f"{tmax_ns * 1e-9:.3e}")
     # stop a little after the last measurement, on a whole number of steps: ngspice
     # 45 aborted ("timestep too small" at tstop) when tstop was not a multiple of tstep
-    # a deck of precharged cells' transparent arcs only measures edge A: it ends at tB
-    t_end = tB if all(_dyn(g) for g in groups) else tE
+    # a deck of precharged cells' transparent arcs only measures edge A, up to tB - pre
+    t_end = tB - pre if all(_dyn(g) for g in groups) else tE
     tstop = math.ceil((t_end + 0.2e-9) / step) * step
     body = "\n".join(lines) + f"\n.tran {step:.3e} {tstop:.9e}\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
     return TimingDeck(sim.Deck(name, body, section, temp, save=measured_vectors(meas)), groups, (tA, tB, tE), vdd,
