@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -39,10 +38,19 @@ class Deck:
     save: tuple = ()
 
 
-def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
+def write_spiceinit(workdir: Path) -> None:
+    """The kit's spinit as workdir/.spiceinit, plus `set num_threads=1`: ngspice sets
+    its OpenMP thread count from that variable (not from OMP_NUM_THREADS), and its
+    second thread spun: 16.8 s of CPU for a 10.6 s run alone, results identical
+    single-threaded in 9.6 s.  We run one ngspice per core instead."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    (workdir / ".spiceinit").write_text(Path(SPINIT).read_text().rstrip("\n") + "\nset num_threads=1\n")
+
+
+def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
+    workdir = Path(workdir)
+    write_spiceinit(workdir)
     text = (f"* {deck.name}\n.lib {deck.lib or SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
             f".option seed=1\n{deck.body}\n" + (f".save {' '.join(deck.save)}\n" if deck.save else "") + ".end\n")
     path = workdir / f"{deck.name}.spice"

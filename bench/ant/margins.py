@@ -25,7 +25,6 @@ import argparse
 import json
 import math
 import random
-import shutil
 import subprocess
 import sys
 import time
@@ -39,7 +38,7 @@ from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME, SPECS  # noqa: E402
 from ixant.char import bench as char_bench  # noqa: E402
 from ixant.check import magic  # noqa: E402
-from ixant.check.tools import SPICE_LIB, SPINIT  # noqa: E402
+from ixant.check.tools import SPICE_LIB  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 import benches as B  # noqa: E402
 import tb  # noqa: E402
@@ -90,7 +89,7 @@ T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-1
 def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
     """sim.run with our own seed (mismatch samples differ per seed)."""
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    sim.write_spiceinit(workdir)
     text = f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n.option seed={seed}\n{deck.body}\n.end\n"
     p = workdir / f"{deck.name}.spice"
     p.write_text(text)

@@ -27,7 +27,6 @@ from __future__ import annotations
 import argparse
 import json
 import random
-import shutil
 import subprocess
 import sys
 import time
@@ -43,7 +42,7 @@ from ixant.cells import BY_NAME, SPECS  # noqa: E402
 from ixant.cells import cmp as cmpcells  # noqa: E402  (device sizes)
 from ixant.char import bench as char_bench  # noqa: E402
 from ixant.check import magic  # noqa: E402
-from ixant.check.tools import SPICE_LIB, SPINIT  # noqa: E402
+from ixant.check.tools import SPICE_LIB  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 import cmpdut  # noqa: E402
 import cmptb  # noqa: E402
@@ -112,7 +111,7 @@ I_DET = 1e-6            # V_det: NODE_1 at which P3 sources 1 uA into b (b = 0 V
 def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
     """sim.run with our own seed (each mismatch sample draws its own devices)."""
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    sim.write_spiceinit(workdir)
     text = f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n.option seed={seed}\n{deck.body}\n.end\n"
     p = workdir / f"{deck.name}.spice"
     p.write_text(text)
