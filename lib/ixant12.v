@@ -196,11 +196,13 @@ module ixant12__antand2_1 (A, B, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
-    (A => X) = (0.000, 0.000);
-    (B => X) = (0.000, 0.000);
-    $setuphold(negedge CLK, A, 0.000, 0.000);
-    $setuphold(negedge CLK, B, 0.000, 0.000);
+    (posedge CLK => (X +: X_d)) = (0.119, 0.067);
+    (A => X) = (0.112, 0.067);
+    (B => X) = (0.119, 0.067);
+    $setuphold(negedge CLK, A, 0.126, -0.051);
+    $setup(negedge A, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B, 0.136, -0.061);
+    $setup(negedge B, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -224,13 +226,16 @@ module ixant12__antmaj3_1 (A, B, CIN, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
-    (A => X) = (0.000, 0.000);
-    (B => X) = (0.000, 0.000);
-    (CIN => X) = (0.000, 0.000);
-    $setuphold(negedge CLK, A, 0.000, 0.000);
-    $setuphold(negedge CLK, B, 0.000, 0.000);
-    $setuphold(negedge CLK, CIN, 0.000, 0.000);
+    (posedge CLK => (X +: X_d)) = (0.132, 0.073);
+    (A => X) = (0.131, 0.073);
+    (B => X) = (0.127, 0.073);
+    (CIN => X) = (0.123, 0.073);
+    $setuphold(negedge CLK, A, 0.143, -0.066);
+    $setup(negedge A, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B, 0.142, -0.066);
+    $setup(negedge B, posedge CLK, 0.000);
+    $setuphold(negedge CLK, CIN, 0.123, -0.046);
+    $setup(negedge CIN, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -255,15 +260,19 @@ module ixant12__antxor2_1 (A, A_N, B, B_N, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
-    (A => X) = (0.000, 0.000);
-    (A_N => X) = (0.000, 0.000);
-    (B => X) = (0.000, 0.000);
-    (B_N => X) = (0.000, 0.000);
-    $setuphold(negedge CLK, A, 0.000, 0.000);
-    $setuphold(negedge CLK, A_N, 0.000, 0.000);
-    $setuphold(negedge CLK, B, 0.000, 0.000);
-    $setuphold(negedge CLK, B_N, 0.000, 0.000);
+    (posedge CLK => (X +: X_d)) = (0.125, 0.067);
+    (A => X) = (0.125, 0.067);
+    (A_N => X) = (0.125, 0.067);
+    (B => X) = (0.122, 0.067);
+    (B_N => X) = (0.122, 0.067);
+    $setuphold(negedge CLK, A, 0.128, -0.052);
+    $setup(negedge A, posedge CLK, 0.000);
+    $setuphold(negedge CLK, A_N, 0.128, -0.052);
+    $setup(negedge A_N, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B, 0.138, -0.062);
+    $setup(negedge B, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B_N, 0.138, -0.062);
+    $setup(negedge B_N, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -288,15 +297,19 @@ module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
   always @(*) if (CLK) S_q = S_d;   // transparent while CLK = 1
   assign S = S_q;
   specify
-    (posedge CLK => (S +: S_d)) = (0.000, 0.000);
-    (C => S) = (0.000, 0.000);
-    (C_N => S) = (0.000, 0.000);
-    (P => S) = (0.000, 0.000);
-    (P_N => S) = (0.000, 0.000);
-    $setuphold(negedge CLK, C, 0.000, 0.000);
-    $setuphold(negedge CLK, C_N, 0.000, 0.000);
-    $setuphold(negedge CLK, P, 0.000, 0.000);
-    $setuphold(negedge CLK, P_N, 0.000, 0.000);
+    (posedge CLK => (S +: S_d)) = (0.125, 0.067);
+    (C => S) = (0.125, 0.067);
+    (C_N => S) = (0.125, 0.067);
+    (P => S) = (0.122, 0.067);
+    (P_N => S) = (0.122, 0.067);
+    $setuphold(negedge CLK, C, 0.128, -0.053);
+    $setup(negedge C, posedge CLK, 0.000);
+    $setuphold(negedge CLK, C_N, 0.128, -0.053);
+    $setup(negedge C_N, posedge CLK, 0.000);
+    $setuphold(negedge CLK, P, 0.138, -0.062);
+    $setup(negedge P, posedge CLK, 0.000);
+    $setuphold(negedge CLK, P_N, 0.138, -0.062);
+    $setup(negedge P_N, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -494,17 +507,21 @@ module ixant12__anto_1 (GH, GL, PH, PL, CLK, GO, PO
   always @(*) if (CLK) PO_q = PO_d;   // transparent while CLK = 1
   assign PO = PO_q;
   specify
-    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
-    (GH => GO) = (0.000, 0.000);
-    (GL => GO) = (0.000, 0.000);
-    (PH => GO) = (0.000, 0.000);
-    (posedge CLK => (PO +: PO_d)) = (0.000, 0.000);
-    (PH => PO) = (0.000, 0.000);
-    (PL => PO) = (0.000, 0.000);
-    $setuphold(negedge CLK, GH, 0.000, 0.000);
-    $setuphold(negedge CLK, GL, 0.000, 0.000);
-    $setuphold(negedge CLK, PH, 0.000, 0.000);
-    $setuphold(negedge CLK, PL, 0.000, 0.000);
+    (posedge CLK => (GO +: GO_d)) = (0.105, 0.067);
+    (GH => GO) = (0.108, 0.067);
+    (GL => GO) = (0.114, 0.067);
+    (PH => GO) = (0.122, 0.067);
+    (posedge CLK => (PO +: PO_d)) = (0.119, 0.067);
+    (PH => PO) = (0.119, 0.067);
+    (PL => PO) = (0.112, 0.067);
+    $setuphold(negedge CLK, GH, 0.117, -0.044);
+    $setup(negedge GH, posedge CLK, 0.000);
+    $setuphold(negedge CLK, GL, 0.127, -0.052);
+    $setup(negedge GL, posedge CLK, 0.000);
+    $setuphold(negedge CLK, PH, 0.138, -0.061);
+    $setup(negedge PH, posedge CLK, 0.000);
+    $setuphold(negedge CLK, PL, 0.126, -0.051);
+    $setup(negedge PL, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -534,17 +551,21 @@ module ixant12__anto_2 (GH, GL, PH, PL, CLK, GO, PO
   always @(*) if (CLK) PO_q = PO_d;   // transparent while CLK = 1
   assign PO = PO_q;
   specify
-    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
-    (GH => GO) = (0.000, 0.000);
-    (GL => GO) = (0.000, 0.000);
-    (PH => GO) = (0.000, 0.000);
-    (posedge CLK => (PO +: PO_d)) = (0.000, 0.000);
-    (PH => PO) = (0.000, 0.000);
-    (PL => PO) = (0.000, 0.000);
-    $setuphold(negedge CLK, GH, 0.000, 0.000);
-    $setuphold(negedge CLK, GL, 0.000, 0.000);
-    $setuphold(negedge CLK, PH, 0.000, 0.000);
-    $setuphold(negedge CLK, PL, 0.000, 0.000);
+    (posedge CLK => (GO +: GO_d)) = (0.093, 0.059);
+    (GH => GO) = (0.094, 0.059);
+    (GL => GO) = (0.103, 0.059);
+    (PH => GO) = (0.110, 0.059);
+    (posedge CLK => (PO +: PO_d)) = (0.109, 0.059);
+    (PH => PO) = (0.107, 0.059);
+    (PL => PO) = (0.100, 0.059);
+    $setuphold(negedge CLK, GH, 0.088, -0.043);
+    $setup(negedge GH, posedge CLK, 0.000);
+    $setuphold(negedge CLK, GL, 0.100, -0.050);
+    $setup(negedge GL, posedge CLK, 0.000);
+    $setuphold(negedge CLK, PH, 0.110, -0.059);
+    $setup(negedge PH, posedge CLK, 0.000);
+    $setuphold(negedge CLK, PL, 0.105, -0.050);
+    $setup(negedge PL, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -568,13 +589,16 @@ module ixant12__antog_1 (GH, GL, PH, CLK, GO
   always @(*) if (CLK) GO_q = GO_d;   // transparent while CLK = 1
   assign GO = GO_q;
   specify
-    (posedge CLK => (GO +: GO_d)) = (0.000, 0.000);
-    (GH => GO) = (0.000, 0.000);
-    (GL => GO) = (0.000, 0.000);
-    (PH => GO) = (0.000, 0.000);
-    $setuphold(negedge CLK, GH, 0.000, 0.000);
-    $setuphold(negedge CLK, GL, 0.000, 0.000);
-    $setuphold(negedge CLK, PH, 0.000, 0.000);
+    (posedge CLK => (GO +: GO_d)) = (0.105, 0.067);
+    (GH => GO) = (0.108, 0.067);
+    (GL => GO) = (0.115, 0.067);
+    (PH => GO) = (0.122, 0.067);
+    $setuphold(negedge CLK, GH, 0.117, -0.044);
+    $setup(negedge GH, posedge CLK, 0.000);
+    $setuphold(negedge CLK, GL, 0.127, -0.052);
+    $setup(negedge GL, posedge CLK, 0.000);
+    $setuphold(negedge CLK, PH, 0.138, -0.062);
+    $setup(negedge PH, posedge CLK, 0.000);
   endspecify
 endmodule
 `default_nettype wire

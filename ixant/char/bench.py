@@ -142,9 +142,11 @@ def timing_deck(name: str, groups: list[Group], corner: str, settle_ns: float, t
     tr_max = max(_ramp(0, s) for g in groups for s, _ in g.points)
     # latch (rising_edge) groups: before each measured clock rise the clock falls,
     # the data change while it is low (DATA_SLEW ramps) and settle; `pre` is that lead time
-    pre = max([_ramp(0, s) + _ramp(0, DATA_SLEW) + 0.5e-9 for g in groups if g.arc.kind == "rising_edge"
-               for s, _ in g.points] + [2 * _ramp(0, DATA_SLEW) + 0.5e-9 + SETTLE_MULT * settle_ns * 1e-9
-                                          for g in groups if _dyn(g)], default=0.0)
+    # (a precharged cell's clock arc also waits for the evaluation before it to settle)
+    pre = max([_ramp(0, s) + _ramp(0, DATA_SLEW) + 0.5e-9 + (SETTLE_MULT * settle_ns * 1e-9 if g.cell.is_dynamic else 0)
+               for g in groups if g.arc.kind == "rising_edge" for s, _ in g.points] +
+              [2 * _ramp(0, DATA_SLEW) + 0.5e-9 + SETTLE_MULT * settle_ns * 1e-9 for g in groups if _dyn(g)],
+              default=0.0)
     w = 1.1 * tr_max + SETTLE_MULT * settle_ns * 1e-9 + 0.3e-9 + pre
     # a precharged cell's clock arc needs an evaluation of v0 (output at f(v0)) after a
     # precharge before the first measured clock rise: one more lead of `pre`
