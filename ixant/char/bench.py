@@ -516,6 +516,9 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
              most 1.1 x the transparent delay (the reference run: data 1 ns before
              the bracket's upper end);
       hold:  the output keeps the old value within 10 % of VDD to the end.
+    With a slow input the reference delay can be near zero or negative (the output
+    crosses before the input's midpoint); the allowed push-out is then 10 % of the
+    triggering edge's 20-80 % transition instead (the larger of the two).
     Transients, the same for every point: setup: reference, upper end (must pass),
     lower end (must fail), then bisection; hold: upper end, lower end, bisection;
     enough bisection steps to bring the widest bracket of the deck under res_ns.
@@ -601,15 +604,22 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
         # const-plot state of the point; a failed `meas` leaves its vector undefined in
         # the run's plot, so the lookup falls through to these sentinels (= fail)
         init += [f"let lo{k} = {lo!r}", f"let hi{k} = {hi!r}", f"let off{k} = 0", f"let ok{k} = 0",
-                 f"let err{k} = 0", f"let dref{k} = -1", f"let {m}_dq = -1", f"let {m}_end = -1e3",
-                 f"let {m}_mx = 1e3", f"let {m}_mn = -1e3"]
+                 f"let err{k} = 0", f"let dref{k} = 0", f"let lim{k} = 0", f"let {m}_dq = -1",
+                 f"let {m}_end = -1e3", f"let {m}_mx = 1e3", f"let {m}_mn = -1e3"]
         want = vdd if q_new else 0.0
+        # a delay was measured: the sentinel is -1 s, a real delay (negative with a slow
+        # input ramp: the output can cross before the input's midpoint) is ns
+        measured = f"({m}_dq gt -0.5)"
+        reached = f"(abs({m}_end - {want}) lt {0.1 * vdd})"
         if setup:
-            okx = (f"(abs({m}_end - {want}) lt {0.1 * vdd}) and ({m}_dq gt 0) and "
-                   f"({m}_dq le 1.1 * const.dref{k})")
+            okx = f"{reached} and {measured} and ({m}_dq le const.dref{k} + const.lim{k})"
         else:
             okx = f"({m}_mx lt {0.1 * vdd})" if not q_old else f"({vdd} - {m}_mn lt {0.1 * vdd})"
-        names.append((m, okx, want))
+        # allowed push-out: the kit's 10 % of the reference delay, but at least 10 % of
+        # the triggering edge's 20-80 % transition: with a slow input the reference delay
+        # is near zero or negative and 10 % of it is no tolerance at all
+        slew = (pt.clk_slew if rising else pt.data_slew) * 1e-9
+        names.append((m, okx, want, reached, measured, slew))
     step = float(f"{tmax_ns * 1e-9:.3e}")
     tstop = math.ceil((tEnd + 0.2e-9) / step) * step
     ctl = ["setplot const"] + init
@@ -626,19 +636,19 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
             ctl += [f"let off{k} = {expr}", f"let t{k} = {start}",
                     f"alter @{src}[pulse] = [ {a} {b} $&t{k} {tr_d:.6e} {tr_d:.6e} 1 2 ]"]
         ctl.append(f"tran {step:.3e} {tstop:.9e}")
-        for k, (m, okx, want) in enumerate(names):
+        for k, (m, okx, want, reached, measured, slew) in enumerate(names):
             ctl += meas[k]
-            ctl.append(f"let const.ok{k} = {okx}")
             phase = r + (0 if setup else 1)
             if phase == 0:           # the reference: the transparent delay, output reached
-                ctl.append(f"let const.dref{k} = (abs({m}_end - {want}) lt {0.1 * vdd}) and ({m}_dq gt 0) "
-                           f"? {m}_dq : -1")
-                ctl.append(f"let const.err{k} = const.dref{k} lt 0 ? 1 : const.err{k}")
-            elif phase == 1:         # the upper end must pass
+                ctl += [f"let const.err{k} = {reached} and {measured} ? const.err{k} : 1",
+                        f"let const.dref{k} = {m}_dq",
+                        f"let const.lim{k} = 0.1 * (const.dref{k} gt {slew:.6e} ? const.dref{k} : {slew:.6e})"]
+            ctl.append(f"let const.ok{k} = {okx}")
+            if phase == 1:           # the upper end must pass
                 ctl.append(f"let const.err{k} = (const.err{k} eq 0) and (const.ok{k} eq 0) ? 2 : const.err{k}")
             elif phase == 2:         # the lower end must fail
                 ctl.append(f"let const.err{k} = (const.err{k} eq 0) and (const.ok{k} ne 0) ? 3 : const.err{k}")
-            else:
+            elif phase > 2:
                 ctl += [f"let const.hi{k} = const.ok{k} ne 0 ? const.off{k} : const.hi{k}",
                         f"let const.lo{k} = const.ok{k} ne 0 ? const.lo{k} : const.off{k}"]
         ctl.append("destroy all")
@@ -648,7 +658,7 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
                 f"echo b{k}_dref = $&dref{k}"]
     body = "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
     save = measured_vectors(ctl)          # memory (see sim.Deck.save)
-    return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, [n for n, _, _ in names], [])
+    return ConstraintDeck(sim.Deck(name, body, section, temp, save=save), points, vdd, [n[0] for n in names], [])
 
 
 CONSTRAINT_ERRORS = {1: "no transparent reference delay (output not reached with the data early)",
