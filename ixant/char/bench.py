@@ -517,8 +517,8 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
              the bracket's upper end);
       hold:  the output keeps the old value within 10 % of VDD to the end.
     With a slow input the reference delay can be near zero or negative (the output
-    crosses before the input's midpoint); the allowed push-out is then 10 % of the
-    triggering edge's 20-80 % transition instead (the larger of the two).
+    crosses before the input's midpoint); the delay the 10 % is taken of is then at
+    least 10 % of the triggering edge's 20-80 % transition.
     Transients, the same for every point: setup: reference, upper end (must pass),
     lower end (must fail), then bisection; hold: upper end, lower end, bisection;
     enough bisection steps to bring the widest bracket of the deck under res_ns.
@@ -615,10 +615,12 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
             okx = f"{reached} and {measured} and ({m}_dq le const.dref{k} + const.lim{k})"
         else:
             okx = f"({m}_mx lt {0.1 * vdd})" if not q_old else f"({vdd} - {m}_mn lt {0.1 * vdd})"
-        # allowed push-out: the kit's 10 % of the reference delay, but at least 10 % of
-        # the triggering edge's 20-80 % transition: with a slow input the reference delay
-        # is near zero or negative and 10 % of it is no tolerance at all
-        slew = (pt.clk_slew if rising else pt.data_slew) * 1e-9
+        # allowed push-out: the kit's 10 % of the reference delay, with that delay taken
+        # as at least 10 % of the triggering edge's 20-80 % transition: with a slow input
+        # the reference delay is near zero or negative (anto_1 at ff, 1.5 ns data: -4 ps)
+        # and 10 % of it is no tolerance at all; the floor (15 ps of delay for a 1.5 ns
+        # ramp) stays below the delays of the normal case, where the kit's rule holds
+        slew = 0.1 * (pt.clk_slew if rising else pt.data_slew) * 1e-9
         names.append((m, okx, want, reached, measured, slew))
     step = float(f"{tmax_ns * 1e-9:.3e}")
     tstop = math.ceil((tEnd + 0.2e-9) / step) * step
