@@ -33,7 +33,7 @@ CORNERS = list(sim.CORNERS)
 # whose characterization (`make char`: their setup/hold sweeps take hours on 8
 # cores) has not been committed yet.  Shrink this set as their Liberty lands; the
 # clocked cells already present are checked like every other cell (_in_lib).
-PENDING = {s.name for s in SPECS if s.clock}
+PENDING = {s.name for s in SPECS if s.clock and s.cdl == "cmp.cdl"}      # the comparators
 SCOPE = [s for s in SPECS if s.name not in PENDING]
 LIBS = {k: ROOT / "lib" / f"ixant12__{k}.lib" for k in CORNERS}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -71,15 +71,15 @@ LIMITS = {
 AMPS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
 WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12]
 SLEWS = [10e-12, 30e-12, 60e-12, 90e-12, 120e-12, 150e-12, 180e-12]   # 20-80 %
-# Clock net of the slew requirement: an ixant12__buf_2 (extracted) driving REQ_FO
-# ANT CLK pins (the largest C_clk of the cells) plus CLK_WIRE_F of wire.  At the
-# target clock a buf_2 cannot drive more: with 3 pins its rise edge at ss -40 C
-# (205 ps 20-80 %, a 340 ps ramp) no longer fits the 333 ps half period, and with
-# 8 pins (252 ps at tt, 420 ps ramp) not even the tt one (250 ps): that is no longer
-# a clock at 2 GHz, whatever the cell.  So a 2 GHz ANT clock tree ends in buf_2
-# leaves of 2 cells, and the CLK pin's max_transition in the Liberty tells the CTS
-# so.  CLK_FO lists the fan-outs reported beside it.
-REQ_FO = 2
+# Clock net of the slew requirement: an ixant12__buf_2 (extracted) driving k CLK
+# pins of the set (the largest C_clk of its cells) plus CLK_WIRE_F of wire, k the
+# largest fan-out in CLK_FO whose slower buf_2 edge still fits the half period of the
+# target clock at every corner (leaf_fanout).  With more pins that edge is no longer a
+# clock at 2 GHz, whatever the cell: for the ANT cells (6 fF) 3 pins give 205 ps at
+# ss -40 C (a 340 ps ramp for a 333 ps half period), so their leaves hold 2 cells; an
+# "o" cell's two blocks load CLK with 12 fF, and 2 of them give 154 ps at tt (a 257 ps
+# ramp for 250 ps), so its leaves hold 1 (about the same load as 2 ANT pins).  The CLK
+# pin's max_transition in the Liberty tells the CTS so.
 CLK_FO = [1, 2, 3, 4, 8]
 CLK_WIRE_F = 10e-15
 T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-12, 800e-12, 1000e-12]
@@ -280,7 +280,16 @@ LEAK_DC = char_bench.SEQ_STOP     # s, the evaluating states read at DC (see lea
 LEAK_HOLD_WIN = (44e-9, 54e-9)   # s, held states: 40-50 ns after the clock fell at 4 ns
 
 
-def clock_net_deck(corner, gds, c_clk, nload=REQ_FO, wire_f=CLK_WIRE_F):
+def leaf_fanout(clknet: dict, fits) -> int:
+    """The largest fan-out whose slower buf_2 edge fits the half period at every corner
+    (clknet: {corner: {str(k): {rise_ps, fall_ps}}})."""
+    ok = [k for k in CLK_FO if all(fits(c, max(row[str(k)].values()) * 1e-12) for c, row in clknet.items())]
+    if not ok:
+        raise RuntimeError("a buf_2 cannot drive even one CLK pin with an edge that fits the half period")
+    return max(ok)
+
+
+def clock_net_deck(corner, gds, c_clk, nload, wire_f=CLK_WIRE_F):
     """ixant12__buf_2 (extracted) driving nload ANT CLK pins (C_clk each) and
     wire_f of wire, its input a 50 ps 20-80 % edge: output 20-80 % slews."""
     sec, temp, vdd = B.CORNERS[corner]
@@ -537,7 +546,7 @@ def main():
     leakage(pool, duts, ej, energy)
     R["energy"] = energy
 
-    # 2 clock slew: buf_2 edges per fan-out (the requirement is the REQ_FO leaf),
+    # 2 clock slew: buf_2 edges per fan-out (the requirement is the leaf_fanout leaf),
     # then the functional run at every slew that fits the half period plus the
     # required slew itself
     cclk = max(energy[n]["tt_025C_1v80"]["c_clk_ff"] for n in CELLS) * 1e-15 if "tt_025C_1v80" in corners else 6e-15
@@ -546,11 +555,12 @@ def main():
     R["clknet"] = {}
     for (c, fo), m in zip(nj, res):
         R["clknet"].setdefault(c, {})[str(fo)] = {"rise_ps": m["sr"] * 1e12, "fall_ps": m["sf"] * 1e12}
-    R["clknet_meta"] = {"c_clk_ff": cclk * 1e15, "wire_ff": CLK_WIRE_F * 1e15, "req_fo": REQ_FO}
+    def fits(c, s):
+        return s / 0.6 < B.TARGET_T[c] / 2 - 20e-12
+    req_fo = leaf_fanout(R["clknet"], fits)
+    R["clknet_meta"] = {"c_clk_ff": cclk * 1e15, "wire_ff": CLK_WIRE_F * 1e15, "req_fo": req_fo}
     if not a.quick:
-        def fits(c, s):
-            return s / 0.6 < B.TARGET_T[c] / 2 - 20e-12
-        req = {c: round(max(R["clknet"][c][str(REQ_FO)].values()) * 1e-12, 13) for c in corners}
+        req = {c: round(max(R["clknet"][c][str(req_fo)].values()) * 1e-12, 13) for c in corners}
         sj = [(n, c, s) for n in CELLS for c in corners for s in sorted(set(SLEWS) | {req[c]}) if fits(c, s)]
         res = pool.run([B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6, tag=f"_slew{s * 1e12:.0f}")[0]
                         for n, c, s in sj], "clock slew sweep")

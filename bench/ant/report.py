@@ -90,10 +90,11 @@ def write(R: dict, path: Path) -> None:
             fit = R.get("slew_fits_ps", {}).get(c)
             o.append(f"| {c} | " + " | ".join(f"{row[str(f)]['rise_ps']:.0f} / {row[str(f)]['fall_ps']:.0f}" for f in fos)
                      + (f" | {fit:.0f} |" if fit else " | - |"))
-        o += ["", f"Requirement: the slower edge of the k = {meta['req_fo']} leaf (bench/ant/margins.py, REQ_FO: with more",
-              "pins the buf_2 edge at ss -40 C no longer fits the half period of the 1.5 GHz clock, and with 8 pins not",
-              "even at tt at 2 GHz; a clock tree for these cells ends in buf_2 leaves of two cells, and the CLK pin's",
-              "max_transition in the Liberty carries that to CTS)."]
+        o += ["", f"Requirement: the slower edge of the k = {meta['req_fo']} leaf, the largest fan-out whose buf_2 edge",
+              "fits the half period of the target clock at every corner (bench/ant/margins.py, leaf_fanout): with",
+              "more pins the edge is no longer a clock at that frequency, whatever the cell; a clock tree for these",
+              f"cells ends in buf_2 leaves of {meta['req_fo']} cell(s), and the CLK pin's max_transition in the Liberty",
+              "carries that to CTS."]
     if "slew" in R:
         o += ["", "Failing samples of the full functional run (every ordered vector pair) at the target clock vs CLK",
               "20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py",
