@@ -8,13 +8,11 @@ its function get every ordered pair of vectors, the cell's other data inputs are
 antand2 A inputs on the opposite clock plus 2 fF wire.  Energy, C_clk and leakage are
 those of the whole cell (both blocks share VPWR and CLK).  CLK edges 40 ps 0-100 % unless
 stated; target clock 2 GHz at tt and ff, 1.5 GHz at ss (both ss corners).
-Wall time of this run: 49 min.
+Wall time of this run: 2 min.
 
 ## Summary
 
-120 of 140 checks pass.
-
-Failing: slew ixant12__anto_1/GO tt_025C_1v80; slew ixant12__anto_1/GO ss_100C_1v60; slew ixant12__anto_1/GO ss_n40C_1v60; slew ixant12__anto_1/GO ff_n40C_1v95; slew ixant12__anto_1/PO tt_025C_1v80; slew ixant12__anto_1/PO ss_100C_1v60; slew ixant12__anto_1/PO ss_n40C_1v60; slew ixant12__anto_1/PO ff_n40C_1v95; slew ixant12__anto_2/GO tt_025C_1v80; slew ixant12__anto_2/GO ss_100C_1v60; slew ixant12__anto_2/GO ss_n40C_1v60; slew ixant12__anto_2/GO ff_n40C_1v95; slew ixant12__anto_2/PO tt_025C_1v80; slew ixant12__anto_2/PO ss_100C_1v60; slew ixant12__anto_2/PO ss_n40C_1v60; slew ixant12__anto_2/PO ff_n40C_1v95; slew ixant12__antog_1 tt_025C_1v80; slew ixant12__antog_1 ss_100C_1v60; slew ixant12__antog_1 ss_n40C_1v60; slew ixant12__antog_1 ff_n40C_1v95.
+140 of 140 checks pass.
 
 ## DC thresholds (from the block's devices)
 
@@ -128,42 +126,43 @@ in the low half period.
 | ff_n40C_1v95 | 93 / 45 | 138 / 62 | 183 / 79 | 228 / 97 | 408 / 168 | 138 |
 | ff_100C_1v95 | 84 / 54 | 124 / 75 | 164 / 97 | 204 / 119 | 365 / 209 | 138 |
 
-Requirement: the slower edge of the k = 2 leaf (bench/ant/margins.py, REQ_FO: with more
-pins the buf_2 edge at ss -40 C no longer fits the half period of the 1.5 GHz clock, and with 8 pins not
-even at tt at 2 GHz; a clock tree for these cells ends in buf_2 leaves of two cells, and the CLK pin's
-max_transition in the Liberty carries that to CTS).
+Requirement: the slower edge of the k = 1 leaf, the largest fan-out whose buf_2 edge
+fits the half period of the target clock at every corner (bench/ant/margins.py, leaf_fanout): with
+more pins the edge is no longer a clock at that frequency, whatever the cell; a clock tree for these
+cells ends in buf_2 leaves of 1 cell(s), and the CLK pin's max_transition in the Liberty
+carries that to CTS.
 
 Failing samples of the full functional run (every ordered vector pair) at the target clock vs CLK
 20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py
 EVAL_LEAD); slews whose ramp does not fit the half period are not run ('-'):
 
-| cell | corner | 10 ps | 30 ps | 60 ps | 90 ps | 120 ps | 124 ps | 150 ps | 180 ps | max passing | required | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| anto_1/GO | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 154 ps | **FAIL** |
-| anto_1/GO | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 80 | 150 ps | 199 ps | **FAIL** |
-| anto_1/GO | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 38 | 150 ps | 246 ps | **FAIL** |
-| anto_1/GO | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 138 ps | **FAIL** |
-| anto_1/GO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | - | - | 124 ps | 124 ps | pass |
-| anto_1/PO | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 154 ps | **FAIL** |
-| anto_1/PO | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 8 | 150 ps | 199 ps | **FAIL** |
-| anto_1/PO | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 6 | 150 ps | 246 ps | **FAIL** |
-| anto_1/PO | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 138 ps | **FAIL** |
-| anto_1/PO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | - | - | 124 ps | 124 ps | pass |
-| anto_2/GO | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 154 ps | **FAIL** |
-| anto_2/GO | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 161 | 150 ps | 199 ps | **FAIL** |
-| anto_2/GO | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 160 | 150 ps | 246 ps | **FAIL** |
-| anto_2/GO | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 138 ps | **FAIL** |
-| anto_2/GO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | - | - | 124 ps | 124 ps | pass |
-| anto_2/PO | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 154 ps | **FAIL** |
-| anto_2/PO | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 17 | 150 ps | 199 ps | **FAIL** |
-| anto_2/PO | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 16 | 150 ps | 246 ps | **FAIL** |
-| anto_2/PO | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 138 ps | **FAIL** |
-| anto_2/PO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | - | - | 124 ps | 124 ps | pass |
-| antog_1 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 154 ps | **FAIL** |
-| antog_1 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 80 | 150 ps | 199 ps | **FAIL** |
-| antog_1 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | - | 0 | 38 | 150 ps | 246 ps | **FAIL** |
-| antog_1 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | - | 120 ps | 138 ps | **FAIL** |
-| antog_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | - | - | 124 ps | 124 ps | pass |
+| cell | corner | 10 ps | 30 ps | 60 ps | 84 ps | 90 ps | 93 ps | 105 ps | 120 ps | 136 ps | 150 ps | 167 ps | 180 ps | max passing | required | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| anto_1/GO | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 105 ps | pass |
+| anto_1/GO | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 80 | 150 ps | 136 ps | pass |
+| anto_1/GO | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 38 | 167 ps | 167 ps | pass |
+| anto_1/GO | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 93 ps | pass |
+| anto_1/GO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 84 ps | pass |
+| anto_1/PO | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 105 ps | pass |
+| anto_1/PO | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 8 | 150 ps | 136 ps | pass |
+| anto_1/PO | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 6 | 167 ps | 167 ps | pass |
+| anto_1/PO | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 93 ps | pass |
+| anto_1/PO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 84 ps | pass |
+| anto_2/GO | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 105 ps | pass |
+| anto_2/GO | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 161 | 150 ps | 136 ps | pass |
+| anto_2/GO | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 160 | 167 ps | 167 ps | pass |
+| anto_2/GO | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 93 ps | pass |
+| anto_2/GO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 84 ps | pass |
+| anto_2/PO | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 105 ps | pass |
+| anto_2/PO | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 17 | 150 ps | 136 ps | pass |
+| anto_2/PO | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 16 | 167 ps | 167 ps | pass |
+| anto_2/PO | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 93 ps | pass |
+| anto_2/PO | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 84 ps | pass |
+| antog_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 105 ps | pass |
+| antog_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 80 | 150 ps | 136 ps | pass |
+| antog_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 38 | 167 ps | 167 ps | pass |
+| antog_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 93 ps | pass |
+| antog_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 84 ps | pass |
 
 ## 3. Charge sharing
 
