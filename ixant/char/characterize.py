@@ -8,7 +8,7 @@
      precharge/evaluate windows differ widely); a deck whose output did not settle
      in its window runs again with a longer one (WINDOW_GROWTH, MAX_RETRIES);
   3. clocked cells only: setup/hold by bisection, decks of CON_MAX_POINTS
-     points per (setup|hold, clock-slew index), all corners in one pool.
+     points of one cell per (setup|hold, clock-slew index), in the tables' pool.
 Finished decks are cached by content under <build>/cache, so an interrupted run
 resumes.  Corner by corner, the decks of a stage go into one pool of `jobs` workers (one
 single-threaded ngspice per core), longest first.
@@ -395,24 +395,25 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
 
 def constraint_jobs(results: list[CellResult], nets: dict, fits: dict, corner: str, cidx: dict,
                     found: dict, tag: str = "") -> list[Job]:
-    """Decks of at most CON_MAX_POINTS points, one per (setup|hold, clock-slew index)
-    and share, over every clocked cell, data pin, data edge and data slew; each
-    bisects its points (bench.constraint_deck).  `found` gets {point key: value ns}."""
-    pts = {}
-    work = [r for r in results if r.cell.is_clocked]
-    for r in work:
-        pts.update(_constraint_points(r, nets[r.cell.name], cidx[r.cell.name]))
-    if not pts:
-        return []
-    tmax = min(fits[r.cell.name].fastest(0, bench.CAP_LOAD) for r in work) / CON_TMAX_DIV
+    """Decks of at most CON_MAX_POINTS points of one cell, one per (setup|hold,
+    clock-slew index) and share, over its data pins, data edges and data slews; each
+    bisects its points (bench.constraint_deck) with the cell's own time step, so a
+    cell's constraints do not depend on which other cells run with it (and its decks
+    stay cached when the set changes).  `found` gets {point key: value ns}."""
     jobs = []
-    for kind in CONSTRAINT_KINDS:
-        for i in sorted({k[3] for k in pts}):
-            every = [k for k in pts if pts[k].kind == kind and k[3] == i]
-            for part in range(0, len(every), CON_MAX_POINTS):
-                sel = every[part:part + CON_MAX_POINTS]
-                jobs.append(_constraint_job(f"{tag}con_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
-                                            sel, pts, found, corner, tmax))
+    for r in results:
+        if not r.cell.is_clocked:
+            continue
+        pts = _constraint_points(r, nets[r.cell.name], cidx[r.cell.name])
+        tmax = fits[r.cell.name].fastest(0, bench.CAP_LOAD) / CON_TMAX_DIV
+        fam = r.cell.name.split("__")[-1]
+        for kind in CONSTRAINT_KINDS:
+            for i in sorted({k[3] for k in pts}):
+                every = [k for k in pts if pts[k].kind == kind and k[3] == i]
+                for part in range(0, len(every), CON_MAX_POINTS):
+                    sel = every[part:part + CON_MAX_POINTS]
+                    jobs.append(_constraint_job(f"{tag}{fam}_con_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
+                                                sel, pts, found, corner, tmax))
     return jobs
 
 
