@@ -20,7 +20,9 @@ CORNER = re.compile(r"(tt_025C_1v80|ss_100C_1v60|ff_n40C_1v95)")
 
 
 def family(deck: str) -> str:
-    if deck.startswith("con_") or "_con_" in deck:
+    if "_con_" in deck:
+        return deck.split("_con_")[0] + " constraints"
+    if deck.startswith("con_"):
         return "constraints"
     m = re.match(r"(.*?)_?(probe|static|tab)", deck)
     return (m.group(1) or "static cells") if m else "other"
