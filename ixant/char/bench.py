@@ -668,16 +668,35 @@ CONSTRAINT_ERRORS = {1: "no transparent reference delay (output not reached with
                      3: "smallest offset passes: sweep range too small"}
 
 
+class BracketMiss(NotSettled):
+    """Some points' answers lie outside their brackets (`missed`: point index ->
+    error code 2 or 3); the others are answered (`brackets`, None where missed)."""
+
+    def __init__(self, msg: str, brackets: list, missed: dict):
+        super().__init__(msg)
+        self.brackets, self.missed = brackets, missed
+
+
 def parse_constraint(cd: ConstraintDeck, res: dict[str, float]) -> list[tuple[float, float]]:
     """Per point: the final bracket (last failing offset, first passing offset) in ns;
-    the constraint is its upper end.  Raises on a point whose ends did not check."""
-    out = []
+    the constraint is its upper end.  A point whose reference did not evaluate raises
+    RuntimeError; points whose answer lies outside the bracket raise BracketMiss
+    (the caller may widen those brackets and run them again)."""
+    out, missed, msgs = [], {}, []
     for k, pt in enumerate(cd.points):
         lo, hi, err = (res.get(f"b{k}_{x}") for x in ("lo", "hi", "err"))
         if lo is None or hi is None or err is None:
             raise RuntimeError(f"{cd.deck.name}: point {k} ({pt.cell.name} {pt.pin} {pt.kind}) has no result")
+        what = (f"{cd.deck.name}: {pt.cell.name} {pt.pin} {pt.kind} {pt.edge} clk {pt.clk_slew} "
+                f"data {pt.data_slew}: {CONSTRAINT_ERRORS.get(int(err), err)}")
+        if err == 1:
+            raise RuntimeError(what)
         if err:
-            raise RuntimeError(f"{cd.deck.name}: {pt.cell.name} {pt.pin} {pt.kind} {pt.edge} "
-                               f"clk {pt.clk_slew} data {pt.data_slew}: {CONSTRAINT_ERRORS[int(err)]}")
-        out.append((lo, hi))
+            missed[k] = int(err)
+            msgs.append(what)
+            out.append(None)
+        else:
+            out.append((lo, hi))
+    if missed:
+        raise BracketMiss(f"{len(missed)} point(s) outside the bracket, first: {msgs[0]}", out, missed)
     return out

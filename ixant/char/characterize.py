@@ -137,7 +137,7 @@ class Runner:
                 nxt = j.retry() if j.retry else None
                 if nxt is None:
                     raise
-                print(f"  {e}: again with a {WINDOW_GROWTH}x window as {nxt.deck.name}", flush=True)
+                print(f"  {e}: again as {nxt.deck.name}", flush=True)
                 again.append(nxt)
         with self.lock:
             self.runs += n
@@ -437,13 +437,37 @@ def constraint_tables(results: list[CellResult], cidx: dict, found: dict) -> Non
             r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 
-def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float) -> Job:
-    cd = bench.constraint_deck(name, [pts[k] for k in sel], corner, tmax, CON_RES)
+def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float,
+                    tries: int = 0) -> Job:
+    """A deck of points; points whose answer lies outside the bracket (a slow cell:
+    a comparator's setup exceeds the latch-based bracket) run again in a deck of their
+    own with the bracket moved past the end that failed and made three times wider,
+    at most MAX_RETRIES times."""
+    cd = bench.constraint_deck(name + (f"_b{tries}" if tries else ""), [pts[k] for k in sel], corner, tmax, CON_RES)
+    missed = {}
 
     def done(res, cd=cd, sel=sel):
-        for k, (lo, hi) in zip(sel, bench.parse_constraint(cd, res)):
+        try:
+            brackets = bench.parse_constraint(cd, res)
+        except bench.BracketMiss as e:
+            brackets = e.brackets
+            missed.update({sel[i]: code for i, code in e.missed.items()})
+            for k, br in zip(sel, brackets):
+                if br is not None:
+                    found[k] = br[1]
+            raise
+        for k, (lo, hi) in zip(sel, brackets):
             found[k] = hi
-    return Job(cd.deck, done)
+
+    def retry():
+        if tries >= MAX_RETRIES:
+            return None
+        for k, code in missed.items():
+            lo, hi = min(pts[k].offsets), max(pts[k].offsets)
+            w = hi - lo
+            pts[k].offsets = [hi, hi + 3 * w] if code == 2 else [lo - 3 * w, lo]
+        return _constraint_job(name, list(missed), pts, found, corner, tmax, tries + 1)
+    return Job(cd.deck, done, retry)
 
 
 def static_job(results: dict[str, CellResult], nets: dict[str, bench.Netlist], corner: str, tag: str = "") -> Job:
