@@ -23,6 +23,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell, reports/char.md | static cells ~9 min; with the 11 clocked cells several hours on 8 cores (their tables and setup/hold sweeps); resumable: finished decks are cached in build/char/lib/cache |
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
 | `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~2 h |
+| `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~50 min |
 | `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~1 h |
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
@@ -30,6 +31,14 @@ Other targets (heavy ones commit a short report under `reports/`):
 
 Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad; the kit in
 `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Python 3.11 for the venv.
+
+Running the heavy targets: every ngspice runs single-threaded (`sim.write_spiceinit` adds
+`set num_threads=1` to the kit's spinit: ngspice takes its OpenMP thread count from that
+variable, not from OMP_NUM_THREADS, and its second thread only spun, +70 % CPU). Two heavy
+targets side by side share the cores; a background one started with `setsid` is its own
+scheduler autogroup, where `nice` has no effect against the other sessions: lower it with
+`echo 19 > /proc/<pid>/autogroup`. Do not run `make` while `make char` runs (it rewrites
+the GDS the characterizer extracts from).
 
 ## Layout of the code
 
