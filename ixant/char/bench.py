@@ -503,7 +503,7 @@ class ConstraintDeck:
 
 
 def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_ns: float,
-                    res_ns: float) -> ConstraintDeck:
+                    res_ns: float, delay_ns: float = 0.0) -> ConstraintDeck:
     """Setup/hold of latch cells by bisection, every point of the deck at once in one
     ngspice process (one cell instance per point; between transients a `.control`
     program moves each point's data edge with `alter` and narrows its bracket).
@@ -548,10 +548,15 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
     span = max(max(abs(lo), abs(hi) + (1.0 if setup else 0.0)) for lo, hi in brackets) * 1e-9
     trc = max(_ramp(0, p.clk_slew) for p in points)
     trd = max(_ramp(0, p.data_slew) for p in points)
-    t_close = T_OPEN + trc + 1.0e-9                     # setup_rising: first evaluation ends
+    # each evaluation (and the output after the last data edge) gets 1 ns, or three
+    # times the cell's longest probed delay (delay_ns) for a slow cell: a comparator's
+    # evaluation takes ~1.2 ns at tt, and one cut short leaves the output where it was
+    lead = max(1.0e-9, 3 * delay_ns * 1e-9)
+    tail = max(1.5e-9, 3 * delay_ns * 1e-9)
+    t_close = T_OPEN + trc + lead                       # setup_rising: first evaluation ends
     t0 = t_close + trc if rising else 0.2e-9 + trc
-    tC = t0 + trd + span + 1.0e-9
-    tEnd = tC + trc + span + trd + 1.5e-9
+    tC = t0 + trd + span + lead
+    tEnd = tC + trc + span + trd + tail
     lines = [f".include {p}" for p in sorted({str(Path(p.net.path).resolve()) for p in points})]
     lines += [f"VHI vhi 0 {vdd}", "VLO vlo 0 0"]
     meas, init, names = [], [], []

@@ -191,11 +191,13 @@ class Fit:
     points: dict = field(default_factory=dict)   # (arckey/edge, group) -> ((C0,T0),(C1,T1))
     delays: dict = field(default_factory=dict)   # the same keys -> ((C0,D0),(C1,D1)), cell delay (ns)
 
-    def delay(self, c: float) -> float:
-        """Longest cell delay at load c (ns), any arc, edge and slew group."""
+    def delay(self, c: float, group: int | None = None) -> float:
+        """Longest cell delay at load c (ns), any arc and edge, in slew group `group`
+        (None: any)."""
         out = 0.0
-        for (c0, d0), (c1, d1) in self.delays.values():
-            out = max(out, d0 if c <= c0 else d0 + (d1 - d0) * (c - c0) / (c1 - c0))
+        for (_, grp), ((c0, d0), (c1, d1)) in self.delays.items():
+            if group is None or grp == group:
+                out = max(out, d0 if c <= c0 else d0 + (d1 - d0) * (c - c0) / (c1 - c0))
         return out
 
     def at(self, key, c: float) -> float:
@@ -406,6 +408,7 @@ def constraint_jobs(results: list[CellResult], nets: dict, fits: dict, corner: s
             continue
         pts = _constraint_points(r, nets[r.cell.name], cidx[r.cell.name])
         tmax = fits[r.cell.name].fastest(0, bench.CAP_LOAD) / CON_TMAX_DIV
+        delay = fits[r.cell.name].delay(bench.CAP_LOAD, group=0)     # the evaluation itself, fast edges
         fam = r.cell.name.split("__")[-1]
         for kind in CONSTRAINT_KINDS:
             for i in sorted({k[3] for k in pts}):
@@ -413,7 +416,7 @@ def constraint_jobs(results: list[CellResult], nets: dict, fits: dict, corner: s
                 for part in range(0, len(every), CON_MAX_POINTS):
                     sel = every[part:part + CON_MAX_POINTS]
                     jobs.append(_constraint_job(f"{tag}{fam}_con_{corner}_{kind}_s{i}_p{part // CON_MAX_POINTS}",
-                                                sel, pts, found, corner, tmax))
+                                                sel, pts, found, corner, tmax, delay))
     return jobs
 
 
@@ -437,13 +440,14 @@ def constraint_tables(results: list[CellResult], cidx: dict, found: dict) -> Non
             r.arcs.append(ArcResult(a, ci, ci, tabs))
 
 
-def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float,
+def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, tmax: float, delay: float,
                     tries: int = 0) -> Job:
     """A deck of points; points whose answer lies outside the bracket (a slow cell:
     a comparator's setup exceeds the latch-based bracket) run again in a deck of their
     own with the bracket moved past the end that failed and made three times wider,
     at most MAX_RETRIES times."""
-    cd = bench.constraint_deck(name + (f"_b{tries}" if tries else ""), [pts[k] for k in sel], corner, tmax, CON_RES)
+    cd = bench.constraint_deck(name + (f"_b{tries}" if tries else ""), [pts[k] for k in sel], corner, tmax, CON_RES,
+                               delay)
     missed = {}
 
     def done(res, cd=cd, sel=sel):
@@ -466,7 +470,7 @@ def _constraint_job(name: str, sel: list, pts: dict, found: dict, corner: str, t
             lo, hi = min(pts[k].offsets), max(pts[k].offsets)
             w = hi - lo
             pts[k].offsets = [hi, hi + 3 * w] if code == 2 else [lo - 3 * w, lo]
-        return _constraint_job(name, list(missed), pts, found, corner, tmax, tries + 1)
+        return _constraint_job(name, list(missed), pts, found, corner, tmax, delay, tries + 1)
     return Job(cd.deck, done, retry)
 
 
