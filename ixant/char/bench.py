@@ -514,7 +514,7 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
     violation_delay_degrade_pct is 10):
       setup: the output reaches the new value, and the data->output delay is at
              most 1.1 x the transparent delay (the reference run: data 1 ns before
-             the bracket's upper end);
+             the bracket's upper end, or 3 cell delays for a slow cell);
       hold:  the output keeps the old value within 10 % of VDD to the end.
     With a slow input the reference delay can be near zero or negative (the output
     crosses before the input's midpoint); the delay the 10 % is taken of is then at
@@ -545,7 +545,10 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
     # runs before the bisection: (setup: the reference,) the upper end, the lower end
     n_pre = 3 if setup else 2
     n_bis = max(math.ceil(math.log2(max((hi - lo) / res_ns, 1.0))) for lo, hi in brackets)
-    span = max(max(abs(lo), abs(hi) + (1.0 if setup else 0.0)) for lo, hi in brackets) * 1e-9
+    # the reference run's data come `ref` ns before the bracket's upper end: 1 ns, or
+    # three evaluations of a slow cell (a comparator with keeper needs over 1.4 ns)
+    ref = max(1.0, 3 * delay_ns)
+    span = max(max(abs(lo), abs(hi) + (ref if setup else 0.0)) for lo, hi in brackets) * 1e-9
     trc = max(_ramp(0, p.clk_slew) for p in points)
     trd = max(_ramp(0, p.data_slew) for p in points)
     # each evaluation (and the output after the last data edge) gets 1 ns, or three
@@ -636,7 +639,7 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
         ctl.append("setplot const")
         for k, (lo, hi) in enumerate(brackets):
             if r < n_pre:
-                expr = {0: f"hi{k} + 1.0", 1: f"hi{k}", 2: f"lo{k}"}[r + (0 if setup else 1)]
+                expr = {0: f"hi{k} + {ref!r}", 1: f"hi{k}", 2: f"lo{k}"}[r + (0 if setup else 1)]
             else:
                 expr = f"(lo{k} + hi{k}) / 2"
             src, a, b, tr_d, start = rule[k]
