@@ -618,7 +618,9 @@ def constraint_deck(name: str, points: list[ConstraintPoint], corner: str, tmax_
         # a delay was measured: the sentinel is -1 s, a real delay (negative with a slow
         # input ramp: the output can cross before the input's midpoint) is ns
         measured = f"({m}_dq gt -0.5)"
-        reached = f"(abs({m}_end - {want}) lt {0.1 * vdd})"
+        # the output's logic level, one-sided: a held output can sit beyond the rail (the
+        # mutual comparator's Y at 1.98 V of 1.8 after the clock fell)
+        reached = f"({m}_end gt {0.9 * vdd})" if q_new else f"({m}_end lt {0.1 * vdd})"
         if setup:
             okx = f"{reached} and {measured} and ({m}_dq le const.dref{k} + const.lim{k})"
         else:
