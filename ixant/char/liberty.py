@@ -181,7 +181,13 @@ def cell_group(r: CellResult) -> list[str]:
         L.append(f"{I}cell_leakage_power : {_n(sum(v for _, v in r.leakage) / len(r.leakage))};")
     if c.inputs:
         L += [f'{I}driver_waveform_fall : "ramp";', f'{I}driver_waveform_rise : "ramp";']
-    if c.is_clocked:              # one latch per output, all enabled by the clock
+    # one latch per output, all enabled by the clock; not for a return-to-zero cell: its
+    # data are all 0 while the clock is low (its usage rule), so its output is the data
+    # function at all times, and it has no clock->out arc that OpenSTA could take as the
+    # latch enable (it warned 1121 for each data->out arc): a combinational cell whose
+    # data pins still carry their setup/hold checks against the clock
+    latched = c.is_clocked and not c.rtz
+    if latched:
         for o in c.outputs:
             q, qn = latch_vars(c, o)
             L += [f'{I}latch ("{q}","{qn}") {{', f'{I}    data_in : "{c.exprs[o].liberty()}";',
@@ -208,7 +214,7 @@ def cell_group(r: CellResult) -> list[str]:
                       f"{I}    }}"]
         L.append(f"{I}}}")
     for o in c.outputs:
-        f = latch_vars(c, o)[0] if c.is_clocked else c.exprs[o].liberty()
+        f = latch_vars(c, o)[0] if latched else c.exprs[o].liberty()
         pdf = {"1": "(!VPWR)", "0": "(VGND)"}.get(f, "(!VPWR + VGND)")
         L += [f'{I}pin ("{o}") {{', f'{I}    direction : "output";', f'{I}    function : "{f}";']
         mine = [a for a in liberty_results(r) if a.arc.pin == o and a.arc.kind in ("combinational", "rising_edge")]
