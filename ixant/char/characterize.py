@@ -108,6 +108,14 @@ class Runner:
         self.lock = threading.Lock()
         self.slots = threading.Semaphore(self.jobs)   # ngspice processes at once, over concurrent run() calls
 
+    def __getstate__(self):           # picklable (kit validation saves its results): no locks
+        return {k: v for k, v in self.__dict__.items() if k not in ("lock", "slots")}
+
+    def __setstate__(self, state):
+        self.__dict__.update(state)
+        self.lock = threading.Lock()
+        self.slots = threading.Semaphore(self.jobs)
+
     def run(self, jobs: list[Job], label: str) -> None:
         n = len(jobs)
         t0 = time.time()
