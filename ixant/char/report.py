@@ -111,7 +111,8 @@ def validation_report(rows, ours, kit, xc, runner, secs, sta: str = "") -> str:
          "(parasitic C, as for our cells), characterized by the same engine (same benches, ramp input, "
          "thresholds, power convention, time-step rule) at the kit's own table index points, and every entry "
          "compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`. Nothing was tuned to match.", "",
-         f"Run: {runner.runs} ngspice runs, {secs:.0f} s wall (incl. extraction).", "",
+         f"Run: {runner.runs} ngspice runs, {secs:.0f} s wall (incl. extraction; decks answered from the "
+         "build cache of an earlier run count ~0 s).", "",
          "Error = (ours - kit) / |kit| per entry for delays and transitions. Power entries cross zero "
          "(fall_power is negative under the split model), so their error is relative to the largest |entry| "
          "of the kit table. Setup/hold entries also cross zero: their error is absolute, in ns. "
