@@ -306,7 +306,11 @@ def test_datasheet_numbers_equal_liberty(cell, sources):
             rel, pin = [x.strip() for x in r[0].split("->")]
             rise, fall = r[2 + k].split("/")
             for e, s in (("rise", rise), ("fall", fall)):
-                _close(s, want[(rel, pin, r[1], e)], f"{cell} {r[0]} {e} {c}")
+                key = (rel, pin, r[1], e)
+                if s.strip() == "-":            # no such table: the Liberty must not have it either
+                    assert key not in want, f"{cell} {r[0]} {e} {c}: page '-', Liberty {want.get(key)}"
+                    continue
+                _close(s, want[key], f"{cell} {r[0]} {e} {c}")
                 seen += 1
         assert seen == len(want), f"{cell} {c}: {seen} delays on the page, {len(want)} in the Liberty"
         # leakage and area

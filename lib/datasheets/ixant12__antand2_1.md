@@ -25,9 +25,9 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A | input | signal | - | - | - |
-| B | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A | input | signal | 1.802 / 1.836 | 1.725 / 1.774 | 1.866 / 1.889 |
+| B | input | signal | 1.769 / 1.788 | 1.699 / 1.729 | 1.827 / 1.839 |
+| CLK | input | clock | 5.676 / 5.685 | 5.548 / 5.573 | 5.802 / 5.773 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -55,7 +55,7 @@ Count: 10 devices in the netlist (6 nfet_01v8, 3 pfet_01v8, 1 pfet_01v8_hvt); 9 
 
 ## Area
 
-5.06 x 4.08 um = 20.6448 um^2 (11 sites of the ixant12 row).
+5.06 x 4.08 um = 20.6448 um^2 (11 sites of the ixant12 row); Liberty area 20.6448 um^2.
 
 ## Delay
 
@@ -63,7 +63,22 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A -> X | combinational | 0.1116 / - | 0.1647 / - | 0.0820 / - |
+| B -> X | combinational | 0.1188 / - | 0.1784 / - | 0.0863 / - |
+| CLK -> X | rising_edge | 0.1191 / 0.0665 | 0.1811 / 0.1006 | 0.0852 / 0.0469 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A | rise | -0.0506 | -0.0778 | -0.0297 |
+| hold_falling | B | rise | -0.0609 | -0.0939 | -0.0367 |
+| setup_falling | A | rise | 0.1263 | 0.1892 | 0.0877 |
+| setup_falling | B | rise | 0.1359 | 0.2055 | 0.0953 |
+| setup_rising | A | fall | -0.0428 | -0.0564 | -0.0299 |
+| setup_rising | B | fall | -0.0361 | -0.0476 | -0.0258 |
+
+Max output load (Liberty max_capacitance, tt): X 178.000 fF.
 
 ## Leakage
 
@@ -71,9 +86,9 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 0.7335 | 0.0213 | 4.679 |
+| ss_100C_1v60 | 1.555 | 0.3196 | 5.65 |
+| ff_n40C_1v95 | 0.5768 | 0.01696 | 4.268 |
 
 ## Dynamic margins
 
@@ -112,9 +127,3 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1.
 * CLK edge: largest passing CLK 20-80 % slew 166 ps against 166 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)

@@ -29,10 +29,10 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A | input | signal | - | - | - |
-| B | input | signal | - | - | - |
-| CIN | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A | input | signal | 3.343 / 3.663 | 3.016 / 3.539 | 3.532 / 3.772 |
+| B | input | signal | 3.841 / 4.036 | 3.657 / 3.914 | 4.029 / 4.137 |
+| CIN | input | signal | 1.626 / 1.802 | 1.511 / 1.740 | 1.879 / 1.854 |
+| CLK | input | clock | 5.913 / 5.927 | 5.791 / 5.820 | 6.022 / 6.012 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -63,7 +63,7 @@ Count: 13 devices in the netlist (9 nfet_01v8, 3 pfet_01v8, 1 pfet_01v8_hvt); 12
 
 ## Area
 
-6.90 x 4.08 um = 28.1520 um^2 (15 sites of the ixant12 row).
+6.90 x 4.08 um = 28.1520 um^2 (15 sites of the ixant12 row); Liberty area 28.1520 um^2.
 
 ## Delay
 
@@ -71,7 +71,26 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A -> X | combinational | 0.1309 / - | 0.1971 / - | 0.0942 / - |
+| B -> X | combinational | 0.1266 / - | 0.1912 / - | 0.0912 / - |
+| CIN -> X | combinational | 0.1229 / - | 0.1830 / - | 0.0894 / - |
+| CLK -> X | rising_edge | 0.1315 / 0.0732 | 0.1988 / 0.1156 | 0.0945 / 0.0518 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A | rise | -0.0664 | -0.1035 | -0.0400 |
+| hold_falling | B | rise | -0.0660 | -0.1042 | -0.0394 |
+| hold_falling | CIN | rise | -0.0459 | -0.0727 | -0.0248 |
+| setup_falling | A | rise | 0.1433 | 0.2194 | 0.0989 |
+| setup_falling | B | rise | 0.1420 | 0.2174 | 0.0978 |
+| setup_falling | CIN | rise | 0.1228 | 0.1860 | 0.0835 |
+| setup_rising | A | fall | -0.0392 | -0.0493 | -0.0278 |
+| setup_rising | B | fall | -0.0499 | -0.0622 | -0.0321 |
+| setup_rising | CIN | fall | -0.0600 | -0.0744 | -0.0386 |
+
+Max output load (Liberty max_capacitance, tt): X 152.000 fF.
 
 ## Leakage
 
@@ -79,9 +98,9 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 2.97 | 0.02141 | 11.65 |
+| ss_100C_1v60 | 4.627 | 0.3247 | 13 |
+| ff_n40C_1v95 | 2.326 | 0.01648 | 9.811 |
 
 ## Dynamic margins
 
@@ -120,9 +139,3 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1.
 * CLK edge: largest passing CLK 20-80 % slew 166 ps against 166 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)

@@ -27,11 +27,11 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A | input | signal | - | - | - |
-| A_N | input | signal | - | - | - |
-| B | input | signal | - | - | - |
-| B_N | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A | input | signal | 1.638 / 1.841 | 1.522 / 1.780 | 1.870 / 1.893 |
+| A_N | input | signal | 1.704 / 1.788 | 1.678 / 1.727 | 1.817 / 1.840 |
+| B | input | signal | 1.816 / 1.835 | 1.676 / 1.776 | 1.874 / 1.885 |
+| B_N | input | signal | 1.760 / 1.794 | 1.688 / 1.735 | 1.832 / 1.844 |
+| CLK | input | clock | 5.881 / 5.899 | 5.752 / 5.789 | 6.008 / 5.988 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -61,7 +61,7 @@ Count: 12 devices in the netlist (8 nfet_01v8, 3 pfet_01v8, 1 pfet_01v8_hvt); 11
 
 ## Area
 
-6.44 x 4.08 um = 26.2752 um^2 (14 sites of the ixant12 row).
+6.44 x 4.08 um = 26.2752 um^2 (14 sites of the ixant12 row); Liberty area 26.2752 um^2.
 
 ## Delay
 
@@ -69,7 +69,30 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A -> X | combinational | 0.1247 / - | 0.1867 / - | 0.0907 / - |
+| A_N -> X | combinational | 0.1249 / - | 0.1870 / - | 0.0908 / - |
+| B -> X | combinational | 0.1220 / - | 0.1836 / - | 0.0885 / - |
+| B_N -> X | combinational | 0.1220 / - | 0.1836 / - | 0.0885 / - |
+| CLK -> X | rising_edge | 0.1250 / 0.0665 | 0.1900 / 0.1007 | 0.0893 / 0.0469 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A | rise | -0.0521 | -0.0813 | -0.0306 |
+| hold_falling | A_N | rise | -0.0521 | -0.0814 | -0.0306 |
+| hold_falling | B | rise | -0.0624 | -0.0970 | -0.0376 |
+| hold_falling | B_N | rise | -0.0624 | -0.0967 | -0.0376 |
+| setup_falling | A | rise | 0.1281 | 0.1934 | 0.0888 |
+| setup_falling | A_N | rise | 0.1283 | 0.1938 | 0.0890 |
+| setup_falling | B | rise | 0.1384 | 0.2096 | 0.0963 |
+| setup_falling | B_N | rise | 0.1377 | 0.2096 | 0.0963 |
+| setup_rising | A | fall | -0.0511 | -0.0642 | -0.0331 |
+| setup_rising | A_N | fall | -0.0503 | -0.0637 | -0.0329 |
+| setup_rising | B | fall | -0.0451 | -0.0561 | -0.0291 |
+| setup_rising | B_N | fall | -0.0444 | -0.0561 | -0.0292 |
+
+Max output load (Liberty max_capacitance, tt): X 177.000 fF.
 
 ## Leakage
 
@@ -77,9 +100,9 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 1.811 | 0.02477 | 6.167 |
+| ss_100C_1v60 | 3.283 | 0.3559 | 6.703 |
+| ff_n40C_1v95 | 1.415 | 0.01706 | 5.395 |
 
 ## Dynamic margins
 
@@ -119,9 +142,3 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; A_N and B_N must be the complements of A and B.
 * CLK edge: largest passing CLK 20-80 % slew 166 ps against 166 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)
