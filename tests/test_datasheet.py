@@ -349,3 +349,27 @@ def test_datasheet_energy_equals_report(cell, sources):
     clk = next((x for x in _rows(text, "Energy at 1.8 V tt beside sky130_fd_sc_hd") if x[0].startswith("clock pin")), None)
     if clk:
         assert clk[1] == r["clk pin"], (clk, r)
+
+
+@pytest.mark.parametrize("kind", ["ant", "ocell", "cmp"])
+def test_margin_summary_verdicts_equal_report(kind):
+    """The committed margin summary (what the datasheets quote) fails exactly the
+    benches and corners the report's own verdict list fails, for every cell."""
+    from ixant.char import marginsum
+    bad, line = marginsum.failing(ROOT / "reports" / f"{kind}_margins.md")
+    S = marginsum.read(ROOT / "reports" / f"{kind}_margins.json")
+    assert S["checks"] == line
+    named = set()
+    for cell, m in S["cells"].items():
+        key = marginsum.summary_key(kind, cell)
+        for bench, cs in marginsum.bench_failures(bad, key).items():
+            b = m["benches"][bench]
+            if b["pass"] is None:
+                continue
+            got = sorted({f.split(" (")[0] for f in b["failing"]})
+            assert b["pass"] == (not cs) and got == cs, f"{kind} {cell} {bench}: summary {b}, report fails at {cs}"
+            named |= {x for x in bad for n in (bench,) + marginsum.PART_OF.get(bench, ())
+                      if x.startswith(f"{n} {key} ") or x.startswith(f"{n} {key}/")}
+    # Monte Carlo and fmax are quoted on the page as their own lines, not as benches
+    own = {x for x in bad if x.split()[0] in ("mc", "fmax")}
+    assert bad - named - own == set(), f"failing checks of the report not in any bench: {bad - named - own}"

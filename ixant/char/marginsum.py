@@ -11,7 +11,9 @@ reports/cmp_margins.json.  The datasheet generator reads only those files.
     python -m ixant.char.marginsum ant build/bench/ant/margins.json
     python -m ixant.char.marginsum ocell build/bench/ocell/margins.json
     python -m ixant.char.marginsum cmp build/bench/cmp/margins.json
-rewrites a summary from a saved run (the report must be the one of that run).
+rewrites a summary from a saved run (the report must be the one of that run);
+    python -m ixant.char.marginsum reverdict cmp
+sets a committed summary's verdicts again from its committed report.
 """
 from __future__ import annotations
 
@@ -28,13 +30,28 @@ NAMES = {"race": "1 race (evaluation against the clock)", "slew": "2 clock slew"
          "noise": "5 input noise pulse"}
 
 
+# checks a report names on their own that belong to one of the five benches: the
+# comparators' input hold (2b) is part of the clock-slew bench, their evaluation
+# retention with the clock stopped high (4b) part of the hold bench
+PART_OF = {"slew": ("input hold",), "hold": ("retain",)}
+
+
 def failing(report: Path) -> tuple[set[str], str]:
-    """The report's failing check names and its 'N of M checks pass' line."""
+    """The report's failing check names and its 'N of M checks pass' line.  Two
+    report forms: one line 'Failing: a; b.' (ANT, o cells) or a list 'Failing
+    checks, by corner:' of lines '- <corner> (n): a; b.' (comparators)."""
     text = Path(report).read_text()
-    m = re.search(r"^Failing: (.*)\.$", text, re.M)
-    bad = set(x.strip() for x in m.group(1).split(";")) if m else set()
+    lines = re.findall(r"^Failing: (.*)\.$", text, re.M)
+    if "Failing checks, by corner:" in text:
+        part = text.split("Failing checks, by corner:", 1)[1].lstrip("\n").split("\n\n", 1)[0]
+        lines += re.findall(r"^- \S+ \(\d+\): (.*)\.$", part, re.M)
+    bad = {x.strip() for ln in lines for x in ln.split(";")}
     s = re.search(r"^(\d+ of \d+ checks pass\.)", text, re.M)
-    return bad, s.group(1) if s else ""
+    line = s.group(1) if s else ""
+    n = re.match(r"(\d+) of (\d+)", line)
+    if n and int(n.group(2)) - int(n.group(1)) != len(bad):
+        raise ValueError(f"{report}: '{line}' but {len(bad)} failing checks read")
+    return bad, line
 
 
 def _vdd(c: str) -> float:
@@ -42,8 +59,9 @@ def _vdd(c: str) -> float:
 
 
 def _verdict(bad: set, bench: str, key: str, corners) -> dict:
-    fails = sorted(c for c in corners if any(b == f"{bench} {key} {c}" or b.startswith(f"{bench} {key} {c} ")
-                                             for b in bad))
+    names = (bench,) + PART_OF.get(bench, ())
+    fails = sorted(c for c in corners if any(b == f"{n} {key} {c}" or b.startswith(f"{n} {key} {c} ")
+                                             for b in bad for n in names))
     return {"pass": not fails, "failing": fails}
 
 
@@ -202,7 +220,7 @@ def cmp_summary(R: dict, report: Path) -> dict:
                    _slew_req(R, c_)) for c_ in corners]
             c_, mx, req = min(sl, key=lambda x: x[1] - x[2])
             b["slew"]["worst"] = (f"largest passing CLK 20-80 % slew {mx:.0f} ps against {req:.0f} ps required "
-                                  f"({_clknet_text(R)}) ({c_})")
+                                  f"({_clknet_text(R)}) ({c_})" + part_note(bad, "slew", k))
         else:
             b["slew"] = {"pass": None, "failing": [], "worst": "not run (quick run)"}
         sh = [(c_, R["share"][c_][k]["nmin"] - R["vdet"][c_]) for c_ in corners]
@@ -212,8 +230,9 @@ def cmp_summary(R: dict, report: Path) -> dict:
         hs = [(c_, min([h["t_ns"] for h in R["hold"][c_][k].values() if h["t_ns"] is not None], default=None))
               for c_ in R["hold"]]
         c_, v = _worst(hs, lambda x: x[1])
-        b["hold"]["worst"] = (f"shortest hold {v:.0f} ns ({c_})" if v is not None else
-                              "held > 400 ns at every corner run") + f"; limit {L['hold_ns']:.0f} ns"
+        b["hold"]["worst"] = ((f"shortest hold {v:.0f} ns ({c_})" if v is not None else
+                               "held > 400 ns at every corner run") + f"; limit {L['hold_ns']:.0f} ns"
+                              + part_note(bad, "hold", k))
         na = [(f"{c_} {'up' if p == '0' else 'down'}", _noise_amp(R["noise"][k][c_][p], L["noise_w_ps"]))
               for c_ in corners for p in ("0", "1")]
         c_, v = _worst(na, lambda x: x[1])
@@ -248,6 +267,53 @@ def write_cmp(R: dict, report: Path, path: Path) -> None:
     _write(cmp_summary(R, report), path)
 
 
+def bench_failures(bad: set, key: str) -> dict[str, list[str]]:
+    """Per bench, the corners where the report names a failing check of `key`
+    (check names '<check> <key> <corner>[ <detail>]')."""
+    out: dict[str, list[str]] = {}
+    for bench in BENCHES:
+        cs = set()
+        for n in (bench,) + PART_OF.get(bench, ()):
+            for b in bad:
+                if b.startswith(f"{n} {key} ") or b.startswith(f"{n} {key}/"):     # o cells: key/output
+                    cs.add(b[len(n) + 1:].split()[1])
+        out[bench] = sorted(cs)
+    return out
+
+
+def summary_key(kind: str, cell: str) -> str:
+    """How a report names a cell in its checks: the comparators by kind (eq4), the
+    others by full cell name."""
+    return cell.replace("ixant12__", "").rsplit("_", 1)[0] if kind == "cmp" else cell
+
+
+def reverdict(kind: str) -> None:
+    """Set the verdicts of a committed summary again from its report's failing list
+    (the numbers stay: they come from the run, which is not committed)."""
+    path = ROOT / "reports" / f"{kind}_margins.json"
+    S = json.loads(path.read_text())
+    bad, line = failing(ROOT / "reports" / f"{kind}_margins.md")
+    S["checks"] = line
+    for cell, m in S["cells"].items():
+        key = summary_key(kind, cell)
+        for bench, cs in bench_failures(bad, key).items():
+            b = m["benches"][bench]
+            if b["pass"] is not None:
+                b["pass"], b["failing"] = not cs, cs
+                b["worst"] = b["worst"].split(" [", 1)[0] + part_note(bad, bench, key)
+    _write(S, path)
+
+
+def part_note(bad: set, bench: str, key: str) -> str:
+    """' [retain fails at ff_100C_1v95]' for failing checks that are part of a bench."""
+    notes = []
+    for n in PART_OF.get(bench, ()):
+        cs = sorted({b[len(n) + len(key) + 2:].split()[0] for b in bad if b.startswith(f"{n} {key} ")})
+        if cs:
+            notes.append(f"{n} fails at {', '.join(cs)}")
+    return f" [{'; '.join(notes)}]" if notes else ""
+
+
 def read(path: Path) -> dict | None:
     p = Path(path)
     return json.loads(p.read_text()) if p.exists() else None
@@ -255,6 +321,9 @@ def read(path: Path) -> dict | None:
 
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
+    if len(argv) == 2 and argv[0] == "reverdict" and argv[1] in ("ant", "cmp"):
+        reverdict(argv[1])
+        return 0
     writers = {"ant": write_ant, "ocell": write_ocell, "cmp": write_cmp}
     if len(argv) != 2 or argv[0] not in writers:
         print(__doc__, file=sys.stderr)

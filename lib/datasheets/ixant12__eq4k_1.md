@@ -122,8 +122,8 @@ From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners ru
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | pass | time margin +419 ps (tt_025C_1v80); NODE_1 min - V_det +0.318 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | pass | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +419 ps (tt_025C_1v80); NODE_1 min - V_det +0.318 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
 | 3 charge sharing | pass | NODE_1 min - V_det +0.300 V (ff_100C_1v95); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 1.0 VDD (tt_025C_1v80 up); budget 0.30 VDD |
@@ -151,7 +151,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60).
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
 
 ## Missing
 

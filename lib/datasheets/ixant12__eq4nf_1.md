@@ -119,10 +119,10 @@ From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners ru
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | pass | time margin +551 ps (ff_100C_1v95); NODE_1 min - V_det +0.362 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | pass | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +551 ps (ff_100C_1v95); NODE_1 min - V_det +0.362 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
 | 3 charge sharing | pass | NODE_1 min - V_det +0.384 V (ff_100C_1v95); limit 0.10 VDD |
-| 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
+| 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 up); budget 0.30 VDD |
 
 Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 417 MHz; ss_100C_1v60: 227 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 312 MHz.
@@ -148,7 +148,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; the inputs take their values after CLK rises, each pair's two inputs together (a transient inequality discharges NODE_1 for good), and return to the equal state after CLK falls, from its 50 % point on with buf_2 clock edges. Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60).
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
 
 ## Missing
 
