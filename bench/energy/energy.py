@@ -81,7 +81,10 @@ REF = {
     "antmaj3": [(KIT + "maj3_1", None)],
     "antxor2": [(KIT + "xor2_1", None)],
     "antsum": [(KIT + "xor2_1", None)],
-    "anto": [(KIT + "a21o_1", None)],
+    # the full o cell has two outputs: GO = GH + GL.PH beside a21o_1 (X = A1.A2 + B1),
+    # PO = PH.PL beside and2_1 (the kit has no single cell with both)
+    "anto": [(KIT + "a21o_1", {"A1": "GL", "A2": "PH", "B1": "GH", "X": "OUT_GO"}),
+             (KIT + "and2_1", {"A": "PH", "B": "PL", "X": "OUT_PO"})],
     "antog": [(KIT + "a21o_1", None)],
     # equality (Y = 1 when A != B): four xnor2 (1 when a bit pair is equal) into a
     # nand4 (0 only when every pair is equal): the same function and polarity, no
@@ -100,6 +103,7 @@ STAGES = {
     "mutual4": [[KIT + "and4_1", KIT + "nor4_1"], [KIT + "nor2_1"]],
 }
 STAGES["eq4nf"] = STAGES["eq4k"] = STAGES["eq4"]
+STAGES["anto"] = [[KIT + "a21o_1", KIT + "and2_1"]]
 COMPLEMENT_INV = "ixant12__inv_1"
 
 
@@ -111,9 +115,15 @@ def true_inputs(spec) -> list[str]:
     return [p for p in spec.inputs if not (p.endswith("_N") and p[:-2] in spec.inputs)]
 
 
-def our_fn(spec):
-    """f(true-input values) with complement pins derived."""
-    f = parse(spec.function[spec.outputs[0]])
+def out_net(spec, out: str) -> str:
+    """Reference network net of one of our outputs: OUT, or OUT_<pin> for a cell with
+    several outputs."""
+    return "OUT" if len(spec.outputs) == 1 else f"OUT_{out}"
+
+
+def our_fn(spec, out: str | None = None):
+    """f(true-input values) of an output (default the first) with complement pins derived."""
+    f = parse(spec.function[out or spec.outputs[0]])
 
     def fn(v):
         env = dict(v)
@@ -148,7 +158,7 @@ def reference(spec) -> tuple[list[tuple[str, dict]], str]:
     if not ref:
         return [], "no kit reference defined"
     fn, ins = our_fn(spec), true_inputs(spec)
-    if len(ref) == 1 and ref[0][1] is None:
+    if len(ref) == 1 and ref[0][1] is None and len(spec.outputs) == 1:
         k = kit_cell(ref[0][0])
         if len(k.inputs) != len(ins):
             return [], f"{k.name} has {len(k.inputs)} inputs, ours {len(ins)}"
@@ -165,8 +175,9 @@ def reference(spec) -> tuple[list[tuple[str, dict]], str]:
             k = cells[n]
             outn = pm[k.output]
             nets[outn] = k.fn.eval({kp: nets[pm[kp]] for kp in k.inputs})
-        if nets["OUT"] != fn(v):
-            return [], f"reference network does not compute {spec.function} at {v}"
+        for o in spec.outputs:
+            if nets[out_net(spec, o)] != our_fn(spec, o)(v):
+                return [], f"reference network does not compute {o} = {spec.function[o]} at {v}"
     return ref, ""
 
 
@@ -274,9 +285,10 @@ def row_deck(row: Row, nets: dict, vdd: float, section: str, temp: float) -> tup
         rises = [(k * T + T / 2 - CLK_EDGE / 2, k * T + T / 2 + CLK_EDGE / 2) for k in range(WARM + row_ncyc(row) + 1)]
         sources.append(("clk_d", "clk_d", rises))
         info["sources"]["clk_d"] = "dut_clk"
-    pins[spec.outputs[0]] = "d_out"
+    for o in spec.outputs:
+        pins[o] = f"d_{out_net(spec, o).lower()}"
+        defs.append(f"CL_d_{o} {pins[o]} 0 {CLOAD}")
     dut.insts.append((row.cell, _ordered(nets[row.cell].ports, pins, "vdd_dut")))
-    defs.append(f"CL_d d_out 0 {CLOAD}")
     doms.append(dut)
     if cinv.insts:
         doms.append(cinv)
@@ -286,7 +298,8 @@ def row_deck(row: Row, nets: dict, vdd: float, section: str, temp: float) -> tup
         t_eval = [(k + 1) * T - CLK_EDGE / 2 - 2e-12 for k in range(K)]
     else:
         t_eval = [(k + 1) * T + T_IN - 1e-12 for k in range(K)]
-    outs.append(("yd", "d_out", t_eval))
+    for o in spec.outputs:
+        outs.append((f"yd_{o}", pins[o], t_eval))
     # ---- reference
     if row.ref:
         ref = Domain("ref")
@@ -296,11 +309,13 @@ def row_deck(row: Row, nets: dict, vdd: float, section: str, temp: float) -> tup
             sources.append((f"r_{p}", f"r_{p}", _edges(vals, T, T_IN, IN_RAMP)))
             info["sources"][f"r_{p}"] = "ref_in"
         for sub, pm in row.ref:
-            rn = {kp: ("r_out" if n == "OUT" else f"r_{n}") for kp, n in pm.items()}
+            rn = {kp: (f"r_{n.lower()}" if n.startswith("OUT") else f"r_{n}") for kp, n in pm.items()}
             ref.insts.append((sub, _ordered(nets[sub].ports, rn, "vdd_ref")))
-        defs.append(f"CL_r r_out 0 {CLOAD}")
         doms.append(ref)
-        outs.append(("yr", "r_out", [(k + 1) * T + T_IN - 1e-12 for k in range(K)]))
+        for o in spec.outputs:
+            node = f"r_{out_net(spec, o).lower()}"
+            defs.append(f"CL_r_{o} {node} 0 {CLOAD}")
+            outs.append((f"yr_{o}", node, [(k + 1) * T + T_IN - 1e-12 for k in range(K)]))
     d = deck(f"energy_{short(row.cell)}", doms, sources, outs, defs, T, row_ncyc(row), vdd, section, temp,
              tstep="1p" if T <= 1e-9 else "4p")
     return d, info
@@ -313,7 +328,7 @@ def row_ncyc(row: Row) -> int:
 def parse_row(row: Row, m: dict, info: dict, vdd: float) -> dict:
     spec = BY_NAME[row.cell]
     n = row_ncyc(row)
-    fn = our_fn(spec)
+    fns = {o: our_fn(spec, o) for o in spec.outputs}
     r = {"cell": row.cell, "T_ps": row.T * 1e12, "cycles": n}
 
     def e(q):   # J per cycle from a charge (C) drawn from a source: the source's current is negative
@@ -329,24 +344,26 @@ def parse_row(row: Row, m: dict, info: dict, vdd: float) -> dict:
             src = k[3:].rsplit("_", 1)[0]
             pin_e[kinds[src]] += e(v) * 1e15
     r["e_dut_in_fj"], r["e_clk_fj"] = pin_e["dut_in"], pin_e["dut_clk"]
-    wrong = 0
-    for k, v in enumerate(row.vecs[:WARM + n]):
-        want = fn(v)
-        y = m.get(f"yd_{k}")
-        if k >= WARM and (y is None or (y < 0.9 * vdd if want else y > 0.1 * vdd)):
-            wrong += 1
-    r["wrong_dut"] = wrong
+    r["wrong_dut"] = wrong_samples(row, m, "yd", fns, vdd)
     if row.ref:
         r["e_ref_fj"] = e(m["q_ref"]) * 1e15
         r["e_ref_in_fj"] = pin_e["ref_in"]
-        wrong = 0
-        for k, v in enumerate(row.vecs[:WARM + n]):
-            want = fn(v)
-            y = m.get(f"yr_{k}")
-            if k >= WARM and (y is None or (y < 0.9 * vdd if want else y > 0.1 * vdd)):
-                wrong += 1
-        r["wrong_ref"] = wrong
+        r["wrong_ref"] = wrong_samples(row, m, "yr", fns, vdd)
     return r
+
+
+def wrong_samples(row: Row, m: dict, tag: str, fns: dict, vdd: float) -> int:
+    """Measured vectors where any output is not at its function's value (0.1 / 0.9 VDD)."""
+    wrong = 0
+    for k, v in enumerate(row.vecs[:WARM + row_ncyc(row)]):
+        if k < WARM:
+            continue
+        for o, fn in fns.items():
+            y = m.get(f"{tag}_{o}_{k}".lower())
+            if y is None or (y < 0.9 * vdd if fn(v) else y > 0.1 * vdd):
+                wrong += 1
+                break
+    return wrong
 
 
 def cycle_energy(net, in_pin: str, out_pin: str, cases: list[tuple[float, float]], workdir: Path,
@@ -479,6 +496,8 @@ def report(results: list[dict], meta: dict) -> str:
          "* Static equivalents of the comparators: eq4/eq4nf/eq4k = 4 x xnor2_1 + nand4_1 (Y = 1 when",
          "  A != B, the same polarity; xor2 + nor4 or xnor2 + and4 would compute A == B and need an",
          "  inverter); mutual4 = and4_1 + nor4_1 + nor2_1 (Y = 1 unless all D are equal).",
+         "* Cells with two outputs (anto: GO, PO): each output has its own 5 fF and is checked; the",
+         "  reference is a21o_1 (GO = GH + GL.PH) beside and2_1 (PO = PH.PL), the same inputs.",
          "", f"Run: {meta['rows']} rows, -j {meta['jobs']}, wall {meta['wall_s']:.0f} s.", "",
          "## Energy", "",
          "E in fJ per cycle. ratio = ours / kit. \"ours + inv\" adds the complement inverters; \"+ clk\" the",
