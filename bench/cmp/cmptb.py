@@ -21,6 +21,18 @@ import tb  # noqa: E402  (bench/ant/tb.py)
 # Output load: FO2 of ANT N-block inputs (2 x ~1.5 fF gate of a 1 um nfet) + 2 fF wire
 CLOAD = 5e-15
 
+# Operating clock per corner: the slowest cell (eq4k) must bring Y to 0.9 VDD before
+# CLK starts to fall with the clock edges of the slew requirement (an ixant12__buf_2
+# driving 8 CLK pins + 10 fF: 20-80 % 253 / ~320 / ~400 / ~230 / 203 ps at tt /
+# ss 100 C / ss -40 C / ff -40 C / ff 100 C).  T/2 >= CLK->Y(0.9, eq4k) + the 0-100 %
+# edge / 2 + ~150 ps (the slow rising edge starts the evaluation late) + ~10 %:
+# eq4k CLK->Y 0.9 = 1836 / 2666 / - / 1227 / 659 ps with 40 ps edges (P3 0.5 um).
+# ss -40 C 1.6 V: the cells do not evaluate (README_cmp.md section 2); run at the
+# ss 100 C clock to show it.  The 40 ps-edge fmax is measured separately.
+T_OP = {"tt_025C_1v80": 4.6e-9, "ss_100C_1v60": 6.6e-9, "ss_n40C_1v60": 6.6e-9,
+        "ff_n40C_1v95": 3.4e-9, "ff_100C_1v95": 2.4e-9,
+        "ss_n40C_1v80": 16e-9, "ss_n40C_1v95": 16e-9}
+
 
 def rz_pwl(values: list[int], vdd: float, T: float, t_in: float, ramp: float, t_rz: float | None = None) -> str:
     """0 while CLK is low; the value from kT + T/2 + t_in (after CLK rises) until

@@ -62,17 +62,7 @@ HOT = ["ff_100C_1v95", "ss_100C_1v60"]
 MAIN = list(CORNERS)
 EXTRA = {"ss_n40C_1v80": ("ss", -40.0, 1.80), "ss_n40C_1v95": ("ss", -40.0, 1.95)}
 CORNERS.update(EXTRA)
-# Operating clock per corner: the slowest cell (eq4k) must bring Y to 0.9 VDD before
-# CLK starts to fall with the clock edges of the slew requirement (an ixant12__buf_2
-# driving 8 CLK pins + 10 fF: 20-80 % 253 / ~320 / ~400 / ~230 / 203 ps at tt /
-# ss 100 C / ss -40 C / ff -40 C / ff 100 C).  T/2 >= CLK->Y(0.9, eq4k) + the 0-100 %
-# edge / 2 + ~150 ps (the slow rising edge starts the evaluation late) + ~10 %:
-# eq4k CLK->Y 0.9 = 1836 / 2666 / - / 1227 / 659 ps with 40 ps edges (P3 0.5 um).
-# ss -40 C 1.6 V: the cells do not evaluate (README_cmp.md section 2); run at the
-# ss 100 C clock to show it.  The 40 ps-edge fmax is measured separately.
-T_OP = {"tt_025C_1v80": 4.6e-9, "ss_100C_1v60": 6.6e-9, "ss_n40C_1v60": 6.6e-9,
-        "ff_n40C_1v95": 3.4e-9, "ff_100C_1v95": 2.4e-9,
-        "ss_n40C_1v80": 16e-9, "ss_n40C_1v95": 16e-9}
+T_OP = cmptb.T_OP     # operating clock per corner (bench/cmp/cmptb.py)
 SLEW = 40e-12           # CLK 0-100 % edge unless swept
 LIMITS = {
     # 1: Y settled before CLK falls (time margin > 0), NODE_1 above V_det in every

@@ -67,9 +67,9 @@ IN_RAMP = 40e-12            # 0-100 %
 T_IN = 60e-12               # input change after CLK falls
 EDGE_WIN = 60e-12           # charge of a rising edge is integrated over ramp + this
 # Period: the ANT cells' target clock at tt (2 GHz, issue 4), the comparators'
-# operating clock at tt (bench/cmp/margins.py T_OP: ~1.2 x the slowest CLK->Y);
+# operating clock at tt (bench/cmp/cmptb.py T_OP, which the margin benches run at);
 # static cells at the ANT clock.
-T_ANT, T_CMP = 500e-12, 3.0e-9
+T_ANT, T_CMP = 500e-12, cmptb.T_OP[CORNER]
 KIT = "sky130_fd_sc_hd__"
 
 # Reference circuits built from kit cells, by our cell's base name: a list of
@@ -533,13 +533,24 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", nargs="*", help="only these cells (default: every logic cell)")
     ap.add_argument("--report", default=str(ROOT / "reports" / "energy.md"))
     ap.add_argument("--json", default=str(ROOT / "reports" / "energy.json"))
+    ap.add_argument("--side-only", action="store_true",
+                    help="no simulation: area and delay beside the kit again from the current Liberty, "
+                         "energies from the committed reports/energy.json")
     a = ap.parse_args(argv)
     t0 = time.time()
     rows = make_rows(a.cells)
-    res = run(rows, a.j)
-    res = [side_by_side(row, r) for row, r in zip(rows, res)]
-    meta = {"corner": CORNER, "rows": len(rows), "jobs": a.j, "wall_s": time.time() - t0, "cload_f": CLOAD,
-            "ncyc": NCYC, "seed": SEED}
+    if a.side_only:
+        old = json.loads(Path(a.json).read_text())
+        by = {r["cell"]: r for r in old["rows"]}
+        keep = ("area_um2", "area_src", "delay_ns", "delay_arc", "ref", "ref_area_um2", "ref_delay_ns",
+                "ref_delay_path", "ref_note")
+        res = [side_by_side(row, {k: v for k, v in by[row.cell].items() if k not in keep}) for row in rows]
+        meta = old["meta"]
+    else:
+        res = run(rows, a.j)
+        res = [side_by_side(row, r) for row, r in zip(rows, res)]
+        meta = {"corner": CORNER, "rows": len(rows), "jobs": a.j, "wall_s": time.time() - t0, "cload_f": CLOAD,
+                "ncyc": NCYC, "seed": SEED}
     Path(a.json).write_text(json.dumps({"meta": meta, "rows": res}, indent=1) + "\n")
     Path(a.report).write_text(report(res, meta))
     print(Path(a.report).read_text())

@@ -14,7 +14,7 @@ also in reports/energy.json, which the datasheets (lib/datasheets/) quote.
 * Clock (clocked cells): period T, CLK low in the first half (precharge), high in the second
   (evaluation), edges 40 ps 0-100 %; the inputs are launched by the opposite phase
   CLKB: they change 60 ps after CLK falls, ramp 40 ps 0-100 % (bench/ant/tb.py).
-  T = 500 ps (2 GHz, the ANT target) for ANT and static cells, 3.0 ns for the comparators
+  T = 500 ps (2 GHz, the ANT target) for ANT and static cells, 4.6 ns for the comparators
   (their tt operating clock, bench/cmp/margins.py).
 * Inputs: 64 seeded random vectors (Python `random`, seed "1:<cell>") over the cell's true
   inputs, one per cycle; complement pins (X_N) are driven by extracted `ixant12__inv_1` on a
@@ -38,8 +38,10 @@ also in reports/energy.json, which the datasheets (lib/datasheets/) quote.
 * Static equivalents of the comparators: eq4/eq4nf/eq4k = 4 x xnor2_1 + nand4_1 (Y = 1 when
   A != B, the same polarity; xor2 + nor4 or xnor2 + and4 would compute A == B and need an
   inverter); mutual4 = and4_1 + nor4_1 + nor2_1 (Y = 1 unless all D are equal).
+* Cells with two outputs (anto: GO, PO): each output has its own 5 fF and is checked; the
+  reference is a21o_1 (GO = GH + GL.PH) beside and2_1 (PO = PH.PL), the same inputs.
 
-Run: 12 rows, -j 2, wall 742 s.
+Run: 15 rows, -j 2, wall 121 s.
 
 ## Energy
 
@@ -56,10 +58,13 @@ clock-pin energy.
 | antmaj3_1 | maj3_1 | 500 | 48.60 | - | 20.09 | 5.47 | 10.52 | 6.88 | 4.62 | 6.53 | 0 / 0 |
 | antxor2_1 | xor2_1 | 500 | 47.75 | 5.74 | 20.23 | 6.15 | 13.45 | 6.89 | 3.55 | 5.48 | 0 / 0 |
 | antsum_1 | xor2_1 | 500 | 43.33 | 5.24 | 20.15 | 5.90 | 12.04 | 6.58 | 3.60 | 5.71 | 0 / 0 |
-| eq4_1 | 4 x xnor2_1 + nand4_1 | 3000 | 132.17 | - | 19.59 | 10.18 | 37.16 | 28.70 | 3.56 | 4.08 | 0 / 0 |
-| eq4nf_1 | 4 x xnor2_1 + nand4_1 | 3000 | 163.64 | - | 14.99 | 33.59 | 36.13 | 28.33 | 4.53 | 4.94 | 0 / 0 |
-| eq4k_1 | 4 x xnor2_1 + nand4_1 | 3000 | 141.85 | - | 19.59 | 10.99 | 38.92 | 30.53 | 3.64 | 4.15 | 0 / 0 |
-| mutual4_1 | and4_1 + nor4_1 + nor2_1 | 3000 | 109.65 | - | 19.59 | 4.16 | 5.34 | 10.61 | 20.54 | 24.21 | 0 / 0 |
+| eq4_1 | 4 x xnor2_1 + nand4_1 | 4600 | 132.34 | - | 19.60 | 10.17 | 37.22 | 28.75 | 3.56 | 4.08 | 0 / 0 |
+| eq4nf_1 | 4 x xnor2_1 + nand4_1 | 4600 | 159.40 | - | 14.98 | 33.58 | 36.19 | 28.35 | 4.40 | 4.82 | 0 / 0 |
+| eq4k_1 | 4 x xnor2_1 + nand4_1 | 4600 | 147.41 | - | 19.60 | 10.96 | 39.00 | 30.54 | 3.78 | 4.28 | 0 / 0 |
+| mutual4_1 | and4_1 + nor4_1 + nor2_1 | 4600 | 108.90 | - | 19.59 | 4.15 | 5.36 | 10.62 | 20.33 | 23.99 | 0 / 0 |
+| anto_1 | a21o_1 + and2_1 | 500 | 66.58 | - | 39.28 | 3.98 | 16.76 | 6.95 | 3.97 | 6.32 | 0 / 0 |
+| anto_2 | a21o_1 + and2_1 | 500 | 86.99 | - | 40.50 | 4.64 | 16.59 | 7.72 | 5.24 | 7.68 | 0 / 0 |
+| antog_1 | a21o_1 | 500 | 47.78 | - | 19.86 | 2.70 | 10.33 | 5.73 | 4.63 | 6.55 | 0 / 0 |
 
 ## Area and delay
 
@@ -69,11 +74,14 @@ clock-pin energy.
 | inv_2 | 7.51 | 3.75 | 2.00 | 0.0467 (A->Y) | 0.0499 (inv_2 A->Y) | 0.93 |
 | buf_1 | 7.51 | 3.75 | 2.00 | 0.1051 (A->X) | 0.1002 (buf_1 A->X) | 1.05 |
 | buf_2 | 13.14 | 5.00 | 2.62 | 0.0979 (A->X) | 0.1230 (buf_2 A->X) | 0.80 |
-| antand2_1 | 20.64 (layout) | 6.26 | 3.30 | not in our Liberty | 0.1630 (and2_1 B->X) | - |
-| antmaj3_1 | 28.15 (layout) | 10.01 | 2.81 | not in our Liberty | 0.3638 (maj3_1 C->X) | - |
-| antxor2_1 | 26.28 (layout) | 8.76 | 3.00 | not in our Liberty | 0.1735 (xor2_1 A->X) | - |
-| antsum_1 | 26.28 (layout) | 8.76 | 3.00 | not in our Liberty | 0.1735 (xor2_1 A->X) | - |
+| antand2_1 | 20.64 | 6.26 | 3.30 | 0.1191 (CLK->X) | 0.1630 (and2_1 B->X) | 0.73 |
+| antmaj3_1 | 28.15 | 10.01 | 2.81 | 0.1315 (CLK->X) | 0.3638 (maj3_1 C->X) | 0.36 |
+| antxor2_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->X) | 0.1735 (xor2_1 A->X) | 0.72 |
+| antsum_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->S) | 0.1735 (xor2_1 A->X) | 0.72 |
 | eq4_1 | 48.80 (layout) | 41.29 | 1.18 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
 | eq4nf_1 | 48.80 (layout) | 41.29 | 1.18 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
 | eq4k_1 | 60.06 (layout) | 41.29 | 1.45 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
 | mutual4_1 | 35.66 (layout) | 18.77 | 1.90 | not in our Liberty | 0.4359 (nor4_1 A->Y + nor2_1 A->Y) | - |
+| anto_1 | 45.04 | 13.76 | 3.27 | 0.1191 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.65 |
+| anto_2 | 45.04 | 13.76 | 3.27 | 0.1087 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.59 |
+| antog_1 | 24.40 | 7.51 | 3.25 | 0.1046 (CLK->GO) | 0.1841 (a21o_1 A2->X) | 0.57 |

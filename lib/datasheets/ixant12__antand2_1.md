@@ -117,7 +117,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 | total incl. inverters and clock pin, fJ | 41.76 | 8.79 | 4.75 |
 | input pins (driver's energy), fJ | 1.96 | 2.48 | 0.79 |
 | area, um^2 | 20.64 | 6.26 | 3.30 |
-| delay tt, ns | not in our Liberty | 0.1630 | - |
+| delay tt, ns (CLK->X / and2_1 B->X) | 0.1191 | 0.1630 | 0.73 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules

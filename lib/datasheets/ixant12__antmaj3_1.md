@@ -129,7 +129,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 | total incl. inverters and clock pin, fJ | 68.68 | 10.52 | 6.53 |
 | input pins (driver's energy), fJ | 5.47 | 6.88 | 0.80 |
 | area, um^2 | 28.15 | 10.01 | 2.81 |
-| delay tt, ns | not in our Liberty | 0.3638 | - |
+| delay tt, ns (CLK->X / maj3_1 C->X) | 0.1315 | 0.3638 | 0.36 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules

@@ -167,7 +167,17 @@ Mismatch Monte Carlo: ss_100C_1v60: GO: 0 of 200 samples fail; PO: 0 of 200 samp
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-Not available (see Missing).
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 500 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+
+| | ours | kit (a21o_1 + and2_1) | ratio ours / kit |
+|---|---|---|---|
+| VPWR energy per cycle, fJ | 86.99 | 16.59 | 5.24 |
+| clock pin (CMOS driver's energy), fJ | 40.50 | - | - |
+| total incl. inverters and clock pin, fJ | 127.48 | 16.59 | 7.68 |
+| input pins (driver's energy), fJ | 4.64 | 7.72 | 0.60 |
+| area, um^2 | 45.04 | 13.76 | 3.27 |
+| delay tt, ns (CLK->PO / a21o_1 A2->X) | 0.1087 | 0.1841 | 0.59 |
+| wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
 
@@ -176,9 +186,3 @@ Not available (see Missing).
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; (GH, PH) from the more significant group, (GL, PL) from the less significant one.
 * CLK edge: GO: largest passing CLK 20-80 % slew 167 ps against 167 ps required (buf_2 driving 1 CLK pins + 10 fF) (ss_n40C_1v60); PO: largest passing CLK 20-80 % slew 167 ps against 167 ps required (buf_2 driving 1 CLK pins + 10 fF) (ss_n40C_1v60).
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* energy comparison: not in reports/energy.json (`make energy`)

@@ -132,7 +132,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 | total incl. inverters and clock pin, fJ | 73.73 | 13.45 | 5.48 |
 | input pins (driver's energy), fJ | 6.15 | 6.89 | 0.89 |
 | area, um^2 | 26.28 | 8.76 | 3.00 |
-| delay tt, ns | not in our Liberty | 0.1735 | - |
+| delay tt, ns (CLK->X / xor2_1 A->X) | 0.1250 | 0.1735 | 0.72 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules

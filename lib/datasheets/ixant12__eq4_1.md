@@ -132,14 +132,14 @@ Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 20
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 132.17 | 37.16 | 3.56 |
-| clock pin (CMOS driver's energy), fJ | 19.59 | - | - |
-| total incl. inverters and clock pin, fJ | 151.76 | 37.16 | 4.08 |
-| input pins (driver's energy), fJ | 10.18 | 28.70 | 0.35 |
+| VPWR energy per cycle, fJ | 132.34 | 37.22 | 3.56 |
+| clock pin (CMOS driver's energy), fJ | 19.60 | - | - |
+| total incl. inverters and clock pin, fJ | 151.94 | 37.22 | 4.08 |
+| input pins (driver's energy), fJ | 10.17 | 28.75 | 0.35 |
 | area, um^2 | 48.80 | 41.29 | 1.18 |
 | delay tt, ns | not in our Liberty | 0.2727 | - |
 | wrong samples (ours / kit) | 0 | 0 | |

@@ -134,14 +134,14 @@ Mismatch Monte Carlo: ss_100C_1v60: 4 of 200 samples fail; tt_025C_1v80: 3 of 20
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 141.85 | 38.92 | 3.64 |
-| clock pin (CMOS driver's energy), fJ | 19.59 | - | - |
-| total incl. inverters and clock pin, fJ | 161.44 | 38.92 | 4.15 |
-| input pins (driver's energy), fJ | 10.99 | 30.53 | 0.36 |
+| VPWR energy per cycle, fJ | 147.41 | 39.00 | 3.78 |
+| clock pin (CMOS driver's energy), fJ | 19.60 | - | - |
+| total incl. inverters and clock pin, fJ | 167.01 | 39.00 | 4.28 |
+| input pins (driver's energy), fJ | 10.96 | 30.54 | 0.36 |
 | area, um^2 | 60.06 | 41.29 | 1.45 |
 | delay tt, ns | not in our Liberty | 0.2727 | - |
 | wrong samples (ours / kit) | 0 | 0 | |

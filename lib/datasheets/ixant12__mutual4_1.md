@@ -116,14 +116,14 @@ Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 20
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (and4_1 + nor4_1 + nor2_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 109.65 | 5.34 | 20.54 |
+| VPWR energy per cycle, fJ | 108.90 | 5.36 | 20.33 |
 | clock pin (CMOS driver's energy), fJ | 19.59 | - | - |
-| total incl. inverters and clock pin, fJ | 129.23 | 5.34 | 24.21 |
-| input pins (driver's energy), fJ | 4.16 | 10.61 | 0.39 |
+| total incl. inverters and clock pin, fJ | 128.50 | 5.36 | 23.99 |
+| input pins (driver's energy), fJ | 4.15 | 10.62 | 0.39 |
 | area, um^2 | 35.66 | 18.77 | 1.90 |
 | delay tt, ns | not in our Liberty | 0.4359 | - |
 | wrong samples (ours / kit) | 0 | 0 | |
