@@ -29,11 +29,10 @@ from ixant.char.liberty import cell_group
 from ixant.check import magic
 
 CORNERS = list(sim.CORNERS)
-# every cell must be in the committed libraries except PENDING: the clocked cells
-# whose characterization (`make char`: their setup/hold sweeps take hours on 8
-# cores) has not been committed yet.  Shrink this set as their Liberty lands; the
-# clocked cells already present are checked like every other cell (_in_lib).
-PENDING = {s.name for s in SPECS if s.clock and s.cdl == "cmp.cdl"}      # the comparators
+# every cell must be in the committed libraries except PENDING: the cells whose
+# Liberty is withheld (CellSpec.liberty_withheld: its tables break a library rule,
+# the reason is stated there); the cells present are checked like every other cell.
+PENDING = {s.name for s in SPECS if s.liberty_withheld}
 SCOPE = [s for s in SPECS if s.name not in PENDING]
 LIBS = {k: ROOT / "lib" / f"ixant12__{k}.lib" for k in CORNERS}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

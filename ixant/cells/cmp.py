@@ -532,5 +532,9 @@ SPECS = [
     CellSpec("ixant12__mutual4_1", mutual4_1, [f"D{i}" for i in range(4)], ["Y"], {"Y": _MU_FN},
              cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal",
-             usage=_HOLD + _NOKEEP),
+             usage=_HOLD + _NOKEEP,
+             liberty_withheld="its Y rise_transition falls as the load grows from 0.5 to ~3 fF (tt: 0.210 -> "
+                              "0.195 ns), so the table is not monotonic in load: at light load Y follows NODE_1's "
+                              "weak-low plateau (P2 half on at ~0.87 V) before the regeneration pulls NODE_1 down, "
+                              "and the 20 % point falls on that plateau (ixant/cells/README_cmp.md, section 7)"),
 ]

@@ -41,6 +41,10 @@ class CellSpec:
     # setup_rising check; its output follows the data (transparent arcs).
     rtz: bool = False
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
+    # Liberty withheld: characterized on request only (`python -m ixant.char --clocked
+    # <cell>`), never written by `make char`, because its tables break a library rule;
+    # the reason, as the datasheet and the tests state it.  Empty for every shipped cell.
+    liberty_withheld: str = ""
 
     @property
     def pins(self) -> list[tuple[str, str, str]]:

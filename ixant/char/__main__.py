@@ -46,7 +46,9 @@ def main(argv=None) -> int:
     if unknown:
         print(f"not clocked cells of the library: {sorted(unknown)}", file=sys.stderr)
         return 2
-    chosen = [s for s in SPECS if not s.clock or "all" in want or s.name in want]
+    # `all` leaves out the cells whose Liberty is withheld (CellSpec.liberty_withheld);
+    # naming one characterizes and writes it
+    chosen = [s for s in SPECS if not s.clock or s.name in want or ("all" in want and not s.liberty_withheld)]
     skipped = [s.name for s in SPECS if s not in chosen]
     cells = [from_spec(s) for s in chosen]
     print(f"extracting {len(cells)} cells (Magic, parasitic C) ...", flush=True)

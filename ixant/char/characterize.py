@@ -379,11 +379,19 @@ def constraint_edges(c: CharCell, a: Arc, sense: str) -> list[str]:
     return [away] if a.kind == "setup_rising" else [towards]
 
 
-def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> dict:
+# A precharged cell's setup against the closing edge is about its evaluation delay
+# (the evaluation must finish before the clock falls), its hold minus that: the
+# initial bracket reaches BRACKET_DELAYS evaluation delays where that is more than the
+# latch-based 0.4 ns (the comparators, ~1.2-1.8 ns at tt; the ANT cells, ~0.1 ns,
+# keep 0.4 ns).  A boundary outside the bracket costs a second deck.
+BRACKET_DELAYS = 1.5
+
+
+def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float], delay: float = 0.0) -> dict:
     """{(cell, arc key, edge, i, j, out): ConstraintPoint with the initial bracket}.
-    The bracket is +-R, R = 0.3 x (clock ramp + data ramp) + 0.4 ns (the kit's
-    latch constraints stay within 0.4 ns of zero at 1.5 ns transitions); a
-    boundary outside it raises."""
+    The bracket is +-R, R = 0.3 x (clock ramp + data ramp) + max(0.4 ns, BRACKET_DELAYS
+    x the cell's evaluation delay) (the kit's latch constraints stay within 0.4 ns of
+    zero at 1.5 ns transitions); a boundary outside it runs again with a moved bracket."""
     c = r.cell
     pts = {}
     for a in arcs(c):
@@ -397,7 +405,7 @@ def _constraint_points(r: CellResult, net: bench.Netlist, cidx: list[float]) -> 
             for edge in constraint_edges(c, a, sens[0].sense):
                 for i, sc in enumerate(cidx):
                     for j, sd in enumerate(cidx):
-                        rng = 0.3 * (sc + sd) / 0.6 + 0.4
+                        rng = 0.3 * (sc + sd) / 0.6 + max(0.4, BRACKET_DELAYS * delay)
                         pts[(c.name, a.key, edge, i, j, out)] = bench.ConstraintPoint(
                             c, net, a.pin, a.kind, edge, side, sc, sd, [-rng, rng], out)
     return pts
@@ -414,9 +422,9 @@ def constraint_jobs(results: list[CellResult], nets: dict, fits: dict, corner: s
     for r in results:
         if not r.cell.is_clocked:
             continue
-        pts = _constraint_points(r, nets[r.cell.name], cidx[r.cell.name])
         tmax = fits[r.cell.name].fastest(0, bench.CAP_LOAD) / CON_TMAX_DIV
         delay = fits[r.cell.name].delay(bench.CAP_LOAD, group=0)     # the evaluation itself, fast edges
+        pts = _constraint_points(r, nets[r.cell.name], cidx[r.cell.name], delay if r.cell.is_dynamic else 0.0)
         fam = r.cell.name.split("__")[-1]
         for kind in CONSTRAINT_KINDS:
             for i in sorted({k[3] for k in pts}):

@@ -194,7 +194,8 @@ def page(spec, S: Sources, pictures: dict) -> str:
     if lib_missing:
         missing.append(f"Liberty data (pin capacitance, delay, leakage) at {', '.join(lib_missing)}: the cell is not in "
                        + ", ".join(f"lib/ixant12__{c}.lib" for c in lib_missing)
-                       + (" (clocked cells: `python -m ixant.char --clocked all`)" if spec.clock else " (`make char`)"))
+                       + (f" (withheld: {spec.liberty_withheld})" if spec.liberty_withheld else
+                          " (clocked cells: `python -m ixant.char --clocked all`)" if spec.clock else " (`make char`)"))
 
     # ---- transistors
     devs = S.devices(spec)

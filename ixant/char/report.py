@@ -65,8 +65,14 @@ def char_report(results: dict[str, dict[str, CellResult]], stats: dict) -> str:
               f"wall {stats['total_s']:.0f} s (extraction {stats['extract_s']:.0f} s, simulation "
               f"{stats['sim_s']:.0f} s). Per-corner figures: `make char-bench`.", ""]
         if stats.get("skipped"):
-            L += ["Not characterized (clocked cells, latch model; run `python -m ixant.char --clocked <cell>` "
-                  "or `--clocked all`): " + ", ".join(stats["skipped"]) + ".", ""]
+            from ..cells import BY_NAME
+            held = [n for n in stats["skipped"] if BY_NAME[n].liberty_withheld]
+            rest = [n for n in stats["skipped"] if n not in held]
+            if rest:
+                L += ["Not characterized (clocked cells, latch model; run `python -m ixant.char --clocked <cell>` "
+                      "or `--clocked all`): " + ", ".join(rest) + ".", ""]
+            for n in held:
+                L += [f"Liberty withheld (`--clocked {n}` characterizes it): {n}: {BY_NAME[n].liberty_withheld}.", ""]
     for corner, res in results.items():
         kp = kit_lib(corner)
         text = kp.read_text() if kp.exists() else None

@@ -102,7 +102,8 @@ def delays_from_liberty(spec: CellSpec, lib: Path) -> dict:
     `when` variants; $setuphold the larger of the rise/fall constraints.  A
     precharged cell's transparent path has no falling edge (its Liberty arc has
     rise tables only): the model's fall delay is then the clock arc's fall, the
-    only way the output falls.  {} if the cell is not in the file."""
+    only way the output falls (with no clock arc, a return-to-zero cell, the edge it
+    has).  {} if the cell is not in the file."""
     from ..char.libview import read_view
     v = read_view(lib, spec.name, lib.stem.split("__")[-1]) if lib.exists() else None
     if v is None:
@@ -113,7 +114,11 @@ def delays_from_liberty(spec: CellSpec, lib: Path) -> dict:
     for (rel, pin), (r, f) in list(d.items()):
         if r is None or f is None:
             ck = d.get((spec.clock, pin), (r, f))
-            d[(rel, pin)] = (r if r is not None else ck[0], f if f is not None else ck[1])
+            r, f = (r if r is not None else ck[0], f if f is not None else ck[1])
+            # a return-to-zero cell (no clock arc): its data inputs sit at 0 while the
+            # clock is low, so the output's other edge never follows a data pin under
+            # the usage rule; the model gives that edge the same delay
+            d[(rel, pin)] = (r if r is not None else f, f if f is not None else r)
     for (kind, _, pin, _), val in v.constraints.items():
         key = {"setup_falling": "setup", "hold_falling": "hold", "setup_rising": "setup_rising"}.get(kind)
         if key:

@@ -329,3 +329,29 @@ slowest. Their position along NODE_1 makes ≤ 0.5 % difference: NODE_1 is one l
 bus, and the delay is set by the pair PMOS's knee, not by wire RC. For mutual4
 the slowest case is one D = 0 among ones (a single PMOS).
 
+
+## 8. Liberty (`make char`)
+
+eq4, eq4nf and eq4k are characterized like the ANT cells (latch groups enabled
+by CLK, transparent data->Y arcs for the evaluating edge, the clock arc, setup /
+hold against CLK falling and setup of the other data edge against CLK rising;
+eq4nf, a return-to-zero cell, as a combinational cell with its setup / hold
+checks, see `ixant/char/liberty.py`). Their numbers show the weak low: a
+data->Y or CLK->Y rise of 1.25 ns (eq4) / 1.73 ns (eq4k) at tt against a 53 ps
+CLK->Y fall, and a setup of ~1.3 / ~1.8 ns before CLK falls (the detection must
+finish inside the evaluation).
+
+**mutual4's Liberty is withheld** (`CellSpec.liberty_withheld`; `make char`
+leaves it out, `python -m ixant.char --clocked ixant12__mutual4_1` writes it).
+Its Y rise_transition *falls* as the load grows from 0.5 to ~3 fF (tt, D0->Y,
+fastest input: 0.210, 0.205, 0.195, 0.198, 0.318 ... ns), so the table is not
+monotonic in load, which the library requires of every table. It is physics, not
+a bench artefact: in a post-extraction run (CLK->Y, one D low) NODE_1 first falls
+fast to the pair PMOS's knee (~0.87 V at tt) and stays there until b has risen
+far enough for N3 to regenerate; during that plateau P2 is half on and Y creeps
+to 0.15-0.4 V. At light load the 20 % point falls on the creep, at heavier load on
+the fast edge after the regeneration. The tables of eq4/eq4k/eq4nf are monotonic
+at all three corners.
+A fix is a change of the output stage (drive Y from the regenerated node, or
+an output inverter whose threshold sits below the knee at every corner), which
+needs the margins and Liberty run again; it is not done.
