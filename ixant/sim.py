@@ -65,21 +65,34 @@ def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None)
     return parse_measures(out)
 
 
-def run_cached(deck: Deck, workdir: Path, cache: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
+def run_cached(deck: Deck, workdir: Path, cache: Path, timeout: int = 1800, env: dict | None = None,
+               stats: dict | None = None) -> dict[str, float]:
     """run(), answered from `cache` when a deck with the same text, corner and
-    included files ran to completion before (so an interrupted sweep resumes)."""
+    included files ran to completion before (so an interrupted sweep resumes).
+    `stats` (if given) gets "cached" (bool) and "seconds": the wall time of the
+    ngspice run, for a cached deck the one recorded when it ran (None if older
+    than that record)."""
     import hashlib
     import json
+    import time
     h = hashlib.sha1(f"{deck.section}|{deck.temp}|{deck.lib}|{deck.body}".encode())
     for line in deck.body.splitlines():
         if line.lower().startswith(".include"):
             h.update(Path(line.split(None, 1)[1].strip()).read_bytes())
     f = Path(cache) / f"{h.hexdigest()}.json"
+    secs = f.with_suffix(".seconds")
     if f.exists():
+        if stats is not None:
+            stats.update(cached=True, seconds=float(secs.read_text()) if secs.exists() else None)
         return json.loads(f.read_text())
+    t0 = time.time()
     r = run(deck, workdir, timeout, env)
+    dt = time.time() - t0
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text(json.dumps(r))
+    secs.write_text(f"{dt:.1f}\n")
+    if stats is not None:
+        stats.update(cached=False, seconds=dt)
     return r
 
 

@@ -201,7 +201,7 @@ module ixant12__antand2_1 (A, B, CLK, X
     (B => X) = (0.119, 0.067);
     $setuphold(negedge CLK, A, 0.126, -0.051);
     $setup(negedge A, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B, 0.136, -0.061);
+    $setuphold(negedge CLK, B, 0.136, -0.060);
     $setup(negedge B, posedge CLK, 0.000);
   endspecify
 endmodule
@@ -230,7 +230,7 @@ module ixant12__antmaj3_1 (A, B, CIN, CLK, X
     (A => X) = (0.131, 0.073);
     (B => X) = (0.127, 0.073);
     (CIN => X) = (0.123, 0.073);
-    $setuphold(negedge CLK, A, 0.143, -0.066);
+    $setuphold(negedge CLK, A, 0.144, -0.066);
     $setup(negedge A, posedge CLK, 0.000);
     $setuphold(negedge CLK, B, 0.142, -0.066);
     $setup(negedge B, posedge CLK, 0.000);
@@ -302,9 +302,9 @@ module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
     (C_N => S) = (0.125, 0.067);
     (P => S) = (0.122, 0.067);
     (P_N => S) = (0.122, 0.067);
-    $setuphold(negedge CLK, C, 0.128, -0.053);
+    $setuphold(negedge CLK, C, 0.128, -0.052);
     $setup(negedge C, posedge CLK, 0.000);
-    $setuphold(negedge CLK, C_N, 0.128, -0.053);
+    $setuphold(negedge CLK, C_N, 0.128, -0.052);
     $setup(negedge C_N, posedge CLK, 0.000);
     $setuphold(negedge CLK, P, 0.138, -0.062);
     $setup(negedge P, posedge CLK, 0.000);
@@ -428,23 +428,31 @@ module ixant12__eq4k_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
   always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
   assign Y = Y_q;
   specify
-    (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
-    (A0 => Y) = (0.000, 0.000);
-    (B0 => Y) = (0.000, 0.000);
-    (A1 => Y) = (0.000, 0.000);
-    (B1 => Y) = (0.000, 0.000);
-    (A2 => Y) = (0.000, 0.000);
-    (B2 => Y) = (0.000, 0.000);
-    (A3 => Y) = (0.000, 0.000);
-    (B3 => Y) = (0.000, 0.000);
-    $setuphold(negedge CLK, A0, 0.000, 0.000);
-    $setuphold(negedge CLK, B0, 0.000, 0.000);
-    $setuphold(negedge CLK, A1, 0.000, 0.000);
-    $setuphold(negedge CLK, B1, 0.000, 0.000);
-    $setuphold(negedge CLK, A2, 0.000, 0.000);
-    $setuphold(negedge CLK, B2, 0.000, 0.000);
-    $setuphold(negedge CLK, A3, 0.000, 0.000);
-    $setuphold(negedge CLK, B3, 0.000, 0.000);
+    (posedge CLK => (Y +: Y_d)) = (1.735, 0.062);
+    (A0 => Y) = (1.724, 0.062);
+    (B0 => Y) = (1.724, 0.062);
+    (A1 => Y) = (1.730, 0.062);
+    (B1 => Y) = (1.730, 0.062);
+    (A2 => Y) = (1.730, 0.062);
+    (B2 => Y) = (1.730, 0.062);
+    (A3 => Y) = (1.729, 0.062);
+    (B3 => Y) = (1.736, 0.062);
+    $setuphold(negedge CLK, A0, 1.762, -1.550);
+    $setup(negedge A0, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B0, 1.762, -1.552);
+    $setup(negedge B0, posedge CLK, 0.000);
+    $setuphold(negedge CLK, A1, 1.770, -1.557);
+    $setup(negedge A1, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B1, 1.768, -1.557);
+    $setup(negedge B1, posedge CLK, 0.000);
+    $setuphold(negedge CLK, A2, 1.770, -1.557);
+    $setup(negedge A2, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B2, 1.768, -1.557);
+    $setup(negedge B2, posedge CLK, 0.000);
+    $setuphold(negedge CLK, A3, 1.760, -1.550);
+    $setup(negedge A3, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B3, 1.768, -1.557);
+    $setup(negedge B3, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -516,9 +524,9 @@ module ixant12__anto_1 (GH, GL, PH, PL, CLK, GO, PO
     (PL => PO) = (0.112, 0.067);
     $setuphold(negedge CLK, GH, 0.117, -0.044);
     $setup(negedge GH, posedge CLK, 0.000);
-    $setuphold(negedge CLK, GL, 0.127, -0.052);
+    $setuphold(negedge CLK, GL, 0.128, -0.052);
     $setup(negedge GL, posedge CLK, 0.000);
-    $setuphold(negedge CLK, PH, 0.138, -0.061);
+    $setuphold(negedge CLK, PH, 0.138, -0.060);
     $setup(negedge PH, posedge CLK, 0.000);
     $setuphold(negedge CLK, PL, 0.126, -0.051);
     $setup(negedge PL, posedge CLK, 0.000);
@@ -564,7 +572,7 @@ module ixant12__anto_2 (GH, GL, PH, PL, CLK, GO, PO
     $setup(negedge GL, posedge CLK, 0.000);
     $setuphold(negedge CLK, PH, 0.110, -0.059);
     $setup(negedge PH, posedge CLK, 0.000);
-    $setuphold(negedge CLK, PL, 0.105, -0.050);
+    $setuphold(negedge CLK, PL, 0.098, -0.050);
     $setup(negedge PL, posedge CLK, 0.000);
   endspecify
 endmodule
@@ -595,7 +603,7 @@ module ixant12__antog_1 (GH, GL, PH, CLK, GO
     (PH => GO) = (0.122, 0.067);
     $setuphold(negedge CLK, GH, 0.117, -0.044);
     $setup(negedge GH, posedge CLK, 0.000);
-    $setuphold(negedge CLK, GL, 0.127, -0.052);
+    $setuphold(negedge CLK, GL, 0.128, -0.052);
     $setup(negedge GL, posedge CLK, 0.000);
     $setuphold(negedge CLK, PH, 0.138, -0.062);
     $setup(negedge PH, posedge CLK, 0.000);

@@ -517,14 +517,19 @@ _NOKEEP = (" No keeper: at ff 100 C an equal evaluation turns into a false 'uneq
            "~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not "
            "stay high longer than that (minimum clock ~14 MHz at 50 % duty).")
 
+# why a comparator's Liberty is withheld (README_cmp.md, section 8)
+_CREEP = ("its Y rise_transition falls as the load grows from 0.5 to ~3 fF ({c}, {a}->Y: {v} ns), so the "
+          "table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 "
+          "both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls "
+          "on the creep")
 SPECS = [
     CellSpec("ixant12__eq4_1", eq4_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B",
-             usage=_HOLD + _NOKEEP),
+             usage=_HOLD + _NOKEEP, liberty_withheld=_CREEP.format(c="ss 100 C", a="A0", v="0.252 -> 0.245")),
     CellSpec("ixant12__eq4nf_1", eq4nf_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              rtz=True,
              description="dynamic 4-bit equality comparator without ground switch, Y = A != B",
-             usage=_NF + _NOKEEP),
+             usage=_NF + _NOKEEP, liberty_withheld=_CREEP.format(c="ss 100 C", a="A0", v="0.225 -> 0.220")),
     CellSpec("ixant12__eq4k_1", eq4k_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B",
              usage=_HOLD + " The keeper holds NODE_1 through a long evaluation: an equal evaluation "
@@ -533,8 +538,5 @@ SPECS = [
              cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal",
              usage=_HOLD + _NOKEEP,
-             liberty_withheld="its Y rise_transition falls as the load grows from 0.5 to ~3 fF (tt: 0.210 -> "
-                              "0.195 ns), so the table is not monotonic in load: at light load Y follows NODE_1's "
-                              "weak-low plateau (P2 half on at ~0.87 V) before the regeneration pulls NODE_1 down, "
-                              "and the 20 % point falls on that plateau (ixant/cells/README_cmp.md, section 7)"),
+             liberty_withheld=_CREEP.format(c="tt", a="D0", v="0.210 -> 0.195")),
 ]

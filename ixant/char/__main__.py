@@ -63,8 +63,9 @@ def main(argv=None) -> int:
     results = characterize(cells, nets, corners, runner, on_corner=done)
     results = {k: results[k] for k in sim.CORNERS if k in results}      # the report in the usual order
     t2 = time.time()
-    stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "skipped": skipped, "extract_s": round(t1 - t0, 1),
-             "sim_s": round(t2 - t1, 1), "total_s": round(time.time() - t0, 1)}
+    stats = {"corners": corners, "jobs": a.j, "runs": runner.runs, "cached": runner.cached,
+             "core_h": round(runner.core_s / 3600, 2), "core_unknown": runner.core_unknown, "skipped": skipped,
+             "extract_s": round(t1 - t0, 1), "sim_s": round(t2 - t1, 1), "total_s": round(time.time() - t0, 1)}
     Path(a.stats).parent.mkdir(parents=True, exist_ok=True)
     Path(a.stats).write_text(json.dumps(stats, indent=1))
     if a.report:

@@ -105,6 +105,9 @@ class Runner:
         self.jobs = max(1, jobs)
         self.runs = 0
         self.seconds = 0.0
+        self.cached = 0            # decks answered from the cache
+        self.core_s = 0.0          # ngspice seconds of every deck (a cached one: its recorded first run)
+        self.core_unknown = 0      # cached decks from before that record
         self.lock = threading.Lock()
         self.slots = threading.Semaphore(self.jobs)   # ngspice processes at once, over concurrent run() calls
 
@@ -125,9 +128,16 @@ class Runner:
             t = time.time()
             # one ngspice process per core: keep each single-threaded (OpenMP builds
             # otherwise start a thread per core in every process)
+            st: dict = {}
             with self.slots:
                 r = sim.run_cached(j.deck, self.workdir / j.deck.name, self.workdir.parent / "cache",
-                                   timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"})
+                                   timeout=DECK_TIMEOUT, env={"OMP_NUM_THREADS": "1"}, stats=st)
+            with self.lock:
+                self.cached += st["cached"]
+                if st["seconds"] is None:
+                    self.core_unknown += 1
+                else:
+                    self.core_s += st["seconds"]
             count[0] += 1
             print(f"  [{label} {count[0]}/{n}] {j.deck.name} {time.time() - t:.1f} s", flush=True)
             return r

@@ -61,9 +61,16 @@ def char_report(results: dict[str, dict[str, CellResult]], stats: dict) -> str:
          "2.72 um hd cells. See reports/char_validation.md for how the same engine reproduces the kit's own "
          "tables.", ""]
     if stats:
-        L += [f"Last run: corners {', '.join(stats['corners'])}, {stats['runs']} ngspice runs, -j {stats['jobs']}, "
-              f"wall {stats['total_s']:.0f} s (extraction {stats['extract_s']:.0f} s, simulation "
-              f"{stats['sim_s']:.0f} s). Per-corner figures: `make char-bench`.", ""]
+        cached = stats.get("cached", 0)
+        L += [f"Last run: corners {', '.join(stats['corners'])}, {stats['runs']} ngspice decks"
+              + (f" ({cached} answered from the cache of earlier runs, so the wall time is not a cold run's)"
+                 if cached else "")
+              + f", -j {stats['jobs']}, wall {stats['total_s']:.0f} s (extraction {stats['extract_s']:.0f} s, "
+              f"simulation {stats['sim_s']:.0f} s)."
+              + (f" ngspice time of all decks, each as first run: {stats['core_h']:.2f} core-hours"
+                 + (f" (+ {stats['core_unknown']} cached decks without a recorded time)" if stats.get("core_unknown")
+                    else "") + "." if "core_h" in stats else "")
+              + " Per-corner figures: `make char-bench`.", ""]
         if stats.get("skipped"):
             from ..cells import BY_NAME
             held = [n for n in stats["skipped"] if BY_NAME[n].liberty_withheld]

@@ -20,7 +20,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 
 | target | what | time |
 |---|---|---|
-| `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell, reports/char.md | static cells ~9 min; with the 11 clocked cells several hours on 8 cores (their tables and setup/hold sweeps); resumable: finished decks are cached in build/char/lib/cache |
+| `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell whose Liberty is not withheld, reports/char.md | cold: 8.4 core-hours of ngspice (tt 2.4, ff 2.7, ss 3.3; eq4k alone 4.4, the o cells 2.2, the static cells 0.06), ~70 min on 8 cores; resumable: finished decks are cached in build/char/lib/cache with their run time |
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
 | `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~2 h |
 | `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~50 min |
@@ -81,6 +81,11 @@ are equal by construction (the test compares them anyway).
 
 The nwell edge sits above mid-row because ANT cells carry more NMOS (N1..N4 + N-block)
 than PMOS (P1..P3). No logic cell has taps; `ixant12__tap_1` is the only one.
+
+**Withheld Liberty.** A cell whose tables break a library rule is characterized only on
+request and not written by `make char` (`CellSpec.liberty_withheld` states why; tests,
+reports/char.md and the datasheet quote it). Now: eq4, eq4nf and mutual4, whose Y
+rise_transition is not monotonic in load at light loads (ixant/cells/README_cmp.md, section 8).
 
 **Liberty of the clocked cells.** `python -m ixant.char --clocked all` (what `make char` runs)
 adds the ANT, "o" and comparator cells: latch groups (`enable : "CLK"`, `data_in` = the N-block

@@ -80,7 +80,7 @@ clock-pin energy.
 | antsum_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->S) | 0.1735 (xor2_1 A->X) | 0.72 |
 | eq4_1 | 48.80 (layout) | 41.29 | 1.18 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
 | eq4nf_1 | 48.80 (layout) | 41.29 | 1.18 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
-| eq4k_1 | 60.06 (layout) | 41.29 | 1.45 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
+| eq4k_1 | 60.06 | 41.29 | 1.45 | 1.7351 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 6.36 |
 | mutual4_1 | 35.66 (layout) | 18.77 | 1.90 | not in our Liberty | 0.4359 (nor4_1 A->Y + nor2_1 A->Y) | - |
 | anto_1 | 45.04 | 13.76 | 3.27 | 0.1191 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.65 |
 | anto_2 | 45.04 | 13.76 | 3.27 | 0.1087 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.59 |

@@ -332,26 +332,30 @@ the slowest case is one D = 0 among ones (a single PMOS).
 
 ## 8. Liberty (`make char`)
 
-eq4, eq4nf and eq4k are characterized like the ANT cells (latch groups enabled
+The comparators are characterized like the ANT cells (latch groups enabled
 by CLK, transparent data->Y arcs for the evaluating edge, the clock arc, setup /
 hold against CLK falling and setup of the other data edge against CLK rising;
 eq4nf, a return-to-zero cell, as a combinational cell with its setup / hold
 checks, see `ixant/char/liberty.py`). Their numbers show the weak low: a
-data->Y or CLK->Y rise of 1.25 ns (eq4) / 1.73 ns (eq4k) at tt against a 53 ps
+data->Y or CLK->Y rise of 1.25 ns (eq4) / 1.73 ns (eq4k) at tt against a ~60 ps
 CLK->Y fall, and a setup of ~1.3 / ~1.8 ns before CLK falls (the detection must
 finish inside the evaluation).
 
-**mutual4's Liberty is withheld** (`CellSpec.liberty_withheld`; `make char`
-leaves it out, `python -m ixant.char --clocked ixant12__mutual4_1` writes it).
-Its Y rise_transition *falls* as the load grows from 0.5 to ~3 fF (tt, D0->Y,
-fastest input: 0.210, 0.205, 0.195, 0.198, 0.318 ... ns), so the table is not
-monotonic in load, which the library requires of every table. It is physics, not
-a bench artefact: in a post-extraction run (CLK->Y, one D low) NODE_1 first falls
-fast to the pair PMOS's knee (~0.87 V at tt) and stays there until b has risen
-far enough for N3 to regenerate; during that plateau P2 is half on and Y creeps
-to 0.15-0.4 V. At light load the 20 % point falls on the creep, at heavier load on
-the fast edge after the regeneration. The tables of eq4/eq4k/eq4nf are monotonic
-at all three corners.
-A fix is a change of the output stage (drive Y from the regenerated node, or
-an output inverter whose threshold sits below the knee at every corner), which
-needs the margins and Liberty run again; it is not done.
+**The Liberty of eq4, eq4nf and mutual4 is withheld** (`CellSpec.liberty_withheld`;
+`make char` leaves them out, `python -m ixant.char --clocked <cell>` writes one). Their Y
+rise_transition *falls* as the load grows from 0.5 to ~3 fF (mutual4 at tt, D0->Y,
+fastest input: 0.210, 0.205, 0.195, 0.198, 0.318 ... ns; eq4 and eq4nf at ss 100 C:
+0.252, 0.245, 0.246, 0.339 ... and 0.225, 0.220, 0.226 ... ns), so those tables are not
+monotonic in load, which the library requires of every table. It is the circuit, not
+the bench: in a post-extraction run (mutual4, CLK->Y, one D low, tt) NODE_1 first falls
+fast to the pair PMOS's knee (~0.87 V) and sits there until b has risen far enough for
+N3 to regenerate; during that plateau P2 and N2 are both half on and Y creeps to
+0.15-0.4 V. At light load the 20 % point falls on the creep, at heavier load on the
+fast edge after the regeneration. eq4k's tables are monotonic at all three corners,
+and it is in the Liberty (why its rise edge does not show the creep was not looked into).
+
+The creep itself (an output parked at 0.15-0.4 V for a few hundred ps) is the defect
+behind the tables: a cell fed by Y sees a slow, stepped input. The fix is in the output
+stage (e.g. the clocked stage driving an internal node and two static inverters driving
+Y, so that Y moves only once that node crosses an inverter's threshold), with the
+margin benches and the characterization run again; it is not done.

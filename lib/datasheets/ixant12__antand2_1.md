@@ -71,12 +71,12 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A | rise | -0.0506 | -0.0778 | -0.0297 |
-| hold_falling | B | rise | -0.0609 | -0.0939 | -0.0367 |
-| setup_falling | A | rise | 0.1263 | 0.1892 | 0.0877 |
-| setup_falling | B | rise | 0.1359 | 0.2055 | 0.0953 |
-| setup_rising | A | fall | -0.0428 | -0.0564 | -0.0299 |
-| setup_rising | B | fall | -0.0361 | -0.0476 | -0.0258 |
+| hold_falling | A | rise | -0.0505 | -0.0779 | -0.0298 |
+| hold_falling | B | rise | -0.0602 | -0.0935 | -0.0368 |
+| setup_falling | A | rise | 0.1263 | 0.1889 | 0.0877 |
+| setup_falling | B | rise | 0.1360 | 0.2052 | 0.0953 |
+| setup_rising | A | fall | -0.0428 | -0.0568 | -0.0299 |
+| setup_rising | B | fall | -0.0361 | -0.0480 | -0.0258 |
 
 Max output load (Liberty max_capacitance, tt): X 178.000 fF.
 

@@ -80,15 +80,15 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A | rise | -0.0664 | -0.1035 | -0.0400 |
+| hold_falling | A | rise | -0.0664 | -0.1031 | -0.0400 |
 | hold_falling | B | rise | -0.0660 | -0.1042 | -0.0394 |
-| hold_falling | CIN | rise | -0.0459 | -0.0727 | -0.0248 |
-| setup_falling | A | rise | 0.1433 | 0.2194 | 0.0989 |
-| setup_falling | B | rise | 0.1420 | 0.2174 | 0.0978 |
-| setup_falling | CIN | rise | 0.1228 | 0.1860 | 0.0835 |
-| setup_rising | A | fall | -0.0392 | -0.0493 | -0.0278 |
-| setup_rising | B | fall | -0.0499 | -0.0622 | -0.0321 |
-| setup_rising | CIN | fall | -0.0600 | -0.0744 | -0.0386 |
+| hold_falling | CIN | rise | -0.0458 | -0.0726 | -0.0256 |
+| setup_falling | A | rise | 0.1435 | 0.2194 | 0.0985 |
+| setup_falling | B | rise | 0.1421 | 0.2174 | 0.0977 |
+| setup_falling | CIN | rise | 0.1227 | 0.1856 | 0.0835 |
+| setup_rising | A | fall | -0.0390 | -0.0493 | -0.0277 |
+| setup_rising | B | fall | -0.0499 | -0.0625 | -0.0321 |
+| setup_rising | CIN | fall | -0.0599 | -0.0744 | -0.0379 |
 
 Max output load (Liberty max_capacitance, tt): X 152.000 fF.
 

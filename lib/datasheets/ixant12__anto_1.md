@@ -122,17 +122,17 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | GH | rise | -0.0445 | -0.0635 | -0.0264 |
+| hold_falling | GH | rise | -0.0438 | -0.0635 | -0.0264 |
 | hold_falling | GL | rise | -0.0520 | -0.0809 | -0.0304 |
-| hold_falling | PH | rise | -0.0606 | -0.0929 | -0.0365 |
-| hold_falling | PL | rise | -0.0506 | -0.0779 | -0.0297 |
-| setup_falling | GH | rise | 0.1167 | 0.1681 | 0.0839 |
-| setup_falling | GL | rise | 0.1275 | 0.1930 | 0.0889 |
-| setup_falling | PH | rise | 0.1377 | 0.2093 | 0.0963 |
-| setup_falling | PL | rise | 0.1255 | 0.1888 | 0.0877 |
-| setup_rising | GH | fall | -0.0314 | -0.0389 | -0.0197 |
-| setup_rising | GL | fall | -0.0496 | -0.0638 | -0.0329 |
-| setup_rising | PH | fall | -0.0361 | -0.0476 | -0.0258 |
+| hold_falling | PH | rise | -0.0601 | -0.0929 | -0.0365 |
+| hold_falling | PL | rise | -0.0505 | -0.0778 | -0.0298 |
+| setup_falling | GH | rise | 0.1167 | 0.1682 | 0.0839 |
+| setup_falling | GL | rise | 0.1276 | 0.1930 | 0.0888 |
+| setup_falling | PH | rise | 0.1379 | 0.2093 | 0.0963 |
+| setup_falling | PL | rise | 0.1256 | 0.1884 | 0.0877 |
+| setup_rising | GH | fall | -0.0314 | -0.0392 | -0.0196 |
+| setup_rising | GL | fall | -0.0503 | -0.0637 | -0.0329 |
+| setup_rising | PH | fall | -0.0361 | -0.0480 | -0.0258 |
 | setup_rising | PL | fall | -0.0428 | -0.0564 | -0.0299 |
 
 Max output load (Liberty max_capacitance, tt): GO 177.000 fF, PO 177.000 fF.

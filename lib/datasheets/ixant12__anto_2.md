@@ -124,16 +124,16 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | GH | rise | -0.0432 | -0.0620 | -0.0259 |
+| hold_falling | GH | rise | -0.0426 | -0.0616 | -0.0259 |
 | hold_falling | GL | rise | -0.0503 | -0.0787 | -0.0295 |
-| hold_falling | PH | rise | -0.0587 | -0.0913 | -0.0354 |
-| hold_falling | PL | rise | -0.0497 | -0.0765 | -0.0287 |
+| hold_falling | PH | rise | -0.0587 | -0.0917 | -0.0354 |
+| hold_falling | PL | rise | -0.0497 | -0.0761 | -0.0287 |
 | setup_falling | GH | rise | 0.0876 | 0.1274 | 0.0627 |
-| setup_falling | GL | rise | 0.1001 | 0.1541 | 0.0677 |
-| setup_falling | PH | rise | 0.1101 | 0.1706 | 0.0750 |
-| setup_falling | PL | rise | 0.1052 | 0.1510 | 0.0667 |
-| setup_rising | GH | fall | -0.0359 | -0.0443 | -0.0270 |
-| setup_rising | GL | fall | -0.0579 | -0.0847 | -0.0381 |
+| setup_falling | GL | rise | 0.1001 | 0.1545 | 0.0676 |
+| setup_falling | PH | rise | 0.1101 | 0.1706 | 0.0749 |
+| setup_falling | PL | rise | 0.0984 | 0.1506 | 0.0668 |
+| setup_rising | GH | fall | -0.0359 | -0.0440 | -0.0270 |
+| setup_rising | GL | fall | -0.0586 | -0.0851 | -0.0381 |
 | setup_rising | PH | fall | -0.0470 | -0.0677 | -0.0299 |
 | setup_rising | PL | fall | -0.0538 | -0.0788 | -0.0341 |
 

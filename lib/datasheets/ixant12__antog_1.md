@@ -78,15 +78,15 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | GH | rise | -0.0444 | -0.0635 | -0.0264 |
-| hold_falling | GL | rise | -0.0520 | -0.0809 | -0.0305 |
-| hold_falling | PH | rise | -0.0624 | -0.0963 | -0.0375 |
-| setup_falling | GH | rise | 0.1167 | 0.1686 | 0.0840 |
-| setup_falling | GL | rise | 0.1275 | 0.1930 | 0.0882 |
+| hold_falling | GH | rise | -0.0438 | -0.0635 | -0.0264 |
+| hold_falling | GL | rise | -0.0521 | -0.0809 | -0.0305 |
+| hold_falling | PH | rise | -0.0624 | -0.0966 | -0.0376 |
+| setup_falling | GH | rise | 0.1167 | 0.1682 | 0.0839 |
+| setup_falling | GL | rise | 0.1276 | 0.1926 | 0.0889 |
 | setup_falling | PH | rise | 0.1377 | 0.2092 | 0.0963 |
-| setup_rising | GH | fall | -0.0314 | -0.0389 | -0.0197 |
-| setup_rising | GL | fall | -0.0503 | -0.0637 | -0.0329 |
-| setup_rising | PH | fall | -0.0443 | -0.0557 | -0.0290 |
+| setup_rising | GH | fall | -0.0314 | -0.0393 | -0.0196 |
+| setup_rising | GL | fall | -0.0496 | -0.0641 | -0.0329 |
+| setup_rising | PH | fall | -0.0436 | -0.0561 | -0.0290 |
 
 Max output load (Liberty max_capacitance, tt): GO 177.000 fF.
 

@@ -79,18 +79,18 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | C | rise | -0.0528 | -0.0813 | -0.0306 |
-| hold_falling | C_N | rise | -0.0528 | -0.0814 | -0.0306 |
-| hold_falling | P | rise | -0.0624 | -0.0970 | -0.0376 |
-| hold_falling | P_N | rise | -0.0624 | -0.0970 | -0.0376 |
-| setup_falling | C | rise | 0.1281 | 0.1934 | 0.0889 |
-| setup_falling | C_N | rise | 0.1283 | 0.1935 | 0.0890 |
+| hold_falling | C | rise | -0.0521 | -0.0813 | -0.0306 |
+| hold_falling | C_N | rise | -0.0521 | -0.0814 | -0.0306 |
+| hold_falling | P | rise | -0.0625 | -0.0970 | -0.0376 |
+| hold_falling | P_N | rise | -0.0625 | -0.0970 | -0.0376 |
+| setup_falling | C | rise | 0.1277 | 0.1930 | 0.0888 |
+| setup_falling | C_N | rise | 0.1284 | 0.1930 | 0.0889 |
 | setup_falling | P | rise | 0.1384 | 0.2096 | 0.0963 |
-| setup_falling | P_N | rise | 0.1377 | 0.2100 | 0.0963 |
-| setup_rising | C | fall | -0.0511 | -0.0642 | -0.0331 |
+| setup_falling | P_N | rise | 0.1384 | 0.2096 | 0.0963 |
+| setup_rising | C | fall | -0.0510 | -0.0645 | -0.0330 |
 | setup_rising | C_N | fall | -0.0510 | -0.0637 | -0.0329 |
-| setup_rising | P | fall | -0.0451 | -0.0561 | -0.0291 |
-| setup_rising | P_N | fall | -0.0437 | -0.0557 | -0.0292 |
+| setup_rising | P | fall | -0.0457 | -0.0561 | -0.0290 |
+| setup_rising | P_N | fall | -0.0451 | -0.0561 | -0.0291 |
 
 Max output load (Liberty max_capacitance, tt): S 177.000 fF.
 

@@ -81,16 +81,16 @@ Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 |---|---|---|---|---|---|
 | hold_falling | A | rise | -0.0521 | -0.0813 | -0.0306 |
 | hold_falling | A_N | rise | -0.0521 | -0.0814 | -0.0306 |
-| hold_falling | B | rise | -0.0624 | -0.0970 | -0.0376 |
-| hold_falling | B_N | rise | -0.0624 | -0.0967 | -0.0376 |
-| setup_falling | A | rise | 0.1281 | 0.1934 | 0.0888 |
-| setup_falling | A_N | rise | 0.1283 | 0.1938 | 0.0890 |
+| hold_falling | B | rise | -0.0625 | -0.0970 | -0.0376 |
+| hold_falling | B_N | rise | -0.0625 | -0.0970 | -0.0376 |
+| setup_falling | A | rise | 0.1277 | 0.1930 | 0.0888 |
+| setup_falling | A_N | rise | 0.1284 | 0.1930 | 0.0889 |
 | setup_falling | B | rise | 0.1384 | 0.2096 | 0.0963 |
-| setup_falling | B_N | rise | 0.1377 | 0.2096 | 0.0963 |
-| setup_rising | A | fall | -0.0511 | -0.0642 | -0.0331 |
-| setup_rising | A_N | fall | -0.0503 | -0.0637 | -0.0329 |
-| setup_rising | B | fall | -0.0451 | -0.0561 | -0.0291 |
-| setup_rising | B_N | fall | -0.0444 | -0.0561 | -0.0292 |
+| setup_falling | B_N | rise | 0.1384 | 0.2096 | 0.0963 |
+| setup_rising | A | fall | -0.0510 | -0.0645 | -0.0330 |
+| setup_rising | A_N | fall | -0.0510 | -0.0637 | -0.0329 |
+| setup_rising | B | fall | -0.0457 | -0.0561 | -0.0290 |
+| setup_rising | B_N | fall | -0.0451 | -0.0561 | -0.0291 |
 
 Max output load (Liberty max_capacitance, tt): X 177.000 fF.
 

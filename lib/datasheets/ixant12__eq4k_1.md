@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | - | - | - |
-| B0 | input | signal | - | - | - |
-| A1 | input | signal | - | - | - |
-| B1 | input | signal | - | - | - |
-| A2 | input | signal | - | - | - |
-| B2 | input | signal | - | - | - |
-| A3 | input | signal | - | - | - |
-| B3 | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.918 / 1.892 |
+| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.959 / 1.934 |
+| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.940 / 1.915 |
+| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.963 / 1.939 |
+| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.940 / 1.915 |
+| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.963 / 1.939 |
+| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.940 / 1.916 |
+| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.967 / 1.943 |
+| CLK | input | clock | 5.613 / 5.549 | 5.374 / 5.402 | 5.882 / 5.682 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -96,7 +96,7 @@ Count: 29 devices in the netlist (14 nfet_01v8, 13 pfet_01v8, 2 pfet_01v8_hvt).
 
 ## Area
 
-14.72 x 4.08 um = 60.0576 um^2 (32 sites of the ixant12 row).
+14.72 x 4.08 um = 60.0576 um^2 (32 sites of the ixant12 row); Liberty area 60.0576 um^2.
 
 ## Delay
 
@@ -104,7 +104,46 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A0 -> Y | combinational | 1.7240 / - | 2.4972 / - | 1.1181 / - |
+| B0 -> Y | combinational | 1.7238 / - | 2.4971 / - | 1.1183 / - |
+| A1 -> Y | combinational | 1.7302 / - | 2.5058 / - | 1.1230 / - |
+| B1 -> Y | combinational | 1.7304 / - | 2.5063 / - | 1.1221 / - |
+| A2 -> Y | combinational | 1.7301 / - | 2.5058 / - | 1.1230 / - |
+| B2 -> Y | combinational | 1.7304 / - | 2.5063 / - | 1.1221 / - |
+| A3 -> Y | combinational | 1.7293 / - | 2.5100 / - | 1.1179 / - |
+| B3 -> Y | combinational | 1.7358 / - | 2.5197 / - | 1.1228 / - |
+| CLK -> Y | rising_edge | 1.7351 / 0.0620 | 2.5167 / 0.0942 | 1.1298 / 0.0438 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A0 | rise | -1.5496 | -2.0292 | -1.0090 |
+| hold_falling | A1 | rise | -1.5573 | -2.0402 | -1.0139 |
+| hold_falling | A2 | rise | -1.5573 | -2.0401 | -1.0139 |
+| hold_falling | A3 | rise | -1.5496 | -2.0257 | -1.0090 |
+| hold_falling | B0 | rise | -1.5522 | -2.0328 | -1.0090 |
+| hold_falling | B1 | rise | -1.5571 | -2.0436 | -1.0138 |
+| hold_falling | B2 | rise | -1.5571 | -2.0418 | -1.0138 |
+| hold_falling | B3 | rise | -1.5571 | -2.0365 | -1.0138 |
+| setup_falling | A0 | rise | 1.7623 | 2.5473 | 1.1558 |
+| setup_falling | A1 | rise | 1.7701 | 2.5565 | 1.1623 |
+| setup_falling | A2 | rise | 1.7701 | 2.5565 | 1.1623 |
+| setup_falling | A3 | rise | 1.7600 | 2.5420 | 1.1558 |
+| setup_falling | B0 | rise | 1.7623 | 2.5509 | 1.1558 |
+| setup_falling | B1 | rise | 1.7675 | 2.5582 | 1.1606 |
+| setup_falling | B2 | rise | 1.7675 | 2.5565 | 1.1606 |
+| setup_falling | B3 | rise | 1.7677 | 2.5565 | 1.1607 |
+| setup_rising | A0 | fall | -0.7053 | -0.8113 | -0.4413 |
+| setup_rising | A1 | fall | -0.6886 | -0.7969 | -0.4399 |
+| setup_rising | A2 | fall | -0.6886 | -0.7970 | -0.4399 |
+| setup_rising | A3 | fall | -0.6956 | -0.8041 | -0.4397 |
+| setup_rising | B0 | fall | -0.6832 | -0.7880 | -0.4332 |
+| setup_rising | B1 | fall | -0.6860 | -0.7916 | -0.4366 |
+| setup_rising | B2 | fall | -0.6860 | -0.7916 | -0.4368 |
+| setup_rising | B3 | fall | -0.6763 | -0.7844 | -0.4337 |
+
+Max output load (Liberty max_capacitance, tt): Y 90.100 fF.
 
 ## Leakage
 
@@ -112,9 +151,9 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 3.526 | 0.1505 | 10.08 |
+| ss_100C_1v60 | 5.953 | 0.9482 | 12.55 |
+| ff_n40C_1v95 | 17.05 | 0.1582 | 122.2 |
 
 ## Dynamic margins
 
@@ -143,7 +182,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 | total incl. inverters and clock pin, fJ | 167.01 | 39.00 | 4.28 |
 | input pins (driver's energy), fJ | 10.96 | 30.54 | 0.36 |
 | area, um^2 | 60.06 | 41.29 | 1.45 |
-| delay tt, ns | not in our Liberty | 0.2727 | - |
+| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.7351 | 0.2727 | 6.36 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -152,9 +191,3 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
 * CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)

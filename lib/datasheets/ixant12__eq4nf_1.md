@@ -154,4 +154,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 
 Fields left out because their source does not hold this cell (not estimated):
 
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (clocked cells: `python -m ixant.char --clocked all`)
+* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (withheld: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (ss 100 C, A0->Y: 0.225 -> 0.220 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep)
