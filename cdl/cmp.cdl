@@ -20,12 +20,16 @@
 *  CLKB = !CLK (NI/PI).  b is reset low while CLK = 0 (NR, gate CLKB) and floats
 *  low in evaluation; P3 (gate NODE_1, source VPWR) charges b once NODE_1 has
 *  fallen one |Vtp| below VDD; N3 (gate b) then pulls NODE_1 to ground
-*  (regeneration: full swing, no static current).  Y is a clocked inverter of
+*  (regeneration: full swing, no static current).  yi is a clocked inverter of
 *  NODE_1 (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven while CLK = 1,
-*  held while CLK = 0.  Y = 1 when the inputs differ.
+*  held while CLK = 0.  Two static inverters (buf_1's sizes) drive Y from yi:
+*  while NODE_1 sits on the pair PMOS's knee, P2 and N2 are both half on and yi
+*  creeps up to ~0.4 V; the buffer keeps that off Y, which then moves once, with
+*  an edge set by its own drive (README_cmp.md, sections 3 and 8).
+*  Y = 1 when the inputs differ.
 *
-* Transistor count (ours / paper's core): eq4 27 / 18, eq4nf 26 / 17,
-*   eq4k 29 / 18, mutual4 19 / 10 (paper: P0, 8 data devices, N0).
+* Transistor count (ours / paper's core): eq4 31 / 18, eq4nf 30 / 17,
+*   eq4k 33 / 18, mutual4 23 / 10 (paper: P0, 8 data devices, N0).
 
 .subckt ixant12__eq4_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
 * precharge, ground switch
@@ -57,8 +61,13 @@ XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * clocked output stage
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
+XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
@@ -88,8 +97,13 @@ XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
+XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
@@ -123,8 +137,13 @@ XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
+XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPK NODE_1 b k VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPL k VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
@@ -148,7 +167,12 @@ XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
+XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

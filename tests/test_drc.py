@@ -1,7 +1,13 @@
 """Magic drc(full) and KLayout sky130A_mr.drc, on cells in context:
 each cell between taps (N and FN), every ordered pair abutted (N/FN each),
 rows sharing rails (odd rows flipped) with taps, and a multi-row tapped block
-with a logic cell at the farthest position from any tap.  Zero means zero."""
+with a logic cell at the farthest position from any tap.  Zero means zero.
+
+The pair rows alternate with rows of taps at the block's tap pitch (as
+`tapcell` puts them in the rows above and below a placed cell): a pair of wide
+cells (two comparators, up to 66 sites) has diffusion more than 15 um from the
+taps at its own row's ends, which only a placement without the neighbouring
+rows' taps would have."""
 from __future__ import annotations
 
 import pytest
@@ -37,7 +43,13 @@ def layouts(cells):
                 for ob in ORIENTS:
                     pair_rows.append([(tap, "N"), (cells[a.name], oa), (cells[b.name], ob), (tap, "N")])
                     pair_names.append((a.name, oa, b.name, ob))
-    pairs = rows.stack("pairs", pair_rows)
+    nsites = max(sum(c.width for c, _ in r) for r in pair_rows) // T.SITE_W
+    taps = set(rows.tap_positions(0, 3, nsites, rows.TAP_DISTANCE_UM)) | {0}
+    tap_row = [(tap if s in taps else cells["ixant12__fill_1"], "N") for s in range(nsites)]
+    stacked = [tap_row]
+    for r in pair_rows:                  # pair rows at odd indices, tap rows around each
+        stacked += [r, tap_row]
+    pairs = rows.stack("pairs", stacked)
     tops.append(pairs)
     path = BUILD / "drc" / "context.gds"
     write_gds(tops, path)
@@ -57,7 +69,7 @@ def test_magic_drc_full_all_ordered_pairs(layouts):
     res = magic.drc(path, "pairs", BUILD / "drc" / "magic_pairs")
     if res:
         rows_hit = sorted({b[1] // T.ROW_H for boxes in res.values() for b in boxes})
-        culprits = [pair_names[r] for r in rows_hit[:10] if r < len(pair_names)]
+        culprits = [pair_names[r // 2] if r % 2 else f"tap row {r}" for r in rows_hit[:10] if r // 2 < len(pair_names)]
         pytest.fail(f"drc(full) errors in abutted pairs {culprits}: {_fmt(res)}")
     assert len(pair_names) == len(SPECS) ** 2 * 4
 

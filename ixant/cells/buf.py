@@ -3,7 +3,7 @@
 ixant12__buf_2: a 1x stage abutted to a 2x stage, n1 on one li1 strap."""
 from __future__ import annotations
 
-from ..geom import Cell, um
+from ..geom import Cell, Rect, um
 from .. import draw as D
 from ..tech import rule
 from .. import template as T
@@ -12,14 +12,16 @@ from .spec import CellSpec
 
 WN1, WP1 = um(0.42), um(0.64)     # buf_1 first stage
 WN2, WP2 = um(0.65), um(1.0)      # buf_1 output stage
+BUF_1_SITES = 4
 
 
-def buf_1() -> Cell:
-    c = Cell("ixant12__buf_1", 4 * T.SITE_W, T.ROW_H)
-    D.frame(c)
-    x0 = um(0.33)                                   # A gate on pin column 1
+def buf_1_body(c: Cell, ox: int = 0) -> tuple[Rect, list[Rect]]:
+    """buf_1's devices and wiring, shifted right by ox (whole sites: the pins stay on
+    the grid), in a cell whose frame is drawn.  Returns the A poly contact and the
+    output's li1 (bar first)."""
+    x0 = ox + um(0.33)                              # A gate on pin column 1
     # X contacts pushed right, clear of the n1 contact pad beside the second gate
-    cx = {2: um(1.44)}
+    cx = {2: ox + um(1.44)}
     n = D.strip(c, "n", x0, [WN1, WN2], ["n1", "VGND", "X"], contact_x=cx)
     p = D.strip(c, "p", x0, [WP1, WP2], ["n1", "VPWR", "X"], contact_x=cx)
     for k in (0, 1):
@@ -41,13 +43,20 @@ def buf_1() -> Cell:
     D.li(c, dp.x0, Y_PSTRAP, g1c + H, Y_PSTRAP + D.LICON)
     D.li(c, g1c - H, Y_NSTRAP, g1c + H, Y_PSTRAP + D.LICON)
     # X: drains -> straps -> output bar on pin column 3
-    xx = T.pin_x(3)
+    xx = ox + T.pin_x(3)
     xn, xp = n.region_li[2], p.region_li[2]
     sn = D.li(c, xn.x0, xn.y0, xx + H, xn.y1)
     sp = D.li(c, xp.x0, xp.y0, xx + H, xp.y1)
     bar = D.li(c, xx - H, sn.y0, xx + H, sp.y1)
+    return a, [bar, sn, sp]
+
+
+def buf_1() -> Cell:
+    c = Cell("ixant12__buf_1", BUF_1_SITES * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    a, out = buf_1_body(c)
     D.pin_bar(c, "A", 1, 5, 1.0, extra=[a])
-    output_pin(c, "X", [bar, sn, sp])
+    output_pin(c, "X", out)
     return c
 
 

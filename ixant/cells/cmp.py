@@ -16,13 +16,17 @@ Floorplan (x grows to the right):
   G2           N4 (CLK) | N2 (NODE_1) | NR (CLKB)  over  PC (CLKB) | P2 | P3:
                the clocked output stage and the detector; Y pin.
   G3           (keeper cell only) PK (b) and the long current limiter PL.
-Two met1 jumpers join NODE_1 and b between G1 and G2 (LEF OBS)."""
+  OUT          buf_1's devices (two static inverters, ixant/cells/buf.py) from the
+               clocked stage's node yi to the Y pin: Y moves only once yi crosses
+               the first inverter's threshold (README_cmp.md, section 3).
+Two met1 jumpers join NODE_1 and b between G1 and G2, a third yi to OUT (LEF OBS)."""
 from __future__ import annotations
 
 from ..geom import Cell, GeometryError, Label, Rect, rect_c, um
 from .. import draw as D
 from ..tech import rule
 from .. import template as T
+from .buf import BUF_1_SITES, buf_1_body
 from .spec import CellSpec
 
 H = D.LICON // 2                 # half a licon (0.085 um)
@@ -58,6 +62,7 @@ Y_PC = um(2.45)                  # PC gate pad / CLKB poly
 Y_NJ = (um(2.45), um(2.60))      # NODE_1 poly jog P2 -> P3
 Y_TOPJ = um(3.225)               # NODE_1 met1 jumper along the top (centre)
 Y_BITJ = um(2.80)                # the bits' m2 jumpers (below Y_TOPJ by m1.2 at the G1 corner)
+Y_YIJ = um(1.62)                 # yi jumper (met1) to the output buffer: li.3 above buf_1's n1 strap
 
 
 # --------------------------------------------------------------------------- helpers
@@ -377,7 +382,7 @@ def g2(c: Cell, o: int = 0) -> None:
                     3: (X_B, *full("p", W_P3))})
     D.to_rail(c, nb[2], "n")
     D.to_rail(c, pb[2], "p")
-    ybar = li(c, X_Y - H, nb[0].y0, X_Y + H, pb[0].y1)                 # Y strap
+    li(c, X_Y - H, nb[0].y0, X_Y + H, pb[0].y1)                        # yi strap
     li(c, X_B - H, nb[3].y0, X_B + H, pb[3].y1)                        # b strap
     column(c, D2, W_N2, W_P2)
     # N4 gate up to the CLK bar; PC gate down to the CLKB poly
@@ -399,8 +404,21 @@ def g2(c: Cell, o: int = 0) -> None:
     pn = pad(c, D2, Y_NPAD)
     li(c, D2 - H, pn.y0, D2 + H, Y_NPADL + H)                          # landing above the licon
     npc_box(c, x_pc, Y_PC, D2, Y_NPAD)                              # one npc with PC's pad (npc.2)
-    # output pin: on the strap, centred on a track
-    pin(c, "Y", X_Y, Y_PIN, T.TRACK, [ybar])
+
+
+def out_buffer(c: Cell, x_diff: int, o: int = 0) -> None:
+    """buf_1's body on the first site whose diffusion keeps difftap.3 from x_diff
+    (the right edge of the diffusion left of it), yi (the clocked stage's strap)
+    jumped to its input on met1, Y on its output bar."""
+    ox = -(-(x_diff + rule("difftap.3") - um(0.33)) // T.SITE_W) * T.SITE_W
+    if ox + BUF_1_SITES * T.SITE_W > c.width:
+        raise GeometryError(f"{c.name}: the output buffer needs {ox // T.SITE_W + BUF_1_SITES} sites, "
+                            f"the cell has {c.width // T.SITE_W}")
+    a, out = buf_1_body(c, ox)
+    xa = (a.x0 + a.x1) // 2
+    li(c, xa - H, Y_YIJ - H, xa + H, a.y1)                              # the pad's li down to the landing
+    m1_path(c, [(_P["X_Y"] - o, Y_YIJ), (xa, Y_YIJ)])
+    pin(c, "Y", out[0].x0 + H, Y_PIN, T.TRACK, out)
 
 
 def jumpers(c: Cell, o: int = 0, node_to: int | None = None) -> None:
@@ -423,14 +441,25 @@ def buses(c: Cell, f_taps: list[int], n_taps: list[int], foot: bool, o: int = 0)
     li(c, min(n_taps) - H, N_BUS[0], X_ND + H, N_BUS[1])
 
 
+def _keeper_x(x_n: int) -> tuple[int, int, int]:
+    """x of PK's gate, PL's gate and the VPWR contact, from the NODE_1 contact x_n."""
+    g_k = x_n + H + GAP + HL
+    lpl = um(L_PL)
+    g_l = g_k + HL + rule("poly.2") + lpl // 2
+    return g_k, g_l, g_l + lpl // 2 + GAP + H
+
+
+def keeper_right(x_n: int) -> int:
+    """Right edge of the keeper's diffusion."""
+    return _keeper_x(x_n)[2] + H + END
+
+
 def keeper(c: Cell) -> int:
     """G3: PK (gate b, NODE_1 -> k) and PL (gate VGND, L = 2 um, k -> VPWR),
     both pfet_01v8_hvt, in the top strip right of G2."""
     x_n = X_B + H + END + rule("difftap.3") + END + H
-    g_k = x_n + H + GAP + HL
+    g_k, g_l, x_v = _keeper_x(x_n)
     lpl = um(L_PL)
-    g_l = g_k + HL + rule("poly.2") + lpl // 2
-    x_v = g_l + lpl // 2 + GAP + H
     w = um(W_PK)
     # the strip sits KEEP_DY below the row's PMOS top so that its hvtp (the gates
     # grown by hvtp.4's 0.18, as Magic writes it) stays hvtp.2 = 0.38 um inside
@@ -454,7 +483,7 @@ def keeper(c: Cell) -> int:
 
 
 # --------------------------------------------------------------------------- cells
-SITES = {"eq4": 26, "eq4nf": 26, "eq4k": 32, "mutual4": 19}
+SITES = {"eq4": 30, "eq4nf": 30, "eq4k": 36, "mutual4": 23}
 SHIFT = {"mutual4": 7 * T.SITE_W}
 
 
@@ -470,10 +499,12 @@ def _cell(kind: str) -> Cell:
     buses(c, f_taps, n_taps, foot, o)
     g1(c, foot, o)
     g2(c, o)
-    jumpers(c, o, keeper(c) if kind == "eq4k" else None)
+    x_k = keeper(c) if kind == "eq4k" else None
+    jumpers(c, o, x_k)
+    out_buffer(c, keeper_right(x_k) if x_k is not None else _P["X_B"] - o + H + END, o)
     # internal net names (GDS text only, not pins): readable extracted netlists
     # for the benches (v(x.NODE_1), v(x.b))
-    for name, x in (("NODE_1", _P["X_ND"]), ("b", _P["X_B"]), ("CLKB", _P["X_CLKB"])):
+    for name, x in (("NODE_1", _P["X_ND"]), ("b", _P["X_B"]), ("CLKB", _P["X_CLKB"]), ("yi", _P["X_Y"])):
         c.labels.append(Label("li1", x - o, um(2.0), name))
     return c
 
