@@ -21,16 +21,20 @@ import tb  # noqa: E402  (bench/ant/tb.py)
 # Output load: FO2 of ANT N-block inputs (2 x ~1.5 fF gate of a 1 um nfet) + 2 fF wire
 CLOAD = 5e-15
 
-# Operating clock per corner: the slowest cell (eq4k) must bring Y to 0.9 VDD before
-# CLK starts to fall with the clock edges of the slew requirement (an ixant12__buf_2
-# driving 8 CLK pins + 10 fF: 20-80 % 253 / ~320 / ~400 / ~230 / 203 ps at tt /
-# ss 100 C / ss -40 C / ff -40 C / ff 100 C).  T/2 >= CLK->Y(0.9, eq4k) + the 0-100 %
-# edge / 2 + ~150 ps (the slow rising edge starts the evaluation late) + ~10 %:
-# eq4k CLK->Y 0.9 = 1836 / 2666 / - / 1227 / 659 ps with 40 ps edges (P3 0.5 um).
-# ss -40 C 1.6 V: the cells do not evaluate (README_cmp.md section 2); run at the
-# ss 100 C clock to show it.  The 40 ps-edge fmax is measured separately.
-T_OP = {"tt_025C_1v80": 4.6e-9, "ss_100C_1v60": 6.6e-9, "ss_n40C_1v60": 6.6e-9,
-        "ff_n40C_1v95": 3.4e-9, "ff_100C_1v95": 2.4e-9,
+# Operating clock per corner, for every comparator (the slowest, eq4k, sets it):
+#   T/2 >= Y90 x (1 + 4 x 0.09) + (the required CLK edge, 0-100 %) / 2 + 150 ps
+# Y90: eq4k's CLK (50 %) -> Y (0.9 VDD) for the far-bit mismatch after an equal
+# cycle, 40 ps edges, 5 fF, extracted (output buffer): 1883 / 2731 / 1245 / 671 ps
+# at tt / ss 100 C / ff -40 C / ff 100 C.  4 x 0.09: four standard deviations of
+# the mismatch spread (the 200-sample Monte Carlo: sigma = 9 % of CLK->Y for eq4k
+# at tt and ss 100 C; with the earlier +10 % rule 3 and 4 of 200 samples failed).
+# The edge: an ixant12__buf_2 driving 8 CLK pins + 10 fF, 20-80 % 254 / 325 /
+# 228 / 204 ps (bench 2); 150 ps: the slow rising edge starts the evaluation late.
+# Rounded up to 0.2 ns.  ss -40 C 1.6 V: the cells do not evaluate
+# (README_cmp.md section 2); run at the ss 100 C clock to show it.  The 40 ps-edge
+# fmax is measured separately.
+T_OP = {"tt_025C_1v80": 6.0e-9, "ss_100C_1v60": 8.4e-9, "ss_n40C_1v60": 8.4e-9,
+        "ff_n40C_1v95": 4.2e-9, "ff_100C_1v95": 2.6e-9,
         "ss_n40C_1v80": 16e-9, "ss_n40C_1v95": 16e-9}
 
 

@@ -548,19 +548,14 @@ _NOKEEP = (" No keeper: at ff 100 C an equal evaluation turns into a false 'uneq
            "~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not "
            "stay high longer than that (minimum clock ~14 MHz at 50 % duty).")
 
-# why a comparator's Liberty is withheld (README_cmp.md, section 8)
-_CREEP = ("its Y rise_transition falls as the load grows from 0.5 to ~3 fF ({c}, {a}->Y: {v} ns), so the "
-          "table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 "
-          "both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls "
-          "on the creep")
 SPECS = [
     CellSpec("ixant12__eq4_1", eq4_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B",
-             usage=_HOLD + _NOKEEP, liberty_withheld=_CREEP.format(c="ss 100 C", a="A0", v="0.252 -> 0.245")),
+             usage=_HOLD + _NOKEEP),
     CellSpec("ixant12__eq4nf_1", eq4nf_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              rtz=True,
              description="dynamic 4-bit equality comparator without ground switch, Y = A != B",
-             usage=_NF + _NOKEEP, liberty_withheld=_CREEP.format(c="ss 100 C", a="A0", v="0.225 -> 0.220")),
+             usage=_NF + _NOKEEP),
     CellSpec("ixant12__eq4k_1", eq4k_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B",
              usage=_HOLD + " The keeper holds NODE_1 through a long evaluation: an equal evaluation "
@@ -568,6 +563,5 @@ SPECS = [
     CellSpec("ixant12__mutual4_1", mutual4_1, [f"D{i}" for i in range(4)], ["Y"], {"Y": _MU_FN},
              cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal",
-             usage=_HOLD + _NOKEEP,
-             liberty_withheld=_CREEP.format(c="tt", a="D0", v="0.210 -> 0.195")),
+             usage=_HOLD + _NOKEEP),
 ]

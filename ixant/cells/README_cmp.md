@@ -90,15 +90,25 @@ So the detector is **dynamic and VDD-referenced**:
 - N3 (gate `b`) then pulls NODE_1 to ground: regeneration, a full-swing low,
   and no static current (N3 returns to F, which is off while CLK = 0, so P0
   never fights it in the footed cells).
-- Y is a clocked inverter of NODE_1 (P2 + PC over N4 + N2, PC gated by CLKB,
-  N4 by CLK): driven while CLK = 1, **held while CLK = 0**. Y = 1 when the
-  inputs differ.
+- yi is a clocked inverter of NODE_1 (P2 + PC over N4 + N2, PC gated by CLKB,
+  N4 by CLK): driven while CLK = 1, **held while CLK = 0**.
+- Two static inverters (buf_1's devices, 0.42 / 0.64 then 0.65 / 1.0) drive Y
+  from yi. Y = 1 when the inputs differ. Until the regeneration, NODE_1 sits on
+  the pair PMOS's knee with P2 and N2 both half on, and yi creeps up to
+  0.15-0.4 V; without the buffer that creep was Y itself (a stepped, slow edge
+  whose 20-80 % transition *fell* with load at light loads, so the Liberty
+  tables were not monotonic, §8). The buffer's first threshold (~0.8 V) keeps the
+  creep off Y; Y then moves once, with buf_1's edge. Cost: 4 transistors, 4 sites,
+  +60 ps CLK->Y at tt and light load (+110 ps at ss 100 C), less at 16 fF and
+  faster beyond (first measured with schematic inverters on the extracted eq4;
+  the post-layout numbers are in `reports/cmp_margins.md` and the Liberty).
 
 The cell therefore behaves like the ANT cells: a latch transparent while CLK is
 high whose data is "inputs differ", which is how `CellSpec` models it
-(`clock="CLK"`, `function` = the data function). Y glitches low at the start of
-an evaluation that follows an unequal one (N4 turns on before NODE_1 has
-fallen); a stage on the opposite clock is precharging then and does not sample it.
+(`clock="CLK"`, `function` = the data function). yi (and, through the buffer,
+Y) glitches low at the start of an evaluation that follows an unequal one (N4
+turns on before NODE_1 has fallen); a stage on the opposite clock is precharging
+then and does not sample it.
 
 Timeline of the worst case, at schematic level (`bench/cmp/timeline.py eq4`). The
 case is the far bit unequal, pulled down through one pair PMOS. Times are ps from
@@ -220,10 +230,10 @@ which does not fit in the row, so it was not added.
 
 | cell | ours | paper's core | added |
 |---|---|---|---|
-| eq4_1 | 27 | 18 (P0, 16 pair devices, N0) | CLKB inverter 2, NR, P3, N3, clocked output 4 |
-| eq4nf_1 | 26 | 17 | same |
-| eq4k_1 | 29 | 18 | same + PK, PL |
-| mutual4_1 | 19 | 10 (P0, 8 data devices, N0) | same 9 |
+| eq4_1 | 31 | 18 (P0, 16 pair devices, N0) | CLKB inverter 2, NR, P3, N3, clocked stage 4, output buffer 4 |
+| eq4nf_1 | 30 | 17 | same |
+| eq4k_1 | 33 | 18 | same + PK, PL |
+| mutual4_1 | 23 | 10 (P0, 8 data devices, N0) | same 13 |
 
 ## 5. Usage rules (also in `CellSpec.usage`, hence the Verilog comments)
 
@@ -248,8 +258,14 @@ which does not fit in the row, so it was not added.
 
 ## 6. Layout
 
-See the module docstring of `ixant/cells/cmp.py`. Equality cells are 26 sites
-(11.96 µm), the keeper cell 32 (14.72 µm), the mutual cell 19 (8.74 µm). Each
+See the module docstring of `ixant/cells/cmp.py`. Equality cells are 30 sites
+(13.80 µm), the keeper cell 36 (16.56 µm), the mutual cell 23 (10.58 µm), each
+with buf_1's devices at its right end (yi reaches them on a met1 jumper at
+y = 1.62 µm). **Placement:** `tapcell -distance 14` leaves 29 free sites between
+the taps of a block's first and last rows, so eq4, eq4nf and eq4k go in inner rows
+(59 free sites between taps); in any row their diffusion is within the latch-up
+reach of the taps of the rows above and below (the DRC pair test places them so).
+Each
 bit is 4 sites: gate columns A and B each carry one NMOS and one PMOS;
 m1 (NA–PB) crosses the band on li1, m2 (NB–PA) on a met1 jumper. NODE_1 and F
 are li1 buses along the top and bottom; NODE_1 and `b` reach the output stage
@@ -309,8 +325,12 @@ accepted only if Y at 400 ns is still at its level.
   10 fF: 204–405 ps 20-80 %), sweeps the input-change time around the CLK fall.
   The resulting hold time must be ≤ 0.
 
-The operating clocks (tt 4.6, ss 100 C 6.6, ff −40 C 3.4, ff 100 C 2.4 ns) are
-chosen so that eq4k settles with those edges. They are longer than the 40 ps-edge
+The operating clocks (tt 6.0, ss 100 C 8.4, ff −40 C 4.2, ff 100 C 2.6 ns) are
+chosen so that eq4k settles with those edges and with four standard deviations of
+the mismatch spread (`bench/cmp/cmptb.py` T_OP gives the rule and its inputs).
+The first rule (tt 4.6, ss 100 C 6.6, ff −40 C 3.4, ff 100 C 2.4 ns) kept only
+~10 % over the nominal delay, and 3 and 4 of the 200 Monte Carlo samples of eq4k
+failed at tt and ss 100 C (σ of CLK→Y ≈ 9 %). They are longer than the 40 ps-edge
 fmax.
 
 **New: evaluation retention (4b, CLK stopped high).** The detector node `b`
