@@ -6,22 +6,20 @@ Y load 5 fF (FO2 of ANT inputs plus wire). CLK edges 40 ps 0-100 % unless swept.
 60 ps after CLK falls (50 % points). eq4nf gets return-to-zero inputs, as its usage rule requires:
 0 while CLK is low, and the vector's value 60 ps after CLK rises.
 
-Operating clock per corner: tt_025C_1v80 4.6 ns, ss_100C_1v60 6.6 ns, ss_n40C_1v60 6.6 ns, ff_n40C_1v95 3.4 ns, ff_100C_1v95 2.4 ns.
+Operating clock per corner: tt_025C_1v80 6.0 ns, ss_100C_1v60 8.4 ns, ss_n40C_1v60 8.4 ns, ff_n40C_1v95 4.2 ns, ff_100C_1v95 2.6 ns.
 This is the period at which the slowest cell (eq4k) settles Y to 0.9 VDD before CLK
 starts to fall, with the clock edges of the slew requirement (bench 2). The 40 ps-edge
 fmax is in the benchmark.
-Wall time of this run: 84 min.
+Wall time of this run: 59 min.
 
 ## Verdicts
 
-135 of 152 checks pass.
+137 of 152 checks pass.
 
 Failing checks, by corner:
 
 - ss_n40C_1v60 (12): race eq4 ss_n40C_1v60; race eq4nf ss_n40C_1v60; race eq4k ss_n40C_1v60; race mutual4 ss_n40C_1v60; slew eq4 ss_n40C_1v60; slew eq4nf ss_n40C_1v60; slew eq4k ss_n40C_1v60; slew mutual4 ss_n40C_1v60; input hold eq4 ss_n40C_1v60; input hold eq4nf ss_n40C_1v60; input hold eq4k ss_n40C_1v60; input hold mutual4 ss_n40C_1v60.
 - ff_100C_1v95 (3): retain eq4 ff_100C_1v95; retain eq4nf ff_100C_1v95; retain mutual4 ff_100C_1v95.
-- tt_025C_1v80 (1): mc eq4k tt_025C_1v80.
-- ss_100C_1v60 (1): mc eq4k ss_100C_1v60.
 
 V_det is the NODE_1 voltage at which P3 (the detector) sources 1 µA into b. Below it, the
 detector flips b within about one evaluation.
@@ -51,26 +49,26 @@ Limit: both margins > 0, and no wrong sample.
 
 | cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1376 | 1382 | -0.00 | 101 | 2300 | 898 | +0.574 V | 0.02 V | 140 | 0 | pass |
-| eq4 | ss_100C_1v60 | 2059 | 2067 | 0.00 | 167 | 3300 | 1213 | +0.543 V | 0.03 V | 179 | 0 | pass |
-| eq4 | ss_n40C_1v60 | — | — | -0.01 | — | 3300 | — | +0.852 V | 0.02 V | 83 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4 | ff_n40C_1v95 | 920 | 922 | -0.00 | 67 | 1700 | 758 | +0.572 V | 0.01 V | 116 | 0 | pass |
-| eq4 | ff_100C_1v95 | 571 | 571 | 0.01 | 90 | 1200 | 609 | +0.271 V | 0.01 V | 110 | 0 | pass |
-| eq4nf | tt_025C_1v80 | 1420 | 1427 | -0.00 | 98 | 2300 | 853 | +0.686 V | 0.01 V | 339 | 0 | pass |
-| eq4nf | ss_100C_1v60 | 2077 | 2088 | -0.00 | 155 | 3300 | 1192 | +0.636 V | 0.02 V | 465 | 0 | pass |
-| eq4nf | ss_n40C_1v60 | — | — | -0.01 | — | 3300 | — | +0.924 V | 0.02 V | 258 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4nf | ff_n40C_1v95 | 978 | 982 | -0.00 | 66 | 1700 | 698 | +0.700 V | 0.00 V | 275 | 0 | pass |
-| eq4nf | ff_100C_1v95 | 628 | 629 | -0.00 | 88 | 1200 | 551 | +0.362 V | 0.01 V | 276 | 0 | pass |
-| eq4k | tt_025C_1v80 | 1849 | 1861 | -0.00 | 101 | 2300 | 419 | +0.612 V | 0.02 V | 148 | 0 | pass |
-| eq4k | ss_100C_1v60 | 2666 | 2685 | 0.00 | 167 | 3300 | 595 | +0.576 V | 0.03 V | 190 | 0 | pass |
-| eq4k | ss_n40C_1v60 | — | — | -0.01 | — | 3300 | — | +0.871 V | 0.02 V | 81 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4k | ff_n40C_1v95 | 1227 | 1233 | -0.00 | 67 | 1700 | 447 | +0.613 V | 0.01 V | 122 | 0 | pass |
-| eq4k | ff_100C_1v95 | 659 | 659 | 0.01 | 90 | 1200 | 521 | +0.318 V | 0.01 V | 118 | 0 | pass |
-| mutual4 | tt_025C_1v80 | 929 | 927 | 0.02 | 100 | 2300 | 1351 | +0.636 V | 0.02 V | 141 | 0 | pass |
-| mutual4 | ss_100C_1v60 | 1368 | 1356 | 0.06 | 164 | 3300 | 1912 | +0.588 V | 0.03 V | 186 | 0 | pass |
-| mutual4 | ss_n40C_1v60 | — | — | -0.01 | — | 3300 | — | +0.919 V | 0.02 V | 86 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| mutual4 | ff_n40C_1v95 | 632 | 631 | 0.01 | 66 | 1700 | 1048 | +0.646 V | 0.01 V | 116 | 0 | pass |
-| mutual4 | ff_100C_1v95 | 391 | 383 | 0.11 | 89 | 1200 | 789 | +0.314 V | 0.01 V | 111 | 0 | pass |
+| eq4 | tt_025C_1v80 | 1398 | 1408 | -0.02 | 169 | 3000 | 1572 | +0.558 V | 0.02 V | 140 | 0 | pass |
+| eq4 | ss_100C_1v60 | 2105 | 2123 | -0.02 | 262 | 4200 | 2057 | +0.530 V | 0.03 V | 179 | 0 | pass |
+| eq4 | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.853 V | 0.02 V | 84 | 6 | **FAIL** (Y never settles, 6 wrong) |
+| eq4 | ff_n40C_1v95 | 929 | 933 | -0.02 | 118 | 2100 | 1147 | +0.554 V | 0.01 V | 116 | 0 | pass |
+| eq4 | ff_100C_1v95 | 580 | 580 | -0.01 | 132 | 1300 | 700 | +0.258 V | 0.01 V | 110 | 0 | pass |
+| eq4nf | tt_025C_1v80 | 1443 | 1454 | -0.02 | 169 | 3000 | 1526 | +0.677 V | 0.02 V | 341 | 0 | pass |
+| eq4nf | ss_100C_1v60 | 2128 | 2147 | -0.02 | 258 | 4200 | 2033 | +0.631 V | 0.02 V | 468 | 0 | pass |
+| eq4nf | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.924 V | 0.02 V | 262 | 6 | **FAIL** (Y never settles, 6 wrong) |
+| eq4nf | ff_n40C_1v95 | 988 | 992 | -0.02 | 117 | 2100 | 1088 | +0.692 V | 0.01 V | 276 | 0 | pass |
+| eq4nf | ff_100C_1v95 | 638 | 639 | -0.01 | 132 | 1300 | 641 | +0.357 V | 0.01 V | 276 | 0 | pass |
+| eq4k | tt_025C_1v80 | 1872 | 1919 | -0.02 | 172 | 3000 | 1061 | +0.596 V | 0.02 V | 148 | 0 | pass |
+| eq4k | ss_100C_1v60 | 2715 | 2789 | -0.02 | 266 | 4200 | 1391 | +0.563 V | 0.03 V | 189 | 0 | pass |
+| eq4k | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.872 V | 0.02 V | 82 | 6 | **FAIL** (Y never settles, 6 wrong) |
+| eq4k | ff_n40C_1v95 | 1238 | 1263 | -0.02 | 120 | 2100 | 817 | +0.594 V | 0.01 V | 122 | 0 | pass |
+| eq4k | ff_100C_1v95 | 669 | 674 | -0.01 | 135 | 1300 | 606 | +0.314 V | 0.02 V | 117 | 0 | pass |
+| mutual4 | tt_025C_1v80 | 948 | 952 | -0.02 | 169 | 3000 | 2028 | +0.617 V | 0.02 V | 141 | 0 | pass |
+| mutual4 | ss_100C_1v60 | 1408 | 1412 | -0.02 | 260 | 4200 | 2768 | +0.572 V | 0.03 V | 185 | 0 | pass |
+| mutual4 | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.918 V | 0.02 V | 87 | 6 | **FAIL** (Y never settles, 6 wrong) |
+| mutual4 | ff_n40C_1v95 | 640 | 641 | -0.02 | 118 | 2100 | 1439 | +0.625 V | 0.01 V | 116 | 0 | pass |
+| mutual4 | ff_100C_1v95 | 398 | 394 | -0.01 | 132 | 1300 | 882 | +0.300 V | 0.01 V | 111 | 0 | pass |
 
 The supply rule, as evidence: at ss −40 C the same bench at a raised VDD and a 10 ns clock.
 These rows are not counted in the verdicts; they show from which VDD each cell works at that
@@ -78,14 +76,14 @@ temperature.
 
 | cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | ss_n40C_1v80 | — | — | -0.01 | — | 8000 | — | +0.839 V | 0.02 V | 84 | 6 | fail: Y never settles, 6 wrong |
-| eq4 | ss_n40C_1v95 | 3484 | 3509 | -0.00 | 93 | 8000 | 4471 | +0.792 V | 0.02 V | 149 | 0 | pass |
-| eq4nf | ss_n40C_1v80 | — | — | -0.01 | — | 8000 | — | +0.916 V | 0.02 V | 235 | 6 | fail: Y never settles, 6 wrong |
-| eq4nf | ss_n40C_1v95 | 3500 | 3528 | -0.00 | 91 | 8000 | 4452 | +0.909 V | 0.02 V | 361 | 0 | pass |
-| eq4k | ss_n40C_1v80 | — | — | -0.01 | — | 8000 | — | +0.856 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
-| eq4k | ss_n40C_1v95 | — | — | -0.01 | — | 8000 | — | +0.845 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
-| mutual4 | ss_n40C_1v80 | 6805 | 6863 | 0.00 | 102 | 8000 | 1117 | +0.870 V | 0.02 V | 172 | 0 | pass |
-| mutual4 | ss_n40C_1v95 | 2405 | 2419 | 0.00 | 92 | 8000 | 5561 | +0.861 V | 0.02 V | 152 | 0 | pass |
+| eq4 | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.839 V | 0.02 V | 84 | 6 | fail: Y never settles, 6 wrong |
+| eq4 | ss_n40C_1v95 | 3522 | 3563 | -0.02 | 174 | 8000 | 4417 | +0.773 V | 0.02 V | 149 | 0 | pass |
+| eq4nf | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.916 V | 0.02 V | 234 | 6 | fail: Y never settles, 6 wrong |
+| eq4nf | ss_n40C_1v95 | 3539 | 3580 | -0.03 | 173 | 8000 | 4400 | +0.900 V | 0.02 V | 362 | 0 | pass |
+| eq4k | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.857 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
+| eq4k | ss_n40C_1v95 | — | — | -0.00 | — | 8000 | — | +0.846 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
+| mutual4 | ss_n40C_1v80 | 6846 | 6953 | -0.03 | 198 | 8000 | 1027 | +0.851 V | 0.02 V | 172 | 0 | pass |
+| mutual4 | ss_n40C_1v95 | 2434 | 2463 | -0.03 | 173 | 8000 | 5517 | +0.840 V | 0.02 V | 151 | 0 | pass |
 
 ## Worst-case pattern
 
@@ -97,61 +95,61 @@ The slowest pattern is marked. "—" means Y did not rise in that evaluation.
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1254 | 1254 | 1260 | 1259 | 1260 | 1259 | 1255 | **1260** | 865 | 581 | 0 |
-| ss_100C_1v60 | 1892 | 1891 | 1900 | 1899 | 1900 | 1899 | 1892 | **1900** | 1287 | 835 | 0 |
+| tt_025C_1v80 | 1344 | 1344 | 1350 | 1349 | 1350 | 1349 | 1345 | **1350** | 951 | 661 | 0 |
+| ss_100C_1v60 | 2035 | 2034 | 2043 | 2042 | 2043 | 2042 | 2035 | **2043** | 1421 | 960 | 0 |
 | ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 820 | 819 | **823** | 823 | 823 | 823 | 820 | 823 | 568 | 395 | 0 |
-| ff_100C_1v95 | 471 | 471 | **473** | 472 | 473 | 472 | 471 | 473 | 324 | 224 | 0 |
+| ff_n40C_1v95 | 882 | 882 | **886** | 886 | 886 | 886 | 883 | 886 | 629 | 454 | 0 |
+| ff_100C_1v95 | 536 | 535 | **538** | 537 | 538 | 537 | 536 | 537 | 386 | 283 | 0 |
 
 **eq4nf**
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1300 | 1300 | **1306** | 1305 | 1306 | 1305 | 1300 | 1305 | 909 | 619 | 0 |
-| ss_100C_1v60 | 1915 | 1916 | **1924** | 1924 | 1924 | 1924 | 1915 | 1923 | 1313 | 853 | 0 |
+| tt_025C_1v80 | 1390 | 1390 | **1396** | 1395 | 1396 | 1395 | 1390 | 1395 | 995 | 699 | 0 |
+| ss_100C_1v60 | 2057 | 2059 | **2067** | 2066 | 2067 | 2066 | 2057 | 2065 | 1447 | 980 | 0 |
 | ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 878 | 878 | **883** | 882 | 883 | 882 | 879 | 882 | 624 | 445 | 0 |
-| ff_100C_1v95 | 529 | 529 | 531 | 531 | **531** | 531 | 530 | 531 | 380 | 274 | 0 |
+| ff_n40C_1v95 | 941 | 941 | **946** | 945 | 946 | 945 | 942 | 945 | 686 | 504 | 0 |
+| ff_100C_1v95 | 594 | 594 | 596 | 596 | **596** | 596 | 594 | 596 | 442 | 333 | 0 |
 
 **eq4k**
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1728 | 1728 | 1734 | 1733 | 1734 | 1733 | 1727 | **1736** | 1129 | 757 | 0 |
-| ss_100C_1v60 | 2500 | 2500 | 2509 | 2508 | 2509 | 2508 | 2498 | **2513** | 1630 | 1037 | 0 |
+| tt_025C_1v80 | 1820 | 1820 | 1826 | 1825 | 1826 | 1825 | 1819 | **1828** | 1218 | 841 | 0 |
+| ss_100C_1v60 | 2647 | 2646 | 2656 | 2654 | 2656 | 2654 | 2644 | **2659** | 1770 | 1171 | 0 |
 | ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 1127 | 1127 | 1132 | 1131 | 1132 | 1131 | 1127 | **1132** | 736 | 510 | 0 |
-| ff_100C_1v95 | 557 | 557 | 559 | 559 | 559 | 559 | 558 | **560** | 373 | 252 | 0 |
+| ff_n40C_1v95 | 1193 | 1192 | 1197 | 1196 | 1197 | 1196 | 1193 | **1198** | 800 | 572 | 0 |
+| ff_100C_1v95 | 625 | 624 | 627 | 626 | 627 | 626 | 625 | **627** | 438 | 313 | 0 |
 
 **mutual4**
 
 | corner | D0=0 alone | D1=0 alone | D2=0 alone | D3=0 alone | D0=1 alone | D1=1 alone | D2=1 alone | D3=1 alone | D0=D1=1 | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 808 | **808** | **808** | 808 | 611 | 611 | 611 | 611 | 655 | 0 |
-| ss_100C_1v60 | 1199 | **1199** | **1199** | 1199 | 891 | 891 | 891 | 891 | 959 | 0 |
+| tt_025C_1v80 | 895 | 895 | **895** | 895 | 692 | 692 | 692 | 692 | 738 | 0 |
+| ss_100C_1v60 | 1337 | **1337** | **1337** | 1337 | 1020 | 1020 | 1020 | 1020 | 1090 | 0 |
 | ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | 17 |
-| ff_n40C_1v95 | 533 | **533** | **533** | 533 | 410 | 410 | 410 | 410 | 437 | 0 |
-| ff_100C_1v95 | 291 | **291** | **291** | 291 | 243 | 243 | 243 | 243 | 243 | 0 |
+| ff_n40C_1v95 | 594 | 594 | **594** | 594 | 469 | 469 | 469 | 469 | 497 | 0 |
+| ff_100C_1v95 | 354 | **354** | **354** | 354 | 302 | 302 | 302 | 302 | 302 | 0 |
 
 The same cycles' VDD energy (fJ, tt):
 
-- eq4: A0=1,B0=0 95, A0=0,B0=1 95, A1=1,B1=0 95, A1=0,B1=1 95, A2=1,B2=0 95, A2=0,B2=1 95, A3=1,B3=0 95, A3=0,B3=1 95, bits 0,1 88, all bits 75
-- eq4nf: A0=1,B0=0 86, A0=0,B0=1 86, A1=1,B1=0 86, A1=0,B1=1 86, A2=1,B2=0 86, A2=0,B2=1 86, A3=1,B3=0 86, A3=0,B3=1 86, bits 0,1 82, all bits 74
-- eq4k: A0=1,B0=0 114, A0=0,B0=1 115, A1=1,B1=0 115, A1=0,B1=1 115, A2=1,B2=0 115, A2=0,B2=1 115, A3=1,B3=0 114, A3=0,B3=1 115, bits 0,1 103, all bits 87
-- mutual4: D0=0 alone 104, D1=0 alone 104, D2=0 alone 104, D3=0 alone 104, D0=1 alone 79, D1=1 alone 79, D2=1 alone 79, D3=1 alone 79, D0=D1=1 74
+- eq4: A0=1,B0=0 111, A0=0,B0=1 111, A1=1,B1=0 111, A1=0,B1=1 111, A2=1,B2=0 111, A2=0,B2=1 111, A3=1,B3=0 111, A3=0,B3=1 111, bits 0,1 104, all bits 90
+- eq4nf: A0=1,B0=0 102, A0=0,B0=1 102, A1=1,B1=0 102, A1=0,B1=1 102, A2=1,B2=0 102, A2=0,B2=1 102, A3=1,B3=0 102, A3=0,B3=1 102, bits 0,1 97, all bits 89
+- eq4k: A0=1,B0=0 131, A0=0,B0=1 131, A1=1,B1=0 131, A1=0,B1=1 131, A2=1,B2=0 131, A2=0,B2=1 131, A3=1,B3=0 131, A3=0,B3=1 131, bits 0,1 119, all bits 103
+- mutual4: D0=0 alone 120, D1=0 alone 120, D2=0 alone 120, D3=0 alone 120, D0=1 alone 94, D1=1 alone 94, D2=1 alone 94, D3=1 alone 94, D0=D1=1 90
 
 ## 2. Clock slew
 
-Requirement: an `ixant12__buf_2` (extracted) driving 8 comparator CLK pins (6.1 fF each, the largest measured C_clk) and 10 fF of wire,
+Requirement: an `ixant12__buf_2` (extracted) driving 8 comparator CLK pins (6.3 fF each, the largest measured C_clk) and 10 fF of wire,
 input edge 50 ps 20-80 %. The larger of its rise and fall slews is applied to both CLK edges.
 
 | corner | buf_2 20-80 % rise | fall | required |
 |---|---|---|---|
-| tt_025C_1v80 | 254 ps | 136 ps | 254 ps |
-| ss_100C_1v60 | 325 ps | 208 ps | 325 ps |
-| ss_n40C_1v60 | 405 ps | 171 ps | 405 ps |
-| ff_n40C_1v95 | 228 ps | 97 ps | 228 ps |
-| ff_100C_1v95 | 204 ps | 119 ps | 204 ps |
+| tt_025C_1v80 | 260 ps | 139 ps | 260 ps |
+| ss_100C_1v60 | 333 ps | 213 ps | 333 ps |
+| ss_n40C_1v60 | 414 ps | 174 ps | 414 ps |
+| ff_n40C_1v95 | 233 ps | 99 ps | 233 ps |
+| ff_100C_1v95 | 209 ps | 122 ps | 209 ps |
 
 **2a, clock slew alone.** Wrong samples of the quick vector set at the operating clock, per
 CLK 20-80 % slew on both edges. The inputs change 60 ps after the falling CLK edge has ended;
@@ -164,26 +162,26 @@ test here:
 Slews whose 0-100 % ramp does not fit in T/2 − 100 ps are not run (—). Verdict: every slew
 up to the requirement passes.
 
-| cell | corner | 10 ps | 30 ps | 60 ps | 100 ps | 150 ps | 200 ps | 204 ps | 228 ps | 254 ps | 300 ps | 325 ps | 405 ps | 500 ps | largest passing | verdict |
+| cell | corner | 10 ps | 30 ps | 60 ps | 100 ps | 150 ps | 200 ps | 209 ps | 233 ps | 260 ps | 300 ps | 333 ps | 414 ps | 500 ps | largest passing | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | eq4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | eq4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 405 ps) |
+| eq4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
 | eq4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | eq4 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
 | eq4nf | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | eq4nf | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4nf | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 405 ps) |
-| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 3 | 300 ps | pass |
-| eq4nf | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 5 | 300 ps | pass |
+| eq4nf | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
+| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
+| eq4nf | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 4 | 300 ps | pass |
 | eq4k | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | eq4k | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4k | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 405 ps) |
+| eq4k | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
 | eq4k | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | eq4k | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| mutual4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 405 ps) |
+| mutual4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
 | mutual4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
 
@@ -198,26 +196,26 @@ clock-to-output delay > 0. The margin (−hold) is what is left for clock skew.
 
 | cell | corner | -200 ps | -100 ps | -50 ps | +0 ps | +60 ps | hold | verdict |
 |---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| eq4 | ss_100C_1v60 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| eq4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4 | ff_n40C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| eq4 | ff_100C_1v95 | 3 | 2 | 1 | 0 | 0 | +0 ps | pass |
-| eq4nf | tt_025C_1v80 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| eq4nf | ss_100C_1v60 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| eq4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4 | ff_100C_1v95 | 2 | 1 | 0 | 0 | 0 | -50 ps | pass |
+| eq4nf | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4nf | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4nf | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4nf | ff_n40C_1v95 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| eq4nf | ff_100C_1v95 | 1 | 1 | 1 | 0 | 0 | +0 ps | pass |
-| eq4k | tt_025C_1v80 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4nf | ff_100C_1v95 | 1 | 1 | 0 | 0 | 0 | -50 ps | pass |
+| eq4k | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4k | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4k | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4k | ff_n40C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| eq4k | ff_100C_1v95 | 2 | 2 | 1 | 0 | 0 | +0 ps | pass |
+| eq4k | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4k | ff_100C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
 | mutual4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | mutual4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | mutual4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| mutual4 | ff_n40C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
-| mutual4 | ff_100C_1v95 | 4 | 1 | 0 | 0 | 0 | -50 ps | pass |
+| mutual4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| mutual4 | ff_100C_1v95 | 3 | 0 | 0 | 0 | 0 | -100 ps | pass |
 
 ## 3. Charge sharing on NODE_1, and input setup
 
@@ -238,26 +236,26 @@ Limit: NODE_1 min ≥ V_det + 0.10 VDD, and Y correct, at the stated setup of 30
 
 | cell | corner | npre | drop | NODE_1 min | − V_det | limit | b max | wrong | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.681 V | 0.183 V | 1.652 V | +0.523 V | 0.180 V | 0.02 V | 0 | pass |
-| eq4 | ss_100C_1v60 | 1.360 V | 0.167 V | 1.323 V | +0.341 V | 0.160 V | 0.03 V | 0 | pass |
-| eq4 | ss_n40C_1v60 | 1.260 V | 0.176 V | 1.207 V | +0.520 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4 | ff_n40C_1v95 | 1.901 V | 0.212 V | 1.814 V | +0.552 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4 | ff_100C_1v95 | 1.904 V | 0.215 V | 1.805 V | +0.239 V | 0.195 V | 0.02 V | 0 | pass |
-| eq4nf | tt_025C_1v80 | 1.832 V | 0.029 V | 1.802 V | +0.673 V | 0.180 V | 0.01 V | 0 | pass |
-| eq4nf | ss_100C_1v60 | 1.629 V | 0.029 V | 1.600 V | +0.618 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4nf | ss_n40C_1v60 | 1.629 V | 0.027 V | 1.601 V | +0.914 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4nf | ff_n40C_1v95 | 1.983 V | 0.029 V | 1.954 V | +0.692 V | 0.195 V | 0.00 V | 0 | pass |
-| eq4nf | ff_100C_1v95 | 1.982 V | 0.032 V | 1.949 V | +0.384 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4k | tt_025C_1v80 | 1.689 V | 0.134 V | 1.672 V | +0.543 V | 0.180 V | 0.02 V | 0 | pass |
-| eq4k | ss_100C_1v60 | 1.379 V | 0.120 V | 1.358 V | +0.376 V | 0.160 V | 0.03 V | 0 | pass |
-| eq4k | ss_n40C_1v60 | 1.291 V | 0.132 V | 1.260 V | +0.573 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4k | ff_n40C_1v95 | 1.905 V | 0.155 V | 1.861 V | +0.599 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4k | ff_100C_1v95 | 1.902 V | 0.147 V | 1.866 V | +0.300 V | 0.195 V | 0.02 V | 0 | pass |
-| mutual4 | tt_025C_1v80 | 1.837 V | 0.132 V | 1.747 V | +0.618 V | 0.180 V | 0.02 V | 0 | pass |
-| mutual4 | ss_100C_1v60 | 1.609 V | 0.121 V | 1.549 V | +0.567 V | 0.160 V | 0.03 V | 0 | pass |
-| mutual4 | ss_n40C_1v60 | 1.598 V | 0.103 V | 1.560 V | +0.873 V | 0.160 V | 0.03 V | 0 | pass |
-| mutual4 | ff_n40C_1v95 | 1.999 V | 0.125 V | 1.909 V | +0.646 V | 0.195 V | 0.01 V | 0 | pass |
-| mutual4 | ff_100C_1v95 | 1.994 V | 0.169 V | 1.859 V | +0.294 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4 | tt_025C_1v80 | 1.681 V | 0.194 V | 1.651 V | +0.522 V | 0.180 V | 0.02 V | 0 | pass |
+| eq4 | ss_100C_1v60 | 1.360 V | 0.179 V | 1.323 V | +0.341 V | 0.160 V | 0.03 V | 0 | pass |
+| eq4 | ss_n40C_1v60 | 1.260 V | 0.177 V | 1.207 V | +0.520 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4 | ff_n40C_1v95 | 1.901 V | 0.213 V | 1.813 V | +0.551 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4 | ff_100C_1v95 | 1.904 V | 0.227 V | 1.793 V | +0.227 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4nf | tt_025C_1v80 | 1.832 V | 0.030 V | 1.802 V | +0.673 V | 0.180 V | 0.02 V | 0 | pass |
+| eq4nf | ss_100C_1v60 | 1.630 V | 0.030 V | 1.600 V | +0.618 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4nf | ss_n40C_1v60 | 1.629 V | 0.028 V | 1.601 V | +0.914 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4nf | ff_n40C_1v95 | 1.984 V | 0.030 V | 1.954 V | +0.692 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4nf | ff_100C_1v95 | 1.982 V | 0.033 V | 1.949 V | +0.383 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4k | tt_025C_1v80 | 1.689 V | 0.144 V | 1.672 V | +0.543 V | 0.180 V | 0.02 V | 0 | pass |
+| eq4k | ss_100C_1v60 | 1.379 V | 0.132 V | 1.358 V | +0.376 V | 0.160 V | 0.03 V | 0 | pass |
+| eq4k | ss_n40C_1v60 | 1.291 V | 0.131 V | 1.261 V | +0.574 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4k | ff_n40C_1v95 | 1.905 V | 0.155 V | 1.862 V | +0.600 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4k | ff_100C_1v95 | 1.903 V | 0.160 V | 1.852 V | +0.287 V | 0.195 V | 0.02 V | 0 | pass |
+| mutual4 | tt_025C_1v80 | 1.838 V | 0.146 V | 1.734 V | +0.605 V | 0.180 V | 0.03 V | 0 | pass |
+| mutual4 | ss_100C_1v60 | 1.609 V | 0.135 V | 1.535 V | +0.553 V | 0.160 V | 0.04 V | 0 | pass |
+| mutual4 | ss_n40C_1v60 | 1.598 V | 0.105 V | 1.559 V | +0.872 V | 0.160 V | 0.03 V | 0 | pass |
+| mutual4 | ff_n40C_1v95 | 1.999 V | 0.127 V | 1.908 V | +0.645 V | 0.195 V | 0.01 V | 0 | pass |
+| mutual4 | ff_100C_1v95 | 1.994 V | 0.182 V | 1.847 V | +0.281 V | 0.195 V | 0.02 V | 0 | pass |
 
 Setup sweep (the same sequence): npre / NODE_1 min / wrong samples, for each input setup
 time. Where a setup fails, npre is already below V_det: the precharge had not finished.
@@ -265,26 +263,26 @@ This is a setup violation, not charge lost in the evaluation.
 
 | cell | corner | 50 ps | 100 ps | 200 ps | 300 ps | 400 ps |
 |---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.07 / -0.04 V / 6 | 1.13 / -0.04 V / 6 | 1.45 / 1.41 V / 0 | 1.68 / 1.65 V / 0 | 1.78 / 1.69 V / 0 |
-| eq4 | ss_100C_1v60 | 0.99 / -0.04 V / 6 | 1.01 / -0.04 V / 6 | 1.14 / 1.08 V / 0 | 1.36 / 1.32 V / 0 | 1.49 / 1.46 V / 0 |
-| eq4 | ss_n40C_1v60 | 1.12 / 0.81 V / 0 | 1.13 / 0.83 V / 0 | 1.17 / 0.95 V / 0 | 1.26 / 1.21 V / 0 | 1.42 / 1.39 V / 0 |
-| eq4 | ff_n40C_1v95 | 1.12 / -0.04 V / 6 | 1.24 / -0.03 V / 6 | 1.70 / 1.67 V / 0 | 1.90 / 1.81 V / 0 | 1.96 / 1.81 V / 0 |
-| eq4 | ff_100C_1v95 | 1.03 / -0.03 V / 6 | 1.27 / -0.03 V / 6 | 1.73 / 1.70 V / 0 | 1.90 / 1.80 V / 0 | 1.96 / 1.80 V / 0 |
+| eq4 | tt_025C_1v80 | 1.07 / -0.04 V / 6 | 1.13 / -0.04 V / 6 | 1.45 / 1.41 V / 0 | 1.68 / 1.65 V / 0 | 1.78 / 1.68 V / 0 |
+| eq4 | ss_100C_1v60 | 0.99 / -0.04 V / 8 | 1.01 / -0.04 V / 6 | 1.14 / 1.08 V / 0 | 1.36 / 1.32 V / 0 | 1.49 / 1.46 V / 0 |
+| eq4 | ss_n40C_1v60 | 1.12 / 0.80 V / 0 | 1.13 / 0.82 V / 0 | 1.18 / 0.95 V / 0 | 1.26 / 1.21 V / 0 | 1.42 / 1.39 V / 0 |
+| eq4 | ff_n40C_1v95 | 1.12 / -0.04 V / 6 | 1.24 / -0.04 V / 6 | 1.70 / 1.67 V / 0 | 1.90 / 1.81 V / 0 | 1.96 / 1.81 V / 0 |
+| eq4 | ff_100C_1v95 | 1.03 / -0.03 V / 6 | 1.27 / -0.03 V / 6 | 1.73 / 1.70 V / 0 | 1.90 / 1.79 V / 0 | 1.96 / 1.79 V / 0 |
 | eq4nf | tt_025C_1v80 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 |
 | eq4nf | ss_100C_1v60 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 |
 | eq4nf | ss_n40C_1v60 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 |
 | eq4nf | ff_n40C_1v95 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 |
 | eq4nf | ff_100C_1v95 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 |
-| eq4k | tt_025C_1v80 | 1.10 / -0.04 V / 6 | 1.16 / 1.06 V / 0 | 1.48 / 1.47 V / 0 | 1.69 / 1.67 V / 0 | 1.77 / 1.73 V / 0 |
-| eq4k | ss_100C_1v60 | 1.01 / -0.03 V / 6 | 1.02 / -0.03 V / 6 | 1.18 / 1.14 V / 0 | 1.38 / 1.36 V / 0 | 1.50 / 1.48 V / 0 |
+| eq4k | tt_025C_1v80 | 1.10 / -0.04 V / 6 | 1.16 / 1.06 V / 0 | 1.49 / 1.47 V / 0 | 1.69 / 1.67 V / 0 | 1.77 / 1.72 V / 0 |
+| eq4k | ss_100C_1v60 | 1.01 / -0.04 V / 6 | 1.02 / -0.03 V / 6 | 1.18 / 1.14 V / 0 | 1.38 / 1.36 V / 0 | 1.50 / 1.48 V / 0 |
 | eq4k | ss_n40C_1v60 | 1.13 / 0.96 V / 0 | 1.14 / 0.98 V / 0 | 1.19 / 1.06 V / 0 | 1.29 / 1.26 V / 0 | 1.44 / 1.42 V / 0 |
-| eq4k | ff_n40C_1v95 | 1.16 / -0.04 V / 6 | 1.30 / 1.26 V / 0 | 1.73 / 1.71 V / 0 | 1.90 / 1.86 V / 0 | 1.96 / 1.86 V / 0 |
-| eq4k | ff_100C_1v95 | 1.08 / -0.03 V / 6 | 1.34 / 1.18 V / 0 | 1.75 / 1.73 V / 0 | 1.90 / 1.87 V / 0 | 1.95 / 1.87 V / 0 |
-| mutual4 | tt_025C_1v80 | 1.30 / 1.21 V / 0 | 1.56 / 1.51 V / 0 | 1.79 / 1.75 V / 0 | 1.84 / 1.75 V / 0 | 1.85 / 1.75 V / 0 |
-| mutual4 | ss_100C_1v60 | 1.14 / 1.00 V / 0 | 1.28 / 1.22 V / 0 | 1.53 / 1.49 V / 0 | 1.61 / 1.55 V / 0 | 1.63 / 1.55 V / 0 |
+| eq4k | ff_n40C_1v95 | 1.16 / -0.04 V / 6 | 1.30 / 1.26 V / 0 | 1.73 / 1.71 V / 0 | 1.91 / 1.86 V / 0 | 1.96 / 1.86 V / 0 |
+| eq4k | ff_100C_1v95 | 1.08 / -0.03 V / 6 | 1.34 / 1.09 V / 0 | 1.75 / 1.73 V / 0 | 1.90 / 1.85 V / 0 | 1.96 / 1.85 V / 0 |
+| mutual4 | tt_025C_1v80 | 1.30 / 1.21 V / 0 | 1.56 / 1.51 V / 0 | 1.79 / 1.73 V / 0 | 1.84 / 1.73 V / 0 | 1.85 / 1.73 V / 0 |
+| mutual4 | ss_100C_1v60 | 1.14 / 0.96 V / 0 | 1.28 / 1.22 V / 0 | 1.53 / 1.48 V / 0 | 1.61 / 1.54 V / 0 | 1.63 / 1.54 V / 0 |
 | mutual4 | ss_n40C_1v60 | 1.23 / 0.94 V / 0 | 1.27 / 1.15 V / 0 | 1.49 / 1.45 V / 0 | 1.60 / 1.56 V / 0 | 1.63 / 1.57 V / 0 |
-| mutual4 | ff_n40C_1v95 | 1.45 / 1.39 V / 0 | 1.79 / 1.74 V / 0 | 1.98 / 1.91 V / 0 | 2.00 / 1.91 V / 0 | 2.00 / 1.91 V / 0 |
-| mutual4 | ff_100C_1v95 | 1.49 / 1.43 V / 0 | 1.80 / 1.76 V / 0 | 1.97 / 1.86 V / 0 | 1.99 / 1.86 V / 0 | 2.00 / 1.86 V / 0 |
+| mutual4 | ff_n40C_1v95 | 1.46 / 1.39 V / 0 | 1.79 / 1.74 V / 0 | 1.98 / 1.91 V / 0 | 2.00 / 1.91 V / 0 | 2.00 / 1.91 V / 0 |
+| mutual4 | ff_100C_1v95 | 1.49 / 1.40 V / 0 | 1.80 / 1.76 V / 0 | 1.97 / 1.85 V / 0 | 1.99 / 1.85 V / 0 | 2.00 / 1.85 V / 0 |
 
 ## 4. Output hold through precharge
 
@@ -302,18 +300,18 @@ The implied minimum clock is 1 / (2 × hold).
 
 | cell | corner | y0 (held 1) | hold 1 | Y end | y0 (held 0) | hold 0 | Y end | min clock | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.78 V | > 400 ns | 1.97 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4 | ss_100C_1v60 | 1.58 V | > 400 ns | 1.69 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4 | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
-| eq4nf | tt_025C_1v80 | 1.78 V | > 400 ns | 1.95 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4nf | ss_100C_1v60 | 1.58 V | > 400 ns | 1.69 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4nf | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
-| eq4k | tt_025C_1v80 | 1.78 V | > 400 ns | 1.97 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4k | ss_100C_1v60 | 1.58 V | > 400 ns | 1.69 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| eq4k | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
-| mutual4 | tt_025C_1v80 | 1.78 V | > 400 ns | 1.97 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| mutual4 | ss_100C_1v60 | 1.58 V | > 400 ns | 1.69 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
-| mutual4 | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
+| eq4 | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4 | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4 | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4nf | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4nf | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4nf | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4k | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4k | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4k | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| mutual4 | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| mutual4 | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| mutual4 | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
 
 ## 4b. Evaluation retention (CLK stopped high)
 
@@ -330,18 +328,18 @@ bench 4. A cell without a keeper that falls short has a minimum clock frequency:
 
 | cell | corner | EQ0: false Y at | NODE_1 10 ns | NODE_1 / b end | EQ1: false Y at | NODE_1 10 ns | NODE_1 / b end | min clock | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | > 400 ns | 1.811 V | 1.81 / -0.20 V | > 400 ns | 1.719 V | 1.72 / -0.24 V | < 1.25 MHz | pass |
-| eq4 | ss_100C_1v60 | > 400 ns | 1.609 V | 1.61 / -0.13 V | > 400 ns | 1.523 V | 1.50 / 0.00 V | < 1.25 MHz | pass |
-| eq4 | ff_100C_1v95 | 202.0 ns | 1.965 V | 0.00 / 1.95 V | 34.7 ns | 1.809 V | 0.00 / 1.95 V | 14.4 MHz | **FAIL** (false 'unequal' after 35 ns) |
-| eq4nf | tt_025C_1v80 | > 400 ns | 1.811 V | 1.81 / -0.20 V | > 400 ns | 1.959 V | 1.78 / -0.22 V | < 1.25 MHz | pass |
-| eq4nf | ss_100C_1v60 | > 400 ns | 1.610 V | 1.61 / -0.13 V | > 400 ns | 1.690 V | 1.51 / -0.06 V | < 1.25 MHz | pass |
-| eq4nf | ff_100C_1v95 | 203.5 ns | 1.967 V | 0.00 / 1.95 V | 38.9 ns | 1.840 V | 0.00 / 1.95 V | 12.9 MHz | **FAIL** (false 'unequal' after 39 ns) |
-| eq4k | tt_025C_1v80 | > 400 ns | 1.800 V | 1.80 / -0.16 V | > 400 ns | 1.800 V | 1.80 / -0.23 V | < 1.25 MHz | pass |
-| eq4k | ss_100C_1v60 | > 400 ns | 1.600 V | 1.60 / -0.11 V | > 400 ns | 1.599 V | 1.60 / -0.16 V | < 1.25 MHz | pass |
-| eq4k | ff_100C_1v95 | 275.5 ns | 1.950 V | 0.00 / 1.95 V | 230.5 ns | 1.930 V | 0.00 / 1.95 V | 2.2 MHz | pass |
-| mutual4 | tt_025C_1v80 | > 400 ns | 1.818 V | 1.82 / -0.20 V | > 400 ns | 1.784 V | 1.77 / -0.24 V | < 1.25 MHz | pass |
-| mutual4 | ss_100C_1v60 | > 400 ns | 1.616 V | 1.61 / -0.14 V | > 400 ns | 1.582 V | 1.52 / -0.08 V | < 1.25 MHz | pass |
-| mutual4 | ff_100C_1v95 | 205.0 ns | 1.975 V | 0.00 / 1.95 V | 44.8 ns | 1.852 V | 0.00 / 1.95 V | 11.2 MHz | **FAIL** (false 'unequal' after 45 ns) |
+| eq4 | tt_025C_1v80 | > 400 ns | 1.807 V | 1.81 / -0.19 V | > 400 ns | 1.709 V | 1.71 / -0.23 V | < 1.25 MHz | pass |
+| eq4 | ss_100C_1v60 | > 400 ns | 1.605 V | 1.60 / -0.13 V | > 400 ns | 1.513 V | 1.49 / 0.02 V | < 1.25 MHz | pass |
+| eq4 | ff_100C_1v95 | 198.2 ns | 1.960 V | 0.00 / 1.95 V | 34.1 ns | 1.804 V | 0.00 / 1.95 V | 14.6 MHz | **FAIL** (false 'unequal' after 34 ns) |
+| eq4nf | tt_025C_1v80 | > 400 ns | 1.808 V | 1.81 / -0.19 V | > 400 ns | 1.959 V | 1.78 / -0.21 V | < 1.25 MHz | pass |
+| eq4nf | ss_100C_1v60 | > 400 ns | 1.606 V | 1.60 / -0.13 V | > 400 ns | 1.691 V | 1.51 / -0.07 V | < 1.25 MHz | pass |
+| eq4nf | ff_100C_1v95 | 199.8 ns | 1.962 V | 0.00 / 1.95 V | 39.4 ns | 1.840 V | 0.00 / 1.95 V | 12.7 MHz | **FAIL** (false 'unequal' after 39 ns) |
+| eq4k | tt_025C_1v80 | > 400 ns | 1.800 V | 1.80 / -0.20 V | > 400 ns | 1.800 V | 1.80 / -0.26 V | < 1.25 MHz | pass |
+| eq4k | ss_100C_1v60 | > 400 ns | 1.600 V | 1.60 / -0.15 V | > 400 ns | 1.599 V | 1.60 / -0.18 V | < 1.25 MHz | pass |
+| eq4k | ff_100C_1v95 | 292.6 ns | 1.950 V | 0.00 / 1.95 V | 240.1 ns | 1.930 V | 0.00 / 1.95 V | 2.1 MHz | pass |
+| mutual4 | tt_025C_1v80 | > 400 ns | 1.812 V | 1.81 / -0.19 V | > 400 ns | 1.772 V | 1.76 / -0.23 V | < 1.25 MHz | pass |
+| mutual4 | ss_100C_1v60 | > 400 ns | 1.610 V | 1.61 / -0.14 V | > 400 ns | 1.570 V | 1.52 / -0.08 V | < 1.25 MHz | pass |
+| mutual4 | ff_100C_1v95 | 197.8 ns | 1.967 V | 0.00 / 1.95 V | 44.6 ns | 1.848 V | 0.00 / 1.95 V | 11.2 MHz | **FAIL** (false 'unequal' after 45 ns) |
 
 ## 5. Input noise pulse during an equal evaluation
 
@@ -393,12 +391,12 @@ one passes too).
 | eq4k | ff_100C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
 | mutual4 | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.6 | 0.5 | pass |
 | mutual4 | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| mutual4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.6 | pass |
-| mutual4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
+| mutual4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.6 | pass |
+| mutual4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
 | mutual4 | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | mutual4 | ss_n40C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | mutual4 | ff_n40C_1v95 | up | ≥ 1.0 | 0.8 | 0.6 | 0.5 | 0.4 | pass |
-| mutual4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
+| mutual4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.8 | pass |
 | mutual4 | ff_100C_1v95 | up | ≥ 1.0 | 0.8 | 0.6 | 0.4 | 0.4 | pass |
 | mutual4 | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.6 | 0.5 | pass |
 
@@ -417,14 +415,14 @@ Limit: zero failing samples.
 
 | cell | corner | samples | failing | wrong values | CLK→Y mean / σ / max | NODE_1 min (worst) − V_det | verdict |
 |---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 200 | 0 | 0 | 1265 / 78.6 / 1531 ps | +0.571 V (σ 1.4 mV) | pass |
-| eq4 | ss_100C_1v60 | 200 | 0 | 0 | 1908 / 128.7 / 2319 ps | +0.539 V (σ 1.3 mV) | pass |
-| eq4nf | tt_025C_1v80 | 200 | 0 | 0 | 1296 / 75.5 / 1517 ps | +0.667 V (σ 0.3 mV) | pass |
-| eq4nf | ss_100C_1v60 | 200 | 0 | 0 | 1907 / 123.0 / 2267 ps | +0.613 V (σ 0.1 mV) | pass |
-| eq4k | tt_025C_1v80 | 200 | 3 | 5 | 1745 / 154.7 / 2179 ps | +0.608 V (σ 1.3 mV) | **FAIL** |
-| eq4k | ss_100C_1v60 | 200 | 4 | 6 | 2520 / 224.3 / 3114 ps | +0.573 V (σ 1.3 mV) | **FAIL** |
-| mutual4 | tt_025C_1v80 | 200 | 0 | 0 | 812 / 51.3 / 961 ps | +0.627 V (σ 0.8 mV) | pass |
-| mutual4 | ss_100C_1v60 | 200 | 0 | 0 | 1205 / 81.4 / 1450 ps | +0.583 V (σ 0.7 mV) | pass |
+| eq4 | tt_025C_1v80 | 200 | 0 | 0 | 1348 / 71.4 / 1521 ps | +0.555 V (σ 1.8 mV) | pass |
+| eq4 | ss_100C_1v60 | 200 | 0 | 0 | 2040 / 117.7 / 2329 ps | +0.526 V (σ 1.7 mV) | pass |
+| eq4nf | tt_025C_1v80 | 200 | 0 | 0 | 1390 / 80.4 / 1673 ps | +0.663 V (σ 0.6 mV) | pass |
+| eq4nf | ss_100C_1v60 | 200 | 0 | 0 | 2057 / 131.3 / 2518 ps | +0.609 V (σ 0.1 mV) | pass |
+| eq4k | tt_025C_1v80 | 200 | 0 | 0 | 1824 / 160.3 / 2345 ps | +0.593 V (σ 1.4 mV) | pass |
+| eq4k | ss_100C_1v60 | 200 | 0 | 0 | 2645 / 233.7 / 3410 ps | +0.560 V (σ 1.3 mV) | pass |
+| mutual4 | tt_025C_1v80 | 200 | 0 | 0 | 895 / 53.0 / 1030 ps | +0.608 V (σ 1.0 mV) | pass |
+| mutual4 | ss_100C_1v60 | 200 | 0 | 0 | 1337 / 83.9 / 1556 ps | +0.566 V (σ 0.9 mV) | pass |
 
 ## Benchmark
 
@@ -434,10 +432,10 @@ operating clock above applies.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| eq4 | 312 MHz (3.2 ns) | 227 MHz (4.4 ns) | — | 500 MHz (2.0 ns) | 833 MHz (1.2 ns) |
+| eq4 | 312 MHz (3.2 ns) | 227 MHz (4.4 ns) | — | 500 MHz (2.0 ns) | 625 MHz (1.6 ns) |
 | eq4nf | 312 MHz (3.2 ns) | 227 MHz (4.4 ns) | — | 417 MHz (2.4 ns) | 625 MHz (1.6 ns) |
-| eq4k | 250 MHz (4.0 ns) | 179 MHz (5.6 ns) | — | 357 MHz (2.8 ns) | 625 MHz (1.6 ns) |
-| mutual4 | 500 MHz (2.0 ns) | 357 MHz (2.8 ns) | — | 625 MHz (1.6 ns) | 833 MHz (1.2 ns) |
+| eq4k | 250 MHz (4.0 ns) | 156 MHz (6.4 ns) | — | 357 MHz (2.8 ns) | 625 MHz (1.6 ns) |
+| mutual4 | 500 MHz (2.0 ns) | 312 MHz (3.2 ns) | — | 625 MHz (1.6 ns) | 833 MHz (1.2 ns) |
 
 Definitions for the table below:
 - CLK→Y at 50 %: the race bench's far-bit mismatch after an equal cycle (Y rises), and
@@ -451,26 +449,26 @@ Definitions for the table below:
 
 | cell | corner | CLK→Y rise | CLK→Y fall | max clock (eval) | E all-equal | E one-unequal | E random | C_clk | C_clk·V² | area |
 |---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1255 ps | 53 ps | 358 MHz | 11.9 fJ | 144.0 fJ | 135.7 fJ | 6.00 fF | 19.4 fJ | 48.8 µm² (26 sites) |
-| eq4 | ss_100C_1v60 | 1892 ps | 86 ps | 241 MHz | 9.7 fJ | 118.3 fJ | 108.6 fJ | 5.73 fF | 14.7 fJ | 48.8 µm² (26 sites) |
-| eq4 | ss_n40C_1v60 | — ps | — ps | — | 9.3 fJ | 49.4 fJ | 52.1 fJ | 5.60 fF | 14.3 fJ | 48.8 µm² (26 sites) |
-| eq4 | ff_n40C_1v95 | 820 ps | 36 ps | 532 MHz | 13.7 fJ | 161.5 fJ | 154.8 fJ | 6.33 fF | 24.1 fJ | 48.8 µm² (26 sites) |
-| eq4 | ff_100C_1v95 | 471 ps | 45 ps | 845 MHz | 16.4 fJ | 178.5 fJ | 162.2 fJ | 6.39 fF | 24.3 fJ | 48.8 µm² (26 sites) |
-| eq4nf | tt_025C_1v80 | 1300 ps | 52 ps | 347 MHz | 71.3 fJ | 162.9 fJ | 158.2 fJ | 4.64 fF | 15.0 fJ | 48.8 µm² (26 sites) |
-| eq4nf | ss_100C_1v60 | 1915 ps | 83 ps | 238 MHz | 61.3 fJ | 135.1 fJ | 130.6 fJ | 4.43 fF | 11.3 fJ | 48.8 µm² (26 sites) |
-| eq4nf | ss_n40C_1v60 | — ps | — ps | — | 53.7 fJ | 42.5 fJ | 51.4 fJ | 4.27 fF | 10.9 fJ | 48.8 µm² (26 sites) |
-| eq4nf | ff_n40C_1v95 | 879 ps | 35 ps | 501 MHz | 78.2 fJ | 181.0 fJ | 176.2 fJ | 4.82 fF | 18.3 fJ | 48.8 µm² (26 sites) |
-| eq4nf | ff_100C_1v95 | 530 ps | 44 ps | 772 MHz | 93.7 fJ | 194.3 fJ | 185.4 fJ | 4.95 fF | 18.8 fJ | 48.8 µm² (26 sites) |
-| eq4k | tt_025C_1v80 | 1727 ps | 53 ps | 268 MHz | 11.1 fJ | 166.1 fJ | 146.4 fJ | 6.08 fF | 19.7 fJ | 60.1 µm² (32 sites) |
-| eq4k | ss_100C_1v60 | 2498 ps | 86 ps | 186 MHz | 9.1 fJ | 134.4 fJ | 116.2 fJ | 5.77 fF | 14.8 fJ | 60.1 µm² (32 sites) |
-| eq4k | ss_n40C_1v60 | — ps | — ps | — | 8.9 fJ | 61.2 fJ | 60.9 fJ | 5.63 fF | 14.4 fJ | 60.1 µm² (32 sites) |
-| eq4k | ff_n40C_1v95 | 1127 ps | 36 ps | 401 MHz | 12.7 fJ | 187.1 fJ | 166.4 fJ | 6.37 fF | 24.2 fJ | 60.1 µm² (32 sites) |
-| eq4k | ff_100C_1v95 | 558 ps | 45 ps | 737 MHz | 15.7 fJ | 196.3 fJ | 169.3 fJ | 6.48 fF | 24.6 fJ | 60.1 µm² (32 sites) |
-| mutual4 | tt_025C_1v80 | 808 ps | 53 ps | 527 MHz | 11.5 fJ | 119.3 fJ | 107.4 fJ | 6.10 fF | 19.8 fJ | 35.7 µm² (19 sites) |
-| mutual4 | ss_100C_1v60 | 1200 ps | 85 ps | 360 MHz | 9.3 fJ | 96.2 fJ | 85.5 fJ | 5.77 fF | 14.8 fJ | 35.7 µm² (19 sites) |
-| mutual4 | ss_n40C_1v60 | — ps | — ps | — | 9.0 fJ | 41.4 fJ | 38.7 fJ | 5.65 fF | 14.5 fJ | 35.7 µm² (19 sites) |
-| mutual4 | ff_n40C_1v95 | 533 ps | 36 ps | 767 MHz | 13.2 fJ | 134.7 fJ | 122.2 fJ | 6.39 fF | 24.3 fJ | 35.7 µm² (19 sites) |
-| mutual4 | ff_100C_1v95 | 292 ps | 44 ps | 1218 MHz | 15.1 fJ | 138.2 fJ | 124.0 fJ | 6.50 fF | 24.7 fJ | 35.7 µm² (19 sites) |
+| eq4 | tt_025C_1v80 | 1345 ps | 142 ps | 353 MHz | 12.0 fJ | 174.2 fJ | 165.3 fJ | 6.21 fF | 20.1 fJ | 56.3 µm² (30 sites) |
+| eq4 | ss_100C_1v60 | 2035 ps | 219 ps | 235 MHz | 9.9 fJ | 142.7 fJ | 133.1 fJ | 5.86 fF | 15.0 fJ | 56.3 µm² (30 sites) |
+| eq4 | ss_n40C_1v60 | — ps | — ps | — | 9.4 fJ | 50.1 fJ | 52.7 fJ | 5.61 fF | 14.4 fJ | 56.3 µm² (30 sites) |
+| eq4 | ff_n40C_1v95 | 883 ps | 98 ps | 527 MHz | 13.8 fJ | 196.0 fJ | 188.3 fJ | 6.47 fF | 24.6 fJ | 56.3 µm² (30 sites) |
+| eq4 | ff_100C_1v95 | 536 ps | 108 ps | 834 MHz | 17.1 fJ | 215.6 fJ | 199.3 fJ | 6.57 fF | 25.0 fJ | 56.3 µm² (30 sites) |
+| eq4nf | tt_025C_1v80 | 1390 ps | 141 ps | 342 MHz | 71.6 fJ | 193.3 fJ | 186.0 fJ | 4.77 fF | 15.4 fJ | 56.3 µm² (30 sites) |
+| eq4nf | ss_100C_1v60 | 2057 ps | 215 ps | 233 MHz | 61.6 fJ | 159.6 fJ | 153.0 fJ | 4.56 fF | 11.7 fJ | 56.3 µm² (30 sites) |
+| eq4nf | ss_n40C_1v60 | — ps | — ps | — | 53.8 fJ | 43.1 fJ | 51.8 fJ | 4.28 fF | 11.0 fJ | 56.3 µm² (30 sites) |
+| eq4nf | ff_n40C_1v95 | 942 ps | 98 ps | 496 MHz | 78.4 fJ | 215.6 fJ | 208.3 fJ | 4.85 fF | 18.5 fJ | 56.3 µm² (30 sites) |
+| eq4nf | ff_100C_1v95 | 594 ps | 107 ps | 760 MHz | 94.3 fJ | 231.4 fJ | 219.7 fJ | 5.03 fF | 19.1 fJ | 56.3 µm² (30 sites) |
+| eq4k | tt_025C_1v80 | 1819 ps | 145 ps | 264 MHz | 11.0 fJ | 198.4 fJ | 175.4 fJ | 6.23 fF | 20.2 fJ | 67.6 µm² (36 sites) |
+| eq4k | ss_100C_1v60 | 2644 ps | 223 ps | 183 MHz | 9.1 fJ | 160.6 fJ | 140.0 fJ | 5.87 fF | 15.0 fJ | 67.6 µm² (36 sites) |
+| eq4k | ss_n40C_1v60 | — ps | — ps | — | 8.9 fJ | 65.2 fJ | 64.6 fJ | 5.64 fF | 14.4 fJ | 67.6 µm² (36 sites) |
+| eq4k | ff_n40C_1v95 | 1192 ps | 100 ps | 397 MHz | 12.6 fJ | 223.7 fJ | 199.7 fJ | 6.43 fF | 24.5 fJ | 67.6 µm² (36 sites) |
+| eq4k | ff_100C_1v95 | 625 ps | 110 ps | 726 MHz | 16.3 fJ | 235.2 fJ | 205.5 fJ | 6.59 fF | 25.0 fJ | 67.6 µm² (36 sites) |
+| mutual4 | tt_025C_1v80 | 895 ps | 142 ps | 516 MHz | 11.6 fJ | 149.0 fJ | 134.6 fJ | 6.28 fF | 20.3 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ss_100C_1v60 | 1337 ps | 218 ps | 350 MHz | 9.5 fJ | 120.3 fJ | 108.5 fJ | 5.90 fF | 15.1 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ss_n40C_1v60 | — ps | — ps | — | 9.1 fJ | 41.8 fJ | 39.1 fJ | 5.66 fF | 14.5 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ff_n40C_1v95 | 594 ps | 98 ps | 758 MHz | 13.3 fJ | 168.8 fJ | 152.8 fJ | 6.46 fF | 24.6 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ff_100C_1v95 | 354 ps | 108 ps | 1197 MHz | 15.7 fJ | 175.6 fJ | 158.8 fJ | 6.63 fF | 25.2 fJ | 43.2 µm² (23 sites) |
 
 Static supply current in nA, in four states:
 - CLK high, inputs equal (read at DC, 1 ms, where a window ns after the edge still sees the
@@ -485,7 +483,7 @@ returning stored charge to VPWR in that window.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| eq4 | 0.64 / 0.32 / 0.077 / 2.6 | 1.6 / 1.9 / 0.71 / 2.1 | 0.00078 / 0.0011 / 0.00076 / 3 | 0.44 / 0.076 / 0.014 / 2.2 | 46 / 1.1e+02 / 15 / 9.6 |
-| eq4nf | 0.64 / 0.32 / 0.041 / 0.26 | 1.6 / 1.9 / 0.41 / -0.76 | 0.00078 / 0.0011 / 0.00067 / 0.00066 | 0.44 / 0.076 / 0.011 / 0.26 | 45 / 1.1e+02 / 12 / 7 |
-| eq4k | 0.69 / 0.32 / 0.077 / 2.6 | 1.7 / 1.9 / 0.71 / 2.2 | 0.00075 / 0.0017 / 0.00047 / 3 | 66 / 0.081 / 0.014 / 2.2 | 52 / 1.1e+02 / 15 / 9.6 |
-| mutual4 | 0.63 / 0.32 / 0.089 / 2.6 | 1.5 / 1.9 / 0.72 / 1.7 | 0.00078 / 0.0023 / 0.00076 / 2.3 | 0.44 / 0.097 / 0.016 / 2.2 | 42 / 1.1e+02 / 15 / 9 |
+| eq4 | 0.93 / 0.42 / 0.36 / 2.2 | 3.5 / 2.8 / 2.5 / 2.5 | 0.0011 / 0.0015 / 0.00095 / 3 | 0.5 / 0.095 / 0.069 / 2.1 | 1.3e+02 / 1.4e+02 / 1e+02 / 23 |
+| eq4nf | 0.93 / 0.42 / 0.32 / -0.21 | 3.4 / 2.8 / 2.2 / -0.51 | 0.0011 / 0.0015 / 0.00097 / 0.00086 | 0.5 / 0.095 / 0.067 / 0.21 | 1.3e+02 / 1.4e+02 / 97 / 20 |
+| eq4k | 0.97 / 0.43 / 0.35 / 2.2 | 3.5 / 2.8 / 2.5 / 2.4 | 0.0011 / 0.0021 / 0.00096 / 3 | 50 / 0.099 / 0.069 / 2.2 | 1.4e+02 / 1.4e+02 / 1e+02 / 22 |
+| mutual4 | 0.92 / 0.43 / 0.37 / 2.1 | 3.3 / 2.8 / 2.5 / 2.2 | 0.0011 / 0.0027 / 0.00096 / 2.3 | 0.5 / 0.12 / 0.071 / 2.1 | 1.3e+02 / 1.4e+02 / 99 / 22 |
