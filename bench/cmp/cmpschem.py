@@ -25,7 +25,8 @@ PL = "sky130_fd_pr__pfet_01v8_lvt"     # min L 0.35 um; only for the what-if of 
 
 BASE = dict(p0=1.26, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=0.5, n3=0.65,
             ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15,
-            pp_lvt=0, lp=0.15)    # pp_lvt=1: data PMOS as pfet_01v8_lvt of length lp (what-if)
+            pp_lvt=0, lp=0.15,
+            pl=0.42, ll=0.5, nm=0.42, lm=1.0, ri=0.42, rp=0.42)    # stage "pn": ratioed detector    # pp_lvt=1: data PMOS as pfet_01v8_lvt of length lp (what-if)
 
 KINDS = {
     "eq4": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=False),
@@ -77,6 +78,20 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
                   f"XPC Y CLKB yp VPB {PF} w={sz['p2']} {L}",
                   f"XN4 Y CLK c VNB {NF} w={sz['n4']} {L}",
                   f"XN2 c NODE_1 VGND VNB {NF} w={sz['n2']} {L}"]
+    elif stage == "pn":        # ratioed detector: PL (on in evaluation) against M (gate NODE_1)
+        lines += [f"XNI CLKB CLK VGND VNB {NF} w={sz['ni']} {L}",
+                  f"XPI CLKB CLK VPWR VPB {PF} w={sz['pi']} {L}",
+                  f"XPL b CLKB VPWR VPB {PF} w={sz['pl']} l={sz['ll']}",
+                  f"XM b NODE_1 VGND VNB {NF} w={sz['nm']} l={sz['lm']}",
+                  f"XR1N bn b VGND VNB {NF} w={sz['ri']} {L}",
+                  f"XR1P bn b VPWR VPB {PF} w={sz['rp']} {L}",
+                  f"XR2N bb bn VGND VNB {NF} w={sz['ri']} {L}",
+                  f"XR2P bb bn VPWR VPB {PF} w={sz['rp']} {L}",
+                  f"XN3 NODE_1 bb {f} VNB {NF} w={sz['n3']} {L}",
+                  f"XP2 yp bn VPWR VPB {PF} w={sz['p2']} {L}",
+                  f"XPC Y CLKB yp VPB {PF} w={sz['p2']} {L}",
+                  f"XN4 Y CLK c VNB {NF} w={sz['n4']} {L}",
+                  f"XN2 c bn VGND VNB {NF} w={sz['n2']} {L}"]
     elif stage == "ant":       # the ANT block's stage unchanged (ratioed P3/N2 detector)
         lines += [f"XP2 Y NODE_1 VPWR VPB {PF} w={sz['p2']} {L}",
                   f"XN4 Y CLK b VNB {NF} w={sz['n4']} {L}",
@@ -84,7 +99,7 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
                   f"XP3 b NODE_1 VPWR VPB {PF} w={sz['p3']} {L}",
                   f"XN3 NODE_1 b {f} VNB {NF} w={sz['n3']} {L}"]
     if stage and k["keeper"]:
-        lines += [f"XPK NODE_1 b k VPB {PH} w={sz['pk']} {L}",
+        lines += [f"XPK NODE_1 {'bb' if stage == 'pn' else 'b'} k VPB {PH} w={sz['pk']} {L}",
                   f"XPL k VGND VPWR VPB {PH} w={sz['pk']} l={sz['lk']}"]
     if not stage:
         lines.append("RDUMMY b VGND 1")
