@@ -16,17 +16,16 @@
 *   the NMOS pulls its side fully to F.  A PMOS passing a low stops near its
 *   body-affected |Vtp| (NODE_1 ~ 0.9-1.0 V, bench/cmp/core_fall.py), so:
 *
-* Output stage (ours; not in the paper):
-*  CLKB = !CLK (NI/PI).  b is reset low while CLK = 0 (NR, gate CLKB) and floats
-*  low in evaluation; P3 (gate NODE_1, source VPWR) charges b once NODE_1 has
-*  fallen one |Vtp| below VDD; N3 (gate b) then pulls NODE_1 to ground
-*  (regeneration: full swing, no static current).  yi is a clocked inverter of
-*  NODE_1 (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven while CLK = 1,
-*  held while CLK = 0.  Two static inverters (buf_1's sizes) drive Y from yi:
-*  while NODE_1 sits on the pair PMOS's knee, P2 and N2 are both half on and yi
-*  creeps up to ~0.4 V; the buffer keeps that off Y, which then moves once, with
-*  an edge set by its own drive (README_cmp.md, sections 3 and 8).
-*  Y = 1 when the inputs differ.
+* Output stage (ours; not in the paper; bench/cmp/cmpschem.py stage "pn"):
+*  CLKB = !CLK (NI/PI).  Ratioed detector: PLD (pfet W 0.42 / L 0.5, gate CLKB)
+*  loads b while CLK = 1 against M (nfet W 0.42 / L 1.0, gate NODE_1); b stays
+*  low while NODE_1 is high and rises once NODE_1 has fallen to the point where
+*  the long M is weaker than PLD (CLK = 0: PLD off, b follows M to 0 as NODE_1
+*  precharges).  Two restoring inverters: bn = !b (R1N/R1P), bb = !bn (R2N/R2P).
+*  N3 (gate bb) pulls NODE_1 to F: regeneration to a full-swing low (N3 returns
+*  to F, off while CLK = 0, so P0 never fights it in the footed cells).  Y is a
+*  clocked inverter of bn (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven
+*  while CLK = 1, held while CLK = 0.  Y = 1 when the inputs differ.
 *
 * Transistor count (ours / paper's core): eq4 31 / 18, eq4nf 30 / 17,
 *   eq4k 33 / 18, mutual4 23 / 10 (paper: P0, 8 data devices, N0).
@@ -55,20 +54,21 @@ XNB3 m2_3 B3 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * CLKB inverter
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* detector b and regeneration (N3 to the foot node F: off while CLK = 0)
-XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* clocked output stage
-XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
-XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* detector: load PLD (on while CLK = 1) against M (gate NODE_1)
+XPLD b CLKB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XM b NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* restoring inverters b -> bn -> bb
+XR1N bn b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* regeneration (N3 to the foot node F: off while CLK = 0)
+XN3 NODE_1 bb F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* clocked output stage on bn: Y is the cell's output
+XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 c bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
 * no ground switch: the pairs and N3 go to VGND (usage rule: every pair equal
@@ -93,25 +93,24 @@ XPA3 NODE_1 A3 m2_3 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNB3 m2_3 B3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XN3 NODE_1 b VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
-XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPLD b CLKB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XM b NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XR1N bn b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN3 NODE_1 bb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 c bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
-* eq4 plus a weak keeper: PK (gate b: on while NODE_1 is high, off once b
-* rises) in series with PL, a long always-on hvt pFET that limits the keeper
-* current to 2.7-6.4 uA (bench/cmp: it must supply the pairs' worst leakage,
-* 0.5 uA at ff 100 C, yet let P3 detect the weak low).  Both pfet_01v8_hvt:
-* lower off-leakage once b is high, and less current per area.
+* eq4 plus a weak keeper: PK (gate bb: on while NODE_1 is high, off once the
+* detector fires) in series with PL, a long always-on hvt pFET that limits the
+* keeper current (it must supply the pairs' worst leakage at ff 100 C, yet let
+* the pairs pull NODE_1 down to the detector's trip point).  Both
+* pfet_01v8_hvt: lower off-leakage once bb is high, and less current per area.
 .subckt ixant12__eq4k_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
 XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XN0 F CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -133,19 +132,18 @@ XPA3 NODE_1 A3 m2_3 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNB3 m2_3 B3 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
-XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPK NODE_1 b k VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPLD b CLKB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XM b NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XR1N bn b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN3 NODE_1 bb F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 c bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPK NODE_1 bb k VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPL k VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
 .ends
 
@@ -163,16 +161,15 @@ XND2 X D2 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XND3 X D3 F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XNI CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 b NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XN3 NODE_1 b F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP2 yp NODE_1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XPC yi CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4 yi CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* output buffer (buf_1's stages): Y moves only once yi crosses XNO1/XPO1's threshold
-XNO1 yb yi VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 yb yi VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XNO2 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPO2 Y yb VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN2 c NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPLD b CLKB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XM b NODE_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XR1N bn b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN3 NODE_1 bb F VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 c bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

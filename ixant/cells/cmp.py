@@ -26,7 +26,6 @@ from ..geom import Cell, GeometryError, Label, Rect, rect_c, um
 from .. import draw as D
 from ..tech import rule
 from .. import template as T
-from .buf import BUF_1_SITES, buf_1_body
 from .spec import CellSpec
 
 H = D.LICON // 2                 # half a licon (0.085 um)
@@ -42,28 +41,31 @@ N_BUS = (D.LI_HI - rule("li.1"), D.LI_HI)                  # 3.655 .. 3.825
 LOW_C = F_BUS[1] + rule("li.3") + rule("li.5") - ENC       # lowest diffusion y for a licon span (0.635)
 HIGH_C = N_BUS[0] - rule("li.3") - rule("li.5") + ENC      # highest (3.445)
 
-# sizes (um), from bench/cmp (README_cmp.md)
+# sizes (um), from bench/cmp (README_cmp.md; stage "pn" of bench/cmp/cmpschem.py)
 W_NB, W_PB = 0.65, 0.84          # data-block NMOS / PMOS
 W_P0, W_N0 = 1.26, 1.0
 W_N3 = 0.65
 W_NI, W_PI = 0.42, 0.42
-W_NR, W_P3 = 0.42, 0.5
+W_PLD, L_PLD = 0.42, 0.5         # detector load PL (gate CLKB)
+W_M, L_M = 0.42, 1.0             # detector M (gate NODE_1)
+W_RN, W_RP = 0.42, 0.42          # restoring inverters b -> bn -> bb
 W_N4, W_N2, W_PC, W_P2 = 0.65, 0.65, 1.0, 1.0
-W_PK, L_PL = 0.42, 1.5
+W_PK, L_PL = 0.42, 1.5           # keeper switch PK, keeper limiter PL (eq4k)
 
 Y_PIN = T.pin_y(5)               # 1.87: input pads and pins
 Y_BJ = um(1.52)                  # N3 gate pad (licon.14 clear of N0's diffusion)
-Y_BJM = um(0.90)                 # b jumper (met1), below the pins
-Y_BJL = um(1.285)                # b jumper's mcon under the N3 pad (beside its licon)
-Y_NPAD = um(1.875)               # NODE_1 pad on P2's column
-Y_NPADL = um(2.085)              # its mcon, above the licon
+Y_BJM = um(0.90)                 # bb jumper (met1), below the pins
+Y_BJL = um(1.285)                # bb jumper's mcon under the N3 pad (beside its licon)
 Y_CLKBAR = (um(1.35), um(1.50))  # CLK poly bar G1 -> N4
-Y_PC = um(2.45)                  # PC gate pad / CLKB poly
-Y_NJ = (um(2.45), um(2.60))      # NODE_1 poly jog P2 -> P3
+Y_PC = um(2.45)                  # PC gate pad / CLKB poly; PL's CLKB pad; keeper pads
 Y_TOPJ = um(3.225)               # NODE_1 met1 jumper along the top (centre)
 Y_BITJ = um(2.80)                # the bits' m2 jumpers (below Y_TOPJ by m1.2 at the G1 corner)
-Y_YIJ = um(1.62)                 # yi jumper (met1) to the output buffer: li.3 above buf_1's n1 strap
-
+Y_NJ = um(1.40)                  # bn jumper (met1): m1.2 above the bb jumper's landings
+Y_BNPAD = um(1.61)               # bn pad (N2/P2), its mcon on Y_NJ below the licon
+Y_NPAD = um(1.72)                # NODE_1 pad on M's gate and b pad to R1
+Y_NPADL = um(1.93)               # NODE_1 pad's mcon, above the licon, m1.2 above the bn jumper
+Y_R2PAD = um(1.98)               # R2's bn pad (licon.9 below R2P's diffusion)
+Y_YJOG = um(1.185)               # Y: the bottom contact's column steps right to the pin column
 
 # --------------------------------------------------------------------------- helpers
 def _yspan(kind: str, w: int, ytop: int | None = None) -> tuple[int, int]:
@@ -311,21 +313,49 @@ C_0 = um(8.45)           # N0 / P0 (CLK)
 C_1 = um(8.93)           # NI / PI (CLK)
 X_CLKB = um(9.145)       # CLKB strap
 X_CLKBPAD = um(9.35)     # CLKB poly contact (0.21 poly clear of the NI/PI column)
-X_Y = um(9.89)           # Y strap = Y pin (grid column 21)
-D3 = um(10.29)           # N4 / PC
-D2 = um(10.65)           # N2 / P2 (NODE_1)
-D1 = um(11.21)           # NR / P3
-X_B = um(11.58)          # b strap
 X_CLK = um(8.51)         # CLK pad / pin (grid column 18)
 X_NDJ = um(0.25)         # NODE_1 jumper landing right of G1's NODE_1 licons
-_P = dict(X_ND=X_ND, C_N3=C_N3, C_0=C_0, C_1=C_1, X_CLKB=X_CLKB, X_CLKBPAD=X_CLKBPAD, X_Y=X_Y,
-          D3=D3, D2=D2, D1=D1, X_B=X_B, X_CLK=X_CLK)
+# G2 top strip [Y | PC CLKB | yp | P2 bn | VPWR | PL CLKB | b]: PC's pad sits left of
+# its gate (x_pc) and its li runs right to PL, li.3 clear of the Y strap
+X_Y = um(9.89)           # top Y contact = Y pin (grid column 21)
+D3 = um(10.29)           # PC
+D2 = um(10.65)           # P2 (bn)
+C_VP = D2 + HL + GAP + H                                  # VPWR contact (P2 | PL)
+# G2 bottom strip [Y | N4 CLK | c | N2 bn | VGND | M NODE_1 | b], difftap.3 right of G1's
+X_YN = X_CLKB + 2 * (H + END) + rule("difftap.3")         # bottom Y contact
+D3N = X_YN + H + GAP + HL                                 # N4
+D2N = D3N + 2 * HL + rule("poly.2")                       # N2 (c uncontacted between)
+C_VN = D2N + HL + GAP + H                                 # VGND contact (N2 | M)
+# N2 (0.65) to M (0.42): poly.7 of full-height diffusion beyond N2 after poly.4 off M
+M_X0 = D2N + HL + max(2 * GAP + D.LICON, rule("poly.4") + rule("poly.7"))
+X_B = M_X0 + um(L_M) + GAP + H                            # b strap (both b contacts)
+PL_X1 = X_B - H - GAP                                     # PL's right edge
+X_PLPAD = PL_X1 - um(L_PLD) // 2                          # PL's CLKB pad (gate centre)
+X_NPAD = M_X0 + um(L_M) // 2                              # NODE_1 pad (M's gate centre)
+# strip B, the restoring inverters [bn | R1 b | rail | R2 bn | bb], both rows
+X_BN = X_B + 2 * (H + END) + rule("difftap.3")            # bn strap
+R1 = X_BN + H + GAP + HL
+C_RB = R1 + HL + GAP + H                                  # VGND / VPWR contacts
+R2 = C_RB + H + GAP + HL
+X_BB = R2 + 2 * H + rule("li.3")                          # bb strap: li.3 right of R2's pad li
+# strip B's PMOS sit at the bottom of the nwell, so that eq4k's keeper (lower
+# than the row top, for its hvtp) can start above strip B's right end
+R_PTOP = T.PD_BOT_MIN + um(W_RP)
+_P = dict(X_ND=X_ND, C_N3=C_N3, C_0=C_0, C_1=C_1, X_CLKB=X_CLKB, X_CLKBPAD=X_CLKBPAD, X_CLK=X_CLK,
+          X_Y=X_Y, D3=D3, D2=D2, C_VP=C_VP, X_YN=X_YN, D3N=D3N, D2N=D2N, C_VN=C_VN, M_X0=M_X0, X_B=X_B,
+          PL_X1=PL_X1, X_PLPAD=X_PLPAD, X_NPAD=X_NPAD, X_BN=X_BN, R1=R1, C_RB=C_RB, R2=R2, X_BB=X_BB)
+
+
+def _at(o: int):
+    """The G1/G2 positions shifted left by o."""
+    return {k: v - o for k, v in _P.items()}
 
 
 def g1(c: Cell, foot: bool, o: int = 0) -> None:
-    X_ND, C_N3, C_0, C_1, X_CLKB, X_CLKBPAD, X_CLK, D3 = (v - o for v in (
-        _P["X_ND"], _P["C_N3"], _P["C_0"], _P["C_1"], _P["X_CLKB"], _P["X_CLKBPAD"], _P["X_CLK"], _P["D3"]))
-    # bottom: [NODE | N3 b | F | N0 CLK | VGND | NI CLK | CLKB]  (no N0 without the foot)
+    p = _at(o)
+    X_ND, C_N3, C_0, C_1, X_CLKB, X_CLKBPAD, X_CLK = (p[k] for k in (
+        "X_ND", "C_N3", "C_0", "C_1", "X_CLKB", "X_CLKBPAD", "X_CLK"))
+    # bottom: [NODE | N3 bb | F | N0 CLK | VGND | NI CLK | CLKB]  (no N0 without the foot)
     xl = X_ND - H - END
     if foot:
         nb = dev_strip(c, "n", xl, X_CLKB + H + END,
@@ -354,84 +384,108 @@ def g1(c: Cell, foot: bool, o: int = 0) -> None:
     D.to_rail(c, pb[1], "p")
     li(c, X_ND - H, nb[0].y0, X_ND + H, pb[0].y1)                      # NODE_1 strap
     li(c, X_CLKB - H, clkb_n.y0, X_CLKB + H, pb[2].y1)                 # CLKB strap
-    # N3 gate (b): stub up to its pad; the b jumper lands there
+    # N3 gate (bb): stub up to its pad; the bb jumper lands there
     vpoly(c, C_N3, _yspan("n", um(W_N3))[1], Y_BJ)
     pad(c, C_N3, Y_BJ)
     li(c, C_N3 - H, Y_BJL - H, C_N3 + H, Y_BJ)                         # landing below the licon
     npc_box(c, C_N3, Y_BJ, X_CLK, T.pin_y(4))                          # one npc with the CLK pad (npc.2)
     # CLK: bar joining both columns and running on to N4; pad and pin
-    hpoly(c, *Y_CLKBAR, C_0 - HL, D3 + HL)
-    p = pad(c, X_CLK, T.pin_y(4))                                      # on the bar (no poly notch)
-    pin(c, "CLK", X_CLK, T.pin_y(4), T.TRACK, [p])
+    hpoly(c, *Y_CLKBAR, C_0 - HL, p["D3N"] + HL)
+    pk = pad(c, X_CLK, T.pin_y(4))                                     # on the bar (no poly notch)
+    pin(c, "CLK", X_CLK, T.pin_y(4), T.TRACK, [pk])
     # CLKB: contact right of the strap, poly under the Y strap to PC
     pp = pad(c, X_CLKBPAD, Y_PC)
     li(c, X_CLKB - H, pp.y0, pp.x1, pp.y1)                             # full pad height: no notch
 
 
 def g2(c: Cell, o: int = 0) -> None:
-    X_Y, D3, D2, D1, X_B, X_CLKBPAD = (v - o for v in (
-        _P["X_Y"], _P["D3"], _P["D2"], _P["D1"], _P["X_B"], _P["X_CLKBPAD"]))
-    # bottom: [Y | N4 CLK | c | N2 NODE | VGND | NR CLKB | b]
-    xl, xr = X_Y - H - END, X_B + H + END
-    nb = dev_strip(c, "n", xl, xr, [(D3, um(W_N4), 2 * HL), (D2, um(W_N2), 2 * HL), (D1, um(W_NR), 2 * HL)],
-                   {0: (X_Y, *full("n", W_N4)), 2: (D2 + um(0.215), *full("n", W_NR)),
-                    3: (X_B, *full("n", W_NR))})
-    # top: [Y | PC CLKB | yp | P2 NODE | VPWR | P3 NODE | b]
-    pb = dev_strip(c, "p", xl, xr, [(D3, um(W_PC), 2 * HL), (D2, um(W_P2), 2 * HL), (D1, um(W_P3), 2 * HL)],
-                   {0: (X_Y, *full("p", W_PC)), 2: (D2 + um(0.215), *full("p", W_P3)),
-                    3: (X_B, *full("p", W_P3))})
+    """Clocked output stage and ratioed detector; the Y pin."""
+    p = _at(o)
+    X_Y, D3, D2, C_VP, X_YN, D3N, D2N, C_VN, M_X0, X_B, PL_X1, X_PLPAD, X_NPAD, X_CLKBPAD = (p[k] for k in (
+        "X_Y", "D3", "D2", "C_VP", "X_YN", "D3N", "D2N", "C_VN", "M_X0", "X_B", "PL_X1", "X_PLPAD", "X_NPAD",
+        "X_CLKBPAD"))
+    xr = X_B + H + END
+    # bottom: [Y | N4 CLK | c | N2 bn | VGND | M NODE_1 (L 1.0) | b]
+    nb = dev_strip(c, "n", X_YN - H - END, xr,
+                   [(D3N, um(W_N4), 2 * HL), (D2N, um(W_N2), 2 * HL), (M_X0 + um(L_M) // 2, um(W_M), um(L_M))],
+                   {0: (X_YN, *full("n", W_N4)), 2: (C_VN, *full("n", W_M)), 3: (X_B, *full("n", W_M))})
+    # top: [Y | PC CLKB | yp | P2 bn | VPWR | PL CLKB (L 0.5) | b]
+    pb = dev_strip(c, "p", X_Y - H - END, xr,
+                   [(D3, um(W_PC), 2 * HL), (D2, um(W_P2), 2 * HL), (PL_X1 - um(L_PLD) // 2, um(W_PLD), um(L_PLD))],
+                   {0: (X_Y, *full("p", W_PC)), 2: (C_VP, *full("p", W_P2)), 3: (X_B, *full("p", W_PLD))})
     D.to_rail(c, nb[2], "n")
     D.to_rail(c, pb[2], "p")
-    li(c, X_Y - H, nb[0].y0, X_Y + H, pb[0].y1)                        # yi strap
+    # Y: bottom contact's column up to the jog, across to the pin column, up to the top contact
+    y_lo = vli(c, X_YN, nb[0].y0, Y_YJOG + H)
+    y_jog = hli(c, Y_YJOG, X_YN - H, X_Y + H)
+    y_hi = vli(c, X_Y, Y_YJOG - H, pb[0].y1)
+    pin(c, "Y", X_Y, Y_PIN, T.TRACK, [y_lo, y_jog, y_hi])
     li(c, X_B - H, nb[3].y0, X_B + H, pb[3].y1)                        # b strap
-    column(c, D2, W_N2, W_P2)
     # N4 gate up to the CLK bar; PC gate down to the CLKB poly
-    vpoly(c, D3, full("n", W_N4)[1], Y_CLKBAR[1])
-    vpoly(c, D3, Y_PC - um(0.075), full("p", W_PC)[0])
-    hpoly(c, Y_PC - um(0.075), Y_PC + um(0.075), X_CLKBPAD, D3 + HL)
-    # CLKB on to NR: contact beside PC's gate, li over P2's column, down D1
+    vpoly(c, D3N, full("n", W_N4)[1], Y_CLKBAR[1])
+    vpoly(c, D3, Y_PC - HL, full("p", W_PC)[0])
+    hpoly(c, Y_PC - HL, Y_PC + HL, X_CLKBPAD, D3 + HL)
+    # CLKB on to PL: contact beside PC's gate, li over P2's column to PL's pad
     x_pc = D3 - um(0.06)
     pad(c, x_pc, Y_PC)
-    hli(c, Y_PC, x_pc - H, D1 + H)
-    # NR pad: poly.4 clear of N2's taller diffusion beside it, licon.14 above NR
-    y_nr = max(_yspan("n", um(W_NR))[1], _yspan("n", um(W_N2))[1]) + rule("licon.14") + H
-    vli(c, D1, y_nr - H - rule("li.5"), Y_PC + H)
-    vpoly(c, D1, full("n", W_NR)[1], y_nr)
-    pad(c, D1, y_nr)
-    # NODE_1: P2's column to P3's gate (jog), pad for the met1 jumper
-    hpoly(c, *Y_NJ, D2 - HL, D1 + HL)
-    vpoly(c, D1, Y_NJ[0], full("p", W_P3)[0])
-    pn = pad(c, D2, Y_NPAD)
-    li(c, D2 - H, pn.y0, D2 + H, Y_NPADL + H)                          # landing above the licon
-    npc_box(c, x_pc, Y_PC, D2, Y_NPAD)                              # one npc with PC's pad (npc.2)
+    hli(c, Y_PC, x_pc - H, X_PLPAD + H)
+    vpoly(c, X_PLPAD, Y_PC, full("p", W_PLD)[0])
+    pad(c, X_PLPAD, Y_PC)
+    npc_box(c, x_pc, Y_PC, X_PLPAD, Y_PC)
+    # bn: N2's gate up, P2's gate down, joined at the pad beside P2's column; the
+    # bn jumper lands below the licon
+    vpoly(c, D2N, full("n", W_N2)[1], Y_BNPAD)
+    vpoly(c, D2, Y_BNPAD, full("p", W_P2)[0])
+    hpoly(c, Y_BNPAD - D.POLY_PAD_H // 2, Y_BNPAD + D.POLY_PAD_H // 2, D2N - HL, D2)   # pad height: no notch
+    pn = pad(c, D2, Y_BNPAD)
+    li(c, D2 - H, Y_NJ - H, D2 + H, pn.y1)
+    # NODE_1: M's gate up to its pad; the NODE_1 jumper lands above the licon
+    vpoly(c, X_NPAD, full("n", W_M)[1], Y_NPAD)
+    pm = pad(c, X_NPAD, Y_NPAD)
+    li(c, X_NPAD - H, pm.y0, X_NPAD + H, Y_NPADL + H)
+    # one npc over the bn, NODE_1 and b pads (b's pad: strip_b)
+    npc_box(c, D2, Y_BNPAD, X_B, Y_NPAD)
 
 
-def out_buffer(c: Cell, x_diff: int, o: int = 0) -> None:
-    """buf_1's body on the first site whose diffusion keeps difftap.3 from x_diff
-    (the right edge of the diffusion left of it), yi (the clocked stage's strap)
-    jumped to its input on met1, Y on its output bar."""
-    ox = -(-(x_diff + rule("difftap.3") - um(0.33)) // T.SITE_W) * T.SITE_W
-    if ox + BUF_1_SITES * T.SITE_W > c.width:
-        raise GeometryError(f"{c.name}: the output buffer needs {ox // T.SITE_W + BUF_1_SITES} sites, "
-                            f"the cell has {c.width // T.SITE_W}")
-    a, out = buf_1_body(c, ox)
-    xa = (a.x0 + a.x1) // 2
-    li(c, xa - H, Y_YIJ - H, xa + H, a.y1)                              # the pad's li down to the landing
-    m1_path(c, [(_P["X_Y"] - o, Y_YIJ), (xa, Y_YIJ)])
-    pin(c, "Y", out[0].x0 + H, Y_PIN, T.TRACK, out)
+def strip_b(c: Cell, o: int = 0) -> None:
+    """The restoring inverters: R1 (b -> bn), R2 (bn -> bb); PMOS low in the nwell."""
+    p = _at(o)
+    X_B, X_BN, R1, C_RB, R2, X_BB = (p[k] for k in ("X_B", "X_BN", "R1", "C_RB", "R2", "X_BB"))
+    xl, xr = X_BN - H - END, X_BB + H + END
+    wn, wp = um(W_RN), um(W_RP)
+    yp = (R_PTOP - wp, R_PTOP)
+    nb = dev_strip(c, "n", xl, xr, [(R1, wn, 2 * HL), (R2, wn, 2 * HL)],
+                   {0: (X_BN, *full("n", W_RN)), 1: (C_RB, *full("n", W_RN)), 2: (X_BB, *full("n", W_RN))})
+    pb = dev_strip(c, "p", xl, xr, [(R1, wp, 2 * HL), (R2, wp, 2 * HL)],
+                   {0: (X_BN, *yp), 1: (C_RB, *yp), 2: (X_BB, *yp)}, ytop=R_PTOP)
+    D.to_rail(c, nb[1], "n")
+    D.to_rail(c, pb[1], "p")
+    li(c, X_BN - H, nb[0].y0, X_BN + H, pb[0].y1)                      # bn strap
+    li(c, X_BB - H, nb[2].y0, X_BB + H, pb[2].y1)                      # bb strap
+    for g in (R1, R2):
+        vpoly(c, g, full("n", W_RN)[1], yp[0] - rule("poly.8"))
+    # b: pad on the b strap, poly under the bn strap to R1's column
+    pad(c, X_B, Y_NPAD)
+    hpoly(c, Y_NPAD - HL, Y_NPAD + HL, X_B, R1 + HL)
+    # bn: li from the bn strap over R1's column to R2's pad
+    pad(c, R2, Y_R2PAD)
+    hli(c, Y_R2PAD, X_BN - H, R2 + H)
 
 
-def jumpers(c: Cell, o: int = 0, node_to: int | None = None) -> None:
-    X_ND, C_N3, D2, X_B = (v - o for v in (_P["X_ND"], _P["C_N3"], _P["D2"], _P["X_B"]))
-    # b: N3 pad -> down -> along y = 0.90 -> b strap
-    m1_path(c, [(C_N3, Y_BJL), (C_N3, Y_BJM), (X_B, Y_BJM)])
-    # NODE_1: G1's NODE_1 contact (li1 stub right of its licons) -> along the
-    # top -> down to the pad on P2's column
+def jumpers(c: Cell, o: int = 0, node_to: tuple[int, int] | None = None, bb_to: int | None = None) -> None:
+    """met1: bb from strip B to N3's pad (and on to the keeper's PK pad), bn from strip B
+    to the N2/P2 pad, NODE_1 from G1 along the top down to M's pad (and on to the keeper)."""
+    p = _at(o)
+    X_ND, C_N3, D2, X_NPAD, X_BN, X_BB = (p[k] for k in ("X_ND", "C_N3", "D2", "X_NPAD", "X_BN", "X_BB"))
+    m1_path(c, [(C_N3, Y_BJL), (C_N3, Y_BJM), (bb_to if bb_to is not None else X_BB, Y_BJM)])
+    if bb_to is not None:
+        m1_landing(c, X_BB, Y_BJM)
+    m1_path(c, [(D2, Y_NJ), (X_BN, Y_NJ)])
     xs = X_ND + X_NDJ
     li(c, X_ND - H, Y_TOPJ - H, xs + H, Y_TOPJ + H)
-    m1_path(c, [(xs, Y_TOPJ), (D2, Y_TOPJ), (D2, Y_NPADL)])
+    m1_path(c, [(xs, Y_TOPJ), (X_NPAD, Y_TOPJ), (X_NPAD, Y_NPADL)])
     if node_to is not None:          # on to the keeper's NODE_1 contact
-        m1_path(c, [(D2, Y_TOPJ), (node_to, Y_TOPJ), (node_to, Y_BITJ)], land=(False, True))
+        m1_path(c, [(X_NPAD, Y_TOPJ), (node_to[0], Y_TOPJ), node_to], land=(False, True))
 
 
 def buses(c: Cell, f_taps: list[int], n_taps: list[int], foot: bool, o: int = 0) -> None:
@@ -441,49 +495,48 @@ def buses(c: Cell, f_taps: list[int], n_taps: list[int], foot: bool, o: int = 0)
     li(c, min(n_taps) - H, N_BUS[0], X_ND + H, N_BUS[1])
 
 
-def _keeper_x(x_n: int) -> tuple[int, int, int]:
-    """x of PK's gate, PL's gate and the VPWR contact, from the NODE_1 contact x_n."""
-    g_k = x_n + H + GAP + HL
-    lpl = um(L_PL)
-    g_l = g_k + HL + rule("poly.2") + lpl // 2
-    return g_k, g_l, g_l + lpl // 2 + GAP + H
+HVTP_IN = rule("hvtp.2")         # the keeper's hvtp stays this far inside the cell on every side
+HVTP_GROW = rule("hvtp.4")       # hvtp around an hvt gate, as Magic writes it
+KEEP_TOP = T.ROW_H - HVTP_IN - HVTP_GROW     # keeper strip's top (3.52)
+KEEP_Y0 = KEEP_TOP - um(W_PK)
 
 
-def keeper_right(x_n: int) -> int:
-    """Right edge of the keeper's diffusion."""
-    return _keeper_x(x_n)[2] + H + END
-
-
-def keeper(c: Cell) -> int:
-    """G3: PK (gate b, NODE_1 -> k) and PL (gate VGND, L = 2 um, k -> VPWR),
-    both pfet_01v8_hvt, in the top strip right of G2."""
-    x_n = X_B + H + END + rule("difftap.3") + END + H
-    g_k, g_l, x_v = _keeper_x(x_n)
-    lpl = um(L_PL)
-    w = um(W_PK)
-    # the strip sits KEEP_DY below the row's PMOS top so that its hvtp (the gates
-    # grown by hvtp.4's 0.18, as Magic writes it) stays hvtp.2 = 0.38 um inside
-    # the cell on every side: no neighbour's hvtp can come closer than 0.38
-    ytop = T.ROW_H - um(0.38) - um(0.18)
-    y0 = ytop - w
-    pb = dev_strip(c, "p", x_n - H - END, x_v + H + END, [(g_k, w, 2 * HL), (g_l, w, lpl)],
-                   {0: (x_n, y0, ytop), 2: (x_v, y0, ytop)}, ytop=ytop)
-    D.to_rail(c, pb[2], "p")
-    li(c, x_n - H, Y_BITJ - H, x_n + H, pb[0].y1)                      # NODE_1 landing below the licon
-    c.add(Rect("hvtp", g_k - HL - um(0.18), y0 - um(0.18), g_l + lpl // 2 + um(0.18), ytop + um(0.18)))
-    # b: PK gate stub to a pad, li to the b strap
-    vpoly(c, g_k, y0 - rule("poly.8"), um(2.3))
-    pad(c, g_k, um(2.3))
-    hli(c, um(2.3), X_B - H, g_k + H)
+def keeper(c: Cell, o: int = 0) -> tuple[tuple[int, int], int, int]:
+    """G3 (eq4k): [VPWR | PL VGND (L 1.5) | k | PK bb | NODE_1], both pfet_01v8_hvt, in
+    the top strip right of strip B: above strip B's PMOS (difftap.3 apart in y), the hvt
+    gates 2 x hvtp.4 right of R2P's gate (Magic checks hvtp.4 gate to gate).  The strip
+    sits low enough that its hvtp stays hvtp.2 inside the cell: no neighbour's hvtp can
+    come closer than hvtp.2.  Returns the NODE_1 landing, PK's pad x (bb jumper) and the
+    right edge of the hvtp."""
+    if KEEP_Y0 - R_PTOP < rule("difftap.3"):
+        raise GeometryError("keeper strip too close above strip B's PMOS")
+    R2 = _P["R2"] - o
+    lpl, w = um(L_PL), um(W_PK)
+    g_l = R2 + HL + 2 * HVTP_GROW + lpl // 2
+    x_v = g_l - lpl // 2 - GAP - H
+    g_k = g_l + lpl // 2 + rule("poly.2") + HL
+    x_n = g_k + HL + GAP + H
+    pb = dev_strip(c, "p", x_v - H - END, x_n + H + END, [(g_l, w, lpl), (g_k, w, 2 * HL)],
+                   {0: (x_v, KEEP_Y0, KEEP_TOP), 2: (x_n, KEEP_Y0, KEEP_TOP)}, ytop=KEEP_TOP)
+    D.to_rail(c, pb[0], "p")
+    hv = Rect("hvtp", g_l - lpl // 2 - HVTP_GROW, KEEP_Y0 - HVTP_GROW, g_k + HL + HVTP_GROW, KEEP_TOP + HVTP_GROW)
+    c.add(hv)
+    # NODE_1: landing below the contact's licon
+    y_nl = pb[2].y0 + rule("li.5") - ENC - H             # mcon 0.04 below the licon, as the other landings
+    li(c, x_n - H, y_nl - H, x_n + H, pb[2].y1)
+    # PK gate (bb): stub down to its pad; li down to the bb jumper
+    vpoly(c, g_k, KEEP_Y0 - rule("poly.8"), Y_PC)
+    pad(c, g_k, Y_PC)
+    vli(c, g_k, Y_BJM - H, Y_PC)
     # PL gate to VGND: stub, pad, li down to the rail
-    vpoly(c, g_l, y0 - rule("poly.8"), um(2.45), l=um(0.15))
-    pk = pad(c, g_l, um(2.45))
+    vpoly(c, g_l, KEEP_Y0 - rule("poly.8"), Y_PC)
+    pk = pad(c, g_l, Y_PC)
     vli(c, g_l, 0, pk.y1)
-    return x_n
+    return (x_n, y_nl), g_k, hv.x1
 
 
 # --------------------------------------------------------------------------- cells
-SITES = {"eq4": 30, "eq4nf": 30, "eq4k": 36, "mutual4": 23}
+SITES = {"eq4": 30, "eq4nf": 30, "eq4k": 35, "mutual4": 23}
 SHIFT = {"mutual4": 7 * T.SITE_W}
 
 
@@ -499,12 +552,20 @@ def _cell(kind: str) -> Cell:
     buses(c, f_taps, n_taps, foot, o)
     g1(c, foot, o)
     g2(c, o)
-    x_k = keeper(c) if kind == "eq4k" else None
-    jumpers(c, o, x_k)
-    out_buffer(c, keeper_right(x_k) if x_k is not None else _P["X_B"] - o + H + END, o)
+    strip_b(c, o)
+    right = _P["X_BB"] - o + H + END + T.EDGE_DIFF
+    if kind == "eq4k":
+        node_to, bb_to, hv_x1 = keeper(c, o)
+        jumpers(c, o, node_to, bb_to)
+        right = max(right, node_to[0] + H + END + T.EDGE_DIFF, hv_x1 + HVTP_IN)
+    else:
+        jumpers(c, o)
+    if right > c.width:
+        raise GeometryError(f"{c.name}: needs {-(-right // T.SITE_W)} sites, has {c.width // T.SITE_W}")
     # internal net names (GDS text only, not pins): readable extracted netlists
-    # for the benches (v(x.NODE_1), v(x.b))
-    for name, x in (("NODE_1", _P["X_ND"]), ("b", _P["X_B"]), ("CLKB", _P["X_CLKB"]), ("yi", _P["X_Y"])):
+    # for the benches (v(x.NODE_1), v(x.b), v(x.bn), v(x.bb))
+    for name, x in (("NODE_1", _P["X_ND"]), ("b", _P["X_B"]), ("bn", _P["X_BN"]), ("bb", _P["X_BB"]),
+                    ("CLKB", _P["X_CLKB"])):
         c.labels.append(Label("li1", x - o, um(2.0), name))
     return c
 
