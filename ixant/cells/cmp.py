@@ -11,15 +11,22 @@ Floorplan (x grows to the right):
                li1 bus along the bottom; the inner contacts keep clear of both.
                Mutual: columns D0..D3, top [N D0 X D1 N D2 X D3 N] (PMOS),
                bottom [F D0 X D1 F D2 X D3 F] (NMOS), X joined on li1.
-  G1           N3 (b) | N0 (CLK) | NI (CLK)  over  P0 (CLK) | PI (CLK):
-               precharge, foot, and the CLKB inverter; CLK pin.
-  G2           N4 (CLK) | N2 (NODE_1) | NR (CLKB)  over  PC (CLKB) | P2 | P3:
-               the clocked output stage and the detector; Y pin.
-  G3           (keeper cell only) PK (b) and the long current limiter PL.
-  OUT          buf_1's devices (two static inverters, ixant/cells/buf.py) from the
-               clocked stage's node yi to the Y pin: Y moves only once yi crosses
-               the first inverter's threshold (README_cmp.md, section 3).
-Two met1 jumpers join NODE_1 and b between G1 and G2, a third yi to OUT (LEF OBS)."""
+  G1           N3 (bb) | N0 (CLK) | NI (CLK)  over  P0 (CLK) | PI (CLK):
+               precharge, foot, regeneration and the CLKB inverter; CLK pin.
+  G2           N4 (CLK) | N2 (bn) | M (NODE_1, L 1.0)  over  PC (CLKB) | P2 (bn) |
+               PLD (CLKB, L 0.5): the clocked output stage, whose Y strap is the
+               Y pin, and the ratioed detector (PLD load against M) driving b.
+               The bottom Y contact sits difftap.3 right of G1 and steps to the
+               pin column in the band; N2/P2 and the pads of bn, NODE_1 (on M)
+               and b share one npc.
+  strip B      R1 (b) | R2 (bn), NMOS and PMOS, the PMOS at the bottom of the
+               nwell: the restoring inverters b -> bn -> bb.  b reaches R1 on
+               poly under the bn strap, bn reaches R2 on li over R1's gate.
+  G3           (keeper cell only) PL (VGND, L 1.5) and PK (bb), pfet_01v8_hvt,
+               in a strip above strip B's right end, lowered for its hvtp.
+met1 jumpers (LEF OBS): NODE_1 from G1 along the top down to M's pad (and on
+to the keeper), bn from strip B to the N2/P2 pad, bb from strip B along the
+bottom to N3's pad (and on to PK's pad)."""
 from __future__ import annotations
 
 from ..geom import Cell, GeometryError, Label, Rect, rect_c, um
@@ -46,7 +53,7 @@ W_NB, W_PB = 0.65, 0.84          # data-block NMOS / PMOS
 W_P0, W_N0 = 1.26, 1.0
 W_N3 = 0.65
 W_NI, W_PI = 0.42, 0.42
-W_PLD, L_PLD = 0.42, 0.5         # detector load PL (gate CLKB)
+W_PLD, L_PLD = 0.42, 0.5         # detector load PLD (gate CLKB)
 W_M, L_M = 0.42, 1.0             # detector M (gate NODE_1)
 W_RN, W_RP = 0.42, 0.42          # restoring inverters b -> bn -> bb
 W_N4, W_N2, W_PC, W_P2 = 0.65, 0.65, 1.0, 1.0
@@ -57,7 +64,7 @@ Y_BJ = um(1.52)                  # N3 gate pad (licon.14 clear of N0's diffusion
 Y_BJM = um(0.90)                 # bb jumper (met1), below the pins
 Y_BJL = um(1.285)                # bb jumper's mcon under the N3 pad (beside its licon)
 Y_CLKBAR = (um(1.35), um(1.50))  # CLK poly bar G1 -> N4
-Y_PC = um(2.45)                  # PC gate pad / CLKB poly; PL's CLKB pad; keeper pads
+Y_PC = um(2.45)                  # PC gate pad / CLKB poly; PLD's CLKB pad; keeper pads
 Y_TOPJ = um(3.225)               # NODE_1 met1 jumper along the top (centre)
 Y_BITJ = um(2.80)                # the bits' m2 jumpers (below Y_TOPJ by m1.2 at the G1 corner)
 Y_NJ = um(1.40)                  # bn jumper (met1): m1.2 above the bb jumper's landings
@@ -315,12 +322,12 @@ X_CLKB = um(9.145)       # CLKB strap
 X_CLKBPAD = um(9.35)     # CLKB poly contact (0.21 poly clear of the NI/PI column)
 X_CLK = um(8.51)         # CLK pad / pin (grid column 18)
 X_NDJ = um(0.25)         # NODE_1 jumper landing right of G1's NODE_1 licons
-# G2 top strip [Y | PC CLKB | yp | P2 bn | VPWR | PL CLKB | b]: PC's pad sits left of
-# its gate (x_pc) and its li runs right to PL, li.3 clear of the Y strap
+# G2 top strip [Y | PC CLKB | yp | P2 bn | VPWR | PLD CLKB | b]: PC's pad sits left of
+# its gate (x_pc) and its li runs right to PLD, li.3 clear of the Y strap
 X_Y = um(9.89)           # top Y contact = Y pin (grid column 21)
 D3 = um(10.29)           # PC
 D2 = um(10.65)           # P2 (bn)
-C_VP = D2 + HL + GAP + H                                  # VPWR contact (P2 | PL)
+C_VP = D2 + HL + GAP + H                                  # VPWR contact (P2 | PLD)
 # G2 bottom strip [Y | N4 CLK | c | N2 bn | VGND | M NODE_1 | b], difftap.3 right of G1's
 X_YN = X_CLKB + 2 * (H + END) + rule("difftap.3")         # bottom Y contact
 D3N = X_YN + H + GAP + HL                                 # N4
@@ -329,8 +336,8 @@ C_VN = D2N + HL + GAP + H                                 # VGND contact (N2 | M
 # N2 (0.65) to M (0.42): poly.7 of full-height diffusion beyond N2 after poly.4 off M
 M_X0 = D2N + HL + max(2 * GAP + D.LICON, rule("poly.4") + rule("poly.7"))
 X_B = M_X0 + um(L_M) + GAP + H                            # b strap (both b contacts)
-PL_X1 = X_B - H - GAP                                     # PL's right edge
-X_PLPAD = PL_X1 - um(L_PLD) // 2                          # PL's CLKB pad (gate centre)
+PL_X1 = X_B - H - GAP                                     # PLD's right edge
+X_PLPAD = PL_X1 - um(L_PLD) // 2                          # PLD's CLKB pad (gate centre)
 X_NPAD = M_X0 + um(L_M) // 2                              # NODE_1 pad (M's gate centre)
 # strip B, the restoring inverters [bn | R1 b | rail | R2 bn | bb], both rows
 X_BN = X_B + 2 * (H + END) + rule("difftap.3")            # bn strap
@@ -409,7 +416,7 @@ def g2(c: Cell, o: int = 0) -> None:
     nb = dev_strip(c, "n", X_YN - H - END, xr,
                    [(D3N, um(W_N4), 2 * HL), (D2N, um(W_N2), 2 * HL), (M_X0 + um(L_M) // 2, um(W_M), um(L_M))],
                    {0: (X_YN, *full("n", W_N4)), 2: (C_VN, *full("n", W_M)), 3: (X_B, *full("n", W_M))})
-    # top: [Y | PC CLKB | yp | P2 bn | VPWR | PL CLKB (L 0.5) | b]
+    # top: [Y | PC CLKB | yp | P2 bn | VPWR | PLD CLKB (L 0.5) | b]
     pb = dev_strip(c, "p", X_Y - H - END, xr,
                    [(D3, um(W_PC), 2 * HL), (D2, um(W_P2), 2 * HL), (PL_X1 - um(L_PLD) // 2, um(W_PLD), um(L_PLD))],
                    {0: (X_Y, *full("p", W_PC)), 2: (C_VP, *full("p", W_P2)), 3: (X_B, *full("p", W_PLD))})
@@ -425,7 +432,7 @@ def g2(c: Cell, o: int = 0) -> None:
     vpoly(c, D3N, full("n", W_N4)[1], Y_CLKBAR[1])
     vpoly(c, D3, Y_PC - HL, full("p", W_PC)[0])
     hpoly(c, Y_PC - HL, Y_PC + HL, X_CLKBPAD, D3 + HL)
-    # CLKB on to PL: contact beside PC's gate, li over P2's column to PL's pad
+    # CLKB on to PLD: contact beside PC's gate, li over P2's column to PLD's pad
     x_pc = D3 - um(0.06)
     pad(c, x_pc, Y_PC)
     hli(c, Y_PC, x_pc - H, X_PLPAD + H)

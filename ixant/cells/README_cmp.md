@@ -76,6 +76,62 @@ done here.
 
 ## 3. How the cell presents its output
 
+The pair PMOS passes only a weak low (§2): NODE_1 stops near its knee, and at
+ss −40 C 1.6 V that knee is above VDD − |Vtp|, so a detector that needs NODE_1
+one |Vtp| below VDD (the previous stage's P3, below) never fires there. The
+stage is therefore a **ratioed detector with its trip point near VDD, restored
+by two inverters** (`bench/cmp/cmpschem.py`, stage `"pn"`; `cdl/cmp.cdl`):
+
+- `CLKB` = inverted CLK (NI/PI).
+- **Detector.** PLD (pfet, W 0.42 / L 0.5, gate CLKB) loads `b` while CLK = 1
+  against M (nfet, W 0.42 / L 1.0, gate NODE_1). While NODE_1 is high the long M
+  holds `b` low; once NODE_1 has fallen to where M is weaker than PLD, `b` rises.
+  The schematic sizing puts that trip point about 0.5 V below VDD. While CLK = 0,
+  PLD is off and M (NODE_1 precharged) pulls `b` to 0, so every evaluation
+  starts with `b` low. Unlike the ANT stage's P3/N2 (an inverter on NODE_1, see
+  below), the load is not gated by NODE_1 and M is long and weak, so `b` does
+  not wait for NODE_1 to cross mid-supply. The cost of a ratioed detector: while
+  NODE_1 stays high during evaluation (equal inputs), PLD and M conduct for the
+  whole CLK-high phase.
+- **Restoring inverters.** `bn` = !`b` (R1N/R1P), `bb` = !`bn` (R2N/R2P).
+- **Regeneration.** N3 (gate `bb`) pulls NODE_1 to F: a full-swing low, after
+  which M is off and the detector draws no current. N3 returns to F, off while
+  CLK = 0, so P0 never fights it in the footed cells.
+- **Output.** Y is a clocked inverter of `bn` (P2 + PC over N4 + N2, PC gated by
+  CLKB, N4 by CLK): driven while CLK = 1, **held while CLK = 0**. Y = 1 when the
+  inputs differ. Y is the clocked stage's own node: the previous stage's output
+  buffer (two static inverters) is gone.
+- **Keeper (eq4k).** PK (gate `bb`, off once the detector fires) in series with
+  PL, the long always-on limiter (gate VGND), both `pfet_01v8_hvt` as before.
+
+Delays, the trip point per corner, the static current of an equal evaluation,
+the dynamic margins, the supply rule and the Liberty of this stage are to be
+measured by `bench/cmp` (`timeline.py`, `margins.py`) and `make char` on the
+extracted cells. Until then every measured number in this file (the rest of
+§3, §5, §7, §8) is for the previous stage.
+
+Sizes (µm, L = 0.15 unless stated; `BASE` in `bench/cmp/cmpschem.py`):
+
+| device | W | role |
+|---|---|---|
+| pair PMOS / NMOS | 0.84 / 0.65 | data block (unchanged) |
+| P0 / N0 | 1.26 / 1.0 | precharge / ground switch (unchanged) |
+| NI / PI | 0.42 / 0.42 | CLKB inverter |
+| PLD | 0.42, L = 0.5 | detector load, gate CLKB |
+| M | 0.42, L = 1.0 | detector, gate NODE_1 |
+| R1N / R1P, R2N / R2P | 0.42 / 0.42 | restoring inverters b → bn → bb |
+| N3 | 0.65 | regeneration, gate bb |
+| P2 / PC | 1.0 / 1.0 | output pull-up (clocked), P2 gate bn |
+| N4 / N2 | 0.65 / 0.65 | output pull-down (clocked), N2 gate bn |
+| PK (eq4k) | 0.42 hvt | keeper switch, gate bb |
+| PL (eq4k) | 0.42 hvt, L = 1.5 | keeper current limiter, gate VGND |
+
+The CDL names the detector load XPLD so that it does not clash with eq4k's XPL.
+
+### Previous stage (dynamic P3 detector and output buffer, up to 90e0d37), for reference
+
+The measurements below are of that stage; they explain the change.
+
 A CMOS gate on NODE_1 would need a threshold above ~1.0 V to see the low
 fast, and a ratioed detector fails where it matters: the ANT block's own
 output stage (P3 against N2, both gated by NODE_1) reaches Y 90 % in 874 ps at
@@ -230,7 +286,7 @@ which does not fit in the row, so it was not added.
 
 | cell | ours | paper's core | added |
 |---|---|---|---|
-| eq4_1 | 31 | 18 (P0, 16 pair devices, N0) | CLKB inverter 2, NR, P3, N3, clocked stage 4, output buffer 4 |
+| eq4_1 | 31 | 18 (P0, 16 pair devices, N0) | CLKB inverter 2, PLD, M, restoring inverters 4, N3, clocked stage 4 |
 | eq4nf_1 | 30 | 17 | same |
 | eq4k_1 | 33 | 18 | same + PK, PL |
 | mutual4_1 | 23 | 10 (P0, 8 data devices, N0) | same 13 |
@@ -259,18 +315,22 @@ which does not fit in the row, so it was not added.
 ## 6. Layout
 
 See the module docstring of `ixant/cells/cmp.py`. Equality cells are 30 sites
-(13.80 µm), the keeper cell 36 (16.56 µm), the mutual cell 23 (10.58 µm), each
-with buf_1's devices at its right end (yi reaches them on a met1 jumper at
-y = 1.62 µm). **Placement:** `tapcell -distance 14` leaves 29 free sites between
+(13.80 µm), the keeper cell 35 (16.10 µm), the mutual cell 23 (10.58 µm). The
+output stage and the detector (G2) are followed by the two restoring inverters
+(strip B) at the right end; in eq4k the keeper strip sits above strip B's right
+end. Y is the clocked stage's strap, on pin column 21 (column 14 in mutual4).
+**Placement:** `tapcell -distance 14` leaves 29 free sites between
 the taps of a block's first and last rows, so eq4, eq4nf and eq4k go in inner rows
 (59 free sites between taps); in any row their diffusion is within the latch-up
 reach of the taps of the rows above and below (the DRC pair test places them so).
 Each
 bit is 4 sites: gate columns A and B each carry one NMOS and one PMOS;
 m1 (NA–PB) crosses the band on li1, m2 (NB–PA) on a met1 jumper. NODE_1 and F
-are li1 buses along the top and bottom; NODE_1 and `b` reach the output stage
-on two met1 jumpers. The keeper devices sit 0.56 µm below the row top so that
-their hvtp (gates grown by 0.18 µm) stays 0.38 µm inside the cell on every side.
+are li1 buses along the top and bottom; NODE_1 reaches M's gate, `bn` the
+N2/P2 gate and `bb` N3's gate (and PK's) on three met1 jumpers. The keeper
+devices sit 0.56 µm below the row top so that their hvtp (gates grown by
+0.18 µm) stays 0.38 µm inside the cell on every side, and 0.36 µm (2 × hvtp.4)
+right of strip B's last PMOS gate.
 
 ## 7. Margins, post-layout (`make margins-cmp`, `reports/cmp_margins.md`)
 
