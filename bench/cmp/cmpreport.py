@@ -51,8 +51,8 @@ def write(R: dict, path: Path) -> None:
          "starts to fall, with the clock edges of the slew requirement (bench 2). The 40 ps-edge",
          "fmax is in the benchmark.",
          f"Wall time of this run: {R['wall_s'] / 60:.0f} min" + (" (quick: no sweeps, no Monte Carlo)." if R.get("quick") else "."),
-         "", "V_det is the NODE_1 voltage at which P3 (the detector) sources 1 µA into b. Below it, the",
-         "detector flips b within about one evaluation.", "",
+         "", "V_det is the NODE_1 level at which the ratioed detector trips (DC: PL against M, bn at VDD/2). Below it,",
+         "b rises, bb turns N3 on and NODE_1 regenerates to ground.", "",
          "| corner | V_det |", "|---|---|"]
     o += [f"| {c} | {R['vdet'][c]:.3f} V |" for c in corners + extra if c in R["vdet"]]
 
@@ -68,7 +68,7 @@ def write(R: dict, path: Path) -> None:
           "- tpre: CLK fall to NODE_1 at 0.9 VDD, in the precharge after a mismatch.",
           "",
           "Limit: both margins > 0, and no wrong sample.", "",
-          "| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | verdict |",
+          "| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | bb max | tpre ps | wrong | verdict |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def race_row(k, c, count=True):
@@ -100,7 +100,7 @@ def write(R: dict, path: Path) -> None:
         o += ["", "The supply rule, as evidence: at ss −40 C the same bench at a raised VDD and a 10 ns clock.",
               "These rows are not counted in the verdicts; they show from which VDD each cell works at that",
               "temperature.", "",
-              "| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | result |",
+              "| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | bb max | tpre ps | wrong | result |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for k in kinds:
             for c in extra:
@@ -203,7 +203,7 @@ def write(R: dict, path: Path) -> None:
           "  and coupling inside the evaluation itself.",
           "",
           f"Limit: NODE_1 min ≥ V_det + {L['share_frac']:.2f} VDD, and Y correct, at the stated setup of {su:.0f} ps.", "",
-          "| cell | corner | npre | drop | NODE_1 min | − V_det | limit | b max | wrong | verdict |",
+          "| cell | corner | npre | drop | NODE_1 min | − V_det | limit | bb max | wrong | verdict |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     for k in kinds:
         for c in corners:
@@ -274,9 +274,9 @@ def write(R: dict, path: Path) -> None:
     if "retain" in R:
         o += ["", "## 4b. Evaluation retention (CLK stopped high)", "",
               "CLK rises once and stays high, with equal inputs (EQ0: pairs 0/0, PMOS on; EQ1: pairs 1/1, NMOS",
-              "on; mutual all 0 / all 1). In evaluation nothing restores NODE_1 or b, except the keeper",
-              "in eq4k. The pairs' off devices let NODE_1 droop, and P3's leakage (which rises as NODE_1",
-              "droops) charges b until N3 regenerates a false \"unequal\". The table gives the time from",
+              "on; mutual all 0 / all 1). In evaluation nothing restores NODE_1, except the keeper in",
+              "eq4k. The pairs' off devices and N3 let NODE_1 droop until it crosses the detector's trip",
+              "level V_det, b rises and N3 regenerates a false \"unequal\". The table gives the time from",
               "CLK rise until Y passes 0.5 VDD (400 ns simulated), NODE_1 after 10 ns, and NODE_1 / b at",
               "400 ns.",
               "",
@@ -446,7 +446,7 @@ def write(R: dict, path: Path) -> None:
         for c, ns in byc.items():
             head.append(f"- {c} ({len(ns)}): " + "; ".join(ns) + ".")
     # header block = everything before the V_det paragraph
-    cut = o.index("V_det is the NODE_1 voltage at which P3 (the detector) sources 1 µA into b. Below it, the") - 1
+    cut = o.index("V_det is the NODE_1 level at which the ratioed detector trips (DC: PL against M, bn at VDD/2). Below it,") - 1
     text = "\n".join(o[:cut] + head + o[cut:]) + "\n"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)

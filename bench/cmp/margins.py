@@ -10,7 +10,7 @@ LIMITS, reasons beside them):
   1 race    the evaluation against the clock: a far-bit mismatch must bring Y to
             0.9 VDD, an equal evaluation after a mismatch Y to 0.1 VDD, before
             CLK falls (time margin); in equal evaluations NODE_1 must stay above
-            the detector threshold V_det (voltage margin)
+            the detector's trip level V_det (voltage margin)
   2 slew    CLK 20-80 % slew sweep; requirement: an ixant12__buf_2 driving 8
             comparator CLK pins and 10 fF of wire (measured here)
   3 share   charge sharing on NODE_1: the pairs' middle nodes (X in the mutual
@@ -58,9 +58,10 @@ CORNERS = {
     "ff_100C_1v95": ("ff", 100.0, 1.95),
 }
 HOT = ["ff_100C_1v95", "ss_100C_1v60"]
-# Supply-rule evidence (README_cmp.md section 2): ss -40 C at raised VDD, race bench only.
 MAIN = list(CORNERS)
-EXTRA = {"ss_n40C_1v80": ("ss", -40.0, 1.80), "ss_n40C_1v95": ("ss", -40.0, 1.95)}
+# Extra supply points for the race bench only (none: with the ratioed detector the cells
+# evaluate at ss -40 C 1.6 V; the old dynamic detector needed 1.95 V there).
+EXTRA: dict = {}
 CORNERS.update(EXTRA)
 T_OP = cmptb.T_OP     # operating clock per corner (bench/cmp/cmptb.py)
 SLEW = 40e-12           # CLK 0-100 % edge unless swept
@@ -74,7 +75,7 @@ LIMITS = {
     #    margin left for clock skew.
     "ihold_ps": 0.0,
     # 3: NODE_1 must stay above V_det by 10 % VDD: supply noise of 5 % VDD plus the
-    #    detector threshold spread of the mismatch run (P3 alone, ~30 mV at 3 sigma).
+    #    detector's trip spread under mismatch (M and PL, 3 sigma: reports/cmp_margins.md, MC).
     "share_frac": 0.10,
     # 4: a held output must last the low half of the slowest clock we support, 10 MHz;
     # 4b: an equal evaluation must likewise last its high half (CLK stopped high).
@@ -94,7 +95,6 @@ SETUP = 300e-12         # input setup to CLK rising (50 %): the precharge must r
 SETUPS = [50e-12, 100e-12, 200e-12, 300e-12, 400e-12]
 HOLD_OFFS = [-200e-12, -100e-12, -50e-12, 0.0, 60e-12]   # input change vs CLK 50 % fall (bench 2b)
 RESUME = False          # --resume: reuse finished runs whose deck text is unchanged
-I_DET = 1e-6            # V_det: NODE_1 at which P3 sources 1 uA into b (b = 0 V)
 
 
 # --------------------------------------------------------------------------- running
@@ -160,14 +160,20 @@ def seq(kind: str, names: list[str]) -> list[dict]:
 
 # --------------------------------------------------------------------------- decks
 def vdet_deck(corner: str) -> sim.Deck:
-    """P3 of the cells (pfet_01v8 W = cmp.W_P3, source VDD, drain b at 0 V): the gate
-    (NODE_1) voltage at which it sources I_DET; below it the detector flips b
-    within about one evaluation (b ~3 fF to 0.5 V in 1.5 ns)."""
+    """The detector's trip level: the cells' load PL (pfet_01v8, gate CLKB = 0 as
+    in evaluation) against M (nfet_01v8, gate NODE_1) on node b, and the first
+    restoring inverter (bn); V_det is the NODE_1 voltage at which bn crosses
+    VDD/2 (DC, devices at the layout's sizes, cmp.py).  Above it the cell reads
+    'equal', below it b rises, bb turns N3 on and NODE_1 regenerates to ground."""
     sec, temp, vdd = CORNERS[corner]
-    body = "\n".join([f"VDD vdd 0 {vdd}", "VG g 0 0", "VB b 0 0",
-                      f"XP3 b g vdd vdd sky130_fd_pr__pfet_01v8 w={cmpcells.W_P3} l=0.15",
+    c = cmpcells
+    body = "\n".join([f"VDD vdd 0 {vdd}", f"VG g 0 {vdd}",
+                      f"XPL b 0 vdd vdd sky130_fd_pr__pfet_01v8 w={c.W_PLD} l={c.L_PLD}",
+                      f"XM b g 0 0 sky130_fd_pr__nfet_01v8 w={c.W_M} l={c.L_M}",
+                      f"XR1P bn b vdd vdd sky130_fd_pr__pfet_01v8 w={c.W_R1P} l=0.15",
+                      f"XR1N bn b 0 0 sky130_fd_pr__nfet_01v8 w={c.W_R1N} l=0.15",
                       f".dc VG {vdd} 0 -1m", ".control", "run",
-                      f"meas dc vdet find v(g) when i(VB)={I_DET}", ".endc"])
+                      f"meas dc vdet find v(g) when v(bn)={vdd / 2}", ".endc"])
     return sim.Deck(f"vdet_{corner}", body, sec, temp)
 
 
@@ -184,7 +190,7 @@ def race_deck(duts, corner):
     up = lambda c: c * T + T / 2             # CLK rise of cycle c
     m = []
     for k in duts:
-        y, n, b = f"y_{k}", f"x{k}.node_1", f"x{k}.b"
+        y, n, b = f"y_{k}", f"x{k}.node_1", f"x{k}.bb"
         tr = lambda c: f"trig v(clk) val={h} rise=1 td={up(c) - T / 4:.5e}"
         m += [f"meas tran tr1_{k} {tr(1)} targ v({y}) val={0.9 * vdd} rise=1 td={up(1) - T / 4:.5e}",
               f"meas tran tr50_{k} {tr(1)} targ v({y}) val={h} rise=1 td={up(1) - T / 4:.5e}",
@@ -209,8 +215,8 @@ MIXED = [(15, 15), (5, 5), (10, 10), (15, 15), (3, 3), (12, 12)]
 def share_deck(duts, corner, setup=SETUP):
     """Equal evaluations that alternate the pairs' state (NMOS on / PMOS on), the
     new inputs settling `setup` before CLK rises (eq4nf: its RZ inputs after CLK
-    rises, both of a pair together), plus mixed equal states; NODE_1 min and b
-    max in every evaluation, and NODE_1 at the moment CLK crosses 50 % on its
+    rises, both of a pair together), plus mixed equal states; NODE_1 min and bb
+    (N3's gate) max in every evaluation, and NODE_1 at the moment CLK crosses 50 % on its
     rise (npre): what the precharge left.  Going from NMOS-on (1/1) to PMOS-on
     (0/0) joins the eight middle nodes, discharged to F in the previous
     evaluation, to NODE_1 through the now-on pair PMOS (and the falling inputs
@@ -234,7 +240,7 @@ def share_deck(duts, corner, setup=SETUP):
         for c in range(len(vecs[k])):
             m += [f"meas tran nmin{c}_{k} min v(x{k}.node_1) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}",
                   f"meas tran npre{c}_{k} find v(x{k}.node_1) at={c * T + T / 2:.5e}",
-                  f"meas tran bmax{c}_{k} max v(x{k}.b) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}"]
+                  f"meas tran bmax{c}_{k} max v(x{k}.bb) from={c * T + T / 2:.5e} to={(c + 1) * T:.5e}"]
     return add_meas(deck, m), checks, {k: len(v) for k, v in vecs.items()}
 
 
@@ -303,10 +309,10 @@ def hold_deck(duts, corner, value: int, t_stop=400e-9):
 def retain_deck(duts, corner, which: str, t_stop=400e-9):
     """4b: evaluation retention.  CLK rises once and stays high, inputs equal
     (EQ0: pairs 0/0, PMOS on; EQ1: pairs 1/1, NMOS on; mutual all 0 / all 1;
-    eq4nf's inputs rise with CLK, its usage).  Nothing restores NODE_1 or b in
-    evaluation but the keeper (eq4k): the pairs' off devices let NODE_1 droop,
-    and P3's leakage, rising as NODE_1 droops, charges b until N3 regenerates a
-    false 'unequal'.  Time from CLK rise until Y passes 0.5 VDD (400 ns simulated)."""
+    eq4nf's inputs rise with CLK, its usage).  Nothing restores NODE_1 in
+    evaluation but the keeper (eq4k): the pairs' off devices and N3 let NODE_1
+    droop until it crosses the detector's trip level V_det, b rises and N3
+    regenerates a false 'unequal'.  Time from CLK rise until Y passes 0.5 VDD (400 ns simulated)."""
     sec, temp, vdd = CORNERS[corner]
     e, t1 = 20e-12, 1e-9
     lines = [f"VDD vdd 0 {vdd}", f"VCLK clk 0 PWL(0 0 {t1 - e:.4e} 0 {t1 + e:.4e} {vdd})"]
@@ -583,7 +589,7 @@ def main():
     vc = corners + ([] if a.quick else list(EXTRA))
     R["vdet"] = {c: m["vdet"] for c, m in zip(vc, pool_run([vdet_deck(c) for c in vc], "V_det", J))}
 
-    # 1 race (+ CLK->Y, dip, precharge); the extra corners (ss -40 C at 1.8 / 1.95 V) here only
+    # 1 race (+ CLK->Y, dip, precharge); the EXTRA supply points (if any) here only
     rc = corners + ([] if a.quick else list(EXTRA))
     decks = [race_deck(duts, c) for c in rc]
     res = pool_run([d for d, _ in decks], "race", J)
