@@ -50,10 +50,10 @@ def extracted(gds: Path, workdir: Path, kinds=KINDS, jobs: int = 4) -> dict[str,
         return dict(ex.map(one, kinds))
 
 
-def schematic(kind: str, sz: dict | None = None) -> Dut:
+def schematic(kind: str, sz: dict | None = None, stage: str = "pn") -> Dut:
     sz = dict(cmpschem.BASE, **(sz or {}))
     name = f"sch_{kind}"
-    return Dut(kind, name, cmpschem.ports(kind), cmpschem.subckt(name, kind, sz))
+    return Dut(kind, name, cmpschem.ports(kind), cmpschem.subckt(name, kind, sz, stage=stage))
 
 
 def functional_deck(duts: list[Dut], corner: str, T: float, vecs: dict[str, list], *, name: str = "",
