@@ -81,7 +81,7 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
     elif stage == "pn":        # ratioed detector: PL (on in evaluation) against M (gate NODE_1)
         lines += [f"XNI CLKB CLK VGND VNB {NF} w={sz['ni']} {L}",
                   f"XPI CLKB CLK VPWR VPB {PF} w={sz['pi']} {L}",
-                  f"XPL b CLKB VPWR VPB {PF} w={sz['pl']} l={sz['ll']}",
+                  f"XPLD b CLKB VPWR VPB {PF} w={sz['pl']} l={sz['ll']}",
                   f"XM b NODE_1 VGND VNB {NF} w={sz['nm']} l={sz['lm']}",
                   f"XR1N bn b VGND VNB {NF} w={sz['ri']} {L}",
                   f"XR1P bn b VPWR VPB {PF} w={sz['rp']} {L}",

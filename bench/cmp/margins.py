@@ -170,8 +170,8 @@ def vdet_deck(corner: str) -> sim.Deck:
     body = "\n".join([f"VDD vdd 0 {vdd}", f"VG g 0 {vdd}",
                       f"XPL b 0 vdd vdd sky130_fd_pr__pfet_01v8 w={c.W_PLD} l={c.L_PLD}",
                       f"XM b g 0 0 sky130_fd_pr__nfet_01v8 w={c.W_M} l={c.L_M}",
-                      f"XR1P bn b vdd vdd sky130_fd_pr__pfet_01v8 w={c.W_R1P} l=0.15",
-                      f"XR1N bn b 0 0 sky130_fd_pr__nfet_01v8 w={c.W_R1N} l=0.15",
+                      f"XR1P bn b vdd vdd sky130_fd_pr__pfet_01v8 w={c.W_RP} l=0.15",
+                      f"XR1N bn b 0 0 sky130_fd_pr__nfet_01v8 w={c.W_RN} l=0.15",
                       f".dc VG {vdd} 0 -1m", ".control", "run",
                       f"meas dc vdet find v(g) when v(bn)={vdd / 2}", ".endc"])
     return sim.Deck(f"vdet_{corner}", body, sec, temp)
