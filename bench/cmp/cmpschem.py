@@ -88,6 +88,7 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
                   f"XR2N bb bn VGND VNB {NF} w={sz['ri']} {L}",
                   f"XR2P bb bn VPWR VPB {PF} w={sz['rp']} {L}",
                   f"XN3 NODE_1 bb {f} VNB {NF} w={sz['n3']} {L}",
+                  *([] if k["foot"] else [f"XNR b CLKB VGND VNB {NF} w={sz['nr']} {L}"]),
                   f"XP2 yp bn VPWR VPB {PF} w={sz['p2']} {L}",
                   f"XPC Y CLKB yp VPB {PF} w={sz['p2']} {L}",
                   f"XN4 Y CLK c VNB {NF} w={sz['n4']} {L}",
