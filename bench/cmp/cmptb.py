@@ -24,18 +24,17 @@ CLOAD = 5e-15
 # Operating clock per corner, for every comparator (the slowest, eq4k, sets it):
 #   T/2 >= Y90 x (1 + 4 x 0.09) + (the required CLK edge, 0-100 %) / 2 + 150 ps
 # Y90: eq4k's CLK (50 %) -> Y (0.9 VDD) for the far-bit mismatch after an equal
-# cycle, 40 ps edges, 5 fF, extracted (output buffer): 1883 / 2731 / 1245 / 671 ps
-# at tt / ss 100 C / ff -40 C / ff 100 C.  4 x 0.09: four standard deviations of
-# the mismatch spread (the 200-sample Monte Carlo: sigma = 9 % of CLK->Y for eq4k
-# at tt and ss 100 C; with the earlier +10 % rule 3 and 4 of 200 samples failed).
-# The edge: an ixant12__buf_2 driving 8 CLK pins + 10 fF, 20-80 % 254 / 325 /
-# 228 / 204 ps (bench 2); 150 ps: the slow rising edge starts the evaluation late.
-# Rounded up to 0.2 ns.  ss -40 C 1.6 V: the cells do not evaluate
-# (README_cmp.md section 2); run at the ss 100 C clock to show it.  The 40 ps-edge
-# fmax is measured separately.
-T_OP = {"tt_025C_1v80": 6.0e-9, "ss_100C_1v60": 8.4e-9, "ss_n40C_1v60": 8.4e-9,
-        "ff_n40C_1v95": 4.2e-9, "ff_100C_1v95": 2.6e-9,
-        "ss_n40C_1v80": 16e-9, "ss_n40C_1v95": 16e-9}
+# cycle, 40 ps edges, 5 fF, extracted, ratioed detector: 867 / 1187 / 3457 / 711 /
+# 553 ps at tt / ss 100 C / ss -40 C / ff -40 C / ff 100 C (the race bench; eq4k's
+# keeper fights the pair's weak pull-down, at ss -40 C most).  4 x 0.09: four
+# standard deviations of the mismatch spread of CLK->Y (9 % for eq4k in the
+# 200-sample Monte Carlo of the earlier stage; the new run's spread is in
+# reports/cmp_margins.md).  The edge: an ixant12__buf_2 driving 8 CLK pins + 10 fF,
+# 20-80 % 260 / 333 / 414 / 233 / 209 ps (bench 2).  150 ps: the slow rising edge
+# starts the evaluation late.  Rounded up to 0.2 ns.  The 40 ps-edge fmax is
+# measured separately.
+T_OP = {"tt_025C_1v80": 3.2e-9, "ss_100C_1v60": 4.4e-9, "ss_n40C_1v60": 10.4e-9,
+        "ff_n40C_1v95": 2.8e-9, "ff_100C_1v95": 2.4e-9}
 
 
 def rz_pwl(values: list[int], vdd: float, T: float, t_in: float, ramp: float, t_rz: float | None = None) -> str:

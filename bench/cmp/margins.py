@@ -88,7 +88,7 @@ LIMITS = {
 AMPS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
 WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12, 400e-12]
 SLEWS = [10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12]     # 20-80 %
-T_SWEEP = [1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9, 5.0e-9, 5.6e-9, 6.4e-9,
+T_SWEEP = [0.8e-9, 1.0e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9, 5.0e-9, 5.6e-9, 6.4e-9,
            8.0e-9]
 SETUP = 300e-12         # input setup to CLK rising (50 %): the precharge must restore NODE_1
                         # and the pairs' middle nodes after the last input change (bench 3)
