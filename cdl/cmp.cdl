@@ -27,7 +27,7 @@
 *  clocked inverter of bn (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven
 *  while CLK = 1, held while CLK = 0.  Y = 1 when the inputs differ.
 *
-* Transistor count (ours / paper's core): eq4 31 / 18, eq4nf 30 / 17,
+* Transistor count (ours / paper's core): eq4 31 / 18, eq4nf 31 / 17,
 *   eq4k 33 / 18, mutual4 23 / 10 (paper: P0, 8 data devices, N0).
 
 .subckt ixant12__eq4_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
@@ -100,6 +100,8 @@ XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XN3 NODE_1 bb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* b reset while CLK = 0: no foot, so N3 fights P0 and NODE_1 cannot rise far enough for M
+XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
