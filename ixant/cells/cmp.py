@@ -18,7 +18,10 @@ Floorplan (x grows to the right):
                Y pin, and the ratioed detector (PLD load against M) driving b.
                The bottom Y contact sits difftap.3 right of G1 and steps to the
                pin column in the band; N2/P2 and the pads of bn, NODE_1 (on M)
-               and b share one npc.
+               and b share one npc.  eq4nf only: NR (CLKB) after M's b contact,
+               [b | NR | VGND], its gate on poly from PLD's CLKB pad under the b
+               strap; b goes on li over NR's column to its pad (31 sites, the
+               other equality cells 30).
   strip B      R1 (b) | R2 (bn), NMOS and PMOS, the PMOS at the bottom of the
                nwell: the restoring inverters b -> bn -> bb.  b reaches R1 on
                poly under the bn strap, bn reaches R2 on li over R1's gate.
