@@ -372,8 +372,10 @@ def usage(spec, fam: str, S: Sources) -> list[str]:
     elif fam == "cmp":
         u += ["* Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held "
               "while CLK = 0.",
-              "* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). "
-              "Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2)."]
+              "* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0).",
+              "* Power: while CLK = 1 and the inputs are equal, the ratioed detector (PLD against M) conducts "
+              "for the whole evaluation; an unequal evaluation stops it once NODE_1 has regenerated "
+              "(reports/cmp_margins.md, benchmark)."]
     if spec.usage:
         u.append(f"* {spec.usage[0].upper()}{spec.usage[1:]}" + ("" if spec.usage.endswith(".") else "."))
     _, _, m = S.margin(spec.name)
