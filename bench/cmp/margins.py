@@ -90,9 +90,12 @@ WIDTHS = [20e-12, 50e-12, 100e-12, 200e-12, 400e-12]
 SLEWS = [10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 200e-12, 300e-12, 500e-12]     # 20-80 %
 T_SWEEP = [0.8e-9, 1.0e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9, 3.6e-9, 4.0e-9, 4.4e-9, 5.0e-9, 5.6e-9, 6.4e-9,
            8.0e-9]
-SETUP = 300e-12         # input setup to CLK rising (50 %): the precharge must restore NODE_1
-                        # and the pairs' middle nodes after the last input change (bench 3)
-SETUPS = [50e-12, 100e-12, 200e-12, 300e-12, 400e-12]
+SETUP = 400e-12         # input setup to CLK rising (50 %): the precharge must restore NODE_1
+                        # and the pairs' middle nodes after the last input change (bench 3).
+                        # 300 ps (the earlier stage's rule) leaves eq4/eq4k's NODE_1 at 1.36 V at
+                        # ss 100 C, within 0.1 VDD of the ratioed detector's trip (1.23 V): the
+                        # setup sweep below is the evidence for the rule
+SETUPS = [50e-12, 100e-12, 200e-12, 300e-12, 400e-12, 500e-12]
 HOLD_OFFS = [-200e-12, -100e-12, -50e-12, 0.0, 60e-12]   # input change vs CLK 50 % fall (bench 2b)
 RESUME = False          # --resume: reuse finished runs whose deck text is unchanged
 

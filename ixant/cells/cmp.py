@@ -628,24 +628,20 @@ _EQ_IN = [f"{p}{i}" for i in range(4) for p in "AB"]
 _EQ_FN = " | ".join(f"(A{i} ^ B{i})" for i in range(4))
 _MU_FN = "(D0 ^ D1) | (D1 ^ D2) | (D2 ^ D3)"     # not all equal (Verilog and Python syntax)
 _HOLD = ("Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held "
-         "while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must "
+         "while CLK is low. Inputs must settle 400 ps before CLK rises (the precharge must "
          "recharge NODE_1 and the pairs' middle nodes after the last input change) and stay "
          "stable until CLK falls (any transient inequality in evaluation discharges NODE_1 "
          "for good); with the clock edges of an ixant12__buf_2 clock net they may change from "
-         "the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere).")
-_SUPPLY = (" Supply: at ss -40 C the cells do not "
-         "evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); "
-         "reports/cmp_margins.md gives the VDD from which each cell works there.")
-_HOLD += _SUPPLY
+         "the CLK 50 % falling point on (measured hold: -100 ps at ff, -200 ps elsewhere).")
 _NF = ("Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is "
        "low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. "
        "both 0 from same-phase precharged logic), otherwise the pair shorts the precharge "
        "device; the inputs take their values after CLK rises, each pair's two inputs together "
        "(a transient inequality discharges NODE_1 for good), and return to the equal state "
-       "after CLK falls, from its 50 % point on with buf_2 clock edges." + _SUPPLY)
-_NOKEEP = (" No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after "
-           "~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not "
-           "stay high longer than that (minimum clock ~14 MHz at 50 % duty).")
+       "after CLK falls, from its 50 % point on with buf_2 clock edges.")
+_NOKEEP = (" No keeper: during a long evaluation only NODE_1's capacitance holds an equal "
+           "result; at ff 100 C it stayed above the detector's trip for the 400 ns simulated "
+           "with CLK stopped high (reports/cmp_margins.md, 4b).")
 
 SPECS = [
     CellSpec("ixant12__eq4_1", eq4_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
@@ -658,7 +654,7 @@ SPECS = [
     CellSpec("ixant12__eq4k_1", eq4k_1, _EQ_IN, ["Y"], {"Y": _EQ_FN}, cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit equality comparator with ground switch and weak hvt keeper, Y = A != B",
              usage=_HOLD + " The keeper holds NODE_1 through a long evaluation: an equal evaluation "
-                   "stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b)."),
+                   "stays correct for > 400 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b)."),
     CellSpec("ixant12__mutual4_1", mutual4_1, [f"D{i}" for i in range(4)], ["Y"], {"Y": _MU_FN},
              cdl="cmp.cdl", clock="CLK", eval_edge="rise",
              description="dynamic 4-bit mutual comparator (paper Fig. 1(f)), Y = 1 unless all D equal",
