@@ -50,7 +50,10 @@ def write(R: dict, path: Path) -> None:
          "This is the period at which the slowest cell (eq4k) settles Y to 0.9 VDD before CLK",
          "starts to fall, with the clock edges of the slew requirement (bench 2). The 40 ps-edge",
          "fmax is in the benchmark.",
-         f"Wall time of this run: {R['wall_s'] / 60:.0f} min" + (" (quick: no sweeps, no Monte Carlo)." if R.get("quick") else "."),
+         f"Wall time of this run: {R['wall_s'] / 60:.0f} min" + (" (quick: no sweeps, no Monte Carlo)" if R.get("quick") else "")
+         + (f"; {R['runs']['reused']} of its {R['runs']['total']} ngspice decks were reused unchanged from an "
+            "earlier invocation (--resume), so the wall time is not a cold run's." if R.get("runs", {}).get("reused")
+            else "."),
          "", "V_det is the NODE_1 level at which the ratioed detector trips (DC: PL against M, bn at VDD/2). Below it,",
          "b rises, bb turns N3 on and NODE_1 regenerates to ground.", "",
          "| corner | V_det |", "|---|---|"]

@@ -98,6 +98,7 @@ SETUP = 400e-12         # input setup to CLK rising (50 %): the precharge must r
 SETUPS = [50e-12, 100e-12, 200e-12, 300e-12, 400e-12, 500e-12]
 HOLD_OFFS = [-200e-12, -100e-12, -50e-12, 0.0, 60e-12]   # input change vs CLK 50 % fall (bench 2b)
 RESUME = False          # --resume: reuse finished runs whose deck text is unchanged
+RUNS = {"total": 0, "reused": 0}   # ngspice decks of this invocation, and how many --resume reused
 
 
 # --------------------------------------------------------------------------- running
@@ -129,8 +130,10 @@ def pool_run(decks: list, label: str, jobs: int, seeds: list | None = None) -> l
                     and (not seeds or f"seed={seeds[k]}\n" in sp.read_text()):
                 out = lg.read_text()
                 if "fatal" not in out.lower() and " = " in out:
+                    RUNS["reused"] += 1
                     return sim.parse_measures(out)
         return run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name, timeout=7200)
+    RUNS["total"] += len(decks)
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(one, range(len(decks))))
     print(f"  {label}: {len(decks)} ngspice runs in {time.time() - t0:.0f} s", flush=True)
@@ -745,6 +748,7 @@ def main():
     R["area_um2"] = {k: BY_NAME[cmpdut.CELL[k]].build().width / 200 * 4.08 for k in kinds}
     R["sites"] = {k: BY_NAME[cmpdut.CELL[k]].build().width // 92 for k in kinds}
     R["wall_s"] = time.time() - t_start
+    R["runs"] = dict(RUNS)
     write_results(R)
 
 

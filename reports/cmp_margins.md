@@ -6,33 +6,26 @@ Y load 5 fF (FO2 of ANT inputs plus wire). CLK edges 40 ps 0-100 % unless swept.
 60 ps after CLK falls (50 % points). eq4nf gets return-to-zero inputs, as its usage rule requires:
 0 while CLK is low, and the vector's value 60 ps after CLK rises.
 
-Operating clock per corner: tt_025C_1v80 6.0 ns, ss_100C_1v60 8.4 ns, ss_n40C_1v60 8.4 ns, ff_n40C_1v95 4.2 ns, ff_100C_1v95 2.6 ns.
+Operating clock per corner: tt_025C_1v80 3.2 ns, ss_100C_1v60 4.4 ns, ss_n40C_1v60 10.4 ns, ff_n40C_1v95 2.8 ns, ff_100C_1v95 2.4 ns.
 This is the period at which the slowest cell (eq4k) settles Y to 0.9 VDD before CLK
 starts to fall, with the clock edges of the slew requirement (bench 2). The 40 ps-edge
 fmax is in the benchmark.
-Wall time of this run: 59 min.
+Wall time of this run: 0 min; 657 of its 657 ngspice decks were reused unchanged from an earlier invocation (--resume), so the wall time is not a cold run's.
 
 ## Verdicts
 
-137 of 152 checks pass.
+152 of 152 checks pass.
 
-Failing checks, by corner:
-
-- ss_n40C_1v60 (12): race eq4 ss_n40C_1v60; race eq4nf ss_n40C_1v60; race eq4k ss_n40C_1v60; race mutual4 ss_n40C_1v60; slew eq4 ss_n40C_1v60; slew eq4nf ss_n40C_1v60; slew eq4k ss_n40C_1v60; slew mutual4 ss_n40C_1v60; input hold eq4 ss_n40C_1v60; input hold eq4nf ss_n40C_1v60; input hold eq4k ss_n40C_1v60; input hold mutual4 ss_n40C_1v60.
-- ff_100C_1v95 (3): retain eq4 ff_100C_1v95; retain eq4nf ff_100C_1v95; retain mutual4 ff_100C_1v95.
-
-V_det is the NODE_1 voltage at which P3 (the detector) sources 1 µA into b. Below it, the
-detector flips b within about one evaluation.
+V_det is the NODE_1 level at which the ratioed detector trips (DC: PL against M, bn at VDD/2). Below it,
+b rises, bb turns N3 on and NODE_1 regenerates to ground.
 
 | corner | V_det |
 |---|---|
-| tt_025C_1v80 | 1.129 V |
-| ss_100C_1v60 | 0.982 V |
-| ss_n40C_1v60 | 0.687 V |
-| ff_n40C_1v95 | 1.262 V |
-| ff_100C_1v95 | 1.566 V |
-| ss_n40C_1v80 | 0.897 V |
-| ss_n40C_1v95 | 1.054 V |
+| tt_025C_1v80 | 1.302 V |
+| ss_100C_1v60 | 1.233 V |
+| ss_n40C_1v60 | 1.073 V |
+| ff_n40C_1v95 | 1.318 V |
+| ff_100C_1v95 | 1.542 V |
 
 ## 1. Evaluation race
 
@@ -47,43 +40,28 @@ Columns:
 
 Limit: both margins > 0, and no wrong sample.
 
-| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | verdict |
+| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | bb max | tpre ps | wrong | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1398 | 1408 | -0.02 | 169 | 3000 | 1572 | +0.558 V | 0.02 V | 140 | 0 | pass |
-| eq4 | ss_100C_1v60 | 2105 | 2123 | -0.02 | 262 | 4200 | 2057 | +0.530 V | 0.03 V | 179 | 0 | pass |
-| eq4 | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.853 V | 0.02 V | 84 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4 | ff_n40C_1v95 | 929 | 933 | -0.02 | 118 | 2100 | 1147 | +0.554 V | 0.01 V | 116 | 0 | pass |
-| eq4 | ff_100C_1v95 | 580 | 580 | -0.01 | 132 | 1300 | 700 | +0.258 V | 0.01 V | 110 | 0 | pass |
-| eq4nf | tt_025C_1v80 | 1443 | 1454 | -0.02 | 169 | 3000 | 1526 | +0.677 V | 0.02 V | 341 | 0 | pass |
-| eq4nf | ss_100C_1v60 | 2128 | 2147 | -0.02 | 258 | 4200 | 2033 | +0.631 V | 0.02 V | 468 | 0 | pass |
-| eq4nf | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.924 V | 0.02 V | 262 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4nf | ff_n40C_1v95 | 988 | 992 | -0.02 | 117 | 2100 | 1088 | +0.692 V | 0.01 V | 276 | 0 | pass |
-| eq4nf | ff_100C_1v95 | 638 | 639 | -0.01 | 132 | 1300 | 641 | +0.357 V | 0.01 V | 276 | 0 | pass |
-| eq4k | tt_025C_1v80 | 1872 | 1919 | -0.02 | 172 | 3000 | 1061 | +0.596 V | 0.02 V | 148 | 0 | pass |
-| eq4k | ss_100C_1v60 | 2715 | 2789 | -0.02 | 266 | 4200 | 1391 | +0.563 V | 0.03 V | 189 | 0 | pass |
-| eq4k | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.872 V | 0.02 V | 82 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| eq4k | ff_n40C_1v95 | 1238 | 1263 | -0.02 | 120 | 2100 | 817 | +0.594 V | 0.01 V | 122 | 0 | pass |
-| eq4k | ff_100C_1v95 | 669 | 674 | -0.01 | 135 | 1300 | 606 | +0.314 V | 0.02 V | 117 | 0 | pass |
-| mutual4 | tt_025C_1v80 | 948 | 952 | -0.02 | 169 | 3000 | 2028 | +0.617 V | 0.02 V | 141 | 0 | pass |
-| mutual4 | ss_100C_1v60 | 1408 | 1412 | -0.02 | 260 | 4200 | 2768 | +0.572 V | 0.03 V | 185 | 0 | pass |
-| mutual4 | ss_n40C_1v60 | — | — | -0.00 | — | 4200 | — | +0.918 V | 0.02 V | 87 | 6 | **FAIL** (Y never settles, 6 wrong) |
-| mutual4 | ff_n40C_1v95 | 640 | 641 | -0.02 | 118 | 2100 | 1439 | +0.625 V | 0.01 V | 116 | 0 | pass |
-| mutual4 | ff_100C_1v95 | 398 | 394 | -0.01 | 132 | 1300 | 882 | +0.300 V | 0.01 V | 111 | 0 | pass |
-
-The supply rule, as evidence: at ss −40 C the same bench at a raised VDD and a 10 ns clock.
-These rows are not counted in the verdicts; they show from which VDD each cell works at that
-temperature.
-
-| cell | corner | tr1 ps | tr2 ps | dip (×VDD) | tf3 ps | T/2 ps | time margin ps | NODE_1 min − V_det | b max | tpre ps | wrong | result |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.839 V | 0.02 V | 84 | 6 | fail: Y never settles, 6 wrong |
-| eq4 | ss_n40C_1v95 | 3522 | 3563 | -0.02 | 174 | 8000 | 4417 | +0.773 V | 0.02 V | 149 | 0 | pass |
-| eq4nf | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.916 V | 0.02 V | 234 | 6 | fail: Y never settles, 6 wrong |
-| eq4nf | ss_n40C_1v95 | 3539 | 3580 | -0.03 | 173 | 8000 | 4400 | +0.900 V | 0.02 V | 362 | 0 | pass |
-| eq4k | ss_n40C_1v80 | — | — | -0.00 | — | 8000 | — | +0.857 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
-| eq4k | ss_n40C_1v95 | — | — | -0.00 | — | 8000 | — | +0.846 V | 0.02 V | 80 | 6 | fail: Y never settles, 6 wrong |
-| mutual4 | ss_n40C_1v80 | 6846 | 6953 | -0.03 | 198 | 8000 | 1027 | +0.851 V | 0.02 V | 172 | 0 | pass |
-| mutual4 | ss_n40C_1v95 | 2434 | 2463 | -0.03 | 173 | 8000 | 5517 | +0.840 V | 0.02 V | 151 | 0 | pass |
+| eq4 | tt_025C_1v80 | 813 | 810 | -0.01 | 99 | 1600 | 767 | +0.488 V | 0.01 V | 134 | 0 | pass |
+| eq4 | ss_100C_1v60 | 1131 | 1127 | -0.01 | 161 | 2200 | 1049 | +0.367 V | 0.02 V | 169 | 0 | pass |
+| eq4 | ss_n40C_1v60 | 2334 | 2331 | -0.02 | 121 | 5200 | 2846 | +0.500 V | 0.01 V | 196 | 0 | pass |
+| eq4 | ff_n40C_1v95 | 649 | 647 | -0.01 | 66 | 1400 | 731 | +0.607 V | 0.01 V | 117 | 0 | pass |
+| eq4 | ff_100C_1v95 | 533 | 531 | -0.01 | 87 | 1200 | 647 | +0.362 V | 0.01 V | 111 | 0 | pass |
+| eq4nf | tt_025C_1v80 | 892 | 890 | -0.01 | 98 | 1600 | 688 | +0.512 V | 0.01 V | 534 | 0 | pass |
+| eq4nf | ss_100C_1v60 | 1208 | 1204 | -0.01 | 161 | 2200 | 972 | +0.383 V | 0.02 V | 766 | 0 | pass |
+| eq4nf | ss_n40C_1v60 | 2439 | 2436 | -0.02 | 120 | 5200 | 2741 | +0.536 V | 0.01 V | 862 | 0 | pass |
+| eq4nf | ff_n40C_1v95 | 730 | 729 | -0.01 | 66 | 1400 | 650 | +0.646 V | 0.01 V | 411 | 0 | pass |
+| eq4nf | ff_100C_1v95 | 600 | 599 | -0.01 | 87 | 1200 | 580 | +0.403 V | 0.02 V | 406 | 0 | pass |
+| eq4k | tt_025C_1v80 | 867 | 864 | -0.01 | 99 | 1600 | 713 | +0.480 V | 0.02 V | 144 | 0 | pass |
+| eq4k | ss_100C_1v60 | 1186 | 1182 | -0.01 | 161 | 2200 | 994 | +0.352 V | 0.02 V | 181 | 0 | pass |
+| eq4k | ss_n40C_1v60 | 3458 | 3454 | -0.01 | 121 | 5200 | 1722 | +0.506 V | 0.02 V | 210 | 0 | pass |
+| eq4k | ff_n40C_1v95 | 711 | 709 | -0.01 | 66 | 1400 | 669 | +0.612 V | 0.01 V | 125 | 0 | pass |
+| eq4k | ff_100C_1v95 | 553 | 552 | -0.01 | 87 | 1200 | 627 | +0.368 V | 0.02 V | 119 | 0 | pass |
+| mutual4 | tt_025C_1v80 | 670 | 667 | -0.02 | 98 | 1600 | 910 | +0.529 V | 0.02 V | 149 | 0 | pass |
+| mutual4 | ss_100C_1v60 | 959 | 953 | -0.02 | 161 | 2200 | 1221 | +0.401 V | 0.02 V | 191 | 0 | pass |
+| mutual4 | ss_n40C_1v60 | 1657 | 1653 | -0.02 | 121 | 5200 | 3523 | +0.546 V | 0.02 V | 219 | 0 | pass |
+| mutual4 | ff_n40C_1v95 | 515 | 513 | -0.01 | 66 | 1400 | 865 | +0.657 V | 0.01 V | 129 | 0 | pass |
+| mutual4 | ff_100C_1v95 | 465 | 463 | -0.01 | 87 | 1200 | 715 | +0.397 V | 0.01 V | 124 | 0 | pass |
 
 ## Worst-case pattern
 
@@ -95,61 +73,61 @@ The slowest pattern is marked. "—" means Y did not rise in that evaluation.
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1344 | 1344 | 1350 | 1349 | 1350 | 1349 | 1345 | **1350** | 951 | 661 | 0 |
-| ss_100C_1v60 | 2035 | 2034 | 2043 | 2042 | 2043 | 2042 | 2035 | **2043** | 1421 | 960 | 0 |
-| ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 882 | 882 | **886** | 886 | 886 | 886 | 883 | 886 | 629 | 454 | 0 |
-| ff_100C_1v95 | 536 | 535 | **538** | 537 | 538 | 537 | 536 | 537 | 386 | 283 | 0 |
+| tt_025C_1v80 | 692 | 692 | **694** | 693 | 694 | 693 | 694 | 694 | 561 | 494 | 0 |
+| ss_100C_1v60 | 971 | 970 | 972 | 971 | **972** | 971 | 972 | 972 | 814 | 730 | 0 |
+| ss_n40C_1v60 | 2147 | 2146 | **2156** | 2154 | 2156 | 2154 | 2156 | 2156 | 1494 | 1125 | 0 |
+| ff_n40C_1v95 | 549 | 549 | 551 | 550 | **551** | 550 | 550 | 551 | 425 | 365 | 0 |
+| ff_100C_1v95 | 436 | 436 | 436 | 436 | **436** | 436 | 436 | 436 | 375 | 345 | 0 |
 
 **eq4nf**
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1390 | 1390 | **1396** | 1395 | 1396 | 1395 | 1390 | 1395 | 995 | 699 | 0 |
-| ss_100C_1v60 | 2057 | 2059 | **2067** | 2066 | 2067 | 2066 | 2057 | 2065 | 1447 | 980 | 0 |
-| ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 941 | 941 | **946** | 945 | 946 | 945 | 942 | 945 | 686 | 504 | 0 |
-| ff_100C_1v95 | 594 | 594 | 596 | 596 | **596** | 596 | 594 | 596 | 442 | 333 | 0 |
+| tt_025C_1v80 | 771 | 771 | 773 | 772 | **773** | 772 | 773 | 773 | 629 | 551 | 0 |
+| ss_100C_1v60 | 1046 | 1047 | 1049 | 1048 | **1049** | 1048 | 1049 | 1049 | 879 | 787 | 0 |
+| ss_n40C_1v60 | 2250 | 2250 | 2261 | 2259 | 2261 | 2259 | **2261** | 2261 | 1591 | 1206 | 0 |
+| ff_n40C_1v95 | 630 | 630 | 632 | 631 | **632** | 631 | 632 | 632 | 498 | 427 | 0 |
+| ff_100C_1v95 | 502 | 503 | 504 | 503 | **504** | 503 | 503 | 503 | 433 | 394 | 0 |
 
 **eq4k**
 
 | corner | A0=1,B0=0 | A0=0,B0=1 | A1=1,B1=0 | A1=0,B1=1 | A2=1,B2=0 | A2=0,B2=1 | A3=1,B3=0 | A3=0,B3=1 | bits 0,1 | all bits | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1820 | 1820 | 1826 | 1825 | 1826 | 1825 | 1819 | **1828** | 1218 | 841 | 0 |
-| ss_100C_1v60 | 2647 | 2646 | 2656 | 2654 | 2656 | 2654 | 2644 | **2659** | 1770 | 1171 | 0 |
-| ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | — | 19 |
-| ff_n40C_1v95 | 1193 | 1192 | 1197 | 1196 | 1197 | 1196 | 1193 | **1198** | 800 | 572 | 0 |
-| ff_100C_1v95 | 625 | 624 | 627 | 626 | 627 | 626 | 625 | **627** | 438 | 313 | 0 |
+| tt_025C_1v80 | 746 | 746 | **748** | 747 | 748 | 747 | 747 | 747 | 586 | 509 | 0 |
+| ss_100C_1v60 | 1025 | 1025 | **1027** | 1026 | **1027** | 1026 | 1026 | 1027 | 843 | 748 | 0 |
+| ss_n40C_1v60 | 3262 | 3261 | **3276** | 3274 | 3276 | 3274 | 3275 | 3275 | 1832 | 1284 | 0 |
+| ff_n40C_1v95 | 611 | 610 | **613** | 612 | 613 | 612 | 612 | 612 | 451 | 378 | 0 |
+| ff_100C_1v95 | 456 | 456 | 457 | 456 | **457** | 456 | 457 | 457 | 386 | 352 | 0 |
 
 **mutual4**
 
 | corner | D0=0 alone | D1=0 alone | D2=0 alone | D3=0 alone | D0=1 alone | D1=1 alone | D2=1 alone | D3=1 alone | D0=D1=1 | wrong |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 895 | 895 | **895** | 895 | 692 | 692 | 692 | 692 | 738 | 0 |
-| ss_100C_1v60 | 1337 | **1337** | **1337** | 1337 | 1020 | 1020 | 1020 | 1020 | 1090 | 0 |
-| ss_n40C_1v60 | — | — | — | — | — | — | — | — | — | 17 |
-| ff_n40C_1v95 | 594 | 594 | **594** | 594 | 469 | 469 | 469 | 469 | 497 | 0 |
-| ff_100C_1v95 | 354 | **354** | **354** | 354 | 302 | 302 | 302 | 302 | 302 | 0 |
+| tt_025C_1v80 | 551 | **551** | 551 | 551 | 506 | 506 | 506 | 506 | 511 | 0 |
+| ss_100C_1v60 | 800 | **800** | **800** | 800 | 747 | 747 | 747 | 747 | 752 | 0 |
+| ss_n40C_1v60 | 1480 | 1480 | **1480** | 1480 | 1167 | 1167 | 1167 | 1167 | 1243 | 0 |
+| ff_n40C_1v95 | 417 | **417** | **417** | 417 | 373 | 373 | 373 | 373 | 379 | 0 |
+| ff_100C_1v95 | 368 | **368** | **368** | 368 | 353 | 353 | 353 | 353 | 351 | 0 |
 
 The same cycles' VDD energy (fJ, tt):
 
-- eq4: A0=1,B0=0 111, A0=0,B0=1 111, A1=1,B1=0 111, A1=0,B1=1 111, A2=1,B2=0 111, A2=0,B2=1 111, A3=1,B3=0 111, A3=0,B3=1 111, bits 0,1 104, all bits 90
-- eq4nf: A0=1,B0=0 102, A0=0,B0=1 102, A1=1,B1=0 102, A1=0,B1=1 102, A2=1,B2=0 102, A2=0,B2=1 102, A3=1,B3=0 102, A3=0,B3=1 102, bits 0,1 97, all bits 89
-- eq4k: A0=1,B0=0 131, A0=0,B0=1 131, A1=1,B1=0 131, A1=0,B1=1 131, A2=1,B2=0 131, A2=0,B2=1 131, A3=1,B3=0 131, A3=0,B3=1 131, bits 0,1 119, all bits 103
-- mutual4: D0=0 alone 120, D1=0 alone 120, D2=0 alone 120, D3=0 alone 120, D0=1 alone 94, D1=1 alone 94, D2=1 alone 94, D3=1 alone 94, D0=D1=1 90
+- eq4: A0=1,B0=0 116, A0=0,B0=1 117, A1=1,B1=0 117, A1=0,B1=1 117, A2=1,B2=0 117, A2=0,B2=1 117, A3=1,B3=0 117, A3=0,B3=1 117, bits 0,1 106, all bits 92
+- eq4nf: A0=1,B0=0 114, A0=0,B0=1 115, A1=1,B1=0 115, A1=0,B1=1 115, A2=1,B2=0 115, A2=0,B2=1 115, A3=1,B3=0 115, A3=0,B3=1 115, bits 0,1 105, all bits 96
+- eq4k: A0=1,B0=0 131, A0=0,B0=1 132, A1=1,B1=0 132, A1=0,B1=1 132, A2=1,B2=0 132, A2=0,B2=1 132, A3=1,B3=0 132, A3=0,B3=1 132, bits 0,1 118, all bits 103
+- mutual4: D0=0 alone 121, D1=0 alone 121, D2=0 alone 121, D3=0 alone 121, D0=1 alone 96, D1=1 alone 96, D2=1 alone 96, D3=1 alone 96, D0=D1=1 91
 
 ## 2. Clock slew
 
-Requirement: an `ixant12__buf_2` (extracted) driving 8 comparator CLK pins (6.3 fF each, the largest measured C_clk) and 10 fF of wire,
+Requirement: an `ixant12__buf_2` (extracted) driving 8 comparator CLK pins (6.1 fF each, the largest measured C_clk) and 10 fF of wire,
 input edge 50 ps 20-80 %. The larger of its rise and fall slews is applied to both CLK edges.
 
 | corner | buf_2 20-80 % rise | fall | required |
 |---|---|---|---|
-| tt_025C_1v80 | 260 ps | 139 ps | 260 ps |
-| ss_100C_1v60 | 333 ps | 213 ps | 333 ps |
-| ss_n40C_1v60 | 414 ps | 174 ps | 414 ps |
-| ff_n40C_1v95 | 233 ps | 99 ps | 233 ps |
-| ff_100C_1v95 | 209 ps | 122 ps | 209 ps |
+| tt_025C_1v80 | 253 ps | 135 ps | 253 ps |
+| ss_100C_1v60 | 324 ps | 207 ps | 324 ps |
+| ss_n40C_1v60 | 403 ps | 170 ps | 403 ps |
+| ff_n40C_1v95 | 227 ps | 96 ps | 227 ps |
+| ff_100C_1v95 | 203 ps | 118 ps | 203 ps |
 
 **2a, clock slew alone.** Wrong samples of the quick vector set at the operating clock, per
 CLK 20-80 % slew on both edges. The inputs change 60 ps after the falling CLK edge has ended;
@@ -162,26 +140,26 @@ test here:
 Slews whose 0-100 % ramp does not fit in T/2 − 100 ps are not run (—). Verdict: every slew
 up to the requirement passes.
 
-| cell | corner | 10 ps | 30 ps | 60 ps | 100 ps | 150 ps | 200 ps | 209 ps | 233 ps | 260 ps | 300 ps | 333 ps | 414 ps | 500 ps | largest passing | verdict |
+| cell | corner | 10 ps | 30 ps | 60 ps | 100 ps | 150 ps | 200 ps | 203 ps | 227 ps | 253 ps | 300 ps | 324 ps | 403 ps | 500 ps | largest passing | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | eq4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | eq4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
+| eq4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | — | 0 | 0 | 500 ps | pass |
 | eq4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | eq4 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
-| eq4nf | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
+| eq4nf | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 4 | 300 ps | pass |
 | eq4nf | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4nf | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
-| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
-| eq4nf | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 4 | 300 ps | pass |
+| eq4nf | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | — | 0 | 0 | 500 ps | pass |
+| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 4 | 300 ps | pass |
+| eq4nf | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 5 | 300 ps | pass |
 | eq4k | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | eq4k | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| eq4k | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
+| eq4k | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | — | 0 | 0 | 500 ps | pass |
 | eq4k | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | eq4k | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | 0 | — | 0 | 500 ps | pass |
-| mutual4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | 10 | — | — | — | 10 | — | 10 | 10 | — | **FAIL** (required 414 ps) |
+| mutual4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | — | 0 | — | 0 | 0 | 500 ps | pass |
 | mutual4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | — | 0 | — | 0 | — | — | 0 | 500 ps | pass |
 | mutual4 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | — | — | 0 | — | — | 0 | 500 ps | pass |
 
@@ -198,24 +176,24 @@ clock-to-output delay > 0. The margin (−hold) is what is left for clock skew.
 |---|---|---|---|---|---|---|---|---|
 | eq4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| eq4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| eq4 | ff_100C_1v95 | 2 | 1 | 0 | 0 | 0 | -50 ps | pass |
+| eq4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4 | ff_n40C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| eq4 | ff_100C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
 | eq4nf | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4nf | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| eq4nf | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4nf | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| eq4nf | ff_100C_1v95 | 1 | 1 | 0 | 0 | 0 | -50 ps | pass |
+| eq4nf | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4nf | ff_n40C_1v95 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| eq4nf | ff_100C_1v95 | 1 | 0 | 0 | 0 | 0 | -100 ps | pass |
 | eq4k | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | eq4k | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| eq4k | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
-| eq4k | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4k | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
+| eq4k | ff_n40C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
 | eq4k | ff_100C_1v95 | 2 | 0 | 0 | 0 | 0 | -100 ps | pass |
 | mutual4 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | mutual4 | ss_100C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| mutual4 | ss_n40C_1v60 | 10 | 10 | 10 | 10 | 10 | > 60 ps | **FAIL** |
+| mutual4 | ss_n40C_1v60 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
 | mutual4 | ff_n40C_1v95 | 0 | 0 | 0 | 0 | 0 | -200 ps | pass |
-| mutual4 | ff_100C_1v95 | 3 | 0 | 0 | 0 | 0 | -100 ps | pass |
+| mutual4 | ff_100C_1v95 | 4 | 0 | 0 | 0 | 0 | -100 ps | pass |
 
 ## 3. Charge sharing on NODE_1, and input setup
 
@@ -232,57 +210,57 @@ Columns:
 - drop: the largest fall of NODE_1 during an evaluation (npre − min). This is charge sharing
   and coupling inside the evaluation itself.
 
-Limit: NODE_1 min ≥ V_det + 0.10 VDD, and Y correct, at the stated setup of 300 ps.
+Limit: NODE_1 min ≥ V_det + 0.10 VDD, and Y correct, at the stated setup of 400 ps.
 
-| cell | corner | npre | drop | NODE_1 min | − V_det | limit | b max | wrong | verdict |
+| cell | corner | npre | drop | NODE_1 min | − V_det | limit | bb max | wrong | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.681 V | 0.194 V | 1.651 V | +0.522 V | 0.180 V | 0.02 V | 0 | pass |
-| eq4 | ss_100C_1v60 | 1.360 V | 0.179 V | 1.323 V | +0.341 V | 0.160 V | 0.03 V | 0 | pass |
-| eq4 | ss_n40C_1v60 | 1.260 V | 0.177 V | 1.207 V | +0.520 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4 | ff_n40C_1v95 | 1.901 V | 0.213 V | 1.813 V | +0.551 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4 | ff_100C_1v95 | 1.904 V | 0.227 V | 1.793 V | +0.227 V | 0.195 V | 0.02 V | 0 | pass |
-| eq4nf | tt_025C_1v80 | 1.832 V | 0.030 V | 1.802 V | +0.673 V | 0.180 V | 0.02 V | 0 | pass |
-| eq4nf | ss_100C_1v60 | 1.630 V | 0.030 V | 1.600 V | +0.618 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4nf | ss_n40C_1v60 | 1.629 V | 0.028 V | 1.601 V | +0.914 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4nf | ff_n40C_1v95 | 1.984 V | 0.030 V | 1.954 V | +0.692 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4nf | ff_100C_1v95 | 1.982 V | 0.033 V | 1.949 V | +0.383 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4k | tt_025C_1v80 | 1.689 V | 0.144 V | 1.672 V | +0.543 V | 0.180 V | 0.02 V | 0 | pass |
-| eq4k | ss_100C_1v60 | 1.379 V | 0.132 V | 1.358 V | +0.376 V | 0.160 V | 0.03 V | 0 | pass |
-| eq4k | ss_n40C_1v60 | 1.291 V | 0.131 V | 1.261 V | +0.574 V | 0.160 V | 0.02 V | 0 | pass |
-| eq4k | ff_n40C_1v95 | 1.905 V | 0.155 V | 1.862 V | +0.600 V | 0.195 V | 0.01 V | 0 | pass |
-| eq4k | ff_100C_1v95 | 1.903 V | 0.160 V | 1.852 V | +0.287 V | 0.195 V | 0.02 V | 0 | pass |
-| mutual4 | tt_025C_1v80 | 1.838 V | 0.146 V | 1.734 V | +0.605 V | 0.180 V | 0.03 V | 0 | pass |
-| mutual4 | ss_100C_1v60 | 1.609 V | 0.135 V | 1.535 V | +0.553 V | 0.160 V | 0.04 V | 0 | pass |
-| mutual4 | ss_n40C_1v60 | 1.598 V | 0.105 V | 1.559 V | +0.872 V | 0.160 V | 0.03 V | 0 | pass |
-| mutual4 | ff_n40C_1v95 | 1.999 V | 0.127 V | 1.908 V | +0.645 V | 0.195 V | 0.01 V | 0 | pass |
-| mutual4 | ff_100C_1v95 | 1.994 V | 0.182 V | 1.847 V | +0.281 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4 | tt_025C_1v80 | 1.767 V | 0.095 V | 1.761 V | +0.459 V | 0.180 V | 0.02 V | 0 | pass |
+| eq4 | ss_100C_1v60 | 1.487 V | 0.076 V | 1.476 V | +0.244 V | 0.160 V | 0.03 V | 0 | pass |
+| eq4 | ss_n40C_1v60 | 1.416 V | 0.110 V | 1.404 V | +0.331 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4 | ff_n40C_1v95 | 1.955 V | 0.116 V | 1.898 V | +0.580 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4 | ff_100C_1v95 | 1.952 V | 0.121 V | 1.889 V | +0.347 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4nf | tt_025C_1v80 | 1.827 V | 0.014 V | 1.814 V | +0.512 V | 0.180 V | 0.01 V | 0 | pass |
+| eq4nf | ss_100C_1v60 | 1.625 V | 0.012 V | 1.613 V | +0.380 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4nf | ss_n40C_1v60 | 1.624 V | 0.016 V | 1.608 V | +0.536 V | 0.160 V | 0.01 V | 0 | pass |
+| eq4nf | ff_n40C_1v95 | 1.979 V | 0.014 V | 1.965 V | +0.647 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4nf | ff_100C_1v95 | 1.978 V | 0.007 V | 1.971 V | +0.429 V | 0.195 V | 0.01 V | 0 | pass |
+| eq4k | tt_025C_1v80 | 1.766 V | 0.077 V | 1.759 V | +0.457 V | 0.180 V | 0.02 V | 0 | pass |
+| eq4k | ss_100C_1v60 | 1.492 V | 0.070 V | 1.481 V | +0.248 V | 0.160 V | 0.03 V | 0 | pass |
+| eq4k | ss_n40C_1v60 | 1.436 V | 0.084 V | 1.425 V | +0.353 V | 0.160 V | 0.02 V | 0 | pass |
+| eq4k | ff_n40C_1v95 | 1.953 V | 0.088 V | 1.918 V | +0.600 V | 0.195 V | 0.02 V | 0 | pass |
+| eq4k | ff_100C_1v95 | 1.948 V | 0.101 V | 1.905 V | +0.363 V | 0.195 V | 0.02 V | 0 | pass |
+| mutual4 | tt_025C_1v80 | 1.838 V | 0.049 V | 1.818 V | +0.516 V | 0.180 V | 0.02 V | 0 | pass |
+| mutual4 | ss_100C_1v60 | 1.624 V | 0.041 V | 1.617 V | +0.385 V | 0.160 V | 0.03 V | 0 | pass |
+| mutual4 | ss_n40C_1v60 | 1.622 V | 0.052 V | 1.609 V | +0.536 V | 0.160 V | 0.02 V | 0 | pass |
+| mutual4 | ff_n40C_1v95 | 1.995 V | 0.054 V | 1.968 V | +0.649 V | 0.195 V | 0.02 V | 0 | pass |
+| mutual4 | ff_100C_1v95 | 1.991 V | 0.084 V | 1.933 V | +0.391 V | 0.195 V | 0.02 V | 0 | pass |
 
 Setup sweep (the same sequence): npre / NODE_1 min / wrong samples, for each input setup
 time. Where a setup fails, npre is already below V_det: the precharge had not finished.
 This is a setup violation, not charge lost in the evaluation.
 
-| cell | corner | 50 ps | 100 ps | 200 ps | 300 ps | 400 ps |
-|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.07 / -0.04 V / 6 | 1.13 / -0.04 V / 6 | 1.45 / 1.41 V / 0 | 1.68 / 1.65 V / 0 | 1.78 / 1.68 V / 0 |
-| eq4 | ss_100C_1v60 | 0.99 / -0.04 V / 8 | 1.01 / -0.04 V / 6 | 1.14 / 1.08 V / 0 | 1.36 / 1.32 V / 0 | 1.49 / 1.46 V / 0 |
-| eq4 | ss_n40C_1v60 | 1.12 / 0.80 V / 0 | 1.13 / 0.82 V / 0 | 1.18 / 0.95 V / 0 | 1.26 / 1.21 V / 0 | 1.42 / 1.39 V / 0 |
-| eq4 | ff_n40C_1v95 | 1.12 / -0.04 V / 6 | 1.24 / -0.04 V / 6 | 1.70 / 1.67 V / 0 | 1.90 / 1.81 V / 0 | 1.96 / 1.81 V / 0 |
-| eq4 | ff_100C_1v95 | 1.03 / -0.03 V / 6 | 1.27 / -0.03 V / 6 | 1.73 / 1.70 V / 0 | 1.90 / 1.79 V / 0 | 1.96 / 1.79 V / 0 |
-| eq4nf | tt_025C_1v80 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 | 1.83 / 1.80 V / 0 |
-| eq4nf | ss_100C_1v60 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 |
-| eq4nf | ss_n40C_1v60 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 | 1.63 / 1.60 V / 0 |
-| eq4nf | ff_n40C_1v95 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 |
-| eq4nf | ff_100C_1v95 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 | 1.98 / 1.95 V / 0 |
-| eq4k | tt_025C_1v80 | 1.10 / -0.04 V / 6 | 1.16 / 1.06 V / 0 | 1.49 / 1.47 V / 0 | 1.69 / 1.67 V / 0 | 1.77 / 1.72 V / 0 |
-| eq4k | ss_100C_1v60 | 1.01 / -0.04 V / 6 | 1.02 / -0.03 V / 6 | 1.18 / 1.14 V / 0 | 1.38 / 1.36 V / 0 | 1.50 / 1.48 V / 0 |
-| eq4k | ss_n40C_1v60 | 1.13 / 0.96 V / 0 | 1.14 / 0.98 V / 0 | 1.19 / 1.06 V / 0 | 1.29 / 1.26 V / 0 | 1.44 / 1.42 V / 0 |
-| eq4k | ff_n40C_1v95 | 1.16 / -0.04 V / 6 | 1.30 / 1.26 V / 0 | 1.73 / 1.71 V / 0 | 1.91 / 1.86 V / 0 | 1.96 / 1.86 V / 0 |
-| eq4k | ff_100C_1v95 | 1.08 / -0.03 V / 6 | 1.34 / 1.09 V / 0 | 1.75 / 1.73 V / 0 | 1.90 / 1.85 V / 0 | 1.96 / 1.85 V / 0 |
-| mutual4 | tt_025C_1v80 | 1.30 / 1.21 V / 0 | 1.56 / 1.51 V / 0 | 1.79 / 1.73 V / 0 | 1.84 / 1.73 V / 0 | 1.85 / 1.73 V / 0 |
-| mutual4 | ss_100C_1v60 | 1.14 / 0.96 V / 0 | 1.28 / 1.22 V / 0 | 1.53 / 1.48 V / 0 | 1.61 / 1.54 V / 0 | 1.63 / 1.54 V / 0 |
-| mutual4 | ss_n40C_1v60 | 1.23 / 0.94 V / 0 | 1.27 / 1.15 V / 0 | 1.49 / 1.45 V / 0 | 1.60 / 1.56 V / 0 | 1.63 / 1.57 V / 0 |
-| mutual4 | ff_n40C_1v95 | 1.46 / 1.39 V / 0 | 1.79 / 1.74 V / 0 | 1.98 / 1.91 V / 0 | 2.00 / 1.91 V / 0 | 2.00 / 1.91 V / 0 |
-| mutual4 | ff_100C_1v95 | 1.49 / 1.40 V / 0 | 1.80 / 1.76 V / 0 | 1.97 / 1.85 V / 0 | 1.99 / 1.85 V / 0 | 2.00 / 1.85 V / 0 |
+| cell | corner | 50 ps | 100 ps | 200 ps | 300 ps | 400 ps | 500 ps |
+|---|---|---|---|---|---|---|---|
+| eq4 | tt_025C_1v80 | 1.07 / -0.04 V / 8 | 1.13 / -0.03 V / 6 | 1.45 / 1.44 V / 0 | 1.67 / 1.66 V / 0 | 1.77 / 1.76 V / 0 | 1.80 / 1.77 V / 0 |
+| eq4 | ss_100C_1v60 | 0.99 / -0.03 V / 10 | 1.01 / -0.03 V / 6 | 1.15 / -0.03 V / 6 | 1.36 / 1.34 V / 0 | 1.49 / 1.48 V / 0 | 1.56 / 1.55 V / 0 |
+| eq4 | ss_n40C_1v60 | 1.12 / -0.03 V / 10 | 1.13 / -0.03 V / 6 | 1.17 / -0.03 V / 6 | 1.26 / 1.23 V / 0 | 1.42 / 1.40 V / 0 | 1.52 / 1.51 V / 0 |
+| eq4 | ff_n40C_1v95 | 1.13 / -0.03 V / 6 | 1.25 / -0.03 V / 6 | 1.69 / 1.68 V / 0 | 1.89 / 1.88 V / 0 | 1.95 / 1.90 V / 0 | 1.97 / 1.90 V / 0 |
+| eq4 | ff_100C_1v95 | 1.03 / -0.03 V / 9 | 1.28 / -0.03 V / 6 | 1.73 / 1.72 V / 0 | 1.90 / 1.89 V / 0 | 1.95 / 1.89 V / 0 | 1.97 / 1.89 V / 0 |
+| eq4nf | tt_025C_1v80 | 1.83 / 1.81 V / 0 | 1.83 / 1.81 V / 0 | 1.83 / 1.81 V / 0 | 1.83 / 1.81 V / 0 | 1.83 / 1.81 V / 0 | 1.83 / 1.81 V / 0 |
+| eq4nf | ss_100C_1v60 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 | 1.63 / 1.61 V / 0 | 1.63 / 1.61 V / 0 | 1.63 / 1.61 V / 0 | 1.63 / 1.61 V / 0 |
+| eq4nf | ss_n40C_1v60 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 | 1.62 / 1.61 V / 0 |
+| eq4nf | ff_n40C_1v95 | 1.98 / 1.96 V / 0 | 1.98 / 1.96 V / 0 | 1.98 / 1.96 V / 0 | 1.98 / 1.96 V / 0 | 1.98 / 1.96 V / 0 | 1.98 / 1.96 V / 0 |
+| eq4nf | ff_100C_1v95 | 1.98 / 1.97 V / 0 | 1.98 / 1.97 V / 0 | 1.98 / 1.97 V / 0 | 1.98 / 1.97 V / 0 | 1.98 / 1.97 V / 0 | 1.98 / 1.97 V / 0 |
+| eq4k | tt_025C_1v80 | 1.10 / -0.03 V / 6 | 1.16 / -0.03 V / 6 | 1.49 / 1.47 V / 0 | 1.68 / 1.67 V / 0 | 1.77 / 1.76 V / 0 | 1.80 / 1.78 V / 0 |
+| eq4k | ss_100C_1v60 | 1.01 / -0.03 V / 6 | 1.03 / -0.03 V / 6 | 1.18 / 1.16 V / 0 | 1.38 / 1.36 V / 0 | 1.49 / 1.48 V / 0 | 1.55 / 1.55 V / 0 |
+| eq4k | ss_n40C_1v60 | 1.14 / -0.03 V / 6 | 1.15 / -0.03 V / 6 | 1.19 / 1.08 V / 0 | 1.30 / 1.27 V / 0 | 1.44 / 1.43 V / 0 | 1.52 / 1.51 V / 0 |
+| eq4k | ff_n40C_1v95 | 1.16 / -0.03 V / 6 | 1.31 / 1.29 V / 0 | 1.72 / 1.72 V / 0 | 1.90 / 1.89 V / 0 | 1.95 / 1.92 V / 0 | 1.97 / 1.92 V / 0 |
+| eq4k | ff_100C_1v95 | 1.08 / -0.02 V / 6 | 1.35 / -0.02 V / 6 | 1.74 / 1.74 V / 0 | 1.89 / 1.89 V / 0 | 1.95 / 1.91 V / 0 | 1.97 / 1.91 V / 0 |
+| mutual4 | tt_025C_1v80 | 1.31 / 1.26 V / 0 | 1.56 / 1.54 V / 0 | 1.78 / 1.77 V / 0 | 1.83 / 1.82 V / 0 | 1.84 / 1.82 V / 0 | 1.84 / 1.82 V / 0 |
+| mutual4 | ss_100C_1v60 | 1.15 / -0.04 V / 11 | 1.29 / 1.26 V / 0 | 1.52 / 1.51 V / 0 | 1.60 / 1.59 V / 0 | 1.62 / 1.62 V / 0 | 1.63 / 1.62 V / 0 |
+| mutual4 | ss_n40C_1v60 | 1.23 / -0.03 V / 11 | 1.27 / 1.20 V / 0 | 1.48 / 1.46 V / 0 | 1.59 / 1.57 V / 0 | 1.62 / 1.61 V / 0 | 1.63 / 1.61 V / 0 |
+| mutual4 | ff_n40C_1v95 | 1.47 / 1.44 V / 0 | 1.78 / 1.76 V / 0 | 1.96 / 1.95 V / 0 | 1.99 / 1.97 V / 0 | 2.00 / 1.97 V / 0 | 2.00 / 1.97 V / 0 |
+| mutual4 | ff_100C_1v95 | 1.50 / 1.49 V / 0 | 1.79 / 1.79 V / 0 | 1.96 / 1.93 V / 0 | 1.99 / 1.93 V / 0 | 1.99 / 1.93 V / 0 | 1.99 / 1.93 V / 0 |
 
 ## 4. Output hold through precharge
 
@@ -300,25 +278,25 @@ The implied minimum clock is 1 / (2 × hold).
 
 | cell | corner | y0 (held 1) | hold 1 | Y end | y0 (held 0) | hold 0 | Y end | min clock | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4 | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4 | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4nf | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4nf | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4nf | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4k | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4k | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| eq4k | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| mutual4 | tt_025C_1v80 | 1.80 V | > 400 ns | 1.80 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| mutual4 | ss_100C_1v60 | 1.60 V | > 400 ns | 1.60 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
-| mutual4 | ff_100C_1v95 | 1.95 V | > 400 ns | 1.95 V | -0.00 V | > 400 ns | 0.00 V | < 1.25 MHz | pass |
+| eq4 | tt_025C_1v80 | 1.78 V | > 400 ns | 1.94 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4 | ss_100C_1v60 | 1.58 V | > 400 ns | 1.68 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4 | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
+| eq4nf | tt_025C_1v80 | 1.78 V | > 400 ns | 1.93 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4nf | ss_100C_1v60 | 1.58 V | > 400 ns | 1.67 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4nf | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
+| eq4k | tt_025C_1v80 | 1.78 V | > 400 ns | 1.94 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4k | ss_100C_1v60 | 1.58 V | > 400 ns | 1.68 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| eq4k | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
+| mutual4 | tt_025C_1v80 | 1.78 V | > 400 ns | 1.93 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| mutual4 | ss_100C_1v60 | 1.58 V | > 400 ns | 1.68 V | -0.05 V | > 400 ns | -0.03 V | < 1.25 MHz | pass |
+| mutual4 | ff_100C_1v95 | 1.93 V | > 400 ns | 1.97 V | -0.06 V | > 400 ns | 0.07 V | < 1.25 MHz | pass |
 
 ## 4b. Evaluation retention (CLK stopped high)
 
 CLK rises once and stays high, with equal inputs (EQ0: pairs 0/0, PMOS on; EQ1: pairs 1/1, NMOS
-on; mutual all 0 / all 1). In evaluation nothing restores NODE_1 or b, except the keeper
-in eq4k. The pairs' off devices let NODE_1 droop, and P3's leakage (which rises as NODE_1
-droops) charges b until N3 regenerates a false "unequal". The table gives the time from
+on; mutual all 0 / all 1). In evaluation nothing restores NODE_1, except the keeper in
+eq4k. The pairs' off devices and N3 let NODE_1 droop until it crosses the detector's trip
+level V_det, b rises and N3 regenerates a false "unequal". The table gives the time from
 CLK rise until Y passes 0.5 VDD (400 ns simulated), NODE_1 after 10 ns, and NODE_1 / b at
 400 ns.
 
@@ -328,18 +306,18 @@ bench 4. A cell without a keeper that falls short has a minimum clock frequency:
 
 | cell | corner | EQ0: false Y at | NODE_1 10 ns | NODE_1 / b end | EQ1: false Y at | NODE_1 10 ns | NODE_1 / b end | min clock | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | > 400 ns | 1.807 V | 1.81 / -0.19 V | > 400 ns | 1.709 V | 1.71 / -0.23 V | < 1.25 MHz | pass |
-| eq4 | ss_100C_1v60 | > 400 ns | 1.605 V | 1.60 / -0.13 V | > 400 ns | 1.513 V | 1.49 / 0.02 V | < 1.25 MHz | pass |
-| eq4 | ff_100C_1v95 | 198.2 ns | 1.960 V | 0.00 / 1.95 V | 34.1 ns | 1.804 V | 0.00 / 1.95 V | 14.6 MHz | **FAIL** (false 'unequal' after 34 ns) |
-| eq4nf | tt_025C_1v80 | > 400 ns | 1.808 V | 1.81 / -0.19 V | > 400 ns | 1.959 V | 1.78 / -0.21 V | < 1.25 MHz | pass |
-| eq4nf | ss_100C_1v60 | > 400 ns | 1.606 V | 1.60 / -0.13 V | > 400 ns | 1.691 V | 1.51 / -0.07 V | < 1.25 MHz | pass |
-| eq4nf | ff_100C_1v95 | 199.8 ns | 1.962 V | 0.00 / 1.95 V | 39.4 ns | 1.840 V | 0.00 / 1.95 V | 12.7 MHz | **FAIL** (false 'unequal' after 39 ns) |
-| eq4k | tt_025C_1v80 | > 400 ns | 1.800 V | 1.80 / -0.20 V | > 400 ns | 1.800 V | 1.80 / -0.26 V | < 1.25 MHz | pass |
-| eq4k | ss_100C_1v60 | > 400 ns | 1.600 V | 1.60 / -0.15 V | > 400 ns | 1.599 V | 1.60 / -0.18 V | < 1.25 MHz | pass |
-| eq4k | ff_100C_1v95 | 292.6 ns | 1.950 V | 0.00 / 1.95 V | 240.1 ns | 1.930 V | 0.00 / 1.95 V | 2.1 MHz | pass |
-| mutual4 | tt_025C_1v80 | > 400 ns | 1.812 V | 1.81 / -0.19 V | > 400 ns | 1.772 V | 1.76 / -0.23 V | < 1.25 MHz | pass |
-| mutual4 | ss_100C_1v60 | > 400 ns | 1.610 V | 1.61 / -0.14 V | > 400 ns | 1.570 V | 1.52 / -0.08 V | < 1.25 MHz | pass |
-| mutual4 | ff_100C_1v95 | 197.8 ns | 1.967 V | 0.00 / 1.95 V | 44.6 ns | 1.848 V | 0.00 / 1.95 V | 11.2 MHz | **FAIL** (false 'unequal' after 45 ns) |
+| eq4 | tt_025C_1v80 | > 400 ns | 1.833 V | 1.83 / 0.26 V | > 400 ns | 1.797 V | 1.77 / 0.28 V | < 1.25 MHz | pass |
+| eq4 | ss_100C_1v60 | > 400 ns | 1.631 V | 1.63 / 0.30 V | > 400 ns | 1.593 V | 1.51 / 0.35 V | < 1.25 MHz | pass |
+| eq4 | ff_100C_1v95 | > 400 ns | 1.996 V | 1.97 / 0.47 V | > 400 ns | 1.836 V | 1.69 / 0.63 V | < 1.25 MHz | pass |
+| eq4nf | tt_025C_1v80 | > 400 ns | 1.831 V | 1.83 / 0.26 V | > 400 ns | 1.966 V | 1.79 / 0.27 V | < 1.25 MHz | pass |
+| eq4nf | ss_100C_1v60 | > 400 ns | 1.630 V | 1.63 / 0.30 V | > 400 ns | 1.699 V | 1.51 / 0.34 V | < 1.25 MHz | pass |
+| eq4nf | ff_100C_1v95 | > 400 ns | 1.995 V | 1.97 / 0.47 V | > 400 ns | 1.846 V | 1.69 / 0.63 V | < 1.25 MHz | pass |
+| eq4k | tt_025C_1v80 | > 400 ns | 1.801 V | 1.80 / 0.27 V | > 400 ns | 1.800 V | 1.80 / 0.27 V | < 1.25 MHz | pass |
+| eq4k | ss_100C_1v60 | > 400 ns | 1.603 V | 1.60 / 0.31 V | > 400 ns | 1.599 V | 1.60 / 0.31 V | < 1.25 MHz | pass |
+| eq4k | ff_100C_1v95 | > 400 ns | 1.950 V | 1.95 / 0.48 V | > 400 ns | 1.930 V | 1.93 / 0.49 V | < 1.25 MHz | pass |
+| mutual4 | tt_025C_1v80 | > 400 ns | 1.854 V | 1.85 / 0.26 V | > 400 ns | 1.859 V | 1.80 / 0.27 V | < 1.25 MHz | pass |
+| mutual4 | ss_100C_1v60 | > 400 ns | 1.652 V | 1.64 / 0.30 V | > 400 ns | 1.646 V | 1.53 / 0.33 V | < 1.25 MHz | pass |
+| mutual4 | ff_100C_1v95 | > 400 ns | 2.025 V | 1.97 / 0.47 V | > 400 ns | 1.872 V | 1.72 / 0.60 V | < 1.25 MHz | pass |
 
 ## 5. Input noise pulse during an equal evaluation
 
@@ -359,46 +337,46 @@ one passes too).
 
 | cell | corner | polarity | w 20 ps | w 50 ps | w 100 ps | w 200 ps | w 400 ps | verdict |
 |---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | pass |
-| eq4 | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| eq4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
+| eq4 | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | pass |
+| eq4 | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.6 | pass |
+| eq4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
+| eq4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
 | eq4 | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | eq4 | ss_n40C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4 | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.5 | pass |
-| eq4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| eq4 | ff_100C_1v95 | up | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.4 | pass |
-| eq4 | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.6 | 0.5 | pass |
-| eq4nf | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | pass |
-| eq4nf | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| eq4nf | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4nf | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
+| eq4 | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | pass |
+| eq4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.6 | pass |
+| eq4 | ff_100C_1v95 | up | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | 0.4 | pass |
+| eq4 | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.5 | 0.4 | pass |
+| eq4nf | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | pass |
+| eq4nf | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
+| eq4nf | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.6 | pass |
+| eq4nf | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
 | eq4nf | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | eq4nf | ss_n40C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4nf | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.5 | pass |
-| eq4nf | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
+| eq4nf | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.5 | 0.4 | pass |
+| eq4nf | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
 | eq4nf | ff_100C_1v95 | up | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | 0.4 | pass |
-| eq4nf | ff_100C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.6 | 0.5 | pass |
-| eq4k | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
+| eq4nf | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.5 | 0.5 | pass |
+| eq4k | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | pass |
+| eq4k | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
+| eq4k | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | pass |
+| eq4k | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
 | eq4k | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | eq4k | ss_n40C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
-| eq4k | ff_100C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.5 | pass |
-| eq4k | ff_100C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | pass |
-| mutual4 | tt_025C_1v80 | up | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.6 | 0.5 | pass |
-| mutual4 | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| mutual4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.6 | pass |
-| mutual4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | pass |
-| mutual4 | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
+| eq4k | ff_n40C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.5 | pass |
+| eq4k | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.8 | pass |
+| eq4k | ff_100C_1v95 | up | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | 0.6 | 0.4 | pass |
+| eq4k | ff_100C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.6 | pass |
+| mutual4 | tt_025C_1v80 | up | ≥ 1.0 | 0.8 | 0.6 | 0.6 | 0.5 | pass |
+| mutual4 | tt_025C_1v80 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.6 | pass |
+| mutual4 | ss_100C_1v60 | up | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.5 | pass |
+| mutual4 | ss_100C_1v60 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.6 | pass |
+| mutual4 | ss_n40C_1v60 | up | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.6 | 0.6 | pass |
 | mutual4 | ss_n40C_1v60 | down | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | ≥ 1.0 | pass |
 | mutual4 | ff_n40C_1v95 | up | ≥ 1.0 | 0.8 | 0.6 | 0.5 | 0.4 | pass |
-| mutual4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.8 | pass |
-| mutual4 | ff_100C_1v95 | up | ≥ 1.0 | 0.8 | 0.6 | 0.4 | 0.4 | pass |
-| mutual4 | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.6 | 0.5 | pass |
+| mutual4 | ff_n40C_1v95 | down | ≥ 1.0 | ≥ 1.0 | 0.8 | 0.8 | 0.6 | pass |
+| mutual4 | ff_100C_1v95 | up | ≥ 1.0 | 0.6 | 0.5 | 0.4 | 0.4 | pass |
+| mutual4 | ff_100C_1v95 | down | ≥ 1.0 | 0.8 | 0.6 | 0.5 | 0.4 | pass |
 
 ## Mismatch Monte Carlo
 
@@ -415,14 +393,14 @@ Limit: zero failing samples.
 
 | cell | corner | samples | failing | wrong values | CLK→Y mean / σ / max | NODE_1 min (worst) − V_det | verdict |
 |---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 200 | 0 | 0 | 1348 / 71.4 / 1521 ps | +0.555 V (σ 1.8 mV) | pass |
-| eq4 | ss_100C_1v60 | 200 | 0 | 0 | 2040 / 117.7 / 2329 ps | +0.526 V (σ 1.7 mV) | pass |
-| eq4nf | tt_025C_1v80 | 200 | 0 | 0 | 1390 / 80.4 / 1673 ps | +0.663 V (σ 0.6 mV) | pass |
-| eq4nf | ss_100C_1v60 | 200 | 0 | 0 | 2057 / 131.3 / 2518 ps | +0.609 V (σ 0.1 mV) | pass |
-| eq4k | tt_025C_1v80 | 200 | 0 | 0 | 1824 / 160.3 / 2345 ps | +0.593 V (σ 1.4 mV) | pass |
-| eq4k | ss_100C_1v60 | 200 | 0 | 0 | 2645 / 233.7 / 3410 ps | +0.560 V (σ 1.3 mV) | pass |
-| mutual4 | tt_025C_1v80 | 200 | 0 | 0 | 895 / 53.0 / 1030 ps | +0.608 V (σ 1.0 mV) | pass |
-| mutual4 | ss_100C_1v60 | 200 | 0 | 0 | 1337 / 83.9 / 1556 ps | +0.566 V (σ 0.9 mV) | pass |
+| eq4 | tt_025C_1v80 | 200 | 0 | 0 | 692 / 24.2 / 760 ps | +0.485 V (σ 1.3 mV) | pass |
+| eq4 | ss_100C_1v60 | 200 | 0 | 0 | 970 / 38.3 / 1067 ps | +0.363 V (σ 1.7 mV) | pass |
+| eq4nf | tt_025C_1v80 | 200 | 0 | 0 | 774 / 28.3 / 856 ps | +0.511 V (σ 0.4 mV) | pass |
+| eq4nf | ss_100C_1v60 | 200 | 0 | 0 | 1050 / 45.4 / 1205 ps | +0.380 V (σ 0.4 mV) | pass |
+| eq4k | tt_025C_1v80 | 200 | 0 | 0 | 749 / 29.7 / 834 ps | +0.479 V (σ 0.5 mV) | pass |
+| eq4k | ss_100C_1v60 | 200 | 0 | 0 | 1029 / 45.4 / 1164 ps | +0.351 V (σ 0.6 mV) | pass |
+| mutual4 | tt_025C_1v80 | 200 | 0 | 0 | 551 / 16.9 / 609 ps | +0.526 V (σ 0.5 mV) | pass |
+| mutual4 | ss_100C_1v60 | 200 | 0 | 0 | 800 / 29.1 / 910 ps | +0.394 V (σ 0.5 mV) | pass |
 
 ## Benchmark
 
@@ -432,10 +410,10 @@ operating clock above applies.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| eq4 | 312 MHz (3.2 ns) | 227 MHz (4.4 ns) | — | 500 MHz (2.0 ns) | 625 MHz (1.6 ns) |
-| eq4nf | 312 MHz (3.2 ns) | 227 MHz (4.4 ns) | — | 417 MHz (2.4 ns) | 625 MHz (1.6 ns) |
-| eq4k | 250 MHz (4.0 ns) | 156 MHz (6.4 ns) | — | 357 MHz (2.8 ns) | 625 MHz (1.6 ns) |
-| mutual4 | 500 MHz (2.0 ns) | 312 MHz (3.2 ns) | — | 625 MHz (1.6 ns) | 833 MHz (1.2 ns) |
+| eq4 | 500 MHz (2.0 ns) | 417 MHz (2.4 ns) | 200 MHz (5.0 ns) | 625 MHz (1.6 ns) | 833 MHz (1.2 ns) |
+| eq4nf | 500 MHz (2.0 ns) | 357 MHz (2.8 ns) | 200 MHz (5.0 ns) | 625 MHz (1.6 ns) | 625 MHz (1.6 ns) |
+| eq4k | 500 MHz (2.0 ns) | 357 MHz (2.8 ns) | 125 MHz (8.0 ns) | 625 MHz (1.6 ns) | 833 MHz (1.2 ns) |
+| mutual4 | 625 MHz (1.6 ns) | 500 MHz (2.0 ns) | 278 MHz (3.6 ns) | 833 MHz (1.2 ns) | 1000 MHz (1.0 ns) |
 
 Definitions for the table below:
 - CLK→Y at 50 %: the race bench's far-bit mismatch after an equal cycle (Y rises), and
@@ -449,26 +427,26 @@ Definitions for the table below:
 
 | cell | corner | CLK→Y rise | CLK→Y fall | max clock (eval) | E all-equal | E one-unequal | E random | C_clk | C_clk·V² | area |
 |---|---|---|---|---|---|---|---|---|---|---|
-| eq4 | tt_025C_1v80 | 1345 ps | 142 ps | 353 MHz | 12.0 fJ | 174.2 fJ | 165.3 fJ | 6.21 fF | 20.1 fJ | 56.3 µm² (30 sites) |
-| eq4 | ss_100C_1v60 | 2035 ps | 219 ps | 235 MHz | 9.9 fJ | 142.7 fJ | 133.1 fJ | 5.86 fF | 15.0 fJ | 56.3 µm² (30 sites) |
-| eq4 | ss_n40C_1v60 | — ps | — ps | — | 9.4 fJ | 50.1 fJ | 52.7 fJ | 5.61 fF | 14.4 fJ | 56.3 µm² (30 sites) |
-| eq4 | ff_n40C_1v95 | 883 ps | 98 ps | 527 MHz | 13.8 fJ | 196.0 fJ | 188.3 fJ | 6.47 fF | 24.6 fJ | 56.3 µm² (30 sites) |
-| eq4 | ff_100C_1v95 | 536 ps | 108 ps | 834 MHz | 17.1 fJ | 215.6 fJ | 199.3 fJ | 6.57 fF | 25.0 fJ | 56.3 µm² (30 sites) |
-| eq4nf | tt_025C_1v80 | 1390 ps | 141 ps | 342 MHz | 71.6 fJ | 193.3 fJ | 186.0 fJ | 4.77 fF | 15.4 fJ | 56.3 µm² (30 sites) |
-| eq4nf | ss_100C_1v60 | 2057 ps | 215 ps | 233 MHz | 61.6 fJ | 159.6 fJ | 153.0 fJ | 4.56 fF | 11.7 fJ | 56.3 µm² (30 sites) |
-| eq4nf | ss_n40C_1v60 | — ps | — ps | — | 53.8 fJ | 43.1 fJ | 51.8 fJ | 4.28 fF | 11.0 fJ | 56.3 µm² (30 sites) |
-| eq4nf | ff_n40C_1v95 | 942 ps | 98 ps | 496 MHz | 78.4 fJ | 215.6 fJ | 208.3 fJ | 4.85 fF | 18.5 fJ | 56.3 µm² (30 sites) |
-| eq4nf | ff_100C_1v95 | 594 ps | 107 ps | 760 MHz | 94.3 fJ | 231.4 fJ | 219.7 fJ | 5.03 fF | 19.1 fJ | 56.3 µm² (30 sites) |
-| eq4k | tt_025C_1v80 | 1819 ps | 145 ps | 264 MHz | 11.0 fJ | 198.4 fJ | 175.4 fJ | 6.23 fF | 20.2 fJ | 67.6 µm² (36 sites) |
-| eq4k | ss_100C_1v60 | 2644 ps | 223 ps | 183 MHz | 9.1 fJ | 160.6 fJ | 140.0 fJ | 5.87 fF | 15.0 fJ | 67.6 µm² (36 sites) |
-| eq4k | ss_n40C_1v60 | — ps | — ps | — | 8.9 fJ | 65.2 fJ | 64.6 fJ | 5.64 fF | 14.4 fJ | 67.6 µm² (36 sites) |
-| eq4k | ff_n40C_1v95 | 1192 ps | 100 ps | 397 MHz | 12.6 fJ | 223.7 fJ | 199.7 fJ | 6.43 fF | 24.5 fJ | 67.6 µm² (36 sites) |
-| eq4k | ff_100C_1v95 | 625 ps | 110 ps | 726 MHz | 16.3 fJ | 235.2 fJ | 205.5 fJ | 6.59 fF | 25.0 fJ | 67.6 µm² (36 sites) |
-| mutual4 | tt_025C_1v80 | 895 ps | 142 ps | 516 MHz | 11.6 fJ | 149.0 fJ | 134.6 fJ | 6.28 fF | 20.3 fJ | 43.2 µm² (23 sites) |
-| mutual4 | ss_100C_1v60 | 1337 ps | 218 ps | 350 MHz | 9.5 fJ | 120.3 fJ | 108.5 fJ | 5.90 fF | 15.1 fJ | 43.2 µm² (23 sites) |
-| mutual4 | ss_n40C_1v60 | — ps | — ps | — | 9.1 fJ | 41.8 fJ | 39.1 fJ | 5.66 fF | 14.5 fJ | 43.2 µm² (23 sites) |
-| mutual4 | ff_n40C_1v95 | 594 ps | 98 ps | 758 MHz | 13.3 fJ | 168.8 fJ | 152.8 fJ | 6.46 fF | 24.6 fJ | 43.2 µm² (23 sites) |
-| mutual4 | ff_100C_1v95 | 354 ps | 108 ps | 1197 MHz | 15.7 fJ | 175.6 fJ | 158.8 fJ | 6.63 fF | 25.2 fJ | 43.2 µm² (23 sites) |
+| eq4 | tt_025C_1v80 | 694 ps | 51 ps | 600 MHz | 79.4 fJ | 181.8 fJ | 170.4 fJ | 6.00 fF | 19.4 fJ | 56.3 µm² (30 sites) |
+| eq4 | ss_100C_1v60 | 972 ps | 82 ps | 434 MHz | 61.1 fJ | 146.5 fJ | 137.4 fJ | 5.65 fF | 14.5 fJ | 56.3 µm² (30 sites) |
+| eq4 | ss_n40C_1v60 | 2156 ps | 64 ps | 212 MHz | 100.0 fJ | 152.1 fJ | 138.7 fJ | 5.49 fF | 14.1 fJ | 56.3 µm² (30 sites) |
+| eq4 | ff_n40C_1v95 | 550 ps | 35 ps | 748 MHz | 107.0 fJ | 210.5 fJ | 196.2 fJ | 6.33 fF | 24.1 fJ | 56.3 µm² (30 sites) |
+| eq4 | ff_100C_1v95 | 436 ps | 43 ps | 904 MHz | 102.5 fJ | 221.3 fJ | 205.7 fJ | 6.41 fF | 24.4 fJ | 56.3 µm² (30 sites) |
+| eq4nf | tt_025C_1v80 | 773 ps | 51 ps | 548 MHz | 141.0 fJ | 281.4 fJ | 272.3 fJ | 4.57 fF | 14.8 fJ | 58.2 µm² (31 sites) |
+| eq4nf | ss_100C_1v60 | 1049 ps | 81 ps | 407 MHz | 114.3 fJ | 235.9 fJ | 228.8 fJ | 4.30 fF | 11.0 fJ | 58.2 µm² (31 sites) |
+| eq4nf | ss_n40C_1v60 | 2261 ps | 64 ps | 203 MHz | 146.2 fJ | 243.0 fJ | 233.3 fJ | 4.17 fF | 10.7 fJ | 58.2 µm² (31 sites) |
+| eq4nf | ff_n40C_1v95 | 632 ps | 35 ps | 667 MHz | 174.5 fJ | 308.3 fJ | 297.3 fJ | 4.76 fF | 18.1 fJ | 58.2 µm² (31 sites) |
+| eq4nf | ff_100C_1v95 | 503 ps | 43 ps | 806 MHz | 180.0 fJ | 314.9 fJ | 302.9 fJ | 4.88 fF | 18.6 fJ | 58.2 µm² (31 sites) |
+| eq4k | tt_025C_1v80 | 747 ps | 51 ps | 564 MHz | 78.6 fJ | 199.0 fJ | 180.5 fJ | 6.02 fF | 19.5 fJ | 65.7 µm² (35 sites) |
+| eq4k | ss_100C_1v60 | 1026 ps | 82 ps | 415 MHz | 60.5 fJ | 158.6 fJ | 144.2 fJ | 5.67 fF | 14.5 fJ | 65.7 µm² (35 sites) |
+| eq4k | ss_n40C_1v60 | 3275 ps | 64 ps | 144 MHz | 99.2 fJ | 189.6 fJ | 158.9 fJ | 5.53 fF | 14.2 fJ | 65.7 µm² (35 sites) |
+| eq4k | ff_n40C_1v95 | 612 ps | 35 ps | 684 MHz | 105.9 fJ | 234.2 fJ | 210.8 fJ | 6.29 fF | 23.9 fJ | 65.7 µm² (35 sites) |
+| eq4k | ff_100C_1v95 | 457 ps | 43 ps | 872 MHz | 101.5 fJ | 239.7 fJ | 217.0 fJ | 6.41 fF | 24.4 fJ | 65.7 µm² (35 sites) |
+| mutual4 | tt_025C_1v80 | 551 ps | 51 ps | 725 MHz | 78.7 fJ | 152.5 fJ | 145.2 fJ | 6.06 fF | 19.6 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ss_100C_1v60 | 800 ps | 82 ps | 511 MHz | 60.6 fJ | 123.1 fJ | 117.2 fJ | 5.68 fF | 14.5 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ss_n40C_1v60 | 1480 ps | 64 ps | 298 MHz | 99.5 fJ | 127.6 fJ | 122.7 fJ | 5.55 fF | 14.2 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ff_n40C_1v95 | 417 ps | 35 ps | 934 MHz | 106.2 fJ | 175.0 fJ | 167.8 fJ | 6.32 fF | 24.0 fJ | 43.2 µm² (23 sites) |
+| mutual4 | ff_100C_1v95 | 368 ps | 43 ps | 1031 MHz | 101.0 fJ | 180.8 fJ | 173.6 fJ | 6.46 fF | 24.6 fJ | 43.2 µm² (23 sites) |
 
 Static supply current in nA, in four states:
 - CLK high, inputs equal (read at DC, 1 ms, where a window ns after the edge still sees the
@@ -483,7 +461,7 @@ returning stored charge to VPWR in that window.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| eq4 | 0.93 / 0.42 / 0.36 / 2.2 | 3.5 / 2.8 / 2.5 / 2.5 | 0.0011 / 0.0015 / 0.00095 / 3 | 0.5 / 0.095 / 0.069 / 2.1 | 1.3e+02 / 1.4e+02 / 1e+02 / 23 |
-| eq4nf | 0.93 / 0.42 / 0.32 / -0.21 | 3.4 / 2.8 / 2.2 / -0.51 | 0.0011 / 0.0015 / 0.00097 / 0.00086 | 0.5 / 0.095 / 0.067 / 0.21 | 1.3e+02 / 1.4e+02 / 97 / 20 |
-| eq4k | 0.97 / 0.43 / 0.35 / 2.2 | 3.5 / 2.8 / 2.5 / 2.4 | 0.0011 / 0.0021 / 0.00096 / 3 | 50 / 0.099 / 0.069 / 2.2 | 1.4e+02 / 1.4e+02 / 1e+02 / 22 |
-| mutual4 | 0.92 / 0.43 / 0.37 / 2.1 | 3.3 / 2.8 / 2.5 / 2.2 | 0.0011 / 0.0027 / 0.00096 / 2.3 | 0.5 / 0.12 / 0.071 / 2.1 | 1.3e+02 / 1.4e+02 / 99 / 22 |
+| eq4 | 2.3e+04 / 0.33 / 0.065 / 2.4 | 1.4e+04 / 2 / 0.53 / 2.6 | 1.1e+04 / 0.0017 / 0.0035 / 3.1 | 3.3e+04 / 0.079 / 0.013 / 2 | 3.6e+04 / 1.2e+02 / 9.9 / 5.2 |
+| eq4nf | 2.3e+04 / 0.33 / 0.016 / 0.04 | 1.4e+04 / 2 / 0.17 / -0.65 | 1.1e+04 / 0.0017 / 0.0031 / 0.17 | 3.3e+04 / 0.079 / 0.0084 / 0.045 | 3.6e+04 / 1.2e+02 / 6.8 / 2.4 |
+| eq4k | 2.3e+04 / 0.33 / 0.061 / 2.5 | 1.4e+04 / 2.1 / 0.52 / 2.6 | 1.1e+04 / 0.0022 / 0.0035 / 3.2 | 3.3e+04 / 0.084 / 0.012 / 2.1 | 3.6e+04 / 1.2e+02 / 9.8 / 5.2 |
+| mutual4 | 2.3e+04 / 0.34 / 0.087 / 2.6 | 1.4e+04 / 2 / 0.56 / 2.6 | 1.1e+04 / 0.0028 / 0.0034 / 2.4 | 3.3e+04 / 0.099 / 0.016 / 2 | 3.6e+04 / 1.2e+02 / 9.4 / 4.7 |
