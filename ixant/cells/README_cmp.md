@@ -55,10 +55,14 @@ pair's PMOS has its source on NODE_1 and its body on VPWR, so its |Vtp| grows
 with the body effect as NODE_1 falls. Widening the pair does not move the knee
 (0.42 → 1.0 µm: 0.5 ns level 0.98 → 0.91 V at tt). At ss −40 C, |Vtp| ≈ 0.8 V
 (pfet_01v8 W = 1, `Id(Vsg = 0.8 V) = 0.7 µA`), so VDD = 1.6 V is below
-|Vtp,body(NODE_1)| + |Vtp| ≈ 0.9 + 0.8 V: no circuit referenced to VDD can see
-the low there, and no CMOS gate has its threshold above the knee.
+|Vtp,body(NODE_1)| + |Vtp| ≈ 0.9 + 0.8 V: a detector that needs NODE_1 one
+|Vtp| below VDD (a PMOS gated by NODE_1, or any static CMOS gate, whose
+threshold lies below VDD − |Vtp|) cannot see the low there. A *ratioed*
+detector can: its trip point is set by a size ratio, not by |Vtp|, and can sit
+above the knee at every corner (§3). Its price is a static current while an
+equal evaluation lasts.
 
-**What would move the knee (not done, a decision for the library).** The knee is
+**What would move the knee (not needed since the ratioed detector, §3; kept as the record).** The knee is
 the pair PMOS's body-affected |Vtp|, so only a lower-Vt pair device moves it. A
 what-if at schematic level, with the eight pair PMOS as `pfet_01v8_lvt`
 (L = 0.35 µm, that device's minimum) and everything else unchanged, gives this
@@ -110,11 +114,27 @@ by two inverters** (`bench/cmp/cmpschem.py`, stage `"pn"`; `cdl/cmp.cdl`):
 - **Keeper (eq4k).** PK (gate `bb`, off once the detector fires) in series with
   PL, the long always-on limiter (gate VGND), both `pfet_01v8_hvt` as before.
 
-Delays, the trip point per corner, the static current of an equal evaluation,
-the dynamic margins, the supply rule and the Liberty of this stage are to be
-measured by `bench/cmp` (`timeline.py`, `margins.py`) and `make char` on the
-extracted cells. Until then every measured number in this file (the rest of
-§3, §5, §7, §8) is for the previous stage.
+Measured on the extracted cells (`make margins-cmp`, `reports/cmp_margins.md`:
+152 of 152 checks pass at tt, ss 100 C, ss −40 C 1.6 V, ff −40 C and ff 100 C):
+
+| | tt 1.8 V | ss 100 C 1.6 V | ss −40 C 1.6 V | ff −40 C 1.95 V | ff 100 C 1.95 V |
+|---|---|---|---|---|---|
+| V_det (trip of NODE_1, DC) | 1.30 V | 1.23 V | 1.07 V | 1.32 V | 1.54 V |
+| eq4 CLK→Y (far-bit mismatch, 50 %) | 694 ps | 972 ps | 2156 ps | 550 ps | 436 ps |
+| eq4k CLK→Y | 747 ps | 1026 ps | 3275 ps | 612 ps | 457 ps |
+| mutual4 CLK→Y | 551 ps | 800 ps | 1480 ps | 417 ps | 368 ps |
+| detector current, CLK high, inputs equal | 23 µA | 14 µA | 11 µA | 33 µA | 36 µA |
+| operating clock (`bench/cmp/cmptb.py`) | 3.2 ns | 4.4 ns | 10.4 ns | 2.8 ns | 2.4 ns |
+
+The previous stage took 1.35-1.82 ns at tt (CLK→Y, the same bench) and did not
+evaluate at ss −40 C 1.6 V. The cost is the detector's current while an equal
+evaluation lasts: at the tt operating clock an all-equal cycle takes 79 fJ (eq4)
+against 182 fJ for a one-unequal cycle. The input setup to CLK rising is 400 ps
+(the precharge of NODE_1 and the middle nodes must end within 0.1 VDD above the
+trip: bench 3's setup sweep). eq4k's keeper fights the pairs' weak pull-down
+near the knee, which makes it the slowest cell at ss −40 C. Until `make char`
+and `make energy` are rerun, the numbers of §5, §7 and §8 are the previous
+stage's.
 
 Sizes (µm, L = 0.15 unless stated; `BASE` in `bench/cmp/cmpschem.py`):
 
@@ -300,24 +320,22 @@ which does not fit in the row, so it was not added.
 
 ## 5. Usage rules (also in `CellSpec.usage`, hence the Verilog comments)
 
-- **Setup.** The inputs settle 300 ps before CLK rises (50 % points). The
+- **Setup.** The inputs settle 400 ps before CLK rises (50 % points). The
   precharge must recharge NODE_1 and the eight middle nodes after the last input
-  change (§7, bench 3). eq4nf is exempt: its inputs arrive after CLK rises.
+  change, to within 0.1 VDD above the detector's trip (§7, bench 3). eq4nf is
+  exempt: its inputs arrive after CLK rises.
 - **Hold.** The inputs stay stable until CLK falls: any transient inequality
   during evaluation discharges NODE_1 for good. With the clock edges an
   `ixant12__buf_2` clock net gives, the inputs may change from the CLK 50 %
-  falling point on. The measured hold is 0 ps at ff 100 C and −100 ps at tt,
-  ss 100 C and ff −40 C.
+  falling point on (measured hold −100 ps at the ff corners, −200 ps elsewhere).
 - **eq4nf_1.** Every pair is equal while CLK is low (e.g. both 0 from same-phase
   precharged logic); otherwise the pair shorts P0. Both inputs of a pair rise
   together after CLK rises.
-- **CLK high time.** In the cells without a keeper, an equal evaluation becomes a
-  false "unequal" after 36 ns (eq4), 40 ns (eq4nf) or 46 ns (mutual4) of CLK high
-  at ff 100 C. So CLK must not stay high longer than that: about 14 MHz minimum
-  clock at 50 % duty. eq4k holds > 230 ns.
-- **Supply.** At the ss corner at −40 C the cells do not evaluate at 1.6 V.
-  mutual4 needs VDD ≥ 1.8 V, eq4 and eq4nf need ≥ 1.95 V, and eq4k does not work
-  at ss −40 C up to 1.95 V (§3).
+- **CLK high time.** An equal evaluation holds for the 400 ns simulated with CLK
+  stopped high at ff 100 C in every cell (4b); NODE_1 droops but stays above the
+  trip, and N3's gate is a driven 0 (bb), not a floating node.
+- **Power.** While CLK is high and the inputs are equal, PLD and M conduct
+  (23 µA at tt): a long CLK-high phase costs energy in proportion.
 
 ## 6. Layout
 
@@ -345,106 +363,48 @@ right of strip B's last PMOS gate.
 
 `bench/cmp/margins.py` runs the five dynamic-margin benches, a 200-sample
 mismatch Monte Carlo and the benchmark on the Magic extractions with parasitic C,
-at the five corners. Extra rows at ss −40 C 1.8 / 1.95 V serve as supply-rule
-evidence. `cmpreport.py` computes every verdict from `margins.json` against the
-limits stated in `margins.LIMITS`, and each failing row says why.
-`--resume` reuses the finished runs of an interrupted invocation. A full run
-takes ~5 h at `-j 2`.
+at the five corners; `cmpreport.py` computes every verdict from `margins.json`
+against the limits in `margins.LIMITS`, and each failing row says why.
+`--resume` reuses finished runs whose deck text is unchanged (the report counts
+them). A cold run took 43 min at `-j 4` on a shared 8-core machine.
 
-What changed in this round, and why:
+With the ratioed detector all 152 checks pass. What the benches established on
+the way (the history is in `git log -- bench/cmp`):
 
-**Charge sharing at short setup: a real setup requirement, not a bench artefact.**
-The earlier report had NODE_1 at −0.035 V and wrong outputs for eq4, eq4k and
-mutual4. That run gave the inputs 50 ps of setup before CLK rose. The bench said
-"charge sharing", but what it measured was the precharge not having finished.
-`bench/cmp/share_probe.py tt_025C_1v80 100` shows the mechanism (eq4, inputs
-going 1/1 → 0/0, settled 100 ps before CLK rises):
-- The falling inputs couple the floating foot F to −0.58 V. For a while the pair
-  NMOS therefore still conduct, with gate 0 and source −0.5 V.
-- The eight middle nodes, discharged in the previous (1/1) evaluation, are now
-  joined to NODE_1 through the on pair PMOS.
-- P0 delivers ~105–125 µA, and it all goes into the middle nodes (0 → 0.6 V in
-  60 ps). NODE_1 sits at 1.11–1.16 V and is 1.14 V when CLK rises, already
-  below V_det.
-- In evaluation, P3 then charges b, and N3 discharges NODE_1: a false "unequal".
-
-So it is a real property of the circuit under late inputs: the precharge has to
-restore NODE_1 plus eight middle nodes plus F. The fix is a stated setup time,
-not a change to the circuit. The bench now:
-- measures NODE_1 at the CLK rise (npre) as well as its minimum (the drop in
-  evaluation is then true charge sharing and coupling, ≤ 0.2 V);
-- sweeps the setup over 50–400 ps at every corner;
-- applies its limit at the stated setup, 300 ps.
-
-200 ps is not enough at ss 100 C (NODE_1 1.08 V against V_det 0.98 V + 0.16 V).
-300 ps passes everywhere. eq4nf is not affected, because its inputs arrive after
-CLK rises. P0 was widened to 1.26 µm (ccff92e) for the same reason.
-
-**Hold table "> 400 ns … FAIL".** The old verdict also required Y 5 ps before
-CLK falls to be settled. The table did not show that value, so the row looked
-self-contradictory. With the present code no hold row fails. The report now
-shows y0 and Y at 400 ns, and a failing row names its reason. A "> 400 ns" is
-accepted only if Y at 400 ns is still at its level.
-
-**Clock slew (bench 2) now separates two things.** Before, the inputs changed
-60 ps after the CLK 50 % fall, so a slow falling edge also tested race-through.
-- 2a moves the input change to 60 ps after the edge has ended, so only the
-  clock edges are under test.
-- 2b, at the required slew (an extracted `ixant12__buf_2` driving 8 CLK pins and
-  10 fF: 204–405 ps 20-80 %), sweeps the input-change time around the CLK fall.
-  The resulting hold time must be ≤ 0.
-
-The operating clocks (tt 6.0, ss 100 C 8.4, ff −40 C 4.2, ff 100 C 2.6 ns) are
-chosen so that eq4k settles with those edges and with four standard deviations of
-the mismatch spread (`bench/cmp/cmptb.py` T_OP gives the rule and its inputs).
-The first rule (tt 4.6, ss 100 C 6.6, ff −40 C 3.4, ff 100 C 2.4 ns) kept only
-~10 % over the nominal delay, and 3 and 4 of the 200 Monte Carlo samples of eq4k
-failed at tt and ss 100 C (σ of CLK→Y ≈ 9 %). They are longer than the 40 ps-edge
-fmax.
-
-**New: evaluation retention (4b, CLK stopped high).** The detector node `b`
-floats in evaluation. At ff 100 C, P3's leakage, growing as NODE_1 droops
-through the off pair devices, charged `b` into a false "unequal". This took
-~10 ns for eq4 with P3 = 1.0 µm, and even eq4k failed at ~43 ns.
-- P3 = 0.5 µm (§3) moves this to 36 / 40 / 46 ns for eq4 / eq4nf / mutual4, and
-  to > 230 ns for eq4k.
-- The keeper-less cells still fall short of the 50 ns limit (the high half of a
-  10 MHz clock). This is reported as failing, with the implied minimum clock
-  (~14 MHz at ff 100 C) as a usage rule. That is what the keeper cell is for.
-
-**New: worst-case pattern.** Every single-bit mismatch, both polarities, at
-every position, plus 2-bit and all-bit mismatches. Single-bit mismatches are the
-slowest. Their position along NODE_1 makes ≤ 0.5 % difference: NODE_1 is one li1
-bus, and the delay is set by the pair PMOS's knee, not by wire RC. For mutual4
-the slowest case is one D = 0 among ones (a single PMOS).
-
+- **Setup, not charge sharing.** NODE_1 low at the start of an evaluation after
+  late inputs is an unfinished precharge: the falling inputs couple the floating
+  foot F below ground, the eight middle nodes discharged in a 1/1 evaluation join
+  NODE_1 through the now-on pair PMOS, and P0 must recharge all of it
+  (`bench/cmp/share_probe.py`). The bench measures NODE_1 at the CLK rise (npre)
+  and its minimum, sweeps the setup over 50-500 ps, and applies its limit at the
+  stated setup. With the ratioed detector's trip higher than the old detector's
+  (1.23 V vs 0.98 V at ss 100 C) 300 ps is not enough at ss 100 C (eq4: NODE_1
+  1.36 V at CLK rise); 400 ps passes everywhere.
+- **Clock slew** is tested alone (2a: inputs change after the edge has ended)
+  and as race-through at the required slew (2b: an extracted `ixant12__buf_2`
+  driving 8 CLK pins and 10 fF, 203-403 ps 20-80 %; input-change offset swept
+  around the CLK fall; hold ≤ 0 required).
+- **Operating clocks** (tt 3.2, ss 100 C 4.4, ss −40 C 10.4, ff −40 C 2.8,
+  ff 100 C 2.4 ns): eq4k settles with those edges and with four standard
+  deviations of a 9 % mismatch spread (the previous stage's; the new Monte Carlo
+  gives 3-4 %, so the rule is conservative). `bench/cmp/cmptb.py` T_OP gives the
+  rule and its inputs.
+- **Worst-case pattern:** single-bit mismatches are the slowest; their position
+  along NODE_1 makes ≤ 0.5 % difference (NODE_1 is one li1 bus and the delay is
+  set by the pair PMOS's knee, not by wire RC). For mutual4 the slowest case is
+  one D = 0 among ones (a single PMOS).
 
 ## 8. Liberty (`make char`)
 
-The comparators are characterized like the ANT cells (latch groups enabled
-by CLK, transparent data->Y arcs for the evaluating edge, the clock arc, setup /
+The comparators are characterized like the ANT cells (latch groups enabled by
+CLK, transparent data->Y arcs for the evaluating edge, the clock arc, setup /
 hold against CLK falling and setup of the other data edge against CLK rising;
 eq4nf, a return-to-zero cell, as a combinational cell with its setup / hold
-checks, see `ixant/char/liberty.py`). Their numbers show the weak low: a
-data->Y or CLK->Y rise of 1.25 ns (eq4) / 1.73 ns (eq4k) at tt against a ~60 ps
-CLK->Y fall, and a setup of ~1.3 / ~1.8 ns before CLK falls (the detection must
-finish inside the evaluation).
+checks, see `ixant/char/liberty.py`).
 
-**The Liberty of eq4, eq4nf and mutual4 is withheld** (`CellSpec.liberty_withheld`;
-`make char` leaves them out, `python -m ixant.char --clocked <cell>` writes one). Their Y
-rise_transition *falls* as the load grows from 0.5 to ~3 fF (mutual4 at tt, D0->Y,
-fastest input: 0.210, 0.205, 0.195, 0.198, 0.318 ... ns; eq4 and eq4nf at ss 100 C:
-0.252, 0.245, 0.246, 0.339 ... and 0.225, 0.220, 0.226 ... ns), so those tables are not
-monotonic in load, which the library requires of every table. It is the circuit, not
-the bench: in a post-extraction run (mutual4, CLK->Y, one D low, tt) NODE_1 first falls
-fast to the pair PMOS's knee (~0.87 V) and sits there until b has risen far enough for
-N3 to regenerate; during that plateau P2 and N2 are both half on and Y creeps to
-0.15-0.4 V. At light load the 20 % point falls on the creep, at heavier load on the
-fast edge after the regeneration. eq4k's tables are monotonic at all three corners,
-and it is in the Liberty (why its rise edge does not show the creep was not looked into).
-
-The creep itself (an output parked at 0.15-0.4 V for a few hundred ps) is the defect
-behind the tables: a cell fed by Y sees a slow, stepped input. The fix is in the output
-stage (e.g. the clocked stage driving an internal node and two static inverters driving
-Y, so that Y moves only once that node crosses an inverter's threshold), with the
-margin benches and the characterization run again; it is not done.
+The previous stage's Y crept to 0.15-0.4 V while NODE_1 sat on the pair PMOS's
+knee (the clocked inverter on NODE_1 half on both ways), so the Y rise_transition
+of eq4, eq4nf and mutual4 *fell* with load at light loads and their Liberty was
+withheld until an output buffer hid the creep. The ratioed detector drives the
+clocked output stage from `bn`, a restored CMOS level, so Y moves once; the
+output buffer is gone.
