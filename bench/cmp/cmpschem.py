@@ -87,8 +87,11 @@ def subckt(name: str, kind: str, sz: dict, *, stage: str = "dyn", hvt0: bool = F
                   f"XR1P bn b VPWR VPB {PF} w={sz['rp']} {L}",
                   f"XR2N bb bn VGND VNB {NF} w={sz['ri']} {L}",
                   f"XR2P bb bn VPWR VPB {PF} w={sz['rp']} {L}",
-                  f"XN3 NODE_1 bb {f} VNB {NF} w={sz['n3']} {L}",
-                  *([] if k["foot"] else [f"XNR b CLKB VGND VNB {NF} w={sz['nr']} {L}"]),
+                  # without the ground switch N3 gets a foot of its own (NF3, gate CLK): after a
+                  # mismatch it would otherwise fight P0 until bb falls, and P0 alone cannot raise
+                  # NODE_1 far enough for M to reset b
+                  *([f"XN3 NODE_1 bb {f} VNB {NF} w={sz['n3']} {L}"] if k["foot"] else
+                    [f"XN3 NODE_1 bb g3 VNB {NF} w={sz['n3']} {L}", f"XNF3 g3 CLK VGND VNB {NF} w={sz['n3']} {L}"]),
                   f"XP2 yp bn VPWR VPB {PF} w={sz['p2']} {L}",
                   f"XPC Y CLKB yp VPB {PF} w={sz['p2']} {L}",
                   f"XN4 Y CLK c VNB {NF} w={sz['n4']} {L}",
