@@ -23,9 +23,10 @@
 *  the long M is weaker than PLD (CLK = 0: PLD off, b follows M to 0 as NODE_1
 *  precharges).  Two restoring inverters: bn = !b (R1N/R1P), bb = !bn (R2N/R2P).
 *  N3 (gate bb) pulls NODE_1 to F: regeneration to a full-swing low (N3 returns
-*  to F, off while CLK = 0, so P0 never fights it in the footed cells).  Y is a
-*  clocked inverter of bn (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven
-*  while CLK = 1, held while CLK = 0.  Y = 1 when the inputs differ.
+*  to F, off while CLK = 0, so P0 never fights it in the footed cells; eq4nf
+*  gives N3 a clocked foot of its own, NF3).  Y is a clocked inverter of bn
+*  (P2-PC over N4-N2, PC gate CLKB, N4 gate CLK): driven while CLK = 1, held
+*  while CLK = 0.  Y = 1 when the inputs differ.
 *
 * Transistor count (ours / paper's core): eq4 31 / 18, eq4nf 31 / 17,
 *   eq4k 33 / 18, mutual4 23 / 10 (paper: P0, 8 data devices, N0).
@@ -71,8 +72,8 @@ XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN2 c bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
 
-* no ground switch: the pairs and N3 go to VGND (usage rule: every pair equal
-* while CLK = 0)
+* no ground switch: the pairs go to VGND (usage rule: every pair equal while
+* CLK = 0), N3 through its own clocked foot NF3
 .subckt ixant12__eq4nf_1 A0 B0 A1 B1 A2 B2 A3 B3 CLK VGND VNB VPB VPWR Y
 XP0 NODE_1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XPB0 NODE_1 B0 m1_0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -99,9 +100,9 @@ XR1N bn b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XR1P bn b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XR2N bb bn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XR2P bb bn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XN3 NODE_1 bb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* b reset while CLK = 0: no foot, so N3 fights P0 and NODE_1 cannot rise far enough for M
-XNR b CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* N3's own foot NF3: without it N3 fights P0 after a mismatch until bb falls
+XN3 NODE_1 bb g3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNF3 g3 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP2 yp bn VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XPC Y CLKB yp VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN4 Y CLK c VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -13,15 +13,15 @@ Floorplan (x grows to the right):
                bottom [F D0 X D1 F D2 X D3 F] (NMOS), X joined on li1.
   G1           N3 (bb) | N0 (CLK) | NI (CLK)  over  P0 (CLK) | PI (CLK):
                precharge, foot, regeneration and the CLKB inverter; CLK pin.
+               eq4nf: NF3 (CLK), N3's own foot, in N0's place; the node g3
+               between N3 and NF3 is left uncontacted (the pairs go to VGND).
+               eq4nf thus keeps eq4's floorplan: 30 sites, 31 transistors.
   G2           N4 (CLK) | N2 (bn) | M (NODE_1, L 1.0)  over  PC (CLKB) | P2 (bn) |
                PLD (CLKB, L 0.5): the clocked output stage, whose Y strap is the
                Y pin, and the ratioed detector (PLD load against M) driving b.
                The bottom Y contact sits difftap.3 right of G1 and steps to the
                pin column in the band; N2/P2 and the pads of bn, NODE_1 (on M)
-               and b share one npc.  eq4nf only: NR (CLKB) after M's b contact,
-               [b | NR | VGND], its gate on poly from PLD's CLKB pad under the b
-               strap; b goes on li over NR's column to its pad (31 sites, the
-               other equality cells 30).
+               and b share one npc.
   strip B      R1 (b) | R2 (bn), NMOS and PMOS, the PMOS at the bottom of the
                nwell: the restoring inverters b -> bn -> bb.  b reaches R1 on
                poly under the bn strap, bn reaches R2 on li over R1's gate.
@@ -61,7 +61,7 @@ W_M, L_M = 0.42, 1.0             # detector M (gate NODE_1)
 W_RN, W_RP = 0.42, 0.42          # restoring inverters b -> bn -> bb
 W_N4, W_N2, W_PC, W_P2 = 0.65, 0.65, 1.0, 1.0
 W_PK, L_PL = 0.42, 1.5           # keeper switch PK, keeper limiter PL (eq4k)
-W_NR = 0.42                      # b reset NR (gate CLKB), eq4nf only
+W_NF3 = W_N3                     # N3's own foot NF3 (gate CLK), eq4nf only: sized as N3
 
 Y_PIN = T.pin_y(5)               # 1.87: input pads and pins
 Y_BJ = um(1.52)                  # N3 gate pad (licon.14 clear of N0's diffusion)
@@ -349,53 +349,38 @@ R1 = X_BN + H + GAP + HL
 C_RB = R1 + HL + GAP + H                                  # VGND / VPWR contacts
 R2 = C_RB + H + GAP + HL
 X_BB = R2 + 2 * H + rule("li.3")                          # bb strap: li.3 right of R2's pad li
-# eq4nf's b reset NR: [b | NR CLKB | VGND] on the right of G2's bottom strip (b shared
-# with M), its gate on poly from PLD's CLKB pad under the b strap; strip B moves right
-# by NR's gate and VGND contact.  b then reaches R1 on li over NR's column to a pad
-# poly.2 right of it, and on poly under the bn strap as before.
-X_NR = X_B + H + GAP + HL                                 # NR gate
-X_NRV = X_NR + HL + GAP + H                               # its VGND contact
-NR_SHIFT = X_NRV - X_B                                    # strip B's shift in eq4nf
-X_BP = X_NR + HL + rule("poly.2") + H + rule("licon.8")   # eq4nf's b pad to R1
 # strip B's PMOS sit at the bottom of the nwell, so that eq4k's keeper (lower
 # than the row top, for its hvtp) can start above strip B's right end
 R_PTOP = T.PD_BOT_MIN + um(W_RP)
 _P = dict(X_ND=X_ND, C_N3=C_N3, C_0=C_0, C_1=C_1, X_CLKB=X_CLKB, X_CLKBPAD=X_CLKBPAD, X_CLK=X_CLK,
           X_Y=X_Y, D3=D3, D2=D2, C_VP=C_VP, X_YN=X_YN, D3N=D3N, D2N=D2N, C_VN=C_VN, M_X0=M_X0, X_B=X_B,
-          PL_X1=PL_X1, X_PLPAD=X_PLPAD, X_NPAD=X_NPAD, X_BN=X_BN, R1=R1, C_RB=C_RB, R2=R2, X_BB=X_BB,
-          X_NR=X_NR, X_NRV=X_NRV, X_BP=X_BP)
-_STRIP_B = ("X_BN", "R1", "C_RB", "R2", "X_BB")
+          PL_X1=PL_X1, X_PLPAD=X_PLPAD, X_NPAD=X_NPAD, X_BN=X_BN, R1=R1, C_RB=C_RB, R2=R2, X_BB=X_BB)
 
 
-def _at(o: int, nr: bool = False):
-    """The G1/G2 positions shifted left by o; with nr (eq4nf) strip B moved right
-    past NR."""
-    return {k: v - o + (NR_SHIFT if nr and k in _STRIP_B else 0) for k, v in _P.items()}
+def _at(o: int):
+    """The G1/G2 positions shifted left by o."""
+    return {k: v - o for k, v in _P.items()}
 
 
 def g1(c: Cell, foot: bool, o: int = 0) -> None:
     p = _at(o)
     X_ND, C_N3, C_0, C_1, X_CLKB, X_CLKBPAD, X_CLK = (p[k] for k in (
         "X_ND", "C_N3", "C_0", "C_1", "X_CLKB", "X_CLKBPAD", "X_CLK"))
-    # bottom: [NODE | N3 bb | F | N0 CLK | VGND | NI CLK | CLKB]  (no N0 without the foot)
+    # bottom: [NODE | N3 bb | F | N0 CLK | VGND | NI CLK | CLKB]; without the foot
+    # (eq4nf) [NODE | N3 bb | g3 | NF3 CLK | VGND | NI CLK | CLKB]: N3's own foot NF3
+    # in N0's place, g3 uncontacted (the pairs go to VGND, not to g3)
     xl = X_ND - H - END
+    cn = {0: (X_ND, *inner("n", W_N3)), 2: (C_0 + um(0.215), *full("n", W_NI)), 3: (X_CLKB, *full("n", W_NI))}
     if foot:
-        nb = dev_strip(c, "n", xl, X_CLKB + H + END,
-                       [(C_N3, um(W_N3), 2 * HL), (C_0, um(W_N0), 2 * HL), (C_1, um(W_NI), 2 * HL)],
-                       {0: (X_ND, *inner("n", W_N3)), 1: (C_N3 + um(0.215), *full("n", W_N3)),
-                        2: (C_0 + um(0.215), *full("n", W_NI)), 3: (X_CLKB, *full("n", W_NI))})
+        cn[1] = (C_N3 + um(0.215), *full("n", W_N3))
+    w_0 = W_N0 if foot else W_NF3
+    nb = dev_strip(c, "n", xl, X_CLKB + H + END,
+                   [(C_N3, um(W_N3), 2 * HL), (C_0, um(w_0), 2 * HL), (C_1, um(W_NI), 2 * HL)], cn)
+    if foot:
         li(c, nb[1].x0, F_BUS[0], nb[1].x1, nb[1].y1)                  # F to the bus
-        D.to_rail(c, nb[2], "n")
-        clkb_n = nb[3]
-        column(c, C_0, W_N0, W_P0)
-    else:
-        nb = dev_strip(c, "n", xl, X_CLKB + H + END,
-                       [(C_N3, um(W_N3), 2 * HL), (C_1, um(W_NI), 2 * HL)],
-                       {0: (X_ND, *inner("n", W_N3)), 1: (C_N3 + um(0.215), *full("n", W_NI)),
-                        2: (X_CLKB, *full("n", W_NI))})
-        D.to_rail(c, nb[1], "n")
-        clkb_n = nb[2]
-        vpoly(c, C_0, Y_CLKBAR[0], full("p", W_P0)[0])                 # P0 gate down to the CLK bar
+    D.to_rail(c, nb[2], "n")
+    clkb_n = nb[3]
+    column(c, C_0, w_0, W_P0)
     # top: [NODE | P0 CLK | VPWR | PI CLK | CLKB]
     pb = dev_strip(c, "p", xl, X_CLKB + H + END,
                    [(C_0, um(W_P0), 2 * HL), (C_1, um(W_PI), 2 * HL)],
@@ -420,31 +405,23 @@ def g1(c: Cell, foot: bool, o: int = 0) -> None:
     li(c, X_CLKB - H, pp.y0, pp.x1, pp.y1)                             # full pad height: no notch
 
 
-def g2(c: Cell, o: int = 0, nr: bool = False) -> None:
-    """Clocked output stage and ratioed detector; the Y pin; with nr (eq4nf) the b
-    reset NR at the right end of the bottom strip."""
-    p = _at(o, nr)
+def g2(c: Cell, o: int = 0) -> None:
+    """Clocked output stage and ratioed detector; the Y pin."""
+    p = _at(o)
     X_Y, D3, D2, C_VP, X_YN, D3N, D2N, C_VN, M_X0, X_B, PL_X1, X_PLPAD, X_NPAD, X_CLKBPAD = (p[k] for k in (
         "X_Y", "D3", "D2", "C_VP", "X_YN", "D3N", "D2N", "C_VN", "M_X0", "X_B", "PL_X1", "X_PLPAD", "X_NPAD",
         "X_CLKBPAD"))
     xr = X_B + H + END
-    # bottom: [Y | N4 CLK | c | N2 bn | VGND | M NODE_1 (L 1.0) | b (| NR CLKB | VGND)]
-    gn = [(D3N, um(W_N4), 2 * HL), (D2N, um(W_N2), 2 * HL), (M_X0 + um(L_M) // 2, um(W_M), um(L_M))]
-    cn = {0: (X_YN, *full("n", W_N4)), 2: (C_VN, *full("n", W_M)), 3: (X_B, *full("n", W_M))}
-    if nr:
-        gn.append((p["X_NR"], um(W_NR), 2 * HL))
-        cn[4] = (p["X_NRV"], *full("n", W_NR))
-    nb = dev_strip(c, "n", X_YN - H - END, p["X_NRV"] + H + END if nr else xr, gn, cn)
+    # bottom: [Y | N4 CLK | c | N2 bn | VGND | M NODE_1 (L 1.0) | b]
+    nb = dev_strip(c, "n", X_YN - H - END, xr,
+                   [(D3N, um(W_N4), 2 * HL), (D2N, um(W_N2), 2 * HL), (M_X0 + um(L_M) // 2, um(W_M), um(L_M))],
+                   {0: (X_YN, *full("n", W_N4)), 2: (C_VN, *full("n", W_M)), 3: (X_B, *full("n", W_M))})
     # top: [Y | PC CLKB | yp | P2 bn | VPWR | PLD CLKB (L 0.5) | b]
     pb = dev_strip(c, "p", X_Y - H - END, xr,
                    [(D3, um(W_PC), 2 * HL), (D2, um(W_P2), 2 * HL), (PL_X1 - um(L_PLD) // 2, um(W_PLD), um(L_PLD))],
                    {0: (X_Y, *full("p", W_PC)), 2: (C_VP, *full("p", W_P2)), 3: (X_B, *full("p", W_PLD))})
     D.to_rail(c, nb[2], "n")
     D.to_rail(c, pb[2], "p")
-    if nr:       # NR's VGND; its gate (CLKB) on poly from PLD's pad, under the b strap
-        D.to_rail(c, nb[4], "n")
-        hpoly(c, Y_PC - HL, Y_PC + HL, X_PLPAD, p["X_NR"] + HL)
-        vpoly(c, p["X_NR"], full("n", W_NR)[1], Y_PC + HL)
     # Y: bottom contact's column up to the jog, across to the pin column, up to the top contact
     y_lo = vli(c, X_YN, nb[0].y0, Y_YJOG + H)
     y_jog = hli(c, Y_YJOG, X_YN - H, X_Y + H)
@@ -474,12 +451,12 @@ def g2(c: Cell, o: int = 0, nr: bool = False) -> None:
     pm = pad(c, X_NPAD, Y_NPAD)
     li(c, X_NPAD - H, pm.y0, X_NPAD + H, Y_NPADL + H)
     # one npc over the bn, NODE_1 and b pads (b's pad: strip_b)
-    npc_box(c, D2, Y_BNPAD, p["X_BP"] if nr else X_B, Y_NPAD)
+    npc_box(c, D2, Y_BNPAD, X_B, Y_NPAD)
 
 
-def strip_b(c: Cell, o: int = 0, nr: bool = False) -> None:
+def strip_b(c: Cell, o: int = 0) -> None:
     """The restoring inverters: R1 (b -> bn), R2 (bn -> bb); PMOS low in the nwell."""
-    p = _at(o, nr)
+    p = _at(o)
     X_B, X_BN, R1, C_RB, R2, X_BB = (p[k] for k in ("X_B", "X_BN", "R1", "C_RB", "R2", "X_BB"))
     xl, xr = X_BN - H - END, X_BB + H + END
     wn, wp = um(W_RN), um(W_RP)
@@ -494,25 +471,18 @@ def strip_b(c: Cell, o: int = 0, nr: bool = False) -> None:
     li(c, X_BB - H, nb[2].y0, X_BB + H, pb[2].y1)                      # bb strap
     for g in (R1, R2):
         vpoly(c, g, full("n", W_RN)[1], yp[0] - rule("poly.8"))
-    # b: pad on the b strap (eq4nf: li from the strap over NR's column to a pad right
-    # of it), poly under the bn strap to R1's column
-    x_bp = p["X_BP"] if nr else X_B
-    if nr:
-        if X_BN - H - (x_bp + H) < rule("li.3"):
-            raise GeometryError("b pad too close to the bn strap")
-        hli(c, Y_NPAD, X_B, x_bp)
-    pad(c, x_bp, Y_NPAD)
-    hpoly(c, Y_NPAD - HL, Y_NPAD + HL, x_bp, R1 + HL)
+    # b: pad on the b strap, poly under the bn strap to R1's column
+    pad(c, X_B, Y_NPAD)
+    hpoly(c, Y_NPAD - HL, Y_NPAD + HL, X_B, R1 + HL)
     # bn: li from the bn strap over R1's column to R2's pad
     pad(c, R2, Y_R2PAD)
     hli(c, Y_R2PAD, X_BN - H, R2 + H)
 
 
-def jumpers(c: Cell, o: int = 0, node_to: tuple[int, int] | None = None, bb_to: int | None = None,
-            nr: bool = False) -> None:
+def jumpers(c: Cell, o: int = 0, node_to: tuple[int, int] | None = None, bb_to: int | None = None) -> None:
     """met1: bb from strip B to N3's pad (and on to the keeper's PK pad), bn from strip B
     to the N2/P2 pad, NODE_1 from G1 along the top down to M's pad (and on to the keeper)."""
-    p = _at(o, nr)
+    p = _at(o)
     X_ND, C_N3, D2, X_NPAD, X_BN, X_BB = (p[k] for k in ("X_ND", "C_N3", "D2", "X_NPAD", "X_BN", "X_BB"))
     m1_path(c, [(C_N3, Y_BJL), (C_N3, Y_BJM), (bb_to if bb_to is not None else X_BB, Y_BJM)])
     if bb_to is not None:
@@ -573,7 +543,7 @@ def keeper(c: Cell, o: int = 0) -> tuple[tuple[int, int], int, int]:
 
 
 # --------------------------------------------------------------------------- cells
-SITES = {"eq4": 30, "eq4nf": 31, "eq4k": 35, "mutual4": 23}
+SITES = {"eq4": 30, "eq4nf": 30, "eq4k": 35, "mutual4": 23}
 SHIFT = {"mutual4": 7 * T.SITE_W}
 
 
@@ -581,7 +551,6 @@ def _cell(kind: str) -> Cell:
     c = Cell(f"ixant12__{kind}_1", SITES[kind] * T.SITE_W, T.ROW_H)
     D.frame(c)
     foot = kind != "eq4nf"
-    nr = not foot                    # the foot-less cell resets b with NR (cdl/cmp.cdl)
     if kind == "mutual4":
         f_taps, n_taps = mutual_block(c)
     else:
@@ -589,16 +558,16 @@ def _cell(kind: str) -> Cell:
     o = SHIFT.get(kind, 0)
     buses(c, f_taps, n_taps, foot, o)
     g1(c, foot, o)
-    g2(c, o, nr)
-    strip_b(c, o, nr)
-    p = _at(o, nr)
+    g2(c, o)
+    strip_b(c, o)
+    p = _at(o)
     right = p["X_BB"] + H + END + T.EDGE_DIFF
     if kind == "eq4k":
         node_to, bb_to, hv_x1 = keeper(c, o)
         jumpers(c, o, node_to, bb_to)
         right = max(right, node_to[0] + H + END + T.EDGE_DIFF, hv_x1 + HVTP_IN)
     else:
-        jumpers(c, o, nr=nr)
+        jumpers(c, o)
     if right > c.width:
         raise GeometryError(f"{c.name}: needs {-(-right // T.SITE_W)} sites, has {c.width // T.SITE_W}")
     # internal net names (GDS text only, not pins): readable extracted netlists
