@@ -101,12 +101,15 @@ by two inverters** (`bench/cmp/cmpschem.py`, stage `"pn"`; `cdl/cmp.cdl`):
 - **Regeneration.** N3 (gate `bb`) pulls NODE_1 to F: a full-swing low, after
   which M is off and the detector draws no current. N3 returns to F, off while
   CLK = 0, so P0 never fights it in the footed cells.
-- **b reset (eq4nf only).** NR (nfet W 0.42, gate CLKB) pulls `b` to 0 while
-  CLK = 0. Without the foot, N3 returns to VGND and stays on after a mismatch
-  (`bb` high), so it fights P0; NODE_1 does not rise far enough for M to pull
-  `b` low, and `bb` stays high (the extracted race bench had eq4nf stuck at
-  "unequal" at every corner). The footed cells need no NR: their F floats while
-  CLK = 0, N3 lets P0 recharge NODE_1, and M resets `b`.
+- **N3's foot (eq4nf only).** eq4nf has no ground switch, so N3 gets a clocked
+  foot of its own: NF3 (nfet W 0.65, gate CLK) between N3's source `g3` and
+  VGND; the pairs still go directly to VGND. Without it N3 stays on after a
+  mismatch until `bb` falls and fights P0 (a large crowbar current), and P0
+  alone cannot raise NODE_1 far enough for M to reset `b`; with NF3 the N3 path
+  opens as soon as CLK falls. It replaces the earlier fix, a `b` reset NR (gate
+  CLKB), at the same transistor count; schematic, tt, one-unequal cycle
+  202 → 136 fJ, CLK→Y 622 → 600 ps (`build/energy_sch.py` runs). The footed
+  cells need neither: their N3 returns to F, and N0 is that switch.
 - **Output.** Y is a clocked inverter of `bn` (P2 + PC over N4 + N2, PC gated by
   CLKB, N4 by CLK): driven while CLK = 1, **held while CLK = 0**. Y = 1 when the
   inputs differ. Y is the clocked stage's own node: the previous stage's output
@@ -147,7 +150,7 @@ Sizes (µm, L = 0.15 unless stated; `BASE` in `bench/cmp/cmpschem.py`):
 | M | 0.42, L = 1.0 | detector, gate NODE_1 |
 | R1N / R1P, R2N / R2P | 0.42 / 0.42 | restoring inverters b → bn → bb |
 | N3 | 0.65 | regeneration, gate bb |
-| NR (eq4nf) | 0.42 | b reset while CLK = 0, gate CLKB |
+| NF3 (eq4nf) | 0.65 | N3's own foot, gate CLK |
 | P2 / PC | 1.0 / 1.0 | output pull-up (clocked), P2 gate bn |
 | N4 / N2 | 0.65 / 0.65 | output pull-down (clocked), N2 gate bn |
 | PK (eq4k) | 0.42 hvt | keeper switch, gate bb |
@@ -314,7 +317,7 @@ which does not fit in the row, so it was not added.
 | cell | ours | paper's core | added |
 |---|---|---|---|
 | eq4_1 | 31 | 18 (P0, 16 pair devices, N0) | CLKB inverter 2, PLD, M, restoring inverters 4, N3, clocked stage 4 |
-| eq4nf_1 | 31 | 17 (no N0) | same + NR (b reset) |
+| eq4nf_1 | 31 | 17 (no N0) | same + NF3 (N3's foot) |
 | eq4k_1 | 33 | 18 | same + PK, PL |
 | mutual4_1 | 23 | 10 (P0, 8 data devices, N0) | same 13 |
 
@@ -339,13 +342,13 @@ which does not fit in the row, so it was not added.
 
 ## 6. Layout
 
-See the module docstring of `ixant/cells/cmp.py`. eq4 is 30 sites (13.80 µm),
-eq4nf 31 (14.26 µm: its b reset NR, 0.43 µm more in G2, does not fit in the
-0.155 µm left at the right edge of 30 sites), the keeper cell 35 (16.10 µm), the
-mutual cell 23 (10.58 µm). The
+See the module docstring of `ixant/cells/cmp.py`. eq4 and eq4nf are 30 sites
+(13.80 µm; strip B's diffusion plus its clearance to the cell edge ends at 13.645 µm,
+past 29 sites), the keeper cell 35 (16.10 µm), the mutual cell 23 (10.58 µm). The
 output stage and the detector (G2) are followed by the two restoring inverters
 (strip B) at the right end; in eq4k the keeper strip sits above strip B's right
-end; in eq4nf NR ends G2's bottom strip ([b | NR | VGND], `b` shared with M). Y is the clocked stage's strap, on pin column 21 (column 14 in mutual4).
+end. In eq4nf NF3 takes N0's place in G1 (`g3`, between N3 and NF3, has no
+contact), so it keeps eq4's floorplan. Y is the clocked stage's strap, on pin column 21 (column 14 in mutual4).
 **Placement:** `tapcell -distance 14` leaves 29 free sites between
 the taps of a block's first and last rows, so eq4, eq4nf and eq4k go in inner rows
 (59 free sites between taps); in any row their diffusion is within the latch-up
