@@ -9,9 +9,10 @@ mixed states; multi-bit mismatches; mutual: all 16 vectors after equal states,
 single-PMOS / single-NMOS vectors back to back.  eq4nf gets return-to-zero
 inputs (its usage rule: pairs equal while CLK is low).
 
-Clock: the period per corner is the test's operating point, about 1.2x the
-slowest cell's measured CLK->Y (eq4k, the keeper cell) at that corner
-(README_cmp.md, reports/cmp_margins.md).  Pass levels: an evaluated output
+Clock: the period per corner is the test's operating point, T/2 about 1.5x
+the slowest cell's measured CLK->Y (eq4k, the keeper cell: 747 / 1026 / 612 ps
+at tt / ss 100 C / ff -40 C, reports/cmp_margins.md) and above the 40 ps-edge
+fmax of every cell there (2.0 / 2.8 / 1.6 ns).  Pass levels: an evaluated output
 (just before CLK falls) and a held output (just before CLK rises again) are
 full swing, a 1 above 0.9 VDD and a 0 below 0.1 VDD: the output stage is a
 clocked inverter, so nothing but leakage moves a held output.  Load: 5 fF
@@ -35,7 +36,7 @@ import patterns  # noqa: E402
 from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME  # noqa: E402
 
-PERIOD = {"tt_025C_1v80": 4.4e-9, "ss_100C_1v60": 6.4e-9, "ff_n40C_1v95": 3.0e-9}
+PERIOD = {"tt_025C_1v80": 2.4e-9, "ss_100C_1v60": 3.2e-9, "ff_n40C_1v95": 2.0e-9}
 KINDS = [k for k in cmpdut.KINDS if cmpdut.CELL[k] in BY_NAME]
 MEAS = [patterns.E_EQ, patterns.E_NE, patterns.D_RISE, patterns.D_FALL]
 
@@ -67,6 +68,8 @@ def test_extracted_comparators(corner, duts):
         print(f"  {cmpdut.CELL[k]:20s} {rise * 1e12:6.0f} ps / {fall * 1e12:4.0f} ps   "
               f"{e_eq * 1e15:6.1f} fJ / {e_ne * 1e15:6.1f} fJ")
         assert 0 < rise < T / 2 and 0 < fall < T / 2, (k, rise, fall)
-        # an unequal evaluation discharges and recharges NODE_1 and swings Y: it must cost more
+        # an unequal evaluation discharges and recharges NODE_1 and swings Y; an equal one
+        # draws the ratioed detector's current (23 uA at tt) for T/2, which at these periods
+        # is less charge: the unequal cycle must cost more
         assert e_ne > e_eq > 0, (k, e_eq, e_ne)
     assert not fails, fails
