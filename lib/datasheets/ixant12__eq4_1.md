@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | - | - | - |
-| B0 | input | signal | - | - | - |
-| A1 | input | signal | - | - | - |
-| B1 | input | signal | - | - | - |
-| A2 | input | signal | - | - | - |
-| B2 | input | signal | - | - | - |
-| A3 | input | signal | - | - | - |
-| B3 | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.934 / 1.893 |
+| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.976 / 1.934 |
+| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
+| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.981 / 1.939 |
+| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
+| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.981 / 1.939 |
+| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.956 / 1.916 |
+| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.985 / 1.943 |
+| CLK | input | clock | 5.680 / 5.550 | 5.409 / 5.401 | 6.045 / 5.686 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -86,15 +86,19 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
 | XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
 | XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
+| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
+| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
+| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
+| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
 | XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
 
-Count: 27 devices in the netlist (14 nfet_01v8, 13 pfet_01v8).
+Count: 31 devices in the netlist (16 nfet_01v8, 15 pfet_01v8).
 
 ## Area
 
-11.96 x 4.08 um = 48.7968 um^2 (26 sites of the ixant12 row).
+13.80 x 4.08 um = 56.3040 um^2 (30 sites of the ixant12 row); Liberty area 56.3040 um^2.
 
 ## Delay
 
@@ -102,7 +106,46 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A0 -> Y | combinational | 1.3402 / - | 2.0383 / - | 0.8741 / - |
+| B0 -> Y | combinational | 1.3405 / - | 2.0391 / - | 0.8744 / - |
+| A1 -> Y | combinational | 1.3467 / - | 2.0478 / - | 0.8785 / - |
+| B1 -> Y | combinational | 1.3456 / - | 2.0464 / - | 0.8777 / - |
+| A2 -> Y | combinational | 1.3467 / - | 2.0478 / - | 0.8785 / - |
+| B2 -> Y | combinational | 1.3455 / - | 2.0464 / - | 0.8777 / - |
+| A3 -> Y | combinational | 1.3407 / - | 2.0381 / - | 0.8750 / - |
+| B3 -> Y | combinational | 1.3456 / - | 2.0456 / - | 0.8780 / - |
+| CLK -> Y | rising_edge | 1.3529 / 0.1502 | 2.0504 / 0.2274 | 0.8867 / 0.1055 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A0 | rise | -1.1773 | -1.7977 | -0.7497 |
+| hold_falling | A1 | rise | -1.1850 | -1.8081 | -0.7537 |
+| hold_falling | A2 | rise | -1.1850 | -1.8081 | -0.7537 |
+| hold_falling | A3 | rise | -1.1791 | -1.7977 | -0.7499 |
+| hold_falling | B0 | rise | -1.1791 | -1.8007 | -0.7498 |
+| hold_falling | B1 | rise | -1.1831 | -1.8067 | -0.7525 |
+| hold_falling | B2 | rise | -1.1831 | -1.8067 | -0.7525 |
+| hold_falling | B3 | rise | -1.1832 | -1.8052 | -0.7526 |
+| setup_falling | A0 | rise | 1.1910 | 1.8195 | 0.7590 |
+| setup_falling | A1 | rise | 1.1971 | 1.8285 | 0.7631 |
+| setup_falling | A2 | rise | 1.1971 | 1.8285 | 0.7631 |
+| setup_falling | A3 | rise | 1.1911 | 1.8181 | 0.7592 |
+| setup_falling | B0 | rise | 1.1910 | 1.8210 | 0.7591 |
+| setup_falling | B1 | rise | 1.1953 | 1.8284 | 0.7618 |
+| setup_falling | B2 | rise | 1.1953 | 1.8284 | 0.7618 |
+| setup_falling | B3 | rise | 1.1953 | 1.8270 | 0.7619 |
+| setup_rising | A0 | fall | -0.1874 | -0.2127 | -0.1234 |
+| setup_rising | A1 | fall | -0.1856 | -0.2112 | -0.1234 |
+| setup_rising | A2 | fall | -0.1856 | -0.2098 | -0.1234 |
+| setup_rising | A3 | fall | -0.1856 | -0.2112 | -0.1234 |
+| setup_rising | B0 | fall | -0.1821 | -0.2069 | -0.1211 |
+| setup_rising | B1 | fall | -0.1838 | -0.2083 | -0.1222 |
+| setup_rising | B2 | fall | -0.1838 | -0.2083 | -0.1222 |
+| setup_rising | B3 | fall | -0.1819 | -0.2069 | -0.1211 |
+
+Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
 
 ## Leakage
 
@@ -110,38 +153,38 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 3.458 | 0.6539 | 9.545 |
+| ss_100C_1v60 | 6.603 | 3.803 | 11.21 |
+| ff_n40C_1v95 | 2.908 | 0.1843 | 8.933 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 135 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +609 ps (ff_100C_1v95); NODE_1 min - V_det +0.271 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.239 V (ff_100C_1v95); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +700 ps (ff_100C_1v95); NODE_1 min - V_det +0.258 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.227 V (ff_100C_1v95); limit 0.10 VDD |
 | 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 down); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 500 MHz; ss_100C_1v60: 227 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 312 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 500 MHz; ss_100C_1v60: 227 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 312 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 132.34 | 37.22 | 3.56 |
-| clock pin (CMOS driver's energy), fJ | 19.60 | - | - |
-| total incl. inverters and clock pin, fJ | 151.94 | 37.22 | 4.08 |
-| input pins (driver's energy), fJ | 10.17 | 28.75 | 0.35 |
-| area, um^2 | 48.80 | 41.29 | 1.18 |
-| delay tt, ns | not in our Liberty | 0.2727 | - |
+| VPWR energy per cycle, fJ | 160.69 | 37.26 | 4.31 |
+| clock pin (CMOS driver's energy), fJ | 20.12 | - | - |
+| total incl. inverters and clock pin, fJ | 180.82 | 37.26 | 4.85 |
+| input pins (driver's energy), fJ | 10.16 | 28.76 | 0.35 |
+| area, um^2 | 56.30 | 41.29 | 1.36 |
+| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.3529 | 0.2727 | 4.96 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -149,10 +192,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (withheld: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (ss 100 C, A0->Y: 0.252 -> 0.245 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep)
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].

@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.918 / 1.892 |
-| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.959 / 1.934 |
-| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.940 / 1.915 |
-| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.963 / 1.939 |
-| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.940 / 1.915 |
-| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.963 / 1.939 |
-| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.940 / 1.916 |
-| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.967 / 1.943 |
-| CLK | input | clock | 5.613 / 5.549 | 5.374 / 5.402 | 5.882 / 5.682 |
+| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.934 / 1.893 |
+| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.977 / 1.934 |
+| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
+| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.981 / 1.939 |
+| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
+| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.981 / 1.939 |
+| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.956 / 1.916 |
+| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.985 / 1.943 |
+| CLK | input | clock | 5.669 / 5.551 | 5.404 / 5.402 | 6.027 / 5.686 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -86,17 +86,21 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
 | XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
 | XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
+| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
+| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
+| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
+| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
 | XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
 | XPK | pfet_01v8_hvt | 0.42 | 0.15 | NODE_1 | b | k |
 | XPL | pfet_01v8_hvt | 0.42 | 1.5 | k | VGND | VPWR |
 
-Count: 29 devices in the netlist (14 nfet_01v8, 13 pfet_01v8, 2 pfet_01v8_hvt).
+Count: 33 devices in the netlist (16 nfet_01v8, 15 pfet_01v8, 2 pfet_01v8_hvt).
 
 ## Area
 
-14.72 x 4.08 um = 60.0576 um^2 (32 sites of the ixant12 row); Liberty area 60.0576 um^2.
+16.56 x 4.08 um = 67.5648 um^2 (36 sites of the ixant12 row); Liberty area 67.5648 um^2.
 
 ## Delay
 
@@ -104,46 +108,46 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A0 -> Y | combinational | 1.7240 / - | 2.4972 / - | 1.1181 / - |
-| B0 -> Y | combinational | 1.7238 / - | 2.4971 / - | 1.1183 / - |
-| A1 -> Y | combinational | 1.7302 / - | 2.5058 / - | 1.1230 / - |
-| B1 -> Y | combinational | 1.7304 / - | 2.5063 / - | 1.1221 / - |
-| A2 -> Y | combinational | 1.7301 / - | 2.5058 / - | 1.1230 / - |
-| B2 -> Y | combinational | 1.7304 / - | 2.5063 / - | 1.1221 / - |
-| A3 -> Y | combinational | 1.7293 / - | 2.5100 / - | 1.1179 / - |
-| B3 -> Y | combinational | 1.7358 / - | 2.5197 / - | 1.1228 / - |
-| CLK -> Y | rising_edge | 1.7351 / 0.0620 | 2.5167 / 0.0942 | 1.1298 / 0.0438 |
+| A0 -> Y | combinational | 1.8399 / - | 2.6924 / - | 1.1887 / - |
+| B0 -> Y | combinational | 1.8397 / - | 2.6927 / - | 1.1889 / - |
+| A1 -> Y | combinational | 1.8462 / - | 2.7013 / - | 1.1936 / - |
+| B1 -> Y | combinational | 1.8464 / - | 2.7016 / - | 1.1927 / - |
+| A2 -> Y | combinational | 1.8461 / - | 2.7013 / - | 1.1936 / - |
+| B2 -> Y | combinational | 1.8463 / - | 2.7016 / - | 1.1927 / - |
+| A3 -> Y | combinational | 1.8451 / - | 2.7043 / - | 1.1885 / - |
+| B3 -> Y | combinational | 1.8514 / - | 2.7135 / - | 1.1933 / - |
+| CLK -> Y | rising_edge | 1.8268 / 0.1529 | 2.6643 / 0.2320 | 1.1946 / 0.1074 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A0 | rise | -1.5496 | -2.0292 | -1.0090 |
-| hold_falling | A1 | rise | -1.5573 | -2.0402 | -1.0139 |
-| hold_falling | A2 | rise | -1.5573 | -2.0401 | -1.0139 |
-| hold_falling | A3 | rise | -1.5496 | -2.0257 | -1.0090 |
-| hold_falling | B0 | rise | -1.5522 | -2.0328 | -1.0090 |
-| hold_falling | B1 | rise | -1.5571 | -2.0436 | -1.0138 |
-| hold_falling | B2 | rise | -1.5571 | -2.0418 | -1.0138 |
-| hold_falling | B3 | rise | -1.5571 | -2.0365 | -1.0138 |
-| setup_falling | A0 | rise | 1.7623 | 2.5473 | 1.1558 |
-| setup_falling | A1 | rise | 1.7701 | 2.5565 | 1.1623 |
-| setup_falling | A2 | rise | 1.7701 | 2.5565 | 1.1623 |
-| setup_falling | A3 | rise | 1.7600 | 2.5420 | 1.1558 |
-| setup_falling | B0 | rise | 1.7623 | 2.5509 | 1.1558 |
-| setup_falling | B1 | rise | 1.7675 | 2.5582 | 1.1606 |
-| setup_falling | B2 | rise | 1.7675 | 2.5565 | 1.1606 |
-| setup_falling | B3 | rise | 1.7677 | 2.5565 | 1.1607 |
-| setup_rising | A0 | fall | -0.7053 | -0.8113 | -0.4413 |
-| setup_rising | A1 | fall | -0.6886 | -0.7969 | -0.4399 |
-| setup_rising | A2 | fall | -0.6886 | -0.7970 | -0.4399 |
-| setup_rising | A3 | fall | -0.6956 | -0.8041 | -0.4397 |
-| setup_rising | B0 | fall | -0.6832 | -0.7880 | -0.4332 |
-| setup_rising | B1 | fall | -0.6860 | -0.7916 | -0.4366 |
-| setup_rising | B2 | fall | -0.6860 | -0.7916 | -0.4368 |
-| setup_rising | B3 | fall | -0.6763 | -0.7844 | -0.4337 |
+| hold_falling | A0 | rise | -1.6738 | -2.4462 | -1.0662 |
+| hold_falling | A1 | rise | -1.6818 | -2.4561 | -1.0716 |
+| hold_falling | A2 | rise | -1.6818 | -2.4542 | -1.0716 |
+| hold_falling | A3 | rise | -1.6736 | -2.4404 | -1.0663 |
+| hold_falling | B0 | rise | -1.6763 | -2.4482 | -1.0664 |
+| hold_falling | B1 | rise | -1.6817 | -2.4560 | -1.0700 |
+| hold_falling | B2 | rise | -1.6817 | -2.4541 | -1.0700 |
+| hold_falling | B3 | rise | -1.6818 | -2.4541 | -1.0716 |
+| setup_falling | A0 | rise | 1.6872 | 2.4648 | 1.0752 |
+| setup_falling | A1 | rise | 1.6927 | 2.4746 | 1.0805 |
+| setup_falling | A2 | rise | 1.6927 | 2.4728 | 1.0805 |
+| setup_falling | A3 | rise | 1.6845 | 2.4590 | 1.0753 |
+| setup_falling | B0 | rise | 1.6872 | 2.4667 | 1.0753 |
+| setup_falling | B1 | rise | 1.6925 | 2.4745 | 1.0787 |
+| setup_falling | B2 | rise | 1.6925 | 2.4746 | 1.0787 |
+| setup_falling | B3 | rise | 1.6927 | 2.4727 | 1.0805 |
+| setup_rising | A0 | fall | -0.7312 | -0.8496 | -0.4575 |
+| setup_rising | A1 | fall | -0.7183 | -0.8342 | -0.4528 |
+| setup_rising | A2 | fall | -0.7183 | -0.8342 | -0.4528 |
+| setup_rising | A3 | fall | -0.7237 | -0.8400 | -0.4526 |
+| setup_rising | B0 | fall | -0.7128 | -0.8263 | -0.4472 |
+| setup_rising | B1 | fall | -0.7158 | -0.8302 | -0.4495 |
+| setup_rising | B2 | fall | -0.7133 | -0.8302 | -0.4495 |
+| setup_rising | B3 | fall | -0.7055 | -0.8205 | -0.4475 |
 
-Max output load (Liberty max_capacitance, tt): Y 90.100 fF.
+Max output load (Liberty max_capacitance, tt): Y 184.000 fF.
 
 ## Leakage
 
@@ -151,38 +155,38 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 3.526 | 0.1505 | 10.08 |
-| ss_100C_1v60 | 5.953 | 0.9482 | 12.55 |
-| ff_n40C_1v95 | 17.05 | 0.1582 | 122.2 |
+| tt_025C_1v80 | 3.512 | 0.6521 | 9.541 |
+| ss_100C_1v60 | 7.923 | 3.756 | 15.46 |
+| ff_n40C_1v95 | 13.95 | 0.1936 | 91.17 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 135 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +419 ps (tt_025C_1v80); NODE_1 min - V_det +0.318 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.300 V (ff_100C_1v95); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +606 ps (ff_100C_1v95); NODE_1 min - V_det +0.314 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.287 V (ff_100C_1v95); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 1.0 VDD (tt_025C_1v80 up); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 357 MHz; ss_100C_1v60: 179 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 250 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 357 MHz; ss_100C_1v60: 156 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 250 MHz.
 
-Mismatch Monte Carlo: ss_100C_1v60: 4 of 200 samples fail; tt_025C_1v80: 3 of 200 samples fail.
+Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 147.41 | 39.00 | 3.78 |
-| clock pin (CMOS driver's energy), fJ | 19.60 | - | - |
-| total incl. inverters and clock pin, fJ | 167.01 | 39.00 | 4.28 |
-| input pins (driver's energy), fJ | 10.96 | 30.54 | 0.36 |
-| area, um^2 | 60.06 | 41.29 | 1.45 |
-| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.7351 | 0.2727 | 6.36 |
+| VPWR energy per cycle, fJ | 176.57 | 39.04 | 4.52 |
+| clock pin (CMOS driver's energy), fJ | 20.06 | - | - |
+| total incl. inverters and clock pin, fJ | 196.63 | 39.04 | 5.04 |
+| input pins (driver's energy), fJ | 10.96 | 30.57 | 0.36 |
+| area, um^2 | 67.56 | 41.29 | 1.64 |
+| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.8268 | 0.2727 | 6.70 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -190,4 +194,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].

@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | - | - | - |
-| B0 | input | signal | - | - | - |
-| A1 | input | signal | - | - | - |
-| B1 | input | signal | - | - | - |
-| A2 | input | signal | - | - | - |
-| B2 | input | signal | - | - | - |
-| A3 | input | signal | - | - | - |
-| B3 | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| A0 | input | signal | 1.857 / 1.842 | 1.804 / 1.787 | 1.943 / 1.896 |
+| B0 | input | signal | 1.899 / 1.884 | 1.846 / 1.830 | 1.985 / 1.936 |
+| A1 | input | signal | 1.878 / 1.863 | 1.825 / 1.808 | 1.965 / 1.917 |
+| B1 | input | signal | 1.903 / 1.888 | 1.850 / 1.834 | 1.990 / 1.941 |
+| A2 | input | signal | 1.878 / 1.863 | 1.825 / 1.808 | 1.965 / 1.917 |
+| B2 | input | signal | 1.903 / 1.888 | 1.850 / 1.834 | 1.990 / 1.941 |
+| A3 | input | signal | 1.879 / 1.864 | 1.826 / 1.809 | 1.964 / 1.918 |
+| B3 | input | signal | 1.907 / 1.892 | 1.854 / 1.838 | 1.994 / 1.945 |
+| CLK | input | clock | 4.366 / 4.261 | 4.156 / 4.159 | 4.687 / 4.357 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -85,15 +85,19 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
 | XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | VGND |
 | XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
+| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
+| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
+| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
+| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
 | XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
 
-Count: 26 devices in the netlist (13 nfet_01v8, 13 pfet_01v8).
+Count: 30 devices in the netlist (15 nfet_01v8, 15 pfet_01v8).
 
 ## Area
 
-11.96 x 4.08 um = 48.7968 um^2 (26 sites of the ixant12 row).
+13.80 x 4.08 um = 56.3040 um^2 (30 sites of the ixant12 row); Liberty area 56.3040 um^2.
 
 ## Delay
 
@@ -101,7 +105,37 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| A0 -> Y | combinational | 1.3140 / - | 1.9979 / - | 0.8562 / - |
+| B0 -> Y | combinational | 1.3142 / - | 1.9986 / - | 0.8564 / - |
+| A1 -> Y | combinational | 1.3206 / - | 2.0074 / - | 0.8606 / - |
+| B1 -> Y | combinational | 1.3196 / - | 2.0064 / - | 0.8598 / - |
+| A2 -> Y | combinational | 1.3206 / - | 2.0074 / - | 0.8606 / - |
+| B2 -> Y | combinational | 1.3196 / - | 2.0064 / - | 0.8598 / - |
+| A3 -> Y | combinational | 1.3147 / - | 1.9980 / - | 0.8572 / - |
+| B3 -> Y | combinational | 1.3196 / - | 2.0056 / - | 0.8602 / - |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | A0 | rise | -1.1474 | -1.7585 | -0.7298 |
+| hold_falling | A1 | rise | -1.1549 | -1.7673 | -0.7348 |
+| hold_falling | A2 | rise | -1.1549 | -1.7673 | -0.7348 |
+| hold_falling | A3 | rise | -1.1492 | -1.7572 | -0.7301 |
+| hold_falling | B0 | rise | -1.1490 | -1.7600 | -0.7298 |
+| hold_falling | B1 | rise | -1.1531 | -1.7672 | -0.7324 |
+| hold_falling | B2 | rise | -1.1531 | -1.7672 | -0.7324 |
+| hold_falling | B3 | rise | -1.1533 | -1.7658 | -0.7325 |
+| setup_falling | A0 | rise | 1.1594 | 1.7767 | 0.7402 |
+| setup_falling | A1 | rise | 1.1669 | 1.7855 | 0.7450 |
+| setup_falling | A2 | rise | 1.1669 | 1.7855 | 0.7450 |
+| setup_falling | A3 | rise | 1.1595 | 1.7754 | 0.7403 |
+| setup_falling | B0 | rise | 1.1595 | 1.7782 | 0.7403 |
+| setup_falling | B1 | rise | 1.1651 | 1.7854 | 0.7428 |
+| setup_falling | B2 | rise | 1.1651 | 1.7854 | 0.7428 |
+| setup_falling | B3 | rise | 1.1652 | 1.7841 | 0.7429 |
+
+Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
 
 ## Leakage
 
@@ -109,19 +143,19 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 1.168 | 0.6277 | 2.61 |
+| ss_100C_1v60 | 5.864 | 3.481 | 12.36 |
+| ff_n40C_1v95 | 0.4361 | 0.1843 | 1.204 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 135 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +551 ps (ff_100C_1v95); NODE_1 min - V_det +0.362 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.384 V (ff_100C_1v95); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +641 ps (ff_100C_1v95); NODE_1 min - V_det +0.357 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.383 V (ff_100C_1v95); limit 0.10 VDD |
 | 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 up); budget 0.30 VDD |
 
@@ -131,15 +165,15 @@ Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 20
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 159.40 | 36.19 | 4.40 |
-| clock pin (CMOS driver's energy), fJ | 14.98 | - | - |
-| total incl. inverters and clock pin, fJ | 174.38 | 36.19 | 4.82 |
-| input pins (driver's energy), fJ | 33.58 | 28.35 | 1.18 |
-| area, um^2 | 48.80 | 41.29 | 1.18 |
+| VPWR energy per cycle, fJ | 187.55 | 36.23 | 5.18 |
+| clock pin (CMOS driver's energy), fJ | 15.37 | - | - |
+| total incl. inverters and clock pin, fJ | 202.93 | 36.23 | 5.60 |
+| input pins (driver's energy), fJ | 33.56 | 28.36 | 1.18 |
+| area, um^2 | 56.30 | 41.29 | 1.36 |
 | delay tt, ns | not in our Liberty | 0.2727 | - |
 | wrong samples (ours / kit) | 0 | 0 | |
 
@@ -148,10 +182,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; the inputs take their values after CLK rises, each pair's two inputs together (a transient inequality discharges NODE_1 for good), and return to the equal state after CLK falls, from its 50 % point on with buf_2 clock edges. Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (withheld: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (ss 100 C, A0->Y: 0.225 -> 0.220 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep)
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].

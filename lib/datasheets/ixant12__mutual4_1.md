@@ -37,11 +37,11 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| D0 | input | signal | - | - | - |
-| D1 | input | signal | - | - | - |
-| D2 | input | signal | - | - | - |
-| D3 | input | signal | - | - | - |
-| CLK | input | clock | - | - | - |
+| D0 | input | signal | 1.770 / 1.772 | 1.707 / 1.716 | 1.869 / 1.826 |
+| D1 | input | signal | 1.792 / 1.792 | 1.728 / 1.736 | 1.895 / 1.847 |
+| D2 | input | signal | 1.792 / 1.792 | 1.728 / 1.737 | 1.895 / 1.847 |
+| D3 | input | signal | 1.781 / 1.783 | 1.718 / 1.727 | 1.880 / 1.837 |
+| CLK | input | clock | 5.671 / 5.534 | 5.399 / 5.383 | 6.034 / 5.671 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -70,15 +70,19 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
 | XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
 | XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
+| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
+| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
+| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
+| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
 | XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
 
-Count: 19 devices in the netlist (10 nfet_01v8, 9 pfet_01v8).
+Count: 23 devices in the netlist (12 nfet_01v8, 11 pfet_01v8).
 
 ## Area
 
-8.74 x 4.08 um = 35.6592 um^2 (19 sites of the ixant12 row).
+10.58 x 4.08 um = 43.1664 um^2 (23 sites of the ixant12 row); Liberty area 43.1664 um^2.
 
 ## Delay
 
@@ -86,7 +90,30 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| - | - | - | - | - |
+| D0 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5830 / - |
+| D1 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5831 / - |
+| D2 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5831 / - |
+| D3 -> Y | combinational | 0.8858 / - | 1.3234 / - | 0.5841 / - |
+| CLK -> Y | rising_edge | 0.6970 / 0.1504 | 1.0279 / 0.2279 | 0.4718 / 0.1056 |
+
+Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
+
+| check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| hold_falling | D0 | rise | -0.5326 | -0.7596 | -0.3414 |
+| hold_falling | D1 | rise | -0.5327 | -0.7606 | -0.3414 |
+| hold_falling | D2 | rise | -0.5327 | -0.7606 | -0.3414 |
+| hold_falling | D3 | rise | -0.5314 | -0.7596 | -0.3414 |
+| setup_falling | D0 | rise | 0.5520 | 0.8203 | 0.3552 |
+| setup_falling | D1 | rise | 0.5520 | 0.8203 | 0.3552 |
+| setup_falling | D2 | rise | 0.5520 | 0.8203 | 0.3552 |
+| setup_falling | D3 | rise | 0.5508 | 0.8185 | 0.3552 |
+| setup_rising | D0 | fall | -0.0752 | -0.0986 | -0.0473 |
+| setup_rising | D1 | fall | -0.0752 | -0.0986 | -0.0473 |
+| setup_rising | D2 | fall | -0.0752 | -0.0986 | -0.0473 |
+| setup_rising | D3 | fall | -0.0752 | -0.0986 | -0.0473 |
+
+Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
 
 ## Leakage
 
@@ -94,38 +121,38 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | - | - | - |
-| ss_100C_1v60 | - | - | - |
-| ff_n40C_1v95 | - | - | - |
+| tt_025C_1v80 | 2.601 | 0.6939 | 4.815 |
+| ss_100C_1v60 | 4.74 | 3.745 | 11.55 |
+| ff_n40C_1v95 | 2.264 | 0.1922 | 4.835 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 135 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +789 ps (ff_100C_1v95); NODE_1 min - V_det +0.314 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.294 V (ff_100C_1v95); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +882 ps (ff_100C_1v95); NODE_1 min - V_det +0.300 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.281 V (ff_100C_1v95); limit 0.10 VDD |
 | 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (tt_025C_1v80 up); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 357 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 500 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 312 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 500 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 4600 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (and4_1 + nor4_1 + nor2_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 108.90 | 5.36 | 20.33 |
-| clock pin (CMOS driver's energy), fJ | 19.59 | - | - |
-| total incl. inverters and clock pin, fJ | 128.50 | 5.36 | 23.99 |
+| VPWR energy per cycle, fJ | 136.38 | 5.37 | 25.41 |
+| clock pin (CMOS driver's energy), fJ | 20.17 | - | - |
+| total incl. inverters and clock pin, fJ | 156.54 | 5.37 | 29.17 |
 | input pins (driver's energy), fJ | 4.15 | 10.62 | 0.39 |
-| area, um^2 | 35.66 | 18.77 | 1.90 |
-| delay tt, ns | not in our Liberty | 0.4359 | - |
+| area, um^2 | 43.17 | 18.77 | 2.30 |
+| delay tt, ns (CLK->Y / nor4_1 A->Y + nor2_1 A->Y) | 0.6970 | 0.4359 | 1.60 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -133,10 +160,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
 * Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
 * Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 405 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
-
-## Missing
-
-Fields left out because their source does not hold this cell (not estimated):
-
-* Liberty data (pin capacitance, delay, leakage) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95: the cell is not in lib/ixant12__tt_025C_1v80.lib, lib/ixant12__ss_100C_1v60.lib, lib/ixant12__ff_n40C_1v95.lib (withheld: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (tt, D0->Y: 0.210 -> 0.195 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep)
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
