@@ -5,7 +5,7 @@ with a logic cell at the farthest position from any tap.  Zero means zero.
 
 The pair rows alternate with rows of taps at the block's tap pitch (as
 `tapcell` puts them in the rows above and below a placed cell): a pair of wide
-cells (two comparators, up to 66 sites) has diffusion more than 15 um from the
+cells (two comparators, up to 70 sites: eq4k + eq4k) has diffusion more than 15 um from the
 taps at its own row's ends, which only a placement without the neighbouring
 rows' taps would have."""
 from __future__ import annotations

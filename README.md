@@ -24,7 +24,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
 | `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~2 h |
 | `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~50 min |
-| `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~1 h |
+| `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~22 min on 8 cores |
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
 | `make report` | reports/row_cells.md | minutes |
@@ -84,8 +84,8 @@ than PMOS (P1..P3). No logic cell has taps; `ixant12__tap_1` is the only one.
 
 **Withheld Liberty.** A cell whose tables break a library rule is characterized only on
 request and not written by `make char` (`CellSpec.liberty_withheld` states why; tests,
-reports/char.md and the datasheet quote it). Now: eq4, eq4nf and mutual4, whose Y
-rise_transition is not monotonic in load at light loads (ixant/cells/README_cmp.md, section 8).
+reports/char.md and the datasheet quote it). Now: none (the comparators' earlier output
+stage crept and broke load monotonicity; ixant/cells/README_cmp.md, section 8).
 
 **Liberty of the clocked cells.** `python -m ixant.char --clocked all` (what `make char` runs)
 adds the ANT, "o" and comparator cells: latch groups (`enable : "CLK"`, `data_in` = the N-block
