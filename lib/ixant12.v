@@ -338,30 +338,30 @@ module ixant12__eq4_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
   always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
   assign Y = Y_q;
   specify
-    (posedge CLK => (Y +: Y_d)) = (1.353, 0.150);
-    (A0 => Y) = (1.340, 0.150);
-    (B0 => Y) = (1.340, 0.150);
-    (A1 => Y) = (1.347, 0.150);
-    (B1 => Y) = (1.346, 0.150);
-    (A2 => Y) = (1.347, 0.150);
-    (B2 => Y) = (1.346, 0.150);
-    (A3 => Y) = (1.341, 0.150);
-    (B3 => Y) = (1.346, 0.150);
-    $setuphold(negedge CLK, A0, 1.191, -1.177);
+    (posedge CLK => (Y +: Y_d)) = (0.702, 0.061);
+    (A0 => Y) = (0.691, 0.061);
+    (B0 => Y) = (0.691, 0.061);
+    (A1 => Y) = (0.693, 0.061);
+    (B1 => Y) = (0.692, 0.061);
+    (A2 => Y) = (0.693, 0.061);
+    (B2 => Y) = (0.692, 0.061);
+    (A3 => Y) = (0.693, 0.061);
+    (B3 => Y) = (0.693, 0.061);
+    $setuphold(negedge CLK, A0, 0.715, -0.544);
     $setup(negedge A0, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B0, 1.191, -1.179);
+    $setuphold(negedge CLK, B0, 0.715, -0.544);
     $setup(negedge B0, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A1, 1.197, -1.185);
+    $setuphold(negedge CLK, A1, 0.717, -0.546);
     $setup(negedge A1, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B1, 1.195, -1.183);
+    $setuphold(negedge CLK, B1, 0.715, -0.545);
     $setup(negedge B1, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A2, 1.197, -1.185);
+    $setuphold(negedge CLK, A2, 0.717, -0.546);
     $setup(negedge A2, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B2, 1.195, -1.183);
+    $setuphold(negedge CLK, B2, 0.715, -0.545);
     $setup(negedge B2, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A3, 1.191, -1.179);
+    $setuphold(negedge CLK, A3, 0.717, -0.546);
     $setup(negedge A3, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B3, 1.195, -1.183);
+    $setuphold(negedge CLK, B3, 0.717, -0.546);
     $setup(negedge B3, posedge CLK, 0.000);
   endspecify
 endmodule
@@ -392,22 +392,22 @@ module ixant12__eq4nf_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
   assign Y = Y_q;
   specify
     (posedge CLK => (Y +: Y_d)) = (0.000, 0.000);
-    (A0 => Y) = (1.314, 1.314);
-    (B0 => Y) = (1.314, 1.314);
-    (A1 => Y) = (1.321, 1.321);
-    (B1 => Y) = (1.320, 1.320);
-    (A2 => Y) = (1.321, 1.321);
-    (B2 => Y) = (1.320, 1.320);
-    (A3 => Y) = (1.315, 1.315);
-    (B3 => Y) = (1.320, 1.320);
-    $setuphold(negedge CLK, A0, 1.159, -1.147);
-    $setuphold(negedge CLK, B0, 1.160, -1.149);
-    $setuphold(negedge CLK, A1, 1.167, -1.155);
-    $setuphold(negedge CLK, B1, 1.165, -1.153);
-    $setuphold(negedge CLK, A2, 1.167, -1.155);
-    $setuphold(negedge CLK, B2, 1.165, -1.153);
-    $setuphold(negedge CLK, A3, 1.160, -1.149);
-    $setuphold(negedge CLK, B3, 1.165, -1.153);
+    (A0 => Y) = (0.682, 0.682);
+    (B0 => Y) = (0.682, 0.682);
+    (A1 => Y) = (0.684, 0.684);
+    (B1 => Y) = (0.683, 0.683);
+    (A2 => Y) = (0.684, 0.684);
+    (B2 => Y) = (0.683, 0.683);
+    (A3 => Y) = (0.684, 0.684);
+    (B3 => Y) = (0.684, 0.684);
+    $setuphold(negedge CLK, A0, 0.706, -0.534);
+    $setuphold(negedge CLK, B0, 0.706, -0.534);
+    $setuphold(negedge CLK, A1, 0.708, -0.536);
+    $setuphold(negedge CLK, B1, 0.706, -0.534);
+    $setuphold(negedge CLK, A2, 0.708, -0.536);
+    $setuphold(negedge CLK, B2, 0.706, -0.534);
+    $setuphold(negedge CLK, A3, 0.708, -0.536);
+    $setuphold(negedge CLK, B3, 0.708, -0.536);
   endspecify
 endmodule
 
@@ -436,30 +436,30 @@ module ixant12__eq4k_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y
   always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
   assign Y = Y_q;
   specify
-    (posedge CLK => (Y +: Y_d)) = (1.827, 0.153);
-    (A0 => Y) = (1.840, 0.153);
-    (B0 => Y) = (1.840, 0.153);
-    (A1 => Y) = (1.846, 0.153);
-    (B1 => Y) = (1.846, 0.153);
-    (A2 => Y) = (1.846, 0.153);
-    (B2 => Y) = (1.846, 0.153);
-    (A3 => Y) = (1.845, 0.153);
-    (B3 => Y) = (1.851, 0.153);
-    $setuphold(negedge CLK, A0, 1.687, -1.674);
+    (posedge CLK => (Y +: Y_d)) = (0.756, 0.061);
+    (A0 => Y) = (0.741, 0.061);
+    (B0 => Y) = (0.742, 0.061);
+    (A1 => Y) = (0.744, 0.061);
+    (B1 => Y) = (0.743, 0.061);
+    (A2 => Y) = (0.744, 0.061);
+    (B2 => Y) = (0.743, 0.061);
+    (A3 => Y) = (0.743, 0.061);
+    (B3 => Y) = (0.743, 0.061);
+    $setuphold(negedge CLK, A0, 0.762, -0.590);
     $setup(negedge A0, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B0, 1.687, -1.676);
+    $setuphold(negedge CLK, B0, 0.762, -0.591);
     $setup(negedge B0, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A1, 1.693, -1.682);
+    $setuphold(negedge CLK, A1, 0.764, -0.593);
     $setup(negedge A1, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B1, 1.692, -1.682);
+    $setuphold(negedge CLK, B1, 0.762, -0.591);
     $setup(negedge B1, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A2, 1.693, -1.682);
+    $setuphold(negedge CLK, A2, 0.764, -0.593);
     $setup(negedge A2, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B2, 1.692, -1.682);
+    $setuphold(negedge CLK, B2, 0.762, -0.591);
     $setup(negedge B2, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A3, 1.685, -1.674);
+    $setuphold(negedge CLK, A3, 0.764, -0.593);
     $setup(negedge A3, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B3, 1.693, -1.682);
+    $setuphold(negedge CLK, B3, 0.764, -0.593);
     $setup(negedge B3, posedge CLK, 0.000);
   endspecify
 endmodule
@@ -485,18 +485,18 @@ module ixant12__mutual4_1 (D0, D1, D2, D3, CLK, Y
   always @(*) if (CLK) Y_q = Y_d;   // transparent while CLK = 1
   assign Y = Y_q;
   specify
-    (posedge CLK => (Y +: Y_d)) = (0.697, 0.150);
-    (D0 => Y) = (0.884, 0.150);
-    (D1 => Y) = (0.884, 0.150);
-    (D2 => Y) = (0.884, 0.150);
-    (D3 => Y) = (0.886, 0.150);
-    $setuphold(negedge CLK, D0, 0.552, -0.533);
+    (posedge CLK => (Y +: Y_d)) = (0.514, 0.061);
+    (D0 => Y) = (0.514, 0.061);
+    (D1 => Y) = (0.514, 0.061);
+    (D2 => Y) = (0.514, 0.061);
+    (D3 => Y) = (0.514, 0.061);
+    $setuphold(negedge CLK, D0, 0.514, -0.349);
     $setup(negedge D0, posedge CLK, 0.000);
-    $setuphold(negedge CLK, D1, 0.552, -0.533);
+    $setuphold(negedge CLK, D1, 0.516, -0.349);
     $setup(negedge D1, posedge CLK, 0.000);
-    $setuphold(negedge CLK, D2, 0.552, -0.533);
+    $setuphold(negedge CLK, D2, 0.516, -0.349);
     $setup(negedge D2, posedge CLK, 0.000);
-    $setuphold(negedge CLK, D3, 0.551, -0.531);
+    $setuphold(negedge CLK, D3, 0.516, -0.349);
     $setup(negedge D3, posedge CLK, 0.000);
   endspecify
 endmodule

@@ -5,13 +5,7 @@ Worst-arc delay: the largest of cell_rise/cell_fall over all arcs at input trans
 
 Our cells are 4.08 um (12-track) cells with the kit's device sizes on a taller row; the kit's are 2.72 um hd cells. See reports/char_validation.md for how the same engine reproduces the kit's own tables.
 
-Last run: corners tt_025C_1v80, ff_n40C_1v95, ss_100C_1v60, 1093 ngspice decks (1093 answered from the cache of earlier runs, so the wall time is not a cold run's), -j 8, wall 5 s (extraction 2 s, simulation 4 s). ngspice time of all decks, each as first run: 8.36 core-hours. Per-corner figures: `make char-bench`.
-
-Liberty withheld (`--clocked ixant12__eq4_1` characterizes it): ixant12__eq4_1: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (ss 100 C, A0->Y: 0.252 -> 0.245 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep.
-
-Liberty withheld (`--clocked ixant12__eq4nf_1` characterizes it): ixant12__eq4nf_1: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (ss 100 C, A0->Y: 0.225 -> 0.220 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep.
-
-Liberty withheld (`--clocked ixant12__mutual4_1` characterizes it): ixant12__mutual4_1: its Y rise_transition falls as the load grows from 0.5 to ~3 fF (tt, D0->Y: 0.210 -> 0.195 ns), so the table is not monotonic in load: Y creeps up while NODE_1 sits on the pair PMOS's knee (P2 and N2 both half on) until the regeneration pulls NODE_1 down, and at light load the 20 % point falls on the creep.
+Last run: corners tt_025C_1v80, ff_n40C_1v95, ss_100C_1v60, 1446 ngspice decks (334 answered from the cache of earlier runs, so the wall time is not a cold run's), -j 8, wall 6300 s (extraction 1 s, simulation 6298 s). ngspice time of all decks, each as first run: 15.66 core-hours. Per-corner figures: `make char-bench`.
 
 ## tt_025C_1v80
 
@@ -34,7 +28,10 @@ Liberty withheld (`--clocked ixant12__mutual4_1` characterizes it): ixant12__mut
 | ixant12__antmaj3_1 | CLK->X cell_rise | 0.1315 | hd maj3_1 | 0.3638 | 0.36 | A 3.34/3.66, B 3.84/4.04, CIN 1.63/1.80, CLK 5.91/5.93 | A 2.82/2.67, B 2.66/2.42, C 3.14/2.96 | 2969.71 | 2.09 |
 | ixant12__antxor2_1 | CLK->X cell_rise | 0.1250 | hd xor2_1 | 0.1735 | 0.72 | A 1.64/1.84, A_N 1.70/1.79, B 1.82/1.83, B_N 1.76/1.79, CLK 5.88/5.90 | A 4.54/4.21, B 4.51/4.17 | 1810.71 | 4.28 |
 | ixant12__antsum_1 | CLK->S cell_rise | 0.1250 | hd xor2_1 | 0.1735 | 0.72 | C 1.64/1.84, C_N 1.70/1.79, P 1.82/1.83, P_N 1.76/1.79, CLK 5.88/5.90 | A 4.54/4.21, B 4.51/4.17 | 1810.71 | 4.28 |
-| ixant12__eq4k_1 | B3->Y cell_rise when !A0&!B0&!A1&!B1&!A2&!B2&A3 | 1.7358 | - | - | - | A0 1.84/1.84, B0 1.89/1.88, A1 1.87/1.86, B1 1.89/1.89, A2 1.87/1.86, B2 1.89/1.89, A3 1.87/1.86, B3 1.89/1.89, CLK 5.61/5.55 | - | 3526.10 | - |
+| ixant12__eq4_1 | CLK->Y cell_rise | 0.7018 | - | - | - | A0 2.26/1.96, B0 2.29/1.97, A1 2.28/1.98, B1 2.30/1.98, A2 2.28/1.98, B2 2.30/1.98, A3 2.28/1.98, B3 2.30/1.99, CLK 5.55/5.49 | - | 5127672.15 | - |
+| ixant12__eq4nf_1 | A2->Y cell_rise when !A0&!B0&!A1&!B1&!B2&!A3&!B3 | 0.6841 | - | - | - | A0 2.37/1.96, B0 2.40/1.97, A1 2.39/1.98, B1 2.40/1.98, A2 2.39/1.98, B2 2.40/1.98, A3 2.39/1.99, B3 2.41/1.99, CLK 5.13/5.07 | - | 8199701.76 | - |
+| ixant12__eq4k_1 | CLK->Y cell_rise | 0.7557 | - | - | - | A0 1.84/1.84, B0 1.89/1.88, A1 1.87/1.86, B1 1.89/1.89, A2 1.87/1.86, B2 1.89/1.89, A3 1.87/1.86, B3 1.89/1.89, CLK 5.55/5.49 | - | 5137987.00 | - |
+| ixant12__mutual4_1 | D1->Y cell_rise when D0&D2&D3 | 0.5144 | - | - | - | D0 2.13/1.77, D1 2.16/1.79, D2 2.16/1.79, D3 2.14/1.78, CLK 5.54/5.48 | - | 2566226.70 | - |
 | ixant12__anto_1 | PH->GO cell_rise | 0.1217 | - | - | - | GH 1.76/1.78, GL 1.64/1.84, PH 3.71/3.71, PL 1.77/1.83, CLK 11.63/11.65 | - | 2769.77 | - |
 | ixant12__anto_2 | PH->GO cell_rise | 0.1097 | - | - | - | GH 1.76/1.78, GL 1.60/1.84, PH 3.71/3.71, PL 1.70/1.83, CLK 11.99/12.00 | - | 2678.57 | - |
 | ixant12__antog_1 | PH->GO cell_rise | 0.1217 | - | - | - | GH 1.76/1.78, GL 1.64/1.84, PH 1.77/1.79, CLK 5.82/5.83 | - | 2053.37 | - |
@@ -60,7 +57,10 @@ Liberty withheld (`--clocked ixant12__mutual4_1` characterizes it): ixant12__mut
 | ixant12__antmaj3_1 | CLK->X cell_rise | 0.1988 | hd maj3_1 | 0.7900 | 0.25 | A 3.02/3.54, B 3.66/3.91, CIN 1.51/1.74, CLK 5.79/5.82 | A 2.69/2.57, B 2.55/2.34, C 3.03/2.89 | 4626.63 | 3673.97 |
 | ixant12__antxor2_1 | CLK->X cell_rise | 0.1900 | hd xor2_1 | 0.3015 | 0.63 | A 1.52/1.78, A_N 1.68/1.73, B 1.68/1.78, B_N 1.69/1.74, CLK 5.75/5.79 | A 4.56/4.26, B 4.52/4.24 | 3283.04 | 4694.78 |
 | ixant12__antsum_1 | CLK->S cell_rise | 0.1900 | hd xor2_1 | 0.3015 | 0.63 | C 1.52/1.78, C_N 1.68/1.73, P 1.68/1.78, P_N 1.69/1.74, CLK 5.75/5.79 | A 4.56/4.26, B 4.52/4.24 | 3283.04 | 4694.78 |
-| ixant12__eq4k_1 | B3->Y cell_rise when !A0&!B0&!A1&!B1&!A2&!B2&A3 | 2.5197 | - | - | - | A0 1.79/1.78, B0 1.83/1.83, A1 1.81/1.80, B1 1.83/1.83, A2 1.81/1.80, B2 1.83/1.83, A3 1.81/1.81, B3 1.84/1.83, CLK 5.37/5.40 | - | 5953.31 | - |
+| ixant12__eq4_1 | CLK->Y cell_rise | 0.9825 | - | - | - | A0 1.78/1.78, B0 1.83/1.83, A1 1.81/1.80, B1 1.83/1.83, A2 1.81/1.80, B2 1.83/1.83, A3 1.81/1.81, B3 1.83/1.83, CLK 5.32/5.36 | - | 2849008.41 | - |
+| ixant12__eq4nf_1 | A2->Y cell_rise when !A0&!B0&!A1&!B1&!B2&!A3&!B3 | 0.9392 | - | - | - | A0 1.80/1.79, B0 1.85/1.83, A1 1.82/1.81, B1 1.85/1.83, A2 1.82/1.81, B2 1.85/1.83, A3 1.83/1.81, B3 1.85/1.84, CLK 4.92/4.94 | - | 4554035.24 | - |
+| ixant12__eq4k_1 | CLK->Y cell_rise | 1.0371 | - | - | - | A0 1.78/1.78, B0 1.83/1.83, A1 1.81/1.80, B1 1.83/1.83, A2 1.81/1.80, B2 1.83/1.83, A3 1.81/1.81, B3 1.83/1.83, CLK 5.32/5.35 | - | 2857935.94 | - |
+| ixant12__mutual4_1 | CLK->Y cell_rise | 0.7571 | - | - | - | D0 2.08/1.72, D1 2.11/1.74, D2 2.11/1.74, D3 2.09/1.73, CLK 5.31/5.34 | - | 1426950.94 | - |
 | ixant12__anto_1 | PH->GO cell_rise | 0.1830 | - | - | - | GH 1.69/1.72, GL 1.52/1.78, PH 3.55/3.59, PL 1.53/1.77, CLK 11.37/11.43 | - | 5332.03 | - |
 | ixant12__anto_2 | CLK->PO cell_rise | 0.1673 | - | - | - | GH 1.55/1.72, GL 1.50/1.78, PH 3.53/3.59, PL 1.53/1.77, CLK 11.69/11.77 | - | 4893.41 | - |
 | ixant12__antog_1 | PH->GO cell_rise | 0.1831 | - | - | - | GH 1.69/1.72, GL 1.52/1.78, PH 1.70/1.74, CLK 5.68/5.72 | - | 3770.33 | - |
@@ -86,7 +86,10 @@ Liberty withheld (`--clocked ixant12__mutual4_1` characterizes it): ixant12__mut
 | ixant12__antmaj3_1 | CLK->X cell_rise | 0.0945 | hd maj3_1 | 0.2109 | 0.45 | A 3.53/3.77, B 4.03/4.14, CIN 1.88/1.85, CLK 6.02/6.01 | A 2.97/2.79, B 2.85/2.56, C 3.34/3.04 | 2326.06 | 3.23 |
 | ixant12__antxor2_1 | A_N->X cell_rise when A&B&!B_N | 0.0908 | hd xor2_1 | 0.1254 | 0.72 | A 1.87/1.89, A_N 1.82/1.84, B 1.87/1.89, B_N 1.83/1.84, CLK 6.01/5.99 | A 4.52/4.19, B 4.48/4.14 | 1415.03 | 5.12 |
 | ixant12__antsum_1 | C_N->S cell_rise when C&P&!P_N | 0.0908 | hd xor2_1 | 0.1254 | 0.72 | C 1.87/1.89, C_N 1.82/1.84, P 1.87/1.89, P_N 1.83/1.84, CLK 6.01/5.99 | A 4.52/4.19, B 4.48/4.14 | 1415.03 | 5.12 |
-| ixant12__eq4k_1 | CLK->Y cell_rise | 1.1298 | - | - | - | A0 1.92/1.89, B0 1.96/1.93, A1 1.94/1.91, B1 1.96/1.94, A2 1.94/1.91, B2 1.96/1.94, A3 1.94/1.92, B3 1.97/1.94, CLK 5.88/5.68 | - | 17045.57 | - |
+| ixant12__eq4_1 | CLK->Y cell_rise | 0.5554 | - | - | - | A0 2.31/1.99, B0 2.34/2.01, A1 2.33/2.01, B1 2.35/2.02, A2 2.33/2.01, B2 2.35/2.02, A3 2.33/2.02, B3 2.35/2.02, CLK 5.79/5.61 | - | 8138043.64 | - |
+| ixant12__eq4nf_1 | A2->Y cell_rise when !A0&!B0&!A1&!B1&!B2&!A3&!B3 | 0.5470 | - | - | - | A0 2.34/1.99, B0 2.38/2.01, A1 2.37/2.01, B1 2.39/2.02, A2 2.37/2.01, B2 2.39/2.02, A3 2.37/2.02, B3 2.39/2.02, CLK 5.36/5.17 | - | 13017082.27 | - |
+| ixant12__eq4k_1 | CLK->Y cell_rise | 0.6173 | - | - | - | A0 2.39/1.98, B0 2.43/1.99, A1 2.41/2.01, B1 2.43/2.00, A2 2.41/2.01, B2 2.43/2.00, A3 2.41/2.01, B3 2.43/2.01, CLK 5.79/5.61 | - | 8144249.55 | - |
+| ixant12__mutual4_1 | D1->Y cell_rise when D0&D2&D3 | 0.4026 | - | - | - | D0 2.14/1.83, D1 2.17/1.85, D2 2.17/1.85, D3 2.15/1.84, CLK 5.79/5.60 | - | 4070492.83 | - |
 | ixant12__anto_1 | PH->GO cell_rise | 0.0883 | - | - | - | GH 1.82/1.83, GL 1.87/1.89, PH 3.81/3.81, PL 1.86/1.89, CLK 11.89/11.83 | - | 2001.63 | - |
 | ixant12__anto_2 | PH->GO cell_rise | 0.0788 | - | - | - | GH 1.82/1.83, GL 1.87/1.89, PH 3.81/3.81, PL 1.86/1.89, CLK 12.32/12.18 | - | 2306.86 | - |
 | ixant12__antog_1 | PH->GO cell_rise | 0.0883 | - | - | - | GH 1.95/1.83, GL 1.90/1.89, PH 1.83/1.84, CLK 5.94/5.91 | - | 1490.74 | - |

@@ -14,7 +14,7 @@ also in reports/energy.json, which the datasheets (lib/datasheets/) quote.
 * Clock (clocked cells): period T, CLK low in the first half (precharge), high in the second
   (evaluation), edges 40 ps 0-100 %; the inputs are launched by the opposite phase
   CLKB: they change 60 ps after CLK falls, ramp 40 ps 0-100 % (bench/ant/tb.py).
-  T = 500 ps (2 GHz, the ANT target) for ANT and static cells, 6.0 ns for the comparators
+  T = 500 ps (2 GHz, the ANT target) for ANT and static cells, 3.2 ns for the comparators
   (their tt operating clock, bench/cmp/margins.py).
 * Inputs: 64 seeded random vectors (Python `random`, seed "1:<cell>") over the cell's true
   inputs, one per cycle; complement pins (X_N) are driven by extracted `ixant12__inv_1` on a
@@ -41,7 +41,7 @@ also in reports/energy.json, which the datasheets (lib/datasheets/) quote.
 * Cells with two outputs (anto: GO, PO): each output has its own 5 fF and is checked; the
   reference is a21o_1 (GO = GH + GL.PH) beside and2_1 (PO = PH.PL), the same inputs.
 
-Run: 15 rows, -j 3, wall 94 s.
+Run: 15 rows, -j 2, wall 162 s.
 
 ## Energy
 
@@ -58,10 +58,10 @@ clock-pin energy.
 | antmaj3_1 | maj3_1 | 500 | 48.60 | - | 20.09 | 5.47 | 10.52 | 6.88 | 4.62 | 6.53 | 0 / 0 |
 | antxor2_1 | xor2_1 | 500 | 47.75 | 5.74 | 20.23 | 6.15 | 13.45 | 6.89 | 3.55 | 5.48 | 0 / 0 |
 | antsum_1 | xor2_1 | 500 | 43.33 | 5.24 | 20.15 | 5.90 | 12.04 | 6.58 | 3.60 | 5.71 | 0 / 0 |
-| eq4_1 | 4 x xnor2_1 + nand4_1 | 6000 | 160.69 | - | 20.12 | 10.16 | 37.26 | 28.76 | 4.31 | 4.85 | 0 / 0 |
-| eq4nf_1 | 4 x xnor2_1 + nand4_1 | 6000 | 187.55 | - | 15.37 | 33.56 | 36.23 | 28.36 | 5.18 | 5.60 | 0 / 0 |
-| eq4k_1 | 4 x xnor2_1 + nand4_1 | 6000 | 176.57 | - | 20.06 | 10.96 | 39.04 | 30.57 | 4.52 | 5.04 | 0 / 0 |
-| mutual4_1 | and4_1 + nor4_1 + nor2_1 | 6000 | 136.38 | - | 20.17 | 4.15 | 5.37 | 10.62 | 25.41 | 29.17 | 0 / 0 |
+| eq4_1 | 4 x xnor2_1 + nand4_1 | 3200 | 168.91 | - | 19.48 | 9.70 | 37.17 | 28.71 | 4.54 | 5.07 | 0 / 0 |
+| eq4nf_1 | 4 x xnor2_1 + nand4_1 | 3200 | 172.31 | - | 17.92 | 33.54 | 36.14 | 28.31 | 4.77 | 5.26 | 0 / 0 |
+| eq4k_1 | 4 x xnor2_1 + nand4_1 | 3200 | 181.28 | - | 19.46 | 10.51 | 38.94 | 30.54 | 4.66 | 5.16 | 0 / 0 |
+| mutual4_1 | and4_1 + nor4_1 + nor2_1 | 3200 | 146.25 | - | 19.53 | 3.99 | 5.34 | 10.60 | 27.38 | 31.04 | 0 / 0 |
 | anto_1 | a21o_1 + and2_1 | 500 | 66.58 | - | 39.28 | 3.98 | 16.76 | 6.95 | 3.97 | 6.32 | 0 / 0 |
 | anto_2 | a21o_1 + and2_1 | 500 | 86.99 | - | 40.50 | 4.64 | 16.59 | 7.72 | 5.24 | 7.68 | 0 / 0 |
 | antog_1 | a21o_1 | 500 | 47.78 | - | 19.86 | 2.70 | 10.33 | 5.73 | 4.63 | 6.55 | 0 / 0 |
@@ -78,10 +78,10 @@ clock-pin energy.
 | antmaj3_1 | 28.15 | 10.01 | 2.81 | 0.1315 (CLK->X) | 0.3638 (maj3_1 C->X) | 0.36 |
 | antxor2_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->X) | 0.1735 (xor2_1 A->X) | 0.72 |
 | antsum_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->S) | 0.1735 (xor2_1 A->X) | 0.72 |
-| eq4_1 | 56.30 | 41.29 | 1.36 | 1.3529 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 4.96 |
+| eq4_1 | 56.30 | 41.29 | 1.36 | 0.7018 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 2.57 |
 | eq4nf_1 | 56.30 | 41.29 | 1.36 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
-| eq4k_1 | 67.56 | 41.29 | 1.64 | 1.8268 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 6.70 |
-| mutual4_1 | 43.17 | 18.77 | 2.30 | 0.6970 (CLK->Y) | 0.4359 (nor4_1 A->Y + nor2_1 A->Y) | 1.60 |
+| eq4k_1 | 65.69 | 41.29 | 1.59 | 0.7557 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 2.77 |
+| mutual4_1 | 43.17 | 18.77 | 2.30 | 0.5141 (CLK->Y) | 0.4359 (nor4_1 A->Y + nor2_1 A->Y) | 1.18 |
 | anto_1 | 45.04 | 13.76 | 3.27 | 0.1191 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.65 |
 | anto_2 | 45.04 | 13.76 | 3.27 | 0.1087 (CLK->PO) | 0.1841 (a21o_1 A2->X) | 0.59 |
 | antog_1 | 24.40 | 7.51 | 3.25 | 0.1046 (CLK->GO) | 0.1841 (a21o_1 A2->X) | 0.57 |

@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.934 / 1.893 |
-| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.976 / 1.934 |
-| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
-| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.981 / 1.939 |
-| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
-| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.981 / 1.939 |
-| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.956 / 1.916 |
-| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.985 / 1.943 |
-| CLK | input | clock | 5.680 / 5.550 | 5.409 / 5.401 | 6.045 / 5.686 |
+| A0 | input | signal | 2.259 / 1.957 | 1.785 / 1.782 | 2.306 / 1.990 |
+| B0 | input | signal | 2.293 / 1.969 | 1.827 / 1.826 | 2.344 / 2.009 |
+| A1 | input | signal | 2.280 / 1.982 | 1.806 / 1.804 | 2.330 / 2.013 |
+| B1 | input | signal | 2.297 / 1.977 | 1.831 / 1.830 | 2.349 / 2.016 |
+| A2 | input | signal | 2.280 / 1.982 | 1.806 / 1.804 | 2.330 / 2.013 |
+| B2 | input | signal | 2.297 / 1.977 | 1.832 / 1.830 | 2.350 / 2.016 |
+| A3 | input | signal | 2.281 / 1.985 | 1.807 / 1.805 | 2.331 / 2.016 |
+| B3 | input | signal | 2.300 / 1.988 | 1.835 / 1.834 | 2.353 / 2.024 |
+| CLK | input | clock | 5.552 / 5.492 | 5.319 / 5.356 | 5.795 / 5.614 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -82,17 +82,17 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XNB3 | nfet_01v8 | 0.65 | 0.15 | m2_3 | B3 | F |
 | XNI | nfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VGND |
 | XPI | pfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VPWR |
-| XNR | nfet_01v8 | 0.42 | 0.15 | b | CLKB | VGND |
-| XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
-| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
-| XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
-| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
-| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
-| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
-| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
-| XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
+| XPLD | pfet_01v8 | 0.42 | 0.5 | b | CLKB | VPWR |
+| XM | nfet_01v8 | 0.42 | 1 | b | NODE_1 | VGND |
+| XR1N | nfet_01v8 | 0.42 | 0.15 | bn | b | VGND |
+| XR1P | pfet_01v8 | 0.42 | 0.15 | bn | b | VPWR |
+| XR2N | nfet_01v8 | 0.42 | 0.15 | bb | bn | VGND |
+| XR2P | pfet_01v8 | 0.42 | 0.15 | bb | bn | VPWR |
+| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | bb | F |
+| XP2 | pfet_01v8 | 1 | 0.15 | yp | bn | VPWR |
+| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XN2 | nfet_01v8 | 0.65 | 0.15 | c | bn | VGND |
 
 Count: 31 devices in the netlist (16 nfet_01v8, 15 pfet_01v8).
 
@@ -106,46 +106,46 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A0 -> Y | combinational | 1.3402 / - | 2.0383 / - | 0.8741 / - |
-| B0 -> Y | combinational | 1.3405 / - | 2.0391 / - | 0.8744 / - |
-| A1 -> Y | combinational | 1.3467 / - | 2.0478 / - | 0.8785 / - |
-| B1 -> Y | combinational | 1.3456 / - | 2.0464 / - | 0.8777 / - |
-| A2 -> Y | combinational | 1.3467 / - | 2.0478 / - | 0.8785 / - |
-| B2 -> Y | combinational | 1.3455 / - | 2.0464 / - | 0.8777 / - |
-| A3 -> Y | combinational | 1.3407 / - | 2.0381 / - | 0.8750 / - |
-| B3 -> Y | combinational | 1.3456 / - | 2.0456 / - | 0.8780 / - |
-| CLK -> Y | rising_edge | 1.3529 / 0.1502 | 2.0504 / 0.2274 | 0.8867 / 0.1055 |
+| A0 -> Y | combinational | 0.6907 / - | 0.9499 / - | 0.5519 / - |
+| B0 -> Y | combinational | 0.6910 / - | 0.9504 / - | 0.5521 / - |
+| A1 -> Y | combinational | 0.6931 / - | 0.9528 / - | 0.5542 / - |
+| B1 -> Y | combinational | 0.6920 / - | 0.9513 / - | 0.5533 / - |
+| A2 -> Y | combinational | 0.6931 / - | 0.9528 / - | 0.5542 / - |
+| B2 -> Y | combinational | 0.6920 / - | 0.9513 / - | 0.5533 / - |
+| A3 -> Y | combinational | 0.6926 / - | 0.9521 / - | 0.5538 / - |
+| B3 -> Y | combinational | 0.6928 / - | 0.9524 / - | 0.5540 / - |
+| CLK -> Y | rising_edge | 0.7018 / 0.0606 | 0.9825 / 0.0913 | 0.5554 / 0.0431 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A0 | rise | -1.1773 | -1.7977 | -0.7497 |
-| hold_falling | A1 | rise | -1.1850 | -1.8081 | -0.7537 |
-| hold_falling | A2 | rise | -1.1850 | -1.8081 | -0.7537 |
-| hold_falling | A3 | rise | -1.1791 | -1.7977 | -0.7499 |
-| hold_falling | B0 | rise | -1.1791 | -1.8007 | -0.7498 |
-| hold_falling | B1 | rise | -1.1831 | -1.8067 | -0.7525 |
-| hold_falling | B2 | rise | -1.1831 | -1.8067 | -0.7525 |
-| hold_falling | B3 | rise | -1.1832 | -1.8052 | -0.7526 |
-| setup_falling | A0 | rise | 1.1910 | 1.8195 | 0.7590 |
-| setup_falling | A1 | rise | 1.1971 | 1.8285 | 0.7631 |
-| setup_falling | A2 | rise | 1.1971 | 1.8285 | 0.7631 |
-| setup_falling | A3 | rise | 1.1911 | 1.8181 | 0.7592 |
-| setup_falling | B0 | rise | 1.1910 | 1.8210 | 0.7591 |
-| setup_falling | B1 | rise | 1.1953 | 1.8284 | 0.7618 |
-| setup_falling | B2 | rise | 1.1953 | 1.8284 | 0.7618 |
-| setup_falling | B3 | rise | 1.1953 | 1.8270 | 0.7619 |
-| setup_rising | A0 | fall | -0.1874 | -0.2127 | -0.1234 |
-| setup_rising | A1 | fall | -0.1856 | -0.2112 | -0.1234 |
-| setup_rising | A2 | fall | -0.1856 | -0.2098 | -0.1234 |
-| setup_rising | A3 | fall | -0.1856 | -0.2112 | -0.1234 |
-| setup_rising | B0 | fall | -0.1821 | -0.2069 | -0.1211 |
-| setup_rising | B1 | fall | -0.1838 | -0.2083 | -0.1222 |
-| setup_rising | B2 | fall | -0.1838 | -0.2083 | -0.1222 |
-| setup_rising | B3 | fall | -0.1819 | -0.2069 | -0.1211 |
+| hold_falling | A0 | rise | -0.5435 | -0.7560 | -0.4323 |
+| hold_falling | A1 | rise | -0.5456 | -0.7588 | -0.4354 |
+| hold_falling | A2 | rise | -0.5456 | -0.7588 | -0.4354 |
+| hold_falling | A3 | rise | -0.5456 | -0.7588 | -0.4338 |
+| hold_falling | B0 | rise | -0.5437 | -0.7574 | -0.4323 |
+| hold_falling | B1 | rise | -0.5454 | -0.7574 | -0.4337 |
+| hold_falling | B2 | rise | -0.5454 | -0.7574 | -0.4337 |
+| hold_falling | B3 | rise | -0.5456 | -0.7589 | -0.4340 |
+| setup_falling | A0 | rise | 0.7151 | 0.9838 | 0.5736 |
+| setup_falling | A1 | rise | 0.7173 | 0.9867 | 0.5755 |
+| setup_falling | A2 | rise | 0.7173 | 0.9867 | 0.5755 |
+| setup_falling | A3 | rise | 0.7173 | 0.9852 | 0.5753 |
+| setup_falling | B0 | rise | 0.7151 | 0.9839 | 0.5738 |
+| setup_falling | B1 | rise | 0.7153 | 0.9852 | 0.5739 |
+| setup_falling | B2 | rise | 0.7153 | 0.9852 | 0.5739 |
+| setup_falling | B3 | rise | 0.7173 | 0.9853 | 0.5753 |
+| setup_rising | A0 | fall | -0.1637 | -0.1892 | -0.1377 |
+| setup_rising | A1 | fall | -0.1635 | -0.1878 | -0.1376 |
+| setup_rising | A2 | fall | -0.1635 | -0.1878 | -0.1376 |
+| setup_rising | A3 | fall | -0.1637 | -0.1892 | -0.1376 |
+| setup_rising | B0 | fall | -0.1616 | -0.1864 | -0.1347 |
+| setup_rising | B1 | fall | -0.1616 | -0.1863 | -0.1360 |
+| setup_rising | B2 | fall | -0.1616 | -0.1863 | -0.1360 |
+| setup_rising | B3 | fall | -0.1599 | -0.1850 | -0.1347 |
 
-Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
+Max output load (Liberty max_capacitance, tt): Y 88.500 fF.
 
 ## Leakage
 
@@ -153,43 +153,44 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 3.458 | 0.6539 | 9.545 |
-| ss_100C_1v60 | 6.603 | 3.803 | 11.21 |
-| ff_n40C_1v95 | 2.908 | 0.1843 | 8.933 |
+| tt_025C_1v80 | 5128 | 0.06706 | 4.107e+04 |
+| ss_100C_1v60 | 2849 | 0.6264 | 2.282e+04 |
+| ff_n40C_1v95 | 8138 | 0.01302 | 6.515e+04 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 152 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +700 ps (ff_100C_1v95); NODE_1 min - V_det +0.258 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.227 V (ff_100C_1v95); limit 0.10 VDD |
-| 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
-| 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 down); budget 0.30 VDD |
+| 1 race (evaluation against the clock) | pass | time margin +647 ps (ff_100C_1v95); NODE_1 min - V_det +0.362 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | pass | largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.244 V (ss_100C_1v60); limit 0.10 VDD |
+| 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
+| 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 up); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 500 MHz; ss_100C_1v60: 227 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 312 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 417 MHz; ss_n40C_1v60: 200 MHz; tt_025C_1v80: 500 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3200 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 160.69 | 37.26 | 4.31 |
-| clock pin (CMOS driver's energy), fJ | 20.12 | - | - |
-| total incl. inverters and clock pin, fJ | 180.82 | 37.26 | 4.85 |
-| input pins (driver's energy), fJ | 10.16 | 28.76 | 0.35 |
+| VPWR energy per cycle, fJ | 168.91 | 37.17 | 4.54 |
+| clock pin (CMOS driver's energy), fJ | 19.48 | - | - |
+| total incl. inverters and clock pin, fJ | 188.39 | 37.17 | 5.07 |
+| input pins (driver's energy), fJ | 9.70 | 28.71 | 0.34 |
 | area, um^2 | 56.30 | 41.29 | 1.36 |
-| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.3529 | 0.2727 | 4.96 |
+| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 0.7018 | 0.2727 | 2.57 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
 
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
-* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
-* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
+* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0).
+* Power: while CLK = 1 and the inputs are equal, the ratioed detector (PLD against M) conducts for the whole evaluation; an unequal evaluation stops it once NODE_1 has regenerated (reports/cmp_margins.md, benchmark).
+* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 400 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: -100 ps at ff, -200 ps elsewhere). No keeper: during a long evaluation only NODE_1's capacitance holds an equal result; at ff 100 C it stayed above the detector's trip for the 400 ns simulated with CLK stopped high (reports/cmp_margins.md, 4b).
+* CLK edge: largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60).

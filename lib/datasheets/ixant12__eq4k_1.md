@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 1.934 / 1.893 |
-| B0 | input | signal | 1.887 / 1.881 | 1.828 / 1.826 | 1.977 / 1.934 |
-| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
-| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 1.981 / 1.939 |
-| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 1.956 / 1.915 |
-| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 1.981 / 1.939 |
-| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 1.956 / 1.916 |
-| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 1.985 / 1.943 |
-| CLK | input | clock | 5.669 / 5.551 | 5.404 / 5.402 | 6.027 / 5.686 |
+| A0 | input | signal | 1.844 / 1.838 | 1.785 / 1.782 | 2.391 / 1.984 |
+| B0 | input | signal | 1.886 / 1.881 | 1.828 / 1.826 | 2.426 / 1.994 |
+| A1 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 2.414 / 2.011 |
+| B1 | input | signal | 1.891 / 1.885 | 1.832 / 1.830 | 2.430 / 2.003 |
+| A2 | input | signal | 1.866 / 1.860 | 1.807 / 1.804 | 2.414 / 2.011 |
+| B2 | input | signal | 1.891 / 1.886 | 1.832 / 1.830 | 2.430 / 2.003 |
+| A3 | input | signal | 1.867 / 1.861 | 1.807 / 1.805 | 2.415 / 2.013 |
+| B3 | input | signal | 1.894 / 1.889 | 1.835 / 1.834 | 2.433 / 2.015 |
+| CLK | input | clock | 5.552 / 5.489 | 5.319 / 5.353 | 5.794 / 5.610 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -82,25 +82,25 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XNB3 | nfet_01v8 | 0.65 | 0.15 | m2_3 | B3 | F |
 | XNI | nfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VGND |
 | XPI | pfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VPWR |
-| XNR | nfet_01v8 | 0.42 | 0.15 | b | CLKB | VGND |
-| XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
-| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
-| XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
-| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
-| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
-| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
-| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
-| XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
-| XPK | pfet_01v8_hvt | 0.42 | 0.15 | NODE_1 | b | k |
+| XPLD | pfet_01v8 | 0.42 | 0.5 | b | CLKB | VPWR |
+| XM | nfet_01v8 | 0.42 | 1 | b | NODE_1 | VGND |
+| XR1N | nfet_01v8 | 0.42 | 0.15 | bn | b | VGND |
+| XR1P | pfet_01v8 | 0.42 | 0.15 | bn | b | VPWR |
+| XR2N | nfet_01v8 | 0.42 | 0.15 | bb | bn | VGND |
+| XR2P | pfet_01v8 | 0.42 | 0.15 | bb | bn | VPWR |
+| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | bb | F |
+| XP2 | pfet_01v8 | 1 | 0.15 | yp | bn | VPWR |
+| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XN2 | nfet_01v8 | 0.65 | 0.15 | c | bn | VGND |
+| XPK | pfet_01v8_hvt | 0.42 | 0.15 | NODE_1 | bb | k |
 | XPL | pfet_01v8_hvt | 0.42 | 1.5 | k | VGND | VPWR |
 
 Count: 33 devices in the netlist (16 nfet_01v8, 15 pfet_01v8, 2 pfet_01v8_hvt).
 
 ## Area
 
-16.56 x 4.08 um = 67.5648 um^2 (36 sites of the ixant12 row); Liberty area 67.5648 um^2.
+16.10 x 4.08 um = 65.6880 um^2 (35 sites of the ixant12 row); Liberty area 65.6880 um^2.
 
 ## Delay
 
@@ -108,46 +108,46 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A0 -> Y | combinational | 1.8399 / - | 2.6924 / - | 1.1887 / - |
-| B0 -> Y | combinational | 1.8397 / - | 2.6927 / - | 1.1889 / - |
-| A1 -> Y | combinational | 1.8462 / - | 2.7013 / - | 1.1936 / - |
-| B1 -> Y | combinational | 1.8464 / - | 2.7016 / - | 1.1927 / - |
-| A2 -> Y | combinational | 1.8461 / - | 2.7013 / - | 1.1936 / - |
-| B2 -> Y | combinational | 1.8463 / - | 2.7016 / - | 1.1927 / - |
-| A3 -> Y | combinational | 1.8451 / - | 2.7043 / - | 1.1885 / - |
-| B3 -> Y | combinational | 1.8514 / - | 2.7135 / - | 1.1933 / - |
-| CLK -> Y | rising_edge | 1.8268 / 0.1529 | 2.6643 / 0.2320 | 1.1946 / 0.1074 |
+| A0 -> Y | combinational | 0.7412 / - | 1.0006 / - | 0.6101 / - |
+| B0 -> Y | combinational | 0.7415 / - | 1.0010 / - | 0.6104 / - |
+| A1 -> Y | combinational | 0.7437 / - | 1.0034 / - | 0.6126 / - |
+| B1 -> Y | combinational | 0.7425 / - | 1.0018 / - | 0.6117 / - |
+| A2 -> Y | combinational | 0.7437 / - | 1.0034 / - | 0.6126 / - |
+| B2 -> Y | combinational | 0.7425 / - | 1.0018 / - | 0.6117 / - |
+| A3 -> Y | combinational | 0.7432 / - | 1.0027 / - | 0.6122 / - |
+| B3 -> Y | combinational | 0.7433 / - | 1.0029 / - | 0.6123 / - |
+| CLK -> Y | rising_edge | 0.7557 / 0.0606 | 1.0371 / 0.0913 | 0.6173 / 0.0431 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A0 | rise | -1.6738 | -2.4462 | -1.0662 |
-| hold_falling | A1 | rise | -1.6818 | -2.4561 | -1.0716 |
-| hold_falling | A2 | rise | -1.6818 | -2.4542 | -1.0716 |
-| hold_falling | A3 | rise | -1.6736 | -2.4404 | -1.0663 |
-| hold_falling | B0 | rise | -1.6763 | -2.4482 | -1.0664 |
-| hold_falling | B1 | rise | -1.6817 | -2.4560 | -1.0700 |
-| hold_falling | B2 | rise | -1.6817 | -2.4541 | -1.0700 |
-| hold_falling | B3 | rise | -1.6818 | -2.4541 | -1.0716 |
-| setup_falling | A0 | rise | 1.6872 | 2.4648 | 1.0752 |
-| setup_falling | A1 | rise | 1.6927 | 2.4746 | 1.0805 |
-| setup_falling | A2 | rise | 1.6927 | 2.4728 | 1.0805 |
-| setup_falling | A3 | rise | 1.6845 | 2.4590 | 1.0753 |
-| setup_falling | B0 | rise | 1.6872 | 2.4667 | 1.0753 |
-| setup_falling | B1 | rise | 1.6925 | 2.4745 | 1.0787 |
-| setup_falling | B2 | rise | 1.6925 | 2.4746 | 1.0787 |
-| setup_falling | B3 | rise | 1.6927 | 2.4727 | 1.0805 |
-| setup_rising | A0 | fall | -0.7312 | -0.8496 | -0.4575 |
-| setup_rising | A1 | fall | -0.7183 | -0.8342 | -0.4528 |
-| setup_rising | A2 | fall | -0.7183 | -0.8342 | -0.4528 |
-| setup_rising | A3 | fall | -0.7237 | -0.8400 | -0.4526 |
-| setup_rising | B0 | fall | -0.7128 | -0.8263 | -0.4472 |
-| setup_rising | B1 | fall | -0.7158 | -0.8302 | -0.4495 |
-| setup_rising | B2 | fall | -0.7133 | -0.8302 | -0.4495 |
-| setup_rising | B3 | fall | -0.7055 | -0.8205 | -0.4475 |
+| hold_falling | A0 | rise | -0.5904 | -0.7998 | -0.4872 |
+| hold_falling | A1 | rise | -0.5927 | -0.8028 | -0.4906 |
+| hold_falling | A2 | rise | -0.5927 | -0.8028 | -0.4906 |
+| hold_falling | A3 | rise | -0.5926 | -0.8014 | -0.4906 |
+| hold_falling | B0 | rise | -0.5906 | -0.7999 | -0.4872 |
+| hold_falling | B1 | rise | -0.5907 | -0.7999 | -0.4887 |
+| hold_falling | B2 | rise | -0.5907 | -0.7999 | -0.4887 |
+| hold_falling | B3 | rise | -0.5926 | -0.8014 | -0.4906 |
+| setup_falling | A0 | rise | 0.7619 | 1.0270 | 0.6296 |
+| setup_falling | A1 | rise | 0.7642 | 1.0300 | 0.6330 |
+| setup_falling | A2 | rise | 0.7642 | 1.0300 | 0.6330 |
+| setup_falling | A3 | rise | 0.7642 | 1.0300 | 0.6315 |
+| setup_falling | B0 | rise | 0.7622 | 1.0271 | 0.6296 |
+| setup_falling | B1 | rise | 0.7623 | 1.0285 | 0.6313 |
+| setup_falling | B2 | rise | 0.7623 | 1.0285 | 0.6313 |
+| setup_falling | B3 | rise | 0.7642 | 1.0300 | 0.6315 |
+| setup_rising | A0 | fall | -0.2646 | -0.2958 | -0.2376 |
+| setup_rising | A1 | fall | -0.2623 | -0.2943 | -0.2376 |
+| setup_rising | A2 | fall | -0.2623 | -0.2943 | -0.2376 |
+| setup_rising | A3 | fall | -0.2623 | -0.2958 | -0.2376 |
+| setup_rising | B0 | fall | -0.2584 | -0.2914 | -0.2343 |
+| setup_rising | B1 | fall | -0.2603 | -0.2914 | -0.2359 |
+| setup_rising | B2 | fall | -0.2603 | -0.2914 | -0.2359 |
+| setup_rising | B3 | fall | -0.2583 | -0.2899 | -0.2343 |
 
-Max output load (Liberty max_capacitance, tt): Y 184.000 fF.
+Max output load (Liberty max_capacitance, tt): Y 88.500 fF.
 
 ## Leakage
 
@@ -155,43 +155,44 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 3.512 | 0.6521 | 9.541 |
-| ss_100C_1v60 | 7.923 | 3.756 | 15.46 |
-| ff_n40C_1v95 | 13.95 | 0.1936 | 91.17 |
+| tt_025C_1v80 | 5138 | 0.1432 | 4.108e+04 |
+| ss_100C_1v60 | 2858 | 0.6395 | 2.283e+04 |
+| ff_n40C_1v95 | 8144 | 0.01559 | 6.513e+04 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 152 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +606 ps (ff_100C_1v95); NODE_1 min - V_det +0.314 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.287 V (ff_100C_1v95); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | pass | time margin +627 ps (ff_100C_1v95); NODE_1 min - V_det +0.352 V (ss_100C_1v60); limit > 0 |
+| 2 clock slew | pass | largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.248 V (ss_100C_1v60); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
-| 5 input noise pulse | pass | 100 ps pulses pass up to 1.0 VDD (tt_025C_1v80 up); budget 0.30 VDD |
+| 5 input noise pulse | pass | 100 ps pulses pass up to 0.8 VDD (ff_100C_1v95 down); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 357 MHz; ss_100C_1v60: 156 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 250 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 357 MHz; ss_n40C_1v60: 125 MHz; tt_025C_1v80: 500 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3200 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 176.57 | 39.04 | 4.52 |
-| clock pin (CMOS driver's energy), fJ | 20.06 | - | - |
-| total incl. inverters and clock pin, fJ | 196.63 | 39.04 | 5.04 |
-| input pins (driver's energy), fJ | 10.96 | 30.57 | 0.36 |
-| area, um^2 | 67.56 | 41.29 | 1.64 |
-| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 1.8268 | 0.2727 | 6.70 |
+| VPWR energy per cycle, fJ | 181.28 | 38.94 | 4.66 |
+| clock pin (CMOS driver's energy), fJ | 19.46 | - | - |
+| total incl. inverters and clock pin, fJ | 200.74 | 38.94 | 5.16 |
+| input pins (driver's energy), fJ | 10.51 | 30.54 | 0.34 |
+| area, um^2 | 65.69 | 41.29 | 1.59 |
+| delay tt, ns (CLK->Y / xnor2_1 A->Y + nand4_1 C->Y) | 0.7557 | 0.2727 | 2.77 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
 
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
-* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
-* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 200 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
+* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0).
+* Power: while CLK = 1 and the inputs are equal, the ratioed detector (PLD against M) conducts for the whole evaluation; an unequal evaluation stops it once NODE_1 has regenerated (reports/cmp_margins.md, benchmark).
+* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 400 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: -100 ps at ff, -200 ps elsewhere). The keeper holds NODE_1 through a long evaluation: an equal evaluation stays correct for > 400 ns of CLK high at ff 100 C (reports/cmp_margins.md, 4b).
+* CLK edge: largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60).

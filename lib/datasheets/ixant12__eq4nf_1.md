@@ -41,15 +41,15 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A0 | input | signal | 1.857 / 1.842 | 1.804 / 1.787 | 1.943 / 1.896 |
-| B0 | input | signal | 1.899 / 1.884 | 1.846 / 1.830 | 1.985 / 1.936 |
-| A1 | input | signal | 1.878 / 1.863 | 1.825 / 1.808 | 1.965 / 1.917 |
-| B1 | input | signal | 1.903 / 1.888 | 1.850 / 1.834 | 1.990 / 1.941 |
-| A2 | input | signal | 1.878 / 1.863 | 1.825 / 1.808 | 1.965 / 1.917 |
-| B2 | input | signal | 1.903 / 1.888 | 1.850 / 1.834 | 1.990 / 1.941 |
-| A3 | input | signal | 1.879 / 1.864 | 1.826 / 1.809 | 1.964 / 1.918 |
-| B3 | input | signal | 1.907 / 1.892 | 1.854 / 1.838 | 1.994 / 1.945 |
-| CLK | input | clock | 4.366 / 4.261 | 4.156 / 4.159 | 4.687 / 4.357 |
+| A0 | input | signal | 2.367 / 1.959 | 1.804 / 1.786 | 2.345 / 1.992 |
+| B0 | input | signal | 2.400 / 1.970 | 1.846 / 1.829 | 2.384 / 2.010 |
+| A1 | input | signal | 2.389 / 1.984 | 1.825 / 1.808 | 2.369 / 2.014 |
+| B1 | input | signal | 2.404 / 1.978 | 1.850 / 1.834 | 2.390 / 2.017 |
+| A2 | input | signal | 2.389 / 1.984 | 1.825 / 1.808 | 2.369 / 2.014 |
+| B2 | input | signal | 2.404 / 1.979 | 1.850 / 1.834 | 2.390 / 2.017 |
+| A3 | input | signal | 2.389 / 1.986 | 1.826 / 1.809 | 2.370 / 2.017 |
+| B3 | input | signal | 2.407 / 1.989 | 1.853 / 1.837 | 2.394 / 2.025 |
+| CLK | input | clock | 5.128 / 5.066 | 4.918 / 4.944 | 5.358 / 5.173 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -81,19 +81,20 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XNB3 | nfet_01v8 | 0.65 | 0.15 | m2_3 | B3 | VGND |
 | XNI | nfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VGND |
 | XPI | pfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VPWR |
-| XNR | nfet_01v8 | 0.42 | 0.15 | b | CLKB | VGND |
-| XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
-| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | VGND |
-| XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
-| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
-| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
-| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
-| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
-| XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
+| XPLD | pfet_01v8 | 0.42 | 0.5 | b | CLKB | VPWR |
+| XM | nfet_01v8 | 0.42 | 1 | b | NODE_1 | VGND |
+| XR1N | nfet_01v8 | 0.42 | 0.15 | bn | b | VGND |
+| XR1P | pfet_01v8 | 0.42 | 0.15 | bn | b | VPWR |
+| XR2N | nfet_01v8 | 0.42 | 0.15 | bb | bn | VGND |
+| XR2P | pfet_01v8 | 0.42 | 0.15 | bb | bn | VPWR |
+| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | bb | g3 |
+| XNF3 | nfet_01v8 | 0.65 | 0.15 | g3 | CLK | VGND |
+| XP2 | pfet_01v8 | 1 | 0.15 | yp | bn | VPWR |
+| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XN2 | nfet_01v8 | 0.65 | 0.15 | c | bn | VGND |
 
-Count: 30 devices in the netlist (15 nfet_01v8, 15 pfet_01v8).
+Count: 31 devices in the netlist (16 nfet_01v8, 15 pfet_01v8).
 
 ## Area
 
@@ -105,37 +106,37 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A0 -> Y | combinational | 1.3140 / - | 1.9979 / - | 0.8562 / - |
-| B0 -> Y | combinational | 1.3142 / - | 1.9986 / - | 0.8564 / - |
-| A1 -> Y | combinational | 1.3206 / - | 2.0074 / - | 0.8606 / - |
-| B1 -> Y | combinational | 1.3196 / - | 2.0064 / - | 0.8598 / - |
-| A2 -> Y | combinational | 1.3206 / - | 2.0074 / - | 0.8606 / - |
-| B2 -> Y | combinational | 1.3196 / - | 2.0064 / - | 0.8598 / - |
-| A3 -> Y | combinational | 1.3147 / - | 1.9980 / - | 0.8572 / - |
-| B3 -> Y | combinational | 1.3196 / - | 2.0056 / - | 0.8602 / - |
+| A0 -> Y | combinational | 0.6817 / - | 0.9363 / - | 0.5447 / - |
+| B0 -> Y | combinational | 0.6819 / - | 0.9366 / - | 0.5449 / - |
+| A1 -> Y | combinational | 0.6841 / - | 0.9392 / - | 0.5470 / - |
+| B1 -> Y | combinational | 0.6830 / - | 0.9377 / - | 0.5462 / - |
+| A2 -> Y | combinational | 0.6841 / - | 0.9392 / - | 0.5470 / - |
+| B2 -> Y | combinational | 0.6830 / - | 0.9377 / - | 0.5462 / - |
+| A3 -> Y | combinational | 0.6837 / - | 0.9386 / - | 0.5468 / - |
+| B3 -> Y | combinational | 0.6838 / - | 0.9387 / - | 0.5469 / - |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A0 | rise | -1.1474 | -1.7585 | -0.7298 |
-| hold_falling | A1 | rise | -1.1549 | -1.7673 | -0.7348 |
-| hold_falling | A2 | rise | -1.1549 | -1.7673 | -0.7348 |
-| hold_falling | A3 | rise | -1.1492 | -1.7572 | -0.7301 |
-| hold_falling | B0 | rise | -1.1490 | -1.7600 | -0.7298 |
-| hold_falling | B1 | rise | -1.1531 | -1.7672 | -0.7324 |
-| hold_falling | B2 | rise | -1.1531 | -1.7672 | -0.7324 |
-| hold_falling | B3 | rise | -1.1533 | -1.7658 | -0.7325 |
-| setup_falling | A0 | rise | 1.1594 | 1.7767 | 0.7402 |
-| setup_falling | A1 | rise | 1.1669 | 1.7855 | 0.7450 |
-| setup_falling | A2 | rise | 1.1669 | 1.7855 | 0.7450 |
-| setup_falling | A3 | rise | 1.1595 | 1.7754 | 0.7403 |
-| setup_falling | B0 | rise | 1.1595 | 1.7782 | 0.7403 |
-| setup_falling | B1 | rise | 1.1651 | 1.7854 | 0.7428 |
-| setup_falling | B2 | rise | 1.1651 | 1.7854 | 0.7428 |
-| setup_falling | B3 | rise | 1.1652 | 1.7841 | 0.7429 |
+| hold_falling | A0 | rise | -0.5344 | -0.7399 | -0.4251 |
+| hold_falling | A1 | rise | -0.5364 | -0.7439 | -0.4281 |
+| hold_falling | A2 | rise | -0.5364 | -0.7439 | -0.4281 |
+| hold_falling | A3 | rise | -0.5364 | -0.7426 | -0.4266 |
+| hold_falling | B0 | rise | -0.5344 | -0.7400 | -0.4250 |
+| hold_falling | B1 | rise | -0.5344 | -0.7413 | -0.4265 |
+| hold_falling | B2 | rise | -0.5344 | -0.7413 | -0.4265 |
+| hold_falling | B3 | rise | -0.5362 | -0.7426 | -0.4266 |
+| setup_falling | A0 | rise | 0.7058 | 0.9691 | 0.5664 |
+| setup_falling | A1 | rise | 0.7078 | 0.9718 | 0.5681 |
+| setup_falling | A2 | rise | 0.7078 | 0.9718 | 0.5681 |
+| setup_falling | A3 | rise | 0.7078 | 0.9718 | 0.5681 |
+| setup_falling | B0 | rise | 0.7060 | 0.9692 | 0.5664 |
+| setup_falling | B1 | rise | 0.7062 | 0.9704 | 0.5680 |
+| setup_falling | B2 | rise | 0.7062 | 0.9704 | 0.5680 |
+| setup_falling | B3 | rise | 0.7078 | 0.9718 | 0.5681 |
 
-Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
+Max output load (Liberty max_capacitance, tt): Y 88.500 fF.
 
 ## Leakage
 
@@ -143,36 +144,36 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 1.168 | 0.6277 | 2.61 |
-| ss_100C_1v60 | 5.864 | 3.481 | 12.36 |
-| ff_n40C_1v95 | 0.4361 | 0.1843 | 1.204 |
+| tt_025C_1v80 | 8200 | 0.5931 | 4.107e+04 |
+| ss_100C_1v60 | 4554 | 1.098 | 2.282e+04 |
+| ff_n40C_1v95 | 1.302e+04 | 0.1536 | 6.515e+04 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 152 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +641 ps (ff_100C_1v95); NODE_1 min - V_det +0.357 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.383 V (ff_100C_1v95); limit 0.10 VDD |
-| 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
+| 1 race (evaluation against the clock) | pass | time margin +588 ps (ff_100C_1v95); NODE_1 min - V_det +0.385 V (ss_100C_1v60); limit > 0 |
+| 2 clock slew | pass | largest passing CLK 20-80 % slew 300 ps against 253 ps required (buf_2 driving 8 CLK pins + 10 fF) (tt_025C_1v80) |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.384 V (ss_100C_1v60); limit 0.10 VDD |
+| 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (ff_100C_1v95 up); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 417 MHz; ss_100C_1v60: 227 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 312 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 625 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 357 MHz; ss_n40C_1v60: 200 MHz; tt_025C_1v80: 500 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3200 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (4 x xnor2_1 + nand4_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 187.55 | 36.23 | 5.18 |
-| clock pin (CMOS driver's energy), fJ | 15.37 | - | - |
-| total incl. inverters and clock pin, fJ | 202.93 | 36.23 | 5.60 |
-| input pins (driver's energy), fJ | 33.56 | 28.36 | 1.18 |
+| VPWR energy per cycle, fJ | 172.31 | 36.14 | 4.77 |
+| clock pin (CMOS driver's energy), fJ | 17.92 | - | - |
+| total incl. inverters and clock pin, fJ | 190.23 | 36.14 | 5.26 |
+| input pins (driver's energy), fJ | 33.54 | 28.31 | 1.18 |
 | area, um^2 | 56.30 | 41.29 | 1.36 |
 | delay tt, ns | not in our Liberty | 0.2727 | - |
 | wrong samples (ours / kit) | 0 | 0 | |
@@ -180,6 +181,7 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 ## Usage rules
 
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
-* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
-* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; the inputs take their values after CLK rises, each pair's two inputs together (a transient inequality discharges NODE_1 for good), and return to the equal state after CLK falls, from its 50 % point on with buf_2 clock edges. Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
+* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0).
+* Power: while CLK = 1 and the inputs are equal, the ratioed detector (PLD against M) conducts for the whole evaluation; an unequal evaluation stops it once NODE_1 has regenerated (reports/cmp_margins.md, benchmark).
+* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. No ground switch: while CLK is low every pair must be equal (A<i> == B<i>, e.g. both 0 from same-phase precharged logic), otherwise the pair shorts the precharge device; the inputs take their values after CLK rises, each pair's two inputs together (a transient inequality discharges NODE_1 for good), and return to the equal state after CLK falls, from its 50 % point on with buf_2 clock edges. No keeper: during a long evaluation only NODE_1's capacitance holds an equal result; at ff 100 C it stayed above the detector's trip for the 400 ns simulated with CLK stopped high (reports/cmp_margins.md, 4b).
+* CLK edge: largest passing CLK 20-80 % slew 300 ps against 253 ps required (buf_2 driving 8 CLK pins + 10 fF) (tt_025C_1v80).

@@ -37,11 +37,11 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| D0 | input | signal | 1.770 / 1.772 | 1.707 / 1.716 | 1.869 / 1.826 |
-| D1 | input | signal | 1.792 / 1.792 | 1.728 / 1.736 | 1.895 / 1.847 |
-| D2 | input | signal | 1.792 / 1.792 | 1.728 / 1.737 | 1.895 / 1.847 |
-| D3 | input | signal | 1.781 / 1.783 | 1.718 / 1.727 | 1.880 / 1.837 |
-| CLK | input | clock | 5.671 / 5.534 | 5.399 / 5.383 | 6.034 / 5.671 |
+| D0 | input | signal | 2.132 / 1.772 | 2.082 / 1.716 | 2.136 / 1.826 |
+| D1 | input | signal | 2.159 / 1.792 | 2.106 / 1.736 | 2.167 / 1.847 |
+| D2 | input | signal | 2.159 / 1.792 | 2.106 / 1.737 | 2.167 / 1.847 |
+| D3 | input | signal | 2.144 / 1.783 | 2.092 / 1.727 | 2.150 / 1.837 |
+| CLK | input | clock | 5.541 / 5.478 | 5.309 / 5.342 | 5.785 / 5.600 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -66,17 +66,17 @@ From the hand CDL (cdl/cmp.cdl), the netlist LVS matches the layout to; W, L in 
 | XND3 | nfet_01v8 | 0.65 | 0.15 | X | D3 | F |
 | XNI | nfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VGND |
 | XPI | pfet_01v8 | 0.42 | 0.15 | CLKB | CLK | VPWR |
-| XNR | nfet_01v8 | 0.42 | 0.15 | b | CLKB | VGND |
-| XP3 | pfet_01v8 | 0.5 | 0.15 | b | NODE_1 | VPWR |
-| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | b | F |
-| XP2 | pfet_01v8 | 1 | 0.15 | yp | NODE_1 | VPWR |
-| XPC | pfet_01v8 | 1 | 0.15 | yi | CLKB | yp |
-| XN4 | nfet_01v8 | 0.65 | 0.15 | yi | CLK | c |
-| XNO1 | nfet_01v8 | 0.42 | 0.15 | yb | yi | VGND |
-| XPO1 | pfet_01v8 | 0.64 | 0.15 | yb | yi | VPWR |
-| XNO2 | nfet_01v8 | 0.65 | 0.15 | Y | yb | VGND |
-| XPO2 | pfet_01v8 | 1 | 0.15 | Y | yb | VPWR |
-| XN2 | nfet_01v8 | 0.65 | 0.15 | c | NODE_1 | VGND |
+| XPLD | pfet_01v8 | 0.42 | 0.5 | b | CLKB | VPWR |
+| XM | nfet_01v8 | 0.42 | 1 | b | NODE_1 | VGND |
+| XR1N | nfet_01v8 | 0.42 | 0.15 | bn | b | VGND |
+| XR1P | pfet_01v8 | 0.42 | 0.15 | bn | b | VPWR |
+| XR2N | nfet_01v8 | 0.42 | 0.15 | bb | bn | VGND |
+| XR2P | pfet_01v8 | 0.42 | 0.15 | bb | bn | VPWR |
+| XN3 | nfet_01v8 | 0.65 | 0.15 | NODE_1 | bb | F |
+| XP2 | pfet_01v8 | 1 | 0.15 | yp | bn | VPWR |
+| XPC | pfet_01v8 | 1 | 0.15 | Y | CLKB | yp |
+| XN4 | nfet_01v8 | 0.65 | 0.15 | Y | CLK | c |
+| XN2 | nfet_01v8 | 0.65 | 0.15 | c | bn | VGND |
 
 Count: 23 devices in the netlist (12 nfet_01v8, 11 pfet_01v8).
 
@@ -90,30 +90,30 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| D0 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5830 / - |
-| D1 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5831 / - |
-| D2 -> Y | combinational | 0.8841 / - | 1.3211 / - | 0.5831 / - |
-| D3 -> Y | combinational | 0.8858 / - | 1.3234 / - | 0.5841 / - |
-| CLK -> Y | rising_edge | 0.6970 / 0.1504 | 1.0279 / 0.2279 | 0.4718 / 0.1056 |
+| D0 -> Y | combinational | 0.5144 / - | 0.7184 / - | 0.4026 / - |
+| D1 -> Y | combinational | 0.5144 / - | 0.7184 / - | 0.4026 / - |
+| D2 -> Y | combinational | 0.5144 / - | 0.7184 / - | 0.4026 / - |
+| D3 -> Y | combinational | 0.5141 / - | 0.7179 / - | 0.4023 / - |
+| CLK -> Y | rising_edge | 0.5141 / 0.0606 | 0.7571 / 0.0913 | 0.3793 / 0.0431 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | D0 | rise | -0.5326 | -0.7596 | -0.3414 |
-| hold_falling | D1 | rise | -0.5327 | -0.7606 | -0.3414 |
-| hold_falling | D2 | rise | -0.5327 | -0.7606 | -0.3414 |
-| hold_falling | D3 | rise | -0.5314 | -0.7596 | -0.3414 |
-| setup_falling | D0 | rise | 0.5520 | 0.8203 | 0.3552 |
-| setup_falling | D1 | rise | 0.5520 | 0.8203 | 0.3552 |
-| setup_falling | D2 | rise | 0.5520 | 0.8203 | 0.3552 |
-| setup_falling | D3 | rise | 0.5508 | 0.8185 | 0.3552 |
-| setup_rising | D0 | fall | -0.0752 | -0.0986 | -0.0473 |
-| setup_rising | D1 | fall | -0.0752 | -0.0986 | -0.0473 |
-| setup_rising | D2 | fall | -0.0752 | -0.0986 | -0.0473 |
-| setup_rising | D3 | fall | -0.0752 | -0.0986 | -0.0473 |
+| hold_falling | D0 | rise | -0.3489 | -0.5221 | -0.2510 |
+| hold_falling | D1 | rise | -0.3489 | -0.5231 | -0.2520 |
+| hold_falling | D2 | rise | -0.3489 | -0.5231 | -0.2520 |
+| hold_falling | D3 | rise | -0.3489 | -0.5232 | -0.2520 |
+| setup_falling | D0 | rise | 0.5143 | 0.7421 | 0.3883 |
+| setup_falling | D1 | rise | 0.5155 | 0.7422 | 0.3893 |
+| setup_falling | D2 | rise | 0.5155 | 0.7422 | 0.3893 |
+| setup_falling | D3 | rise | 0.5155 | 0.7422 | 0.3893 |
+| setup_rising | D0 | fall | -0.0746 | -0.0987 | -0.0533 |
+| setup_rising | D1 | fall | -0.0746 | -0.0986 | -0.0533 |
+| setup_rising | D2 | fall | -0.0746 | -0.0986 | -0.0533 |
+| setup_rising | D3 | fall | -0.0746 | -0.0976 | -0.0533 |
 
-Max output load (Liberty max_capacitance, tt): Y 183.000 fF.
+Max output load (Liberty max_capacitance, tt): Y 88.400 fF.
 
 ## Leakage
 
@@ -121,43 +121,44 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 2.601 | 0.6939 | 4.815 |
-| ss_100C_1v60 | 4.74 | 3.745 | 11.55 |
-| ff_n40C_1v95 | 2.264 | 0.1922 | 4.835 |
+| tt_025C_1v80 | 2566 | 0.07023 | 4.107e+04 |
+| ss_100C_1v60 | 1427 | 0.5797 | 2.282e+04 |
+| ff_n40C_1v95 | 4070 | 0.01381 | 6.515e+04 |
 
 ## Dynamic margins
 
-From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 137 of 152 checks pass.
+From reports/cmp_margins.md (make margins-cmp: bench/cmp/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 152 of 152 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | **FAIL** at ss_n40C_1v60 | time margin +882 ps (ff_100C_1v95); NODE_1 min - V_det +0.300 V (ff_100C_1v95); limit > 0 |
-| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60] |
-| 3 charge sharing | pass | NODE_1 min - V_det +0.281 V (ff_100C_1v95); limit 0.10 VDD |
-| 4 hold with the clock stopped | **FAIL** at ff_100C_1v95 | held > 400 ns at every corner run; limit 50 ns [retain fails at ff_100C_1v95] |
-| 5 input noise pulse | pass | 100 ps pulses pass up to 0.6 VDD (tt_025C_1v80 up); budget 0.30 VDD |
+| 1 race (evaluation against the clock) | pass | time margin +715 ps (ff_100C_1v95); NODE_1 min - V_det +0.397 V (ff_100C_1v95); limit > 0 |
+| 2 clock slew | pass | largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | pass | NODE_1 min - V_det +0.385 V (ss_100C_1v60); limit 0.10 VDD |
+| 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
+| 5 input noise pulse | pass | 100 ps pulses pass up to 0.5 VDD (ff_100C_1v95 up); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 833 MHz; ff_n40C_1v95: 625 MHz; ss_100C_1v60: 312 MHz; ss_n40C_1v60: below the sweep; tt_025C_1v80: 500 MHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_100C_1v95: 1.00 GHz; ff_n40C_1v95: 833 MHz; ss_100C_1v60: 500 MHz; ss_n40C_1v60: 278 MHz; tt_025C_1v80: 625 MHz.
 
 Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
-One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 6000 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
+One bench, one ngspice run per row (bench/energy/energy.py; definition in reports/energy.md): 64 seeded random input vectors, one per 3200 ps cycle, 5 fF load, VPWR energy per cycle; reference: sky130_fd_sc_hd extracted from the kit's layout, same vectors at the same rate.
 
 | | ours | kit (and4_1 + nor4_1 + nor2_1) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 136.38 | 5.37 | 25.41 |
-| clock pin (CMOS driver's energy), fJ | 20.17 | - | - |
-| total incl. inverters and clock pin, fJ | 156.54 | 5.37 | 29.17 |
-| input pins (driver's energy), fJ | 4.15 | 10.62 | 0.39 |
+| VPWR energy per cycle, fJ | 146.25 | 5.34 | 27.38 |
+| clock pin (CMOS driver's energy), fJ | 19.53 | - | - |
+| total incl. inverters and clock pin, fJ | 165.78 | 5.34 | 31.04 |
+| input pins (driver's energy), fJ | 3.99 | 10.60 | 0.38 |
 | area, um^2 | 43.17 | 18.77 | 2.30 |
-| delay tt, ns (CLK->Y / nor4_1 A->Y + nor2_1 A->Y) | 0.6970 | 0.4359 | 1.60 |
+| delay tt, ns (CLK->Y / nor4_1 A->Y + nor2_1 A->Y) | 0.5141 | 0.4359 | 1.18 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
 
 * Clock: CLK low = precharge of NODE_1, CLK high = evaluation; Y is driven while CLK = 1 and held while CLK = 0.
-* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0). Supply rule: the cells do not evaluate at ss -40 C 1.6 V (ixant/cells/README_cmp.md, section 2).
-* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 300 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: 0 ps at ff 100 C, -100 ps elsewhere). Supply: at ss -40 C the cells do not evaluate at 1.6 V (the pair PMOS cannot pull NODE_1 below VDD - |Vtp|); reports/cmp_margins.md gives the VDD from which each cell works there. No keeper: at ff 100 C an equal evaluation turns into a false 'unequal' after ~35 ns of CLK high (NODE_1 droops through the off pair devices), so CLK must not stay high longer than that (minimum clock ~14 MHz at 50 % duty).
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 414 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60) [input hold fails at ss_n40C_1v60].
+* Output: drives inputs of cells on the opposite phase (which sample Y while CLK = 0).
+* Power: while CLK = 1 and the inputs are equal, the ratioed detector (PLD against M) conducts for the whole evaluation; an unequal evaluation stops it once NODE_1 has regenerated (reports/cmp_margins.md, benchmark).
+* Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 400 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: -100 ps at ff, -200 ps elsewhere). No keeper: during a long evaluation only NODE_1's capacitance holds an equal result; at ff 100 C it stayed above the detector's trip for the 400 ns simulated with CLK stopped high (reports/cmp_margins.md, 4b).
+* CLK edge: largest passing CLK 20-80 % slew 500 ps against 403 ps required (buf_2 driving 8 CLK pins + 10 fF) (ss_n40C_1v60).
