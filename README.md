@@ -23,7 +23,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell whose Liberty is not withheld, reports/char.md | cold: 15.7 core-hours of ngspice (reports/char.md; the four comparators about two thirds of it, their setup/hold bisections the largest part; the o cells ~2, the static cells 0.06), ~2 h on 8 cores; resumable: finished decks are cached in build/char/lib/cache with their run time |
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
 | `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~11 min on 8 cores |
-| `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~50 min |
+| `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~24 min on 8 cores |
 | `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~22 min on 8 cores |
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |

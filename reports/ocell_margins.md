@@ -8,7 +8,7 @@ its function get every ordered pair of vectors, the cell's other data inputs are
 antand2 A inputs on the opposite clock plus 2 fF wire.  Energy, C_clk and leakage are
 those of the whole cell (both blocks share VPWR and CLK).  CLK edges 40 ps 0-100 % unless
 stated; target clock 2 GHz at tt and ff, 1.5 GHz at ss (both ss corners).
-Wall time of this run: 2 min.
+Wall time of this run: 24 min.
 
 ## Summary
 
