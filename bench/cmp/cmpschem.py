@@ -20,13 +20,18 @@ Y = "inputs differ", transparent while CLK = 1, held while CLK = 0.
 """
 from __future__ import annotations
 
+from ixant.cells import cmp as C
+
 NF, PF, PH = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 PL = "sky130_fd_pr__pfet_01v8_lvt"     # min L 0.35 um; only for the what-if of README_cmp.md
 
-BASE = dict(p0=1.26, np=0.65, pp=0.84, n0=1.0, p2=1.0, n2=0.65, n4=0.65, p3=0.5, n3=0.65,
-            ni=0.42, pi=0.42, nr=0.42, pk=0.42, lk=1.5, l0=0.15,
-            pp_lvt=0, lp=0.15,
-            pl=0.42, ll=0.5, nm=0.42, lm=1.0, ri=0.42, rp=0.42)    # stage "pn": ratioed detector    # pp_lvt=1: data PMOS as pfet_01v8_lvt of length lp (what-if)
+# Device sizes (um): the layout's, from ixant/cells/cmp.py (one place); p3 and nr
+# are the previous stage's detector (stage "dyn"), kept for the what-ifs of README_cmp.md.
+BASE = dict(p0=C.W_P0, np=C.W_NB, pp=C.W_PB, n0=C.W_N0, p2=C.W_P2, n2=C.W_N2, n4=C.W_N4, n3=C.W_N3,
+            ni=C.W_NI, pi=C.W_PI, pk=C.W_PK, lk=C.L_PL, l0=0.15,
+            pl=C.W_PLD, ll=C.L_PLD, nm=C.W_M, lm=C.L_M, ri=C.W_RN, rp=C.W_RP,   # stage "pn"
+            p3=0.5, nr=0.42,                                                   # stage "dyn"
+            pp_lvt=0, lp=0.15)    # pp_lvt=1: data PMOS as pfet_01v8_lvt of length lp (what-if)
 
 KINDS = {
     "eq4": dict(inputs=[f"{p}{i}" for i in range(4) for p in "AB"], foot=True, keeper=False),

@@ -41,6 +41,7 @@ from .spec import CellSpec
 H = D.LICON // 2                 # half a licon (0.085 um)
 HL = um(0.075)                   # half the minimum gate length
 GAP = rule("licon.11")           # diffusion licon to gate (0.055)
+C_OFF = HL + GAP + H             # gate centre to the centre of a contact beside it (0.215)
 END = rule("licon.5c")           # diffusion end enclosure of licon (0.06)
 ENC = rule("licon.5a")           # diffusion enclosure of licon (0.04)
 
@@ -227,7 +228,7 @@ def eq_bits(c: Cell, foot: bool) -> tuple[list[int], list[int]]:
     for i in range(4):
         ga = GA0 + i * BIT_PITCH
         gb = ga + um(0.43)
-        cl, cr, cm = ga - OUT_C, gb + OUT_C, ga + um(0.215)
+        cl, cr, cm = ga - OUT_C, gb + OUT_C, ga + C_OFF
         xl, xr = cl - H - END, cr + H + END
         wn, wp = um(W_NB), um(W_PB)
         nb = dev_strip(c, "n", xl, xr, [(ga, wn, 2 * HL), (gb, wn, 2 * HL)],
@@ -290,7 +291,7 @@ def mutual_block(c: Cell) -> tuple[list[int], list[int]]:
     wn, wp = um(W_NB), um(W_PB)
     # columns: pairs around an X region (contacts OUT_C off each gate)
     g = [um(0.69), um(1.61), um(2.53), um(3.45)]           # grid columns 1, 3, 5, 7
-    xs = [g[0] - um(0.215), (g[0] + g[1]) // 2, (g[1] + g[2]) // 2, (g[2] + g[3]) // 2, g[3] + um(0.215)]
+    xs = [g[0] - C_OFF, (g[0] + g[1]) // 2, (g[1] + g[2]) // 2, (g[2] + g[3]) // 2, g[3] + C_OFF]
     xl, xr = xs[0] - H - END, xs[-1] + H + END
     gates_n = [(gx, wn, 2 * HL) for gx in g]
     gates_p = [(gx, wp, 2 * HL) for gx in g]
@@ -370,9 +371,9 @@ def g1(c: Cell, foot: bool, o: int = 0) -> None:
     # (eq4nf) [NODE | N3 bb | g3 | NF3 CLK | VGND | NI CLK | CLKB]: N3's own foot NF3
     # in N0's place, g3 uncontacted (the pairs go to VGND, not to g3)
     xl = X_ND - H - END
-    cn = {0: (X_ND, *inner("n", W_N3)), 2: (C_0 + um(0.215), *full("n", W_NI)), 3: (X_CLKB, *full("n", W_NI))}
+    cn = {0: (X_ND, *inner("n", W_N3)), 2: (C_0 + C_OFF, *full("n", W_NI)), 3: (X_CLKB, *full("n", W_NI))}
     if foot:
-        cn[1] = (C_N3 + um(0.215), *full("n", W_N3))
+        cn[1] = (C_N3 + C_OFF, *full("n", W_N3))
     w_0 = W_N0 if foot else W_NF3
     nb = dev_strip(c, "n", xl, X_CLKB + H + END,
                    [(C_N3, um(W_N3), 2 * HL), (C_0, um(w_0), 2 * HL), (C_1, um(W_NI), 2 * HL)], cn)
@@ -384,7 +385,7 @@ def g1(c: Cell, foot: bool, o: int = 0) -> None:
     # top: [NODE | P0 CLK | VPWR | PI CLK | CLKB]
     pb = dev_strip(c, "p", xl, X_CLKB + H + END,
                    [(C_0, um(W_P0), 2 * HL), (C_1, um(W_PI), 2 * HL)],
-                   {0: (X_ND, *full("p", W_P0)), 1: (C_0 + um(0.215), *full("p", W_PI)),
+                   {0: (X_ND, *full("p", W_P0)), 1: (C_0 + C_OFF, *full("p", W_PI)),
                     2: (X_CLKB, *full("p", W_PI))})
     column(c, C_1, W_NI, W_PI)
     li(c, pb[0].x0, pb[0].y0, pb[0].x1, N_BUS[1])                      # NODE_1 to the bus
@@ -498,7 +499,7 @@ def jumpers(c: Cell, o: int = 0, node_to: tuple[int, int] | None = None, bb_to: 
 def buses(c: Cell, f_taps: list[int], n_taps: list[int], foot: bool, o: int = 0) -> None:
     X_ND, C_N3 = _P["X_ND"] - o, _P["C_N3"] - o
     if foot:
-        li(c, min(f_taps) - H, F_BUS[0], C_N3 + um(0.215) + H, F_BUS[1])
+        li(c, min(f_taps) - H, F_BUS[0], C_N3 + C_OFF + H, F_BUS[1])
     li(c, min(n_taps) - H, N_BUS[0], X_ND + H, N_BUS[1])
 
 
