@@ -124,6 +124,7 @@ Measured on the extracted cells (`make margins-cmp`, `reports/cmp_margins.md`:
 |---|---|---|---|---|---|
 | V_det (trip of NODE_1, DC) | 1.30 V | 1.23 V | 1.07 V | 1.32 V | 1.54 V |
 | eq4 CLK→Y (far-bit mismatch, 50 %) | 694 ps | 972 ps | 2156 ps | 550 ps | 436 ps |
+| eq4nf CLK→Y (RZ inputs, rising 60 ps after CLK) | 759 ps | 1024 ps | 2225 ps | 623 ps | 495 ps |
 | eq4k CLK→Y | 747 ps | 1026 ps | 3275 ps | 612 ps | 457 ps |
 | mutual4 CLK→Y | 551 ps | 800 ps | 1480 ps | 417 ps | 368 ps |
 | detector current, CLK high, inputs equal | 23 µA | 14 µA | 11 µA | 33 µA | 36 µA |
@@ -135,9 +136,9 @@ evaluation lasts: at the tt operating clock an all-equal cycle takes 79 fJ (eq4)
 against 182 fJ for a one-unequal cycle. The input setup to CLK rising is 400 ps
 (the precharge of NODE_1 and the middle nodes must end within 0.1 VDD above the
 trip: bench 3's setup sweep). eq4k's keeper fights the pairs' weak pull-down
-near the knee, which makes it the slowest cell at ss −40 C. Until `make char`
-and `make energy` are rerun, the numbers of §5, §7 and §8 are the previous
-stage's.
+near the knee, which makes it the slowest cell at ss −40 C. The Liberty
+(`make char`) and the energy beside the kit (`make energy`, `reports/energy.md`)
+are of this stage.
 
 Sizes (µm, L = 0.15 unless stated; `BASE` in `bench/cmp/cmpschem.py`):
 
@@ -369,7 +370,7 @@ mismatch Monte Carlo and the benchmark on the Magic extractions with parasitic C
 at the five corners; `cmpreport.py` computes every verdict from `margins.json`
 against the limits in `margins.LIMITS`, and each failing row says why.
 `--resume` reuses finished runs whose deck text is unchanged (the report counts
-them). A cold run took 43 min at `-j 4` on a shared 8-core machine.
+them). A cold run takes 22 min at `-j 8`.
 
 With the ratioed detector all 152 checks pass. What the benches established on
 the way (the history is in `git log -- bench/cmp`):
