@@ -63,7 +63,7 @@ def main() -> None:
             r = netgen.lvs(net, s.name, ROOT / "cdl" / s.cdl, s.name, wd)
             lvs = "match" if r.match else f"FAIL ({r.reason})"
         else:
-            lvs = "no devices (structural check in tests/test_lvs.py)"
+            lvs = "no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py)"
         ka = kit.get(s.kit_cell)
         ratio = f"{area / ka:.2f}" if ka else "-"
         lines.append(f"| {s.name} | {c.width / 200:.2f} | {area:.3f} | {s.kit_cell} | "

@@ -1,18 +1,98 @@
-"""Shared fixtures: the library built once per test session under build/test/."""
+"""Shared set-up of the test run.
+
+Run root: build/test, removed when the run starts; every test writes under its
+own folder there (the `run_dir` fixture, or a folder named after its module),
+and the library GDS is written once per run (`lib_gds`).
+
+No skips: a test that skips or xfails is turned into a failure.  A known miss is a
+row of UNMET.md, and the test that shows it carries `@pytest.mark.unmet(id,
+match=regex)`: it runs on every run; when it fails with a message matching
+`match` it is reported as that listed miss (printed at the end of the run) and
+does not fail CI; when it fails otherwise (a crash, a missing tool) it fails;
+when it passes it fails too, asking for the row to leave UNMET.md in that commit.
+"""
 from __future__ import annotations
 
+import re
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+TESTS = Path(__file__).resolve().parent
+sys.path[:0] = [str(ROOT), str(TESTS)]
 
 from ixant.cells import SPECS  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
+import unmet  # noqa: E402
 
-BUILD = ROOT / "build" / "test"
+BUILD = ROOT / "build" / "test"          # the run root
+CASES = TESTS / "cases"                   # test inputs the project writes itself
+FIXTURES = TESTS / "fixtures"             # files taken from elsewhere (each with its source)
+UNMET = ROOT / "UNMET.md"
+LISTED: list[tuple[str, str, str]] = []   # (id, test, first line of its failure)
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "unmet(id, match): the test shows the listed miss `id` of UNMET.md "
+                                       "when it fails with a message matching `match`")
+
+
+def pytest_sessionstart(session):
+    if BUILD.exists():
+        shutil.rmtree(BUILD)
+    BUILD.mkdir(parents=True)
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    rep = (yield).get_result()
+    if hasattr(rep, "wasxfail") or rep.skipped:
+        why = getattr(rep, "wasxfail", None) or (rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} skipped or xfailed ({why}): this project has no skips; "
+                        "a known miss is a row of UNMET.md and its test carries @pytest.mark.unmet")
+        return
+    mark = item.get_closest_marker("unmet")
+    if mark is None or rep.when != "call":
+        return
+    uid, pattern = mark.args[0], mark.kwargs["match"]
+    rows = unmet.read(UNMET)
+    if uid not in rows:
+        rep.outcome = "failed"
+        rep.longrepr = f"{item.nodeid} is marked unmet({uid!r}), which is not a row of UNMET.md"
+    elif rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} passes: {uid} ({rows[uid]['what']}) is met; "
+                        f"remove its row from UNMET.md in this commit")
+    elif rep.failed:
+        text = str(rep.longrepr)
+        if re.search(pattern, text):
+            first = next((ln.strip() for ln in text.splitlines() if ln.startswith("E ")), text.splitlines()[-1])
+            LISTED.append((uid, item.nodeid, first[:300]))
+            rep.outcome = "passed"
+        else:
+            rep.longrepr = (f"{item.nodeid} fails, but not as the listed miss {uid} (want a message matching "
+                            f"{pattern!r}):\n{text}")
+
+
+def pytest_terminal_summary(terminalreporter):
+    if LISTED:
+        terminalreporter.section("listed misses (rows of UNMET.md: reported, not CI failures)")
+        for uid, node, first in LISTED:
+            terminalreporter.write_line(f"{uid}  {node}\n      {first}")
+
+
+@pytest.fixture
+def run_dir(request) -> Path:
+    """A fresh folder for this test alone under the run root."""
+    d = BUILD / "runs" / re.sub(r"[^\w.-]+", "_", request.node.nodeid)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
 
 
 @pytest.fixture(scope="session")

@@ -2,7 +2,7 @@
 # and FS/S (MX rows), connect every pin, route, report DRT violations.
 # Environment: TECH_LEF, CELL_LEF, BENCH_DIR (pa_top.v, placement.tcl,
 # design.json written by gen_design.py), OUT_DIR, CORE_SITES, N_ROWS.
-# Called by tests/test_openroad.py; all output goes to $OUT_DIR.
+# Called by tests/5_block/test_openroad.py; all output goes to $OUT_DIR.
 
 set out $::env(OUT_DIR)
 set bench $::env(BENCH_DIR)

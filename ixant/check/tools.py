@@ -24,6 +24,26 @@ class ToolError(RuntimeError):
     pass
 
 
+# the tools the checks run; .ci/check-tools and the README list the same
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "openroad", "sta", "yosys")
+
+
+def require(tool: str) -> str:
+    """Full path of `tool` on PATH; ToolError naming it if it is not there."""
+    import shutil
+    path = shutil.which(tool)
+    if path is None:
+        raise ToolError(f"{tool} is not on PATH (needed by this check; README lists the tools)")
+    return path
+
+
+def require_file(path: Path, what: str) -> Path:
+    """`path` if it exists; ToolError naming it and what it is otherwise."""
+    if not Path(path).exists():
+        raise ToolError(f"{what} is missing: {path}")
+    return Path(path)
+
+
 def run(cmd: list[str], cwd: Path, timeout: int = 600, env: dict | None = None) -> str:
     """Run a batch tool; return stdout+stderr.  Raises ToolError if it fails to run."""
     e = dict(os.environ)

@@ -7,39 +7,32 @@ every signal pin with an access point, every signal cell in all four
 orientations in the routed DEF.
 
 Bench: bench/openroad/gen_design.py (netlist + placement from the LEF) and
-bench/openroad/pin_access.tcl; output under build/openroad/.
+bench/openroad/pin_access.tcl; output under the run root (build/test/openroad/).
+A missing openroad or tech LEF fails the module with its name.
 The control runs the same bench on a LEF copy in which inv_1's pin A is buried
 under li1 + met1 obstructions and must be flagged."""
 from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import BUILD, ROOT
+from ixant.check.tools import TECH_LEF, require, require_file
 
 BENCH = ROOT / "bench" / "openroad"
-OUT = ROOT / "build" / "openroad"
+OUT = BUILD / "openroad"
 LEF = ROOT / "lib" / "ixant12.lef"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PDK = os.environ.get("PDK", "sky130A")
-TECH_LEF = Path(PDK_ROOT) / PDK / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-OPENROAD = shutil.which("openroad")
 
 sys.path.insert(0, str(BENCH))
 from gen_design import generate  # noqa: E402
 
 # DRT warnings that come from the kit tech LEF itself, not from our cells.
 ALLOWED_DRT_WARNINGS = {"DRT-0349"}   # LEF58_ENCLOSURE with no CUTCLASS (mcon/via..via4)
-
-pytestmark = pytest.mark.skipif(OPENROAD is None or not TECH_LEF.exists(),
-                                reason="openroad or the sky130 tech LEF is not available")
-
 
 def run_bench(lef: Path, out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
@@ -48,7 +41,9 @@ def run_bench(lef: Path, out: Path) -> dict:
     info = generate(lef, out / "bench")
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), CELL_LEF=str(lef), BENCH_DIR=str(out / "bench"),
                OUT_DIR=str(out), CORE_SITES=str(info["core_sites"]), N_ROWS=str(info["rows"]))
-    p = subprocess.run([OPENROAD, "-no_init", "-no_splash", "-exit", "-threads", "2",
+    openroad = require("openroad")
+    require_file(TECH_LEF, "the kit's tech LEF")
+    p = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "-threads", "2",
                         str(BENCH / "pin_access.tcl")],
                        env=env, cwd=out, capture_output=True, text=True, timeout=300)
     log = p.stdout + p.stderr

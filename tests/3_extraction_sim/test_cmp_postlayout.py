@@ -37,10 +37,14 @@ from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME  # noqa: E402
 
 PERIOD = {"tt_025C_1v80": 2.4e-9, "ss_100C_1v60": 3.2e-9, "ff_n40C_1v95": 2.0e-9}
-KINDS = [k for k in cmpdut.KINDS if cmpdut.CELL[k] in BY_NAME]
+KINDS = list(cmpdut.KINDS)
 MEAS = [patterns.E_EQ, patterns.E_NE, patterns.D_RISE, patterns.D_FALL]
 
-pytestmark = pytest.mark.skipif(not KINDS, reason="no comparator cells registered")
+
+def test_every_comparator_is_registered():
+    """The bench's four comparators are library cells (a missing one fails here, by name)."""
+    missing = [cmpdut.CELL[k] for k in KINDS if cmpdut.CELL[k] not in BY_NAME]
+    assert KINDS and not missing, f"comparator cells not in ixant.cells: {missing}"
 
 
 @pytest.fixture(scope="module")

@@ -24,6 +24,7 @@ import pytest
 
 from conftest import BUILD, ROOT
 from ixant.char.kitref import read_cell
+from ixant.check.tools import require
 
 CORNERS = {"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.666, "ff_n40C_1v95": 0.5}     # target period, ns
 CELLS = ("ixant12__antand2_1", "ixant12__antmaj3_1")
@@ -77,7 +78,7 @@ def _sta(workdir: Path, corner: str, with_clocks: bool = True) -> str:
     lib = ROOT / "lib" / f"ixant12__{corner}.lib"
     tcl = workdir / "run.tcl"
     tcl.write_text(SCRIPT.format(lib=lib, v=workdir / "chain.v", sdc=f"read_sdc {workdir / 'chain.sdc'}"))
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+    p = subprocess.run([require("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout + p.stderr
@@ -91,14 +92,6 @@ def _section(out: str, name: str) -> str:
 def _slacks(text: str) -> list[float]:
     return [float(x) for x in re.findall(r"^\s*(-?[0-9.]+)\s+slack \((?:MET|VIOLATED)\)", text, re.M)]
 
-
-def _have_cells() -> bool:
-    return all(f'cell ("{c}")' in (ROOT / "lib" / f"ixant12__{k}.lib").read_text() for c in CELLS for k in CORNERS)
-
-
-# the ANT cells' Liberty comes from `make char` (hours); until it is committed the
-# chain cannot be timed, and pytest -ra lists this module as skipped with the reason
-pytestmark = pytest.mark.skipif(not _have_cells(), reason="lib/ixant12__*.lib lack the ANT cells: run `make char`")
 
 
 @pytest.fixture(scope="module", params=list(CORNERS))

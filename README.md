@@ -94,7 +94,7 @@ several side-input states sensitize a pin they are measured apart and stated onc
 entry the worst: OpenSTA pairs every data->out arc of a latch with a setup check), the clock arc
 after an evaluation, setup/hold of the evaluating data edge against CLK falling and setup of the
 other edge against CLK rising (it must settle before the evaluation starts; OpenSTA reads it as
-the closing edge of a CLK-low phase, which gives that deadline: tests/test_sta_chain.py checks it).
+the closing edge of a CLK-low phase, which gives that deadline: tests/5_block/test_sta_chain.py checks it).
 Setup/hold values come from a bisection run inside ngspice (`alter` of the data edge between
 transients of one process, 4 ps resolution, the passing end taken), ~6x less simulation than the
 earlier three-pass sweep. Leakage of a precharged cell with CLK high is read at DC (1 ms), where the clock edge's
@@ -119,7 +119,7 @@ at most one row height away in y, which the square growth does not add. So
     d_s + 0.145 - 0.135 <= 15.0   =>   d_s <= 14.99 um   =>   at most 32 sites (14.72 um).
 
 We use `tapcell -distance 14` (d_s = 13.80 um, 30 sites: 1.19 um of margin for the row end and
-for interior cells, which are within d_s/2 of a tap). `tests/test_drc.py` checks an 8-row block
+for interior cells, which are within d_s/2 of a tap). `tests/2_cell_drc_lvs/test_drc.py` checks an 8-row block
 built exactly like that with an inverter at the farthest position (inner row, site 0): zero
 errors in `drc(full)`; and a control with 33 sites (15.18 um) between taps that must show LU.2
 and LU.3 errors.

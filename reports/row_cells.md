@@ -14,11 +14,11 @@ rows sharing VPWR, in N and FN.  KLayout: `sky130A_mr.drc` with feol/beol/offgri
 | ixant12__buf_2 | 3.22 | 13.138 | sky130_fd_sc_hd__buf_2 | 5.005 | 2.62 | nfet_01v8 0.65/0.15, pfet_01v8 1/0.15, nfet_01v8 0.65/0.15, nfet_01v8 0.65/0.15, pfet_01v8 1/0.15, pfet_01v8 1/0.15 | 0 | match |
 | ixant12__tiehi_1 | 1.38 | 5.630 | sky130_fd_sc_hd__conb_1 | 3.754 | 1.50 | nfet_01v8 0.65/0.15, pfet_01v8 1/0.15 | 0 | match |
 | ixant12__tielo_1 | 1.38 | 5.630 | sky130_fd_sc_hd__conb_1 | 3.754 | 1.50 | pfet_01v8 1/0.15, nfet_01v8 0.65/0.15 | 0 | match |
-| ixant12__tap_1 | 0.46 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 | none | 0 | no devices (structural check in tests/test_lvs.py) |
-| ixant12__fill_1 | 0.46 | 1.877 | sky130_fd_sc_hd__fill_1 | 1.251 | 1.50 | none | 0 | no devices (structural check in tests/test_lvs.py) |
-| ixant12__fill_2 | 0.92 | 3.754 | sky130_fd_sc_hd__fill_2 | 2.502 | 1.50 | none | 0 | no devices (structural check in tests/test_lvs.py) |
-| ixant12__fill_4 | 1.84 | 7.507 | sky130_fd_sc_hd__fill_4 | 5.005 | 1.50 | none | 0 | no devices (structural check in tests/test_lvs.py) |
-| ixant12__fill_8 | 3.68 | 15.014 | sky130_fd_sc_hd__fill_8 | 10.010 | 1.50 | none | 0 | no devices (structural check in tests/test_lvs.py) |
+| ixant12__tap_1 | 0.46 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 | none | 0 | no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py) |
+| ixant12__fill_1 | 0.46 | 1.877 | sky130_fd_sc_hd__fill_1 | 1.251 | 1.50 | none | 0 | no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py) |
+| ixant12__fill_2 | 0.92 | 3.754 | sky130_fd_sc_hd__fill_2 | 2.502 | 1.50 | none | 0 | no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py) |
+| ixant12__fill_4 | 1.84 | 7.507 | sky130_fd_sc_hd__fill_4 | 5.005 | 1.50 | none | 0 | no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py) |
+| ixant12__fill_8 | 3.68 | 15.014 | sky130_fd_sc_hd__fill_8 | 10.010 | 1.50 | none | 0 | no devices (structural check in tests/2_cell_drc_lvs/test_lvs.py) |
 | ixant12__decap_4 | 1.84 | 7.507 | sky130_fd_sc_hd__decap_4 | 5.005 | 1.50 | nfet_01v8 1/1, pfet_01v8 1/1 | 0 | match |
 | ixant12__decap_8 | 3.68 | 15.014 | sky130_fd_sc_hd__decap_8 | 10.010 | 1.50 | nfet_01v8 1/1.22, nfet_01v8 1/1.22, pfet_01v8 1/1.22, pfet_01v8 1/1.22 | 0 | match |
 
@@ -40,7 +40,7 @@ at most one row height away in y, which the square growth does not add. So
     d_s + 0.145 - 0.135 <= 15.0   =>   d_s <= 14.99 um   =>   at most 32 sites (14.72 um).
 
 We use `tapcell -distance 14` (d_s = 13.80 um, 30 sites: 1.19 um of margin for the row end and
-for interior cells, which are within d_s/2 of a tap). `tests/test_drc.py` checks an 8-row block
+for interior cells, which are within d_s/2 of a tap). `tests/2_cell_drc_lvs/test_drc.py` checks an 8-row block
 built exactly like that with an inverter at the farthest position (inner row, site 0): zero
 errors in `drc(full)`; and a control with 33 sites (15.18 um) between taps that must show LU.2
 and LU.3 errors.

@@ -210,12 +210,12 @@ the same checks on one cell while drawing.
 * Verilog (ixant/writers/verilog.py `clocked_module`): a latch transparent while
   CLK = 1 whose data is the N-block function; specify `(posedge CLK => (X +: X_d))`,
   data -> out paths and `$setup`/`$hold` of each data input against `negedge CLK`
-  (values 0 until the Liberty numbers are fed back).  tests/test_ant_verilog.py
+  (values 0 until the Liberty numbers are fed back).  tests/4_views_liberty/test_ant_verilog.py
   simulates the model in iverilog.
 * Liberty: from the characterizer (ixant/char, another engineer).  Note for it:
   with CLK held high only the rising data -> out arc exists (a cannot be
   recharged during an evaluation); a falling data -> out arc is not physical.
-* Post-extraction functional test: tests/test_ant_postlayout.py (every ordered
+* Post-extraction functional test: tests/3_extraction_sim/test_ant_postlayout.py (every ordered
   vector pair at the target clock, tt/ss/ff).  Margins: `make margins` ->
   reports/ant_margins.md.
 
