@@ -59,23 +59,14 @@ def pytest_runtest_makereport(item, call):
     if mark is None or rep.when != "call":
         return
     uid, pattern = mark.args[0], mark.kwargs["match"]
-    rows = unmet.read(UNMET)
-    if uid not in rows:
-        rep.outcome = "failed"
-        rep.longrepr = f"{item.nodeid} is marked unmet({uid!r}), which is not a row of UNMET.md"
-    elif rep.passed:
-        rep.outcome = "failed"
-        rep.longrepr = (f"{item.nodeid} passes: {uid} ({rows[uid]['what']}) is met; "
-                        f"remove its row from UNMET.md in this commit")
-    elif rep.failed:
-        text = str(rep.longrepr)
-        if re.search(pattern, text):
-            first = next((ln.strip() for ln in text.splitlines() if ln.startswith("E ")), text.splitlines()[-1])
-            LISTED.append((uid, item.nodeid, first[:300]))
+    if rep.passed or rep.failed:
+        kind, msg = unmet.judge(uid, pattern, unmet.read(UNMET), rep.passed, str(rep.longrepr or ""))
+        if kind == "listed":
+            LISTED.append((uid, item.nodeid, msg))
             rep.outcome = "passed"
         else:
-            rep.longrepr = (f"{item.nodeid} fails, but not as the listed miss {uid} (want a message matching "
-                            f"{pattern!r}):\n{text}")
+            rep.outcome = "failed"
+            rep.longrepr = f"{item.nodeid} {msg}"
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -83,6 +74,20 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("listed misses (rows of UNMET.md: reported, not CI failures)")
         for uid, node, first in LISTED:
             terminalreporter.write_line(f"{uid}  {node}\n      {first}")
+
+
+def patched_copy(source: Path, patch: Path, dest: Path) -> Path:
+    """Copy `source` to `dest` and apply the unified diff `patch` (from tests/cases/) to
+    the copy with `patch`; a patch that does not apply cleanly raises."""
+    import subprocess
+    from ixant.check.tools import require
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, dest)
+    p = subprocess.run([require("patch"), "--forward", "--batch", "--no-backup-if-mismatch", "-r", "-",
+                        str(dest), str(patch)], capture_output=True, text=True, timeout=60)
+    if p.returncode != 0:
+        raise RuntimeError(f"{patch.name} does not apply to {source}:\n{p.stdout}{p.stderr}")
+    return dest
 
 
 @pytest.fixture

@@ -1,8 +1,9 @@
 """UNMET.md, the one list of what the library owes: its reader.
 
-A row is a line of the table that starts with `| U`: five cells (id, what, limit and
-its source, measured now, run), none empty, the id `U` and two or more digits, each id
-once.  Anything else in a table row that starts with `| U` is malformed and raises
+A row is a line of a table that starts with `| U`: five cells (id, what, limit and
+its source, measured now, run) separated by `|` (which no cell may contain), none
+empty, the id `U` and two or more digits, each id once, under the header
+`| id | what | limit | measured | run |`.  A row that breaks this raises
 UnmetFormatError naming the line, so a broken list fails the run instead of
 hiding rows."""
 from __future__ import annotations
@@ -39,7 +40,7 @@ def read(path: Path) -> dict[str, dict[str, str]]:
             raise UnmetFormatError(f"{path.name}:{n}: row before the table header")
         if not s.endswith("|"):
             raise UnmetFormatError(f"{path.name}:{n}: row does not end with '|'")
-        cells = [c.strip() for c in s[1:-1].split(" | ")]
+        cells = [c.strip() for c in s[1:-1].split("|")]
         if len(cells) != len(FIELDS):
             raise UnmetFormatError(f"{path.name}:{n}: {len(cells)} fields, want {len(FIELDS)} ({', '.join(FIELDS)})")
         row = dict(zip(FIELDS, cells))
@@ -54,3 +55,16 @@ def read(path: Path) -> dict[str, dict[str, str]]:
     if not header:
         raise UnmetFormatError(f"{path.name}: no table header '| id | what | limit | measured | run |'")
     return rows
+
+
+def judge(uid: str, pattern: str, rows: dict, passed: bool, failure: str) -> tuple[str, str]:
+    """Outcome of a test marked unmet(uid, match=pattern): ("listed", first line of the
+    failure) when it failed as the listed miss, else ("failed", why the run must fail)."""
+    if uid not in rows:
+        return "failed", f"marked unmet({uid!r}), which is not a row of UNMET.md"
+    if passed:
+        return "failed", f"passes: {uid} ({rows[uid]['what']}) is met; remove its row from UNMET.md in this commit"
+    if not re.search(pattern, failure):
+        return "failed", f"fails, but not as the listed miss {uid} (want a message matching {pattern!r}):\n{failure}"
+    lines = failure.splitlines() or [""]
+    return "listed", next((ln.strip() for ln in lines if ln.startswith("E ")), lines[-1])[:300]

@@ -6,79 +6,26 @@ reached by mcon), and require: zero DRT violations, no pin-access errors
 every signal pin with an access point, every signal cell in all four
 orientations in the routed DEF.
 
-Bench: bench/openroad/gen_design.py (netlist + placement from the LEF) and
-bench/openroad/pin_access.tcl; output under the run root (build/test/openroad/).
+Bench: bench/openroad/gen_design.py (netlist + placement from the LEF),
+bench/openroad/pin_access.tcl and its runner pin_access.py; output under the run
+root (build/test/openroad/).
 A missing openroad or tech LEF fails the module with its name.
 The control runs the same bench on a LEF copy in which inv_1's pin A is buried
 under li1 + met1 obstructions and must be flagged."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from conftest import BUILD, ROOT
-from ixant.check.tools import TECH_LEF, require, require_file
 
-BENCH = ROOT / "bench" / "openroad"
+sys.path.insert(0, str(ROOT / "bench" / "openroad"))
+from pin_access import drt_problems, run_bench  # noqa: E402
+
 OUT = BUILD / "openroad"
 LEF = ROOT / "lib" / "ixant12.lef"
-
-sys.path.insert(0, str(BENCH))
-from gen_design import generate  # noqa: E402
-
-# DRT warnings that come from the kit tech LEF itself, not from our cells.
-ALLOWED_DRT_WARNINGS = {"DRT-0349"}   # LEF58_ENCLOSURE with no CUTCLASS (mcon/via..via4)
-
-def run_bench(lef: Path, out: Path) -> dict:
-    out.mkdir(parents=True, exist_ok=True)
-    for f in ("run.log", "drt.rpt", "pa_top.def", "orients.txt"):
-        (out / f).unlink(missing_ok=True)
-    info = generate(lef, out / "bench")
-    env = dict(os.environ, TECH_LEF=str(TECH_LEF), CELL_LEF=str(lef), BENCH_DIR=str(out / "bench"),
-               OUT_DIR=str(out), CORE_SITES=str(info["core_sites"]), N_ROWS=str(info["rows"]))
-    openroad = require("openroad")
-    require_file(TECH_LEF, "the kit's tech LEF")
-    p = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "-threads", "2",
-                        str(BENCH / "pin_access.tcl")],
-                       env=env, cwd=out, capture_output=True, text=True, timeout=300)
-    log = p.stdout + p.stderr
-    (out / "run.log").write_text(log)
-    info["returncode"] = p.returncode
-    info["log"] = log
-    return info
-
-
-def drt_problems(log: str, drc_report: str | None) -> list[str]:
-    """Everything in an OpenROAD log / DRT report that fails the pin-access check."""
-    bad = []
-    for line in log.splitlines():
-        m = re.match(r"\[(ERROR|WARNING|CRITICAL)\s+([A-Z]+-\d+)\]", line.strip())
-        if not m:
-            continue
-        sev, code = m.groups()
-        if sev != "WARNING" or (code.startswith("DRT-") and code not in ALLOWED_DRT_WARNINGS):
-            bad.append(line.strip())
-    if re.search(r"^Error:", log, re.M):
-        bad.append("Tcl error: " + re.search(r"^Error:.*$", log, re.M).group(0))
-    viol = re.findall(r"Number of violations = (\d+)", log)
-    if not viol:
-        bad.append("no 'Number of violations' line: detailed_route did not run to the end")
-    elif int(viol[-1]):
-        bad.append(f"final DRT violations: {viol[-1]}")
-    for key in ("stdCellPinNoAp", "macroNoAp"):
-        for n in re.findall(rf"#{key}\s*=\s*(\d+)", log):
-            if int(n):
-                bad.append(f"#{key} = {n}")
-    if drc_report is None:
-        bad.append("no DRT report written")
-    elif drc_report.strip():
-        bad.append("DRT report not empty:\n" + drc_report[:2000])
-    return bad
 
 
 def def_components(def_text: str) -> dict[str, tuple[str, str]]:
@@ -93,11 +40,7 @@ def def_components(def_text: str) -> dict[str, tuple[str, str]]:
 
 @pytest.fixture(scope="module")
 def bench():
-    info = run_bench(LEF, OUT)
-    drc = OUT / "drt.rpt"
-    info["drc"] = drc.read_text() if drc.exists() else None
-    info["def"] = (OUT / "pa_top.def").read_text() if (OUT / "pa_top.def").exists() else ""
-    return info
+    return run_bench(LEF, OUT)
 
 
 def test_bench_covers_library(bench):
@@ -166,7 +109,8 @@ def test_parser_flags_violations():
     assert any("DRT-0073" in b for b in bad)
     assert any("final DRT violations: 3" in b for b in bad)
     assert any("report not empty" in b for b in bad)
-    assert drt_problems("[INFO DRT-0199]   Number of violations = 0.\n#stdCellPinNoAp = 0\n", "") == []
+    assert any("BENCH: done" in b for b in bad)
+    assert drt_problems("[INFO DRT-0199]   Number of violations = 0.\n#stdCellPinNoAp = 0\nBENCH: done\n", "") == []
 
 
 def test_control_buried_pin_is_flagged():
@@ -185,6 +129,17 @@ def test_control_buried_pin_is_flagged():
     bad_lef = out / "ixant12_buried.lef"
     bad_lef.write_text(text[:obs] + block + text[obs + len("  OBS\n"):])
     info = run_bench(bad_lef, out)
-    drc = out / "drt.rpt"
-    problems = drt_problems(info["log"], drc.read_text() if drc.exists() else None)
+    problems = drt_problems(info["log"], info["drc"])
     assert any("DRT-0073" in b and "/A (ixant12__inv_1)" in b for b in problems), problems
+
+
+def test_lef_without_site_fails(run_dir):
+    """Garbled input: the bench run on a copy of lib/ixant12.lef without its SITE
+    (tests/cases/garbled/lef_without_site.patch) must fail the pin-access gate."""
+    from conftest import CASES, patched_copy
+    lef = patched_copy(LEF, CASES / "garbled" / "lef_without_site.patch", run_dir / "ixant12.lef")
+    assert "SITE ixant12\n" not in lef.read_text()
+    info = run_bench(lef, run_dir / "bench")
+    problems = drt_problems(info["log"], info["drc"])
+    assert info["returncode"] != 0 or problems, info["log"][-2000:]
+    print("\n".join(problems[:5]))

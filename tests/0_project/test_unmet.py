@@ -1,0 +1,91 @@
+"""The one unmet list (UNMET.md) and the rule that nothing else is skipped.
+
+The list parses (tests/unmet.py), and each malformed case under tests/cases/unmet/
+(a missing field, an empty field, a duplicate id, an id not of the form U + digits,
+rows under no header) is refused with a message naming what is wrong.  The verdict
+for a test marked unmet(id) is checked on every branch: failing as the listed miss
+(reported, not a CI failure), failing otherwise, passing (the row must go), an id
+not on the list.  No test file asks pytest to skip or xfail."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from conftest import CASES, ROOT, TESTS, UNMET
+import unmet
+
+CASE = CASES / "unmet"
+
+
+def test_unmet_list_parses_with_unique_ids():
+    rows = unmet.read(UNMET)
+    assert rows, "UNMET.md holds no row"
+    assert all(set(r) == set(unmet.FIELDS) for r in rows.values())
+
+
+def test_a_well_formed_list_is_read_row_by_row():
+    rows = unmet.read(CASE / "good.md")
+    assert list(rows) == ["U01", "U02"]
+    assert rows["U02"] == {"id": "U02", "what": "a cell", "limit": "built (issue 16)", "measured": "not built",
+                           "run": "issue 16"}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_field.md", r"4 fields, want 5"),
+    ("empty_field.md", r"empty field\(s\) \['measured'\]"),
+    ("duplicate_id.md", r"duplicate id U01"),
+    ("bad_id.md", r"id 'U1a' is not U followed by digits"),
+    ("no_header.md", r"row before the table header"),
+    ("no_such_list.md", r"is missing"),
+])
+def test_malformed_list_is_refused(case, message):
+    with pytest.raises(unmet.UnmetFormatError, match=message):
+        unmet.read(CASE / case)
+
+
+ROWS = {"U07": {"id": "U07", "what": "a figure", "limit": "10 %", "measured": "12 %", "run": "r"}}
+
+
+def test_listed_miss_is_reported_not_failed():
+    kind, msg = unmet.judge("U07", r"median .* above 10 %", ROWS, False,
+                            "def test():\nE   AssertionError: median 12 % above 10 %\n")
+    assert kind == "listed" and "median 12 %" in msg
+
+
+def test_a_listed_test_failing_for_another_reason_fails():
+    kind, msg = unmet.judge("U07", r"median .* above 10 %", ROWS, False, "E   ToolError: ngspice is not on PATH")
+    assert kind == "failed" and "not as the listed miss U07" in msg
+
+
+def test_a_listed_test_that_passes_fails_until_its_row_goes():
+    kind, msg = unmet.judge("U07", r"median", ROWS, True, "")
+    assert kind == "failed" and "remove its row" in msg
+
+
+def test_a_listed_test_needs_its_row():
+    kind, msg = unmet.judge("U99", r"median", ROWS, False, "E median 12 %")
+    assert kind == "failed" and "not a row of UNMET.md" in msg
+
+
+def test_every_unmet_mark_names_a_row():
+    rows = unmet.read(UNMET)
+    marks = [(p.relative_to(ROOT), m) for p in TESTS.rglob("test_*.py")
+             for m in re.findall(r"mark\.unmet\(\s*\"(\w+)\"", p.read_text())]
+    assert marks, "no test carries an unmet mark, yet UNMET.md lists misses that tests show"
+    assert [x for x in marks if x[1] not in rows] == []
+
+
+def test_no_test_skips_or_xfails():
+    words = ["pytest." + w for w in ("skip(", "xfail(", "importorskip(")] + \
+            ["mark." + w for w in ("skip(", "skipif(", "xfail(", "skip\n")]
+    hits = [(p.relative_to(ROOT), w) for p in TESTS.rglob("*.py") for w in words if w in p.read_text()]
+    assert hits == []
+
+
+def test_ci_prints_the_list_green_or_red():
+    """.ci/run prints UNMET.md after `make test` whatever its outcome, and keeps the outcome."""
+    text = (ROOT / ".ci" / "run").read_text()
+    assert "make test" in text and re.search(r"cat\s+UNMET\.md", text)
+    assert text.index("make test") < text.rindex("UNMET.md")
+    assert "set -e" not in text, "with set -e a red make test would end the script before the list is printed"

@@ -29,8 +29,12 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
 | `make report` | reports/row_cells.md | minutes |
 
-Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad; the kit in
-`$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Python 3.11 for the venv.
+Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad, sta (OpenSTA),
+yosys, and make, patch, python3 (3.11, for the venv); the kit in `$PDK_ROOT/$PDK` (default
+`/opt/pdk/sky130A`). `.ci/run` installs the Debian packages it uses (`.ci/install-packages`:
+make, python3, python3-venv, python3-pip, patch, ca-certificates), checks that every tool is on
+PATH (`.ci/check-tools`, failing with the names of those missing), runs `make test` and prints
+`UNMET.md` at the end, green or red.
 
 Running the heavy targets: every ngspice runs single-threaded (`sim.write_spiceinit` adds
 `set num_threads=1` to the kit's spinit: ngspice takes its OpenMP thread count from that

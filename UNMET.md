@@ -1,0 +1,85 @@
+# UNMET — what ixant12 still owes
+
+The one list of every figure not yet met and every cell, block, check and planted fault
+that the project owes and has not built. `.ci/run` prints it at the end of every run,
+green or red; `tests/0_project/test_unmet.py` reads it and fails on a malformed row (a
+missing field, a duplicate id). A row leaves the list in the commit whose test shows the
+figure met or the item built. A test that shows a row's miss today carries
+`@pytest.mark.unmet("Uxx", match=...)`: it runs on every CI run and is reported as that
+listed miss (tests/conftest.py); when it passes, it fails until its row is removed. No
+release while the list holds a row.
+
+Fields: id; what; the limit and its source (the specification, the kit, or a paper by
+title and section; "issue N" is the project issue that states it); the value measured now
+or "not built"; the run that measured it (command, corner, date or commit). "The
+specification" is the project's statement of the product in its issues.
+
+## Figures not met
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U01 | Characterization of the whole library (24 cells) at tt, ss and ff | under 20 min wall on 8 cores (issue 3, speed target) | 15.7 core-hours of ngspice counted cold; 6300 s wall on 8 cores with 334 of 1446 decks from the cache | `make char`, tt_025C_1v80 + ss_100C_1v60 + ff_n40C_1v95, 2026-12-17, commit a062663 (reports/char.md) |
+| U02 | Characterizer against the kit's own tables: median abs error of cell_rise and cell_fall for the kit's inv_1, buf_1, nand2_1 | within 10 % (issue 3, validation goal) | inv_1 14.9 %, buf_1 10.7 %, nand2_1 11.7 % (cell_rise alone 25.7 / 11.7 / 17.8 %); maj3_1 5.0 % and dlxtp_1 5.4 % meet it | `make char-validate`, tt_025C_1v80, commit a062663 (reports/char_validation.md); test tests/4_views_liberty/test_char_validation.py reads it |
+| U03 | Characterizer against the kit's own tables: input pin capacitance | within 10 % (issue 3, validation goal) | nand2_1 A rise -13.0 %, maj3_1 B rise -14.0 %; the other 16 pin/edge values within 10 % | same run as U02; same test |
+| U04 | Clock arcs (CLK->out) of the clocked cells in the Liberty state the worst evaluating input vector | each entry the worst over the evaluating vectors (the Liberty convention of the worst case; issue 20) | CLK->GO cell_rise of anto_1 0.0987 ns (the fastest vector, GH = 1 alone) against 0.1185 ns for the slowest (GL·PH, GH = 0) at tt, 0.0531 ns clock transition, about 2.8 fF; 0.1591 against 0.1942 ns at ss; the same in anto_2 and antog_1; mutual4_1 CLK->Y cell_rise 0.489 against 0.534 ns; antmaj3_1 CLK->X rise_transition 0.0488 against 0.0512 ns | values as read in issue 20 from the committed Liberty (commit a062663) beside bench runs of the slowest vector; not re-run by this project's tests |
+
+## The block proof (the specification's demonstration)
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U10 | Generator of the n-bit tree CLA + eq4 structural Verilog (n = 8 now; 16 and 32 from the same code) | built (the tree-CLA paper, sections II-C and II-D; issue 13) | not built | issue 13, 2026-12-17 |
+| U11 | Transistor count of the 8-bit tree CLA beside 19n·log2n + 11n + 33 | 577 at n = 8, or each difference explained (the tree-CLA paper, section II-D, eq. (2)-(5)) | not built | issue 13, 2026-12-17 |
+| U12 | Icarus proof of the CLA8 on the Verilog models: the four vectors of the specification, the p_i = 1 vectors, exhaustive 2^17, EQ | sum right 2.5 cycles after the operands; the 2.0-cycle sample fails for vectors 1 and 3 (the tree-CLA paper, abstract and section II-D) | not built | issue 13, 2026-12-17 |
+| U13 | CLA8 + one comparator placed and routed by OpenROAD on ixant12 rows with two out-of-phase clocks, every library cell used, DRC/LVS/STA clean | built and clean (specification; issue 17) | not built | issue 17, 2026-12-17 |
+| U14 | A second routed block `block/cmp3` (eq4nf_1, eq4k_1, mutual4_1), so that each of the 24 cells is placed, routed and signed off | built and clean (issue 17) | not built | issue 17, 2026-12-17 |
+| U15 | Sum and carry of the extracted CLA8 block in ngspice 2.5 cycles after the operands, the four vectors, at tt, ss 100 C 1.6 V and ff -40 C 1.95 V | every bit beyond 0.1/0.9 VDD (specification; the tree-CLA paper, abstract) | not built | issue 19, 2026-12-17 |
+| U16 | Energy per addition at 1.8 V tt, clock included, beside a static 8-bit adder synthesised by Yosys and routed on sky130_fd_sc_hd | measured and reported side by side (specification; issues 19 and 21) | not built | issues 19 and 21, 2026-12-17 |
+| U17 | Planted design fault: ĝ_in and g_in swapped on the o cell, caught (LVS of the block, the block simulation, Icarus) | caught (specification; the tree-CLA paper, section II-D) | not built | issues 13, 17, 18, 19, 2026-12-17 |
+| U18 | Planted design fault: node b cut between N2/N4 and the gate of N3, caught (LVS, the block simulation) | caught (specification; the tree-CLA paper, section II-A) | not built | issues 17, 18, 19, 2026-12-17 |
+| U19 | Antenna check of the routed blocks | zero violations (issue 17) | not built | issue 17, 2026-12-17 |
+
+## Checks CI owes (the specification's CI items)
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U20 | A routed block of the row cells whose merged GDS passes Magic `drc(full)`, KLayout and netgen LVS, with OpenSTA on it | built; zero DRC in both tools, LVS match (specification; issue 14) | not built: bench/openroad routes a pin-access design, no GDS of a block is made or checked | issue 14, 2026-12-17 |
+| U21 | A block constraints file, and a test comparing the flow's SDC, derates, limits and corner-RC pairs with it | built (issue 14) | not built | issue 14, 2026-12-17 |
+| U22 | Committed LEF, Verilog and Liberty equal to the regenerated ones | byte-equal, failing on any difference (specification; issue 15) | not built: `make test` runs `make`, which rewrites lib/ixant12.lef and lib/ixant12.v before they are compared; Verilog and Liberty are not compared | issue 15, 2026-12-17 |
+| U23 | One arc per cell (the slowest) re-simulated by a bench other than the characterizer's deck builder, at tt and ss | within 10 % of its table (specification; issue 15) | not built: tests/4_views_liberty/test_char.py re-simulates 9 seeded points through the characterizer's own deck code | issue 15, 2026-12-17 |
+| U24 | Every Liberty entry type (delay, transition, pin capacitance, leakage, internal power, setup/hold) cross-checked by an independent simulation per cell family | tight enough to catch a factor of 2, a swapped edge and min for max (issue 15) | not built: pin capacitance is only held to a 0.5-20 fF window; leakage, internal power and setup/hold are not re-simulated | issue 15, 2026-12-17 |
+| U25 | KLayout XOR of diffusion, poly, li1 and met1 of each cell against every sky130_fd_sc_hd cell of its width | no equal pair; a kit cell renamed into a copy is caught (specification; issue 15) | not built | issue 15, 2026-12-17 |
+| U26 | Post-layout simulation compared with the Verilog model run in Icarus, every logic cell, tt and ss | equal outputs (issue 15) | not built: the post-layout tests compare with the declared function in Python | issue 15, 2026-12-17 |
+| U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | not built except the tap spacing (33 sites fails; the passing case is 30 sites, not 32) | issue 20, 2026-12-17 |
+| U28 | Min and max cannot trade places unnoticed: a test on unequal inputs in both orders for each worst/least/greatest value judged, reported or written to Liberty | fails on a patched copy with min and max swapped (issue 20) | not built | issue 20, 2026-12-17 |
+| U29 | LVS port-order check: CDL `.subckt` order equal to the .mag, the extracted subcircuit, the LEF and the Verilog pin orders | built (issue 18) | not built (netgen pairs pins by name; see U37) | issue 18, 2026-12-17 |
+
+## Planted faults owed (damaged copies)
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U30 | A spacing cut one grid step below its rule on li1, diffusion and poly, in one cell per family; the twin exactly at the rule | caught by Magic `drc(full)` and by KLayout, each; the twin passes (specification; issue 18) | not built | issue 18, 2026-12-17 |
+| U31 | The only contact (licon or mcon) of a node removed | caught by LVS and by the post-layout simulation (specification; issue 18) | not built | issue 18, 2026-12-17 |
+| U32 | Two inputs of an asymmetric cell swapped in the layout (antmaj3 CIN/A, antsum C/P_N, the o cell GH/GL) | caught by LVS and by the post-layout simulation (specification; issue 18) | not built | issue 18, 2026-12-17 |
+| U33 | Node b cut between N2/N4 and the gate of N3 in each ANT and o cell; one inner node cut per comparator | caught by LVS and by the post-layout simulation (specification; issue 18) | not built | issue 18, 2026-12-17 |
+| U34 | A LEF pin moved off its shape in a copy of the committed lib/ixant12.lef | caught by the LEF-against-layout check (specification; issue 18) | not built: the check reads a LEF that `make` regenerated over the committed one | issue 18, 2026-12-17 |
+| U35 | A Liberty delay table halved (one per family, tt and ss) | caught by the Liberty-against-simulation check (specification; issues 15 and 18) | not built: with buf_1's tt cell_rise halved every Liberty test passed (issue 15, tried in a copy) | issue 15, 2026-12-17 |
+| U36 | LVS alone: one device's W, and separately its L, just past the tolerance of the kit's netgen setup; the same change just inside it | just past fails, just inside matches (specification; issue 18) | not built: the existing control changes W 0.65 -> 0.42 um, far past it; issue 18 saw W +1.5 % mismatch and +0.8 % match in a copy | issue 18, 2026-12-17 |
+| U37 | LVS alone: two ports swapped in the `.subckt` line of the CDL | LVS fails (specification; issue 18) | LVS matches: netgen pairs pins by name | tests/2_cell_drc_lvs/test_lvs_ports.py::test_lvs_fails_on_swapped_subckt_ports, listed miss on every `make test` run |
+| U38 | Block-level faults: a short between two signal nets, a met1 shape under its spacing in the merged GDS, a cell left unplaced or its master swapped, a garbled SDC | LVS / both DRC tools / the flow fail on each (issue 14) | not built | issue 14, 2026-12-17 |
+
+## Cells owed
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U40 | ixant12__antxor2_2 with every view and check of the existing cells | held 1 at a fan-out of 5 ANT inputs + 10 fF at all five corners (issue 16) | not built (a 1x ANT cell at fan-out 4 does not keep a held 1: ixant/cells/README_ant.md) | issue 16, 2026-12-17 |
+| U41 | ixant12__antmaj3_2 with every view and check | as U40 (issue 16) | not built | issue 16, 2026-12-17 |
+| U42 | A clock buffer for ANT clock leaves (ixant12__buf_4 or clkbuf_4) with every view and check | at least 8 ANT CLK pins plus wire within the ANT cells' clock-slew limit at ss 100 C 1.6 V (issue 16) | not built (a buf_2 leaf holds about 2 CLK pins: ../shared/notes/block_flow.md) | issue 16, 2026-12-17 |
+
+## The next release
+
+| id | what | limit | measured | run |
+|---|---|---|---|---|
+| U50 | 8- and 16-input dynamic comparators | built with every view and check (specification, next release; the comparator paper, section II-B) | not built | specification, 2026-12-17 |
+| U51 | ANT N-blocks in sky130_fd_pr__nfet_01v8_lvt | built with every view and check (specification, next release) | not built | specification, 2026-12-17 |
+| U52 | A 32-bit tree CLA | built and proved as U12-U15 (specification, next release; the tree-CLA paper, the 32-bit adder of its title) | not built | specification, 2026-12-17 |
+| U53 | A long-hold mode of the ANT cells for slow clocks | built with its margins (specification, next release) | not built | specification, 2026-12-17 |
