@@ -118,12 +118,11 @@ def model_crosscheck(nets: dict, workdir: Path, runner: Runner) -> list[tuple]:
 
 
 def sta_report(lib: Path, work: Path) -> str:
-    import subprocess
+    from ..check.tools import run
     tcl = work / "sta_read.tcl"
     tcl.write_text(f"read_liberty {lib.resolve()}\n"
                    "foreach c [get_lib_cells */*] { report_lib_cell [get_full_name $c] }\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
-    return p.stdout + p.stderr
+    return run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work, timeout=300)
 
 
 def _job(td, out, tag):

@@ -13,6 +13,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from ixant.check.tools import require
 from ixant.cells import SPECS
 
 V = ROOT / "lib" / "ixant12.v"
@@ -55,10 +56,10 @@ def _tb(s) -> tuple[str, list[tuple[int, str]]]:
 def test_latch_model(spec, tmp_path):
     tbtext, expect = _tb(spec)
     (tmp_path / "tb.v").write_text(tbtext)
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "a.out"), str(V), str(tmp_path / "tb.v")],
+    r = subprocess.run([require("iverilog"), "-g2012", "-o", str(tmp_path / "a.out"), str(V), str(tmp_path / "tb.v")],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True)
+    r = subprocess.run([require("vvp"), str(tmp_path / "a.out")], capture_output=True, text=True)
     got = {int(m.group(1)): m.group(2) for m in re.finditer(r"^E (\d+) (\S+)$", r.stdout, re.M)}
     assert len(got) == len(expect)
     bad = [(k, e, got[k]) for k, e in expect if got[k] != e]
@@ -90,8 +91,8 @@ def test_model_check_can_fail(tmp_path):
     (tmp_path / "bad.v").write_text("`timescale 1ns/1ps\n" + bad + "\n")
     tbtext, expect = _tb(s)
     (tmp_path / "tb.v").write_text(tbtext)
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "a.out"), str(tmp_path / "bad.v"),
+    subprocess.run([require("iverilog"), "-g2012", "-o", str(tmp_path / "a.out"), str(tmp_path / "bad.v"),
                     str(tmp_path / "tb.v")], check=True, capture_output=True)
-    r = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True)
+    r = subprocess.run([require("vvp"), str(tmp_path / "a.out")], capture_output=True, text=True)
     got = {int(m.group(1)): m.group(2) for m in re.finditer(r"^E (\d+) (\S+)$", r.stdout, re.M)}
     assert any(got.get(k) != e for k, e in expect)

@@ -10,6 +10,7 @@ import gdstk
 import pytest
 
 from conftest import BUILD, ROOT
+from ixant.check.tools import require
 from ixant import template as T
 from ixant.cells import SPECS
 from ixant.lefread import read_lef
@@ -96,7 +97,7 @@ def test_signal_pin_centres_on_grid(lef):
 def test_verilog_compiles_both_variants(tmp_path):
     v = ROOT / "lib" / "ixant12.v"
     for defs in ([], ["-DUSE_POWER_PINS"]):
-        r = subprocess.run(["iverilog", "-g2012", *defs, "-o", str(tmp_path / "a.out"), str(v)],
+        r = subprocess.run([require("iverilog"), "-g2012", *defs, "-o", str(tmp_path / "a.out"), str(v)],
                            capture_output=True, text=True)
         assert r.returncode == 0, r.stderr
 
