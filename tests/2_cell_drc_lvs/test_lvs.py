@@ -37,7 +37,7 @@ def mag_dir(cells):
 @pytest.mark.parametrize("view", ["gds", "mag"])
 def test_netgen_lvs_matches_hand_cdl(view, lib_gds, mag_dir):
     src = lib_gds if view == "gds" else mag_dir
-    with ThreadPoolExecutor(4) as ex:          # at most 3 tool processes at a time (shared cores)
+    with ThreadPoolExecutor(4) as ex:
         results = list(ex.map(lambda s: (s.name, _lvs(src, s, view)), WITH_DEVICES))
     bad = {n: r.reason for n, r in results if not r.match}
     assert not bad, f"LVS ({view}) failed: {bad}"
