@@ -64,13 +64,61 @@ cdl/                 hand-written CDL, one file per family
 lib/                 committed views (LEF, Verilog, Liberty per corner, datasheets/)
 bench/ant, bench/cmp dynamic-margin benches of the ANT and comparator cells (post-extraction)
 bench/energy         energy per evaluation beside the kit cells
-bench/openroad       pin-access design for OpenROAD
-tests/ reports/
+bench/openroad       pin-access design for OpenROAD (gen_design.py, pin_access.tcl, its runner pin_access.py)
+tests/               the checks, a ladder of folders (section "Tests"); tests/cases/ inputs we write
+                     for tests (garbled inputs, planted faults as patches), tests/fixtures/ files taken
+                     from elsewhere, each with its source
+reports/             short reports of the heavy runs
+UNMET.md             the one list of what the library still owes
+.ci/run              CI: Debian packages, tool check, `make test`, UNMET.md printed at the end
 ```
 
 Why `pins.py` exists beside the writers: a signal pin is the whole li1 net of its
 labelled bar, so the GDS pin purpose (xx/16) and the LEF PORT come from one function and
 are equal by construction (the test compares them anyway).
+
+## Tests
+
+`make test` runs pytest on `tests/`, whose folders climb a ladder, each run in turn:
+
+| folder | what |
+|---|---|
+| `tests/0_project` | the unmet list (UNMET.md) and its rules, no skips, the tools on PATH and `.ci/run` without one |
+| `tests/1_geometry` | geometry core, rule table, drawing primitives, writers |
+| `tests/2_cell_drc_lvs` | each cell's Magic `drc(full)` and KLayout DRC in tapped and abutted rows, netgen LVS against the CDL |
+| `tests/3_extraction_sim` | post-extraction ngspice of every cell at tt, ss and ff |
+| `tests/4_views_liberty` | LEF against the layout, Verilog, Liberty (three readers, completeness, re-simulated points), datasheets, the characterizer's validation goal |
+| `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain |
+
+**Run folders.** The run root `build/test` is removed when a pytest run starts; each test
+writes under its own folder there (`run_dir`, or one named after its module), tools run one
+process per folder, ngspice single-threaded with fixed seeds. Every limit on a run is a count
+(steps, vectors, iterations); the wall-clock time-outs on tool processes are hang guards that
+only ever fail a check.
+
+**No skips; listed misses.** A test that skips or xfails fails (tests/conftest.py). What the
+library does not meet yet is a row of `UNMET.md`; a test that shows such a miss carries
+`@pytest.mark.unmet("Uxx", match=...)`, runs on every run and is reported under "listed
+misses" at the end of pytest's output instead of failing CI. It fails if it fails for another
+reason, and it fails when it passes, until its row leaves `UNMET.md`. Today: U02 and U03 (the
+characterizer's validation goal, tests/4_views_liberty/test_char_validation.py) and U37 (LVS
+matches a CDL with two `.subckt` ports swapped, tests/2_cell_drc_lvs/test_lvs_ports.py).
+
+**A check that cannot run fails.** The tool wrappers delete an earlier run's report before
+each run and fail, naming the tool, when it is missing, times out, crashes, writes no report,
+or writes one without its completion marker or with a line the reader does not know. Each
+gate has garbled-input tests that must fail it:
+
+| gate | garbled inputs (each a test that asserts the gate fails with a message) | tests |
+|---|---|---|
+| Magic `drc(full)` | a truncated GDS; a cell missing from the GDS; output without the completion marker; a malformed result line | tests/2_cell_drc_lvs/test_check_garbled.py |
+| KLayout `sky130A_mr.drc` | a truncated GDS; a cell missing from the GDS; a log without its FEOL, BEOL or OFFGRID section (three cases); a log without its last line | tests/2_cell_drc_lvs/test_check_garbled.py |
+| netgen LVS | a CDL without the subcircuit; a report cut in half; the JSON missing; a swapped net (a mismatch, not a pass) | tests/2_cell_drc_lvs/test_check_garbled.py |
+| tool runner | a missing executable; a time-out | tests/2_cell_drc_lvs/test_check_garbled.py |
+SIMROWS
+| OpenROAD pin access | a LEF without the site | tests/5_block/test_openroad.py::test_lef_without_site_fails |
+| CI tool check | openroad, and sta, removed from a copy of PATH: `.ci/run` fails naming it (and prints UNMET.md), `tools.require` and the OpenROAD runner raise naming it | tests/0_project/test_tools.py |
+| UNMET.md reader | a row missing a field; an empty field; a duplicate id; a malformed id; rows under no header; the file missing | tests/0_project/test_unmet.py |
 
 ## The ixant12 template
 
