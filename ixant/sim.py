@@ -4,12 +4,16 @@ Each ngspice process spends ~7 s loading models, so a deck should carry many
 measurements; independent decks run in parallel (`run_many`).  Decks are plain
 SPICE text; this module adds the model library line for the corner, writes the
 kit's spinit beside the deck as .spiceinit, runs ngspice in batch mode and
-returns the `name = value` lines that `meas`/`print` produced.
+returns the `name = value` lines that `meas`/`print` produced.  A run that
+cannot run or that ngspice reports an error in raises ToolError (`run`); a gate
+reads the measures it judges through `measured`, which fails on a measure
+without a value.
 """
 from __future__ import annotations
 
 import os
 import re
+import signal
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -48,21 +52,120 @@ def write_spiceinit(workdir: Path) -> None:
     (workdir / ".spiceinit").write_text(Path(SPINIT).read_text().rstrip("\n") + "\nset num_threads=1\n")
 
 
-def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None) -> dict[str, float]:
+# Lines of ngspice's output after which a run did not do what its deck asked, though ngspice
+# often exits 0 after them.  Found by running small garbled decks with ngspice-45 (the
+# examples quoted below are its words; the decks of tests/cases/garbled/ are run by
+# tests/3_extraction_sim/test_sim_garbled.py).  Each pattern is searched anywhere in a line
+# (ngspice glues some messages to its "Reference value" progress output), case-insensitive.
+ERROR_LINES = [
+    r"\berror\b\s*(?::|on line)",      # "Error: unknown subckt", "Error: no such vector as v(x)",
+                                      # "Error: measure x trig(TARG) : no such vector as 'v(n)'",
+                                      # "Error: meas failed due to missing token", "Error: RHS ... invalid",
+                                      # "Error: no such device or model name", "Error on line 5 ...",
+                                      # "ERROR: fatal error in ngspice"
+    r"timestep too small",            # "doAnalyses: TRAN:  Timestep too small; time = ..."
+    r"simulation\(s\) aborted",       # "run simulation(s) aborted", "tran simulation(s) aborted"
+    r"no such command available",     # "frobnicate: no such command available in ngspice"
+    r"is not a valid .* line, ignored",   # "Warning: 'r2 y' is not a valid resistor instance line, ignored!"
+    r"can't find model",              # "warning, can't find model 'x' from line"
+    r"warning from checkvalid",       # "vector x is not available or has zero length" (let, print)
+    r"undefined parameter",
+    r"cannot compute substitute",
+    r"\bfatal\b",
+]
+# a `meas` whose crossing / time point never happens in its window: not a failed run; the
+# measure has no value (run() leaves it out, or NaN for ngspice's "name = failed" form) and
+# `measured` names it.  The characterizer's bisection decks and the margin benches rely on this.
+MEAS_NO_VALUE = re.compile(r"error:\s*measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval", re.I)
+_ERROR_RE = re.compile("|".join(f"(?:{e})" for e in ERROR_LINES), re.I)
+
+
+class Measures(dict):
+    """run()'s result: {name: value} as parse_measures gives it, plus `failed`
+    ({name: ngspice's line} for measures whose crossing or time point was out of the
+    run's interval) and `log` (the run's log file), for the messages of `measured`."""
+
+    def __init__(self, values: dict, failed: dict | None = None, log: Path | None = None):
+        super().__init__(values)
+        self.failed = failed or {}
+        self.log = log
+
+
+def log_errors(out: str) -> list[str]:
+    """The lines of an ngspice log that say the run failed (ERROR_LINES); a measure
+    that found no crossing in its window (MEAS_NO_VALUE) is not one of them."""
+    bad = []
+    for line in out.splitlines():
+        if _ERROR_RE.search(MEAS_NO_VALUE.sub("", line)):
+            bad.append(line.strip())
+    return bad
+
+
+def deck_text(deck: Deck, seed: int = 1) -> str:
+    """The file run() writes: model library line, temperature, `.option seed`, the body."""
+    return (f"* {deck.name}\n.lib {deck.lib or SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
+            f".option seed={seed}\n{deck.body}\n" + (f".save {' '.join(deck.save)}\n" if deck.save else "") + ".end\n")
+
+
+def run(deck: Deck, workdir: Path, timeout: int = 1800, env: dict | None = None, seed: int = 1) -> Measures:
+    """Run `deck` in `workdir` (ngspice -b, `.option seed=<seed>`); -> its measures.
+
+    The deck's old log (and .raw) are removed first.  ToolError, with the log's lines,
+    when ngspice is not on PATH, runs past `timeout` seconds, is killed by a signal,
+    exits non-zero, or prints a line of ERROR_LINES (it often exits 0 after an error).
+    A measure without a value (no crossing in its window) is not an error here: it is
+    missing from the result (NaN for the "name = failed" form); gates read their
+    measures through `measured`, which fails on those."""
     workdir = Path(workdir)
     write_spiceinit(workdir)
-    text = (f"* {deck.name}\n.lib {deck.lib or SPICE_LIB} {deck.section}\n.temp {deck.temp}\n"
-            f".option seed=1\n{deck.body}\n" + (f".save {' '.join(deck.save)}\n" if deck.save else "") + ".end\n")
     path = workdir / f"{deck.name}.spice"
-    path.write_text(text)
+    log = workdir / f"{deck.name}.log"
+    for old in (log, workdir / f"{deck.name}.raw"):
+        old.unlink(missing_ok=True)
+    path.write_text(deck_text(deck, seed))
     full_env = {**os.environ, **env} if env else None
-    p = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=timeout,
-                       env=full_env)
+    try:
+        p = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                           timeout=timeout, env=full_env)
+    except FileNotFoundError as e:
+        raise ToolError(f"ngspice is not on PATH (needed to run {path}): {e}") from None
+    except subprocess.TimeoutExpired as e:
+        part = "".join(x.decode(errors="replace") if isinstance(x, bytes) else x
+                       for x in (e.stdout, e.stderr) if x)
+        log.write_text(part + f"\nError: ixant.sim killed ngspice after its {timeout} s time-out\n")
+        raise ToolError(f"ngspice ran past its {timeout} s time-out on {path} (killed; log {log})") from None
     out = p.stdout + p.stderr
-    (workdir / f"{deck.name}.log").write_text(out)
-    if p.returncode != 0 or "fatal" in out.lower():
-        raise ToolError(f"ngspice failed on {path}:\n{out[-3000:]}")
-    return parse_measures(out)
+    log.write_text(out)
+    errors = log_errors(out)
+    if p.returncode < 0:
+        sig = signal.Signals(-p.returncode).name
+        raise ToolError(f"ngspice was killed by {sig} on {path} (log {log}):\n" + "\n".join(errors[:20]) +
+                        f"\n--- end of log ---\n{out[-2000:]}")
+    if p.returncode != 0 or errors:
+        raise ToolError(f"ngspice exited {p.returncode} on {path} with {len(errors)} error line(s) (log {log}):\n" +
+                        "\n".join(errors[:20]) + f"\n--- end of log ---\n{out[-2000:]}")
+    failed = {m.group(1).lower(): m.group(0) for m in MEAS_NO_VALUE.finditer(out)}
+    return Measures(parse_measures(out), failed, log)
+
+
+def measured(m: dict, names, where: str = "") -> dict[str, float]:
+    """{name: value} of the named measures of a run()/run_cached() result; ToolError naming
+    every one that has no value (missing, or NaN: ngspice found no crossing in its window,
+    or the deck never measured it)."""
+    out, bad = {}, []
+    failed = getattr(m, "failed", {})
+    for n in names:
+        v = m.get(n.lower())
+        if v is None or v != v:
+            why = failed.get(n.lower()) or ("NaN" if v is not None else "not in ngspice's output")
+            bad.append(f"{n}: {why}")
+        else:
+            out[n] = v
+    if bad:
+        log = getattr(m, "log", None)
+        raise ToolError(f"{len(bad)} measure(s) without a value{' in ' + where if where else ''}"
+                        f"{f' (log {log})' if log else ''}:\n  " + "\n  ".join(bad))
+    return out
 
 
 def run_cached(deck: Deck, workdir: Path, cache: Path, timeout: int = 1800, env: dict | None = None,

@@ -25,7 +25,6 @@ import argparse
 import json
 import math
 import random
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -38,7 +37,6 @@ from ixant import sim  # noqa: E402
 from ixant.cells import BY_NAME, SPECS  # noqa: E402
 from ixant.char import bench as char_bench  # noqa: E402
 from ixant.check import magic  # noqa: E402
-from ixant.check.tools import SPICE_LIB  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 import benches as B  # noqa: E402
 import tb  # noqa: E402
@@ -86,21 +84,6 @@ T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-1
 
 
 # --------------------------------------------------------------------------- running
-def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
-    """sim.run with our own seed (mismatch samples differ per seed)."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    sim.write_spiceinit(workdir)
-    text = f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n.option seed={seed}\n{deck.body}\n.end\n"
-    p = workdir / f"{deck.name}.spice"
-    p.write_text(text)
-    r = subprocess.run(["ngspice", "-b", p.name], cwd=workdir, capture_output=True, text=True, timeout=3600)
-    out = r.stdout + r.stderr
-    (workdir / f"{deck.name}.log").write_text(out)
-    if r.returncode != 0 or "fatal" in out.lower():
-        raise RuntimeError(f"ngspice failed on {p}")
-    return sim.parse_measures(out)
-
-
 def deck_key(deck: sim.Deck, seed) -> str:
     """Content hash of a deck: its text, corner, seed and every file it includes."""
     import hashlib
@@ -133,7 +116,7 @@ class Pool:
             if f.exists():
                 hits[0] += 1
                 return json.loads(f.read_text())
-            r = run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name)
+            r = sim.run(d, wd / d.name, timeout=3600, seed=seeds[k]) if seeds else sim.run(d, wd / d.name)
             f.write_text(json.dumps(r))
             return r
         with ThreadPoolExecutor(self.jobs) as ex:

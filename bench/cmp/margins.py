@@ -27,7 +27,6 @@ from __future__ import annotations
 import argparse
 import json
 import random
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,7 +41,6 @@ from ixant.cells import BY_NAME, SPECS  # noqa: E402
 from ixant.cells import cmp as cmpcells  # noqa: E402  (device sizes)
 from ixant.char import bench as char_bench  # noqa: E402
 from ixant.check import magic  # noqa: E402
-from ixant.check.tools import SPICE_LIB  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 import cmpdut  # noqa: E402
 import cmptb  # noqa: E402
@@ -102,21 +100,6 @@ RUNS = {"total": 0, "reused": 0}   # ngspice decks of this invocation, and how m
 
 
 # --------------------------------------------------------------------------- running
-def run_seeded(deck: sim.Deck, workdir: Path, seed: int) -> dict:
-    """sim.run with our own seed (each mismatch sample draws its own devices)."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    sim.write_spiceinit(workdir)
-    text = f"* {deck.name}\n.lib {SPICE_LIB} {deck.section}\n.temp {deck.temp}\n.option seed={seed}\n{deck.body}\n.end\n"
-    p = workdir / f"{deck.name}.spice"
-    p.write_text(text)
-    r = subprocess.run(["ngspice", "-b", p.name], cwd=workdir, capture_output=True, text=True, timeout=7200)
-    out = r.stdout + r.stderr
-    (workdir / f"{deck.name}.log").write_text(out)
-    if r.returncode != 0 or "fatal" in out.lower():
-        raise RuntimeError(f"ngspice failed on {p}")
-    return sim.parse_measures(out)
-
-
 def pool_run(decks: list, label: str, jobs: int, seeds: list | None = None) -> list[dict]:
     t0 = time.time()
     wd = OUT / "runs"
@@ -129,10 +112,10 @@ def pool_run(decks: list, label: str, jobs: int, seeds: list | None = None) -> l
             if sp.exists() and lg.exists() and d.body in sp.read_text() and f" {d.section}\n" in sp.read_text() \
                     and (not seeds or f"seed={seeds[k]}\n" in sp.read_text()):
                 out = lg.read_text()
-                if "fatal" not in out.lower() and " = " in out:
+                if not sim.log_errors(out) and " = " in out:
                     RUNS["reused"] += 1
                     return sim.parse_measures(out)
-        return run_seeded(d, wd / d.name, seeds[k]) if seeds else sim.run(d, wd / d.name, timeout=7200)
+        return sim.run(d, wd / d.name, timeout=7200, seed=seeds[k] if seeds else 1)
     RUNS["total"] += len(decks)
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(one, range(len(decks))))
