@@ -143,7 +143,9 @@ LEVELS = {"eval": (0.1, 0.9), "recv": (0.1, 0.9), "hold": (0.1, 0.75)}
 
 
 def judge(m: dict, checks: list, vdd: float) -> list:
-    """Failures against LEVELS."""
+    """Failures against LEVELS: (name, expected bit, kind, value) per failing sample.  A
+    sample without a value (missing from ngspice's output, or NaN) is a failure, with
+    value None or nan (tests/3_extraction_sim/test_sim_garbled.py checks this)."""
     bad = []
     for name, e, kind in checks:
         v = m.get(name)

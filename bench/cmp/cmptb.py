@@ -81,4 +81,5 @@ def functional(cell: str, ports: list[str], inputs: list[str], fn, vdd: float, T
 
 
 def judge(m, checks, vdd):
+    """bench/ant/tb.judge: a failing sample, or one without a value, by name."""
     return tb.judge(m, checks, vdd)

@@ -61,14 +61,19 @@ def test_extracted_comparators(corner, duts):
     T = PERIOD[corner]
     print(f"\n{corner}, T = {T * 1e9:.1f} ns: cell, CLK->Y rise (far-bit mismatch) / fall (equal), "
           f"energy per cycle all-equal / one-unequal")
+    # the delays and charges judged below, read through sim.measured: one without a
+    # value (no crossing) fails here, every one named
+    v = sim.measured(m, [f"{x}_{k}_{n}" for k in duts for x, n in
+                         (("dr", patterns.D_RISE), ("df", patterns.D_FALL), ("q", patterns.E_EQ),
+                          ("q", patterns.E_NE))], where=f"the comparator run at {corner}")
     fails = {}
     for k in duts:
-        bad = cmptb.judge(m, checks[k], vdd)
+        bad = cmptb.judge(m, checks[k], vdd)      # a missing or NaN sample is a failure, by name
         if bad:
             fails[k] = bad[:6]
-        rise, fall = m.get(f"dr_{k}_{patterns.D_RISE}"), m.get(f"df_{k}_{patterns.D_FALL}")
-        e_eq = -m[f"q_{k}_{patterns.E_EQ}"] * vdd
-        e_ne = -m[f"q_{k}_{patterns.E_NE}"] * vdd
+        rise, fall = v[f"dr_{k}_{patterns.D_RISE}"], v[f"df_{k}_{patterns.D_FALL}"]
+        e_eq = -v[f"q_{k}_{patterns.E_EQ}"] * vdd
+        e_ne = -v[f"q_{k}_{patterns.E_NE}"] * vdd
         print(f"  {cmpdut.CELL[k]:20s} {rise * 1e12:6.0f} ps / {fall * 1e12:4.0f} ps   "
               f"{e_eq * 1e15:6.1f} fJ / {e_ne * 1e15:6.1f} fJ")
         assert 0 < rise < T / 2 and 0 < fall < T / 2, (k, rise, fall)
