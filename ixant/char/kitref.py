@@ -10,19 +10,70 @@ from liberty.parser import parse_liberty
 
 
 def cell_block(text: str, cell: str) -> str:
+    """The text of `cell`'s group, from `cell (...)` to its closing brace.  ValueError
+    when its braces do not close before the end of the text, or when another cell group
+    starts inside them (a closing brace is missing: the block would run on into the
+    next cells)."""
     m = re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not m:
         raise KeyError(f"cell {cell} not in library")
     depth, i = 0, m.end() - 1
     while True:
+        if i >= len(text):
+            raise ValueError(f"cell {cell}: its braces do not close before the end of the file "
+                             f"(opened on line {text.count(chr(10), 0, m.start()) + 1})")
         ch = text[i]
         if ch == "{":
             depth += 1
         elif ch == "}":
             depth -= 1
             if depth == 0:
-                return text[m.start():i + 1]
+                block = text[m.start():i + 1]
+                inner = re.search(r'\bcell\s*\(', block[m.end() - m.start():])
+                if inner:
+                    at = m.end() + inner.start()
+                    raise ValueError(f"cell {cell}: another cell group starts inside its braces, on line "
+                                     f"{text.count(chr(10), 0, at) + 1} (a closing brace is missing)")
+                return block
         i += 1
+
+
+def brace_problems(text: str) -> list[str]:
+    """Brace balance of a whole Liberty text (quoted strings and /* */ comments
+    skipped): a `}` with no open group, groups still open at the end, or text after
+    the outermost group closed."""
+    out, depth, line, i, n = [], 0, 1, 0, len(text)
+    closed_at = None
+    while i < n:
+        ch = text[i]
+        if ch == "\n":
+            line += 1
+        elif ch == '"':
+            j = text.find('"', i + 1)
+            j = n - 1 if j < 0 else j
+            line += text.count("\n", i + 1, j)
+            i = j
+        elif text.startswith("/*", i):
+            j = text.find("*/", i + 2)
+            j = n - 2 if j < 0 else j
+            line += text.count("\n", i + 2, j)
+            i = j + 1
+        elif ch == "{":
+            if closed_at is not None:
+                out.append(f"line {line}: a group opens after the library group closed on line {closed_at}")
+                closed_at = None
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth < 0:
+                out.append(f"line {line}: '}}' closes no open group")
+                depth = 0
+            elif depth == 0:
+                closed_at = line
+        i += 1
+    if depth:
+        out.append(f"{depth} group(s) still open at the end of the file (a closing brace is missing)")
+    return out
 
 
 def _s(v) -> str:
