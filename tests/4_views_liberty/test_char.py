@@ -1,6 +1,8 @@
 """Liberty characterization (ixant.char): the committed lib/ixant12__<corner>.lib
-files read cleanly in three readers, are complete and monotonic, and three
-seeded-random table entries per corner are recomputed by a fresh extraction +
+files read cleanly in three readers (OpenSTA, Yosys, liberty-parser) and the
+project's own (ixant.char.kitref), through the gates of liberty_gates.py that
+test_liberty_garbled.py shows rejecting damaged copies; are complete and monotonic;
+and three seeded-random table entries per corner are recomputed by a fresh extraction +
 ngspice run and agree with the file.
 
 Nothing here runs the full characterization (`make char`, ~minutes); the
@@ -9,31 +11,23 @@ from __future__ import annotations
 
 import math
 import random
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from conftest import BUILD, ROOT
 from ixant import sim
-from ixant.cells import SPECS
 from ixant.char import bench
 from ixant.char.arcs import CharCell, arcs, from_spec, liberty_arcs
-from ixant.char.characterize import TABLES, TMAX_DIV, tables_of
+from ixant.char.characterize import TMAX_DIV
 from ixant.char.function import parse, sensitizations
 from ixant.char.kitref import read_cell
 from ixant.char.liberty import cell_group
 from ixant.check import magic
+from liberty_gates import (completeness_problems, in_lib, liberty_parser_problems, sta_output, sta_problems,
+                           sta_problems_in, yosys_problems)
 
 CORNERS = list(sim.CORNERS)
-# every cell must be in the committed libraries except PENDING: the cells whose
-# Liberty is withheld (CellSpec.liberty_withheld: its tables break a library rule,
-# the reason is stated there); the cells present are checked like every other cell.
-PENDING = {s.name for s in SPECS if s.liberty_withheld}
-SCOPE = [s for s in SPECS if s.name not in PENDING]
 LIBS = {k: ROOT / "lib" / f"ixant12__{k}.lib" for k in CORNERS}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -137,94 +131,41 @@ def lib(request):
     return request.param, p
 
 
-def _sta(path: Path, workdir: Path) -> str:
-    workdir.mkdir(parents=True, exist_ok=True)
-    tcl = workdir / "read.tcl"
-    tcl.write_text(f"read_liberty {path}\nforeach c [get_lib_cells */*] {{ report_lib_cell [get_full_name $c] }}\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
-    return p.stdout + p.stderr + ("" if p.returncode == 0 else f"\nEXIT {p.returncode}")
-
-
-def _sta_problems(out: str) -> list[str]:
-    return [l for l in out.splitlines() if re.search(r"\b(warning|error)\b|EXIT", l, re.I)]
-
-
-def _yosys(path: Path) -> str:
-    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                       timeout=120)
-    return p.stdout + p.stderr + ("" if p.returncode == 0 else f"\nEXIT {p.returncode}")
-
-
 def test_opensta_reads_without_warnings(lib):
+    """OpenSTA read_liberty + report_lib_cell: no warning or error, every cell reported
+    (liberty_gates.sta_problems; test_liberty_garbled.py: it rejects damaged copies)."""
     corner, p = lib
-    out = _sta(p, BUILD / "char" / "sta" / corner)
-    assert not _sta_problems(out), out[-3000:]
-    for s in SCOPE:                                       # every static cell is in the library and reported
-        assert f"Cell {s.name}\n" in out
+    bad = sta_problems(p, BUILD / "char" / "sta" / corner)
+    assert not bad, bad[:40]
 
 
 def test_opensta_check_can_fail(tmp_path):
     """Control: the same check flags a library with a dangling table template."""
     bad = tmp_path / "bad.lib"
     bad.write_text(LIBS[CORNERS[0]].read_text().replace('cell_rise ("del_1_7_7")', 'cell_rise ("no_such_tmpl")', 1))
-    assert _sta_problems(_sta(bad, tmp_path))
+    assert sta_problems_in(sta_output(bad, tmp_path))
 
 
 def test_yosys_reads_without_warnings(lib):
-    out = _yosys(lib[1])
-    assert "warning" not in out.lower() and "error" not in out.lower() and "EXIT" not in out, out
+    """Yosys read_liberty -lib: no warning or error; the table shapes (liberty_gates.yosys_problems)."""
+    bad = yosys_problems(lib[1])
+    assert not bad, bad[:40]
 
 
 def test_liberty_parser_reads_every_cell(lib):
+    """liberty-parser: every cell, the corner's header values, the table shapes
+    (liberty_gates.liberty_parser_problems)."""
     corner, p = lib
-    from liberty.parser import parse_liberty
-    libg = parse_liberty(p.read_text())
-    names = {str(c.args[0]).strip('"') for c in libg.get_groups("cell")}
-    assert {s.name for s in SCOPE} <= names <= {s.name for s in SPECS}
-    assert str(libg["default_operating_conditions"]).strip('"') == corner
-    for k in ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"):
-        assert float(libg[k]) == 20.0
-    for k in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
-        assert float(libg[k]) == 80.0
-    for k in ("input_threshold_pct_rise", "output_threshold_pct_fall"):
-        assert float(libg[k]) == 50.0
-    vdd = sim.CORNERS[corner][2]
-    assert float(libg["nom_voltage"]) == pytest.approx(vdd)
+    bad = liberty_parser_problems(p, corner)
+    assert not bad, bad[:40]
 
 
 def test_cells_complete(lib):
     """pg_pins on every cell, related pins on every signal pin, a leakage per input
-    state with `when`, arcs with the declared unateness and 7x7 tables."""
-    corner, p = lib
-    text = p.read_text()
-    for s in _in_lib(text):
-        d = read_cell(p, s.name, text)
-        block = __import__("ixant.char.kitref", fromlist=["cell_block"]).cell_block(text, s.name)
-        for pg in ("VPWR", "VGND", "VPB", "VNB"):
-            assert f'pg_pin ("{pg}")' in block, (s.name, pg)
-        npins = len(s.inputs) + (1 if s.clock else 0) + len(s.outputs)
-        assert block.count('related_power_pin : "VPWR"') == npins
-        assert block.count('related_ground_pin : "VGND"') == npins
-        assert "cell_leakage_power" in block
-        if s.inputs and not s.clock:
-            assert len(d["leakage"]) == 2 ** len(s.inputs)
-            assert set(d["caps"]) == set(s.inputs)
-            assert all(0.5e-3 < v < 20e-3 for rf in d["caps"].values() for v in rf), d["caps"]
-        cc = from_spec(s)
-        want = [(a.related, a.pin, a.kind, a.when) for a in liberty_arcs(cc)]
-        got = [(a["related"], a["pin"], a["type"], a["when"]) for a in d["arcs"] if a["type"] != "internal_power"]
-        assert sorted(got) == sorted(want), s.name
-        kinds = {(a.related, a.pin, a.kind, a.when): a for a in liberty_arcs(cc)}
-        for a in d["arcs"]:
-            if a["type"] not in ("combinational", "rising_edge"):
-                continue
-            want_t = tables_of(cc, kinds[(a["related"], a["pin"], a["type"], a["when"])])
-            got_t = [t for t in TABLES if t in a["tables"]]
-            assert sorted(got_t) == sorted(want_t), (s.name, a["related"], got_t)
-            for t in want_t:
-                i1, i2, v = a["tables"][t]
-                assert len(i1) == 7 and len(i2) == 7 and len(v) == 7 and all(len(r) == 7 for r in v)
+    state with `when`, arcs with the declared unateness and 7x7 tables, read by the
+    project's reader ixant.char.kitref (liberty_gates.completeness_problems)."""
+    bad = completeness_problems(lib[1])
+    assert not bad, bad[:40]
 
 
 def test_tables_monotonic_in_load(lib):
@@ -233,7 +174,7 @@ def test_tables_monotonic_in_load(lib):
     corner, p = lib
     text = p.read_text()
     bad = []
-    for s in _in_lib(text):
+    for s in in_lib(text):
         for a in read_cell(p, s.name, text)["arcs"]:
             for t in [t for t in DELAY_TABLES if t in a["tables"]]:
                 for i, row in enumerate(a["tables"][t][2]):
@@ -242,16 +183,12 @@ def test_tables_monotonic_in_load(lib):
     assert not bad, bad
 
 
-def _in_lib(text: str):
-    return [s for s in SPECS if f'cell ("{s.name}")' in text]
-
-
 # ---------------------------------------------------------------- recomputation from a fresh run
 
 def _points(corner: str, text: str, n: int = 3):
     """Seeded random (cell, arc, table, i, j) entries of the committed file."""
     rnd = random.Random(f"ixant12-char-{corner}")
-    logic = [s for s in _in_lib(text) if s.inputs and s.outputs]
+    logic = [s for s in in_lib(text) if s.inputs and s.outputs]
     out = []
     for _ in range(n):
         s = rnd.choice(logic)
