@@ -78,12 +78,15 @@ def pytest_terminal_summary(terminalreporter):
 
 def patched_copy(source: Path, patch: Path, dest: Path) -> Path:
     """Copy `source` to `dest` and apply the unified diff `patch` (from tests/cases/) to
-    the copy with `patch`; a patch that does not apply cleanly raises."""
+    the copy with GNU patch, without fuzz (its context must match exactly); a patch
+    that does not apply cleanly raises, so a patch that no longer fits its file fails
+    its test instead of damaging something else.  The text before the diff is the
+    patch's description (a deliberate test bug, and what must catch it)."""
     import subprocess
     from ixant.check.tools import require
     dest.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(source, dest)
-    p = subprocess.run([require("patch"), "--forward", "--batch", "--no-backup-if-mismatch", "-r", "-",
+    p = subprocess.run([require("patch"), "--forward", "--batch", "--fuzz=0", "--no-backup-if-mismatch", "-r", "-",
                         str(dest), str(patch)], capture_output=True, text=True, timeout=60)
     if p.returncode != 0:
         raise RuntimeError(f"{patch.name} does not apply to {source}:\n{p.stdout}{p.stderr}")

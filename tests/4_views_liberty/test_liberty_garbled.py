@@ -1,7 +1,7 @@
 """Every Liberty gate of test_char.py (liberty_gates.py) must reject a damaged library.
 
-Two damages, each a patch of tests/cases/garbled/ applied (tests/garble.py) to a copy of
-the committed lib/ixant12__tt_025C_1v80.lib:
+Two damages, each a patch of tests/cases/garbled/ applied (conftest.patched_copy: GNU
+patch, no fuzz) to a copy of the committed lib/ixant12__tt_025C_1v80.lib:
   lib_brace_removed.patch      the closing brace of ixant12__inv_1's pg_pin ("VPWR") group
                                deleted: a syntax error, the file ends with a group open
   lib_table_row_removed.patch  one of the 7 rows of ixant12__inv_1's cell_fall table
@@ -17,8 +17,7 @@ from pathlib import Path
 
 import pytest
 
-import garble
-from conftest import BUILD, CASES, ROOT
+from conftest import BUILD, CASES, ROOT, patched_copy
 from liberty_gates import completeness_problems, liberty_parser_problems, sta_problems, yosys_problems
 
 TT = ROOT / "lib" / "ixant12__tt_025C_1v80.lib"
@@ -28,12 +27,12 @@ WORK = BUILD / "liberty_garbled"
 
 @pytest.fixture(scope="module")
 def brace_removed() -> Path:
-    return garble.apply(CASES / "garbled" / "lib_brace_removed.patch", TT, WORK / "brace_removed.lib")
+    return patched_copy(TT, CASES / "garbled" / "lib_brace_removed.patch", WORK / "brace_removed.lib")
 
 
 @pytest.fixture(scope="module")
 def row_removed() -> Path:
-    return garble.apply(CASES / "garbled" / "lib_table_row_removed.patch", TT, WORK / "row_removed.lib")
+    return patched_copy(TT, CASES / "garbled" / "lib_table_row_removed.patch", WORK / "row_removed.lib")
 
 
 def _has(problems: list[str], *needles: str) -> bool:

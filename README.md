@@ -115,7 +115,9 @@ gate has garbled-input tests that must fail it:
 | KLayout `sky130A_mr.drc` | a truncated GDS; a cell missing from the GDS; a log without its FEOL, BEOL or OFFGRID section (three cases); a log without its last line | tests/2_cell_drc_lvs/test_check_garbled.py |
 | netgen LVS | a CDL without the subcircuit; a report cut in half; the JSON missing; a swapped net (a mismatch, not a pass) | tests/2_cell_drc_lvs/test_check_garbled.py |
 | tool runner | a missing executable; a time-out | tests/2_cell_drc_lvs/test_check_garbled.py |
-SIMROWS
+| ngspice run (`sim.run`) | decks on which ngspice stops or errs (an unknown subcircuit, an undefined parameter, an invalid instance line, a `meas` on a missing vector (two forms), a `meas` cut short, an unknown command, "Timestep too small"; several exit 0); a missing ngspice; a time-out; a crash (SIGSEGV); a non-zero exit | tests/3_extraction_sim/test_sim_garbled.py, decks in tests/cases/garbled/*.spice |
+| post-layout measures (`sim.measured`, the static gate, `tb.judge`) | an output that never crosses its threshold (a deck, and an extracted inv_1 whose input never switches); a measure missing or NaN | tests/3_extraction_sim/test_sim_garbled.py |
+| Liberty readers (OpenSTA, Yosys, liberty-parser, the project's read_cell + table shapes) | a .lib with a syntax error (a closing brace removed); a table missing a row; each on every reader | tests/4_views_liberty/test_liberty_garbled.py, patches in tests/cases/garbled/lib_*.patch |
 | OpenROAD pin access | a LEF without the site | tests/5_block/test_openroad.py::test_lef_without_site_fails |
 | CI tool check | openroad, and sta, removed from a copy of PATH: `.ci/run` fails naming it (and prints UNMET.md), `tools.require` and the OpenROAD runner raise naming it | tests/0_project/test_tools.py |
 | UNMET.md reader | a row missing a field; an empty field; a duplicate id; a malformed id; rows under no header; the file missing | tests/0_project/test_unmet.py |
