@@ -4,7 +4,6 @@ LVS against the cell's hand CDL, and a PNG render (bench/ant/render.py).
     .venv/bin/python bench/ant/devcheck.py antand2 [--png]"""
 from __future__ import annotations
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from ixant import rows  # noqa: E402
 from ixant.cells import SPECS, inv, tap  # noqa: E402
 from ixant.check import klayout, magic, netgen  # noqa: E402
-from ixant.check.tools import KIT  # noqa: E402
+from ixant.check.tools import KIT, ToolError, run  # noqa: E402
 from ixant.writers.gds import write_gds  # noqa: E402
 
 
@@ -61,9 +60,13 @@ def main():
         print(net.read_text())
     if "--png" in sys.argv:
         lyp = KIT / "libs.tech/klayout/tech/sky130A.lyp"
-        subprocess.run(["klayout", "-b", "-r", str(Path(__file__).parent / "render.py"), "-rd", f"gds={gds}", "-rd", f"cell={spec.name}",
-                        "-rd", f"out={wd / 'cell.png'}", "-rd", f"lyp={lyp}", "-rd", "w=1100", "-rd", "h=1000"])
-        print("png", wd / "cell.png")
+        png = wd / "cell.png"
+        png.unlink(missing_ok=True)
+        run(["klayout", "-b", "-r", str(Path(__file__).parent / "render.py"), "-rd", f"gds={gds}", "-rd", f"cell={spec.name}",
+             "-rd", f"out={png}", "-rd", f"lyp={lyp}", "-rd", "w=1100", "-rd", "h=1000"], wd)
+        if not png.exists():
+            raise ToolError(f"KLayout wrote no picture {png}")
+        print("png", png)
 
 
 if __name__ == "__main__":
