@@ -52,6 +52,7 @@ specification" is the project's statement of the product in its issues.
 | U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | not built except the tap spacing (33 sites fails; the passing case is 30 sites, not 32) | issue 20, 2026-12-17 |
 | U28 | Min and max cannot trade places unnoticed: a test on unequal inputs in both orders for each worst/least/greatest value judged, reported or written to Liberty | fails on a patched copy with min and max swapped (issue 20) | not built | issue 20, 2026-12-17 |
 | U29 | LVS port-order check: CDL `.subckt` order equal to the .mag, the extracted subcircuit, the LEF and the Verilog pin orders | built (issue 18) | not built (netgen pairs pins by name; see U37) | issue 18, 2026-12-17 |
+| U60 | ngspice `meas` over a window outside the run gives a value without an error: `integ` past the stop time prints `= 0 from= nan`, `max` past it `= 0 at= 0`, `avg` with from > to a value; `sim.run` and `sim.measured` accept them | a measure without a real value fails its gate (issue 12: a check that cannot run fails) | accepted as 0 (not caught) | ngspice-45 on small decks, 2026-12-17 (found while hardening ixant/sim.py; no project deck is known to hit it) |
 
 ## Planted faults owed (damaged copies)
 
