@@ -48,7 +48,13 @@ def pytest_sessionstart(session):
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
-    rep = (yield).get_result()
+    settle_report(item, call, (yield).get_result(), unmet.read(UNMET), LISTED)
+
+
+def settle_report(item, call, rep, rows: dict, listed: list) -> None:
+    """The project's rules on one test report (changed in place): a skip or xfail is a
+    failure; a test marked unmet(id, match=...) is judged by unmet.judge against
+    `rows`, a listed miss appended to `listed` and reported as passed."""
     if hasattr(rep, "wasxfail") or rep.skipped:
         why = getattr(rep, "wasxfail", None) or (rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr)
         rep.outcome = "failed"
@@ -56,17 +62,19 @@ def pytest_runtest_makereport(item, call):
                         "a known miss is a row of UNMET.md and its test carries @pytest.mark.unmet")
         return
     mark = item.get_closest_marker("unmet")
-    if mark is None or rep.when != "call":
+    if mark is None or rep.when != "call" or not (rep.passed or rep.failed):
         return
     uid, pattern = mark.args[0], mark.kwargs["match"]
-    if rep.passed or rep.failed:
-        kind, msg = unmet.judge(uid, pattern, unmet.read(UNMET), rep.passed, str(rep.longrepr or ""))
-        if kind == "listed":
-            LISTED.append((uid, item.nodeid, msg))
-            rep.outcome = "passed"
-        else:
-            rep.outcome = "failed"
-            rep.longrepr = f"{item.nodeid} {msg}"
+    # the failure is the exception's own message, not the traceback (which quotes the
+    # test's source, `match=` pattern included)
+    failure = f"{call.excinfo.typename}: {call.excinfo.value}" if call.excinfo else ""
+    kind, msg = unmet.judge(uid, pattern, rows, rep.passed, failure)
+    if kind == "listed":
+        listed.append((uid, item.nodeid, msg))
+        rep.outcome = "passed"
+    else:
+        rep.outcome = "failed"
+        rep.longrepr = f"{item.nodeid} {msg}"
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -58,13 +58,13 @@ def read(path: Path) -> dict[str, dict[str, str]]:
 
 
 def judge(uid: str, pattern: str, rows: dict, passed: bool, failure: str) -> tuple[str, str]:
-    """Outcome of a test marked unmet(uid, match=pattern): ("listed", first line of the
-    failure) when it failed as the listed miss, else ("failed", why the run must fail)."""
+    """Outcome of a test marked unmet(uid, match=pattern), `failure` being its exception
+    ("Type: message"): ("listed", the failure's first line) when it failed as the listed
+    miss, else ("failed", why the run must fail)."""
     if uid not in rows:
         return "failed", f"marked unmet({uid!r}), which is not a row of UNMET.md"
     if passed:
         return "failed", f"passes: {uid} ({rows[uid]['what']}) is met; remove its row from UNMET.md in this commit"
     if not re.search(pattern, failure):
         return "failed", f"fails, but not as the listed miss {uid} (want a message matching {pattern!r}):\n{failure}"
-    lines = failure.splitlines() or [""]
-    return "listed", next((ln.strip() for ln in lines if ln.startswith("E ")), lines[-1])[:300]
+    return "listed", (failure.splitlines() or [""])[0][:300]

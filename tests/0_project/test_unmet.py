@@ -49,12 +49,12 @@ ROWS = {"U07": {"id": "U07", "what": "a figure", "limit": "10 %", "measured": "1
 
 def test_listed_miss_is_reported_not_failed():
     kind, msg = unmet.judge("U07", r"median .* above 10 %", ROWS, False,
-                            "def test():\nE   AssertionError: median 12 % above 10 %\n")
-    assert kind == "listed" and "median 12 %" in msg
+                            "AssertionError: median 12 % above 10 %\nassert 12 <= 10")
+    assert (kind, msg) == ("listed", "AssertionError: median 12 % above 10 %")
 
 
 def test_a_listed_test_failing_for_another_reason_fails():
-    kind, msg = unmet.judge("U07", r"median .* above 10 %", ROWS, False, "E   ToolError: ngspice is not on PATH")
+    kind, msg = unmet.judge("U07", r"median .* above 10 %", ROWS, False, "ToolError: ngspice is not on PATH")
     assert kind == "failed" and "not as the listed miss U07" in msg
 
 
@@ -64,14 +64,14 @@ def test_a_listed_test_that_passes_fails_until_its_row_goes():
 
 
 def test_a_listed_test_needs_its_row():
-    kind, msg = unmet.judge("U99", r"median", ROWS, False, "E median 12 %")
+    kind, msg = unmet.judge("U99", r"median", ROWS, False, "AssertionError: median 12 %")
     assert kind == "failed" and "not a row of UNMET.md" in msg
 
 
 def test_every_unmet_mark_names_a_row():
     rows = unmet.read(UNMET)
-    marks = [(p.relative_to(ROOT), m) for p in TESTS.rglob("test_*.py")
-             for m in re.findall(r"mark\.unmet\(\s*\"(\w+)\"", p.read_text())]
+    marks = [(p.relative_to(ROOT), m) for p in TESTS.rglob("test_*.py") if p.name != "test_unmet.py"
+             for m in re.findall(r"mark\.unmet\(\s*\"(\w+)\"", p.read_text())]   # this file marks made-up ids
     assert marks, "no test carries an unmet mark, yet UNMET.md lists misses that tests show"
     assert [x for x in marks if x[1] not in rows] == []
 
@@ -89,3 +89,78 @@ def test_ci_prints_the_list_green_or_red():
     assert "make test" in text and re.search(r"cat\s+UNMET\.md", text)
     assert text.index("make test") < text.rindex("UNMET.md")
     assert "set -e" not in text, "with set -e a red make test would end the script before the list is printed"
+
+
+# ---------------------------------------------------------------- the report hook (conftest.settle_report)
+
+class _Rep:
+    def __init__(self, outcome, when="call", longrepr=None, wasxfail=None):
+        self.outcome, self.when, self.longrepr = outcome, when, longrepr
+        if wasxfail is not None:
+            self.wasxfail = wasxfail
+
+    passed = property(lambda s: s.outcome == "passed")
+    failed = property(lambda s: s.outcome == "failed")
+    skipped = property(lambda s: s.outcome == "skipped")
+
+
+class _Item:
+    nodeid = "tests/x.py::test_y"
+
+    def __init__(self, mark=None):
+        self.mark = mark
+
+    def get_closest_marker(self, name):
+        return self.mark if name == "unmet" else None
+
+
+def _call(exc=None):
+    from types import SimpleNamespace
+    info = SimpleNamespace(typename=type(exc).__name__, value=exc) if exc else None
+    return SimpleNamespace(excinfo=info)
+
+
+def _mark(uid="U07", match=r"median .* above 10 %"):
+    return pytest.mark.unmet(uid, match=match).mark
+
+
+@pytest.mark.parametrize("rep", [_Rep("skipped", longrepr=("x.py", 3, "Skipped: no tool")),
+                                 _Rep("skipped", wasxfail="known bug"),
+                                 _Rep("skipped", when="setup", longrepr=("x.py", 3, "Skipped: in a fixture"))])
+def test_a_skip_or_xfail_becomes_a_failure(rep):
+    from conftest import settle_report
+    settle_report(_Item(), _call(), rep, ROWS, [])
+    assert rep.outcome == "failed" and "no skips" in rep.longrepr
+
+
+def test_a_listed_miss_passes_and_is_listed():
+    from conftest import settle_report
+    rep, listed = _Rep("failed", longrepr="traceback quoting match=..."), []
+    settle_report(_Item(_mark()), _call(AssertionError("median 12 % above 10 %")), rep, ROWS, listed)
+    assert rep.outcome == "passed" and listed == [("U07", _Item.nodeid, "AssertionError: median 12 % above 10 %")]
+
+
+def test_the_pattern_is_read_in_the_exception_not_the_traceback():
+    from conftest import settle_report
+    rep, listed = _Rep("failed", longrepr='@pytest.mark.unmet("U07", match=r"median .* above 10 %")'), []
+    settle_report(_Item(_mark()), _call(AssertionError("other")), rep, ROWS, listed)
+    assert rep.outcome == "failed" and listed == [] and "not as the listed miss" in rep.longrepr
+
+
+@pytest.mark.parametrize("uid, outcome, exc, want", [
+    ("U07", "passed", None, "remove its row"),
+    ("U99", "failed", AssertionError("median 12 % above 10 %"), "not a row of UNMET.md"),
+    ("U07", "failed", RuntimeError("ngspice crashed"), "not as the listed miss"),
+])
+def test_a_marked_test_fails_unless_it_fails_as_listed(uid, outcome, exc, want):
+    from conftest import settle_report
+    rep, listed = _Rep(outcome), []
+    settle_report(_Item(_mark(uid)), _call(exc), rep, ROWS, listed)
+    assert rep.outcome == "failed" and want in rep.longrepr and listed == []
+
+
+def test_an_unmarked_failure_stays_a_failure():
+    from conftest import settle_report
+    rep = _Rep("failed", longrepr="boom")
+    settle_report(_Item(), _call(AssertionError("boom")), rep, ROWS, [])
+    assert (rep.outcome, rep.longrepr) == ("failed", "boom")
