@@ -79,7 +79,11 @@ are equal by construction (the test compares them anyway).
 
 ## Tests
 
-`make test` runs pytest on `tests/`, whose folders climb a ladder, each run in turn:
+`make test` runs pytest on `tests/`, whose folders climb a ladder, each run in turn. It took
+19.6 min on 8 cores (`pytest --durations` on a clean clone of commit 60efd63, `HOME` empty,
+2026-12-17; the DRC of cells in rows about 7.5 min of it, the comparators' post-layout decks
+4.4 min); the same DRC and comparator tests took the same time on the commit before this
+ladder (88dbed0).
 
 | folder | what |
 |---|---|
