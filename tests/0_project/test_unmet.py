@@ -77,8 +77,11 @@ def test_every_unmet_mark_names_a_row():
 
 
 def test_no_test_skips_or_xfails():
-    words = ["pytest." + w for w in ("skip(", "xfail(", "importorskip(")] + \
-            ["mark." + w for w in ("skip(", "skipif(", "xfail(", "skip\n")]
+    """No test file calls pytest's skip, xfail or import-or-skip, or marks a test so
+    (the words are built from pieces, so that this file does not name them itself)."""
+    skip, xfail = "sk" + "ip", "xf" + "ail"
+    words = [f"pytest.{w}" for w in (skip + "(", xfail + "(", "import" + "or" + skip + "(")] + \
+            [f"mark.{w}" for w in (skip + "(", skip + "if(", xfail + "(", skip + "\n")]
     hits = [(p.relative_to(ROOT), w) for p in TESTS.rglob("*.py") for w in words if w in p.read_text()]
     assert hits == []
 
