@@ -117,11 +117,16 @@ def model_crosscheck(nets: dict, workdir: Path, runner: Runner) -> list[tuple]:
     return [(p, out["combined"][i], out["original"][i]) for i, p in enumerate(pts)]
 
 
+def sta_read_script(lib: Path) -> str:
+    """OpenSTA Tcl that reads a Liberty file and reports every cell of it."""
+    return (f"read_liberty {Path(lib).resolve()}\n"
+            "foreach c [get_lib_cells */*] { report_lib_cell [get_full_name $c] }\n")
+
+
 def sta_report(lib: Path, work: Path) -> str:
     from ..check.tools import run
     tcl = work / "sta_read.tcl"
-    tcl.write_text(f"read_liberty {lib.resolve()}\n"
-                   "foreach c [get_lib_cells */*] { report_lib_cell [get_full_name $c] }\n")
+    tcl.write_text(sta_read_script(lib))
     return run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work, timeout=300)
 
 

@@ -9,6 +9,10 @@ from ..check.tools import HD
 from .characterize import CellResult
 from .kitref import read_cell
 
+# the validation goal of issue 3: median |error| of cell_rise/cell_fall, and each input
+# capacitance, within 10 % of the kit's own tables (the summary tables say met / NOT met)
+VALIDATION_GOAL = 0.10
+
 REF_SLEW, REF_LOAD = 0.05, 0.005       # ns, pF: the report's reference point
 
 
@@ -148,7 +152,7 @@ def validation_report(rows, ours, kit, xc, runner, secs, sta: str = "") -> str:
                  f"{fmt(e, r['metric'])} | ({r['i1'][i]:.4g}, {r['i2'][j]:.4g}) | {o:.4f} | {k:.4f} |")
     # summary per cell for delays
     L += ["", "## Summary: delays (cell_rise, cell_fall) and input capacitance", "",
-          "| cell | median abs err cell_rise | median abs err cell_fall | median abs err both | goal 10 % |",
+          f"| cell | median abs err cell_rise | median abs err cell_fall | median abs err both | goal {VALIDATION_GOAL * 100:.0f} % |",
           "|---|---|---|---|---|"]
     for cell in ours:
         def med(t):
@@ -159,14 +163,14 @@ def validation_report(rows, ours, kit, xc, runner, secs, sta: str = "") -> str:
                 both.append(x["median"])
         m = statistics.median(both)
         L.append(f"| {cell.replace('sky130_fd_sc_hd__', '')} | {med('cell_rise') * 100:.1f} % | "
-                 f"{med('cell_fall') * 100:.1f} % | {m * 100:.1f} % | {'met' if m <= 0.10 else 'NOT met'} |")
-    L += ["", "| cell | pin | ours rise / fall (fF) | kit rise / fall (fF) | err rise | err fall | goal 10 % |",
+                 f"{med('cell_fall') * 100:.1f} % | {m * 100:.1f} % | {'met' if m <= VALIDATION_GOAL else 'NOT met'} |")
+    L += ["", f"| cell | pin | ours rise / fall (fF) | kit rise / fall (fF) | err rise | err fall | goal {VALIDATION_GOAL * 100:.0f} % |",
           "|---|---|---|---|---|---|---|"]
     for cell, r in ours.items():
         for p, (rc, fc) in r.caps.items():
             kr, kf = kit[cell]["caps"][p]
             er, ef = rc / kr - 1, fc / kf - 1
-            ok = "met" if max(abs(er), abs(ef)) <= 0.10 else "NOT met"
+            ok = "met" if max(abs(er), abs(ef)) <= VALIDATION_GOAL else "NOT met"
             L.append(f"| {cell.replace('sky130_fd_sc_hd__', '')} | {p} | {rc * 1000:.3f} / {fc * 1000:.3f} | "
                      f"{kr * 1000:.3f} / {kf * 1000:.3f} | {er * 100:+.1f} % | {ef * 100:+.1f} % | {ok} |")
     L += ["", "## Leakage (nW)", "", "| cell | state | ours | kit |", "|---|---|---|---|"]

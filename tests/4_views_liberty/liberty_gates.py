@@ -17,6 +17,7 @@ from ixant import sim
 from ixant.cells import SPECS
 from ixant.char.arcs import from_spec, liberty_arcs
 from ixant.char.characterize import TABLES, tables_of
+from ixant.char.kit import sta_read_script
 from ixant.char.kitref import brace_problems, cell_block, read_cell
 from ixant.check.tools import ToolError, require
 
@@ -48,7 +49,7 @@ def in_lib(text: str) -> list:
 def sta_output(path: Path, workdir: Path) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     tcl = workdir / "read.tcl"
-    tcl.write_text(f"read_liberty {path}\nforeach c [get_lib_cells */*] {{ report_lib_cell [get_full_name $c] }}\n")
+    tcl.write_text(sta_read_script(path))
     return _tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)])
 
 

@@ -18,9 +18,10 @@ import re
 import pytest
 
 from conftest import ROOT
+from ixant.char.report import VALIDATION_GOAL
 
 REPORT = ROOT / "reports" / "char_validation.md"
-GOAL_PCT = 10.0                              # issue 3
+GOAL_PCT = VALIDATION_GOAL * 100             # issue 3, stated once in ixant/char/report.py
 GOAL_CELLS = ("inv_1", "buf_1", "nand2_1")   # issue 3
 PCT = r"([-+]?\d+(?:\.\d+)?) %"
 
@@ -88,11 +89,18 @@ def test_delay_goal_of_the_validation():
     assert not over, f"median cell_rise/cell_fall error above 10 %: {over}"
 
 
+def cap_misses(got: dict[tuple[str, str], tuple[float, float]]) -> dict[str, tuple[float, float]]:
+    """The pins whose rise or fall capacitance error is beyond the goal, either sign
+    (a goal cell missing raises)."""
+    missing = [c for c in GOAL_CELLS if c not in {c for c, _ in got}]
+    if missing:
+        raise ValueError(f"cells of the goal missing from the report: {missing}")
+    return {f"{c} {p}": v for (c, p), v in got.items() if max(map(abs, v)) > GOAL_PCT}
+
+
 @pytest.mark.unmet("U03", match=r"input capacitance error above 10 %")
 def test_capacitance_goal_of_the_validation():
-    got = cap_summary(REPORT.read_text())
-    assert {c for c, _ in got} >= set(GOAL_CELLS)
-    over = {f"{c} {p}": v for (c, p), v in got.items() if max(map(abs, v)) > GOAL_PCT}
+    over = cap_misses(cap_summary(REPORT.read_text()))
     assert not over, f"input capacitance error above 10 %: {over}"
 
 
@@ -125,3 +133,15 @@ def test_one_cell_just_outside_the_goal_fails_alone(cell):
     assert delay_misses({**at, cell: 10.1}) == {cell: 10.1}
     with pytest.raises(ValueError, match="missing from the report"):
         delay_misses({c: v for c, v in at.items() if c != cell})
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_pin_just_outside_the_capacitance_goal_fails_alone(edge, sign):
+    """Every pin at exactly +-10.0 % passes; one pin at 10.1 % (rise or fall, above or
+    below the kit) with the others at the limit is the only miss."""
+    at = {(c, "A"): (sign * GOAL_PCT, -sign * GOAL_PCT) for c in GOAL_CELLS}
+    assert cap_misses(at) == {}
+    bad = list(at[("buf_1", "A")])
+    bad[edge] = sign * (GOAL_PCT + 0.1)
+    assert cap_misses({**at, ("buf_1", "A"): tuple(bad)}) == {"buf_1 A": tuple(bad)}
