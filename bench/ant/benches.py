@@ -18,6 +18,8 @@ import sys
 sys.path.insert(0, str(Path(__file__).parent))
 
 from ixant import sim  # noqa: E402
+from ixant.cells import BY_NAME  # noqa: E402
+from ixant.cells.spec import HELD_LOAD_PIN  # noqa: E402
 import tb  # noqa: E402
 
 CORNERS = {
@@ -164,11 +166,11 @@ CELLS = {   # cell -> (data function over the pins, output pin)
 # the "o" cells (cdl/ocell.cdl): bench key -> (cell, data function, output, block suffix, fanout)
 G_FN, P_FN = "GH | (GL & PH)", "PH & PL"
 OCELLS = {
-    "ixant12__anto_1/GO": ("ixant12__anto_1", G_FN, "GO", "_G", 2),
-    "ixant12__anto_1/PO": ("ixant12__anto_1", P_FN, "PO", "_P", 2),
-    "ixant12__anto_2/GO": ("ixant12__anto_2", G_FN, "GO", "_G", 4),
-    "ixant12__anto_2/PO": ("ixant12__anto_2", P_FN, "PO", "_P", 4),
-    "ixant12__antog_1": ("ixant12__antog_1", G_FN, "GO", "_G", 2),
+    "ixant12__anto_1/GO": ("ixant12__anto_1", G_FN, "GO", "_G", BY_NAME["ixant12__anto_1"].held_fanout),
+    "ixant12__anto_1/PO": ("ixant12__anto_1", P_FN, "PO", "_P", BY_NAME["ixant12__anto_1"].held_fanout),
+    "ixant12__anto_2/GO": ("ixant12__anto_2", G_FN, "GO", "_G", BY_NAME["ixant12__anto_2"].held_fanout),
+    "ixant12__anto_2/PO": ("ixant12__anto_2", P_FN, "PO", "_P", BY_NAME["ixant12__anto_2"].held_fanout),
+    "ixant12__antog_1": ("ixant12__antog_1", G_FN, "GO", "_G", BY_NAME["ixant12__antog_1"].held_fanout),
 }
 BLOCK = {"XP1", "XP1B", "XP2", "XP2B", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP1B/XP2B: second fingers
 
@@ -176,7 +178,7 @@ BLOCK = {"XP1", "XP1B", "XP2", "XP2B", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP
 def bench_of(key: str) -> tuple[str, str, str, str, int]:
     """(cell, function, output, block suffix, fanout) of a bench key."""
     if key in CELLS:
-        return key, CELLS[key][0], CELLS[key][1], "", 2
+        return key, CELLS[key][0], CELLS[key][1], "", BY_NAME[key].held_fanout
     return OCELLS[key]
 
 
@@ -257,7 +259,7 @@ def worst_vectors(nb, inputs, fn, na: str = "na") -> tuple[dict, dict]:
 ANT_CDL = Path(__file__).resolve().parents[2] / "cdl" / "ant.cdl"
 
 
-def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1", full: bool = False) -> Dut:
+def cdl_dut(key: str, cdl: Path, load: str = HELD_LOAD_PIN[0], full: bool = False) -> Dut:
     """Schematic-level DUT from the hand CDL (the same netlist LVS compares to);
     the FO load cell comes from cdl/ant.cdl.  Data inputs: those of the benched
     output's function; the cell's other data inputs (an "o" cell's other block)
@@ -285,14 +287,14 @@ def cdl_dut(key: str, cdl: Path, load: str = "ixant12__antand2_1", full: bool = 
     lsub = lsubs[load]
     defs = f".include {Path(cdl).resolve()}" + ("" if lsubs is subs else f"\n.include {ANT_CDL}")
     d = Dut(cell, sub.ports, inputs, fn, defs, out, stage,
-            load_cell=load, load_ports=lsub.ports, load_pin="A", load_tie={"B": "vdd"},
+            load_cell=load, load_ports=lsub.ports, load_pin=HELD_LOAD_PIN[1], load_tie={"B": "vdd"},
             load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout,
             others=[o for o in outputs if o != out], tied=tied)
     d.defs += d.ties()
     return d
 
 
-def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = "ixant12__antand2_1",
+def extracted_dut(key: str, gds: Path, workdir: Path, cdl: Path, load: str = HELD_LOAD_PIN[0],
                   full: bool = False) -> Dut:
     """Post-layout DUT: Magic extraction with parasitic C of the cell (and of the
     FO load cell) from `gds`; DC thresholds from the hand CDL's devices (the

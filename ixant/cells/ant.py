@@ -486,22 +486,22 @@ def antmaj3() -> Cell:
 
 SPECS = [
     CellSpec("ixant12__antand2_1", antand2, ["A", "B"], ["X"], {"X": "A & B"}, cdl="ant.cdl", eval_edge="rise",
-             kit_cell="sky130_fd_sc_hd__and2_1", clock="CLK",
+             held_fanout=2,              kit_cell="sky130_fd_sc_hd__and2_1", clock="CLK",
              description="ANT dynamic AND2 (g = A.B): latch transparent while CLK = 1",
              usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1"),
     CellSpec("ixant12__antmaj3_1", antmaj3, ["A", "B", "CIN"], ["X"], {"X": "(A & B) | (CIN & (A | B))"},
-             cdl="ant.cdl", eval_edge="rise", kit_cell="sky130_fd_sc_hd__maj3_1", clock="CLK",
+             cdl="ant.cdl", eval_edge="rise", held_fanout=2, kit_cell="sky130_fd_sc_hd__maj3_1", clock="CLK",
              description="ANT dynamic majority (g0 = A.B + CIN.(A+B)): latch transparent while CLK = 1",
              usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1"),
     CellSpec("ixant12__antxor2_1", antxor2, ["A", "A_N", "B", "B_N"], ["X"], {"X": "(A & B_N) | (A_N & B)"},
              complements={"A_N": "A", "B_N": "B"},
-             cdl="ant.cdl", eval_edge="rise", kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
+             cdl="ant.cdl", eval_edge="rise", held_fanout=2, kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
              description="ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1): latch transparent while CLK = 1",
              usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
                    "A_N and B_N must be the complements of A and B"),
     CellSpec("ixant12__antsum_1", antsum, ["C", "C_N", "P", "P_N"], ["S"], {"S": "(C & P_N) | (C_N & P)"},
              complements={"C_N": "C", "P_N": "P"},
-             cdl="ant.cdl", eval_edge="rise", kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
+             cdl="ant.cdl", eval_edge="rise", held_fanout=2, kit_cell="sky130_fd_sc_hd__xor2_1", clock="CLK",
              description="ANT dynamic sum (S = C.P_N + C_N.P, fed by the inverted carry C_N): latch transparent while CLK = 1",
              usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
                    "C_N and P_N must be the complements of C and P"),

@@ -118,16 +118,16 @@ _USAGE = ("clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable 
           "(GH, PH) from the more significant group, (GL, PL) from the less significant one")
 SPECS = [
     CellSpec("ixant12__anto_1", anto, ["GH", "GL", "PH", "PL"], ["GO", "PO"], {"GO": G_FN, "PO": P_FN},
-             cdl="ocell.cdl", eval_edge="rise", clock="CLK",
+             cdl="ocell.cdl", eval_edge="rise", clock="CLK", held_fanout=2,
              description='ANT Brent-Kung "o" cell (GO, PO) = (GH + GL.PH, PL.PH): two latches transparent while CLK = 1',
              usage=_USAGE),
     CellSpec("ixant12__anto_2", anto_2, ["GH", "GL", "PH", "PL"], ["GO", "PO"], {"GO": G_FN, "PO": P_FN},
-             cdl="ocell.cdl", eval_edge="rise", clock="CLK",
+             cdl="ocell.cdl", eval_edge="rise", clock="CLK", held_fanout=4,
              description='ANT Brent-Kung "o" cell, 2x output drive (re-sized output stages): '
                          '(GO, PO) = (GH + GL.PH, PL.PH), two latches transparent while CLK = 1',
              usage=_USAGE),
     CellSpec("ixant12__antog_1", antog, ["GH", "GL", "PH"], ["GO"], {"GO": G_FN},
-             cdl="ocell.cdl", eval_edge="rise", clock="CLK",
+             cdl="ocell.cdl", eval_edge="rise", clock="CLK", held_fanout=2,
              description='ANT "o" cell, G half only: GO = GH + GL.PH (tree positions whose P output is unused): '
                          'latch transparent while CLK = 1',
              usage=_USAGE),

@@ -6,6 +6,10 @@ from typing import Callable
 
 from ..geom import Cell
 
+# The receiver of the dynamic-margin benches' output loads (bench/ant/benches.py): an
+# ANT cell's held 1 is verified with `held_fanout` of these pins on each output.
+HELD_LOAD_PIN = ("ixant12__antand2_1", "A")
+
 POWER = [("VGND", "inout", "ground"), ("VNB", "inout", "ground"),
          ("VPB", "inout", "power"), ("VPWR", "inout", "power")]
 
@@ -40,6 +44,10 @@ class CellSpec:
     # low and change only after it rises, so the cell has no clock->out arc and no
     # setup_rising check; its output follows the data (transparent arcs).
     rtz: bool = False
+    # ANT outputs: the number of HELD_LOAD_PIN receivers (plus the benches' wire) on each
+    # output at which the dynamic-margin benches verify the held 1 at every corner
+    # (reports/ant_margins.md, reports/ocell_margins.md).  0: no such limit is stated.
+    held_fanout: int = 0
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
     # Liberty withheld: characterized on request only (`python -m ixant.char --clocked
     # <cell>`), never written by `make char`, because its tables break a library rule;
