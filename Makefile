@@ -75,3 +75,10 @@ energy: $(VENV)/.installed
 # reports; layout pictures and (clocked cells) post-extraction waveforms in build/datasheets/
 datasheets: $(VENV)/.installed
 	$(PY) -m ixant.char.datasheet -j 2
+
+# The n-bit tree CLA + eq4 (issue 13): block/cla8cmp/ixant12_cla8cmp.v from the generator and
+# reports/block_cla8.md (transistor count beside the paper's eq. (5), drives, Icarus latency/hold runs)
+.PHONY: cla8
+cla8: $(VENV)/.installed
+	$(PY) -m ixant.blocks netlist --bits 8
+	$(PY) -m ixant.blocks report

@@ -34,12 +34,12 @@ def _count_section(out: list[str]) -> None:
         out += [f"| total | {sum(f.values())} (eq. (5): 19n·log2 n + 11n + 33 = {C.total_formula(n)}) | {tp} | {td} |", ""]
         out += ["Differences, term by term:", "",
                 f"- inverters, the paper's way {c['paper'].get('inverters', 0) - f['inverters']:+d}: T_I = 8n + 2 "
-                "counts one inverter that makes the second clock; this block takes CLKB as a port (the two clocks",
-                "  come from the clock tree), so it has no clock inverter. Every other term equals the paper's."]
+                "counts one inverter that", "  makes the second clock; this block takes CLKB as a port (the two "
+                "clocks come from the clock", "  tree), so it has no clock inverter. Every other term equals the paper's."]
         for (cell, role), k in sorted(c["fingers"].items()):
             cells = sum(1 for i in b.insts if i.cell == cell)
-            out.append(f"- as drawn {k:+d}: {role} of {cell} drawn as two fingers ({cells} cells, "
-                       f"{k // cells} per cell)")
+            out.append(f"- as drawn {k:+d}: {role} of {cell} drawn as two fingers ({k // cells} more per cell, "
+                       f"{cells} {'cell' if cells == 1 else 'cells'})")
         out += [f"- as drawn minus the paper's way: {td - tp:+d} = the fingers above "
                 f"({sum(c['fingers'].values())}).", ""]
 
@@ -53,16 +53,15 @@ def _drive_section(out: list[str]) -> None:
     caps = T.pin_caps([i.cell for i in b.insts] + [T.HELD_LOAD_PIN[0]])
     over = T.overloads(b, caps)
     out += ["Each ANT output gets the smallest drive whose verified load covers the input pin capacitance",
-            "it drives (tt Liberty, the larger of rise and fall; wire not counted): held_fanout receivers",
-            f"({T.HELD_LOAD_PIN[0]} pin {T.HELD_LOAD_PIN[1]}, {caps[T.HELD_LOAD_PIN] * 1e3:.3f} fF each), the load",
-            "at which the dynamic-margin benches verify the held 1 (ixant/cells/spec.py). Outputs whose load",
-            f"is past the verified load of the largest drive the library has ({len(over)} at n = 8; UNMET.md U43):", "",
+            "it drives (tt Liberty, the larger of rise and fall; wire not counted). The verified load is",
+            f"held_fanout receivers ({T.HELD_LOAD_PIN[0]} pin {T.HELD_LOAD_PIN[1]}, "
+            f"{caps[T.HELD_LOAD_PIN] * 1e3:.3f} fF each), the load at which",
+            "the dynamic-margin benches verify the held 1 (ixant/cells/spec.py). Outputs whose load is past",
+            f"the verified load of the largest drive the library has ({len(over)} at n = 8; UNMET.md U43):", "",
             "| net | driver | cell | pin load fF | verified fF | ratio |", "|---|---|---|---|---|---|"]
     out += [f"| {net} | {inst} | {cell} | {load * 1e3:.2f} | {lim * 1e3:.2f} | {load / lim:.2f} |"
             for net, inst, cell, load, lim in over]
-    for n in BITS[1:]:
-        out.append(f"\nAt n = {n}: {len(T.overloads(T.build(n)))} such outputs.")
-    out.append("")
+    out += ["", "At " + ", ".join(f"n = {n}: {len(T.overloads(T.build(n)))}" for n in BITS[1:]) + " such outputs.", ""]
 
 
 def _timing_section(out: list[str], workdir: Path) -> None:

@@ -28,6 +28,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
 | `make report` | reports/row_cells.md | minutes |
+| `make cla8` | the 8-bit tree CLA + comparator netlist `block/cla8cmp/ixant12_cla8cmp.v` from the generator, and reports/block_cla8.md (transistor count beside the tree-CLA paper's eq. (5), drives, latency and operand hold in Icarus) | ~30 s |
 
 Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad, sta (OpenSTA),
 yosys, and make, patch, python3 (3.11, for the venv); the kit in `$PDK_ROOT/$PDK` (default
@@ -60,6 +61,9 @@ ixant/rows.py        rows for checking in context: tapped rows, pairs, multi-row
 ixant/build.py       `make` entry point
 ixant/char/          characterizer (arcs from declared functions, ngspice benches, Liberty writer,
                      kit validation), datasheets and their helpers
+ixant/blocks/        blocks of library cells: the n-bit tree CLA generator (tree_cla.py), structural
+                     Verilog, transistor count, Icarus runner, reports/block_cla8.md
+block/cla8cmp/       the generated CLA8 + comparator netlist, its Icarus bench, its timing convention (README)
 cdl/                 hand-written CDL, one file per family
 lib/                 committed views (LEF, Verilog, Liberty per corner, datasheets/)
 bench/ant, bench/cmp dynamic-margin benches of the ANT and comparator cells (post-extraction)
@@ -92,7 +96,7 @@ ladder (88dbed0).
 | `tests/2_cell_drc_lvs` | each cell's Magic `drc(full)` and KLayout DRC in tapped and abutted rows, netgen LVS against the CDL |
 | `tests/3_extraction_sim` | post-extraction ngspice of every cell at tt, ss and ff |
 | `tests/4_views_liberty` | LEF against the layout, Verilog, Liberty (three readers, completeness, re-simulated points), datasheets, the characterizer's validation goal |
-| `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain |
+| `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain; the CLA8 generator, its transistor count and report, its Icarus proof (four vectors, p_i vectors, exhaustive, EQ) and the GH/GL swap planted on each o cell |
 
 **Run folders.** The run root `build/test` is removed when a pytest run starts; each test
 writes under its own folder there (`run_dir`, or one named after its module), tools run one
@@ -123,6 +127,7 @@ gate has garbled-input tests that must fail it:
 | post-layout measures (`sim.measured`, the static gate, `tb.judge`) | an output that never crosses its threshold (a deck, and an extracted inv_1 whose input never switches); a measure missing or NaN | tests/3_extraction_sim/test_sim_garbled.py |
 | Liberty readers (OpenSTA, Yosys, liberty-parser, the project's read_cell + table shapes) | a .lib with a syntax error (a closing brace removed); a table missing a row; each on every reader | tests/4_views_liberty/test_liberty_garbled.py, patches in tests/cases/garbled/lib_*.patch |
 | OpenROAD pin access | a LEF without the site | tests/5_block/test_openroad.py::test_lef_without_site_fails |
+| CLA Icarus bench (`ixant.blocks.icarus`) | output without its DONE line, with a count that does not add up, a line cut short, an ERROR line, an unknown line; a vector file with a short line; a netlist with an unknown cell (no compile) | tests/5_block/test_cla8_icarus.py |
 | CI tool check | openroad, and sta, removed from a copy of PATH: `.ci/run` fails naming it (and prints UNMET.md), `tools.require` and the OpenROAD runner raise naming it | tests/0_project/test_tools.py |
 | UNMET.md reader | a row missing a field; an empty field; a duplicate id; a malformed id; rows under no header; the file missing | tests/0_project/test_unmet.py |
 

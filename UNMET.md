@@ -27,14 +27,11 @@ specification" is the project's statement of the product in its issues.
 
 | id | what | limit | measured | run |
 |---|---|---|---|---|
-| U10 | Generator of the n-bit tree CLA + eq4 structural Verilog (n = 8 now; 16 and 32 from the same code) | built (the tree-CLA paper, sections II-C and II-D; issue 13) | not built | issue 13, 2026-12-17 |
-| U11 | Transistor count of the 8-bit tree CLA beside 19n·log2n + 11n + 33 | 577 at n = 8, or each difference explained (the tree-CLA paper, section II-D, eq. (2)-(5)) | not built | issue 13, 2026-12-17 |
-| U12 | Icarus proof of the CLA8 on the Verilog models: the four vectors of the specification, the p_i = 1 vectors, exhaustive 2^17, EQ | sum right 2.5 cycles after the operands; the 2.0-cycle sample fails for vectors 1 and 3 (the tree-CLA paper, abstract and section II-D) | not built | issue 13, 2026-12-17 |
 | U13 | CLA8 + one comparator placed and routed by OpenROAD on ixant12 rows with two out-of-phase clocks, every library cell used, DRC/LVS/STA clean | built and clean (specification; issue 17) | not built | issue 17, 2026-12-17 |
 | U14 | A second routed block `block/cmp3` (eq4nf_1, eq4k_1, mutual4_1), so that each of the 24 cells is placed, routed and signed off | built and clean (issue 17) | not built | issue 17, 2026-12-17 |
 | U15 | Sum and carry of the extracted CLA8 block in ngspice 2.5 cycles after the operands, the four vectors, at tt, ss 100 C 1.6 V and ff -40 C 1.95 V | every bit beyond 0.1/0.9 VDD (specification; the tree-CLA paper, abstract) | not built | issue 19, 2026-12-17 |
 | U16 | Energy per addition at 1.8 V tt, clock included, beside a static 8-bit adder synthesised by Yosys and routed on sky130_fd_sc_hd | measured and reported side by side (specification; issues 19 and 21) | not built | issues 19 and 21, 2026-12-17 |
-| U17 | Planted design fault: ĝ_in and g_in swapped on the o cell, caught (LVS of the block, the block simulation, Icarus) | caught (specification; the tree-CLA paper, section II-D) | not built | issues 13, 17, 18, 19, 2026-12-17 |
+| U17 | Planted design fault: ĝ_in and g_in swapped on the o cell, caught by LVS of the routed block and by the block simulation | caught (specification; the tree-CLA paper, section II-D) | Icarus (zero delay, the netlist): caught on all 17 o cells with the four vectors and the two p_i = 1 vectors, on 7 (level 1) with the four alone, so a block simulation of the four vectors alone reaches 7 of 17 (reports/cla8_faults.md); block LVS and block simulation not built | tests/5_block/test_cla8_faults.py on every `make test`; issues 17, 18, 19 |
 | U18 | Planted design fault: node b cut between N2/N4 and the gate of N3, caught (LVS, the block simulation) | caught (specification; the tree-CLA paper, section II-A) | not built | issues 17, 18, 19, 2026-12-17 |
 | U19 | Antenna check of the routed blocks | zero violations (issue 17) | not built | issue 17, 2026-12-17 |
 
@@ -75,6 +72,7 @@ specification" is the project's statement of the product in its issues.
 | U40 | ixant12__antxor2_2 with every view and check of the existing cells | held 1 at a fan-out of 5 ANT inputs + 10 fF at all five corners (issue 16) | not built (a 1x ANT cell at fan-out 4 does not keep a held 1: ixant/cells/README_ant.md) | issue 16, 2026-12-17 |
 | U41 | ixant12__antmaj3_2 with every view and check | as U40 (issue 16) | not built | issue 16, 2026-12-17 |
 | U42 | A clock buffer for ANT clock leaves (ixant12__buf_4 or clkbuf_4) with every view and check | at least 8 ANT CLK pins plus wire within the ANT cells' clock-slew limit at ss 100 C 1.6 V (issue 16) | not built (a buf_2 leaf holds about 2 CLK pins: ../shared/notes/block_flow.md) | issue 16, 2026-12-17 |
+| U43 | ANT outputs of the CLA8 netlist whose pin load is past the verified held-1 load of the largest drive of their cell | pin load ≤ held_fanout receivers (the load of the dynamic-margin benches, ixant/cells/spec.py; issue 16 sizes antxor2_2 and antmaj3_2 for 5 ANT inputs + 10 fF; no issue owes a 2x antog) | 15 outputs at n = 8: every p_i (antxor2_1, up to 2.67x), g_0 (antmaj3_1, 2.67x), six G-only carries (antog_1, up to 2.17x) (reports/block_cla8.md) | `python -m ixant.blocks report` (make cla8), tt Liberty pin capacitances, 2026-12-17; tests/5_block/test_cla8_netlist.py compares the report on every `make test` |
 
 ## The next release
 
@@ -82,5 +80,5 @@ specification" is the project's statement of the product in its issues.
 |---|---|---|---|---|
 | U50 | 8- and 16-input dynamic comparators | built with every view and check (specification, next release; the comparator paper, section II-B) | not built | specification, 2026-12-17 |
 | U51 | ANT N-blocks in sky130_fd_pr__nfet_01v8_lvt | built with every view and check (specification, next release) | not built | specification, 2026-12-17 |
-| U52 | A 32-bit tree CLA | built and proved as U12-U15 (specification, next release; the tree-CLA paper, the 32-bit adder of its title) | not built | specification, 2026-12-17 |
+| U52 | A 32-bit tree CLA | built and proved as the CLA8: Icarus proof, routed and signed off, extracted simulation (U13, U15) (specification, next release; the tree-CLA paper, the 32-bit adder of its title) | netlist generated and its latency (3.5 cycles) and operand hold (4 cycles) measured in Icarus on 4096 random vectors (reports/block_cla8.md); no exhaustive-style proof, not routed, not simulated after extraction | `python -m ixant.blocks report` (make cla8), 2026-12-17 |
 | U53 | A long-hold mode of the ANT cells for slow clocks | built with its margins (specification, next release) | not built | specification, 2026-12-17 |

@@ -24,16 +24,17 @@ From the hand CDL of each instance's cell (cdl/*.cdl). The paper's way: devices 
 
 Differences, term by term:
 
-- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that makes the second clock; this block takes CLKB as a port (the two clocks
-  come from the clock tree), so it has no clock inverter. Every other term equals the paper's.
-- as drawn +7: P1 of ixant12__antand2_1 drawn as two fingers (7 cells, 1 per cell)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 cells, 1 per cell)
-- as drawn +12: P1 of ixant12__anto_1 drawn as two fingers (6 cells, 2 per cell)
-- as drawn +8: P1 of ixant12__anto_2 drawn as two fingers (4 cells, 2 per cell)
-- as drawn +8: P2 of ixant12__anto_2 drawn as two fingers (4 cells, 2 per cell)
-- as drawn +7: P1 of ixant12__antog_1 drawn as two fingers (7 cells, 1 per cell)
-- as drawn +8: P1 of ixant12__antsum_1 drawn as two fingers (8 cells, 1 per cell)
-- as drawn +8: P1 of ixant12__antxor2_1 drawn as two fingers (8 cells, 1 per cell)
+- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that
+  makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
+  tree), so it has no clock inverter. Every other term equals the paper's.
+- as drawn +7: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 7 cells)
+- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +12: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 6 cells)
+- as drawn +8: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 4 cells)
+- as drawn +8: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 4 cells)
+- as drawn +7: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 7 cells)
+- as drawn +8: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 8 cells)
+- as drawn +8: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 8 cells)
 - as drawn minus the paper's way: +59 = the fingers above (59).
 
 ### n = 16
@@ -49,16 +50,17 @@ Differences, term by term:
 
 Differences, term by term:
 
-- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that makes the second clock; this block takes CLKB as a port (the two clocks
-  come from the clock tree), so it has no clock inverter. Every other term equals the paper's.
-- as drawn +15: P1 of ixant12__antand2_1 drawn as two fingers (15 cells, 1 per cell)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 cells, 1 per cell)
-- as drawn +28: P1 of ixant12__anto_1 drawn as two fingers (14 cells, 2 per cell)
-- as drawn +40: P1 of ixant12__anto_2 drawn as two fingers (20 cells, 2 per cell)
-- as drawn +40: P2 of ixant12__anto_2 drawn as two fingers (20 cells, 2 per cell)
-- as drawn +15: P1 of ixant12__antog_1 drawn as two fingers (15 cells, 1 per cell)
-- as drawn +16: P1 of ixant12__antsum_1 drawn as two fingers (16 cells, 1 per cell)
-- as drawn +16: P1 of ixant12__antxor2_1 drawn as two fingers (16 cells, 1 per cell)
+- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that
+  makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
+  tree), so it has no clock inverter. Every other term equals the paper's.
+- as drawn +15: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 15 cells)
+- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +28: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 14 cells)
+- as drawn +40: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 20 cells)
+- as drawn +40: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 20 cells)
+- as drawn +15: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 15 cells)
+- as drawn +16: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 16 cells)
+- as drawn +16: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 16 cells)
 - as drawn minus the paper's way: +171 = the fingers above (171).
 
 ### n = 32
@@ -74,16 +76,17 @@ Differences, term by term:
 
 Differences, term by term:
 
-- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that makes the second clock; this block takes CLKB as a port (the two clocks
-  come from the clock tree), so it has no clock inverter. Every other term equals the paper's.
-- as drawn +31: P1 of ixant12__antand2_1 drawn as two fingers (31 cells, 1 per cell)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 cells, 1 per cell)
-- as drawn +60: P1 of ixant12__anto_1 drawn as two fingers (30 cells, 2 per cell)
-- as drawn +136: P1 of ixant12__anto_2 drawn as two fingers (68 cells, 2 per cell)
-- as drawn +136: P2 of ixant12__anto_2 drawn as two fingers (68 cells, 2 per cell)
-- as drawn +31: P1 of ixant12__antog_1 drawn as two fingers (31 cells, 1 per cell)
-- as drawn +32: P1 of ixant12__antsum_1 drawn as two fingers (32 cells, 1 per cell)
-- as drawn +32: P1 of ixant12__antxor2_1 drawn as two fingers (32 cells, 1 per cell)
+- inverters, the paper's way -2: T_I = 8n + 2 counts one inverter that
+  makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
+  tree), so it has no clock inverter. Every other term equals the paper's.
+- as drawn +31: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 31 cells)
+- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +60: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 30 cells)
+- as drawn +136: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 68 cells)
+- as drawn +136: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 68 cells)
+- as drawn +31: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 31 cells)
+- as drawn +32: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 32 cells)
+- as drawn +32: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 32 cells)
 - as drawn minus the paper's way: +459 = the fingers above (459).
 
 ## Cells and drives at n = 8
@@ -102,10 +105,10 @@ Differences, term by term:
 | total | 75 |
 
 Each ANT output gets the smallest drive whose verified load covers the input pin capacitance
-it drives (tt Liberty, the larger of rise and fall; wire not counted): held_fanout receivers
-(ixant12__antand2_1 pin A, 1.836 fF each), the load
-at which the dynamic-margin benches verify the held 1 (ixant/cells/spec.py). Outputs whose load
-is past the verified load of the largest drive the library has (15 at n = 8; UNMET.md U43):
+it drives (tt Liberty, the larger of rise and fall; wire not counted). The verified load is
+held_fanout receivers (ixant12__antand2_1 pin A, 1.836 fF each), the load at which
+the dynamic-margin benches verify the held 1 (ixant/cells/spec.py). Outputs whose load is past
+the verified load of the largest drive the library has (15 at n = 8; UNMET.md U43):
 
 | net | driver | cell | pin load fF | verified fF | ratio |
 |---|---|---|---|---|---|
@@ -125,9 +128,7 @@ is past the verified load of the largest drive the library has (15 at n = 8; UNM
 | p_0_6 | pg_prop_6 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
 | p_0_7 | pg_prop_7 | ixant12__antxor2_1 | 7.98 | 3.67 | 2.17 |
 
-At n = 16: 31 such outputs.
-
-At n = 32: 63 such outputs.
+At n = 16: 31, n = 32: 63 such outputs.
 
 ## Latency and operand hold (Icarus, zero delay)
 
