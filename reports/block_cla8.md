@@ -1,6 +1,6 @@
 # The tree CLA in ixant12 cells: transistor count, drives, latency
 
-Written by `python -m ixant.blocks report` (`make cla8`); tests/5_block/test_cla8_report.py
+Written by `python -m ixant.blocks report` (`make cla8`); tests/5_block/test_cla8_netlist.py
 regenerates it on every `make test` and fails on any difference. Netlists from
 `python -m ixant.blocks netlist --bits n` (ixant/blocks/tree_cla.py); the tree and the
 timing convention: block/cla8cmp/README.md.
