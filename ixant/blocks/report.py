@@ -2,6 +2,7 @@
 its cells and drives, and its latency and operand hold measured in Icarus (zero delay)."""
 from __future__ import annotations
 
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -81,6 +82,7 @@ def _timing_section(out: list[str], workdir: Path) -> None:
         sim = I.compile_bench(net, f"ixant12_cla{n}cmp", n, w)
         vec = I.write_vectors(w / "random.txt", I.random_vectors(n, k, seed), n)
         right = []
+        print(f"report: n = {n}, Icarus runs at hold {', '.join(map(str, HOLDS))} cycles", file=sys.stderr, flush=True)
         for h in HOLDS:
             sums, _ = I.simulate(sim, h, latency_half_cycles(n), vec)
             right.append(f"{k - len(I.wrong_sums(sums, n))} of {k}")
