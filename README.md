@@ -87,7 +87,8 @@ are equal by construction (the test compares them anyway).
 19.6 min on 8 cores (`pytest --durations` on a clean clone of commit 60efd63, `HOME` empty,
 2026-12-17; the DRC of cells in rows about 7.5 min of it, the comparators' post-layout decks
 4.4 min); the same DRC and comparator tests took the same time on the commit before this
-ladder (88dbed0).
+ladder (88dbed0). With the CLA8 tests added (about 1 min of them), pytest took 11.5 min in
+`.ci/run` on a clean clone of commit 66551c5, `HOME` empty, 2026-12-17, on the same 8 cores.
 
 | folder | what |
 |---|---|
