@@ -165,12 +165,16 @@ CELLS = {   # cell -> (data function over the pins, output pin)
 }
 # the "o" cells (cdl/ocell.cdl): bench key -> (cell, data function, output, block suffix, fanout)
 G_FN, P_FN = "GH | (GL & PH)", "PH & PL"
+def _ocell(cell: str, fn: str, out: str, sfx: str) -> tuple[str, str, str, str, int]:
+    return cell, fn, out, sfx, BY_NAME[cell].held_fanout
+
+
 OCELLS = {
-    "ixant12__anto_1/GO": ("ixant12__anto_1", G_FN, "GO", "_G", BY_NAME["ixant12__anto_1"].held_fanout),
-    "ixant12__anto_1/PO": ("ixant12__anto_1", P_FN, "PO", "_P", BY_NAME["ixant12__anto_1"].held_fanout),
-    "ixant12__anto_2/GO": ("ixant12__anto_2", G_FN, "GO", "_G", BY_NAME["ixant12__anto_2"].held_fanout),
-    "ixant12__anto_2/PO": ("ixant12__anto_2", P_FN, "PO", "_P", BY_NAME["ixant12__anto_2"].held_fanout),
-    "ixant12__antog_1": ("ixant12__antog_1", G_FN, "GO", "_G", BY_NAME["ixant12__antog_1"].held_fanout),
+    "ixant12__anto_1/GO": _ocell("ixant12__anto_1", G_FN, "GO", "_G"),
+    "ixant12__anto_1/PO": _ocell("ixant12__anto_1", P_FN, "PO", "_P"),
+    "ixant12__anto_2/GO": _ocell("ixant12__anto_2", G_FN, "GO", "_G"),
+    "ixant12__anto_2/PO": _ocell("ixant12__anto_2", P_FN, "PO", "_P"),
+    "ixant12__antog_1": _ocell("ixant12__antog_1", G_FN, "GO", "_G"),
 }
 BLOCK = {"XP1", "XP1B", "XP2", "XP2B", "XP3", "XN1", "XN2", "XN3", "XN4"}   # XP1B/XP2B: second fingers
 

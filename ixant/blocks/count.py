@@ -69,15 +69,19 @@ def _role(device: str) -> str:
     return stem[:-1] if stem.endswith("B") and stem[:-1] in ("P1", "P2") else stem
 
 
-def count(b: Block) -> dict:
+def count(b: Block, subs: dict[str, netlist.Subckt] | None = None) -> dict:
     """{"paper": {term: n}, "drawn": {term: n}, "fingers": Counter((cell, role) -> extra devices)}
-    over the CLA part (every instance but the comparator's, whose names start with cmp_)."""
-    subs = subckts()
+    over the CLA part (every instance but the comparator's, whose names start with cmp_), from
+    `subs` (default: every subcircuit of cdl/*.cdl).  ValueError on a cell without a subcircuit
+    or with no device in it (a CDL the reader could not read is never a count of zero)."""
+    subs = subs if subs is not None else subckts()
     paper, drawn, fingers = Counter(), Counter(), Counter()
     for inst in b.insts:
         if inst.name.startswith("cmp_"):
             continue
-        sub = subs[inst.cell]
+        sub = subs.get(inst.cell)
+        if sub is None or not sub.devices:
+            raise ValueError(f"{inst.name}: {inst.cell} has {'no subcircuit' if sub is None else 'no device'} in the CDL")
         for group in merged(sub.devices):
             term = term_of(inst.family, group[0].name)
             paper[term] += 1

@@ -15,6 +15,7 @@ from ixant.blocks import report as R
 from ixant.blocks import tree_cla as T
 from ixant.blocks.__main__ import main, netlist_text
 from ixant.cells import BY_NAME
+from ixant.char.kitref import cell_block
 
 NETLIST = ROOT / "block" / "cla8cmp" / "ixant12_cla8cmp.v"
 
@@ -128,6 +129,25 @@ def test_overloads_at_its_limit(b_cap, listed):
     assert [o[0] for o in T.overloads(b, caps)] == (["go"] if listed else [])
 
 
+@pytest.mark.parametrize("rise, fall", [(0.002, 0.003), (0.003, 0.002)])
+def test_pin_caps_take_the_larger_of_rise_and_fall_in_either_order(rise, fall, run_dir):
+    block = cell_block((ROOT / "lib" / "ixant12__tt_025C_1v80.lib").read_text(), "ixant12__antand2_1")
+    pin_a = block.index('pin ("A")')
+    head, tail = block[:pin_a], block[pin_a:]
+    tail = re.sub(r"rise_capacitance : [\d.]+", f"rise_capacitance : {rise}", tail, count=1)
+    tail = re.sub(r"fall_capacitance : [\d.]+", f"fall_capacitance : {fall}", tail, count=1)
+    lib = run_dir / "one.lib"
+    lib.write_text(head + tail)
+    assert T.pin_caps(["ixant12__antand2_1"], lib)[("ixant12__antand2_1", "A")] == 0.003
+
+
+def test_pin_caps_fail_on_a_cell_missing_from_the_liberty(run_dir):
+    lib = run_dir / "one.lib"
+    lib.write_text(cell_block((ROOT / "lib" / "ixant12__tt_025C_1v80.lib").read_text(), "ixant12__antand2_1"))
+    with pytest.raises(KeyError, match="ixant12__antog_1"):
+        T.pin_caps(["ixant12__antand2_1", "ixant12__antog_1"], lib)
+
+
 # --------------------------------------------------------------------------- count
 EXPLAINED = {"inverters": -2}     # the clock inverter of T_I = 8n + 2: CLKB is a port (reports/block_cla8.md)
 
@@ -152,6 +172,17 @@ def test_count_sees_a_cell_more_or_less():
     b = T.build(8)
     b.insts.append(T.Inst("inv_extra_0", "ixant12__inv_1", {"A": "CIN", "Y": "x"}))
     assert differences(b, 8) == {}, "the extra inverter fills the clock inverter's place: no longer as explained"
+
+
+@pytest.mark.parametrize("damage", ["no subcircuit", "no device"])
+def test_count_fails_on_an_unreadable_cdl(damage):
+    subs = C.subckts()
+    if damage == "no subcircuit":
+        del subs["ixant12__antsum_1"]
+    else:
+        subs["ixant12__antsum_1"] = C.netlist.Subckt("ixant12__antsum_1", subs["ixant12__antsum_1"].ports)
+    with pytest.raises(ValueError, match=damage):
+        C.count(T.build(8), subs)
 
 
 def test_count_as_drawn_is_the_papers_way_plus_the_fingers():
