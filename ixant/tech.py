@@ -40,6 +40,13 @@ LAYERS = {l.name: l for l in [
     Layer("met1", 68, 20, 16, 5),
     Layer("via", 68, 44),
     Layer("met2", 69, 20, 16, 5),
+    # the routing layers above met2 and their vias: used by blocks (block/flow), not by cells
+    Layer("via2", 69, 44),
+    Layer("met3", 70, 20, 16, 5),
+    Layer("via3", 70, 44),
+    Layer("met4", 71, 20, 16, 5),
+    Layer("via4", 71, 44),
+    Layer("met5", 72, 20, 16, 5),
     Layer("areaid.standardc", 81, 4),
     Layer("prBoundary", 235, 4),
 ]}

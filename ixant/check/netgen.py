@@ -13,7 +13,8 @@ wrong L, a swapped gate net, gate and drain swapped, a device removed, a device
 added in parallel, a finger removed, a pin renamed, an extra pin, a device of the
 wrong type, two inputs swapped, an open and a short in the layout netlist; and on
 every cell with devices: the first W 0.2 um wider, the first device's gate on another
-pin, the last device removed).  Each form below was seen in those reports; a form
+pin, the last device removed), and from the LVS of routed blocks (ixant/flow: the row-cell
+block and its planted faults).  Each form below was seen in those reports; a form
 not seen (e.g. netgen's "Networks match locally but not globally." or "Subcell(s)
 failed matching.") is not accepted."""
 from __future__ import annotations
@@ -54,6 +55,8 @@ LINE_FORMS = [re.compile(p) for p in (
     rf"Cell {N} \(\d+\) disconnected node: {N}",
     r"Resolving symmetries by property value\.",
     r"Resolving symmetries by pin name\.",
+    r"Resolving symmetries by net name\.",                      # a routed block (ixant/flow)
+    r"Netlists match with \d+ symmetr(?:y|ies)\.",              # the same; the final result decides
     r"Netlists match uniquely\.",
     r"Netlists match uniquely with property errors\.",
     r"Netlists match uniquely with port errors\.",
