@@ -82,3 +82,10 @@ datasheets: $(VENV)/.installed
 cla8: $(VENV)/.installed
 	$(PY) -m ixant.blocks netlist --bits 8
 	$(PY) -m ixant.blocks report
+
+# The block flow (issue 14) on the row-cell block: OpenROAD place and route, KLayout
+# stream-out, Magic + KLayout DRC, Magic extraction + netgen LVS, OpenRCX + OpenSTA at
+# three corners -> reports/block_rowcells.md (seconds; `make test` runs it too)
+.PHONY: block-rowcells
+block-rowcells: all
+	$(PY) -m ixant.flow rowcells

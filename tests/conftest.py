@@ -13,6 +13,7 @@ when it passes it fails too, asking for the row to leave UNMET.md in that commit
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import sys
@@ -99,6 +100,20 @@ def patched_copy(source: Path, patch: Path, dest: Path) -> Path:
     if p.returncode != 0:
         raise RuntimeError(f"{patch.name} does not apply to {source}:\n{p.stdout}{p.stderr}")
     return dest
+
+
+def path_without(tool: str, where) -> str:
+    """A PATH with every program of the current PATH but `tool`."""
+    bin_dir = where / f"bin_without_{tool}"
+    bin_dir.mkdir()
+    for d in os.environ["PATH"].split(os.pathsep):
+        if not os.path.isdir(d):
+            continue
+        for name in os.listdir(d):
+            src = os.path.join(d, name)
+            if name != tool and not (bin_dir / name).exists() and os.access(src, os.X_OK) and os.path.isfile(src):
+                (bin_dir / name).symlink_to(src)
+    return str(bin_dir)
 
 
 @pytest.fixture

@@ -7,8 +7,10 @@
 #   LIB_DIR        the folder of ixant12__<corner>.lib
 #   RCX_DIR        the kit's folder of rules.openrcx.sky130A.<min|nom|max>.spef_extractor
 #   OUT            the run folder: <corner>.spef, applied.sdc and this script's log
-# Each corner prints "SIGNOFF: corner <corner> liberty <file> rules <file> spef <file>";
-# the script ends with "SIGNOFF: done".
+# Each corner prints "SIGNOFF: corner <corner> liberty <file> rules <file> spef <file>",
+# then under "SIGNOFF: timing <corner>" its worst setup and hold paths and the pin with
+# the least slack to its max slew and to its max capacitance; the script ends with
+# "SIGNOFF: done".
 source [file join [file dirname [info script]] corners.tcl]
 set out $::env(OUT)
 set names [dict keys $signoff_corners]
@@ -40,8 +42,7 @@ foreach c $names {
     puts "SIGNOFF: timing $c"
     report_checks -scenes $c -path_delay max -format full_clock_expanded -digits 4
     report_checks -scenes $c -path_delay min -format full_clock_expanded -digits 4
+    report_check_types -max_slew -max_capacitance -scenes $c -digits 4
 }
-puts "SIGNOFF: limits"
-report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
 write_sdc $out/applied.sdc
 puts "SIGNOFF: done"

@@ -4,7 +4,9 @@ from . import ant
 from . import cmp
 from . import ocell
 
-SPECS = inv.SPECS + buf.SPECS + tie.SPECS + tap.SPECS + fill.SPECS + decap.SPECS
+# the row cells: static logic, ties, the tap and the spacers (block/rowcells uses every one)
+ROW_SPECS = inv.SPECS + buf.SPECS + tie.SPECS + tap.SPECS + fill.SPECS + decap.SPECS
+SPECS = ROW_SPECS
 SPECS = SPECS + ant.SPECS
 SPECS = SPECS + cmp.SPECS
 SPECS = SPECS + ocell.SPECS

@@ -57,6 +57,8 @@ LINE_FORMS = [re.compile(p) for p in (
     r"Resolving symmetries by pin name\.",
     r"Resolving symmetries by net name\.",                      # a routed block (ixant/flow)
     r"Netlists match with \d+ symmetr(?:y|ies)\.",              # the same; the final result decides
+    rf"Flattening instances of {N} in cell {N} \(\d+\) makes a better match",   # a block mismatch
+    r"Making another compare attempt\.",                         # the same, after flattening
     r"Netlists match uniquely\.",
     r"Netlists match uniquely with property errors\.",
     r"Netlists match uniquely with port errors\.",
@@ -92,7 +94,8 @@ KINDS = {
     "nonet": r"\(no matching net\)",
     "inst": rf"Instance: {N}",
     "noinst": r"\(no matching instance\)",
-    "fanout": rf"  (?:{N}/(?:\d+|\(\d+(?:\|\d+)+\))|\(\d+(?:,\d+)*\)|\d+) = (?:\d+|\(\d+(?:,\d+)*\))",
+    # a device pin (class/number) or, in a block, a cell pin (cell/name), and its count
+    "fanout": rf"  (?:{N}/(?:\d+|\(\d+(?:\|\d+)+\)|[A-Za-z_]\w*)|\(\d+(?:,\d+)*\)|\d+) = (?:\d+|\(\d+(?:,\d+)*\))",
     "empty": r"",
 }
 KINDS = {k: re.compile(v) for k, v in KINDS.items()}

@@ -9,8 +9,10 @@
   signoff   OpenRCX parasitics and OpenSTA at each corner (block/flow/signoff.tcl)
   spec      the constraints and corners the run applied against block/spec.toml
 
-Each step's verdict is a list of failures (empty = pass); a step that cannot run raises
-ToolError.  `run` prints a progress line per step."""
+The flow stops (FlowError) when routing fails: a garbled input (an SDC naming a clock it
+does not define is only a warning to OpenROAD), a route with violations or pins without
+access.  The later steps' verdicts are lists of failures (empty = pass), reported
+together; a step that cannot run raises ToolError.  `run` prints a progress line per step."""
 from __future__ import annotations
 
 import time
@@ -30,6 +32,10 @@ CELL_LEF = ROOT / "lib" / "ixant12.lef"
 LIB_DIR = ROOT / "lib"
 LIB_GDS = ROOT / "build" / "gds" / "ixant12.gds"
 RCX_DIR = KIT / "libs.tech" / "openlane"
+
+
+class FlowError(RuntimeError):
+    pass
 
 
 @dataclass
@@ -63,7 +69,6 @@ class Routed:
     out: Path
     top: str
     log: str
-    problems: list[str]
 
     @property
     def def_file(self) -> Path:
@@ -80,12 +85,12 @@ class Routed:
 
 def route(d: Design, out: Path, sdc: Path | None = None) -> Routed:
     """OpenROAD from the netlist to the routed design; `sdc` replaces the design's SDC
-    (a test's damaged copy)."""
+    (a test's damaged copy).  FlowError listing what failed (openroad.route_problems)."""
     for f in (d.verilog, d.sdc, d.floorplan, CELL_LEF, LIB_DIR / "ixant12__tt_025C_1v80.lib", TECH_LEF):
         require_file(f, f"input of the {d.name} flow")
     env = {"TECH_LEF": str(TECH_LEF), "CELL_LEF": str(CELL_LEF),
            "LIBERTY": str(LIB_DIR / "ixant12__tt_025C_1v80.lib"), "DESIGN": d.top,
-           "VERILOG": str(d.verilog), "SDC": str(sdc or d.sdc), "FLOORPLAN": str(d.floorplan),
+           "VERILOG": str(d.verilog), "SDC": str(Path(sdc or d.sdc).resolve()), "FLOORPLAN": str(d.floorplan),
            "TAP_DISTANCE": f"{TAP_DISTANCE_UM:g}", "SITE_W": f"{to_um(T.SITE_W):g}", "ROW_H": f"{to_um(T.ROW_H):g}"}
     out = Path(out).resolve()
     for old in out.glob(f"{d.top}.*"):
@@ -94,7 +99,9 @@ def route(d: Design, out: Path, sdc: Path | None = None) -> Routed:
     log = openroad.run("openroad.tcl", env, out, "route.log", "FLOW: done")
     drc = out / "drt.rpt"
     bad = openroad.route_problems(log, drc.read_text() if drc.exists() else None)
-    r = Routed(out, d.top, log, bad)
+    if bad:
+        raise FlowError(f"{d.name}: the flow stops after routing ({out / 'route.log'}):\n" + "\n".join(bad[:20]))
+    r = Routed(out, d.top, log)
     for f in (r.def_file, r.pwr_verilog, r.odb):
         require_file(f, "routed view written by openroad.tcl")
     return r
@@ -127,7 +134,9 @@ def signoff(odb: Path, sdc: Path, out: Path) -> Signed:
     out = Path(out).resolve()
     applied = out / "applied.sdc"
     applied.unlink(missing_ok=True)
-    env = {"ODB": str(odb), "SDC": str(sdc), "LIB_DIR": str(LIB_DIR), "RCX_DIR": str(RCX_DIR)}
+    env = {"ODB": str(require_file(Path(odb).resolve(), "routed database")),
+           "SDC": str(require_file(Path(sdc).resolve(), "constraints (SDC)")),
+           "LIB_DIR": str(LIB_DIR), "RCX_DIR": str(RCX_DIR)}
     log = openroad.run("signoff.tcl", env, out, "signoff.log", "SIGNOFF: done")
     require_file(applied, "the constraints OpenSTA applied (write_sdc)")
     return Signed(log, signoff_log.read(log), block_spec.read_applied(applied.read_text()))
@@ -159,8 +168,7 @@ class Result:
 
     def failures(self) -> dict[str, list[str]]:
         """{step: its failures}, only the steps that failed."""
-        f = {"route": self.routed.problems,
-             "drc magic": [f"{k}: {len(v)}" for k, v in self.drc["magic"].items()],
+        f = {"drc magic": [f"{k}: {len(v)}" for k, v in self.drc["magic"].items()],
              "drc klayout": [f"{k}: {v}" for k, v in self.drc["klayout"].items()],
              "lvs": [] if self.lvs.match else [self.lvs.reason],
              "signoff": self.signed.reading.problems,

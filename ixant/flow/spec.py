@@ -40,8 +40,9 @@ def read(path: Path = SPEC) -> dict:
 @dataclass
 class Applied:
     clocks: dict[str, tuple[float, list[str]]] = field(default_factory=dict)   # name -> (period, ports)
-    input_delay: dict[str, tuple[str, float]] = field(default_factory=dict)    # port -> (clock, ns)
-    output_delay: dict[str, tuple[str, float]] = field(default_factory=dict)
+    # port -> {"min": (clock, ns), "max": (clock, ns)}; a delay without -min/-max is both
+    input_delay: dict[str, dict[str, tuple[str, float]]] = field(default_factory=dict)
+    output_delay: dict[str, dict[str, tuple[str, float]]] = field(default_factory=dict)
     input_transition: dict[str, float] = field(default_factory=dict)
     load: dict[str, float] = field(default_factory=dict)
     derate: dict[str, float] = field(default_factory=dict)                     # early/late -> factor
@@ -53,8 +54,8 @@ NUM = r"(-?[\d.]+(?:e-?\d+)?)"
 PORTS = r"\[get_ports \{([^}]*)\}\]"
 FORMS = [
     ("clock", re.compile(rf"create_clock -name (\S+) -period {NUM}(?: -waveform \{{[^}}]*\}})?(?: {PORTS})?")),
-    ("input_delay", re.compile(rf"set_input_delay {NUM} -clock \[get_clocks \{{(\S+)\}}\] -add_delay {PORTS}")),
-    ("output_delay", re.compile(rf"set_output_delay {NUM} -clock \[get_clocks \{{(\S+)\}}\] -add_delay {PORTS}")),
+    ("input_delay", re.compile(rf"set_input_delay {NUM} -clock \[get_clocks \{{(\S+)\}}\](?: -(min|max))? -add_delay {PORTS}")),
+    ("output_delay", re.compile(rf"set_output_delay {NUM} -clock \[get_clocks \{{(\S+)\}}\](?: -(min|max))? -add_delay {PORTS}")),
     ("load", re.compile(rf"set_load -pin_load {NUM} {PORTS}")),
     ("input_transition", re.compile(rf"set_input_transition {NUM} {PORTS}")),
     ("derate", re.compile(rf"set_timing_derate -(early|late) {NUM}")),
@@ -79,8 +80,9 @@ def read_applied(text: str) -> Applied:
         if kind == "clock":
             a.clocks[g[0]] = (float(g[1]), (g[2] or "").split())
         elif kind in ("input_delay", "output_delay"):
-            for p in g[2].split():
-                getattr(a, kind)[p] = (g[1], float(g[0]))
+            for p in g[3].split():
+                for side in (g[2],) if g[2] else ("min", "max"):
+                    getattr(a, kind).setdefault(p, {})[side] = (g[1], float(g[0]))
         elif kind in ("load", "input_transition"):
             for p in g[1].split():
                 getattr(a, kind)[p] = float(g[0])
@@ -108,10 +110,13 @@ def compare(design: dict, applied: Applied, inputs: list[str], outputs: list[str
     for kind, ports, key in (("input_delay", inputs, "input_delay"), ("output_delay", outputs, "output_delay")):
         got = getattr(applied, kind)
         for p in ports:
-            if p not in got:
-                diff.append(f"{kind} of {p}: none applied, specification {design[key]}")
-            elif got[p][0] != clk or not _same(got[p][1], design[key]):
-                diff.append(f"{kind} of {p}: {got[p][1]} on {got[p][0]}, specification {design[key]} on {clk}")
+            for side in ("min", "max"):
+                if side not in got.get(p, {}):
+                    diff.append(f"{kind} ({side}) of {p}: none applied, specification {design[key]}")
+                    continue
+                c, v = got[p][side]
+                if c != clk or not _same(v, design[key]):
+                    diff.append(f"{kind} ({side}) of {p}: {v} on {c}, specification {design[key]} on {clk}")
         for p in sorted(set(got) - set(ports)):
             diff.append(f"{kind} on {p}, which is not a signal {kind.split('_')[0]} of the design")
     for kind, ports, key in (("input_transition", inputs, "input_transition"), ("load", outputs, "output_load")):

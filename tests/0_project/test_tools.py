@@ -14,24 +14,10 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, path_without
 from ixant.check import tools
 
 REMOVED = ["openroad", "sta"]
-
-
-def path_without(tool: str, where) -> str:
-    """A PATH with every program of the current PATH but `tool`."""
-    bin_dir = where / f"bin_without_{tool}"
-    bin_dir.mkdir()
-    for d in os.environ["PATH"].split(os.pathsep):
-        if not os.path.isdir(d):
-            continue
-        for name in os.listdir(d):
-            src = os.path.join(d, name)
-            if name != tool and not (bin_dir / name).exists() and os.access(src, os.X_OK) and os.path.isfile(src):
-                (bin_dir / name).symlink_to(src)
-    return str(bin_dir)
 
 
 def _run_ci(path: str) -> tuple[int, str]:
