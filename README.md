@@ -28,6 +28,7 @@ Other targets (heavy ones commit a short report under `reports/`):
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
 | `make datasheets` | lib/datasheets/<cell>.md from the committed Liberty, CDL and reports (pictures in build/datasheets/) | ~2 min |
 | `make report` | reports/row_cells.md | minutes |
+| `make block-rowcells` | the block flow (section "Block flow") on `block/rowcells`: routed, streamed out, DRC (Magic, KLayout), LVS, OpenSTA at three corners; reports/block_rowcells.md | ~10 s (also run by `make test`) |
 | `make cla8` | the 8-bit tree CLA + comparator netlist `block/cla8cmp/ixant12_cla8cmp.v` from the generator, and reports/block_cla8.md (transistor count beside the tree-CLA paper's eq. (5), drives, latency and operand hold in Icarus) | ~30 s |
 
 Needs on PATH: magic 8.3, netgen, klayout 0.30, ngspice, iverilog, openroad, sta (OpenSTA),
@@ -63,6 +64,13 @@ ixant/char/          characterizer (arcs from declared functions, ngspice benche
                      kit validation), datasheets and their helpers
 ixant/blocks/        blocks of library cells: the n-bit tree CLA generator (tree_cla.py), structural
                      Verilog, transistor count, Icarus runner, reports/block_cla8.md
+ixant/flow/          the block flow's runner (run.py: route, stream, drc, lvs, signoff, spec), the
+                     readers of its outputs (OpenROAD logs, sign-off log, applied SDC, Verilog), the
+                     LVS schematic from the powered Verilog + hand CDL, reports/block_<design>.md
+block/flow/          the flow's scripts: openroad.tcl (floorplan .. route), signoff.tcl + corners.tcl
+                     (OpenRCX + OpenSTA), stream_out.py (KLayout)
+block/spec.toml      each block's constraints and the sign-off corners, stated once
+block/rowcells/      the row-cell block: netlist, SDC, floorplan (ports, straps, density)
 block/cla8cmp/       the generated CLA8 + comparator netlist, its Icarus bench, its timing convention (README)
 cdl/                 hand-written CDL, one file per family
 lib/                 committed views (LEF, Verilog, Liberty per corner, datasheets/)
@@ -97,7 +105,7 @@ ladder (88dbed0). With the CLA8 tests added (about 1 min of them), pytest took 1
 | `tests/2_cell_drc_lvs` | each cell's Magic `drc(full)` and KLayout DRC in tapped and abutted rows, netgen LVS against the CDL |
 | `tests/3_extraction_sim` | post-extraction ngspice of every cell at tt, ss and ff |
 | `tests/4_views_liberty` | LEF against the layout, Verilog, Liberty (three readers, completeness, re-simulated points), datasheets, the characterizer's validation goal |
-| `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain; the CLA8 generator, its transistor count and report, its Icarus proof (four vectors, p_i vectors, exhaustive, EQ) and the GH/GL swap planted on each o cell |
+| `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain; the row-cell block through the block flow (DRC in both tools, LVS, sign-off at three corners, every row cell in the merged GDS, its report), the specification against what the flow applied, planted block faults and limits just past/inside; the CLA8 generator, its transistor count and report, its Icarus proof (four vectors, p_i vectors, exhaustive, EQ) and the GH/GL swap planted on each o cell |
 
 **Run folders.** The run root `build/test` is removed when a pytest run starts; each test
 writes under its own folder there (`run_dir`, or one named after its module), tools run one
@@ -128,9 +136,47 @@ gate has garbled-input tests that must fail it:
 | post-layout measures (`sim.measured`, the static gate, `tb.judge`) | an output that never crosses its threshold (a deck, and an extracted inv_1 whose input never switches); a measure missing or NaN | tests/3_extraction_sim/test_sim_garbled.py |
 | Liberty readers (OpenSTA, Yosys, liberty-parser, the project's read_cell + table shapes) | a .lib with a syntax error (a closing brace removed); a table missing a row; each on every reader | tests/4_views_liberty/test_liberty_garbled.py, patches in tests/cases/garbled/lib_*.patch |
 | OpenROAD pin access | a LEF without the site | tests/5_block/test_openroad.py::test_lef_without_site_fails |
+| block flow (`ixant.flow`) | an SDC naming an undefined clock, an SDC line cut short (the flow stops after routing); openroad, and klayout, removed from PATH; a DEF placing a cell the library GDS lacks (stream-out stops); a sign-off log without its annotation count, a corner's hold paths, a corner's capacitance row, or a corner's extraction line; an applied-SDC line of no known form; a specification without a key | tests/5_block/test_block_faults.py, test_block_spec.py, patches in tests/cases/garbled/sdc_*.patch |
 | CLA Icarus bench (`ixant.blocks.icarus`) | output without its DONE line, with a count that does not add up, a line cut short, an ERROR line, an unknown line; a vector file with a short line; a netlist with an unknown cell (no compile) | tests/5_block/test_cla8_icarus.py |
 | CI tool check | openroad, and sta, removed from a copy of PATH: `.ci/run` fails naming it (and prints UNMET.md), `tools.require` and the OpenROAD runner raise naming it | tests/0_project/test_tools.py |
 | UNMET.md reader | a row missing a field; an empty field; a duplicate id; a malformed id; rows under no header; the file missing | tests/0_project/test_unmet.py |
+
+## Block flow
+
+`python -m ixant.flow <design>` (`make block-rowcells`) takes `block/<design>/` (netlist,
+SDC, floorplan.tcl) through these steps, one folder each under `build/block/<design>/`:
+
+1. **route** (`block/flow/openroad.tcl`): `initialize_floorplan -site ixant12`, the kit's hd
+   tracks, `tapcell -distance 14` (`ixant.rows.TAP_DISTANCE_UM`, section "Tap spacing"),
+   the design's fixed ports, a power grid of met1 rails on every row edge joined by met4
+   straps (the straps are the VPWR/VGND pins), global and detailed placement, spacers, and
+   global and detailed routing on met1-met4. Spacers: the free gaps of the rows, counted row
+   by row, take decaps (decap_8, decap_4) in the even ones and fill (fill_8, fill_4) in the
+   odd ones, fill_2/fill_1 for what is left; OpenROAD's `insert_decap` needs an IR-drop
+   analysis the flow does not run, and `filler_placement` would take decap over fill of the
+   same width. The flow stops here (FlowError) on any ERROR, any WARNING but the kit tech
+   LEF's DRT-0349, detailed-route violations or pins without access.
+2. **stream** (`block/flow/stream_out.py` in KLayout): the routed DEF to GDS with a layer
+   map written from `ixant/tech.py`, the cells' layout merged from `build/gds/ixant12.gds`;
+   a placed cell without layout, or a cell nothing instantiates, stops it.
+3. **drc**: Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol, offgrid) on the
+   merged GDS; zero in both.
+4. **lvs**: Magic extraction of the merged GDS; netgen (the kit's setup) against a SPICE
+   netlist made from OpenROAD's powered Verilog with the hand CDL as the cells
+   (`ixant/flow/lvs_netlist.py`); "Circuits match uniquely" with no property error. The
+   tap and fill cells, which have no devices, are in neither netlist.
+5. **signoff** (`block/flow/signoff.tcl`): OpenRCX parasitics of the routed design with the
+   kit's rules at each corner (`block/flow/corners.tcl`: tt with nom, ss with max, ff with
+   min) and OpenSTA (OpenROAD's timer, reading the routed database, which knows the power
+   nets) at each corner: every net annotated, no unconstrained endpoint, setup and hold
+   slack >= 0, max slew and max capacitance within their limits. (OpenSTA alone on the
+   written Verilog takes VPWR/VGND for unconstrained output ports.)
+6. **spec**: the constraints OpenSTA applied (its `write_sdc`) and the corner/RC pairs of the
+   sign-off log against `block/spec.toml`.
+
+The routed row-cell block, its verdicts and slacks: reports/block_rowcells.md. ORFS's
+`make lvs` is not used: as installed here it fails before comparing (its platform CDL and
+LVS deck do not read the kit's cells), so LVS is Magic extraction and netgen as above.
 
 ## The ixant12 template
 

@@ -39,14 +39,12 @@ specification" is the project's statement of the product in its issues.
 
 | id | what | limit | measured | run |
 |---|---|---|---|---|
-| U20 | A routed block of the row cells whose merged GDS passes Magic `drc(full)`, KLayout and netgen LVS, with OpenSTA on it | built; zero DRC in both tools, LVS match (specification; issue 14) | not built: bench/openroad routes a pin-access design, no GDS of a block is made or checked | issue 14, 2026-12-17 |
-| U21 | A block constraints file, and a test comparing the flow's SDC, derates, limits and corner-RC pairs with it | built (issue 14) | not built | issue 14, 2026-12-17 |
 | U22 | Committed LEF, Verilog and Liberty equal to the regenerated ones | byte-equal, failing on any difference (specification; issue 15) | not built: `make test` runs `make`, which rewrites lib/ixant12.lef and lib/ixant12.v before they are compared; Verilog and Liberty are not compared | issue 15, 2026-12-17 |
 | U23 | One arc per cell (the slowest) re-simulated by a bench other than the characterizer's deck builder, at tt and ss | within 10 % of its table (specification; issue 15) | not built: tests/4_views_liberty/test_char.py re-simulates 9 seeded points through the characterizer's own deck code | issue 15, 2026-12-17 |
 | U24 | Every Liberty entry type (delay, transition, pin capacitance, leakage, internal power, setup/hold) cross-checked by an independent simulation per cell family | tight enough to catch a factor of 2, a swapped edge and min for max (issue 15) | not built: pin capacitance is only held to a 0.5-20 fF window; leakage, internal power and setup/hold are not re-simulated | issue 15, 2026-12-17 |
 | U25 | KLayout XOR of diffusion, poly, li1 and met1 of each cell against every sky130_fd_sc_hd cell of its width | no equal pair; a kit cell renamed into a copy is caught (specification; issue 15) | not built | issue 15, 2026-12-17 |
 | U26 | Post-layout simulation compared with the Verilog model run in Icarus, every logic cell, tt and ss | equal outputs (issue 15) | not built: the post-layout tests compare with the declared function in Python | issue 15, 2026-12-17 |
-| U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | not built except the tap spacing (33 sites fails; the passing case is 30 sites, not 32) | issue 20, 2026-12-17 |
+| U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | built for the tap spacing (33 sites fails; the passing case is 30 sites, not 32) and for the block flow: sign-off setup at ss, hold at ff, max transition at ss and max capacitance at ff each just past in that corner alone with a twin just inside, one output of eleven unconstrained, a met1 shape one grid step under and exactly at m1.2, one derate and one corner's RC changed in the specification (tests/5_block/test_block_faults.py, test_block_spec.py); not built for the dynamic-margin limits, the Liberty recompute tolerance, the pin-capacitance window and the cell-level checks over corners and cells | issue 20, 2026-12-17; block flow: issue 14, `make test`, 2026-12-17 |
 | U28 | Min and max cannot trade places unnoticed: a test on unequal inputs in both orders for each worst/least/greatest value judged, reported or written to Liberty | fails on a patched copy with min and max swapped (issue 20) | not built | issue 20, 2026-12-17 |
 | U29 | LVS port-order check: CDL `.subckt` order equal to the .mag, the extracted subcircuit, the LEF and the Verilog pin orders | built (issue 18) | not built (netgen pairs pins by name; see U37) | issue 18, 2026-12-17 |
 | U60 | ngspice `meas` over a window outside the run gives a value without an error: `integ` past the stop time prints `= 0 from= nan`, `max` past it `= 0 at= 0`, `avg` with from > to a value; `sim.run` and `sim.measured` accept them | a measure without a real value fails its gate (issue 12: a check that cannot run fails) | accepted as 0 (not caught) | ngspice-45 on small decks, 2026-12-17 (found while hardening ixant/sim.py; no project deck is known to hit it) |
@@ -63,7 +61,6 @@ specification" is the project's statement of the product in its issues.
 | U35 | A Liberty delay table halved (one per family, tt and ss) | caught by the Liberty-against-simulation check (specification; issues 15 and 18) | not built: with buf_1's tt cell_rise halved every Liberty test passed (issue 15, tried in a copy) | issue 15, 2026-12-17 |
 | U36 | LVS alone: one device's W, and separately its L, just past the tolerance of the kit's netgen setup; the same change just inside it | just past fails, just inside matches (specification; issue 18) | not built: the existing control changes W 0.65 -> 0.42 um, far past it; issue 18 saw W +1.5 % mismatch and +0.8 % match in a copy | issue 18, 2026-12-17 |
 | U37 | LVS alone: two ports swapped in the `.subckt` line of the CDL | LVS fails (specification; issue 18) | LVS matches: netgen pairs pins by name | tests/2_cell_drc_lvs/test_lvs_ports.py::test_lvs_fails_on_swapped_subckt_ports, listed miss on every `make test` run |
-| U38 | Block-level faults: a short between two signal nets, a met1 shape under its spacing in the merged GDS, a cell left unplaced or its master swapped, a garbled SDC | LVS / both DRC tools / the flow fail on each (issue 14) | not built | issue 14, 2026-12-17 |
 
 ## Cells owed
 
