@@ -8,7 +8,6 @@ the DRT report that fails the pin-access check."""
 from __future__ import annotations
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,22 +17,23 @@ sys.path.insert(0, str(HERE.parents[1]))
 sys.path.insert(0, str(HERE))
 from gen_design import generate  # noqa: E402
 from ixant.check.tools import TECH_LEF, ToolError, require, require_file  # noqa: E402
+from ixant.flow.openroad import route_problems  # noqa: E402
 
+LIBERTY = HERE.parents[1] / "lib" / "ixant12__tt_025C_1v80.lib"
 OUTPUTS = ("run.log", "drt.rpt", "pa_top.def", "orients.txt")
 TIMEOUT_S = 900         # a hang guard only: the bench takes well under a minute
-# DRT warnings that come from the kit tech LEF itself, not from our cells.
-ALLOWED_DRT_WARNINGS = {"DRT-0349"}   # LEF58_ENCLOSURE with no CUTCLASS (mcon/via..via4)
 
 
 def run_bench(lef: Path, out: Path) -> dict:
     openroad = require("openroad")
     require_file(TECH_LEF, "the kit's tech LEF")
     require_file(lef, "the cell LEF")
+    require_file(LIBERTY, "the tt Liberty")
     out.mkdir(parents=True, exist_ok=True)
     for f in OUTPUTS:
         (out / f).unlink(missing_ok=True)
     info = generate(lef, out / "bench")
-    env = dict(os.environ, TECH_LEF=str(TECH_LEF), CELL_LEF=str(lef), BENCH_DIR=str(out / "bench"),
+    env = dict(os.environ, TECH_LEF=str(TECH_LEF), CELL_LEF=str(lef), LIBERTY=str(LIBERTY), BENCH_DIR=str(out / "bench"),
                OUT_DIR=str(out), CORE_SITES=str(info["core_sites"]), N_ROWS=str(info["rows"]))
     try:
         p = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "-threads", "2", str(HERE / "pin_access.tcl")],
@@ -51,30 +51,11 @@ def run_bench(lef: Path, out: Path) -> dict:
 
 
 def drt_problems(log: str, drc_report: str | None) -> list[str]:
-    """Everything in an OpenROAD log / DRT report that fails the pin-access check."""
-    bad = []
-    for line in log.splitlines():
-        m = re.match(r"\[(ERROR|WARNING|CRITICAL)\s+([A-Z]+-\d+)\]", line.strip())
-        if not m:
-            continue
-        sev, code = m.groups()
-        if sev != "WARNING" or (code.startswith("DRT-") and code not in ALLOWED_DRT_WARNINGS):
-            bad.append(line.strip())
-    if re.search(r"^Error:", log, re.M):
-        bad.append("Tcl error: " + re.search(r"^Error:.*$", log, re.M).group(0))
+    """Everything in an OpenROAD log / DRT report that fails the pin-access check: what
+    fails a routing step of the block flow (ixant.flow.openroad.route_problems: errors,
+    warnings outside its allowed list, violations, pins without access, a DRT report
+    missing or not empty), and a log without the bench's last line."""
+    bad = route_problems(log, drc_report)
     if "BENCH: done" not in log:
         bad.append("no 'BENCH: done': the bench script did not run to its end")
-    viol = re.findall(r"Number of violations = (\d+)", log)
-    if not viol:
-        bad.append("no 'Number of violations' line: detailed_route did not run to the end")
-    elif int(viol[-1]):
-        bad.append(f"final DRT violations: {viol[-1]}")
-    for key in ("stdCellPinNoAp", "macroNoAp"):
-        for n in re.findall(rf"#{key}\s*=\s*(\d+)", log):
-            if int(n):
-                bad.append(f"#{key} = {n}")
-    if drc_report is None:
-        bad.append("no DRT report written")
-    elif drc_report.strip():
-        bad.append("DRT report not empty:\n" + drc_report[:2000])
     return bad

@@ -1,6 +1,6 @@
 # ixant12 pin-access bench (issue 2): place every signal cell in N/FN (R0 rows)
 # and FS/S (MX rows), connect every pin, route, report DRT violations.
-# Environment: TECH_LEF, CELL_LEF, BENCH_DIR (pa_top.v, placement.tcl,
+# Environment: TECH_LEF, CELL_LEF, LIBERTY (the tt Liberty), BENCH_DIR (pa_top.v, placement.tcl,
 # design.json written by gen_design.py), OUT_DIR, CORE_SITES, N_ROWS.
 # Called by tests/5_block/test_openroad.py; all output goes to $OUT_DIR.
 
@@ -11,6 +11,7 @@ set row_h 4.08
 
 read_lef $::env(TECH_LEF)
 read_lef $::env(CELL_LEF)
+read_liberty $::env(LIBERTY)
 read_verilog $bench/pa_top.v
 link_design pa_top
 
@@ -23,13 +24,7 @@ set dx1 [expr {$cx1 + 10 * $site_w}]
 set dy1 [expr {$cy1 + $row_h}]
 initialize_floorplan -site ixant12 -die_area "0 0 $dx1 $dy1" -core_area "$cx0 $cy0 $cx1 $cy1"
 
-# tracks as in the ORFS sky130hd platform (make_tracks.tcl)
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+source [file join [file dirname [info script]] .. .. block flow tracks.tcl]
 
 # ---- rows: sorted bottom-up; must alternate R0 / MX
 set block [ord::get_db_block]

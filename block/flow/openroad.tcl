@@ -34,14 +34,7 @@ set cy1 [expr {$cy0 + $core_rows * $row_h}]
 initialize_floorplan -site ixant12 \
     -die_area "0 0 [expr {$cx1 + $cx0}] [expr {$cy1 + $cy0}]" -core_area "$cx0 $cy0 $cx1 $cy1"
 
-# tracks of the kit's hd flow (ORFS platforms/sky130hd/make_tracks.tcl): they fit the
-# 4.08 um row (12 met1 tracks of 0.34 um)
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+source [file join [file dirname [info script]] tracks.tcl]
 
 # ---- taps at the derived spacing
 tapcell -distance $::env(TAP_DISTANCE) -tapcell_master ixant12__tap_1

@@ -107,7 +107,7 @@ def test_parser_flags_violations():
            "[WARNING DRT-0073] No access point for u_inv_1_0/A.\n")
     bad = drt_problems(log, "violation type: Short\n")
     assert any("DRT-0073" in b for b in bad)
-    assert any("final DRT violations: 3" in b for b in bad)
+    assert any("detailed route ends with 3 violations" in b for b in bad)
     assert any("report not empty" in b for b in bad)
     assert any("BENCH: done" in b for b in bad)
     assert drt_problems("[INFO DRT-0199]   Number of violations = 0.\n#stdCellPinNoAp = 0\nBENCH: done\n", "") == []
