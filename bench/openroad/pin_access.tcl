@@ -64,12 +64,7 @@ filler_placement {ixant12__fill_8 ixant12__fill_4 ixant12__fill_2 ixant12__fill_
 check_placement -verbose
 
 # ---- power: global connections + met1 followpins (no straps)
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source [file join [file dirname [info script]] .. .. block flow power_nets.tcl]
 define_pdn_grid -name grid -voltage_domains CORE
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 8.16 -offset 0 -followpins
 pdngen

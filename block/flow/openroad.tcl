@@ -1,13 +1,13 @@
 # ixant12 block flow, OpenROAD part: floorplan on SITE ixant12, tracks, taps, pins,
 # power grid, placement, decap and fill spacers, global and detailed routing, and the
-# routed views (DEF, powered Verilog, Verilog, ODB).  Parasitics: block/flow/rcx.tcl.
+# routed views (DEF, powered Verilog, Verilog, ODB).  Parasitics and timing: block/flow/signoff.tcl.
 #
 # Run by ixant/flow/openroad.py, which sets the environment:
 #   TECH_LEF CELL_LEF LIBERTY     the kit's tech LEF, lib/ixant12.lef, the tt Liberty
 #   DESIGN VERILOG SDC            top module, its netlist, its constraints
 #   FLOORPLAN                     the design's floorplan.tcl (sets core_sites, core_rows,
-#                                 margin_sites, margin_rows, density, decap_target_pf and
-#                                 the proc place_io_pins)
+#                                 margin_sites, margin_rows, density, strap_pitch,
+#                                 strap_offset and the proc place_io_pins)
 #   TAP_DISTANCE                  um between taps (ixant.rows.TAP_DISTANCE_UM, README "Tap spacing")
 #   SITE_W ROW_H                  um (ixant.template)
 #   OUT                           the run folder; every output goes there
@@ -43,12 +43,7 @@ tapcell -distance $::env(TAP_DISTANCE) -tapcell_master ixant12__tap_1
 place_io_pins
 
 # ---- power: met1 rails on every row edge joined by met4 straps; the straps are the pins
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -name CORE -power VPWR -ground VGND
+source [file join [file dirname [info script]] power_nets.tcl]
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch [expr {2 * $row_h}] -offset 0 -followpins
 add_pdn_stripe -grid grid -layer met4 -width 1.60 -pitch $strap_pitch -offset $strap_offset

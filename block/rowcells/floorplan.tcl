@@ -8,7 +8,7 @@ set density 0.6
 set strap_pitch 13.80       ;# met4 VPWR/VGND pair pitch (um)
 set strap_offset 3.68
 
-# ports on met3 at the left (inputs) and right (outputs) die edges, one per met3 track pair
+# ports on met3 at the left (inputs) and right (outputs) die edges, on met3 tracks (0.68 um pitch)
 proc place_io_pins {} {
     global cx0 cx1 cy0 site_w row_h
     set die_x1 [expr {$cx1 + $cx0}]

@@ -153,3 +153,37 @@ def test_a_missing_tool_stops_the_flow(run_dir, monkeypatch, tool):
     monkeypatch.setenv("PATH", path_without(tool, run_dir))
     with pytest.raises(ToolError, match=rf"{tool} is not on PATH"):
         run.run("rowcells", run_dir / "run", progress=lambda *a, **k: None)
+
+
+def _log(*slacks_by_corner):
+    """A sign-off log with the given (corner, kind, [slacks]) paths and clean limit rows."""
+    lines = ["SIGNOFF: corner tt_025C_1v80 liberty x.lib rules /k/rules.openrcx.sky130A.nom.spef_extractor spef x",
+             "Found 0 unannotated drivers.", "Found 0 partially unannotated drivers.", "SIGNOFF: timing tt_025C_1v80"]
+    for kind, slacks in slacks_by_corner:
+        for v in slacks:
+            lines += [f"Path Type: {kind}", f"             {v:.4f}   slack (MET)"]
+    lines += ["max slew", "a/A                                     1.5000    0.1000    1.4000 (MET)",
+              "max capacitance", "a/X                                     0.2000    0.0100    0.1900 (MET)",
+              "SIGNOFF: done"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.2), (0.2, 0.5)])
+def test_worst_slack_is_the_least_in_either_order(order):
+    """Two setup and two hold paths of unequal slack, in both orders: the reported worst
+    is the least (a max taken for the min would give 0.5)."""
+    s = signoff.read(_log(("max", order), ("min", order)))
+    assert s.problems == [] and s.slack == {("tt_025C_1v80", "max"): 0.2, ("tt_025C_1v80", "min"): 0.2}
+
+
+def test_verilog_reader_and_lvs_netlist_refuse_what_they_do_not_know(run_dir):
+    from ixant.flow import lvs_netlist, verilog
+    good = "module t (A, Y);\n input [1:0] A;\n output Y;\n ixant12__inv_1 u (.A(A[0]), .Y(Y), .VGND(g));\nendmodule\n"
+    m = verilog.parse(good)
+    assert m.ports == ["A[1]", "A[0]", "Y"] and m.instances[0].pins == {"A": "A[0]", "Y": "Y", "VGND": "g"}
+    with pytest.raises(verilog.VerilogError, match=r"statement not understood: 'assign Y = A\[0\]'"):
+        verilog.parse(good.replace(" ixant12__inv_1 u", " assign Y = A[0];\n ixant12__inv_1 u"))
+    with pytest.raises(verilog.VerilogError, match=r"cell ixant12__nokit_1 is not an ixant12 cell"):
+        lvs_netlist.write(verilog.parse(good.replace("ixant12__inv_1", "ixant12__nokit_1")))
+    with pytest.raises(verilog.VerilogError, match=r"pins \['Q'\] are not in its CDL"):
+        lvs_netlist.write(verilog.parse(good.replace(".Y(Y)", ".Q(Y)")))
