@@ -96,7 +96,9 @@ are equal by construction (the test compares them anyway).
 2026-12-17; the DRC of cells in rows about 7.5 min of it, the comparators' post-layout decks
 4.4 min); the same DRC and comparator tests took the same time on the commit before this
 ladder (88dbed0). With the CLA8 tests added (about 1 min of them), pytest took 11.5 min in
-`.ci/run` on a clean clone of commit 66551c5, `HOME` empty, 2026-12-17, on the same 8 cores.
+`.ci/run` on a clean clone of commit 66551c5, `HOME` empty, 2026-12-17, on the same 8 cores. With the
+block flow's tests added (the row-cell block routed and signed off, its planted faults), it
+took 12.7 min (763 s) in `.ci/run` on a clean clone of commit 5316f03, `HOME` empty, 2026-12-17.
 
 | folder | what |
 |---|---|

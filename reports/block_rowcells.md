@@ -1,6 +1,6 @@
 # Routed block: ixant12_rowcells
 
-Made by `make block-rowcells` (`python -m ixant.flow rowcells`), commit 69fa91d, 2026-12-17; the flow's steps in ixant/flow/run.py, its scripts in block/flow/, the design in block/rowcells/, its constraints in block/spec.toml.
+Made by `make block-rowcells` (`python -m ixant.flow rowcells`), commit 1596b5d, 2026-12-17; the flow's steps in ixant/flow/run.py, its scripts in block/flow/, the design in block/rowcells/, its constraints in block/spec.toml.
 
 ## Verdicts
 
