@@ -88,3 +88,42 @@ XNPN m1 P_N nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNCN na C_N m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNP m2 P nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 .ends
+
+* 2x output stage (sized for 5 ANT inputs + 10 fF of wire on the output: the held 1
+* against the receivers' gate coupling, README_ant.md "2x cells"): P2 as two 1.26/0.17
+* fingers (XP2 + XP2B), N2 = N4 0.76/0.15 (the widest the layout's na pad allows; at 0.70
+* and 0.60 the evaluated 0 was still above 0.1 VDD at ss 100 C); every other device as the 1x cell.
+* p = A xor B, 2x: 11 transistors as the paper counts them (P1 and P2 one device each), 13 drawn
+.subckt ixant12__antxor2_2 A A_N B B_N CLK VGND VNB VPB VPWR X
+XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP2B X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN3 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XNA na A m1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNBN m1 B_N nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNAN na A_N m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNB m2 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+.ends
+
+* g0 = A.B + CIN.(A + B), 2x: 12 transistors as the paper counts them, 14 drawn
+.subckt ixant12__antmaj3_2 A B CIN CLK VGND VNB VPB VPWR X
+XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP1B VPWR CLK na VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XP2 X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP2B X na VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.17
+XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN3 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XNA1 na A m1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNB1 m1 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNC na CIN m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNA2 m2 A nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+XNB2 m2 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+.ends

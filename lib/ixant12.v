@@ -313,6 +313,69 @@ module ixant12__antsum_1 (C, C_N, P, P_N, CLK, S
   endspecify
 endmodule
 
+// ANT dynamic majority (g0 = A.B + CIN.(A+B)), 2x output stage: latch transparent while CLK = 1
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1
+module ixant12__antmaj3_2 (A, B, CIN, CLK, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  input  B;
+  input  CIN;
+  input  CLK;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire X_d = (A & B) | (CIN & (A | B));        // latch data: the N-block function
+  reg  X_q;
+  always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
+  assign X = X_q;
+  specify
+    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
+    (A => X) = (0.000, 0.000);
+    (B => X) = (0.000, 0.000);
+    (CIN => X) = (0.000, 0.000);
+    $setuphold(negedge CLK, A, 0.000, 0.000);
+    $setuphold(negedge CLK, B, 0.000, 0.000);
+    $setuphold(negedge CLK, CIN, 0.000, 0.000);
+  endspecify
+endmodule
+
+// ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1), 2x output stage: latch transparent while CLK = 1
+// clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; A_N and B_N must be the complements of A and B
+module ixant12__antxor2_2 (A, A_N, B, B_N, CLK, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  input  A_N;
+  input  B;
+  input  B_N;
+  input  CLK;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  wire X_d = (A & B_N) | (A_N & B);        // latch data: the N-block function
+  reg  X_q;
+  always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
+  assign X = X_q;
+  specify
+    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
+    (A => X) = (0.000, 0.000);
+    (A_N => X) = (0.000, 0.000);
+    (B => X) = (0.000, 0.000);
+    (B_N => X) = (0.000, 0.000);
+    $setuphold(negedge CLK, A, 0.000, 0.000);
+    $setuphold(negedge CLK, A_N, 0.000, 0.000);
+    $setuphold(negedge CLK, B, 0.000, 0.000);
+    $setuphold(negedge CLK, B_N, 0.000, 0.000);
+  endspecify
+endmodule
+
 // dynamic 4-bit equality comparator (paper Fig. 1(d), ground switch N0), Y = A != B
 // Y is evaluated while CLK is high (Y = 1 when the inputs differ) and held while CLK is low. Inputs must settle 400 ps before CLK rises (the precharge must recharge NODE_1 and the pairs' middle nodes after the last input change) and stay stable until CLK falls (any transient inequality in evaluation discharges NODE_1 for good); with the clock edges of an ixant12__buf_2 clock net they may change from the CLK 50 % falling point on (measured hold: -100 ps at ff, -200 ps elsewhere). No keeper: during a long evaluation only NODE_1's capacitance holds an equal result; at ff 100 C it stayed above the detector's trip for the 400 ns simulated with CLK stopped high (reports/cmp_margins.md, 4b).
 module ixant12__eq4_1 (A0, B0, A1, B1, A2, B2, A3, B3, CLK, Y

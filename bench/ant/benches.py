@@ -54,7 +54,8 @@ class Dut:
     zero: dict | None = None
     na: str = "na"                  # node a / node b of the benched block (xdut.<na>)
     nb: str = "nb"
-    fanout: int = 2                 # receivers on each output (FO2 for 1x, FO4 for 2x)
+    fanout: int = 2                 # receivers on each output (the cell's held_fanout)
+    wire: float = WIRE_F            # wire on each output (the cell's held_wire)
     others: list[str] = field(default_factory=list)   # the cell's other outputs (same load, not judged)
     tied: list[str] = field(default_factory=list)     # data inputs held at 0 V (not in the function):
     # every deck leaves them on nets named after the pins, tied by sources in defs (ties())
@@ -74,7 +75,7 @@ class Dut:
         return [f"lo{i}_{self.load_out}" for i in range(self.fanout)] if self.load_cell else []
 
     def _fo(self, net: str, tag: str) -> list[str]:
-        out = [f"CW{tag} {net} 0 {WIRE_F}"]
+        out = [f"CW{tag} {net} 0 {self.wire}"]
         if not self.load_cell:
             return out
         for i in range(self.fanout):
@@ -162,6 +163,8 @@ CELLS = {   # cell -> (data function over the pins, output pin)
     "ixant12__antmaj3_1": ("(A & B) | (CIN & (A | B))", "X"),
     "ixant12__antxor2_1": ("(A & B_N) | (A_N & B)", "X"),
     "ixant12__antsum_1": ("(C & P_N) | (C_N & P)", "S"),
+    "ixant12__antmaj3_2": ("(A & B) | (CIN & (A | B))", "X"),
+    "ixant12__antxor2_2": ("(A & B_N) | (A_N & B)", "X"),
 }
 # the "o" cells (cdl/ocell.cdl): bench key -> (cell, data function, output, block suffix, fanout)
 G_FN, P_FN = "GH | (GL & PH)", "PH & PL"
@@ -292,7 +295,7 @@ def cdl_dut(key: str, cdl: Path, load: str = HELD_LOAD_PIN[0], full: bool = Fals
     defs = f".include {Path(cdl).resolve()}" + ("" if lsubs is subs else f"\n.include {ANT_CDL}")
     d = Dut(cell, sub.ports, inputs, fn, defs, out, stage,
             load_cell=load, load_ports=lsub.ports, load_pin=HELD_LOAD_PIN[1], load_tie={"B": "vdd"},
-            load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout,
+            load_out=CELLS[load][1], one=one, zero=zero, na=na, nb=nb_, fanout=fanout, wire=BY_NAME[cell].held_wire,
             others=[o for o in outputs if o != out], tied=tied)
     d.defs += d.ties()
     return d

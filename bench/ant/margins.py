@@ -188,7 +188,7 @@ def noise_deck(dut, corner, T, pin: str):
             nets.update(CLK="clk", **{dut.out: f"y{k}"}, **dut.other_nets(f"_{k}"))
             lines.append(tb.inst(f"XN{k}", dut.cell, dut.ports, nets))
             for o in [f"y{k}"] + list(dut.other_nets(f"_{k}").values()):
-                lines.append(f"CW{o} {o} 0 {dut.fanout * 1.5e-15 + 1.5e-15 + B.WIRE_F}")   # ~FO input cap + wire
+                lines.append(f"CW{o} {o} 0 {dut.fanout * 1.5e-15 + 1.5e-15 + dut.wire}")   # ~FO input cap + wire
             meas.append(f"meas tran e{k} find v(y{k}) at={2 * T - 22e-12:.4e}")
             meas.append(f"meas tran h{k} find v(y{k}) at={2 * T + T / 2 - 22e-12:.4e}")
             k += 1
@@ -243,8 +243,8 @@ def leak_deck(dut, corner):
         nets = {p: ("vdd" if vec[p] else "0") for p in dut.inputs}
         nets.update(CLK=f"clk_{st}", VPWR=f"vdut_{st}", VPB=f"vdut_{st}", **{dut.out: f"y_{st}"},
                     **{o: f"{o}_{st}" for o in dut.others})
-        lines += [tb.inst(f"XDUT_{st}", dut.cell, dut.ports, nets), f"CW_{st} y_{st} 0 {B.WIRE_F}"]
-        lines += [f"CW{o}_{st} {o}_{st} 0 {B.WIRE_F}" for o in dut.others]
+        lines += [tb.inst(f"XDUT_{st}", dut.cell, dut.ports, nets), f"CW_{st} y_{st} 0 {dut.wire}"]
+        lines += [f"CW{o}_{st} {o}_{st} 0 {dut.wire}" for o in dut.others]
         if hold:
             m.append(f"meas tran i_{st} avg i(VDUT_{st}) from={LEAK_HOLD_WIN[0]:.4e} to={LEAK_HOLD_WIN[1]:.4e}")
         else:
@@ -329,7 +329,7 @@ def mc_packed_deck(dut, corner, T, vm, copies: int, tag: str = ""):
         lines.append(tb.inst(f"XD{c}", dut.cell, dut.ports, nets))
         lines += dut._fo(f"y{c}", f"c{c}")
         for o in dut.others:        # the other block's output: its FO load as a capacitor (~1.5 fF per input)
-            lines.append(f"CO{o}_{c} {o}_{c} 0 {dut.fanout * 1.5e-15 + B.WIRE_F}")
+            lines.append(f"CO{o}_{c} {o}_{c} 0 {dut.fanout * 1.5e-15 + dut.wire}")
         recv = [f"lc{c}o{i}_{dut.load_out}" for i in range(dut.fanout)] if dut.load_cell else []
         for k, v in enumerate(vecs):
             e = dut.fn(v)

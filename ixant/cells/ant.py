@@ -28,6 +28,9 @@ from .spec import CellSpec
 W_NB = um(1.26)            # N-block devices and N1
 W_N24 = um(0.55)           # N2, N4
 W_N24_MAJ3 = um(0.47)      # maj3: its single-path ONE (CIN.A through m2) is the slowest fall of a
+# 2x output stage of antxor2_2 and antmaj3_2 (P2 as two fingers): N2 = N4 at 0.76 um, the widest
+# that keeps the na pad on N2's gate (licon.14); sized for 5 ANT inputs + 10 fF (README_ant.md, "2x cells")
+W_N24_ANT2 = um(0.76)
 W_N3, L_N3 = um(0.42), um(1.0)
 W_P1, W_P2, W_P3 = um(1.0), um(1.26), um(0.42)
 # P2 at L = 0.17: its off-current at ff 100 C drops from 71 nA to 6 nA (W 1.26), the
@@ -347,7 +350,7 @@ def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: 
 
 
 def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
-         hi_links=(), top_links=(), shared_na: bool = False, w_n24: int = W_N24) -> Cell:
+         hi_links=(), top_links=(), shared_na: bool = False, w_n24: int = W_N24, x2: bool = False) -> Cell:
     """An ANT cell.  N row: [VGND] N1(CLK) <stack> ... output devices.  stack:
     devrow items after N1 (a region first; gates at 0.48 pitch so the input pads,
     on alternating rows, keep poly.2).  shared_na: the stack's last gate drains
@@ -355,10 +358,11 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
     the stack ends in its own region and the output devices get a new diffusion.
     pads: per stack gate (row "lo"/"hi", pin or None); links: (level, [stack region
     indices; -1 = the na region next to N3]); hi_links / top_links: gate index
-    groups joined by li1 on the high pad row / over the stack."""
+    groups joined by li1 on the high pad row / over the stack.  x2: the 2x output stage
+    (P2 as two fingers; _output_block)."""
     c = Cell(name, sites * T.SITE_W, T.ROW_H)
     D.frame(c)
-    ant_block(c, stack, pads, links, out, hi_links, top_links, shared_na, w_n24)
+    ant_block(c, stack, pads, links, out, hi_links, top_links, shared_na, w_n24, x2=x2)
     npc_merge(c)
     return c
 
@@ -457,13 +461,18 @@ def antand2() -> Cell:
     return _ant("ixant12__antand2_1", 11, stack, [("lo", "B"), ("hi", "A")], [], "X", shared_na=True)
 
 
-def antxor2(name="ixant12__antxor2_1", pins=("B_N", "A", "A_N", "B"), out="X") -> Cell:
-    """p = A.B_N + A_N.B: stack [nx] B_N [m1] A [na] A_N [m2] B [nx'] ; links nx-nx', na-na."""
+def antxor2(name="ixant12__antxor2_1", pins=("B_N", "A", "A_N", "B"), out="X", x2: bool = False) -> Cell:
+    """p = A.B_N + A_N.B: stack [nx] B_N [m1] A [na] A_N [m2] B [nx'] ; links nx-nx', na-na.
+    x2: the 2x output stage (antxor2_2)."""
     stack = [R("nx", _stack_gap(um(1.11)), "manual", cx=um(0.80)), G(pins[0], W_NB), R("m1", S48, None),
              G(pins[1], W_NB), R("na", S48, "manual"), G(pins[2], W_NB), R("m2", S48, None),
              G(pins[3], W_NB), R("nx", None, "manual")]
     pads = [("lo", pins[0]), ("hi", pins[1]), ("lo", pins[2]), ("hi", pins[3])]
-    return _ant(name, 14, stack, pads, [(0, [0, 4]), (1, [2, -1])], out)
+    return _ant(name, 14, stack, pads, [(0, [0, 4]), (1, [2, -1])], out, w_n24=W_N24_ANT2 if x2 else W_N24, x2=x2)
+
+
+def antxor2_2() -> Cell:
+    return antxor2("ixant12__antxor2_2", x2=True)
 
 
 def antsum() -> Cell:
@@ -471,7 +480,7 @@ def antsum() -> Cell:
     return antxor2("ixant12__antsum_1", ("P_N", "C", "C_N", "P"), "S")
 
 
-def antmaj3() -> Cell:
+def antmaj3(name: str = "ixant12__antmaj3_1", x2: bool = False) -> Cell:
     """g0 = A.B + CIN.(A+B): stack [nx] B [m1] A [na] CIN [m2] A [nx'] B [m2'];
     links nx-nx', na-na, m2-m2'; the two A gates joined on the high pad row, the
     two B gates over the stack."""
@@ -480,8 +489,12 @@ def antmaj3() -> Cell:
              G("A", W_NB), R("nx", S48, "manual"), G("B", W_NB), R("m2", None, "manual")]
     pads = [("lo", "B"), ("hi", "A"), ("lo", "CIN"), ("hi", None), ("lo", None)]
     links = [(0, [0, 4]), (1, [2, -1]), (2, [3, 5])]
-    return _ant("ixant12__antmaj3_1", 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)],
-                w_n24=W_N24_MAJ3)
+    return _ant(name, 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)],
+                w_n24=W_N24_ANT2 if x2 else W_N24_MAJ3, x2=x2)
+
+
+def antmaj3_2() -> Cell:
+    return antmaj3("ixant12__antmaj3_2", x2=True)
 
 
 SPECS = [
@@ -505,4 +518,17 @@ SPECS = [
              description="ANT dynamic sum (S = C.P_N + C_N.P, fed by the inverted carry C_N): latch transparent while CLK = 1",
              usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
                    "C_N and P_N must be the complements of C and P"),
+    CellSpec("ixant12__antmaj3_2", antmaj3_2, ["A", "B", "CIN"], ["X"], {"X": "(A & B) | (CIN & (A | B))"},
+             cdl="ant.cdl", eval_edge="rise", held_fanout=5, held_wire=10e-15, kit_cell="sky130_fd_sc_hd__maj3_2",
+             clock="CLK",
+             description="ANT dynamic majority (g0 = A.B + CIN.(A+B)), 2x output stage: latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1"),
+    CellSpec("ixant12__antxor2_2", antxor2_2, ["A", "A_N", "B", "B_N"], ["X"], {"X": "(A & B_N) | (A_N & B)"},
+             complements={"A_N": "A", "B_N": "B"},
+             cdl="ant.cdl", eval_edge="rise", held_fanout=5, held_wire=10e-15, kit_cell="sky130_fd_sc_hd__xor2_2",
+             clock="CLK",
+             description="ANT dynamic XOR (p = A.B_N + A_N.B; A_N, B_N from ixant12__inv_1), 2x output stage: "
+                         "latch transparent while CLK = 1",
+             usage="clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; "
+                   "A_N and B_N must be the complements of A and B"),
 ]

@@ -48,6 +48,7 @@ class CellSpec:
     # output at which the dynamic-margin benches verify the held 1 at every corner
     # (reports/ant_margins.md, reports/ocell_margins.md).  0: no such limit is stated.
     held_fanout: int = 0
+    held_wire: float = 2e-15      # F of wire on each output with those receivers (the benches' WIRE_F)
     usage: str = ""               # usage rules for datasheet / Liberty / Verilog comments
     # Liberty withheld: characterized on request only (`python -m ixant.char --clocked
     # <cell>`), never written by `make char`, because its tables break a library rule;
