@@ -22,6 +22,7 @@ limits in LIMITS, reasons beside them):
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import math
 import random
@@ -80,6 +81,12 @@ SLEWS = [10e-12, 30e-12, 60e-12, 90e-12, 120e-12, 150e-12, 180e-12]   # 20-80 %
 # pin's max_transition in the Liberty tells the CTS so.
 CLK_FO = [1, 2, 3, 4, 8]
 CLK_WIRE_F = 10e-15
+# Held-1 fan-out: k receivers (HELD_LOAD_PIN on the opposite clock) plus FO_WIRE_F on the output,
+# every corner at its target clock, every ordered pair of vectors; the held-1 samples judged
+# apart.  FO_WIRE_F is the wire of the 2x cells' verified load (5 inputs + 10 fF, issue 16),
+# used for every cell so that a 1x and a 2x cell stand side by side.
+FO_SWEEP = [2, 3, 4, 5, 6, 8]
+FO_WIRE_F = 10e-15
 T_SWEEP = [250e-12, 300e-12, 333e-12, 400e-12, 444e-12, 500e-12, 571e-12, 666e-12, 800e-12, 1000e-12]
 
 
@@ -465,7 +472,7 @@ def main():
         print(f"added the Monte Carlo to {OUT / 'margins.json'} and reports/{report_name}")
         return
     R: dict = {"corners": corners, "cells": CELLS, "limits": LIMITS, "target_T": B.TARGET_T, "set": a.set,
-               "fanout": {n: duts[n].fanout for n in CELLS}}
+               "fanout": {n: duts[n].fanout for n in CELLS}, "wire_ff": {n: duts[n].wire * 1e15 for n in CELLS}}
 
     # thresholds (DC, from each cell's output-stage devices: maj3's N2/N4 differ)
     jobs = [(n, c) for n in CELLS for c in corners]
@@ -563,6 +570,18 @@ def main():
             ch = B.functional_deck(duts[n], c, T)[1]
             fmax.setdefault(n, {}).setdefault(c, {})[f"{T * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
         R["fmax"] = fmax
+
+        # held-1 fan-out sweep
+        oj = [(n, c, k) for n in CELLS for c in corners for k in FO_SWEEP]
+        fdecks = [B.functional_deck(dataclasses.replace(duts[n], fanout=k, wire=FO_WIRE_F), c, B.TARGET_T[c],
+                                    tag=f"_fo{k}") for n, c, k in oj]
+        res = pool.run([d for d, _ in fdecks], "held-1 fan-out")
+        fo = {}
+        for (n, c, k), (d, ch), m in zip(oj, fdecks, res):
+            bad = tb.judge(m, ch, vdd_of(c))
+            fo.setdefault(n, {}).setdefault(c, {})[str(k)] = {
+                "held1": sum(1 for b in bad if b[2] == "hold" and b[1] == 1), "all": len(bad)}
+        R["fanout_sweep"] = {"wire_ff": FO_WIRE_F * 1e15, "k": FO_SWEEP, "fail": fo}
 
     # mismatch Monte Carlo at the target clock (MC_COPIES samples per run, a seed per run)
     if a.mc and not a.quick:
