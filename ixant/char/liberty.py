@@ -259,3 +259,55 @@ def write_liberty(results: dict[str, CellResult], corner: str, path: Path | str)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+def cell_groups(text: str, where: str = "Liberty") -> tuple[str, dict[str, str]]:
+    """(the text before the first cell group, {cell: its group text}) of a Liberty written
+    by write_liberty (cell groups at the first level, four spaces in, the library's closing
+    brace last).  ValueError when the text does not have that form."""
+    lines = text.rstrip("\n").split("\n")
+    if not lines or lines[-1] != "}":
+        raise ValueError(f"{where}: the last line is not the library's closing brace")
+    starts = [i for i, ln in enumerate(lines) if ln.startswith('    cell ("')]
+    if not starts:
+        raise ValueError(f"{where}: no cell group")
+    groups: dict[str, str] = {}
+    for a, b in zip(starts, starts[1:] + [len(lines) - 1]):
+        body = lines[a:b]
+        while body and body[-1] == "":
+            body.pop()
+        name = body[0].split('"')[1]
+        text = "\n".join(body)
+        if body[-1] != "    }" or text.count("{") != text.count("}"):
+            raise ValueError(f"{where}: the group of cell {name} (line {a + 1}) does not close every brace it opens")
+        if name in groups:
+            raise ValueError(f"{where}: cell {name} twice")
+        groups[name] = text
+    return "\n".join(lines[:starts[0]]).rstrip("\n"), groups
+
+
+def merge_liberty(existing: Path | str, results: dict[str, CellResult], corner: str, order: list[str],
+                  path: Path | str) -> Path:
+    """The Liberty of `existing` with the cell groups of `results` put in (replacing a group
+    of the same cell, or added), every group in `order` (the library's cell order).
+    ValueError when `existing` was not written by this writer for `corner` (its header
+    differs), or holds a cell that is not in `order`."""
+    existing = Path(existing)
+    head, groups = cell_groups(existing.read_text(), str(existing))
+    if head.rstrip("\n") != "\n".join(header(corner)).rstrip("\n"):
+        raise ValueError(f"{existing}: its header is not this writer's header of {corner}")
+    stray = sorted(set(groups) - set(order))
+    if stray:
+        raise ValueError(f"{existing}: cells {stray} are not in the library")
+    for r in results.values():
+        groups[r.cell.name] = "\n".join(cell_group(r))
+    L = header(corner)
+    for name in order:
+        if name in groups:
+            L += ["", groups[name]]
+    L.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
