@@ -81,6 +81,9 @@ REF = {
     "antmaj3": [(KIT + "maj3_1", None)],
     "antxor2": [(KIT + "xor2_1", None)],
     "antsum": [(KIT + "xor2_1", None)],
+    # the 2x drives beside the kit's 2x cells (looked up by the full name before the base name)
+    "antxor2_2": [(KIT + "xor2_2", None)],
+    "antmaj3_2": [(KIT + "maj3_2", None)],
     # the full o cell has two outputs: GO = GH + GL.PH beside a21o_1 (X = A1.A2 + B1),
     # PO = PH.PL beside and2_1 (the kit has no single cell with both)
     "anto": [(KIT + "a21o_1", {"A1": "GL", "A2": "PH", "B1": "GH", "X": "OUT_GO"}),
@@ -152,7 +155,7 @@ def kit_cell(name: str) -> KitCell:
 def reference(spec) -> tuple[list[tuple[str, dict]], str]:
     """The reference circuit (kit cell, {pin: net}) of a cell and a note, or ([], why)."""
     b = base(spec.name)
-    ref = REF.get(b)
+    ref = REF.get(spec.name.replace("ixant12__", ""), REF.get(b))
     if ref is None and spec.kit_cell:
         ref = [(spec.kit_cell, None)]
     if not ref:
@@ -498,7 +501,10 @@ def report(results: list[dict], meta: dict) -> str:
          "  inverter); mutual4 = and4_1 + nor4_1 + nor2_1 (Y = 1 unless all D are equal).",
          "* Cells with two outputs (anto: GO, PO): each output has its own 5 fF and is checked; the",
          "  reference is a21o_1 (GO = GH + GL.PH) beside and2_1 (PO = PH.PL), the same inputs.",
-         "", f"Run: {meta['rows']} rows, -j {meta['jobs']}, wall {meta['wall_s']:.0f} s.", "",
+         "", f"Run: {meta['rows']} rows, -j {meta['jobs']}, wall {meta['wall_s']:.0f} s"
+         + (f"; rows of {', '.join(meta['added']['cells'])} added later by `energy.py --add --cells ...` "
+            f"(-j {meta['added']['jobs']}, wall {meta['added']['wall_s']:.0f} s), the other rows from that run."
+            if "added" in meta else "."), "",
          "## Energy", "",
          "E in fJ per cycle. ratio = ours / kit. \"ours + inv\" adds the complement inverters; \"+ clk\" the",
          "clock-pin energy.", "",
@@ -536,7 +542,12 @@ def main(argv=None) -> int:
     ap.add_argument("--side-only", action="store_true",
                     help="no simulation: area and delay beside the kit again from the current Liberty, "
                          "energies from the committed reports/energy.json")
+    ap.add_argument("--add", action="store_true",
+                    help="run only --cells and put their rows into the committed reports/energy.json "
+                         "(the other rows kept as they are, every row in the library's order)")
     a = ap.parse_args(argv)
+    if a.add and not a.cells:
+        ap.error("--add needs --cells")
     t0 = time.time()
     rows = make_rows(a.cells)
     if a.side_only:
@@ -551,6 +562,14 @@ def main(argv=None) -> int:
         res = [side_by_side(row, r) for row, r in zip(rows, res)]
         meta = {"corner": CORNER, "rows": len(rows), "jobs": a.j, "wall_s": time.time() - t0, "cload_f": CLOAD,
                 "ncyc": NCYC, "seed": SEED}
+    if a.add:
+        old = json.loads(Path(a.json).read_text())
+        new = {r["cell"]: r for r in res}
+        by = {r["cell"]: r for r in old["rows"]}
+        res = [new.get(row.cell, by.get(row.cell)) for row in make_rows(None)]
+        res = [r for r in res if r is not None]
+        meta = dict(old["meta"], rows=len(res),
+                    added={"cells": sorted(new), "wall_s": round(time.time() - t0, 1), "jobs": a.j})
     Path(a.json).write_text(json.dumps({"meta": meta, "rows": res}, indent=1) + "\n")
     Path(a.report).write_text(report(res, meta))
     print(Path(a.report).read_text())

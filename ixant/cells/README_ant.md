@@ -1,6 +1,6 @@
 # ANT (all-N-transistor) cells
 
-Four clocked cells built around the ANT block of Wang et al., *A 1.25 GHz 32-bit
+Four clocked cells, and two of them in a 2x drive (section "2x cells"), built around the ANT block of Wang et al., *A 1.25 GHz 32-bit
 tree-structured carry lookahead adder using modified ANT logic* (Fig. 1, Table I,
 section II-A), re-sized for SKY130 sky130A at 1.8 V.
 
@@ -10,6 +10,8 @@ section II-A), re-sized for SKY130 sky130A at 1.8 V.
 | `ixant12__antmaj3_1` | g0 = A·B + CIN·(A+B) (Fig. 2b) | A B CIN CLK → X | 12 (13) / 12 | 15 sites, 6.90 x 4.08 um |
 | `ixant12__antxor2_1` | p = A·B_N + A_N·B = A ⊕ B (Fig. 3) | A A_N B B_N CLK → X | 11 (12) / 11 | 14 sites, 6.44 x 4.08 um |
 | `ixant12__antsum_1` | S = C·P_N + C_N·P = C ⊕ P (Fig. 4) | C C_N P P_N CLK → S | 11 (12) / 11 | 14 sites, 6.44 x 4.08 um |
+| `ixant12__antxor2_2` | as antxor2_1, 2x output stage (5 inputs + 10 fF) | A A_N B B_N CLK → X | 11 (13) / 11 | 14 sites, 6.44 x 4.08 um |
+| `ixant12__antmaj3_2` | as antmaj3_1, 2x output stage (5 inputs + 10 fF) | A B CIN CLK → X | 12 (14) / 12 | 15 sites, 6.90 x 4.08 um |
 
 The transistor count is the paper's: P1 is one device of 2.0 um drawn as two
 1.0 um fingers (the CDL lists both fingers, XP1 and XP1B, as LVS sees them).
@@ -251,6 +253,38 @@ input vectors, evaluated and held values and the receivers' outputs.
 | antsum_1 | ss_n40C_1v60 | 666 | 43 | 54 | +11 | +0.834 | 132 | 111 / 54 | 0.948 | OK (65) |
 | antsum_1 | ff_n40C_1v95 | 500 | 25 | 33 | +7 | +0.992 | 79 | 59 / 33 | 1.145 | OK (65) |
 | antsum_1 | ff_100C_1v95 | 500 | 31 | 40 | +10 | +1.040 | 70 | 65 / 40 | 1.168 | OK (65) |
+
+## 2x cells: antxor2_2 and antmaj3_2 (issue 16)
+
+In the tree CLA every p_i (antxor2) drives three o-cell inputs, a sum cell and an inverter,
+and g_0 (antmaj3) five inputs; a 1x cell keeps its held 1 only up to its verified FO2 + 2 fF
+(at FO4 the receivers' gate coupling pulls it to 0.69 VDD, "o" cells below).  The 2x cells
+are the same ANT blocks with the output stage of anto_2, re-sized for **5 ANT inputs
+(ixant12__antand2_1 A) plus 10 fF of wire** on the output (`held_fanout = 5`,
+`held_wire = 10e-15` in ant.py, which the margin benches load every output with):
+
+* P2 as two 1.26/0.17 fingers (XP2 + XP2B): the rise drive and the output's own capacitance
+  against the receivers' coupling (the held 1);
+* N2 = N4 = 0.76/0.15 (1x: 0.55, maj3 0.47).  Schematic, `cdl/ant.cdl` with N2/N4 changed,
+  the five corners at their target clocks, every ordered pair of vectors (bench/ant/schematic.py's
+  run on a copy of the CDL, 2026-12-17):
+
+  | N2 = N4 | antxor2_2 | antmaj3_2 | race margin (xor2 / maj3), ps |
+  |---|---|---|---|
+  | 0.70 (xor2) / 0.60 (maj3) | 1 failing sample at ss 100 C (evaluated 0 at 0.23 V > 0.1 VDD) | 38 failing samples at tt, ss 100 C and ff 100 C (evaluated 0, held 0 up to 0.45 V) | +42..+89 / +54..+118 |
+  | **0.76** | pass at every corner | pass at every corner | +36..+75 / +34..+71 |
+  | 1.00 | pass | pass | +19..+37 / +17..+33 |
+
+  The pull-down N4 + N2 must bring the output (three times the 1x load) below 0.1 VDD inside
+  the half period at ss 100 C; the race margin (node a against N4 + N2) stays large because the
+  heavier output falls slower.  0.76 um is the widest N2 that keeps the na pad on N2's gate
+  where it is (licon.14, as anto_2's 0.70), so it needs no change of the drawing; every other
+  device is the 1x cell's.
+* Layout: ant.py's generator with the 2x output stage of anto_2 (`x2`), same widths as the 1x
+  cells (14 and 15 sites); `bench/ant/devcheck.py antxor2_2` / `antmaj3_2`: Magic drc(full) and
+  KLayout clean between taps and abutted, LVS match.
+* Post-layout margins, Monte Carlo and the held-1 fan-out of the 1x and 2x cells side by side:
+  reports/ant_margins.md (`make margins`).
 
 ## "o" cells: the Brent-Kung operator in ANT form (issue 5)
 
