@@ -1,12 +1,13 @@
 """Post-extraction functional test of the clocked ANT cells (Magic extraction
 with parasitic C, kit models) at tt, ss and ff (ixant.sim.CORNERS): precharge /
 evaluate with every ordered pair of input vectors at the issue's target clock
-(2 GHz at tt and ff, 1.5 GHz at ss), FO2 load of extracted antand2 inputs on the
-opposite clock plus 2 fF wire.  Pass levels (bench/ant/tb.py LEVELS): evaluated
+(2 GHz at tt and ff, 1.5 GHz at ss), each output with its cell's verified load: held_fanout
+extracted antand2 A inputs on the opposite clock plus held_wire (FO2 + 2 fF for the 1x cells,
+FO5 + 10 fF for antxor2_2 and antmaj3_2, FO4 + 2 fF for anto_2).  Pass levels (bench/ant/tb.py LEVELS): evaluated
 outputs and the receivers' outputs full swing (0.1 / 0.9 VDD); a held output 1
 above 0.75 VDD, a held 0 below 0.1 VDD.  The "o" cells (cdl/ocell.cdl): one deck
 per cell with every input driven (every ordered pair of the 16 vectors) and both
-outputs judged, each with its FO load (FO4 for the 2x cell).  The dynamic-margin
+outputs judged, each with that load.  The dynamic-margin
 benches are in bench/ant/ (make margins, make margins-ocell)."""
 from __future__ import annotations
 
