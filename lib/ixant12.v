@@ -74,6 +74,23 @@ module ixant12__buf_2 (A, X
   endspecify
 endmodule
 
+// clock buffer, 4x, balanced rise/fall: the leaf of the ANT cells' clock tree
+module ixant12__clkbuf_4 (A, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+  input  A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.000, 0.000);
+  endspecify
+endmodule
+
 // tie high
 module ixant12__tiehi_1 (HI
 `ifdef USE_POWER_PINS

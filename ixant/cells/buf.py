@@ -7,7 +7,7 @@ from ..geom import Cell, Rect, um
 from .. import draw as D
 from ..tech import rule
 from .. import template as T
-from .inv import H, HALF_L, Y_A, Y_NSTRAP, Y_PSTRAP, output_pin, stage_1x, stage_2x
+from .inv import H, HALF_L, Y_A, Y_NSTRAP, Y_PSTRAP, output_pin, stage_1x, stage_2x, stage_wide
 from .spec import CellSpec
 
 WN1, WP1 = um(0.42), um(0.64)     # buf_1 first stage
@@ -72,9 +72,39 @@ def buf_2() -> Cell:
     return c
 
 
+# ixant12__clkbuf_4 (clock-tree leaf of the ANT cells, issue 16): sizes in cdl/buf.cdl
+CLK_WN1, CLK_WP1 = um(0.55), um(1.45)     # first stage, one finger
+CLK_NF, CLK_WN, CLK_WP = 5, um(0.58), um(1.45)   # output stage: fingers, width of each
+CLK_SITES, CLK_OUT_COL = 9, 8
+
+
+def clkbuf(name: str = "ixant12__clkbuf_4", sites: int = CLK_SITES, wn1: int = CLK_WN1, wp1: int = CLK_WP1,
+           nf: int = CLK_NF, wn: int = CLK_WN, wp: int = CLK_WP, out_col: int = CLK_OUT_COL) -> Cell:
+    """A one-finger stage driving an nf-finger stage (stage_wide) whose diffusion starts
+    li.3 past the first stage's output bar (and difftap.3 past its diffusion); n1 runs on
+    li from that bar to the wide stage's input contact, between its straps."""
+    c = Cell(name, sites * T.SITE_W, T.ROW_H)
+    D.frame(c)
+    pad1, n1 = stage_1x(c, 0, "A", "n1", wn1, wp1)
+    bar1, sn1 = n1[0], n1[1]
+    x0 = max(bar1.x1 + rule("li.3") - rule("licon.5c"), sn1.x0 + D.LICON + rule("licon.5c") + rule("difftap.3"))
+    pad2, out, ya = stage_wide(c, x0, "X", nf, wn, wp, out_col)
+    D.li(c, bar1.x0, ya - H, pad2.x1, ya + H)
+    D.pin_bar(c, "A", 1, 5, 1.0, extra=[pad1])
+    output_pin(c, "X", out)
+    return c
+
+
+def clkbuf_4() -> Cell:
+    return clkbuf()
+
+
 SPECS = [
     CellSpec("ixant12__buf_1", buf_1, ["A"], ["X"], {"X": "A"}, cdl="buf.cdl",
              kit_cell="sky130_fd_sc_hd__buf_1", description="buffer, 1x"),
     CellSpec("ixant12__buf_2", buf_2, ["A"], ["X"], {"X": "A"}, cdl="buf.cdl",
              kit_cell="sky130_fd_sc_hd__buf_2", description="buffer, 2x"),
+    CellSpec("ixant12__clkbuf_4", clkbuf_4, ["A"], ["X"], {"X": "A"}, cdl="buf.cdl",
+             kit_cell="sky130_fd_sc_hd__clkbuf_4",
+             description="clock buffer, 4x, balanced rise/fall: the leaf of the ANT cells' clock tree"),
 ]

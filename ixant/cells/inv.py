@@ -3,9 +3,10 @@ drains outside, shared source in the middle).  The stage drawers are reused by
 the buffers."""
 from __future__ import annotations
 
-from ..geom import Cell, Rect, um
+from ..geom import Cell, GeometryError, Rect, um
 from .. import draw as D
 from .. import template as T
+from ..tech import rule
 from .spec import CellSpec
 
 WN, WP = um(0.65), um(1.0)      # one finger: NMOS / PMOS widths
@@ -63,6 +64,50 @@ def stage_2x(c: Cell, dx: int, a: str, y: str, wn: int = WN, wp: int = WP):
         cols.append(D.li(c, r.x0, Y_PSTRAP, r.x1, r.y1))
     bar = D.li(c, yx - H, Y_NSTRAP, yx + H, Y_PSTRAP + D.LICON)
     return pad, [bar, sn, sp] + cols
+
+
+def stage_wide(c: Cell, x0: int, y: str, nf: int, wn: int, wp: int, out_col: int):
+    """An inverter of nf fingers (wn / wp each) whose diffusion starts at x0: drains
+    (net y) in the even regions, VGND/VPWR sources in the odd ones.  For devices too wide
+    for stage_2x's fixed straps (p diffusion below Y_PSTRAP + li.3), the y straps sit
+    li.3 from the source columns' li: the n strap above the VGND columns' tops, the p
+    strap below the VPWR columns' bottoms, and between them a zone where the input
+    contact sits on a poly bar joining the gates (over the first gate).  The output
+    bar is on pin column out_col, from the n strap to the p strap.  Returns
+    (input li pad, output li rects (bar first), the input zone's centre y)."""
+    nets_n = [y if k % 2 == 0 else "VGND" for k in range(nf + 1)]
+    nets_p = [y if k % 2 == 0 else "VPWR" for k in range(nf + 1)]
+    n = D.strip(c, "n", x0, [wn] * nf, nets_n)
+    p = D.strip(c, "p", x0, [wp] * nf, nets_p)
+    for k in range(nf):
+        gate_column(c, n, p, k)
+    src = range(1, nf + 1, 2)
+    for k in src:
+        D.to_rail(c, n.region_li[k], "n")
+        D.to_rail(c, p.region_li[k], "p")
+    sp3 = rule("li.3")
+    yn0 = max(n.region_li[k].y1 for k in src) + sp3          # n strap: [yn0, yn0 + LICON]
+    yp1 = min(p.region_li[k].y0 for k in src) - sp3          # p strap: [yp1 - LICON, yp1]
+    zlo, zhi = yn0 + D.LICON + sp3, yp1 - D.LICON - sp3      # the input contact's li
+    ya = (zlo + zhi) // 2
+    pad = D.poly_contact(c, n.gate_x[0], ya)
+    if pad.y0 < zlo or pad.y1 > zhi:
+        raise GeometryError(f"stage_wide: no room for the input contact between the straps "
+                            f"(wn {wn * 0.005:.3f} um, wp {wp * 0.005:.3f} um)")
+    D.poly(c, n.gate_x[0] - HALF_L, ya - D.POLY_PAD_H // 2, n.gate_x[-1] + HALF_L, ya + D.POLY_PAD_H // 2)
+    yx = T.pin_x(out_col)
+    if yx - H < pad.x1 + sp3:
+        raise GeometryError(f"stage_wide: output column {out_col} is not clear of the input contact")
+    sn = D.li(c, n.region_li[0].x0, yn0, yx + H, yn0 + D.LICON)
+    spp = D.li(c, p.region_li[0].x0, yp1 - D.LICON, yx + H, yp1)
+    cols = []
+    for k in range(0, nf + 1, 2):
+        r = n.region_li[k]
+        cols.append(D.li(c, r.x0, r.y0, r.x1, yn0 + D.LICON))
+        r = p.region_li[k]
+        cols.append(D.li(c, r.x0, yp1 - D.LICON, r.x1, r.y1))
+    bar = D.li(c, yx - H, yn0, yx + H, yp1)
+    return pad, [bar, sn, spp] + cols, ya
 
 
 def centred(bar: Rect) -> Rect:
