@@ -89,3 +89,9 @@ cla8: $(VENV)/.installed
 .PHONY: block-rowcells
 block-rowcells: all
 	$(PY) -m ixant.flow rowcells
+
+# Clock-tree leaf (issue 16): ixant12__clkbuf_4, buf_2 and the kit's clkbuf_4 (extracted)
+# driving k ANT CLK pins + wire at five corners, and the sizing runs -> reports/clkbuf_leaf.md
+.PHONY: clk-leaf
+clk-leaf: all
+	$(PY) bench/clk/leaf.py -j $(JOBS)
