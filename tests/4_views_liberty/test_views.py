@@ -91,7 +91,9 @@ def test_signal_pin_centres_on_grid(lef):
             cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
             i, j = (cx - 0.23) / 0.46, (cy - 0.17) / 0.34
             assert abs(i - round(i)) < 1e-6 and abs(j - round(j)) < 1e-6, (s.name, p, cx, cy)
-            assert x1 - x0 >= 0.17 and y1 - y0 >= 0.34      # room for an mcon and a met1 track
+            # room for an mcon and a met1 track; in nm (the LEF's um differ by float rounding:
+            # 3.995 - 3.825 < 0.17 in binary floating point)
+            assert round((x1 - x0) * 1000) >= 170 and round((y1 - y0) * 1000) >= 340, (s.name, p)
 
 
 def test_verilog_compiles_both_variants(tmp_path):
