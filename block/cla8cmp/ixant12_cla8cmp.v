@@ -274,7 +274,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .Y(bn_7)
   );
 
-  ixant12__antmaj3_1 pg_gen_0 (
+  ixant12__antmaj3_2 pg_gen_0 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -379,7 +379,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(g_0_7)
   );
 
-  ixant12__antxor2_1 pg_prop_0 (
+  ixant12__antxor2_2 pg_prop_0 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -394,7 +394,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_0)
   );
 
-  ixant12__antxor2_1 pg_prop_1 (
+  ixant12__antxor2_2 pg_prop_1 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -409,7 +409,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_1)
   );
 
-  ixant12__antxor2_1 pg_prop_2 (
+  ixant12__antxor2_2 pg_prop_2 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -424,7 +424,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_2)
   );
 
-  ixant12__antxor2_1 pg_prop_3 (
+  ixant12__antxor2_2 pg_prop_3 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -439,7 +439,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_3)
   );
 
-  ixant12__antxor2_1 pg_prop_4 (
+  ixant12__antxor2_2 pg_prop_4 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -454,7 +454,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_4)
   );
 
-  ixant12__antxor2_1 pg_prop_5 (
+  ixant12__antxor2_2 pg_prop_5 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -469,7 +469,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_5)
   );
 
-  ixant12__antxor2_1 pg_prop_6 (
+  ixant12__antxor2_2 pg_prop_6 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),
@@ -484,7 +484,7 @@ module ixant12_cla8cmp (CLK, CLKB, A, B, CIN, S, COUT, CA, CB, EQ
     .X(p_0_6)
   );
 
-  ixant12__antxor2_1 pg_prop_7 (
+  ixant12__antxor2_2 pg_prop_7 (
 `ifdef USE_POWER_PINS
     .VPWR(VPWR),
     .VGND(VGND),

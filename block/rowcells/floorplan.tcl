@@ -13,12 +13,12 @@ proc place_io_pins {} {
     global cx0 cx1 cy0 site_w row_h
     set die_x1 [expr {$cx1 + $cx0}]
     set y 5.78
-    foreach p {a b c} {
+    foreach p {a b c d} {
         place_pin -pin_name $p -layer met3 -location [list 0.5 $y] -pin_size {1.0 0.3} -force_to_die_boundary
         set y [expr {$y + 2.72}]
     }
     set y 5.10
-    foreach p {y_chain y_fan0 y_fan1 y_fan2 y_fan3 y_tree0 y_tree1 y_tree2 y_tree3 y_hi y_lo} {
+    foreach p {y_chain y_fan0 y_fan1 y_fan2 y_fan3 y_tree0 y_tree1 y_tree2 y_tree3 y_leaf0 y_leaf1 y_leaf2 y_leaf3 y_hi y_lo} {
         place_pin -pin_name $p -layer met3 -location [list [expr {$die_x1 - 0.5}] $y] -pin_size {1.0 0.3} -force_to_die_boundary
         set y [expr {$y + 1.36}]
     }

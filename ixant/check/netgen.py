@@ -115,6 +115,10 @@ def _kinds(text: str) -> set[str]:
         for cut in CUT_MARK:
             if text.endswith(cut):
                 kinds |= {k for k in MARKABLE if KINDS[k].fullmatch(text[:-len(cut)])}
+        # a long node name cut before its ')': seen in a block's report,
+        # "(no pin, node is ixant12__buf_2:chain_4/n1" (tests/5_block/test_block_faults.py)
+        if re.fullmatch(rf"\(no pin, node is {N}", text):
+            kinds.add("nopin")
     return kinds
 
 

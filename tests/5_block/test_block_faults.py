@@ -9,7 +9,7 @@ tests/cases/ applied to a copy, each caught by the gate it belongs to:
   cut short (the flow must stop);
 - the SDC at sign-off (tests/cases/faults/sta_*.patch): each limit just past in one corner
   while the others pass, and its twin just inside (passes): setup at ss, hold at ff, max
-  transition at ss, max capacitance at ff; one output of eleven unconstrained;
+  transition at ss, max capacitance at ff; one output of fifteen unconstrained;
 - the readers: a sign-off log with a section removed, a stream-out of a cell the library
   GDS does not hold, a missing tool (each must fail)."""
 from __future__ import annotations
@@ -94,8 +94,8 @@ def _signoff(r, run_dir, patch):
 @pytest.mark.parametrize("patch, problem", [
     ("sta_setup_ss_fails", r"ss_100C_1v60 max: a path with slack -0\.\d+ ns \(VIOLATED\)"),
     ("sta_hold_ff_fails", r"ff_n40C_1v95 min: a path with slack -0\.\d+ ns \(VIOLATED\)"),
-    ("sta_max_transition_ss_fails", r"ss_100C_1v60: max slew of \S+ 0\.\d+ past its limit 0\.1200 \(VIOLATED\)"),
-    ("sta_max_capacitance_ff_fails", r"ff_n40C_1v95: max capacitance of \S+ 0\.\d+ past its limit 0\.0130 \(VIOLATED\)"),
+    ("sta_max_transition_ss_fails", r"ss_100C_1v60: max slew of \S+ 0\.\d+ past its limit 0\.1190 \(VIOLATED\)"),
+    ("sta_max_capacitance_ff_fails", r"ff_n40C_1v95: max capacitance of \S+ 0\.\d+ past its limit 0\.0165 \(VIOLATED\)"),
     ("sta_output_unconstrained", r"Warning: There is 1 unconstrained endpoint\."),
 ])
 def test_signoff_fails_on_one_item_just_past_its_limit(r, run_dir, patch, problem):

@@ -29,7 +29,7 @@ def test_applied_constraints_and_corners_equal_the_specification(r):
     assert r.spec == []
     s = spec.read()
     ins, outs = _ports(r)
-    assert ins == ["a", "b", "c"] and len(outs) == 11
+    assert ins == ["a", "b", "c", "d"] and len(outs) == 15
     assert spec.compare(s["designs"]["rowcells"], r.signed.applied, ins, outs) == []
     assert spec.compare_corners(s, r.signed.reading.rc) == []
 
@@ -47,7 +47,7 @@ def test_a_changed_specification_fails_the_comparison(r, run_dir, patch, expect)
 
 
 def test_one_port_without_its_delay_is_a_difference(r):
-    """One output of eleven without an output delay: that port alone is named."""
+    """One output of fifteen without an output delay: that port alone is named."""
     applied = spec.read_applied((r.out / "signoff" / "applied.sdc").read_text())
     del applied.output_delay["y_fan2"]
     ins, outs = _ports(r)
