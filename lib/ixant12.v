@@ -87,7 +87,7 @@ module ixant12__clkbuf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.000, 0.000);
+    (A => X) = (0.117, 0.121);
   endspecify
 endmodule
 
@@ -350,13 +350,16 @@ module ixant12__antmaj3_2 (A, B, CIN, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
-    (A => X) = (0.000, 0.000);
-    (B => X) = (0.000, 0.000);
-    (CIN => X) = (0.000, 0.000);
-    $setuphold(negedge CLK, A, 0.000, 0.000);
-    $setuphold(negedge CLK, B, 0.000, 0.000);
-    $setuphold(negedge CLK, CIN, 0.000, 0.000);
+    (posedge CLK => (X +: X_d)) = (0.123, 0.055);
+    (A => X) = (0.120, 0.055);
+    (B => X) = (0.117, 0.055);
+    (CIN => X) = (0.112, 0.055);
+    $setuphold(negedge CLK, A, 0.119, -0.065);
+    $setup(negedge A, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B, 0.117, -0.066);
+    $setup(negedge B, posedge CLK, 0.000);
+    $setuphold(negedge CLK, CIN, 0.098, -0.046);
+    $setup(negedge CIN, posedge CLK, 0.000);
   endspecify
 endmodule
 
@@ -381,15 +384,19 @@ module ixant12__antxor2_2 (A, A_N, B, B_N, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.000, 0.000);
-    (A => X) = (0.000, 0.000);
-    (A_N => X) = (0.000, 0.000);
-    (B => X) = (0.000, 0.000);
-    (B_N => X) = (0.000, 0.000);
-    $setuphold(negedge CLK, A, 0.000, 0.000);
-    $setuphold(negedge CLK, A_N, 0.000, 0.000);
-    $setuphold(negedge CLK, B, 0.000, 0.000);
-    $setuphold(negedge CLK, B_N, 0.000, 0.000);
+    (posedge CLK => (X +: X_d)) = (0.115, 0.055);
+    (A => X) = (0.112, 0.055);
+    (A_N => X) = (0.113, 0.055);
+    (B => X) = (0.111, 0.055);
+    (B_N => X) = (0.111, 0.055);
+    $setuphold(negedge CLK, A, 0.102, -0.051);
+    $setup(negedge A, posedge CLK, 0.000);
+    $setuphold(negedge CLK, A_N, 0.102, -0.051);
+    $setup(negedge A_N, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B, 0.111, -0.061);
+    $setup(negedge B, posedge CLK, 0.000);
+    $setuphold(negedge CLK, B_N, 0.111, -0.061);
+    $setup(negedge B_N, posedge CLK, 0.000);
   endspecify
 endmodule
 

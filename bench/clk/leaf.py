@@ -80,6 +80,7 @@ class Limits:
     slew_ps: dict                   # corner -> the ANT cells' smallest max passing CLK slew (ps)
     fits_ps: dict                   # corner -> the largest slew whose ramp fits T/2 (ps)
     buf2: dict                      # corner -> {k: (rise, fall)} ps, the report's buf_2 table
+    failing: list = None            # (cell, corner) whose slew bench fails there: not in that limit
 
 
 def read_limits(path: Path = MARGINS) -> Limits:
@@ -103,12 +104,16 @@ def read_limits(path: Path = MARGINS) -> Limits:
         buf2[row.group(1)] = {k: tuple(float(v) for v in x.split(" / ")) for k, x in zip(ks, cells)}
         fits[row.group(1)] = float(row.group(3))
     slew: dict = {}
-    for row in re.finditer(r"^\| (ant\w+) \| (\w+) \| .*? \| (\d+) ps \| \d+ ps \| (\w+) \|$", sec, re.M):
+    failing = []
+    for row in re.finditer(r"^\| (ant\w+) \| (\w+) \| .*? \| (\d+) ps \| \d+ ps \| (pass|\*\*FAIL\*\*) \|$", sec, re.M):
+        if row.group(4) != "pass":         # fails the slew bench there: it sets no limit
+            failing.append((row.group(1), row.group(2)))
+            continue
         slew[row.group(2)] = min(slew.get(row.group(2), 1e9), float(row.group(3)))
     missing = [k for k in CORNERS if k not in slew or k not in buf2]
     if missing:
         raise ValueError(f"{path}: section 2 has no slew limit or buf_2 row for {missing}")
-    return Limits(float(c.group(1)) * 1e-15, slew, fits, buf2)
+    return Limits(float(c.group(1)) * 1e-15, slew, fits, buf2, failing)
 
 
 def largest_pins(row: dict, limit_ps: float, kmax: int = KMAX) -> int:
@@ -252,7 +257,9 @@ def write_report(R: dict, path: Path = REPORT) -> None:
          f". At {REQ_CORNER} that is {lim[REQ_CORNER]:.0f} ps (180 ps, the next slew run there, fails; the "
          f"largest slew whose ramp fits T/2 there is {L['fits_ps'][REQ_CORNER]:.0f} ps). At tt and ff the "
          "largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, "
-         "not where the cells fail.", ""]
+         "not where the cells fail."
+         + ("  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there: "
+            + ", ".join(f"{n} at {c}" for n, c in L.get("failing", [])) + "." if L.get("failing") else ""), ""]
     o += ["## Largest number of CLK pins per leaf", "",
           "The largest k (of 1 .. 16) with the slower output edge of every leaf of 1 .. k pins within "
           "the corner's limit:", "",
@@ -342,6 +349,7 @@ def main(argv=None) -> int:
          "dirty": bool(git("status", "--porcelain", "--untracked-files=no")), "decks": len(decks),
          "wall_s": time.time() - t0, "corners": corners, "cells": cells,
          "limits": {"c_clk_ff": lim.c_clk_f * 1e15, "slew_ps": lim.slew_ps, "fits_ps": lim.fits_ps,
+                    "failing": lim.failing,
                     "buf2": lim.buf2},
          "pins": {c: {n: largest_pins(res[c][n]["edges"], lim.slew_ps[c]) for n in cells} for c in corners},
          "res": res, "sizing": sizing, "jobs": a.j}

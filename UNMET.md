@@ -44,7 +44,7 @@ specification" is the project's statement of the product in its issues.
 | U24 | Every Liberty entry type (delay, transition, pin capacitance, leakage, internal power, setup/hold) cross-checked by an independent simulation per cell family | tight enough to catch a factor of 2, a swapped edge and min for max (issue 15) | not built: pin capacitance is only held to a 0.5-20 fF window; leakage, internal power and setup/hold are not re-simulated | issue 15, 2026-12-17 |
 | U25 | KLayout XOR of diffusion, poly, li1 and met1 of each cell against every sky130_fd_sc_hd cell of its width | no equal pair; a kit cell renamed into a copy is caught (specification; issue 15) | not built | issue 15, 2026-12-17 |
 | U26 | Post-layout simulation compared with the Verilog model run in Icarus, every logic cell, tt and ss | equal outputs (issue 15) | not built: the post-layout tests compare with the declared function in Python | issue 15, 2026-12-17 |
-| U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | built for the tap spacing (33 sites fails; the passing case is 30 sites, not 32) and for the block flow: sign-off setup at ss, hold at ff, max transition at ss and max capacitance at ff each just past in that corner alone with a twin just inside, one output of eleven unconstrained, a met1 shape one grid step under and exactly at m1.2, one derate and one corner's RC changed in the specification (tests/5_block/test_block_faults.py, test_block_spec.py); not built for the dynamic-margin limits, the Liberty recompute tolerance, the pin-capacitance window and the cell-level checks over corners and cells | issue 20, 2026-12-17; block flow: issue 14, `make test`, 2026-12-17 |
+| U27 | A case just past each gate's limit on each side, and a one-item-fails case for each check over several corners, cells, pins or layers | each gate fails just outside and passes just inside (issue 20) | built for the tap spacing (33 sites fails; the passing case is 30 sites, not 32) and for the block flow: sign-off setup at ss, hold at ff, max transition at ss and max capacitance at ff each just past in that corner alone with a twin just inside, one output of fifteen unconstrained, a met1 shape one grid step under and exactly at m1.2, one derate and one corner's RC changed in the specification (tests/5_block/test_block_faults.py, test_block_spec.py); not built for the dynamic-margin limits, the Liberty recompute tolerance, the pin-capacitance window and the cell-level checks over corners and cells | issue 20, 2026-12-17; block flow: issue 14, `make test`, 2026-12-17 |
 | U28 | Min and max cannot trade places unnoticed: a test on unequal inputs in both orders for each worst/least/greatest value judged, reported or written to Liberty | fails on a patched copy with min and max swapped (issue 20) | not built | issue 20, 2026-12-17 |
 | U29 | LVS port-order check: CDL `.subckt` order equal to the .mag, the extracted subcircuit, the LEF and the Verilog pin orders | built (issue 18) | not built (netgen pairs pins by name; see U37) | issue 18, 2026-12-17 |
 | U60 | ngspice `meas` over a window outside the run gives a value without an error: `integ` past the stop time prints `= 0 from= nan`, `max` past it `= 0 at= 0`, `avg` with from > to a value; `sim.run` and `sim.measured` accept them | a measure without a real value fails its gate (issue 12: a check that cannot run fails) | accepted as 0 (not caught) | ngspice-45 on small decks, 2026-12-17 (found while hardening ixant/sim.py; no project deck is known to hit it) |

@@ -18,9 +18,9 @@ From the hand CDL of each instance's cell (cdl/*.cdl). The paper's way: devices 
 | o cells: G halves | 170 | 170 | 191 |
 | o cells: P halves | 90 | 90 | 104 |
 | inverters | 66 | 64 | 64 |
-| p_i and g_i | 163 | 163 | 179 |
+| p_i and g_i | 163 | 163 | 188 |
 | S_i | 88 | 88 | 96 |
-| total | 577 (eq. (5): 19n·log2 n + 11n + 33 = 577) | 575 | 634 |
+| total | 577 (eq. (5): 19n·log2 n + 11n + 33 = 577) | 575 | 643 |
 
 Differences, term by term:
 
@@ -28,14 +28,16 @@ Differences, term by term:
   makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
   tree), so it has no clock inverter. Every other term equals the paper's.
 - as drawn +7: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 7 cells)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P1 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P2 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
 - as drawn +12: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 6 cells)
 - as drawn +8: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 4 cells)
 - as drawn +8: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 4 cells)
 - as drawn +7: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 7 cells)
 - as drawn +8: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 8 cells)
-- as drawn +8: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 8 cells)
-- as drawn minus the paper's way: +59 = the fingers above (59).
+- as drawn +8: P1 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 8 cells)
+- as drawn +8: P2 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 8 cells)
+- as drawn minus the paper's way: +68 = the fingers above (68).
 
 ### n = 16
 
@@ -44,9 +46,9 @@ Differences, term by term:
 | o cells: G halves | 490 | 490 | 559 |
 | o cells: P halves | 306 | 306 | 360 |
 | inverters | 130 | 128 | 128 |
-| p_i and g_i | 323 | 323 | 355 |
+| p_i and g_i | 323 | 323 | 372 |
 | S_i | 176 | 176 | 192 |
-| total | 1425 (eq. (5): 19n·log2 n + 11n + 33 = 1425) | 1423 | 1594 |
+| total | 1425 (eq. (5): 19n·log2 n + 11n + 33 = 1425) | 1423 | 1611 |
 
 Differences, term by term:
 
@@ -54,14 +56,16 @@ Differences, term by term:
   makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
   tree), so it has no clock inverter. Every other term equals the paper's.
 - as drawn +15: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 15 cells)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P1 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P2 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
 - as drawn +28: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 14 cells)
 - as drawn +40: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 20 cells)
 - as drawn +40: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 20 cells)
 - as drawn +15: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 15 cells)
 - as drawn +16: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 16 cells)
-- as drawn +16: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 16 cells)
-- as drawn minus the paper's way: +171 = the fingers above (171).
+- as drawn +16: P1 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 16 cells)
+- as drawn +16: P2 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 16 cells)
+- as drawn minus the paper's way: +188 = the fingers above (188).
 
 ### n = 32
 
@@ -70,9 +74,9 @@ Differences, term by term:
 | o cells: G halves | 1290 | 1290 | 1487 |
 | o cells: P halves | 882 | 882 | 1048 |
 | inverters | 258 | 256 | 256 |
-| p_i and g_i | 643 | 643 | 707 |
+| p_i and g_i | 643 | 643 | 740 |
 | S_i | 352 | 352 | 384 |
-| total | 3425 (eq. (5): 19n·log2 n + 11n + 33 = 3425) | 3423 | 3882 |
+| total | 3425 (eq. (5): 19n·log2 n + 11n + 33 = 3425) | 3423 | 3915 |
 
 Differences, term by term:
 
@@ -80,26 +84,28 @@ Differences, term by term:
   makes the second clock; this block takes CLKB as a port (the two clocks come from the clock
   tree), so it has no clock inverter. Every other term equals the paper's.
 - as drawn +31: P1 of ixant12__antand2_1 drawn as two fingers (1 more per cell, 31 cells)
-- as drawn +1: P1 of ixant12__antmaj3_1 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P1 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
+- as drawn +1: P2 of ixant12__antmaj3_2 drawn as two fingers (1 more per cell, 1 cell)
 - as drawn +60: P1 of ixant12__anto_1 drawn as two fingers (2 more per cell, 30 cells)
 - as drawn +136: P1 of ixant12__anto_2 drawn as two fingers (2 more per cell, 68 cells)
 - as drawn +136: P2 of ixant12__anto_2 drawn as two fingers (2 more per cell, 68 cells)
 - as drawn +31: P1 of ixant12__antog_1 drawn as two fingers (1 more per cell, 31 cells)
 - as drawn +32: P1 of ixant12__antsum_1 drawn as two fingers (1 more per cell, 32 cells)
-- as drawn +32: P1 of ixant12__antxor2_1 drawn as two fingers (1 more per cell, 32 cells)
-- as drawn minus the paper's way: +459 = the fingers above (459).
+- as drawn +32: P1 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 32 cells)
+- as drawn +32: P2 of ixant12__antxor2_2 drawn as two fingers (1 more per cell, 32 cells)
+- as drawn minus the paper's way: +492 = the fingers above (492).
 
 ## Cells and drives at n = 8
 
 | cell | instances |
 |---|---|
 | ixant12__antand2_1 | 7 |
-| ixant12__antmaj3_1 | 1 |
+| ixant12__antmaj3_2 | 1 |
 | ixant12__anto_1 | 6 |
 | ixant12__anto_2 | 4 |
 | ixant12__antog_1 | 7 |
 | ixant12__antsum_1 | 8 |
-| ixant12__antxor2_1 | 8 |
+| ixant12__antxor2_2 | 8 |
 | ixant12__eq4_1 | 1 |
 | ixant12__inv_1 | 33 |
 | total | 75 |
@@ -108,7 +114,7 @@ Each ANT output gets the smallest drive whose verified load covers the input pin
 it drives (tt Liberty, the larger of rise and fall; wire not counted). The verified load is
 held_fanout receivers (ixant12__antand2_1 pin A, 1.836 fF each), the load at which
 the dynamic-margin benches verify the held 1 (ixant/cells/spec.py). Outputs whose load is past
-the verified load of the largest drive the library has (15 at n = 8; UNMET.md U43):
+the verified load of the largest drive the library has (12 at n = 8; UNMET.md U43):
 
 | net | driver | cell | pin load fF | verified fF | ratio |
 |---|---|---|---|---|---|
@@ -118,17 +124,14 @@ the verified load of the largest drive the library has (15 at n = 8; UNMET.md U4
 | g_3_4 | o3_4 | ixant12__antog_1 | 4.28 | 3.67 | 1.16 |
 | g_3_5 | o3_5 | ixant12__antog_1 | 4.28 | 3.67 | 1.16 |
 | g_3_6 | o3_6 | ixant12__antog_1 | 4.28 | 3.67 | 1.16 |
-| g_0_0 | pg_gen_0 | ixant12__antmaj3_1 | 9.79 | 3.67 | 2.67 |
-| p_0_0 | pg_prop_0 | ixant12__antxor2_1 | 4.27 | 3.67 | 1.16 |
-| p_0_1 | pg_prop_1 | ixant12__antxor2_1 | 7.90 | 3.67 | 2.15 |
-| p_0_2 | pg_prop_2 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
-| p_0_3 | pg_prop_3 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
-| p_0_4 | pg_prop_4 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
-| p_0_5 | pg_prop_5 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
-| p_0_6 | pg_prop_6 | ixant12__antxor2_1 | 9.81 | 3.67 | 2.67 |
-| p_0_7 | pg_prop_7 | ixant12__antxor2_1 | 7.98 | 3.67 | 2.17 |
+| g_0_0 | pg_gen_0 | ixant12__antmaj3_2 | 9.79 | 9.18 | 1.07 |
+| p_0_2 | pg_prop_2 | ixant12__antxor2_2 | 9.81 | 9.18 | 1.07 |
+| p_0_3 | pg_prop_3 | ixant12__antxor2_2 | 9.81 | 9.18 | 1.07 |
+| p_0_4 | pg_prop_4 | ixant12__antxor2_2 | 9.81 | 9.18 | 1.07 |
+| p_0_5 | pg_prop_5 | ixant12__antxor2_2 | 9.81 | 9.18 | 1.07 |
+| p_0_6 | pg_prop_6 | ixant12__antxor2_2 | 9.81 | 9.18 | 1.07 |
 
-At n = 16: 31, n = 32: 63 such outputs.
+At n = 16: 28, n = 32: 60 such outputs.
 
 ## Latency and operand hold (Icarus, zero delay)
 
