@@ -22,7 +22,9 @@ Other targets (heavy ones commit a short report under `reports/`):
 |---|---|---|
 | `make char` | Liberty `lib/ixant12__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` for every cell whose Liberty is not withheld, reports/char.md | cold: 15.7 core-hours of ngspice (reports/char.md; the four comparators about two thirds of it, their setup/hold bisections the largest part; the o cells ~2, the static cells 0.06), ~2 h on 8 cores; resumable: finished decks are cached in build/char/lib/cache with their run time |
 | `make char-validate` | the same engine on kit cells vs the kit's .lib: reports/char_validation.md | ~40 min |
-| `make margins` | ANT dynamic-margin benches + Monte Carlo, post-extraction: reports/ant_margins.md | ~11 min on 8 cores |
+| `python -m ixant.char --only CELL ...` | characterizes only the named cells and puts their groups into the committed Liberty files (every other cell's group kept), reports/char_added.md | the three cells of issue 16: 1.61 core-hours, 31 min at -j 3 |
+| `make margins` | ANT dynamic-margin benches + Monte Carlo + the held-1 fan-out sweep (k inputs + 10 fF, the 1x and 2x drives side by side), post-extraction: reports/ant_margins.md | 41 min at -j 5 with the 1x cells' decks partly from the cache (2026-12-17) |
+| `make clk-leaf` | clock-tree leaf: clkbuf_4, buf_2 and the kit's clkbuf_4 (extracted) driving k ANT CLK pins + wire at five corners, against the ANT cells' CLK slew limit of reports/ant_margins.md: reports/clkbuf_leaf.md | ~1 min on 6 cores |
 | `make margins-ocell` | the same for the "o" cells, one bench per output: reports/ocell_margins.md | ~24 min on 8 cores |
 | `make margins-cmp` | the same for the comparators: reports/cmp_margins.md | ~22 min on 8 cores |
 | `make energy` | energy per evaluation beside the kit cells, one bench: reports/energy.md | ~10 min |
@@ -75,7 +77,8 @@ block/cla8cmp/       the generated CLA8 + comparator netlist, its Icarus bench, 
 cdl/                 hand-written CDL, one file per family
 lib/                 committed views (LEF, Verilog, Liberty per corner, datasheets/)
 bench/ant, bench/cmp dynamic-margin benches of the ANT and comparator cells (post-extraction)
-bench/energy         energy per evaluation beside the kit cells
+bench/energy         energy per evaluation beside the kit cells (`--add --cells ...`: new rows into reports/energy.json)
+bench/clk            the clock-tree leaf bench (CLK pins per leaf against the ANT cells' CLK slew limit)
 bench/openroad       pin-access design for OpenROAD (gen_design.py, pin_access.tcl, its runner pin_access.py)
 tests/               the checks, a ladder of folders (section "Tests"); tests/cases/ inputs we write
                      for tests (garbled inputs, planted faults as patches), tests/fixtures/ files taken
@@ -105,7 +108,7 @@ took 12.7 min (763 s) in `.ci/run` on a clean clone of commit 5316f03, `HOME` em
 | `tests/0_project` | the unmet list (UNMET.md) and its rules, no skips, the tools on PATH and `.ci/run` without one |
 | `tests/1_geometry` | geometry core, rule table, drawing primitives, writers |
 | `tests/2_cell_drc_lvs` | each cell's Magic `drc(full)` and KLayout DRC in tapped and abutted rows, netgen LVS against the CDL |
-| `tests/3_extraction_sim` | post-extraction ngspice of every cell at tt, ss and ff |
+| `tests/3_extraction_sim` | post-extraction ngspice of every cell at tt, ss and ff; the clock-tree leaf gate (clkbuf_4 at ss 100 C: 8 pins and the reported count pass, one more fails) |
 | `tests/4_views_liberty` | LEF against the layout, Verilog, Liberty (three readers, completeness, re-simulated points), datasheets, the characterizer's validation goal |
 | `tests/5_block` | OpenROAD pin access on ixant12 rows, OpenSTA on a two-phase ANT chain; the row-cell block through the block flow (DRC in both tools, LVS, sign-off at three corners, every row cell in the merged GDS, its report), the specification against what the flow applied, planted block faults and limits just past/inside; the CLA8 generator, its transistor count and report, its Icarus proof (four vectors, p_i vectors, exhaustive, EQ) and the GH/GL swap planted on each o cell |
 

@@ -18,7 +18,7 @@ specification" is the project's statement of the product in its issues.
 
 | id | what | limit | measured | run |
 |---|---|---|---|---|
-| U01 | Characterization of the whole library (24 cells) at tt, ss and ff | under 20 min wall on 8 cores (issue 3, speed target) | 15.7 core-hours of ngspice counted cold; 6300 s wall on 8 cores with 334 of 1446 decks from the cache | `make char`, tt_025C_1v80 + ss_100C_1v60 + ff_n40C_1v95, 2026-12-17, commit a062663 (reports/char.md) |
+| U01 | Characterization of the whole library (27 cells) at tt, ss and ff | under 20 min wall on 8 cores (issue 3, speed target) | 15.7 core-hours of ngspice counted cold for the 24 cells of that run; 6300 s wall on 8 cores with 334 of 1446 decks from the cache; the three cells added later (antxor2_2, antmaj3_2, clkbuf_4): 1.61 core-hours, 1846 s wall at -j 3 for the two ANT cells (reports/char_added.md) | `make char`, tt_025C_1v80 + ss_100C_1v60 + ff_n40C_1v95, 2026-12-17, commit a062663 (reports/char.md) |
 | U02 | Characterizer against the kit's own tables: median abs error of cell_rise and cell_fall for the kit's inv_1, buf_1, nand2_1 | within 10 % (issue 3, validation goal) | inv_1 14.9 %, buf_1 10.7 %, nand2_1 11.7 % (cell_rise alone 25.7 / 11.7 / 17.8 %); maj3_1 5.0 % and dlxtp_1 5.4 % meet it | `make char-validate`, tt_025C_1v80, commit a062663 (reports/char_validation.md); test tests/4_views_liberty/test_char_validation.py reads it |
 | U03 | Characterizer against the kit's own tables: input pin capacitance | within 10 % (issue 3, validation goal) | nand2_1 A rise -13.0 %, maj3_1 B rise -14.0 %; the other 16 pin/edge values within 10 % | same run as U02; same test |
 | U04 | Clock arcs (CLK->out) of the clocked cells in the Liberty state the worst evaluating input vector | each entry the worst over the evaluating vectors (the Liberty convention of the worst case; issue 20) | CLK->GO cell_rise of anto_1 0.0987 ns (the fastest vector, GH = 1 alone) against 0.1185 ns for the slowest (GL·PH, GH = 0) at tt, 0.0531 ns clock transition, about 2.8 fF; 0.1591 against 0.1942 ns at ss; the same in anto_2 and antog_1; mutual4_1 CLK->Y cell_rise 0.489 against 0.534 ns; antmaj3_1 CLK->X rise_transition 0.0488 against 0.0512 ns | values as read in issue 20 from the committed Liberty (commit a062663) beside bench runs of the slowest vector; not re-run by this project's tests |
@@ -66,10 +66,9 @@ specification" is the project's statement of the product in its issues.
 
 | id | what | limit | measured | run |
 |---|---|---|---|---|
-| U40 | ixant12__antxor2_2 with every view and check of the existing cells | held 1 at a fan-out of 5 ANT inputs + 10 fF at all five corners (issue 16) | not built (a 1x ANT cell at fan-out 4 does not keep a held 1: ixant/cells/README_ant.md) | issue 16, 2026-12-17 |
-| U41 | ixant12__antmaj3_2 with every view and check | as U40 (issue 16) | not built | issue 16, 2026-12-17 |
-| U42 | A clock buffer for ANT clock leaves (ixant12__buf_4 or clkbuf_4) with every view and check | at least 8 ANT CLK pins plus wire within the ANT cells' clock-slew limit at ss 100 C 1.6 V (issue 16) | not built (a buf_2 leaf holds about 2 CLK pins: ../shared/notes/block_flow.md) | issue 16, 2026-12-17 |
-| U43 | ANT outputs of the CLA8 netlist whose pin load is past the verified held-1 load of the largest drive of their cell | pin load ≤ held_fanout receivers (the load of the dynamic-margin benches, ixant/cells/spec.py; issue 16 sizes antxor2_2 and antmaj3_2 for 5 ANT inputs + 10 fF; no issue owes a 2x antog) | 15 outputs at n = 8: every p_i (antxor2_1, up to 2.67x), g_0 (antmaj3_1, 2.67x), six G-only carries (antog_1, up to 2.17x) (reports/block_cla8.md) | `python -m ixant.blocks report` (make cla8), tt Liberty pin capacitances, 2026-12-17; tests/5_block/test_cla8_netlist.py compares the report on every `make test` |
+| U40 | ixant12__antxor2_2 with every check the existing cells pass | held 1 at 5 ANT inputs + 10 fF at all five corners, and every dynamic-margin bench and the 200-sample Monte Carlo passing at that load (issue 16) | held 1: met, up to 8 inputs + 10 fF at every corner; views, DRC, LVS, Liberty, datasheet, energy built; fails at ss_100C_1v60 with 5 inputs + 10 fF: the evaluated 0 is not below 0.1 VDD in time in 1 of 113 samples (charge-sharing bench), the clock-slew sweep (tt, ss 100 C, ss -40 C), fmax 1.25 GHz against 1.5 GHz, Monte Carlo 55 of 200 samples; every sample passes up to 3 inputs + 10 fF at every corner. N2 = N4 is 0.76 um, the widest the drawing allows; N4 at 1.26 um (schematic race margins +18 ps or more at every corner) was drawn and failed Magic drc(full) (the nb diffusion steps up beside N2's na pad column: poly.4, licon.14, a device under the pad), and was put back | `make margins`, five corners, 2026-12-17, commit 2fbab83 (reports/ant_margins.md) |
+| U41 | ixant12__antmaj3_2 with every check the existing cells pass | as U40 (issue 16) | held 1: met, up to 8 inputs + 10 fF at every corner; views, DRC, LVS, Liberty, datasheet, energy built; fails at ss_100C_1v60 with 5 inputs + 10 fF: 5 of 449 samples (charge-sharing bench), the clock-slew sweep (tt, ss 100 C, ss -40 C), fmax 1.25 GHz against 1.5 GHz, Monte Carlo 70 of 200 samples; every sample passes up to 3 inputs + 10 fF at every corner; the same N2/N4 limit as U40 | same run as U40 |
+| U43 | ANT outputs of the CLA8 netlist whose pin load is past the verified held-1 load of the largest drive of their cell | pin load ≤ held_fanout receivers (the load of the dynamic-margin benches, ixant/cells/spec.py; no issue owes a 2x antog) | 12 outputs at n = 8: six G-only carries (antog_1, up to 2.17x), g_0 (antmaj3_2, 1.07x) and p_2 .. p_6 (antxor2_2, 1.07x: five receivers whose pins are larger than the benches' antand2 A) (reports/block_cla8.md) | `python -m ixant.blocks report` (make cla8), tt Liberty pin capacitances, 2026-12-17, commit 2fbab83; tests/5_block/test_cla8_netlist.py compares the report on every `make test` |
 
 ## The next release
 

@@ -1,6 +1,6 @@
 # Clock-tree leaf: ixant12__clkbuf_4 (issue 16)
 
-Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 6` on 2026-12-17 at commit f98b47c (with uncommitted changes), 8 ngspice decks (single-threaded, at most 6 at a time), wall time 59 s.
+Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 6` on 2026-12-17 at commit 2fbab83, 8 ngspice decks (single-threaded, at most 6 at a time), wall time 60 s.
 
 Each buffer (Magic-extracted with parasitic C: ours from the library GDS, the kit's sky130_fd_sc_hd__clkbuf_4 from the kit GDS as a reference) drives k ANT CLK pins of 6.29 fF each (the largest C_clk, reports/ant_margins.md section 2) plus wire(k) = 10 fF + 1 fF x (k - 1), its input a 50 ps 20-80 % edge; output 20-80 % rise / fall (ps).
 
