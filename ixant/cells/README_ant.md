@@ -283,8 +283,18 @@ are the same ANT blocks with the output stage of anto_2, re-sized for **5 ANT in
 * Layout: ant.py's generator with the 2x output stage of anto_2 (`x2`), same widths as the 1x
   cells (14 and 15 sites); `bench/ant/devcheck.py antxor2_2` / `antmaj3_2`: Magic drc(full) and
   KLayout clean between taps and abutted, LVS match.
-* Post-layout margins, Monte Carlo and the held-1 fan-out of the 1x and 2x cells side by side:
-  reports/ant_margins.md (`make margins`).
+* Post-layout (`make margins`, 2026-12-17, reports/ant_margins.md): the held 1 lasts up to 8
+  inputs + 10 fF at every corner (the 1x cells: 3 to 6, side by side in its "Held-1 fan-out"
+  section), and every sample passes up to 3 inputs + 10 fF at every corner.  At the verified
+  5 inputs + 10 fF the extracted cells are slower than the schematic: at ss 100 C the evaluated
+  0 does not reach 0.1 VDD in 1 (xor2) / 5 (maj3) samples of the full run, so the charge-sharing
+  bench, the clock-slew sweep (tt, ss 100 C, ss -40 C), fmax (1.25 GHz against 1.5 GHz) and the
+  Monte Carlo at ss 100 C (55 / 70 of 200 samples) fail there (UNMET.md U40, U41).
+* What would fix it: a stronger pull-down.  N4 at 1.26 um with N2 at 0.76 um gives at the schematic
+  level the fall of N2 = N4 = 1.0 um (ss 100 C: 105 against 137 ps to VDD/2 at 0.76) with race
+  margins of +18 ps or more; drawn, the nb diffusion steps up to N4's width beside N2's na pad
+  column and Magic drc(full) fails (poly.4, licon.14, a device under the pad), so the cells are
+  at 0.76 um until the output block draws that step (or N2/N4 as two fingers, as P2).
 
 ## "o" cells: the Brent-Kung operator in ANT form (issue 5)
 
