@@ -103,7 +103,7 @@ XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
 XN3 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNA na A m1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNBN m1 B_N nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNAN na A_N m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
@@ -120,7 +120,7 @@ XP3 nb na VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 nx CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XN2 nb na VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
 XN3 na nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
-XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XN4 X CLK nb VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNA1 na A m1 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNB1 m1 B nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XNC na CIN m2 VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15

@@ -28,9 +28,10 @@ from .spec import CellSpec
 W_NB = um(1.26)            # N-block devices and N1
 W_N24 = um(0.55)           # N2, N4
 W_N24_MAJ3 = um(0.47)      # maj3: its single-path ONE (CIN.A through m2) is the slowest fall of a
-# 2x output stage of antxor2_2 and antmaj3_2 (P2 as two fingers): N2 = N4 at 0.76 um, the widest
-# that keeps the na pad on N2's gate (licon.14); sized for 5 ANT inputs + 10 fF (README_ant.md, "2x cells")
-W_N24_ANT2 = um(0.76)
+# 2x output stage of antxor2_2 and antmaj3_2 (P2 as two fingers), sized for 5 ANT inputs + 10 fF
+# (README_ant.md, "2x cells"): N2 0.76 um, the widest that keeps the na pad on N2's gate (licon.14);
+# N4 1.26 um, the widest under the 2x stage's CLK pad (the nb diffusion steps up to it)
+W_N2_ANT2, W_N4_ANT2 = um(0.76), um(1.26)
 W_N3, L_N3 = um(0.42), um(1.0)
 W_P1, W_P2, W_P3 = um(1.0), um(1.26), um(0.42)
 # P2 at L = 0.17: its off-current at ff 100 C drops from 71 nA to 6 nA (W 1.26), the
@@ -79,8 +80,10 @@ class Reg:
     y1: int = 0
 
 
-def R(net, width=None, contact="full", cx=None):
-    return ("r", net, width, contact, cx)
+def R(net, width=None, contact="full", cx=None, step=None):
+    """A region; step: where its diffusion steps up to a wider right gate, from its left
+    edge (default poly.4 from the narrower left gate)."""
+    return ("r", net, width, contact, cx, step)
 
 
 def G(net, w, l=L_MIN):
@@ -104,7 +107,7 @@ def devrow(c: Cell, kind: str, x0: int, items: list) -> tuple[list[Dev], list[Re
     devs = [Dev(g[1], g[2], g[3]) for g in gates_spec]
     regs: list[Reg] = []
     x = x0
-    for i, (_, net, width, contact, cx) in enumerate(regs_spec):
+    for i, (_, net, width, contact, cx, _) in enumerate(regs_spec):
         left = devs[i - 1] if i > 0 else None
         right = devs[i] if i < len(devs) else None
         unequal = left is not None and right is not None and left.w != right.w
@@ -117,7 +120,10 @@ def devrow(c: Cell, kind: str, x0: int, items: list) -> tuple[list[Dev], list[Re
             rpad = (END if right is None else GAP) + (STEP if unequal and right.w < left.w else 0)
             w = max(lpad + LIC + rpad, width or 0, P4 + P7 if unequal else 0)
             reg = Reg(net, x, x + w)
-            reg.cx = cx if cx is not None else x + lpad + H
+            # a region that steps up to its right gate (step): its contacts in the tall part,
+            # at the right (clear of what sits beside the narrower left gate)
+            step = regs_spec[i][5]
+            reg.cx = cx if cx is not None else (x + w - rpad - H if step else x + lpad + H)
             if reg.cx - H - (GAP if left else END) < reg.x0 or reg.cx + H + (GAP if right else END) > reg.x1:
                 raise GeometryError(f"contact of region {net} at {reg.cx} breaks licon.11/licon.5c")
         regs.append(reg)
@@ -136,7 +142,7 @@ def devrow(c: Cell, kind: str, x0: int, items: list) -> tuple[list[Dev], list[Re
         if hi > lo:
             xa, xb = reg.x0, reg.x1
             if i > 0 and devs[i - 1].w < hi:
-                xa += P4
+                xa += regs_spec[i][5] or P4
             if i < len(devs) and devs[i].w < hi:
                 xb -= P4
             c.add(Rect("diff", xa, *span(hi)[:1], xb, span(hi)[1]))
@@ -146,7 +152,7 @@ def devrow(c: Cell, kind: str, x0: int, items: list) -> tuple[list[Dev], list[Re
         c.add(Rect("diff", d.x0, d.y0, d.x1, d.y1))
         c.add(Rect("poly", d.x0, d.y0 - rule("poly.8"), d.x1, d.y1 + rule("poly.8")))
     # contacts
-    for (_, net, _, contact, _), reg in zip(regs_spec, regs):
+    for (_, net, _, contact, _, _), reg in zip(regs_spec, regs):
         if contact is None or contact == "manual":      # manual: licons placed by the caller
             continue
         if contact == "full":
@@ -256,15 +262,24 @@ Y_NB, Y_NBP, Y_NA = um(0.93), um(3.0), um(1.27)
 Y_CT, Y_CLK = um(2.36), um(2.25)         # CLK contact (its npc npc.2 below the nb pad's) and CLK li1
 Y_X = um(3.0)
 Y_X2, Y_CLK2 = um(2.66), um(1.80)        # 2x stage: output li1 below P2B's VPWR contacts; N4's CLK pad
-DX_OUT = um(2.42)         # output contact x - N3 gate x0
+DX_OUT = um(2.42)         # output contact x - N3 gate x0 (nb region W_NBREG wide)
+W_NBREG = um(0.43)        # the nb region between N2 and N4
+# with N4 wider than N2 (the 2x cells' output stage) the nb diffusion steps up to N4's width
+# licon.14 from N2's na pad licon, and keeps poly.7 beyond N4: the region grows by NB_STEP_EXTRA
+NB_STEP = H - L_MIN // 2 + rule("licon.14")
+NB_STEP_EXTRA = NB_STEP + P7 - W_NBREG
 OUT_OFF = um(0.05)                       # the output contact sits this far left of its pin column
 W_NA_MIN = um(0.35)                      # na region left of N3: its contact 0.205 left of N3
 
 
-def _out_items(out: str, na_w: int, na_contact, x3_rel: int, w_n24: int = W_N24) -> list:
+def _out_items(out: str, na_w: int, na_contact, x3_rel: int, w_n24: int = W_N24, w_n4: int | None = None) -> list:
     """[na] N3 [VGND] N2 [nb] N4 [out]; the na contact 0.205 um left of N3."""
+    nb, rout = R("nb", W_NBREG), R(out)
+    if w_n4 and w_n4 > w_n24:       # nb steps up to N4 beyond licon.14 from N2's na pad licon;
+        nb = R("nb", W_NBREG + NB_STEP_EXTRA, step=NB_STEP)
+        rout = R(out, None, (T.ND_BOT, T.ND_BOT + w_n24))   # out's licons below the pads' npc (licon.4)
     return [R("na", na_w, na_contact, cx=x3_rel), G("nb", W_N3, L_N3), R("VGND", um(0.55)), G("na", w_n24),
-            R("nb", um(0.43)), G("CLK", w_n24), R(out)]
+            nb, G("CLK", w_n4 or w_n24), rout]
 
 
 def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: bool = True,
@@ -350,7 +365,8 @@ def _output_block(c: Cell, n: list, nr: list, out: str, sfx: str = "", clk_pin: 
 
 
 def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
-         hi_links=(), top_links=(), shared_na: bool = False, w_n24: int = W_N24, x2: bool = False) -> Cell:
+         hi_links=(), top_links=(), shared_na: bool = False, w_n24: int = W_N24, x2: bool = False,
+         w_n4: int | None = None) -> Cell:
     """An ANT cell.  N row: [VGND] N1(CLK) <stack> ... output devices.  stack:
     devrow items after N1 (a region first; gates at 0.48 pitch so the input pads,
     on alternating rows, keep poly.2).  shared_na: the stack's last gate drains
@@ -362,14 +378,14 @@ def _ant(name: str, sites: int, stack: list, pads: list, links: list, out: str,
     (P2 as two fingers; _output_block)."""
     c = Cell(name, sites * T.SITE_W, T.ROW_H)
     D.frame(c)
-    ant_block(c, stack, pads, links, out, hi_links, top_links, shared_na, w_n24, x2=x2)
+    ant_block(c, stack, pads, links, out, hi_links, top_links, shared_na, w_n24, x2=x2, w_n4=w_n4)
     npc_merge(c)
     return c
 
 
 def ant_block(c: Cell, stack: list, pads: list, links: list, out: str, hi_links=(), top_links=(),
               shared_na: bool = False, w_n24: int = W_N24, sfx: str = "", clk_pin: bool = True,
-              x2: bool = False) -> dict:
+              x2: bool = False, w_n4: int | None = None) -> dict:
     """One ANT block drawn into `c` (no frame; c.width bounds it): the body of
     `_ant`, also used for the two blocks of the "o" cells (ocell.py).  sfx and
     clk_pin, x2: see _output_block.  Returns the positions a caller joins to:
@@ -389,24 +405,25 @@ def ant_block(c: Cell, stack: list, pads: list, links: list, out: str, hi_links=
         x3_min = x_last + W_NA_MIN
     # place N3 so that the output contact lands OUT_OFF left of a pin column
     i = 0
-    while T.pin_x(i) - OUT_OFF - DX_OUT < x3_min:
+    dx_out = DX_OUT + (NB_STEP_EXTRA if w_n4 and w_n4 > w_n24 else 0)
+    while T.pin_x(i) - OUT_OFF - dx_out < x3_min:
         i += 1
-    x3 = T.pin_x(i) - OUT_OFF - DX_OUT
+    x3 = T.pin_x(i) - OUT_OFF - dx_out
     na_w = x3 - x_last
     if shared_na:
-        items = head + stack + _out_items(out, na_w, (T.ND_BOT, T.ND_BOT + W_NB), x3 - um(0.205), w_n24)
+        items = head + stack + _out_items(out, na_w, (T.ND_BOT, T.ND_BOT + W_NB), x3 - um(0.205), w_n24, w_n4)
         n, nr = devrow(c, "n", x0, items)
         gates, regs = n[1:-3], nr[1:-4]
         nout, rout = n[-3:], nr[-4:]
     else:
         n, nr = devrow(c, "n", x0, head + stack)
         gates, regs = n[1:], nr[1:]
-        nout, rout = devrow(c, "n", x_last, _out_items(out, na_w, "full", x3 - um(0.205), w_n24))
+        nout, rout = devrow(c, "n", x_last, _out_items(out, na_w, "full", x3 - um(0.205), w_n24, w_n4))
     n1 = n[0]
     D.to_rail(c, nr[0].li, "n")
     assert nout[0].x0 == x3, (nout[0].x0, x3)
     ob = _output_block(c, nout, rout, out, sfx, clk_pin, x2)
-    assert rout[-1].cx - x3 == DX_OUT
+    assert rout[-1].cx - x3 == dx_out
     if ob["x_end"] + T.EDGE_DIFF > c.width:
         raise GeometryError(f"{name}: needs {ob['x_end'] + T.EDGE_DIFF} DBU, the cell is {c.width}")
     # CLK: N1's gate rises to the branch, which runs to the output block's contact
@@ -468,7 +485,8 @@ def antxor2(name="ixant12__antxor2_1", pins=("B_N", "A", "A_N", "B"), out="X", x
              G(pins[1], W_NB), R("na", S48, "manual"), G(pins[2], W_NB), R("m2", S48, None),
              G(pins[3], W_NB), R("nx", None, "manual")]
     pads = [("lo", pins[0]), ("hi", pins[1]), ("lo", pins[2]), ("hi", pins[3])]
-    return _ant(name, 14, stack, pads, [(0, [0, 4]), (1, [2, -1])], out, w_n24=W_N24_ANT2 if x2 else W_N24, x2=x2)
+    return _ant(name, 14, stack, pads, [(0, [0, 4]), (1, [2, -1])], out, w_n24=W_N2_ANT2 if x2 else W_N24, x2=x2,
+                w_n4=W_N4_ANT2 if x2 else None)
 
 
 def antxor2_2() -> Cell:
@@ -490,7 +508,7 @@ def antmaj3(name: str = "ixant12__antmaj3_1", x2: bool = False) -> Cell:
     pads = [("lo", "B"), ("hi", "A"), ("lo", "CIN"), ("hi", None), ("lo", None)]
     links = [(0, [0, 4]), (1, [2, -1]), (2, [3, 5])]
     return _ant(name, 15, stack, pads, links, "X", hi_links=[(1, 3)], top_links=[(0, 4)],
-                w_n24=W_N24_ANT2 if x2 else W_N24_MAJ3, x2=x2)
+                w_n24=W_N2_ANT2 if x2 else W_N24_MAJ3, x2=x2, w_n4=W_N4_ANT2 if x2 else None)
 
 
 def antmaj3_2() -> Cell:
