@@ -91,8 +91,9 @@ XNP m2 P nx VNB sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 
 * 2x output stage (sized for 5 ANT inputs + 10 fF of wire on the output: the held 1
 * against the receivers' gate coupling, README_ant.md "2x cells"): P2 as two 1.26/0.17
-* fingers (XP2 + XP2B), N2 = N4 0.76/0.15 (the widest the layout's na pad allows; at 0.70
-* and 0.60 the evaluated 0 was still above 0.1 VDD at ss 100 C); every other device as the 1x cell.
+* fingers (XP2 + XP2B), N2 0.76/0.15 (the widest under N2's na pad) and N4 1.26/0.15 (the
+* widest under the 2x stage's CLK pad): with N2 = N4 = 0.76 the extracted cells' evaluated 0
+* was still above 0.1 VDD at ss 100 C; every other device as the 1x cell.
 * p = A xor B, 2x: 11 transistors as the paper counts them (P1 and P2 one device each), 13 drawn
 .subckt ixant12__antxor2_2 A A_N B B_N CLK VGND VNB VPB VPWR X
 XP1 na CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15

@@ -6,13 +6,13 @@ verified load: extracted antand2 A inputs on the opposite clock plus wire, FO2 +
 1x cells, FO5 + 10 fF for the 2x cells (held_fanout, held_wire in ixant/cells/ant.py); CLK
 edges 40 ps 0-100 % unless stated; target clock 2 GHz at tt and ff, 1.5 GHz at ss (both ss
 corners).
-Wall time of this run: 41 min.
+Wall time of this run: 18 min.
 
 ## Summary
 
-186 of 198 checks pass.
+185 of 198 checks pass.
 
-Failing: slew ixant12__antmaj3_2 tt_025C_1v80; slew ixant12__antmaj3_2 ss_100C_1v60; slew ixant12__antmaj3_2 ss_n40C_1v60; slew ixant12__antxor2_2 tt_025C_1v80; slew ixant12__antxor2_2 ss_100C_1v60; slew ixant12__antxor2_2 ss_n40C_1v60; share ixant12__antmaj3_2 ss_100C_1v60; share ixant12__antxor2_2 ss_100C_1v60; mc ixant12__antmaj3_2 ss_100C_1v60; mc ixant12__antxor2_2 ss_100C_1v60; fmax ixant12__antmaj3_2 ss_100C_1v60; fmax ixant12__antxor2_2 ss_100C_1v60.
+Failing: slew ixant12__antand2_1 ss_n40C_1v60; slew ixant12__antmaj3_1 ss_n40C_1v60; slew ixant12__antxor2_1 ss_n40C_1v60; slew ixant12__antsum_1 ss_n40C_1v60; slew ixant12__antmaj3_2 tt_025C_1v80; slew ixant12__antmaj3_2 ss_100C_1v60; slew ixant12__antmaj3_2 ss_n40C_1v60; slew ixant12__antxor2_2 ss_100C_1v60; slew ixant12__antxor2_2 ss_n40C_1v60; share ixant12__antmaj3_2 ss_100C_1v60; share ixant12__antmaj3_2 ss_n40C_1v60; mc ixant12__antmaj3_2 ss_100C_1v60; fmax ixant12__antmaj3_2 ss_100C_1v60.
 
 ## DC thresholds (from the block's devices)
 
@@ -38,16 +38,16 @@ Failing: slew ixant12__antmaj3_2 tt_025C_1v80; slew ixant12__antmaj3_2 ss_100C_1
 | antsum_1 | ss_n40C_1v60 | 0.725 V | 0.650 V | 1.485 V | +0.834 V |
 | antsum_1 | ff_n40C_1v95 | 0.893 V | 0.803 V | 1.795 V | +0.992 V |
 | antsum_1 | ff_100C_1v95 | 0.987 V | 0.813 V | 1.852 V | +1.040 V |
-| antmaj3_2 | tt_025C_1v80 | 0.866 V | 0.745 V | 1.697 V | +0.951 V |
-| antmaj3_2 | ss_100C_1v60 | 0.814 V | 0.670 V | 1.534 V | +0.863 V |
-| antmaj3_2 | ss_n40C_1v60 | 0.717 V | 0.638 V | 1.485 V | +0.847 V |
-| antmaj3_2 | ff_n40C_1v95 | 0.900 V | 0.786 V | 1.795 V | +1.010 V |
-| antmaj3_2 | ff_100C_1v95 | 1.011 V | 0.796 V | 1.852 V | +1.056 V |
-| antxor2_2 | tt_025C_1v80 | 0.866 V | 0.745 V | 1.697 V | +0.951 V |
-| antxor2_2 | ss_100C_1v60 | 0.814 V | 0.670 V | 1.534 V | +0.863 V |
-| antxor2_2 | ss_n40C_1v60 | 0.717 V | 0.638 V | 1.485 V | +0.847 V |
-| antxor2_2 | ff_n40C_1v95 | 0.900 V | 0.786 V | 1.795 V | +1.010 V |
-| antxor2_2 | ff_100C_1v95 | 1.011 V | 0.796 V | 1.852 V | +1.056 V |
+| antmaj3_2 | tt_025C_1v80 | 0.865 V | 0.745 V | 1.697 V | +0.951 V |
+| antmaj3_2 | ss_100C_1v60 | 0.812 V | 0.670 V | 1.534 V | +0.863 V |
+| antmaj3_2 | ss_n40C_1v60 | 0.716 V | 0.638 V | 1.485 V | +0.847 V |
+| antmaj3_2 | ff_n40C_1v95 | 0.898 V | 0.786 V | 1.795 V | +1.010 V |
+| antmaj3_2 | ff_100C_1v95 | 1.008 V | 0.796 V | 1.852 V | +1.056 V |
+| antxor2_2 | tt_025C_1v80 | 0.865 V | 0.745 V | 1.697 V | +0.951 V |
+| antxor2_2 | ss_100C_1v60 | 0.812 V | 0.670 V | 1.534 V | +0.863 V |
+| antxor2_2 | ss_n40C_1v60 | 0.716 V | 0.638 V | 1.485 V | +0.847 V |
+| antxor2_2 | ff_n40C_1v95 | 0.898 V | 0.786 V | 1.795 V | +1.010 V |
+| antxor2_2 | ff_100C_1v95 | 1.008 V | 0.796 V | 1.852 V | +1.056 V |
 
 ## 1. Node a against N2/N4 and N3 (race)
 
@@ -78,16 +78,16 @@ evaluation (N3 trying to take over via b) minus VM.  Limit: both > 0.
 | antsum_1 | ss_n40C_1v60 | 61.8 | 66.5 | +4.7 | +0.972 V | 0.193 V | pass |
 | antsum_1 | ff_n40C_1v95 | 35.2 | 37.6 | +2.5 | +1.136 V | 0.291 V | pass |
 | antsum_1 | ff_100C_1v95 | 42.8 | 47.4 | +4.7 | +0.985 V | 0.336 V | pass |
-| antmaj3_2 | tt_025C_1v80 | 60.5 | 101.4 | +40.9 | +0.996 V | 0.267 V | pass |
-| antmaj3_2 | ss_100C_1v60 | 93.0 | 155.6 | +62.6 | +0.847 V | 0.231 V | pass |
-| antmaj3_2 | ss_n40C_1v60 | 74.5 | 122.5 | +48.0 | +0.954 V | 0.194 V | pass |
-| antmaj3_2 | ff_n40C_1v95 | 43.5 | 73.9 | +30.4 | +1.112 V | 0.288 V | pass |
-| antmaj3_2 | ff_100C_1v95 | 52.8 | 92.6 | +39.8 | +0.960 V | 0.339 V | pass |
-| antxor2_2 | tt_025C_1v80 | 55.6 | 99.7 | +44.1 | +0.993 V | 0.267 V | pass |
-| antxor2_2 | ss_100C_1v60 | 86.1 | 154.3 | +68.2 | +0.846 V | 0.231 V | pass |
-| antxor2_2 | ss_n40C_1v60 | 69.2 | 120.5 | +51.3 | +0.952 V | 0.194 V | pass |
-| antxor2_2 | ff_n40C_1v95 | 39.5 | 71.7 | +32.2 | +1.107 V | 0.287 V | pass |
-| antxor2_2 | ff_100C_1v95 | 48.0 | 90.7 | +42.7 | +0.956 V | 0.338 V | pass |
+| antmaj3_2 | tt_025C_1v80 | 60.8 | 77.2 | +16.4 | +0.990 V | 0.383 V | pass |
+| antmaj3_2 | ss_100C_1v60 | 93.3 | 118.9 | +25.5 | +0.840 V | 0.326 V | pass |
+| antmaj3_2 | ss_n40C_1v60 | 74.5 | 91.9 | +17.3 | +0.950 V | 0.283 V | pass |
+| antmaj3_2 | ff_n40C_1v95 | 43.8 | 56.1 | +12.3 | +1.109 V | 0.418 V | pass |
+| antmaj3_2 | ff_100C_1v95 | 53.3 | 71.3 | +18.0 | +0.957 V | 0.474 V | pass |
+| antxor2_2 | tt_025C_1v80 | 56.0 | 75.9 | +20.0 | +0.987 V | 0.383 V | pass |
+| antxor2_2 | ss_100C_1v60 | 86.4 | 117.9 | +31.5 | +0.839 V | 0.326 V | pass |
+| antxor2_2 | ss_n40C_1v60 | 69.2 | 90.4 | +21.1 | +0.948 V | 0.283 V | pass |
+| antxor2_2 | ff_n40C_1v95 | 39.7 | 54.4 | +14.7 | +1.103 V | 0.417 V | pass |
+| antxor2_2 | ff_100C_1v95 | 48.5 | 69.8 | +21.3 | +0.952 V | 0.474 V | pass |
 
 ## Output dip, precharge fight, clk->out
 
@@ -118,28 +118,28 @@ in the low half period.
 | antsum_1 | ss_n40C_1v60 | 0.844 (0.53) | 164 | 186 | 333 | 172.1 | 66.5 |
 | antsum_1 | ff_n40C_1v95 | 0.962 (0.49) | 105 | 106 | 250 | 83.9 | 37.6 |
 | antsum_1 | ff_100C_1v95 | 0.992 (0.51) | 92 | 101 | 250 | 92.8 | 47.4 |
-| antmaj3_2 | tt_025C_1v80 | 1.333 (0.74) | 133 | 132 | 250 | 146.2 | 101.4 |
-| antmaj3_2 | ss_100C_1v60 | 1.185 (0.74) | 156 | 165 | 333 | 221.3 | 155.6 |
-| antmaj3_2 | ss_n40C_1v60 | 1.189 (0.74) | 192 | 191 | 333 | 212.9 | 122.5 |
-| antmaj3_2 | ff_n40C_1v95 | 1.447 (0.74) | 124 | 117 | 250 | 105.4 | 73.9 |
-| antmaj3_2 | ff_100C_1v95 | 1.464 (0.75) | 111 | 106 | 250 | 117.0 | 92.6 |
-| antxor2_2 | tt_025C_1v80 | 1.356 (0.75) | 123 | 122 | 250 | 140.0 | 99.7 |
-| antxor2_2 | ss_100C_1v60 | 1.211 (0.76) | 146 | 157 | 333 | 212.0 | 154.3 |
-| antxor2_2 | ss_n40C_1v60 | 1.204 (0.75) | 180 | 180 | 333 | 205.4 | 120.5 |
-| antxor2_2 | ff_n40C_1v95 | 1.462 (0.75) | 113 | 106 | 250 | 100.6 | 71.7 |
-| antxor2_2 | ff_100C_1v95 | 1.489 (0.76) | 102 | 98 | 250 | 111.3 | 90.7 |
+| antmaj3_2 | tt_025C_1v80 | 1.199 (0.67) | 132 | 133 | 250 | 149.1 | 77.2 |
+| antmaj3_2 | ss_100C_1v60 | 1.073 (0.67) | 153 | 167 | 333 | 225.8 | 118.9 |
+| antmaj3_2 | ss_n40C_1v60 | 1.087 (0.68) | 187 | 190 | 333 | 217.8 | 91.9 |
+| antmaj3_2 | ff_n40C_1v95 | 1.302 (0.67) | 124 | 118 | 250 | 107.5 | 56.1 |
+| antmaj3_2 | ff_100C_1v95 | 1.310 (0.67) | 110 | 108 | 250 | 119.1 | 71.3 |
+| antxor2_2 | tt_025C_1v80 | 1.237 (0.69) | 122 | 123 | 250 | 142.9 | 75.9 |
+| antxor2_2 | ss_100C_1v60 | 1.110 (0.69) | 144 | 158 | 333 | 216.4 | 117.9 |
+| antxor2_2 | ss_n40C_1v60 | 1.114 (0.70) | 176 | 179 | 333 | 210.3 | 90.4 |
+| antxor2_2 | ff_n40C_1v95 | 1.335 (0.68) | 113 | 107 | 250 | 102.6 | 54.4 |
+| antxor2_2 | ff_100C_1v95 | 1.350 (0.69) | 101 | 100 | 250 | 113.4 | 69.8 |
 
 ## 2. Clock slew
 
-`ixant12__buf_2` (extracted, input edge 50 ps 20-80 %) driving k ANT CLK pins (6.29 fF each, the largest C_clk) plus 10 fF of wire: output 20-80 % rise / fall (ps).
+`ixant12__buf_2` (extracted, input edge 50 ps 20-80 %) driving k ANT CLK pins (6.84 fF each, the largest C_clk) plus 10 fF of wire: output 20-80 % rise / fall (ps).
 
 | corner | k = 1 | k = 2 | k = 3 | k = 4 | k = 8 | largest 20-80 % slew whose ramp fits T/2 |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 81 / 50 | 106 / 62 | 132 / 75 | 157 / 87 | 260 / 139 | 138 |
-| ss_100C_1v60 | 105 / 75 | 137 / 94 | 170 / 114 | 203 / 133 | 333 / 213 | 188 |
-| ss_n40C_1v60 | 128 / 65 | 169 / 80 | 210 / 95 | 251 / 111 | 415 / 174 | 188 |
-| ff_n40C_1v95 | 71 / 37 | 94 / 46 | 118 / 55 | 141 / 63 | 234 / 99 | 138 |
-| ff_100C_1v95 | 65 / 44 | 85 / 55 | 106 / 65 | 127 / 77 | 209 / 122 | 138 |
+| tt_025C_1v80 | 83 / 51 | 111 / 65 | 139 / 78 | 166 / 92 | 278 / 148 | 138 |
+| ss_100C_1v60 | 108 / 77 | 143 / 98 | 179 / 119 | 214 / 140 | 356 / 227 | 188 |
+| ss_n40C_1v60 | 132 / 66 | 176 / 83 | 221 / 99 | 265 / 116 | 443 / 186 | 188 |
+| ff_n40C_1v95 | 73 / 38 | 99 / 47 | 124 / 57 | 149 / 66 | 250 / 105 | 138 |
+| ff_100C_1v95 | 67 / 45 | 89 / 56 | 111 / 68 | 134 / 80 | 224 / 130 | 138 |
 
 Requirement: the slower edge of the k = 2 leaf, the largest fan-out whose buf_2 edge
 fits the half period of the target clock at every corner (bench/ant/margins.py, leaf_fanout): with
@@ -151,38 +151,38 @@ Failing samples of the full functional run (every ordered vector pair) at the ta
 20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py
 EVAL_LEAD); slews whose ramp does not fit the half period are not run ('-'):
 
-| cell | corner | 10 ps | 30 ps | 60 ps | 86 ps | 90 ps | 94 ps | 106 ps | 120 ps | 137 ps | 150 ps | 169 ps | 180 ps | max passing | required | verdict |
+| cell | corner | 10 ps | 30 ps | 60 ps | 89 ps | 90 ps | 98 ps | 111 ps | 120 ps | 143 ps | 150 ps | 176 ps | 180 ps | max passing | required | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| antand2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 106 ps | pass |
-| antand2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 8 | 150 ps | 137 ps | pass |
-| antand2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 6 | 169 ps | 169 ps | pass |
-| antand2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antand2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 86 ps | pass |
-| antmaj3_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 106 ps | pass |
-| antmaj3_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 77 | 150 ps | 137 ps | pass |
-| antmaj3_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 71 | 169 ps | 169 ps | pass |
-| antmaj3_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antmaj3_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 86 ps | pass |
-| antxor2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 106 ps | pass |
-| antxor2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 137 ps | pass |
-| antxor2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 8 | 169 ps | 169 ps | pass |
-| antxor2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antxor2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 86 ps | pass |
-| antsum_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 106 ps | pass |
-| antsum_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 137 ps | pass |
-| antsum_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 0 | 8 | 169 ps | 169 ps | pass |
-| antsum_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antsum_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 86 ps | pass |
-| antmaj3_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 19 | - | 26 | 39 | - | - | - | - | 60 ps | 106 ps | **FAIL** |
-| antmaj3_2 | ss_100C_1v60 | 1 | 10 | 28 | - | 45 | - | - | 45 | 45 | 45 | - | 205 | 0 ps | 137 ps | **FAIL** |
-| antmaj3_2 | ss_n40C_1v60 | 0 | 4 | 12 | - | 12 | - | - | 17 | - | 47 | 47 | 212 | 10 ps | 169 ps | **FAIL** |
-| antmaj3_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antmaj3_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 7 | - | - | - | - | 90 ps | 86 ps | pass |
-| antxor2_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 4 | - | 5 | 9 | - | - | - | - | 60 ps | 106 ps | **FAIL** |
-| antxor2_2 | ss_100C_1v60 | 1 | 2 | 6 | - | 12 | - | - | 12 | 12 | 12 | - | 52 | 0 ps | 137 ps | **FAIL** |
-| antxor2_2 | ss_n40C_1v60 | 0 | 0 | 0 | - | 4 | - | - | 4 | - | 12 | 12 | 42 | 60 ps | 169 ps | **FAIL** |
-| antxor2_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 94 ps | pass |
-| antxor2_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 1 | - | - | - | - | 90 ps | 86 ps | pass |
+| antand2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antand2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 8 | 150 ps | 143 ps | pass |
+| antand2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 6 | 6 | 150 ps | 176 ps | **FAIL** |
+| antand2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antand2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antmaj3_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antmaj3_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 77 | 150 ps | 143 ps | pass |
+| antmaj3_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 29 | 71 | 150 ps | 176 ps | **FAIL** |
+| antmaj3_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antmaj3_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antxor2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antxor2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 143 ps | pass |
+| antxor2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 8 | 8 | 150 ps | 176 ps | **FAIL** |
+| antxor2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antxor2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antsum_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antsum_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 143 ps | pass |
+| antsum_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 8 | 8 | 150 ps | 176 ps | **FAIL** |
+| antsum_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antsum_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antmaj3_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 8 | - | 12 | 12 | - | - | - | - | 60 ps | 111 ps | **FAIL** |
+| antmaj3_2 | ss_100C_1v60 | 4 | 12 | 12 | - | 12 | - | - | 13 | 34 | 34 | - | 209 | 0 ps | 143 ps | **FAIL** |
+| antmaj3_2 | ss_n40C_1v60 | 4 | 12 | 12 | - | 16 | - | - | 16 | - | 16 | 39 | 193 | 0 ps | 176 ps | **FAIL** |
+| antmaj3_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antmaj3_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antxor2_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antxor2_2 | ss_100C_1v60 | 0 | 0 | 2 | - | 4 | - | - | 5 | 10 | 10 | - | 54 | 30 ps | 143 ps | **FAIL** |
+| antxor2_2 | ss_n40C_1v60 | 0 | 0 | 4 | - | 4 | - | - | 4 | - | 4 | 6 | 28 | 30 ps | 176 ps | **FAIL** |
+| antxor2_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antxor2_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
 
 ## 3. Charge sharing
 
@@ -212,16 +212,16 @@ inputs; lowest a over all false evaluations against VM.  Limit: a min - VM > 0.1
 | antsum_1 | ss_n40C_1v60 | 1.627 | 0.725 | +0.902 | 0.160 | ok | pass |
 | antsum_1 | ff_n40C_1v95 | 1.999 | 0.893 | +1.105 | 0.195 | ok | pass |
 | antsum_1 | ff_100C_1v95 | 1.946 | 0.987 | +0.959 | 0.195 | ok | pass |
-| antmaj3_2 | tt_025C_1v80 | 1.775 | 0.866 | +0.909 | 0.180 | ok | pass |
-| antmaj3_2 | ss_100C_1v60 | 1.515 | 0.814 | +0.702 | 0.160 | 5 wrong | **FAIL** |
-| antmaj3_2 | ss_n40C_1v60 | 1.531 | 0.717 | +0.814 | 0.160 | ok | pass |
-| antmaj3_2 | ff_n40C_1v95 | 1.964 | 0.900 | +1.064 | 0.195 | ok | pass |
-| antmaj3_2 | ff_100C_1v95 | 1.921 | 1.011 | +0.909 | 0.195 | ok | pass |
-| antxor2_2 | tt_025C_1v80 | 1.821 | 0.866 | +0.955 | 0.180 | ok | pass |
-| antxor2_2 | ss_100C_1v60 | 1.603 | 0.814 | +0.790 | 0.160 | 1 wrong | **FAIL** |
-| antxor2_2 | ss_n40C_1v60 | 1.614 | 0.717 | +0.898 | 0.160 | ok | pass |
-| antxor2_2 | ff_n40C_1v95 | 1.977 | 0.900 | +1.077 | 0.195 | ok | pass |
-| antxor2_2 | ff_100C_1v95 | 1.942 | 1.011 | +0.930 | 0.195 | ok | pass |
+| antmaj3_2 | tt_025C_1v80 | 1.772 | 0.865 | +0.907 | 0.180 | ok | pass |
+| antmaj3_2 | ss_100C_1v60 | 1.512 | 0.812 | +0.699 | 0.160 | 2 wrong | **FAIL** |
+| antmaj3_2 | ss_n40C_1v60 | 1.527 | 0.716 | +0.811 | 0.160 | 2 wrong | **FAIL** |
+| antmaj3_2 | ff_n40C_1v95 | 1.958 | 0.898 | +1.060 | 0.195 | ok | pass |
+| antmaj3_2 | ff_100C_1v95 | 1.918 | 1.008 | +0.910 | 0.195 | ok | pass |
+| antxor2_2 | tt_025C_1v80 | 1.814 | 0.865 | +0.949 | 0.180 | ok | pass |
+| antxor2_2 | ss_100C_1v60 | 1.601 | 0.812 | +0.789 | 0.160 | ok | pass |
+| antxor2_2 | ss_n40C_1v60 | 1.610 | 0.716 | +0.894 | 0.160 | ok | pass |
+| antxor2_2 | ff_n40C_1v95 | 1.971 | 0.898 | +1.073 | 0.195 | ok | pass |
+| antxor2_2 | ff_100C_1v95 | 1.934 | 1.008 | +0.927 | 0.195 | ok | pass |
 
 ## 4. Output hold with the clock stopped low
 
@@ -532,7 +532,7 @@ evaluation and the hold.  Budget (must survive): a <= 0.30 VDD for w <= 100 ps
 | 0.5 | o | o | o | o |
 | 0.6 | o | o | o | o |
 | 0.8 | o | o | X | X |
-| 1.0 | o | X | X | X |
+| 1.0 | o | o | X | X |
 
 **antmaj3_2 ff_n40C_1v95** (pulse on A): pass
 
@@ -579,7 +579,7 @@ evaluation and the hold.  Budget (must survive): a <= 0.30 VDD for w <= 100 ps
 | 0.4 | o | o | o | o |
 | 0.5 | o | o | o | o |
 | 0.6 | o | o | o | o |
-| 0.8 | o | o | X | X |
+| 0.8 | o | o | o | X |
 | 1.0 | o | o | X | X |
 
 **antxor2_2 ss_n40C_1v60** (pulse on A): pass
@@ -638,10 +638,10 @@ tpd2 - ta1 as in bench 1 (VM of the nominal devices).  Limit: zero failing sampl
 | antxor2_1 | ss_100C_1v60 | 200 | 0 | +9.4 / 6.1 / -7.8 | 11 | pass |
 | antsum_1 | tt_025C_1v80 | 200 | 0 | +5.2 / 3.3 / -4.5 | 9 | pass |
 | antsum_1 | ss_100C_1v60 | 200 | 0 | +9.4 / 6.1 / -7.8 | 11 | pass |
-| antmaj3_2 | tt_025C_1v80 | 200 | 0 | +41.3 / 3.5 / +29.7 | 0 | pass |
-| antmaj3_2 | ss_100C_1v60 | 200 | 70 | +63.4 / 6.8 / +41.6 | 0 | **FAIL** |
-| antxor2_2 | tt_025C_1v80 | 200 | 0 | +44.2 / 3.8 / +34.6 | 0 | pass |
-| antxor2_2 | ss_100C_1v60 | 200 | 55 | +68.6 / 7.4 / +50.6 | 0 | **FAIL** |
+| antmaj3_2 | tt_025C_1v80 | 200 | 0 | +16.3 / 1.8 / +10.8 | 0 | pass |
+| antmaj3_2 | ss_100C_1v60 | 200 | 85 | +25.3 / 3.5 / +14.8 | 0 | **FAIL** |
+| antxor2_2 | tt_025C_1v80 | 200 | 0 | +20.0 / 2.0 / +15.2 | 0 | pass |
+| antxor2_2 | ss_100C_1v60 | 200 | 0 | +31.4 / 3.9 / +22.4 | 0 | pass |
 
 ## Held-1 fan-out
 
@@ -674,16 +674,16 @@ same for all samples.  Limit: held 1 at the cell's verified fan-out (its held_fa
 | antsum_1 | ss_n40C_1v60 | 0 / 4 | 0 / 4 | 4 / 8 | 4 / 10 | 4 / 12 | 4 / 28 | 3 | 0 | pass |
 | antsum_1 | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 / 12 | 6 | 6 | pass |
 | antsum_1 | ff_100C_1v95 | 0 / 0 | 0 / 1 | 0 / 1 | 0 / 6 | 0 / 8 | 8 / 22 | 6 | 2 | pass |
-| antmaj3_2 | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 16 | 8 | 6 | pass |
-| antmaj3_2 | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 1 | 0 / 5 | 0 / 26 | 0 / 45 | 8 | 3 | pass |
-| antmaj3_2 | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 4 | 0 / 12 | 0 / 12 | 8 | 4 | pass |
+| antmaj3_2 | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 12 | 8 | 6 | pass |
+| antmaj3_2 | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 4 | 0 / 5 | 0 / 12 | 0 / 13 | 8 | 3 | pass |
+| antmaj3_2 | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 9 | 0 / 12 | 0 / 16 | 8 | 4 | pass |
 | antmaj3_2 | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 | 8 | pass |
-| antmaj3_2 | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 8 | 6 | pass |
-| antxor2_2 | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 8 | 6 | pass |
-| antxor2_2 | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 1 | 0 / 1 | 0 / 6 | 0 / 14 | 8 | 3 | pass |
-| antxor2_2 | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 4 | 8 | 6 | pass |
+| antmaj3_2 | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 | 8 | pass |
+| antxor2_2 | tt_025C_1v80 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 | 8 | pass |
+| antxor2_2 | ss_100C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 5 | 8 | 6 | pass |
+| antxor2_2 | ss_n40C_1v60 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 4 | 0 / 4 | 8 | 5 | pass |
 | antxor2_2 | ff_n40C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 | 8 | pass |
-| antxor2_2 | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 1 | 8 | 6 | pass |
+| antxor2_2 | ff_100C_1v95 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 8 | 8 | pass |
 
 Side by side: the largest fan-out (k inputs + the wire above) at which each drive keeps a held 1:
 
@@ -728,13 +728,13 @@ inside the measured hold, the output floating).
 | antsum_1 | ss_n40C_1v60 | - | 1.5 GHz | 172.1 / 66.5 | 21.7 | 5.61 | 14.4 | 0.00 / 2.78 / 0.00 / -0.00 | 26.28 |
 | antsum_1 | ff_n40C_1v95 | 3.33 GHz | 2.0 GHz | 83.9 / 37.6 | 35.8 | 6.27 | 23.8 | 0.12 / 2.44 / 0.01 / 0.02 | 26.28 |
 | antsum_1 | ff_100C_1v95 | - | 2.0 GHz | 92.8 / 47.4 | 35.7 | 6.37 | 24.2 | 169.56 / 1.68 / 8.38 / 9.10 | 26.28 |
-| antmaj3_2 | tt_025C_1v80 | 2.00 GHz | 2.0 GHz | 146.2 / 101.4 | 71.0 | 6.29 | 20.4 | 0.56 / 5.80 / 0.02 / 0.04 | 28.15 |
-| antmaj3_2 | ss_100C_1v60 | 1.25 GHz | 1.5 GHz | 221.3 / 155.6 | 53.3 | 6.17 | 15.8 | 3.53 / 6.59 / 0.43 / 0.42 | 28.15 |
-| antmaj3_2 | ss_n40C_1v60 | - | 1.5 GHz | 212.9 / 122.5 | 52.8 | 5.90 | 15.1 | 0.00 / 4.99 / 0.00 / -0.00 | 28.15 |
-| antmaj3_2 | ff_n40C_1v95 | 2.50 GHz | 2.0 GHz | 105.4 / 73.9 | 87.8 | 6.38 | 24.3 | 0.12 / 4.31 / 0.01 / 0.02 | 28.15 |
-| antmaj3_2 | ff_100C_1v95 | - | 2.0 GHz | 117.0 / 92.6 | 87.1 | 6.59 | 25.1 | 169.59 / 1.83 / 16.45 / 16.28 | 28.15 |
-| antxor2_2 | tt_025C_1v80 | 2.00 GHz | 2.0 GHz | 140.0 / 99.7 | 40.6 | 6.16 | 20.0 | 0.56 / 3.15 / 0.02 / 0.05 | 26.28 |
-| antxor2_2 | ss_100C_1v60 | 1.25 GHz | 1.5 GHz | 212.0 / 154.3 | 30.7 | 6.00 | 15.4 | 3.53 / 3.51 / 0.42 / 0.52 | 26.28 |
-| antxor2_2 | ss_n40C_1v60 | - | 1.5 GHz | 205.4 / 120.5 | 30.0 | 5.76 | 14.7 | 0.00 / 2.78 / 0.00 / -0.00 | 26.28 |
-| antxor2_2 | ff_n40C_1v95 | 2.50 GHz | 2.0 GHz | 100.6 / 71.7 | 49.7 | 6.32 | 24.0 | 0.12 / 2.85 / 0.01 / 0.02 | 26.28 |
-| antxor2_2 | ff_100C_1v95 | - | 2.0 GHz | 111.3 / 90.7 | 49.7 | 6.47 | 24.6 | 169.59 / -1.63 / 16.49 / 17.28 | 26.28 |
+| antmaj3_2 | tt_025C_1v80 | 2.00 GHz | 2.0 GHz | 149.1 / 77.2 | 73.3 | 6.84 | 22.2 | 0.56 / 5.86 / 0.02 / 0.06 | 28.15 |
+| antmaj3_2 | ss_100C_1v60 | 1.25 GHz | 1.5 GHz | 225.8 / 118.9 | 55.1 | 6.71 | 17.2 | 3.53 / 6.82 / 0.43 / 0.45 | 28.15 |
+| antmaj3_2 | ss_n40C_1v60 | - | 1.5 GHz | 217.8 / 91.9 | 54.0 | 6.42 | 16.4 | 0.00 / 5.16 / 0.00 / 0.01 | 28.15 |
+| antmaj3_2 | ff_n40C_1v95 | 2.50 GHz | 2.0 GHz | 107.5 / 56.1 | 90.6 | 6.96 | 26.5 | 0.12 / 4.30 / 0.01 / 0.02 | 28.15 |
+| antmaj3_2 | ff_100C_1v95 | - | 2.0 GHz | 119.1 / 71.3 | 90.1 | 7.17 | 27.3 | 169.59 / 2.02 / 16.45 / 17.29 | 28.15 |
+| antxor2_2 | tt_025C_1v80 | 2.00 GHz | 2.0 GHz | 142.9 / 75.9 | 41.6 | 6.59 | 21.4 | 0.56 / 3.15 / 0.02 / 0.05 | 26.28 |
+| antxor2_2 | ss_100C_1v60 | 1.50 GHz | 1.5 GHz | 216.4 / 117.9 | 31.5 | 6.39 | 16.3 | 3.53 / 3.58 / 0.42 / 0.54 | 26.28 |
+| antxor2_2 | ss_n40C_1v60 | - | 1.5 GHz | 210.3 / 90.4 | 30.5 | 6.17 | 15.8 | 0.00 / 2.97 / 0.00 / 0.01 | 26.28 |
+| antxor2_2 | ff_n40C_1v95 | 2.50 GHz | 2.0 GHz | 102.6 / 54.4 | 51.0 | 6.82 | 25.9 | 0.12 / 3.10 / 0.01 / 0.04 | 26.28 |
+| antxor2_2 | ff_100C_1v95 | - | 2.0 GHz | 113.4 / 69.8 | 51.1 | 6.92 | 26.3 | 169.59 / -1.41 / 16.49 / 18.29 | 26.28 |

@@ -265,36 +265,33 @@ are the same ANT blocks with the output stage of anto_2, re-sized for **5 ANT in
 
 * P2 as two 1.26/0.17 fingers (XP2 + XP2B): the rise drive and the output's own capacitance
   against the receivers' coupling (the held 1);
-* N2 = N4 = 0.76/0.15 (1x: 0.55, maj3 0.47).  Schematic, `cdl/ant.cdl` with N2/N4 changed,
-  the five corners at their target clocks, every ordered pair of vectors (bench/ant/schematic.py's
-  run on a copy of the CDL, 2026-12-17):
+* N2 0.76/0.15 and N4 1.26/0.15 (1x: 0.55, maj3 0.47).  Schematic, `cdl/ant.cdl` with N2/N4
+  changed, the five corners at their target clocks, every ordered pair of vectors
+  (bench/ant/schematic.py's run on copies of the CDL, 2026-12-17):
 
-  | N2 = N4 | antxor2_2 | antmaj3_2 | race margin (xor2 / maj3), ps |
-  |---|---|---|---|
-  | 0.70 (xor2) / 0.60 (maj3) | 1 failing sample at ss 100 C (evaluated 0 at 0.23 V > 0.1 VDD) | 38 failing samples at tt, ss 100 C and ff 100 C (evaluated 0, held 0 up to 0.45 V) | +42..+89 / +54..+118 |
-  | **0.76** | pass at every corner | pass at every corner | +36..+75 / +34..+71 |
-  | 1.00 | pass | pass | +19..+37 / +17..+33 |
+  | N2 / N4 | antxor2_2 | antmaj3_2 | race margin (xor2 / maj3), ps | fall to VDD/2 at ss 100 C, ps |
+  |---|---|---|---|---|
+  | 0.70 / 0.70 (xor2), 0.60 / 0.60 (maj3) | 1 failing sample at ss 100 C (evaluated 0 at 0.23 V > 0.1 VDD) | 38 failing samples at tt, ss 100 C and ff 100 C | +42..+89 / +54..+118 | 151 / 184 |
+  | 0.76 / 0.76 | pass at every corner | pass at every corner | +36..+75 / +34..+71 | 137 / 139 |
+  | 1.00 / 1.00 | pass | pass | +19..+37 / +17..+33 | 103 / 104 |
+  | **0.76 / 1.26** | pass | pass | +20..+41 / +18..+37 | 105 / 106 |
 
   The pull-down N4 + N2 must bring the output (three times the 1x load) below 0.1 VDD inside
   the half period at ss 100 C; the race margin (node a against N4 + N2) stays large because the
-  heavier output falls slower.  0.76 um is the widest N2 that keeps the na pad on N2's gate
-  where it is (licon.14, as anto_2's 0.70), so it needs no change of the drawing; every other
-  device is the 1x cell's.
+  heavier output falls slower.  Extracted, N2 = N4 = 0.76 was not enough (at ss 100 C 1 / 5
+  evaluated 0s above 0.1 VDD at 5 inputs + 10 fF, the Monte Carlo 55 / 70 of 200 samples
+  failing: `make margins` at commit 2fbab83), so N4 is the widest the drawing takes (1.26 um,
+  under the 2x stage's CLK pad) while N2 stays at 0.76 um, the widest under its na pad
+  (licon.14): together about the pull-down of N2 = N4 = 1.0 um.
 * Layout: ant.py's generator with the 2x output stage of anto_2 (`x2`), same widths as the 1x
-  cells (14 and 15 sites); `bench/ant/devcheck.py antxor2_2` / `antmaj3_2`: Magic drc(full) and
-  KLayout clean between taps and abutted, LVS match.
-* Post-layout (`make margins`, 2026-12-17, reports/ant_margins.md): the held 1 lasts up to 8
-  inputs + 10 fF at every corner (the 1x cells: 3 to 6, side by side in its "Held-1 fan-out"
-  section), and every sample passes up to 3 inputs + 10 fF at every corner.  At the verified
-  5 inputs + 10 fF the extracted cells are slower than the schematic: at ss 100 C the evaluated
-  0 does not reach 0.1 VDD in 1 (xor2) / 5 (maj3) samples of the full run, so the charge-sharing
-  bench, the clock-slew sweep (tt, ss 100 C, ss -40 C), fmax (1.25 GHz against 1.5 GHz) and the
-  Monte Carlo at ss 100 C (55 / 70 of 200 samples) fail there (UNMET.md U40, U41).
-* What would fix it: a stronger pull-down.  N4 at 1.26 um with N2 at 0.76 um gives at the schematic
-  level the fall of N2 = N4 = 1.0 um (ss 100 C: 105 against 137 ps to VDD/2 at 0.76) with race
-  margins of +18 ps or more; drawn, the nb diffusion steps up to N4's width beside N2's na pad
-  column and Magic drc(full) fails (poly.4, licon.14, a device under the pad), so the cells are
-  at 0.76 um until the output block draws that step (or N2/N4 as two fingers, as P2).
+  cells (14 and 15 sites).  N4 wider than N2: the nb diffusion between them steps up to N4's
+  width `NB_STEP` (licon.14) right of N2, clear of N2's na pad, and keeps poly.7 beyond N4
+  (`NB_STEP_EXTRA` wider; the output block's placement takes it); nb's contacts sit in the tall
+  part, the output's licons below the pads' npc (licon.4).  Every other cell's shapes are
+  unchanged (compared polygon by polygon).  `bench/ant/devcheck.py antxor2_2` / `antmaj3_2`:
+  Magic drc(full) and KLayout clean between taps and abutted, LVS match.
+* Post-layout margins, Monte Carlo and the held-1 fan-out of the 1x and 2x drives side by side:
+  reports/ant_margins.md (`make margins`).
 
 ## "o" cells: the Brent-Kung operator in ANT form (issue 5)
 
