@@ -350,15 +350,15 @@ module ixant12__antmaj3_2 (A, B, CIN, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.123, 0.055);
-    (A => X) = (0.120, 0.055);
-    (B => X) = (0.117, 0.055);
-    (CIN => X) = (0.112, 0.055);
-    $setuphold(negedge CLK, A, 0.119, -0.065);
+    (posedge CLK => (X +: X_d)) = (0.127, 0.046);
+    (A => X) = (0.125, 0.046);
+    (B => X) = (0.122, 0.046);
+    (CIN => X) = (0.117, 0.046);
+    $setuphold(negedge CLK, A, 0.123, -0.069);
     $setup(negedge A, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B, 0.117, -0.066);
+    $setuphold(negedge CLK, B, 0.121, -0.068);
     $setup(negedge B, posedge CLK, 0.000);
-    $setuphold(negedge CLK, CIN, 0.098, -0.046);
+    $setuphold(negedge CLK, CIN, 0.102, -0.049);
     $setup(negedge CIN, posedge CLK, 0.000);
   endspecify
 endmodule
@@ -384,18 +384,18 @@ module ixant12__antxor2_2 (A, A_N, B, B_N, CLK, X
   always @(*) if (CLK) X_q = X_d;   // transparent while CLK = 1
   assign X = X_q;
   specify
-    (posedge CLK => (X +: X_d)) = (0.115, 0.055);
-    (A => X) = (0.112, 0.055);
-    (A_N => X) = (0.113, 0.055);
-    (B => X) = (0.111, 0.055);
-    (B_N => X) = (0.111, 0.055);
-    $setuphold(negedge CLK, A, 0.102, -0.051);
+    (posedge CLK => (X +: X_d)) = (0.119, 0.046);
+    (A => X) = (0.117, 0.046);
+    (A_N => X) = (0.117, 0.046);
+    (B => X) = (0.115, 0.046);
+    (B_N => X) = (0.115, 0.046);
+    $setuphold(negedge CLK, A, 0.105, -0.055);
     $setup(negedge A, posedge CLK, 0.000);
-    $setuphold(negedge CLK, A_N, 0.102, -0.051);
+    $setuphold(negedge CLK, A_N, 0.106, -0.055);
     $setup(negedge A_N, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B, 0.111, -0.061);
+    $setuphold(negedge CLK, B, 0.115, -0.064);
     $setup(negedge B, posedge CLK, 0.000);
-    $setuphold(negedge CLK, B_N, 0.111, -0.061);
+    $setuphold(negedge CLK, B_N, 0.115, -0.064);
     $setup(negedge B_N, posedge CLK, 0.000);
   endspecify
 endmodule

@@ -173,7 +173,7 @@ def leaf_deck(corner: str, nets: dict[str, Net], c_clk: float, ks: dict[str, lis
     sec, temp, vdd = B.CORNERS[corner]
     r = IN_SLEW / 0.6
     lines = [f".include {n.path.resolve()}" for n in nets.values()]
-    lines += [f"VDD vdd 0 {vdd}", f"VIN in 0 PULSE(0 {vdd} 0.2n {r:.4e} {r:.4e} 1n 2.4n)"]
+    lines += [f"VDD vdd 0 {vdd}", f"VIN in 0 PULSE(0 {vdd} 0.2n {r:.4e} {r:.4e} 2n 4.4n)"]   # 2 ns high: the slowest edges finish
     meas = []
     duts = [(cell, k, wire(k), f"{tag(cell)}_{k}") for cell, kk in ks.items() for k in kk]
     if ref:
@@ -193,7 +193,7 @@ def leaf_deck(corner: str, nets: dict[str, Net], c_clk: float, ks: dict[str, lis
                       tb.inst(f"XC{j}", cell, n.ports, {"A": f"ci{j}", "X": f"oc{j}"}),
                       f"CC{j} oc{j} 0 {REQ_PINS * c_clk + wire(REQ_PINS):.5e}"]
             meas.append(f"meas tran qin_{tag(cell)} integ i(VC{j}) from=0.1n to=1.1n")
-    body = "\n".join(lines) + "\n.tran 1p 2.4n\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
+    body = "\n".join(lines) + "\n.tran 1p 4.4n\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n"
     return sim.Deck(name or f"leaf_{corner}", body, sec, temp)
 
 

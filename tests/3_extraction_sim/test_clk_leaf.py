@@ -39,8 +39,8 @@ def report_edges(text: str, corner: str, cell: str) -> dict[int, tuple[float, fl
 def test_limit_and_c_clk_come_from_the_margins_report():
     lim = leaf.read_limits()
     assert lim.slew_ps[CORNER] == 150.0
-    assert lim.c_clk_f == pytest.approx(6.29e-15)
-    assert lim.buf2[CORNER][8] == (333.0, 213.0)
+    assert lim.c_clk_f == pytest.approx(6.84e-15)
+    assert lim.buf2[CORNER][8] == (356.0, 227.0)
 
 
 def test_limit_reader_fails_without_the_clock_slew_section(tmp_path):

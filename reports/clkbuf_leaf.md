@@ -1,12 +1,12 @@
 # Clock-tree leaf: ixant12__clkbuf_4 (issue 16)
 
-Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 6` on 2026-12-17 at commit 2fbab83, 8 ngspice decks (single-threaded, at most 6 at a time), wall time 60 s.
+Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 4` on 2026-12-17 at commit 580a5dd (with uncommitted changes), 8 ngspice decks (single-threaded, at most 4 at a time), wall time 92 s.
 
-Each buffer (Magic-extracted with parasitic C: ours from the library GDS, the kit's sky130_fd_sc_hd__clkbuf_4 from the kit GDS as a reference) drives k ANT CLK pins of 6.29 fF each (the largest C_clk, reports/ant_margins.md section 2) plus wire(k) = 10 fF + 1 fF x (k - 1), its input a 50 ps 20-80 % edge; output 20-80 % rise / fall (ps).
+Each buffer (Magic-extracted with parasitic C: ours from the library GDS, the kit's sky130_fd_sc_hd__clkbuf_4 from the kit GDS as a reference) drives k ANT CLK pins of 6.84 fF each (the largest C_clk, reports/ant_margins.md section 2) plus wire(k) = 10 fF + 1 fF x (k - 1), its input a 50 ps 20-80 % edge; output 20-80 % rise / fall (ps).
 
 Wire: the buf_2 table's 10 fF plus 1 fF per further pin; 8 pins get 17 fF, 200 um of met1 at the kit's nom met1 capacitance (sky130_fd_sc_hd__nom.tlef: 25.78e-6 pF/um2 x 0.14 um + 2 x 40.567e-6 pF/um = 0.085 fF/um), for 8 ANT cells of at most 6.90 um each (55 um abutted in a row).
 
-**Limit.** The ANT cells' clock-slew limit at each corner is the smallest "max passing" CLK 20-80 % slew over the ANT cells in reports/ant_margins.md section 2 (the functional run at the target clock vs CLK slew): tt_025C_1v80 120 ps, ss_100C_1v60 150 ps, ss_n40C_1v60 169 ps, ff_n40C_1v95 120 ps, ff_100C_1v95 90 ps. At ss_100C_1v60 that is 150 ps (180 ps, the next slew run there, fails; the largest slew whose ramp fits T/2 there is 188 ps). At tt and ff the largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, not where the cells fail.  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there: antmaj3_2 at tt_025C_1v80, antmaj3_2 at ss_100C_1v60, antmaj3_2 at ss_n40C_1v60, antxor2_2 at tt_025C_1v80, antxor2_2 at ss_100C_1v60, antxor2_2 at ss_n40C_1v60.
+**Limit.** The ANT cells' clock-slew limit at each corner is the smallest "max passing" CLK 20-80 % slew over the ANT cells in reports/ant_margins.md section 2 (the functional run at the target clock vs CLK slew): tt_025C_1v80 120 ps, ss_100C_1v60 150 ps, ss_n40C_1v60 162 ps, ff_n40C_1v95 120 ps, ff_100C_1v95 120 ps. At ss_100C_1v60 that is 150 ps (180 ps, the next slew run there, fails; the largest slew whose ramp fits T/2 there is 188 ps). At tt and ff the largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, not where the cells fail.  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there: antmaj3_2 at tt_025C_1v80, antmaj3_2 at ss_100C_1v60, antmaj3_2 at ss_n40C_1v60, antxor2_2 at ss_100C_1v60, antxor2_2 at ss_n40C_1v60.
 
 ## Largest number of CLK pins per leaf
 
@@ -14,13 +14,13 @@ The largest k (of 1 .. 16) with the slower output edge of every leaf of 1 .. k p
 
 | corner | limit | ixant12__clkbuf_4 | ixant12__buf_2 | sky130_fd_sc_hd__clkbuf_4 |
 |---|---|---|---|---|
-| tt_025C_1v80 | 120 ps | 11 | 2 | 4 |
-| ss_100C_1v60 | 150 ps | 10 | 2 | 3 |
-| ss_n40C_1v60 | 169 ps | 10 | 1 | 2 |
-| ff_n40C_1v95 | 120 ps | 14 | 2 | 5 |
-| ff_100C_1v95 | 90 ps | 9 | 2 | 3 |
+| tt_025C_1v80 | 120 ps | 10 | 2 | 3 |
+| ss_100C_1v60 | 150 ps | 9 | 2 | 3 |
+| ss_n40C_1v60 | 162 ps | 9 | 1 | 2 |
+| ff_n40C_1v95 | 120 ps | 13 | 2 | 4 |
+| ff_100C_1v95 | 120 ps | 13 | 3 | 4 |
 
-Requirement (ss_100C_1v60, at least 8 pins + wire within 150 ps): ixant12__clkbuf_4 drives 10 pins there: **met**.
+Requirement (ss_100C_1v60, at least 8 pins + wire within 150 ps): ixant12__clkbuf_4 drives 9 pins there: **met**.
 
 ## Output slew vs pins
 
@@ -28,21 +28,21 @@ rise / fall (ps), 20-80 %:
 
 | corner | cell | k = 1 | k = 2 | k = 4 | k = 6 | k = 8 | k = 10 | k = 12 | k = 14 | k = 16 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | ixant12__clkbuf_4 | 42 / 39 | 49 / 45 | 63 / 59 | 78 / 72 | 92 / 85 | 107 / 98 | 123 / 111 | 138 / 124 | 154 / 138 |
-| tt_025C_1v80 | ixant12__buf_2 | 81 / 50 | 110 / 64 | 170 / 93 | 229 / 123 | 289 / 153 | 348 / 184 | 408 / 214 | 467 / 245 | 527 / 276 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 60 / 50 | 78 / 61 | 115 / 84 | 152 / 107 | 190 / 130 | 228 / 154 | 266 / 177 | 304 / 201 | 343 / 226 |
-| ss_100C_1v60 | ixant12__clkbuf_4 | 60 / 55 | 70 / 66 | 88 / 86 | 106 / 107 | 125 / 127 | 144 / 148 | 163 / 169 | 182 / 190 | 202 / 211 |
-| ss_100C_1v60 | ixant12__buf_2 | 105 / 75 | 143 / 97 | 218 / 143 | 294 / 189 | 370 / 236 | 446 / 283 | 521 / 330 | 597 / 378 | 673 / 426 |
-| ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | 88 / 79 | 112 / 98 | 162 / 137 | 213 / 176 | 264 / 216 | 315 / 256 | 367 / 296 | 419 / 337 | 471 / 379 |
-| ss_n40C_1v60 | ixant12__clkbuf_4 | 56 / 51 | 68 / 59 | 91 / 76 | 115 / 92 | 139 / 109 | 164 / 125 | 189 / 142 | 214 / 159 | 239 / 175 |
-| ss_n40C_1v60 | ixant12__buf_2 | 128 / 65 | 176 / 82 | 270 / 118 | 365 / 155 | 460 / 193 | 555 / 231 | 650 / 270 | 745 / 311 | 837 / 369 |
-| ss_n40C_1v60 | sky130_fd_sc_hd__clkbuf_4 | 104 / 73 | 138 / 89 | 206 / 120 | 275 / 151 | 345 / 182 | 414 / 215 | 483 / 248 | 553 / 282 | 622 / 317 |
-| ff_n40C_1v95 | ixant12__clkbuf_4 | 33 / 31 | 39 / 35 | 51 / 45 | 64 / 53 | 77 / 62 | 91 / 71 | 105 / 80 | 118 / 89 | 132 / 98 |
-| ff_n40C_1v95 | ixant12__buf_2 | 71 / 37 | 98 / 47 | 152 / 67 | 206 / 88 | 259 / 109 | 313 / 130 | 367 / 152 | 421 / 173 | 474 / 195 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | 51 / 39 | 67 / 47 | 100 / 62 | 134 / 77 | 168 / 93 | 203 / 108 | 237 / 124 | 271 / 141 | 306 / 157 |
-| ff_100C_1v95 | ixant12__clkbuf_4 | 37 / 34 | 43 / 40 | 55 / 52 | 67 / 63 | 79 / 75 | 91 / 86 | 103 / 97 | 116 / 109 | 129 / 121 |
-| ff_100C_1v95 | ixant12__buf_2 | 65 / 44 | 89 / 56 | 136 / 82 | 184 / 108 | 232 / 135 | 280 / 161 | 328 / 188 | 376 / 216 | 424 / 243 |
-| ff_100C_1v95 | sky130_fd_sc_hd__clkbuf_4 | 53 / 45 | 68 / 54 | 99 / 73 | 131 / 91 | 163 / 111 | 196 / 130 | 229 / 150 | 262 / 170 | 294 / 191 |
+| tt_025C_1v80 | ixant12__clkbuf_4 | 42 / 39 | 50 / 46 | 65 / 61 | 81 / 75 | 97 / 89 | 113 / 103 | 130 / 117 | 146 / 131 | 163 / 146 |
+| tt_025C_1v80 | ixant12__buf_2 | 83 / 51 | 115 / 67 | 179 / 98 | 243 / 130 | 307 / 162 | 371 / 195 | 435 / 228 | 499 / 261 | 563 / 294 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | 62 / 51 | 81 / 63 | 121 / 87 | 161 / 112 | 202 / 137 | 243 / 163 | 284 / 188 | 325 / 214 | 366 / 240 |
+| ss_100C_1v60 | ixant12__clkbuf_4 | 61 / 56 | 71 / 67 | 91 / 89 | 111 / 111 | 131 / 133 | 151 / 156 | 172 / 178 | 192 / 201 | 213 / 224 |
+| ss_100C_1v60 | ixant12__buf_2 | 108 / 77 | 148 / 101 | 230 / 150 | 311 / 199 | 393 / 250 | 474 / 300 | 556 / 351 | 637 / 402 | 719 / 453 |
+| ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | 90 / 80 | 116 / 101 | 170 / 142 | 224 / 185 | 279 / 228 | 335 / 271 | 391 / 315 | 447 / 359 | 503 / 403 |
+| ss_n40C_1v60 | ixant12__clkbuf_4 | 57 / 51 | 70 / 61 | 95 / 78 | 120 / 96 | 147 / 114 | 173 / 132 | 200 / 149 | 227 / 167 | 254 / 186 |
+| ss_n40C_1v60 | ixant12__buf_2 | 132 / 66 | 183 / 85 | 285 / 124 | 387 / 163 | 489 / 203 | 591 / 244 | 693 / 285 | 795 / 325 | 897 / 366 |
+| ss_n40C_1v60 | sky130_fd_sc_hd__clkbuf_4 | 107 / 74 | 143 / 91 | 217 / 124 | 291 / 158 | 366 / 192 | 440 / 227 | 515 / 262 | 589 / 297 | 664 / 333 |
+| ff_n40C_1v95 | ixant12__clkbuf_4 | 33 / 31 | 40 / 36 | 53 / 46 | 67 / 55 | 81 / 65 | 96 / 75 | 111 / 84 | 126 / 94 | 141 / 104 |
+| ff_n40C_1v95 | ixant12__buf_2 | 73 / 38 | 102 / 49 | 160 / 71 | 218 / 93 | 276 / 115 | 333 / 138 | 391 / 161 | 449 / 185 | 507 / 208 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | 52 / 40 | 69 / 48 | 105 / 64 | 142 / 81 | 179 / 97 | 216 / 114 | 252 / 132 | 289 / 149 | 326 / 167 |
+| ff_100C_1v95 | ixant12__clkbuf_4 | 37 / 35 | 44 / 41 | 57 / 54 | 70 / 66 | 83 / 78 | 96 / 90 | 109 / 103 | 123 / 115 | 136 / 128 |
+| ff_100C_1v95 | ixant12__buf_2 | 67 / 45 | 92 / 58 | 144 / 86 | 195 / 114 | 247 / 143 | 298 / 172 | 350 / 201 | 401 / 230 | 453 / 259 |
+| ff_100C_1v95 | sky130_fd_sc_hd__clkbuf_4 | 54 / 46 | 70 / 56 | 104 / 75 | 138 / 96 | 173 / 116 | 208 / 138 | 244 / 159 | 279 / 181 | 314 / 203 |
 
 ## Delay and input capacitance
 
@@ -50,11 +50,11 @@ rise / fall (ps), 20-80 %:
 
 | corner | ixant12__clkbuf_4 delay | ixant12__clkbuf_4 C_in | ixant12__buf_2 delay | ixant12__buf_2 C_in | sky130_fd_sc_hd__clkbuf_4 delay | sky130_fd_sc_hd__clkbuf_4 C_in |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 179 / 185 | 3.03 | 258 / 207 | 2.72 | 238 / 239 | 2.31 |
-| ss_100C_1v60 | 255 / 256 | 2.99 | 339 / 293 | 2.68 | 355 / 360 | 2.27 |
-| ss_n40C_1v60 | 256 / 268 | 2.80 | 405 / 282 | 2.54 | 405 / 380 | 2.15 |
-| ff_n40C_1v95 | 137 / 145 | 3.06 | 224 / 159 | 2.76 | 192 / 186 | 2.34 |
-| ff_100C_1v95 | 146 / 149 | 3.20 | 206 / 170 | 2.86 | 198 / 196 | 2.46 |
+| tt_025C_1v80 | 183 / 188 | 3.03 | 270 / 214 | 2.72 | 246 / 245 | 2.31 |
+| ss_100C_1v60 | 260 / 261 | 2.99 | 354 / 306 | 2.68 | 366 / 369 | 2.27 |
+| ss_n40C_1v60 | 261 / 273 | 2.80 | 425 / 296 | 2.54 | 420 / 389 | 2.15 |
+| ff_n40C_1v95 | 140 / 148 | 3.06 | 235 / 164 | 2.76 | 199 / 190 | 2.34 |
+| ff_100C_1v95 | 149 / 153 | 3.20 | 215 / 176 | 2.86 | 205 / 201 | 2.46 |
 
 ## Sizing runs
 
@@ -62,11 +62,11 @@ buf.clkbuf drawn with other sizes (bench/clk/leaf.py SIZING; bench-only cells), 
 
 | variant | sites | first stage N / P | output stage | tt_025C_1v80 slew | tt_025C_1v80 delay | tt_025C_1v80 pins | ss_100C_1v60 slew | ss_100C_1v60 delay | ss_100C_1v60 pins | ss_n40C_1v60 slew | ss_n40C_1v60 delay | ss_n40C_1v60 pins |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sz_4x055_s065 | 8 | 0.65 / 1.40 | 4 x 0.55 / 1.45 | 106 / 104 | 161 / 190 | 9 | 138 / 159 | 224 / 267 | 7 | 164 / 133 | 233 / 272 | 8 |
-| sz_4x065_s065 | 8 | 0.65 / 1.40 | 4 x 0.65 / 1.45 | 107 / 88 | 165 / 179 | 9 | 140 / 133 | 229 / 248 | 8 | 166 / 113 | 239 / 257 | 8 |
-| sz_4x060_s050 | 8 | 0.50 / 1.45 | 4 x 0.60 / 1.45 | 109 / 94 | 186 / 180 | 9 | 145 / 143 | 266 / 250 | 8 | 168 / 120 | 271 / 257 | 8 |
-| sz_5x055_s065 | 9 | 0.65 / 1.40 | 5 x 0.55 / 1.45 | 89 / 90 | 161 / 192 | 12 | 118 / 135 | 225 / 267 | 9 | 136 / 116 | 228 / 280 | 10 |
-| sz_5x058_s055 (chosen) | 9 | 0.55 / 1.45 | 5 x 0.58 / 1.45 | 92 / 85 | 179 / 185 | 11 | 125 / 127 | 255 / 256 | 10 | 139 / 109 | 256 / 268 | 10 |
+| sz_4x055_s065 | 8 | 0.65 / 1.40 | 4 x 0.55 / 1.45 | 112 / 109 | 165 / 195 | 8 | 146 / 168 | 229 / 273 | 6 | 174 / 140 | 240 / 278 | 7 |
+| sz_4x065_s065 | 8 | 0.65 / 1.40 | 4 x 0.65 / 1.45 | 112 / 93 | 169 / 183 | 8 | 147 / 140 | 235 / 254 | 8 | 175 / 118 | 245 / 262 | 7 |
+| sz_4x060_s050 | 8 | 0.50 / 1.45 | 4 x 0.60 / 1.45 | 115 / 99 | 190 / 184 | 8 | 153 / 151 | 271 / 257 | 7 | 177 / 126 | 278 / 262 | 7 |
+| sz_5x055_s065 | 9 | 0.65 / 1.40 | 5 x 0.55 / 1.45 | 93 / 94 | 164 / 196 | 11 | 124 / 142 | 230 / 273 | 8 | 143 / 121 | 234 / 284 | 9 |
+| sz_5x058_s055 (chosen) | 9 | 0.55 / 1.45 | 5 x 0.58 / 1.45 | 97 / 89 | 183 / 188 | 10 | 131 / 133 | 260 / 261 | 9 | 147 / 114 | 261 / 273 | 9 |
 
 ## Check of this bench against reports/ant_margins.md
 
@@ -74,8 +74,8 @@ ixant12__buf_2 with k = 8 and 10 fF of wire (the report's point), rise / fall (p
 
 | corner | this bench | reports/ant_margins.md |
 |---|---|---|
-| tt_025C_1v80 | 260 / 139 | 260 / 139 |
-| ss_100C_1v60 | 333 / 213 | 333 / 213 |
-| ss_n40C_1v60 | 415 / 174 | 415 / 174 |
-| ff_n40C_1v95 | 234 / 99 | 234 / 99 |
-| ff_100C_1v95 | 209 / 122 | 209 / 122 |
+| tt_025C_1v80 | 278 / 148 | 278 / 148 |
+| ss_100C_1v60 | 356 / 227 | 356 / 227 |
+| ss_n40C_1v60 | 443 / 185 | 443 / 186 |
+| ff_n40C_1v95 | 250 / 105 | 250 / 105 |
+| ff_100C_1v95 | 224 / 130 | 224 / 130 |

@@ -41,7 +41,7 @@ also in reports/energy.json, which the datasheets (lib/datasheets/) quote.
 * Cells with two outputs (anto: GO, PO): each output has its own 5 fF and is checked; the
   reference is a21o_1 (GO = GH + GL.PH) beside and2_1 (PO = PH.PL), the same inputs.
 
-Run: 18 rows, -j 2, wall 162 s; rows of ixant12__antmaj3_2, ixant12__antxor2_2, ixant12__clkbuf_4 added later by `energy.py --add --cells ...` (-j 3, wall 22 s), the other rows from that run.
+Run: 18 rows, -j 2, wall 162 s; rows of ixant12__antmaj3_2, ixant12__antxor2_2, ixant12__clkbuf_4 added later by `energy.py --add --cells ...` (-j 3, wall 20 s), the other rows from that run.
 
 ## Energy
 
@@ -59,8 +59,8 @@ clock-pin energy.
 | antmaj3_1 | maj3_1 | 500 | 48.60 | - | 20.09 | 5.47 | 10.52 | 6.88 | 4.62 | 6.53 | 0 / 0 |
 | antxor2_1 | xor2_1 | 500 | 47.75 | 5.74 | 20.23 | 6.15 | 13.45 | 6.89 | 3.55 | 5.48 | 0 / 0 |
 | antsum_1 | xor2_1 | 500 | 43.33 | 5.24 | 20.15 | 5.90 | 12.04 | 6.58 | 3.60 | 5.71 | 0 / 0 |
-| antmaj3_2 | maj3_2 | 500 | 50.28 | - | 21.26 | 5.20 | 17.01 | 7.88 | 2.96 | 4.21 | 0 / 0 |
-| antxor2_2 | xor2_2 | 500 | 39.55 | 4.72 | 20.85 | 5.34 | 17.73 | 12.22 | 2.23 | 3.67 | 0 / 0 |
+| antmaj3_2 | maj3_2 | 500 | 51.89 | - | 23.09 | 5.20 | 17.01 | 7.88 | 3.05 | 4.41 | 0 / 0 |
+| antxor2_2 | xor2_2 | 500 | 40.88 | 4.72 | 22.67 | 5.34 | 17.73 | 12.22 | 2.31 | 3.85 | 0 / 0 |
 | eq4_1 | 4 x xnor2_1 + nand4_1 | 3200 | 168.91 | - | 19.48 | 9.70 | 37.17 | 28.71 | 4.54 | 5.07 | 0 / 0 |
 | eq4nf_1 | 4 x xnor2_1 + nand4_1 | 3200 | 172.31 | - | 17.92 | 33.54 | 36.14 | 28.31 | 4.77 | 5.26 | 0 / 0 |
 | eq4k_1 | 4 x xnor2_1 + nand4_1 | 3200 | 181.28 | - | 19.46 | 10.51 | 38.94 | 30.54 | 4.66 | 5.16 | 0 / 0 |
@@ -82,8 +82,8 @@ clock-pin energy.
 | antmaj3_1 | 28.15 | 10.01 | 2.81 | 0.1315 (CLK->X) | 0.3638 (maj3_1 C->X) | 0.36 |
 | antxor2_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->X) | 0.1735 (xor2_1 A->X) | 0.72 |
 | antsum_1 | 26.28 | 8.76 | 3.00 | 0.1250 (CLK->S) | 0.1735 (xor2_1 A->X) | 0.72 |
-| antmaj3_2 | 28.15 | 11.26 | 2.50 | 0.1232 (CLK->X) | 0.3106 (maj3_2 C->X) | 0.40 |
-| antxor2_2 | 26.28 | 16.27 | 1.62 | 0.1153 (CLK->X) | 0.1706 (xor2_2 A->X) | 0.68 |
+| antmaj3_2 | 28.15 | 11.26 | 2.50 | 0.1273 (CLK->X) | 0.3106 (maj3_2 C->X) | 0.41 |
+| antxor2_2 | 26.28 | 16.27 | 1.62 | 0.1192 (CLK->X) | 0.1706 (xor2_2 A->X) | 0.70 |
 | eq4_1 | 56.30 | 41.29 | 1.36 | 0.7018 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 2.57 |
 | eq4nf_1 | 56.30 | 41.29 | 1.36 | not in our Liberty | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | - |
 | eq4k_1 | 65.69 | 41.29 | 1.59 | 0.7557 (CLK->Y) | 0.2727 (xnor2_1 A->Y + nand4_1 C->Y) | 2.77 |

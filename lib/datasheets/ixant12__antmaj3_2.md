@@ -29,10 +29,10 @@ Capacitance (rise / fall, fF) from the Liberty files.
 
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| A | input | signal | 3.277 / 3.667 | 3.012 / 3.545 | 3.738 / 3.774 |
-| B | input | signal | 3.814 / 4.037 | 3.656 / 3.915 | 4.118 / 4.137 |
+| A | input | signal | 3.277 / 3.667 | 3.438 / 3.545 | 3.738 / 3.774 |
+| B | input | signal | 3.816 / 4.038 | 3.834 / 3.917 | 4.119 / 4.139 |
 | CIN | input | signal | 1.585 / 1.802 | 1.491 / 1.742 | 1.831 / 1.854 |
-| CLK | input | clock | 6.240 / 6.254 | 6.079 / 6.139 | 6.430 / 6.348 |
+| CLK | input | clock | 6.710 / 6.802 | 6.491 / 6.663 | 7.089 / 6.916 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -53,7 +53,7 @@ From the hand CDL (cdl/ant.cdl), the netlist LVS matches the layout to; W, L in 
 | XN1 | nfet_01v8 | 1.26 | 0.15 | nx | CLK | VGND |
 | XN2 | nfet_01v8 | 0.76 | 0.15 | nb | na | VGND |
 | XN3 | nfet_01v8 | 0.42 | 1 | na | nb | VGND |
-| XN4 | nfet_01v8 | 0.76 | 0.15 | X | CLK | nb |
+| XN4 | nfet_01v8 | 1.26 | 0.15 | X | CLK | nb |
 | XNA1 | nfet_01v8 | 1.26 | 0.15 | na | A | m1 |
 | XNB1 | nfet_01v8 | 1.26 | 0.15 | m1 | B | nx |
 | XNC | nfet_01v8 | 1.26 | 0.15 | na | CIN | m2 |
@@ -72,26 +72,26 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A -> X | combinational | 0.1203 / - | 0.1828 / - | 0.0861 / - |
-| B -> X | combinational | 0.1173 / - | 0.1793 / - | 0.0837 / - |
-| CIN -> X | combinational | 0.1123 / - | 0.1685 / - | 0.0814 / - |
-| CLK -> X | rising_edge | 0.1232 / 0.0549 | 0.1884 / 0.0808 | 0.0878 / 0.0404 |
+| A -> X | combinational | 0.1249 / - | 0.1892 / - | 0.0893 / - |
+| B -> X | combinational | 0.1216 / - | 0.1853 / - | 0.0867 / - |
+| CIN -> X | combinational | 0.1169 / - | 0.1750 / - | 0.0846 / - |
+| CLK -> X | rising_edge | 0.1273 / 0.0462 | 0.1943 / 0.0668 | 0.0906 / 0.0340 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A | rise | -0.0654 | -0.1021 | -0.0397 |
-| hold_falling | B | rise | -0.0658 | -0.1047 | -0.0393 |
-| hold_falling | CIN | rise | -0.0460 | -0.0734 | -0.0256 |
-| setup_falling | A | rise | 0.1186 | 0.1850 | 0.0805 |
-| setup_falling | B | rise | 0.1174 | 0.1835 | 0.0794 |
-| setup_falling | CIN | rise | 0.0983 | 0.1518 | 0.0653 |
-| setup_rising | A | fall | -0.0512 | -0.0724 | -0.0340 |
-| setup_rising | B | fall | -0.0571 | -0.0812 | -0.0378 |
-| setup_rising | CIN | fall | -0.0674 | -0.0985 | -0.0444 |
+| hold_falling | A | rise | -0.0687 | -0.1079 | -0.0416 |
+| hold_falling | B | rise | -0.0683 | -0.1098 | -0.0410 |
+| hold_falling | CIN | rise | -0.0488 | -0.0787 | -0.0276 |
+| setup_falling | A | rise | 0.1226 | 0.1920 | 0.0829 |
+| setup_falling | B | rise | 0.1206 | 0.1901 | 0.0817 |
+| setup_falling | CIN | rise | 0.1017 | 0.1588 | 0.0677 |
+| setup_rising | A | fall | -0.0514 | -0.0728 | -0.0339 |
+| setup_rising | B | fall | -0.0571 | -0.0812 | -0.0377 |
+| setup_rising | CIN | fall | -0.0673 | -0.0981 | -0.0444 |
 
-Max output load (Liberty max_capacitance, tt): X 267.000 fF.
+Max output load (Liberty max_capacitance, tt): X 357.000 fF.
 
 ## Leakage
 
@@ -99,25 +99,25 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 2.961 | 0.03855 | 11.57 |
-| ss_100C_1v60 | 4.445 | 0.6279 | 11.71 |
-| ff_n40C_1v95 | 2.33 | 0.02329 | 9.819 |
+| tt_025C_1v80 | 2.965 | 0.03855 | 11.59 |
+| ss_100C_1v60 | 4.479 | 0.6367 | 11.82 |
+| ff_n40C_1v95 | 2.473 | 0.02328 | 10.34 |
 
 ## Dynamic margins
 
-From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 186 of 198 checks pass.
+From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 189 of 198 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | pass | time margin +30.4 ps (ff_n40C_1v95); a min - VM +0.847 V (ss_100C_1v60); limit > 0 |
-| 2 clock slew | **FAIL** at ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80 | largest passing CLK 20-80 % slew 10 ps against 169 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60) |
-| 3 charge sharing | **FAIL** at ss_100C_1v60 | a min - VM +0.702 V (ss_100C_1v60); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | pass | time margin +12.3 ps (ff_n40C_1v95); a min - VM +0.840 V (ss_100C_1v60); limit > 0 |
+| 2 clock slew | **FAIL** at ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80 | largest passing CLK 20-80 % slew 0 ps against 176 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | **FAIL** at ss_100C_1v60, ss_n40C_1v60 | a min - VM +0.699 V (ss_100C_1v60); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.5 VDD (ff_n40C_1v95); budget 0.30 VDD |
 
 Max clock frequency (full functional run passes at this period and every longer one swept): ff_n40C_1v95: 2.50 GHz; ss_100C_1v60: 1.25 GHz; tt_025C_1v80: 2.00 GHz.
 
-Mismatch Monte Carlo: ss_100C_1v60: 70 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
+Mismatch Monte Carlo: ss_100C_1v60: 85 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
@@ -125,12 +125,12 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 
 | | ours | kit (maj3_2) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 50.28 | 17.01 | 2.96 |
-| clock pin (CMOS driver's energy), fJ | 21.26 | - | - |
-| total incl. inverters and clock pin, fJ | 71.54 | 17.01 | 4.21 |
+| VPWR energy per cycle, fJ | 51.89 | 17.01 | 3.05 |
+| clock pin (CMOS driver's energy), fJ | 23.09 | - | - |
+| total incl. inverters and clock pin, fJ | 74.99 | 17.01 | 4.41 |
 | input pins (driver's energy), fJ | 5.20 | 7.88 | 0.66 |
 | area, um^2 | 28.15 | 11.26 | 2.50 |
-| delay tt, ns (CLK->X / maj3_2 C->X) | 0.1232 | 0.3106 | 0.40 |
+| delay tt, ns (CLK->X / maj3_2 C->X) | 0.1273 | 0.3106 | 0.41 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -139,4 +139,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Inputs: from cells evaluating on the opposite phase (clocked by CLKB, the complement of CLK) or static logic that settles while CLK = 0; they must be stable while CLK = 1 (a 1 -> 0 change during evaluation cannot recharge node a).
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1.
-* CLK edge: largest passing CLK 20-80 % slew 10 ps against 169 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
+* CLK edge: largest passing CLK 20-80 % slew 0 ps against 176 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60).

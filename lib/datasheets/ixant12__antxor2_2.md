@@ -28,10 +28,10 @@ Capacitance (rise / fall, fF) from the Liberty files.
 | pin | direction | use | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
 | A | input | signal | 1.603 / 1.842 | 1.505 / 1.782 | 1.870 / 1.893 |
-| A_N | input | signal | 1.640 / 1.789 | 1.683 / 1.729 | 1.817 / 1.841 |
+| A_N | input | signal | 1.560 / 1.789 | 1.458 / 1.729 | 1.817 / 1.841 |
 | B | input | signal | 1.816 / 1.836 | 1.673 / 1.777 | 1.874 / 1.886 |
 | B_N | input | signal | 1.756 / 1.794 | 1.707 / 1.736 | 1.832 / 1.844 |
-| CLK | input | clock | 6.127 / 6.137 | 5.966 / 6.023 | 6.317 / 6.232 |
+| CLK | input | clock | 6.597 / 6.686 | 6.378 / 6.547 | 6.976 / 6.801 |
 | VGND | inout | ground | - | - | - |
 | VNB | inout | ground | - | - | - |
 | VPB | inout | power | - | - | - |
@@ -52,7 +52,7 @@ From the hand CDL (cdl/ant.cdl), the netlist LVS matches the layout to; W, L in 
 | XN1 | nfet_01v8 | 1.26 | 0.15 | nx | CLK | VGND |
 | XN2 | nfet_01v8 | 0.76 | 0.15 | nb | na | VGND |
 | XN3 | nfet_01v8 | 0.42 | 1 | na | nb | VGND |
-| XN4 | nfet_01v8 | 0.76 | 0.15 | X | CLK | nb |
+| XN4 | nfet_01v8 | 1.26 | 0.15 | X | CLK | nb |
 | XNA | nfet_01v8 | 1.26 | 0.15 | na | A | m1 |
 | XNBN | nfet_01v8 | 1.26 | 0.15 | m1 | B_N | nx |
 | XNAN | nfet_01v8 | 1.26 | 0.15 | na | A_N | m2 |
@@ -70,30 +70,30 @@ From the Liberty NLDM tables at 0.05 ns input transition and 5 fF load (bilinear
 
 | arc | type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| A -> X | combinational | 0.1125 / - | 0.1692 / - | 0.0814 / - |
-| A_N -> X | combinational | 0.1127 / - | 0.1695 / - | 0.0815 / - |
-| B -> X | combinational | 0.1112 / - | 0.1692 / - | 0.0798 / - |
-| B_N -> X | combinational | 0.1111 / - | 0.1691 / - | 0.0798 / - |
-| CLK -> X | rising_edge | 0.1153 / 0.0552 | 0.1771 / 0.0812 | 0.0816 / 0.0406 |
+| A -> X | combinational | 0.1170 / - | 0.1756 / - | 0.0845 / - |
+| A_N -> X | combinational | 0.1172 / - | 0.1759 / - | 0.0847 / - |
+| B -> X | combinational | 0.1154 / - | 0.1750 / - | 0.0829 / - |
+| B_N -> X | combinational | 0.1153 / - | 0.1750 / - | 0.0828 / - |
+| CLK -> X | rising_edge | 0.1192 / 0.0464 | 0.1827 / 0.0671 | 0.0842 / 0.0341 |
 
 Constraints (data vs CLK; 0.05 ns on both pins; worst over `when`), ns:
 
 | check | pin | data edge | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|---|
-| hold_falling | A | rise | -0.0513 | -0.0805 | -0.0297 |
-| hold_falling | A_N | rise | -0.0513 | -0.0805 | -0.0304 |
-| hold_falling | B | rise | -0.0614 | -0.0960 | -0.0372 |
-| hold_falling | B_N | rise | -0.0614 | -0.0956 | -0.0372 |
-| setup_falling | A | rise | 0.1016 | 0.1565 | 0.0684 |
-| setup_falling | A_N | rise | 0.1016 | 0.1565 | 0.0684 |
-| setup_falling | B | rise | 0.1113 | 0.1723 | 0.0755 |
-| setup_falling | B_N | rise | 0.1106 | 0.1723 | 0.0755 |
-| setup_rising | A | fall | -0.0592 | -0.0867 | -0.0389 |
-| setup_rising | A_N | fall | -0.0592 | -0.0858 | -0.0389 |
-| setup_rising | B | fall | -0.0525 | -0.0751 | -0.0348 |
-| setup_rising | B_N | fall | -0.0525 | -0.0755 | -0.0348 |
+| hold_falling | A | rise | -0.0546 | -0.0852 | -0.0323 |
+| hold_falling | A_N | rise | -0.0548 | -0.0852 | -0.0323 |
+| hold_falling | B | rise | -0.0640 | -0.1006 | -0.0391 |
+| hold_falling | B_N | rise | -0.0640 | -0.1006 | -0.0391 |
+| setup_falling | A | rise | 0.1047 | 0.1630 | 0.0707 |
+| setup_falling | A_N | rise | 0.1056 | 0.1630 | 0.0707 |
+| setup_falling | B | rise | 0.1146 | 0.1788 | 0.0778 |
+| setup_falling | B_N | rise | 0.1146 | 0.1788 | 0.0778 |
+| setup_rising | A | fall | -0.0598 | -0.0867 | -0.0389 |
+| setup_rising | A_N | fall | -0.0596 | -0.0866 | -0.0389 |
+| setup_rising | B | fall | -0.0529 | -0.0758 | -0.0348 |
+| setup_rising | B_N | fall | -0.0530 | -0.0758 | -0.0348 |
 
-Max output load (Liberty max_capacitance, tt): X 267.000 fF.
+Max output load (Liberty max_capacitance, tt): X 357.000 fF.
 
 ## Leakage
 
@@ -101,25 +101,25 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 | corner | cell_leakage_power | min state | max state |
 |---|---|---|---|
-| tt_025C_1v80 | 1.768 | 0.04429 | 5.958 |
-| ss_100C_1v60 | 3.004 | 0.6784 | 5.651 |
-| ff_n40C_1v95 | 1.444 | 0.02331 | 5.494 |
+| tt_025C_1v80 | 1.836 | 0.04429 | 6.227 |
+| ss_100C_1v60 | 3.086 | 0.6782 | 5.653 |
+| ff_n40C_1v95 | 1.425 | 0.02331 | 5.411 |
 
 ## Dynamic margins
 
-From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 186 of 198 checks pass.
+From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 189 of 198 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
-| 1 race (evaluation against the clock) | pass | time margin +32.2 ps (ff_n40C_1v95); a min - VM +0.846 V (ss_100C_1v60); limit > 0 |
-| 2 clock slew | **FAIL** at ss_100C_1v60, ss_n40C_1v60, tt_025C_1v80 | largest passing CLK 20-80 % slew 0 ps against 137 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_100C_1v60) |
-| 3 charge sharing | **FAIL** at ss_100C_1v60 | a min - VM +0.790 V (ss_100C_1v60); limit 0.10 VDD |
+| 1 race (evaluation against the clock) | pass | time margin +14.7 ps (ff_n40C_1v95); a min - VM +0.839 V (ss_100C_1v60); limit > 0 |
+| 2 clock slew | **FAIL** at ss_100C_1v60, ss_n40C_1v60 | largest passing CLK 20-80 % slew 30 ps against 173 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60) |
+| 3 charge sharing | pass | a min - VM +0.789 V (ss_100C_1v60); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | held > 400 ns at every corner run; limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.5 VDD (ff_n40C_1v95); budget 0.30 VDD |
 
-Max clock frequency (full functional run passes at this period and every longer one swept): ff_n40C_1v95: 2.50 GHz; ss_100C_1v60: 1.25 GHz; tt_025C_1v80: 2.00 GHz.
+Max clock frequency (full functional run passes at this period and every longer one swept): ff_n40C_1v95: 2.50 GHz; ss_100C_1v60: 1.50 GHz; tt_025C_1v80: 2.00 GHz.
 
-Mismatch Monte Carlo: ss_100C_1v60: 55 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
+Mismatch Monte Carlo: ss_100C_1v60: 0 of 200 samples fail; tt_025C_1v80: 0 of 200 samples fail.
 
 ## Energy at 1.8 V tt beside sky130_fd_sc_hd
 
@@ -127,13 +127,13 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 
 | | ours | kit (xor2_2) | ratio ours / kit |
 |---|---|---|---|
-| VPWR energy per cycle, fJ | 39.55 | 17.73 | 2.23 |
+| VPWR energy per cycle, fJ | 40.88 | 17.73 | 2.31 |
 | complement inverters (ixant12__inv_1), fJ | 4.72 | - | - |
-| clock pin (CMOS driver's energy), fJ | 20.85 | - | - |
-| total incl. inverters and clock pin, fJ | 65.12 | 17.73 | 3.67 |
+| clock pin (CMOS driver's energy), fJ | 22.67 | - | - |
+| total incl. inverters and clock pin, fJ | 68.27 | 17.73 | 3.85 |
 | input pins (driver's energy), fJ | 5.34 | 12.22 | 0.44 |
 | area, um^2 | 26.28 | 16.27 | 1.62 |
-| delay tt, ns (CLK->X / xor2_2 A->X) | 0.1153 | 0.1706 | 0.68 |
+| delay tt, ns (CLK->X / xor2_2 A->X) | 0.1192 | 0.1706 | 0.70 |
 | wrong samples (ours / kit) | 0 | 0 | |
 
 ## Usage rules
@@ -142,4 +142,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Inputs: from cells evaluating on the opposite phase (clocked by CLKB, the complement of CLK) or static logic that settles while CLK = 0; they must be stable while CLK = 1 (a 1 -> 0 change during evaluation cannot recharge node a).
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1; A_N and B_N must be the complements of A and B.
-* CLK edge: largest passing CLK 20-80 % slew 0 ps against 137 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_100C_1v60).
+* CLK edge: largest passing CLK 20-80 % slew 30 ps against 173 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60).
