@@ -290,8 +290,17 @@ are the same ANT blocks with the output stage of anto_2, re-sized for **5 ANT in
   part, the output's licons below the pads' npc (licon.4).  Every other cell's shapes are
   unchanged (compared polygon by polygon).  `bench/ant/devcheck.py antxor2_2` / `antmaj3_2`:
   Magic drc(full) and KLayout clean between taps and abutted, LVS match.
-* Post-layout margins, Monte Carlo and the held-1 fan-out of the 1x and 2x drives side by side:
-  reports/ant_margins.md (`make margins`).
+* Post-layout (`make margins`, 2026-12-17, reports/ant_margins.md), at 5 inputs + 10 fF: the held 1
+  lasts up to 8 inputs + 10 fF at every corner (the 1x cells: 3 to 6, side by side in its
+  "Held-1 fan-out" section).  antxor2_2 passes race, charge sharing, hold, noise, fmax and the
+  Monte Carlo (0 of 200 failing at tt and ss 100 C), and fails the clock-slew sweep at ss: every
+  sample passes only up to a 30 ps CLK slew against the 140 ps of a buf_2 leaf of two of its CLK
+  pins.  antmaj3_2 also fails at ss 100 C (charge sharing 2 of 449 samples, fmax 1.25 GHz, Monte
+  Carlo 85 of 200) and the slew sweep from 10 ps.  Both are UNMET.md U40 / U41: the evaluated 0
+  (N4 + N2 against the 5 inputs + 10 fF) needs a stronger N2, which the drawing's na pad holds
+  at 0.76 um (two N2/N4 fingers, as P2, are the next step); each cell's clock-slew requirement is
+  now a buf_2 leaf of its own CLK pins (bench 2), so the 2x cells' larger C_clk (6.6 / 6.8 fF)
+  does not raise the 1x cells' requirement.
 
 ## "o" cells: the Brent-Kung operator in ANT form (issue 5)
 
