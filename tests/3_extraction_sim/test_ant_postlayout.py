@@ -67,7 +67,13 @@ def test_o_cell_decks_drive_every_input_and_judge_every_output(duts):
         assert judged == {o.lower() for o in s.outputs}
 
 
-@pytest.mark.parametrize("corner", list(sim.CORNERS))
+# UNMET.md U41: antmaj3_2 at its verified load (5 inputs + 10 fF) is not functional at ss 100 C;
+# the listed miss is that cell alone (another cell failing there fails the test)
+U41_MISS = pytest.mark.unmet("U41", match=r"^AssertionError: \{'ixant12__antmaj3_2': \[[^\]]*\]\}")
+
+
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=U41_MISS) if c == "ss_100C_1v60" else c
+                                    for c in sim.CORNERS])
 def test_extracted_ant_cells_function(corner, results):
     vdd = sim.CORNERS[corner][2]
     bad = {}

@@ -123,8 +123,9 @@ library does not meet yet is a row of `UNMET.md`; a test that shows such a miss 
 `@pytest.mark.unmet("Uxx", match=...)`, runs on every run and is reported under "listed
 misses" at the end of pytest's output instead of failing CI. It fails if it fails for another
 reason, and it fails when it passes, until its row leaves `UNMET.md`. Today: U02 and U03 (the
-characterizer's validation goal, tests/4_views_liberty/test_char_validation.py) and U37 (LVS
-matches a CDL with two `.subckt` ports swapped, tests/2_cell_drc_lvs/test_lvs_ports.py).
+characterizer's validation goal, tests/4_views_liberty/test_char_validation.py), U37 (LVS
+matches a CDL with two `.subckt` ports swapped, tests/2_cell_drc_lvs/test_lvs_ports.py) and U41
+(antmaj3_2 at its verified load at ss 100 C, tests/3_extraction_sim/test_ant_postlayout.py).
 
 **A check that cannot run fails.** The tool wrappers delete an earlier run's report before
 each run and fail, naming the tool, when it is missing, times out, crashes, writes no report,
