@@ -101,7 +101,9 @@ are equal by construction (the test compares them anyway).
 ladder (88dbed0). With the CLA8 tests added (about 1 min of them), pytest took 11.5 min in
 `.ci/run` on a clean clone of commit 66551c5, `HOME` empty, 2026-12-17, on the same 8 cores. With the
 block flow's tests added (the row-cell block routed and signed off, its planted faults), it
-took 12.7 min (763 s) in `.ci/run` on a clean clone of commit 5316f03, `HOME` empty, 2026-12-17.
+took 12.7 min (763 s) in `.ci/run` on a clean clone of commit 5316f03, `HOME` empty, 2026-12-17. With the
+issue-16 cells and tests added, pytest took 9.5 min (572 s, 329 tests) in `.ci/run` on a clean
+clone of commit 205d1be, `HOME` empty, 2026-12-17, on the same 8 cores.
 
 | folder | what |
 |---|---|
