@@ -550,15 +550,8 @@ def main():
     req_fo = leaf_fanout(R["clknet"], fits)
     R["clknet_meta"] = {"c_clk_ff": cclk * 1e15, "wire_ff": CLK_WIRE_F * 1e15, "req_fo": req_fo}
     if not a.quick:
-        # each cell's requirement: the slower edge of a buf_2 leaf of req_fo of its own CLK pins
-        # (+ the wire); a leaf of the cells with the largest C_clk is the table above
-        cc = {n: round(energy[n]["tt_025C_1v80"]["c_clk_ff"], 2) if "tt_025C_1v80" in corners else 6.0
-              for n in CELLS}
-        lj = [(c, v) for c in corners for v in sorted(set(cc.values()))]
-        res = pool.run([clock_net_deck(c, gds, v * 1e-15, req_fo) for c, v in lj], "clock net per C_clk (buf_2)")
-        leaf = {(c, v): round(max(m["sr"], m["sf"]), 13) for (c, v), m in zip(lj, res)}
-        req = {n: {c: leaf[(c, cc[n])] for c in corners} for n in CELLS}
-        sj = [(n, c, s) for n in CELLS for c in corners for s in sorted(set(SLEWS) | {req[n][c]}) if fits(c, s)]
+        req = {c: round(max(R["clknet"][c][str(req_fo)].values()) * 1e-12, 13) for c in corners}
+        sj = [(n, c, s) for n in CELLS for c in corners for s in sorted(set(SLEWS) | {req[c]}) if fits(c, s)]
         res = pool.run([B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6, tag=f"_slew{s * 1e12:.0f}")[0]
                         for n, c, s in sj], "clock slew sweep")
         slew = {}
@@ -566,9 +559,7 @@ def main():
             ch = B.functional_deck(duts[n], c, B.TARGET_T[c], slew=s / 0.6)[1]
             slew.setdefault(n, {}).setdefault(c, {})[f"{s * 1e12:.0f}"] = len(tb.judge(m, ch, vdd_of(c)))
         R["slew"] = slew
-        R["slew_req_ps"] = {c: round(max(R["clknet"][c][str(req_fo)].values()), 6) for c in corners}
-        R["slew_req_cell_ps"] = {n: {c: req[n][c] * 1e12 for c in corners} for n in CELLS}
-        R["c_clk_cell_ff"] = cc
+        R["slew_req_ps"] = {c: req[c] * 1e12 for c in corners}
         R["slew_fits_ps"] = {c: 0.6 * (B.TARGET_T[c] / 2 - 20e-12) * 1e12 for c in corners}
 
         # fmax sweep (post-extraction, FO2 + wire)

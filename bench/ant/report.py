@@ -97,10 +97,6 @@ def write(R: dict, path: Path) -> None:
               "more pins the edge is no longer a clock at that frequency, whatever the cell; a clock tree for these",
               f"cells ends in buf_2 leaves of {meta['req_fo']} cell(s), and the CLK pin's max_transition in the Liberty",
               "carries that to CTS."]
-        if "slew_req_cell_ps" in R:
-            o += ["Each cell is judged against such a leaf of its own CLK pins (its C_clk at tt: "
-                  + ", ".join(f"{short(n)} {v:.2f} fF" for n, v in R["c_clk_cell_ff"].items())
-                  + "); the table above is the leaf of the largest."]
     if "slew" in R:
         o += ["", "Failing samples of the full functional run (every ordered vector pair) at the target clock vs CLK",
               "20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py",
@@ -115,7 +111,7 @@ def write(R: dict, path: Path) -> None:
                 passing = [float(s) for s in slews if row.get(s) == 0]
                 first_fail = min([float(s) for s in slews if row.get(s, 0) > 0], default=None)
                 mx = max([p for p in passing if first_fail is None or p < first_fail], default=0)
-                req = R["slew_req_cell_ps"][n][c] if "slew_req_cell_ps" in R else R["slew_req_ps"][c]
+                req = R["slew_req_ps"][c]
                 o.append(f"| {short(n)} | {c} | " + " | ".join(cells_) + f" | {mx:.0f} ps | {req:.0f} ps | "
                          f"{chk(f'slew {n} {c}', mx >= req - 0.5)} |")
     # 3 charge sharing

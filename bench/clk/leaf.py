@@ -110,15 +110,24 @@ def read_limits(path: Path = MARGINS) -> Limits:
             failing.append((row.group(1), row.group(2)))
             continue
         slew[row.group(2)] = min(slew.get(row.group(2), 1e9), float(row.group(3)))
-    missing = [k for k in CORNERS if k not in slew or k not in buf2]
+    missing = [k for k in CORNERS if k not in buf2] + ([REQ_CORNER] if REQ_CORNER not in slew else [])
     if missing:
         raise ValueError(f"{path}: section 2 has no slew limit or buf_2 row for {missing}")
+    for k in CORNERS:                   # no ANT cell passes its slew bench there: no limit
+        slew.setdefault(k, None)
     return Limits(float(c.group(1)) * 1e-15, slew, fits, buf2, failing)
 
 
-def largest_pins(row: dict, limit_ps: float, kmax: int = KMAX) -> int:
+def _ps(v: float | None) -> str:
+    """A limit as the report writes it: '150 ps', or 'none' where no ANT cell passes its slew bench."""
+    return "none" if v is None else f"{v:.0f} ps"
+
+
+def largest_pins(row: dict, limit_ps: float | None, kmax: int = KMAX) -> int | None:
     """The largest k such that every leaf of 1..k pins has its slower edge <= limit_ps
-    (row: {k: (rise, fall)} ps); 0 if one pin already breaks it."""
+    (row: {k: (rise, fall)} ps); 0 if one pin already breaks it; None without a limit."""
+    if limit_ps is None:
+        return None
     n = 0
     for k in range(1, kmax + 1):
         if max(row[k]) > limit_ps:
@@ -253,20 +262,22 @@ def write_report(R: dict, path: Path = REPORT) -> None:
          "",
          "**Limit.** The ANT cells' clock-slew limit at each corner is the smallest \"max passing\" CLK "
          "20-80 % slew over the ANT cells in reports/ant_margins.md section 2 (the functional run at the "
-         "target clock vs CLK slew): " + ", ".join(f"{c} {lim[c]:.0f} ps" for c in R["corners"]) +
+         "target clock vs CLK slew): " + ", ".join(f"{c} {_ps(lim[c])}" for c in R["corners"]) +
          f". At {REQ_CORNER} that is {lim[REQ_CORNER]:.0f} ps (180 ps, the next slew run there, fails; the "
          f"largest slew whose ramp fits T/2 there is {L['fits_ps'][REQ_CORNER]:.0f} ps). At tt and ff the "
          "largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, "
          "not where the cells fail."
-         + ("  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there: "
+         + ("  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there (a corner"
+            " where none passes has no limit, 'none'): "
             + ", ".join(f"{n} at {c}" for n, c in L.get("failing", [])) + "." if L.get("failing") else ""), ""]
     o += ["## Largest number of CLK pins per leaf", "",
           "The largest k (of 1 .. 16) with the slower output edge of every leaf of 1 .. k pins within "
           "the corner's limit:", "",
           "| corner | limit | " + " | ".join(cells) + " |", "|---|---|" + "---|" * len(cells)]
     for c in R["corners"]:
-        o.append(f"| {c} | {lim[c]:.0f} ps | " + " | ".join(
-            (lambda n: f"{n}" if n < KMAX else f">= {KMAX}")(R["pins"][c][n]) for n in cells) + " |")
+        o.append(f"| {c} | {_ps(lim[c])} | " + " | ".join(
+            (lambda n: "-" if n is None else f"{n}" if n < KMAX else f">= {KMAX}")(R["pins"][c][n])
+            for n in cells) + " |")
     req = R["pins"][REQ_CORNER][CELL]
     o += ["", f"Requirement ({REQ_CORNER}, at least {REQ_PINS} pins + wire within {lim[REQ_CORNER]:.0f} ps): "
           f"{CELL} drives {req} pins there: **{'met' if req >= REQ_PINS else 'NOT met'}**.", ""]
@@ -301,7 +312,8 @@ def write_report(R: dict, path: Path = REPORT) -> None:
                    f"{nf} x {wn:.2f} / {wp:.2f}"]
             for c in z["corners"]:
                 e, d = z["res"][c][n]["edges"][str(REQ_PINS)], z["res"][c][n]["delay"][str(REQ_PINS)]
-                row += [f"{e[0]:.0f} / {e[1]:.0f}", f"{d[0]:.0f} / {d[1]:.0f}", str(z["pins"][c][n])]
+                row += [f"{e[0]:.0f} / {e[1]:.0f}", f"{d[0]:.0f} / {d[1]:.0f}",
+                        "-" if z["pins"][c][n] is None else str(z["pins"][c][n])]
             o.append("| " + " | ".join(row) + " |")
     o += ["", "## Check of this bench against reports/ant_margins.md", "",
           f"ixant12__buf_2 with k = {REF_K} and {REF_WIRE_F * 1e15:.0f} fF of wire (the report's point), rise / fall (ps):", "",
@@ -357,7 +369,7 @@ def main(argv=None) -> int:
     (OUT / "leaf.json").write_text(json.dumps(R, indent=1))
     write_report(R)
     for c in corners:
-        print(f"{c}: limit {lim.slew_ps[c]:.0f} ps, pins " +
+        print(f"{c}: limit {_ps(lim.slew_ps[c])}, pins " +
               ", ".join(f"{n} {R['pins'][c][n]}" for n in cells), flush=True)
     print(f"wrote {OUT / 'leaf.json'} and {REPORT.relative_to(ROOT)} in {time.time() - t0:.0f} s")
     return 0 if R["pins"][REQ_CORNER][CELL] >= REQ_PINS else 1

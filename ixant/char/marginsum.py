@@ -94,12 +94,9 @@ def _noise_amp(grid: dict, w_ps: float) -> float:
     return best
 
 
-def _slew_req(R: dict, corner: str, cell: str | None = None) -> float:
-    """Required CLK slew (ps) as the report takes it: R["slew_req_cell_ps"] (a buf_2 leaf of
-    REQ_FO of the cell's own CLK pins), R["slew_req_ps"] (of the largest C_clk) in runs before
-    it, or, in runs before that, the slower buf_2 edge in R["clknet"]."""
-    if cell is not None and cell in R.get("slew_req_cell_ps", {}):
-        return R["slew_req_cell_ps"][cell][corner]
+def _slew_req(R: dict, corner: str) -> float:
+    """Required CLK slew (ps) as the report takes it: R["slew_req_ps"] (buf_2 leaf of
+    REQ_FO pins), or, in runs before it existed, the slower buf_2 edge in R["clknet"]."""
     if "slew_req_ps" in R:
         return R["slew_req_ps"][corner]
     m = R["clknet"][corner]
@@ -108,8 +105,6 @@ def _slew_req(R: dict, corner: str, cell: str | None = None) -> float:
 
 def _clknet_text(R: dict) -> str:
     meta = R.get("clknet_meta")
-    if meta and "slew_req_cell_ps" in R:
-        return f"buf_2 driving {meta['req_fo']} of its CLK pins + {meta['wire_ff']:.0f} fF"
     if meta:
         return f"buf_2 driving {meta['req_fo']} CLK pins + {meta['wire_ff']:.0f} fF"
     return "buf_2 driving 8 CLK pins + 10 fF"
@@ -135,7 +130,7 @@ def ant_summary(R: dict, report: Path) -> dict:
         c2, v2 = _worst(vm, lambda x: x[1])
         b["race"]["worst"] = f"time margin {v:+.1f} ps ({c}); a min - VM {v2:+.3f} V ({c2}); limit > 0"
         if "slew" in R:
-            sl = [(c_, _slew_max(R["slew"][n][c_]), _slew_req(R, c_, n)) for c_ in corners]
+            sl = [(c_, _slew_max(R["slew"][n][c_]), _slew_req(R, c_)) for c_ in corners]
             c_, mx, req = min(sl, key=lambda x: x[1] - x[2])
             b["slew"]["worst"] = (f"largest passing CLK 20-80 % slew {mx:.0f} ps against {req:.0f} ps required "
                                   f"({_clknet_text(R)}) ({c_})")

@@ -41,6 +41,8 @@ def test_limit_and_c_clk_come_from_the_margins_report():
     assert lim.slew_ps[CORNER] == 150.0
     assert lim.c_clk_f == pytest.approx(6.84e-15)
     assert lim.buf2[CORNER][8] == (356.0, 227.0)
+    # a corner where no ANT cell passes its slew bench has no limit, and no pin count
+    assert lim.slew_ps["ss_n40C_1v60"] is None and leaf.largest_pins({1: (1.0, 1.0)}, None) is None
 
 
 def test_limit_reader_fails_without_the_clock_slew_section(tmp_path):
@@ -51,6 +53,10 @@ def test_limit_reader_fails_without_the_clock_slew_section(tmp_path):
         leaf.read_limits(cut)
     # the slew table's ss_100C_1v60 rows gone (the buf_2 row stays): no limit, no answer
     cut.write_text(re.sub(r"^\| ant\w+ \| ss_100C_1v60 \|.*\n", "", text, flags=re.M))
+    with pytest.raises(ValueError, match="no slew limit or buf_2 row for \\['ss_100C_1v60'\\]"):
+        leaf.read_limits(cut)
+    # every ss_100C_1v60 row failing its slew bench: no limit at the requirement's corner either
+    cut.write_text(re.sub(r"^(\| ant\w+ \| ss_100C_1v60 \|.*\| )pass( \|)$", r"\1**FAIL**\2", text, flags=re.M))
     with pytest.raises(ValueError, match="no slew limit or buf_2 row for \\['ss_100C_1v60'\\]"):
         leaf.read_limits(cut)
 

@@ -66,8 +66,9 @@ specification" is the project's statement of the product in its issues.
 
 | id | what | limit | measured | run |
 |---|---|---|---|---|
-| U40 | ixant12__antxor2_2 with every check the existing cells pass | held 1 at 5 ANT inputs + 10 fF at all five corners, and every dynamic-margin bench and the 200-sample Monte Carlo passing at that load (issue 16) | held 1: met, up to 8 inputs + 10 fF at every corner; views, DRC, LVS, Liberty, datasheet, energy built; race, charge sharing, hold, noise, fmax (1.5 GHz at ss 100 C) and the Monte Carlo (0 of 200 failing at tt and ss 100 C) pass; the clock-slew sweep fails at ss 100 C and ss -40 C: every sample passes only up to a 30 ps CLK 20-80 % slew against 140 / 173 ps required (a buf_2 leaf of two of its CLK pins): the evaluated 0 through N4 + N2 is late under a slow CLK edge | `make margins`, five corners, 2026-12-17, commit 580a5dd (reports/ant_margins.md) |
+| U40 | ixant12__antxor2_2 with every check the existing cells pass | held 1 at 5 ANT inputs + 10 fF at all five corners, and every dynamic-margin bench and the 200-sample Monte Carlo passing at that load (issue 16) | held 1: met, up to 8 inputs + 10 fF at every corner; views, DRC, LVS, Liberty, datasheet, energy built; race, charge sharing, hold, noise, fmax (1.5 GHz at ss 100 C) and the Monte Carlo (0 of 200 failing at tt and ss 100 C) pass; the clock-slew sweep fails at ss 100 C and ss -40 C: every sample passes only up to a 30 ps CLK 20-80 % slew against 143 / 176 ps required (a buf_2 leaf of two of the set's heaviest CLK pins, antmaj3_2's 6.84 fF): the evaluated 0 through N4 + N2 is late under a slow CLK edge | `make margins` (bench/ant/margins.py -j 8), five corners, 2026-12-17, on the tree committed with this row (reports/ant_margins.md) |
 | U41 | ixant12__antmaj3_2 with every check the existing cells pass | as U40 (issue 16) | held 1: met, up to 8 inputs + 10 fF at every corner; views, DRC, LVS, Liberty, datasheet, energy built; fails at ss 100 C with 5 inputs + 10 fF: charge sharing (2 evaluated 0s of 449 above 0.1 VDD, also at ss -40 C), fmax 1.25 GHz against 1.5 GHz, Monte Carlo 85 of 200 samples, the clock-slew sweep at tt, ss 100 C and ss -40 C (fails from 10 ps at ss); and the post-layout functional test at ss_100C_1v60 (5 of 449 evaluated 1s below 0.9 VDD, 1.39-1.43 V); it needs a stronger output stage than N2 0.76 um (its na pad) allows | same run as U40; tests/3_extraction_sim/test_ant_postlayout.py::test_extracted_ant_cells_function[ss_100C_1v60], listed miss on every `make test` run |
+| U44 | The 1x ANT cells (antand2_1, antmaj3_1, antxor2_1, antsum_1) against the ANT set's clock-slew requirement at ss_n40C_1v60 | every sample passing at the slower edge of a buf_2 leaf of two CLK pins of the set's largest C_clk + 10 fF (bench 2 of bench/ant/margins.py; issue 4) | 162 / 165 / 166 / 166 ps pass against 176 ps required: the 2x cells' CLK pins (6.84 fF against 6.03 fF) raise the set's leaf; before them the same cells passed their 166 ps. A clock leaf of clkbuf_4 keeps 9 such pins within 150 ps at ss 100 C (reports/clkbuf_leaf.md) | `make margins`, 2026-12-17, same run as U40 |
 | U43 | ANT outputs of the CLA8 netlist whose pin load is past the verified held-1 load of the largest drive of their cell | pin load ≤ held_fanout receivers (the load of the dynamic-margin benches, ixant/cells/spec.py; no issue owes a 2x antog) | 12 outputs at n = 8: six G-only carries (antog_1, up to 2.17x), g_0 (antmaj3_2, 1.07x) and p_2 .. p_6 (antxor2_2, 1.07x: five receivers whose pins are larger than the benches' antand2 A) (reports/block_cla8.md) | `python -m ixant.blocks report` (make cla8), tt Liberty pin capacitances, 2026-12-17, commit 2fbab83; tests/5_block/test_cla8_netlist.py compares the report on every `make test` |
 
 ## The next release

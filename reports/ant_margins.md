@@ -6,13 +6,13 @@ verified load: extracted antand2 A inputs on the opposite clock plus wire, FO2 +
 1x cells, FO5 + 10 fF for the 2x cells (held_fanout, held_wire in ixant/cells/ant.py); CLK
 edges 40 ps 0-100 % unless stated; target clock 2 GHz at tt and ff, 1.5 GHz at ss (both ss
 corners).
-Wall time of this run: 1 min.
+Wall time of this run: 0 min.
 
 ## Summary
 
-189 of 198 checks pass.
+185 of 198 checks pass.
 
-Failing: slew ixant12__antmaj3_2 tt_025C_1v80; slew ixant12__antmaj3_2 ss_100C_1v60; slew ixant12__antmaj3_2 ss_n40C_1v60; slew ixant12__antxor2_2 ss_100C_1v60; slew ixant12__antxor2_2 ss_n40C_1v60; share ixant12__antmaj3_2 ss_100C_1v60; share ixant12__antmaj3_2 ss_n40C_1v60; mc ixant12__antmaj3_2 ss_100C_1v60; fmax ixant12__antmaj3_2 ss_100C_1v60.
+Failing: slew ixant12__antand2_1 ss_n40C_1v60; slew ixant12__antmaj3_1 ss_n40C_1v60; slew ixant12__antxor2_1 ss_n40C_1v60; slew ixant12__antsum_1 ss_n40C_1v60; slew ixant12__antmaj3_2 tt_025C_1v80; slew ixant12__antmaj3_2 ss_100C_1v60; slew ixant12__antmaj3_2 ss_n40C_1v60; slew ixant12__antxor2_2 ss_100C_1v60; slew ixant12__antxor2_2 ss_n40C_1v60; share ixant12__antmaj3_2 ss_100C_1v60; share ixant12__antmaj3_2 ss_n40C_1v60; mc ixant12__antmaj3_2 ss_100C_1v60; fmax ixant12__antmaj3_2 ss_100C_1v60.
 
 ## DC thresholds (from the block's devices)
 
@@ -146,44 +146,43 @@ fits the half period of the target clock at every corner (bench/ant/margins.py, 
 more pins the edge is no longer a clock at that frequency, whatever the cell; a clock tree for these
 cells ends in buf_2 leaves of 2 cell(s), and the CLK pin's max_transition in the Liberty
 carries that to CTS.
-Each cell is judged against such a leaf of its own CLK pins (its C_clk at tt: antand2_1 5.72 fF, antmaj3_1 5.95 fF, antxor2_1 6.03 fF, antsum_1 6.03 fF, antmaj3_2 6.84 fF, antxor2_2 6.59 fF); the table above is the leaf of the largest.
 
 Failing samples of the full functional run (every ordered vector pair) at the target clock vs CLK
 20-80 % slew, both edges; the evaluated output is sampled 22 ps before CLK falls through 50 % (tb.py
 EVAL_LEAD); slews whose ramp does not fit the half period are not run ('-'):
 
-| cell | corner | 10 ps | 30 ps | 60 ps | 82 ps | 83 ps | 84 ps | 88 ps | 89 ps | 90 ps | 92 ps | 97 ps | 98 ps | 109 ps | 120 ps | 135 ps | 140 ps | 143 ps | 150 ps | 162 ps | 165 ps | 166 ps | 173 ps | 176 ps | 180 ps | max passing | required | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| antand2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 109 ps | pass |
-| antand2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | 0 | - | - | 0 | - | - | - | - | - | 8 | 150 ps | 135 ps | pass |
-| antand2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | 6 | 162 ps | 162 ps | pass |
-| antand2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 90 ps | pass |
-| antand2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 82 ps | pass |
-| antmaj3_1 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 109 ps | pass |
-| antmaj3_1 | ss_100C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | 0 | - | - | 0 | - | - | - | - | - | 77 | 150 ps | 135 ps | pass |
-| antmaj3_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | 0 | - | 0 | - | - | - | 71 | 165 ps | 165 ps | pass |
-| antmaj3_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | 0 | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 92 ps | pass |
-| antmaj3_1 | ff_100C_1v95 | 0 | 0 | 0 | - | 0 | - | - | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 83 ps | pass |
-| antxor2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 109 ps | pass |
-| antxor2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | 0 | - | - | 0 | - | - | - | - | - | 16 | 150 ps | 135 ps | pass |
-| antxor2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | 0 | - | - | 0 | - | - | 8 | 166 ps | 166 ps | pass |
-| antxor2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | 0 | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 92 ps | pass |
-| antxor2_1 | ff_100C_1v95 | 0 | 0 | 0 | - | - | 0 | - | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 84 ps | pass |
-| antsum_1 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 109 ps | pass |
-| antsum_1 | ss_100C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | 0 | - | - | 0 | - | - | - | - | - | 16 | 150 ps | 135 ps | pass |
-| antsum_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | - | 0 | - | - | - | 0 | - | - | 0 | - | - | 8 | 166 ps | 166 ps | pass |
-| antsum_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | 0 | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 92 ps | pass |
-| antsum_1 | ff_100C_1v95 | 0 | 0 | 0 | - | - | 0 | - | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 84 ps | pass |
-| antmaj3_2 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 8 | - | - | - | 12 | 12 | - | - | - | - | - | - | - | - | - | - | 60 ps | 109 ps | **FAIL** |
-| antmaj3_2 | ss_100C_1v60 | 4 | 12 | 12 | - | - | - | - | - | 12 | - | - | - | - | 13 | - | - | 34 | 34 | - | - | - | - | - | 209 | 0 ps | 143 ps | **FAIL** |
-| antmaj3_2 | ss_n40C_1v60 | 4 | 12 | 12 | - | - | - | - | - | 16 | - | - | - | - | 16 | - | - | - | 16 | - | - | - | - | 39 | 193 | 0 ps | 176 ps | **FAIL** |
-| antmaj3_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | 0 | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 98 ps | pass |
-| antmaj3_2 | ff_100C_1v95 | 0 | 0 | 0 | - | - | - | - | 0 | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 89 ps | pass |
-| antxor2_2 | tt_025C_1v80 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | - | - | 0 | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 109 ps | pass |
-| antxor2_2 | ss_100C_1v60 | 0 | 0 | 2 | - | - | - | - | - | 4 | - | - | - | - | 5 | - | 8 | - | 10 | - | - | - | - | - | 54 | 30 ps | 140 ps | **FAIL** |
-| antxor2_2 | ss_n40C_1v60 | 0 | 0 | 4 | - | - | - | - | - | 4 | - | - | - | - | 4 | - | - | - | 4 | - | - | - | 4 | - | 28 | 30 ps | 173 ps | **FAIL** |
-| antxor2_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | - | - | - | - | 0 | - | 0 | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 97 ps | pass |
-| antxor2_2 | ff_100C_1v95 | 0 | 0 | 0 | - | - | - | 0 | - | 0 | - | - | - | - | 0 | - | - | - | - | - | - | - | - | - | - | 120 ps | 88 ps | pass |
+| cell | corner | 10 ps | 30 ps | 60 ps | 89 ps | 90 ps | 98 ps | 111 ps | 120 ps | 143 ps | 150 ps | 176 ps | 180 ps | max passing | required | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| antand2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antand2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 8 | 150 ps | 143 ps | pass |
+| antand2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 6 | 6 | 150 ps | 176 ps | **FAIL** |
+| antand2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antand2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antmaj3_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antmaj3_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 77 | 150 ps | 143 ps | pass |
+| antmaj3_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 29 | 71 | 150 ps | 176 ps | **FAIL** |
+| antmaj3_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antmaj3_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antxor2_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antxor2_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 143 ps | pass |
+| antxor2_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 8 | 8 | 150 ps | 176 ps | **FAIL** |
+| antxor2_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antxor2_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antsum_1 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antsum_1 | ss_100C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | 0 | 0 | - | 16 | 150 ps | 143 ps | pass |
+| antsum_1 | ss_n40C_1v60 | 0 | 0 | 0 | - | 0 | - | - | 0 | - | 0 | 8 | 8 | 150 ps | 176 ps | **FAIL** |
+| antsum_1 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antsum_1 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antmaj3_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 8 | - | 12 | 12 | - | - | - | - | 60 ps | 111 ps | **FAIL** |
+| antmaj3_2 | ss_100C_1v60 | 4 | 12 | 12 | - | 12 | - | - | 13 | 34 | 34 | - | 209 | 0 ps | 143 ps | **FAIL** |
+| antmaj3_2 | ss_n40C_1v60 | 4 | 12 | 12 | - | 16 | - | - | 16 | - | 16 | 39 | 193 | 0 ps | 176 ps | **FAIL** |
+| antmaj3_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antmaj3_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
+| antxor2_2 | tt_025C_1v80 | 0 | 0 | 0 | - | 0 | - | 0 | 0 | - | - | - | - | 120 ps | 111 ps | pass |
+| antxor2_2 | ss_100C_1v60 | 0 | 0 | 2 | - | 4 | - | - | 5 | 10 | 10 | - | 54 | 30 ps | 143 ps | **FAIL** |
+| antxor2_2 | ss_n40C_1v60 | 0 | 0 | 4 | - | 4 | - | - | 4 | - | 4 | 6 | 28 | 30 ps | 176 ps | **FAIL** |
+| antxor2_2 | ff_n40C_1v95 | 0 | 0 | 0 | - | 0 | 0 | - | 0 | - | - | - | - | 120 ps | 98 ps | pass |
+| antxor2_2 | ff_100C_1v95 | 0 | 0 | 0 | 0 | 0 | - | - | 0 | - | - | - | - | 120 ps | 89 ps | pass |
 
 ## 3. Charge sharing
 

@@ -1,12 +1,12 @@
 # Clock-tree leaf: ixant12__clkbuf_4 (issue 16)
 
-Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 4` on 2026-12-17 at commit 580a5dd (with uncommitted changes), 8 ngspice decks (single-threaded, at most 4 at a time), wall time 92 s.
+Written by bench/clk/leaf.py (`make clk-leaf`); this run: `python bench/clk/leaf.py -j 6` on 2026-12-17 at commit 0cf4cda (with uncommitted changes), 8 ngspice decks (single-threaded, at most 6 at a time), wall time 79 s.
 
 Each buffer (Magic-extracted with parasitic C: ours from the library GDS, the kit's sky130_fd_sc_hd__clkbuf_4 from the kit GDS as a reference) drives k ANT CLK pins of 6.84 fF each (the largest C_clk, reports/ant_margins.md section 2) plus wire(k) = 10 fF + 1 fF x (k - 1), its input a 50 ps 20-80 % edge; output 20-80 % rise / fall (ps).
 
 Wire: the buf_2 table's 10 fF plus 1 fF per further pin; 8 pins get 17 fF, 200 um of met1 at the kit's nom met1 capacitance (sky130_fd_sc_hd__nom.tlef: 25.78e-6 pF/um2 x 0.14 um + 2 x 40.567e-6 pF/um = 0.085 fF/um), for 8 ANT cells of at most 6.90 um each (55 um abutted in a row).
 
-**Limit.** The ANT cells' clock-slew limit at each corner is the smallest "max passing" CLK 20-80 % slew over the ANT cells in reports/ant_margins.md section 2 (the functional run at the target clock vs CLK slew): tt_025C_1v80 120 ps, ss_100C_1v60 150 ps, ss_n40C_1v60 162 ps, ff_n40C_1v95 120 ps, ff_100C_1v95 120 ps. At ss_100C_1v60 that is 150 ps (180 ps, the next slew run there, fails; the largest slew whose ramp fits T/2 there is 188 ps). At tt and ff the largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, not where the cells fail.  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there: antmaj3_2 at tt_025C_1v80, antmaj3_2 at ss_100C_1v60, antmaj3_2 at ss_n40C_1v60, antxor2_2 at ss_100C_1v60, antxor2_2 at ss_n40C_1v60.
+**Limit.** The ANT cells' clock-slew limit at each corner is the smallest "max passing" CLK 20-80 % slew over the ANT cells in reports/ant_margins.md section 2 (the functional run at the target clock vs CLK slew): tt_025C_1v80 120 ps, ss_100C_1v60 150 ps, ss_n40C_1v60 none, ff_n40C_1v95 120 ps, ff_100C_1v95 120 ps. At ss_100C_1v60 that is 150 ps (180 ps, the next slew run there, fails; the largest slew whose ramp fits T/2 there is 188 ps). At tt and ff the largest slew run was 120 ps (the next sweep point does not fit T/2), so their limit is what was run, not where the cells fail.  Cells whose slew bench fails at a corner (reports/ant_margins.md) set no limit there (a corner where none passes has no limit, 'none'): antand2_1 at ss_n40C_1v60, antmaj3_1 at ss_n40C_1v60, antxor2_1 at ss_n40C_1v60, antsum_1 at ss_n40C_1v60, antmaj3_2 at tt_025C_1v80, antmaj3_2 at ss_100C_1v60, antmaj3_2 at ss_n40C_1v60, antxor2_2 at ss_100C_1v60, antxor2_2 at ss_n40C_1v60.
 
 ## Largest number of CLK pins per leaf
 
@@ -16,7 +16,7 @@ The largest k (of 1 .. 16) with the slower output edge of every leaf of 1 .. k p
 |---|---|---|---|---|
 | tt_025C_1v80 | 120 ps | 10 | 2 | 3 |
 | ss_100C_1v60 | 150 ps | 9 | 2 | 3 |
-| ss_n40C_1v60 | 162 ps | 9 | 1 | 2 |
+| ss_n40C_1v60 | none | - | - | - |
 | ff_n40C_1v95 | 120 ps | 13 | 2 | 4 |
 | ff_100C_1v95 | 120 ps | 13 | 3 | 4 |
 
@@ -62,11 +62,11 @@ buf.clkbuf drawn with other sizes (bench/clk/leaf.py SIZING; bench-only cells), 
 
 | variant | sites | first stage N / P | output stage | tt_025C_1v80 slew | tt_025C_1v80 delay | tt_025C_1v80 pins | ss_100C_1v60 slew | ss_100C_1v60 delay | ss_100C_1v60 pins | ss_n40C_1v60 slew | ss_n40C_1v60 delay | ss_n40C_1v60 pins |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sz_4x055_s065 | 8 | 0.65 / 1.40 | 4 x 0.55 / 1.45 | 112 / 109 | 165 / 195 | 8 | 146 / 168 | 229 / 273 | 6 | 174 / 140 | 240 / 278 | 7 |
-| sz_4x065_s065 | 8 | 0.65 / 1.40 | 4 x 0.65 / 1.45 | 112 / 93 | 169 / 183 | 8 | 147 / 140 | 235 / 254 | 8 | 175 / 118 | 245 / 262 | 7 |
-| sz_4x060_s050 | 8 | 0.50 / 1.45 | 4 x 0.60 / 1.45 | 115 / 99 | 190 / 184 | 8 | 153 / 151 | 271 / 257 | 7 | 177 / 126 | 278 / 262 | 7 |
-| sz_5x055_s065 | 9 | 0.65 / 1.40 | 5 x 0.55 / 1.45 | 93 / 94 | 164 / 196 | 11 | 124 / 142 | 230 / 273 | 8 | 143 / 121 | 234 / 284 | 9 |
-| sz_5x058_s055 (chosen) | 9 | 0.55 / 1.45 | 5 x 0.58 / 1.45 | 97 / 89 | 183 / 188 | 10 | 131 / 133 | 260 / 261 | 9 | 147 / 114 | 261 / 273 | 9 |
+| sz_4x055_s065 | 8 | 0.65 / 1.40 | 4 x 0.55 / 1.45 | 112 / 109 | 165 / 195 | 8 | 146 / 168 | 229 / 273 | 6 | 174 / 140 | 240 / 278 | - |
+| sz_4x065_s065 | 8 | 0.65 / 1.40 | 4 x 0.65 / 1.45 | 112 / 93 | 169 / 183 | 8 | 147 / 140 | 235 / 254 | 8 | 175 / 118 | 245 / 262 | - |
+| sz_4x060_s050 | 8 | 0.50 / 1.45 | 4 x 0.60 / 1.45 | 115 / 99 | 190 / 184 | 8 | 153 / 151 | 271 / 257 | 7 | 177 / 126 | 278 / 262 | - |
+| sz_5x055_s065 | 9 | 0.65 / 1.40 | 5 x 0.55 / 1.45 | 93 / 94 | 164 / 196 | 11 | 124 / 142 | 230 / 273 | 8 | 143 / 121 | 234 / 284 | - |
+| sz_5x058_s055 (chosen) | 9 | 0.55 / 1.45 | 5 x 0.58 / 1.45 | 97 / 89 | 183 / 188 | 10 | 131 / 133 | 260 / 261 | 9 | 147 / 114 | 261 / 273 | - |
 
 ## Check of this bench against reports/ant_margins.md
 

@@ -294,13 +294,14 @@ are the same ANT blocks with the output stage of anto_2, re-sized for **5 ANT in
   lasts up to 8 inputs + 10 fF at every corner (the 1x cells: 3 to 6, side by side in its
   "Held-1 fan-out" section).  antxor2_2 passes race, charge sharing, hold, noise, fmax and the
   Monte Carlo (0 of 200 failing at tt and ss 100 C), and fails the clock-slew sweep at ss: every
-  sample passes only up to a 30 ps CLK slew against the 140 ps of a buf_2 leaf of two of its CLK
-  pins.  antmaj3_2 also fails at ss 100 C (charge sharing 2 of 449 samples, fmax 1.25 GHz, Monte
+  sample passes only up to a 30 ps CLK slew against the 143 ps of a buf_2 leaf of two of the
+  heaviest CLK pins.  antmaj3_2 also fails at ss 100 C (charge sharing 2 of 449 samples, fmax 1.25 GHz, Monte
   Carlo 85 of 200) and the slew sweep from 10 ps.  Both are UNMET.md U40 / U41: the evaluated 0
   (N4 + N2 against the 5 inputs + 10 fF) needs a stronger N2, which the drawing's na pad holds
-  at 0.76 um (two N2/N4 fingers, as P2, are the next step); each cell's clock-slew requirement is
-  now a buf_2 leaf of its own CLK pins (bench 2), so the 2x cells' larger C_clk (6.6 / 6.8 fF)
-  does not raise the 1x cells' requirement.
+  at 0.76 um (two N2/N4 fingers, as P2, are the next step).  Their larger C_clk (6.6 / 6.8 fF
+  against 6.0 fF) also raises the set's clock-slew requirement (bench 2: a buf_2 leaf of two of
+  the heaviest CLK pins), to 176 ps at ss -40 C, which the 1x cells (passing to 162-166 ps) now
+  fail there (UNMET.md U44); a clkbuf_4 leaf is the way out in a block.
 
 ## "o" cells: the Brent-Kung operator in ANT form (issue 5)
 

@@ -104,12 +104,12 @@ Liberty cell_leakage_power (mean over the listed states) and the range over stat
 
 ## Dynamic margins
 
-From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 189 of 198 checks pass.
+From reports/ant_margins.md (make margins: bench/ant/margins.py), corners run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95; 185 of 198 checks pass.
 
 | bench | verdict | worst measured |
 |---|---|---|
 | 1 race (evaluation against the clock) | pass | time margin +6.6 ps (ff_n40C_1v95); a min - VM +0.846 V (ss_100C_1v60); limit > 0 |
-| 2 clock slew | pass | largest passing CLK 20-80 % slew 165 ps against 165 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60) |
+| 2 clock slew | **FAIL** at ss_n40C_1v60 | largest passing CLK 20-80 % slew 150 ps against 176 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60) |
 | 3 charge sharing | pass | a min - VM +0.688 V (ss_100C_1v60); limit 0.10 VDD |
 | 4 hold with the clock stopped | pass | shortest hold 296.9 ns (ff_100C_1v95); limit 50 ns |
 | 5 input noise pulse | pass | 100 ps pulses pass up to 0.5 VDD (ff_n40C_1v95); budget 0.30 VDD |
@@ -138,4 +138,4 @@ One bench, one ngspice run per row (bench/energy/energy.py; definition in report
 * Inputs: from cells evaluating on the opposite phase (clocked by CLKB, the complement of CLK) or static logic that settles while CLK = 0; they must be stable while CLK = 1 (a 1 -> 0 change during evaluation cannot recharge node a).
 * Output: valid from CLK rise + clk->out until the next CLK rise; drives data inputs of ANT cells clocked on the opposite phase (CLKB), which sample it while CLK = 0 (the margin benches' FO2 load), or a latch / flop closing before CLK rises. The held value is dynamic: see the hold bench for the slowest clock.
 * Clocked: evaluates while CLK = 1, holds while CLK = 0; inputs stable while CLK = 1.
-* CLK edge: largest passing CLK 20-80 % slew 165 ps against 165 ps required (buf_2 driving 2 of its CLK pins + 10 fF) (ss_n40C_1v60).
+* CLK edge: largest passing CLK 20-80 % slew 150 ps against 176 ps required (buf_2 driving 2 CLK pins + 10 fF) (ss_n40C_1v60).
